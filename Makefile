@@ -1,10 +1,11 @@
-# zicel: `make library` builds and signs off every cell; `make test` runs the sign-off tests.
+# zicel: `make library` builds and signs off every cell and regenerates the views;
+# `make test` runs the sign-off tests (what .ci/run calls).
 PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export ZICEL_JOBS := $(JOBS)
 
-.PHONY: install library test clean
+.PHONY: install library views block tau test clean
 
 install:
 	$(PYTHON) -m pip install -q -e .
@@ -15,7 +16,30 @@ library: install
 	zicel lvs all
 	zicel pins all
 	zicel tdeck all
+	zicel pex all
+	zicel hold all --corner tt --extracted
+	zicel hold all --corner ss --extracted
+	zicel hold all --corner tt
+	zicel hold all --corner ss
+	zicel xor all
 	zicel report
+	$(MAKE) views
+
+# committed views: LEF, Verilog, Liberty at three corners, then OpenSTA on them
+views: install
+	zicel lef
+	zicel verilog
+	zicel lib --corner tt
+	zicel lib --corner ss
+	zicel lib --corner ff
+	zicel sta
+
+block: install
+	zicel block muller8
+
+tau: install
+	zicel tau all --corner tt
+	zicel tau all --corner ss
 
 test: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

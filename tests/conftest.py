@@ -26,31 +26,59 @@ def lvs_errors(generated):
     return signoff.lvs(generated, say=lambda *_: None)
 
 
-# --- stage times: one stage per test file, written for reports/ci.md -------------
+# --- stage times: one stage per test file, printed by .ci/run and kept as reports/ci.md ----
 import os  # noqa: E402
 import time  # noqa: E402
 from collections import defaultdict  # noqa: E402
+from pathlib import Path  # noqa: E402
 
 from zicel import tools  # noqa: E402
 
-_STAGES = defaultdict(lambda: {"seconds": 0.0, "passed": 0, "failed": 0, "skipped": 0})
+STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
+    "test_cli.py": "command line: bad input, missing tools, no partial files",
+    "test_signoff.py": "cell rebuild; kit DRC (cells + abutment array), kit LVS; planted spacing / contact faults",
+    "test_pex.py": "Magic extraction + netgen of every cell",
+    "test_holdstate.py": "logic proof on table and R+C netlists at tt/ss, DC tests; ASYM swap, CVB cut, tie/fill faults",
+    "test_verilog.py": "Verilog model from the tables",
+    "test_pin_deck.py": "pin deck on every cell; pin shifted off the grid",
+    "test_template_deck.py": "template deck on every cell; every template rule damaged",
+    "test_lef.py": "LEF regenerated equal; LEF pin moved",
+    "test_liberty.py": "Liberty regenerated equal (3 corners), arc re-simulation, halved delay, OpenSTA",
+    "test_compare.py": "comparison bench against the kit cells",
+    "test_xor.py": "XOR against every kit cell",
+    "test_show.py": "layout pictures",
+    "test_tau.py": "metastability tau: fit, bisection, stability",
+    "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
+}
+_STAGES = defaultdict(lambda: {"seconds": 0.0, "passed": 0, "failed": 0, "skipped": 0, "first_failure": ""})
 _START = time.time()
 
 
 def pytest_runtest_logreport(report):
-    stage = _STAGES[report.nodeid.split("::")[0]]
+    stage = _STAGES[Path(report.nodeid.split("::")[0]).name]
     stage["seconds"] += report.duration  # setup (fixtures: the shared builds) + call + teardown
     if report.when == "call" or report.outcome != "passed":
         stage[report.outcome] += 1
+    if report.failed and not stage["first_failure"]:
+        msg = (report.longreprtext or "").strip().splitlines()
+        stage["first_failure"] = f"{report.nodeid}: {msg[-1] if msg else ''}"[:300]
 
 
 def pytest_sessionfinish(session, exitstatus):
+    """build/ci_stages.md (every run); reports/ci.md too when every test file ran."""
     if not _STAGES:
         return
-    rows = ["| stage (test file) | wall time (s) | passed | failed | skipped |", "|---|---|---|---|---|"]
+    rows = ["| stage | test file | wall time (s) | passed | failed | skipped |", "|---|---|---|---|---|---|"]
     for name, s in sorted(_STAGES.items(), key=lambda kv: -kv[1]["seconds"]):
-        rows.append(f"| {name} | {s['seconds']:.0f} | {s['passed']} | {s['failed']} | {s['skipped']} |")
+        rows.append(f"| {STAGES.get(name, '?')} | {name} | {s['seconds']:.0f} | {s['passed']} | {s['failed']}"
+                    f" | {s['skipped']} |")
+    failures = [f"- {s['first_failure']}" for s in _STAGES.values() if s["first_failure"]]
     text = (f"# CI stages\n\nLast run of `make test`: {time.time() - _START:.0f} s wall, "
-            f"{os.cpu_count()} cores, ZICEL_JOBS={tools.jobs()}. A stage's time includes the shared "
-            "fixtures it was first to need (cell build, DRC gallery, extraction).\n\n" + "\n".join(rows) + "\n")
+            f"{len(os.sched_getaffinity(0))} cores usable, ZICEL_JOBS={tools.jobs()}, exit status {int(exitstatus)}."
+            " A stage's time includes the shared fixtures it was first to need (cell build, DRC gallery,"
+            " extraction).\n\n" + "\n".join(rows) + "\n"
+            + ("\nFirst failure per stage:\n\n" + "\n".join(failures) + "\n" if failures else ""))
     tools.write_atomic(tools.BUILD / "ci_stages.md", text)
+    every_file = {p.name for p in Path(__file__).parent.glob("test_*.py")}
+    if every_file <= set(_STAGES):
+        tools.write_atomic(tools.REPORTS / "ci.md", text)

@@ -1,35 +1,77 @@
-"""Hold-state proof (zicel.holdstate): every state-holding table's transistor
-netlist (ngspice, tt and ss) and Verilog model (iverilog) agree with its
-`logic` at every step of the covering walk; planted faults must fail it."""
+"""Logic proof (zicel.holdstate): every cell with logic, on its table netlist
+and on its Magic R+C extraction (ngspice, tt and ss), and its Verilog model
+(iverilog) agree with the table's `logic` at every step of the covering walk;
+the cells without logic pass their DC tests (zicel.dctest); planted faults
+must fail them."""
+import klayout.db as db
 import pytest
 
-from zicel import cells, holdstate, tools, verilog
+from zicel import cells, dctest, holdstate, netlist, pex, tools, verilog
 
-STATE_CELLS = [n for n in cells.names() if verilog.is_state_holding(cells.get(n))]
+LOGIC_CELLS = [c.name for c in holdstate.logic_cells()]
+STATE_CELLS = [n for n in LOGIC_CELLS if verilog.is_state_holding(cells.get(n))]
+DC_CELLS = [n for n in cells.names() if n not in LOGIC_CELLS]
 CORNERS = ["tt", "ss"]
 
 
 @pytest.fixture(scope="session")
-def proofs():
-    """All cells x corners in one parallel batch."""
-    res = holdstate.run_all([cells.get(n) for n in STATE_CELLS], CORNERS)
-    return {(r["cell"], r["corner"]): r for r in res}
+def extracted(generated):
+    errors = pex.pex(generated, "tt", say=lambda *_: None)
+    assert not errors, errors
+    return generated
+
+
+@pytest.fixture(scope="session")
+def proofs(extracted):
+    """All cells x corners x netlists in one parallel batch per netlist kind."""
+    res = [r for kind in holdstate.NETLISTS
+           for r in holdstate.run_all([cells.get(n) for n in LOGIC_CELLS], CORNERS, netlist_kind=kind)]
+    return {(r["cell"], r["corner"], r["netlist"]): r for r in res}
+
+
+@pytest.mark.parametrize("kind", holdstate.NETLISTS)
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", LOGIC_CELLS)
+def test_logic_proof(proofs, name, corner, kind):
+    r = proofs[(name, corner, kind)]
+    assert r["steps"] > 0
+    assert not r["errors"], "\n".join(r["errors"])
+    assert r["worst_delay_s"] is not None and 0 < r["worst_delay_s"] < 5e-9, r
+    assert r["worst_level_V"] < holdstate.RAIL_TOL * 3.0, r
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", STATE_CELLS)
-def test_hold_state(proofs, name, corner):
-    r = proofs[(name, corner)]
-    assert r["steps"] > 0
-    assert not r["errors"], "\n".join(r["errors"])
+@pytest.mark.parametrize("name", DC_CELLS)
+def test_dc(extracted, name, corner):
+    r = dctest.check(cells.get(name), corner)
+    assert not r["errors"], r["errors"]
+
+
+def test_fault_tiehi_weak_driver_fails_dc(extracted, tmp_path):
+    """TIEHI's PMOS at L = 20 um (a resistive driver) in a copy of its R+C netlist:
+    H droops more than 1 % under the stated load."""
+    good = tools.BUILD / "pex" / "TIEHI" / "TIEHI_rc.spice"
+    bad = tmp_path / "TIEHI_rc.spice"
+    text = good.read_text()
+    lines = [ln.replace("l=0.45u", "l=20u") if " sg13_hv_pmos " in ln else ln for ln in text.splitlines()]
+    bad.write_text("\n".join(lines) + "\n")
+    assert bad.read_text() != text
+    r = dctest.check(cells.get("TIEHI"), "tt", dut=bad)
+    assert r["errors"], r
+
+
+def test_fault_fill_leak_path_fails_dc(tmp_path):
+    """A FILL_1 netlist with a 1 GOhm VDD-VSS path (tests/cases) draws 3.3 nA: caught."""
+    r = dctest.check(cells.get("FILL_1"), "tt", dut=tools.ROOT / "tests" / "cases" / "fill_1_leak.spice")
+    assert r["errors"] and "from VDD" in r["errors"][0], r
 
 
 @pytest.mark.parametrize("name", STATE_CELLS)
 def test_walk_covers_every_change_from_every_state(name):
     cell = cells.get(name)
     vec = holdstate.vectors(cell)
-    funcs = holdstate.state_functions(cell)
-    states = [(tuple(s[i] for i in vec.inputs), tuple(e[o] for o in vec.state_outputs))
+    funcs = holdstate.proof_functions(cell)
+    states = [(tuple(s[i] for i in vec.inputs), tuple(e[o] for o in vec.outputs))
               for s, e in zip(vec.steps, vec.expect)]
     assert None in states[0][1], "the walk starts with the output unknown"
     taken = set(zip(states, states[1:]))
@@ -39,7 +81,7 @@ def test_walk_covers_every_change_from_every_state(name):
             bits = list(s[0])
             bits[i] ^= 1
             vals = dict(zip(vec.inputs, bits))
-            q = tuple(verilog.next_state(funcs[o], vals, s[1][k]) for k, o in enumerate(vec.state_outputs))
+            q = tuple(verilog.next_state(funcs[o], vals, s[1][k]) for k, o in enumerate(vec.outputs))
             assert (s, (tuple(bits), q)) in taken, (s, vec.inputs[i])
 
 
@@ -66,22 +108,36 @@ def test_fault_asym_inputs_swapped():
         assert r["errors"], f"swapped A/B passed the hold-state proof at {r['corner']}"
 
 
-def test_fault_cvb_keeper_node_cut():
+def test_fault_asym_labels_swapped_fails_lvs(generated, tmp_path):
+    """C2_ASYM_INV with its A and B labels exchanged in a copy of the layout:
+    kit LVS against the table must fail (the unswapped copy matches: test_signoff)."""
+    from zicel import signoff
+    cell = cells.get("C2_ASYM_INV")
+    layout = signoff.tapped_layout(cell)
+    top = layout.cell(cell.name)
+    label = layout.layer(8, 25)
+    texts = {s.text.string: s for s in top.shapes(label).each() if s.is_text() and s.text.string in ("A", "B")}
+    assert set(texts) == {"A", "B"}, "C2_ASYM_INV needs one Metal1.text label each for A and B"
+    a, b = texts["A"].text, texts["B"].text
+    texts["A"].text = db.Text("B", a.trans)
+    texts["B"].text = db.Text("A", b.trans)
+    gds, cdl = tmp_path / f"{cell.name}.gds", tmp_path / f"{cell.name}.cdl"
+    layout.write(str(gds))
+    cdl.write_text(signoff.lvs_schematic(cell))
+    match, _why, _log = signoff.run_kit_lvs(gds, cdl, cell.name, tmp_path)
+    assert not match, "kit LVS matched C2_ASYM_INV with A and B swapped"
+
+
+def test_fault_cvb_keeper_node_cut(extracted, tmp_path):
     """The keeper's inner node (table key fault_node) cut in a copy of the layout:
-    kit LVS must fail against the table CDL and the hold-state proof must fail on
-    the extracted netlist; the intact layout's extraction passes (the control)."""
-    from zicel import gen, signoff
+    kit LVS must fail against the table CDL, and the logic proof must fail on the
+    cut layout's Magic R+C extraction (the intact extraction passes: test_logic_proof)."""
     cell = cells.get("C2_CVB_STD")
-    errors = gen.gen([cells.get("TAP"), cell], say=lambda *_: None)
-    assert not errors, errors
     assert cell.fault_node, "C2_CVB_STD.yaml needs `fault_node: <keeper inner net>`"
     assert cell.fault_node in cell.nets, f"fault_node {cell.fault_node} is no net of the table"
-    ok = signoff.lvs_cell(cell)
-    assert ok["match"], ok["why"]
-    intact = tools.build("lvs", cell.name) / f"{cell.name}_extracted.cir"
-    match, cut = holdstate.fault_lvs(cell, cell.fault_node, tools.build("fault", cell.name, ".keep").parent)
+    match = holdstate.fault_lvs(cell, cell.fault_node, tmp_path / "lvs")
     assert not match, f"LVS matched with {cell.fault_node} cut"
-    for r in holdstate.run_all([cell], CORNERS, netlist_file=intact, tag="_intact"):
-        assert not r["errors"], "\n".join(r["errors"])
-    for r in holdstate.run_all([cell], CORNERS, netlist_file=cut, tag="_cut"):
-        assert r["errors"], f"cut {cell.fault_node} passed the hold-state proof at {r['corner']}"
+    files = pex.extract(holdstate.cut_layout(cell, cell.fault_node), cell.name, tmp_path / "pex")
+    pex.set_ports(files["rc"], cell.name, netlist.ports(cell))
+    for r in holdstate.run_all([cell], CORNERS, netlist_file=files["rc"], tag="_cut"):
+        assert r["errors"], f"cut {cell.fault_node} passed the logic proof at {r['corner']}"

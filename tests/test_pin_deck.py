@@ -67,17 +67,22 @@ def rules(res, pin=None):
 
 # --- generated cells ----------------------------------------------------------------
 
+@pytest.fixture(scope="module")
+def all_pins(build):
+    """`zicel pins all` once (parallel runs of the deck): error lines and printed lines."""
+    lines = []
+    errors = pins.pins([cells.get(n) for n in ALL], say=lines.append)
+    return errors, lines
+
+
 @pytest.mark.parametrize("name", ALL)
-def test_generated_cell_passes(build, name):
+def test_generated_cell_passes(build, all_pins, name):
     root, errs = build
     assert not errs[name], errs[name]
     cell = cells.get(name)
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(tools, "BUILD", root)
-        lines = []
-        errors = pins.pins([cell], say=lines.append)
-        res = json.loads((root / "signoff" / "pins" / f"{name}.json").read_text())
-    assert errors == [], "\n".join(errors)
+    errors, lines = all_pins
+    res = json.loads((root / "signoff" / "pins" / f"{name}.json").read_text())
+    assert [e for e in errors if e.startswith(f"{name}:")] == []
     assert res["pass"]
     assert {p["pin"] for p in res["pins"]} == set(cell.pins)
     for p in res["pins"]:
@@ -86,9 +91,13 @@ def test_generated_cell_passes(build, name):
             kx = (s["x"] - T.m2_offset) / T.m2_pitch
             ky = (s["y"] - T.m1_offset) / T.m1_pitch
             assert abs(kx - round(kx)) < 1e-6 and abs(ky - round(ky)) < 1e-6
-    if not cell.pins:
-        assert "no signal pins" in lines[0]
-    assert lines[-1].startswith("pins: 1/1 cells pass")
+    line = next(ln for ln in lines if ln.split()[0] == name)
+    assert ("no signal pins" in line) == (not cell.pins), line
+
+
+def test_all_cells_summary(all_pins):
+    errors, lines = all_pins
+    assert errors == [] and lines[-1].startswith(f"pins: {len(ALL)}/{len(ALL)} cells pass")
 
 
 # --- damaged INV_1 ------------------------------------------------------------------

@@ -62,16 +62,16 @@ def test_cell_logic(name):
     if verilog.is_state_holding(cell):
         vec = holdstate.vectors(cell)
         got = holdstate.verilog_run(cell, vec, verilog.VERILOG)
-        for o in vec.state_outputs:
+        for o in vec.outputs:
             first = vec.first_defined(o)
             assert first > 0 and all(v == "x" for v in got[o][:first]), (o, got[o])
             for k in range(first, len(vec.steps)):
                 assert got[o][k] == str(vec.expect[k][o]), (o, k, vec.describe(k))
         # every set and every reset vector, and holds entered from both states
-        seen = {(tuple(s.values()), e[o]) for s, e in zip(vec.steps, vec.expect) for o in vec.state_outputs}
+        seen = {(tuple(s.values()), e[o]) for s, e in zip(vec.steps, vec.expect) for o in vec.outputs}
         for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
             vals = dict(zip(cell.inputs, bits))
-            for o in vec.state_outputs:
+            for o in vec.outputs:
                 f = funcs[o]
                 if verilog.evaluate(f.reset, vals):
                     assert (bits, 0) in seen

@@ -102,17 +102,54 @@ def _verilog(a):
     return 0
 
 
-@command("hold", "hold-state proof: every C-element in ngspice (table netlist) against its Verilog model",
-         [CELL_ARG, CORNER_ARG])
+@command("hold", "logic proof: every cell with logic in ngspice against its Verilog model, on the table"
+         " netlist or (--extracted) the Magic R+C netlist, where ties/taps/fills get a DC test",
+         [CELL_ARG, CORNER_ARG, (("--extracted",), {"action": "store_true",
+                                                     "help": "use build/pex/CELL/CELL_rc.spice (zicel pex first)"})])
 def _hold(a):
     from .holdstate import holdstate_cmd
-    return finish(holdstate_cmd(cells.select(a.cell), a.corner), "hold")
+    return finish(holdstate_cmd(cells.select(a.cell), a.corner, "rc" if a.extracted else "table"), "hold")
 
 
-@command("report", "write reports/signoff.md from the per-cell results in build/signoff")
+@command("lib", "characterise every cell (Magic R+C, ngspice) -> lib/zicel_hv_<corner>.lib",
+         [(("--corner",), {"required": True, "help": "tt | ss | ff"})])
+def _lib(a):
+    from .liberty import write_lib, write_report
+    write_lib(a.corner)
+    print(f"lib: report {write_report()}")
+    return 0
+
+
+@command("sta", "OpenSTA reads each committed Liberty with a Muller ring; any unexpected warning fails")
+def _sta(a):
+    from .liberty import sta
+    return finish(sta(), "sta")
+
+
+@command("tau", "metastability: balance by bisection on the R+C netlist, tau, g_tv, v_e, t_w, MTBF of eq. (1), "
+         "each printed with a one-line explanation; 'all' writes reports/tau.md",
+         [(("cell",), {"help": "a C-element, sg13g2_dlhq_1 (the kit latch: tt 1.2 V, ss 1.08 V 125 C), or 'all' "
+                               "(every C-element and the kit latch -> reports/tau.md)"}),
+          (("--corner",), {"help": "tt | ss | ff, or a list tt,ss (default: tt; for 'all': tt,ss)"})])
+def _tau(a):
+    from .tau import tau_cmd
+    corners = (a.corner or ("tt,ss" if a.cell == "all" else "tt")).split(",")
+    return finish(tau_cmd(a.cell, corners), "tau")
+
+
+@command("block", "place and route blocks/NAME with OpenROAD, kit DRC/LVS, pin deck, STA, simulations",
+         [(("name",), {"help": "a folder of blocks/, e.g. muller8"})])
+def _block(a):
+    from .block import block
+    return finish(block(a.name), "block")
+
+
+@command("report", "write reports/signoff.md and reports/pex.md from the per-cell results in build/signoff")
 def _report(a):
+    from .pex import write_report
     from .signoff import report
     print(report())
+    print(f"report: {write_report()}")
     return 0
 
 

@@ -58,7 +58,7 @@ FANOUT = 4
 class Vectors:
     cell: str
     inputs: list[str]
-    state_outputs: list[str]
+    outputs: list[str]
     steps: list[dict] = field(default_factory=list)      # input -> 0/1
     expect: list[dict] = field(default_factory=list)     # state output -> 0/1/None
 
@@ -72,16 +72,20 @@ class Vectors:
         return " ".join(f"{i}={self.steps[k][i]}" for i in self.inputs)
 
 
-def state_functions(cell: Cell) -> dict:
-    f = {p: s for p, s in verilog.functions(cell).items() if isinstance(s, verilog.State)}
-    if not f:
-        raise ZicelError(f"{cell.name}: no state-holding output in its logic; the hold-state proof is for C-elements")
-    return f
+def proof_functions(cell: Cell) -> dict:
+    """Output -> verilog.State: a state-holding output as its table gives it, a
+    combinational output f as set = f, reset = !f (so it never holds), which
+    lets one walk cover inverters, buffers and C-elements alike."""
+    if not cell.inputs or not cell.outputs:
+        raise ZicelError(f"{cell.name}: no inputs or no outputs; the logic proof is for cells with logic"
+                         " (ties, taps and fills get the DC test: zicel.dctest)")
+    return {p: f if isinstance(f, verilog.State) else verilog.State(f"({f})", f"!({f})")
+            for p, f in verilog.functions(cell).items()}
 
 
 def vectors(cell: Cell) -> Vectors:
     """The covering walk described in the module docstring."""
-    funcs = state_functions(cell)
+    funcs = proof_functions(cell)
     ins = cell.inputs
     outs = sorted(funcs)
     n = len(ins)
@@ -181,7 +185,7 @@ def x_form(text: str) -> str:
     ad, ps, pd, trise, rfmode ...), lower-cased; net names are sanitised."""
     out = []
     for line in _join_continuations(text):
-        s = line.strip()
+        s = re.sub(r"\s\$\s.*$", "", line).strip()   # inline comment (Magic: "$ **FLOATING")
         if not s or s.startswith("*"):
             out.append(line)
             continue
@@ -261,28 +265,49 @@ def deck(cell: Cell, vec: Vectors, corner: spice.Corner, dut_text: str | None = 
     tstop = len(vec.steps) * STEP
     # ngspice's max step defaults to tstep: give both (edges are PWL breakpoints)
     lines.append(f".tran {STEP / 200:.3e} {tstop:.6e} 0 {STEP / 20:.3e}")
-    for o in vec.state_outputs:
+    for o in vec.outputs:
         for k in range(len(vec.steps)):
             lines.append(f".meas tran q{o}_{k}_s find v({o}) at={k * STEP + SETTLE:.6e}")
             lines.append(f".meas tran q{o}_{k}_e find v({o}) at={(k + 1) * STEP - 1e-9:.6e}")
+        for k, pin, out_rise in output_edges(vec, o):
+            e_in = "rise" if vec.steps[k][pin] else "fall"
+            e_out = "rise" if out_rise else "fall"
+            mid = base + corner.vdd / 2
+            lines.append(f".meas tran d{o}_{k} trig v({pin}) val={mid:g} td={k * STEP:.6e} {e_in}=1"
+                         f" targ v({o}) val={mid:g} td={k * STEP:.6e} {e_out}=1")
     return "\n".join(lines) + "\n"
+
+
+def output_edges(vec: Vectors, out: str) -> list[tuple[int, str, bool]]:
+    """(step, input that changed, output rises) for every step at which OUT
+    switches from a defined value: the delays measured on the bench."""
+    edges = []
+    for k in range(1, len(vec.steps)):
+        before, after = vec.expect[k - 1][out], vec.expect[k][out]
+        if before is not None and after != before:
+            pin = next(i for i in vec.inputs if vec.steps[k][i] != vec.steps[k - 1][i])
+            edges.append((k, pin, after == 1))
+    return edges
 
 
 def spice_run(cell: Cell, corner_name: str, vec: Vectors, dut_text: str | None = None,
               pin_map: dict | None = None, tag: str = "", leak_to: str = "VSS") -> dict:
-    """-> {out: [(v_settled, v_end), ...]} per step, volts above VSS."""
+    """-> {out: [(v_settled, v_end), ...]} per step, volts above VSS, and
+    {'delay': {out: {step: seconds}}} (input at the DUT pin -> output, both 50 %)."""
     c = spice.corner(corner_name)
     folder = spice.workdir("holdstate", f"{cell.name}{tag}_{c.name}")
     name = f"hold_{cell.name}{tag}_{c.name}_leak{leak_to}"
     meas = spice.run(deck(cell, vec, c, dut_text, pin_map, leak_to), name, folder, timeout=900)
     off = c.vdd if leak_to == "VDD" else 0.0
     out = {}
-    for o in vec.state_outputs:
+    for o in vec.outputs:
         vals = []
         for k in range(len(vec.steps)):
             vs, ve = (meas.get(f"q{o}_{k}_{x}".lower()) for x in "se")
             vals.append((None if vs is None else vs + off, None if ve is None else ve + off))
         out[o] = vals
+    out["delay"] = {o: {k: meas.get(f"d{o}_{k}".lower()) for k, _, _ in output_edges(vec, o)}
+                    for o in vec.outputs}
     return out
 
 
@@ -376,8 +401,8 @@ def check(cell: Cell, corner_name: str, netlist_file: Path | str | None = None,
         sp = spice_run(cell, c.name, vec, dut, pin_map, tag, leak_to)
     except ZicelError as e:
         return {"cell": cell.name, "corner": c.name, "leak_to": leak_to, "steps": len(vec.steps),
-                "errors": [str(e)]}
-    for o in vec.state_outputs:
+                "errors": [str(e)], "worst_level_V": None, "worst_delay_s": None}
+    for o in vec.outputs:
         first = vec.first_defined(o)
         for k in range(len(vec.steps)):
             exp, vv = vec.expect[k][o], vlog[o][k]
@@ -395,20 +420,41 @@ def check(cell: Cell, corner_name: str, netlist_file: Path | str | None = None,
                     got = "no sample" if v is None else f"{v:.3f} V"
                     errors.append(f"{where}: SPICE {label} {got}, table says {exp} "
                                   f"(within {RAIL_TOL:.0%} of a rail)")
-    return {"cell": cell.name, "corner": c.name, "leak_to": leak_to, "steps": len(vec.steps), "errors": errors}
+    worst_level = max((abs(v - exp * c.vdd) for o in vec.outputs
+                       for k, (exp, samples) in enumerate(zip((e[o] for e in vec.expect), sp[o]))
+                       if k >= vec.first_defined(o) for v in samples if v is not None), default=None)
+    delays = [d for o in vec.outputs for d in sp["delay"][o].values()]
+    if None in delays:
+        errors.append(f"{cell.name} {c.name} leak->{leak_to}: an output edge without a delay measurement")
+    return {"cell": cell.name, "corner": c.name, "leak_to": leak_to, "steps": len(vec.steps), "errors": errors,
+            "worst_level_V": worst_level, "worst_delay_s": max((d for d in delays if d is not None), default=None)}
 
 
-def state_cells() -> list[Cell]:
-    return [c for c in (cells_mod.get(n) for n in cells_mod.names()) if verilog.is_state_holding(c)]
+def logic_cells() -> list[Cell]:
+    """Cells with inputs and outputs: inverters, buffers, C-elements."""
+    return [c for c in (cells_mod.get(n) for n in cells_mod.names()) if c.inputs and c.outputs]
 
 
 LEAKS = ("VSS", "VDD")
+NETLISTS = ("table", "rc")   # the table's schematic; Magic's R+C extraction (zicel pex)
+
+
+def rc_netlist(cell: Cell) -> Path:
+    path = tools.BUILD / "pex" / cell.name / f"{cell.name}_rc.spice"
+    if not path.exists():
+        raise ZicelError(f"{path} missing: run zicel pex {cell.name}")
+    return path
 
 
 def run_all(cell_list: list[Cell], corners: list[str], netlist_file=None, pin_map=None,
-            tag: str = "") -> list[dict]:
+            tag: str = "", netlist_kind: str = "table", say=lambda *_: None) -> list[dict]:
     """Every cell x corner x leakage direction in parallel (one ngspice thread each);
-    -> one result per cell x corner, errors of both directions merged."""
+    -> one result per cell x corner, errors of both directions merged, worst level
+    and delay of both. NETLIST_KIND 'rc' takes each cell's Magic R+C netlist;
+    NETLIST_FILE (one cell) any other netlist of it."""
+    if netlist_kind not in NETLISTS:
+        raise ZicelError(f"unknown netlist {netlist_kind!r}; use one of {', '.join(NETLISTS)}")
+    files = {c.name: netlist_file or (rc_netlist(c) if netlist_kind == "rc" else None) for c in cell_list}
     model = model_file(cell_list)
     prepared = {}
     for cell in cell_list:
@@ -419,33 +465,49 @@ def run_all(cell_list: list[Cell], corners: list[str], netlist_file=None, pin_ma
     def one(job):
         cell, cn, lk = job
         vec, vl = prepared[cell.name]
-        return check(cell, cn, netlist_file, pin_map, tag, vec, vl, lk)
+        return check(cell, cn, files[cell.name], pin_map, tag or f"_{netlist_kind}", vec, vl, lk)
+
+    def progress(job, r):
+        say(f"  {r['cell']:14s} {r['corner']} {netlist_kind:5s} leak->{r['leak_to']} {r['steps']:3d} steps "
+            + ("pass" if not r["errors"] else "FAIL " + r["errors"][0]))
 
     merged: dict = {}
-    for r in tools.parallel(one, jobs):
+    for r in tools.parallel(one, jobs, progress):
         m = merged.setdefault((r["cell"], r["corner"]), {"cell": r["cell"], "corner": r["corner"],
-                                                          "steps": r["steps"], "errors": []})
+                                                          "netlist": netlist_kind, "steps": r["steps"],
+                                                          "errors": [], "worst_level_V": None,
+                                                          "worst_delay_s": None})
         m["errors"] += r["errors"]
+        for k in ("worst_level_V", "worst_delay_s"):
+            m[k] = max((v for v in (m[k], r[k]) if v is not None), default=None)
     return list(merged.values())
 
 
-def holdstate_cmd(cell_list: list[Cell], corner: str, netlist_file=None, say=print) -> list[str]:
-    """`zicel hold CELL|all --corner tt|ss [--netlist FILE]`: the proof for every
-    state-holding cell given (NETLIST_FILE: another netlist of the one cell given,
-    e.g. build/lvs/CELL/CELL_extracted.cir)."""
+def result_path(netlist_kind: str, corner: str, cell: str) -> Path:
+    return tools.build("signoff", "hold", netlist_kind, corner, f"{cell}.json")
+
+
+def holdstate_cmd(cell_list: list[Cell], corner: str, netlist_kind: str = "table", say=print) -> list[str]:
+    """`zicel hold CELL|all --corner tt|ss [--extracted]`: the proof for every
+    cell with logic given, on its table netlist or (--extracted) on its Magic R+C
+    netlist; with --extracted the logic-free cells get their DC test. Results
+    in build/signoff/hold/NETLIST/CORNER/CELL.json."""
+    import json
+
+    from . import dctest
     spice.corner(corner)
-    targets = [c for c in cell_list if verilog.is_state_holding(c)]
-    if not targets:
-        raise ZicelError("no state-holding cell among those given (hold-state is for C-elements)")
-    if netlist_file is not None and len(targets) != 1:
-        raise ZicelError("--netlist needs exactly one cell")
+    targets = [c for c in cell_list if c.inputs and c.outputs]
+    dc = [c for c in cell_list if c not in targets] if netlist_kind == "rc" else []
+    if not targets and not dc:
+        raise ZicelError("no cell with logic among those given (the DC tests of ties, taps and fills"
+                         " run with --extracted)")
+    results = run_all(targets, [corner], netlist_kind=netlist_kind, say=say) if targets else []
+    results += dctest.run_all(dc, corner, say=say)
     errors = []
-    for res in run_all(targets, [corner], netlist_file, tag="_file" if netlist_file else ""):
-        ok = not res["errors"]
-        say(f"  {res['cell']:14s} {res['corner']} {res['steps']:3d} steps "
-            f"{'pass' if ok else 'FAIL ' + res['errors'][0]}")
+    for res in results:
+        tools.write_atomic(result_path(netlist_kind, corner, res["cell"]), json.dumps(res, indent=1))
         errors += res["errors"]
-    say(f"hold: {len(targets)} cells at {corner}, {len(errors)} mismatches")
+    say(f"hold: {len(results)} cells at {corner} ({netlist_kind} netlists), {len(errors)} errors")
     return errors
 
 
@@ -486,8 +548,9 @@ def cut_layout(cell: Cell, net: str):
     return layout
 
 
-def fault_lvs(cell: Cell, net: str, run_dir: Path) -> tuple[bool, Path]:
-    """Kit LVS of the cut layout against the table CDL -> (netlists match, extracted netlist)."""
+def fault_lvs(cell: Cell, net: str, run_dir: Path) -> bool:
+    """Kit LVS of the cut layout against the table CDL -> netlists match (the
+    deck must have extracted the layout: a crashed run is an error, not a mismatch)."""
     from . import signoff
 
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -502,4 +565,4 @@ def fault_lvs(cell: Cell, net: str, run_dir: Path) -> tuple[bool, Path]:
     ext = run_dir / f"{cell.name}_extracted.cir"
     if not ext.exists():
         raise ZicelError(f"{cell.name}: the kit LVS wrote no {ext.name}; see {run_dir / 'run.log'}")
-    return match, ext
+    return match

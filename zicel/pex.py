@@ -33,7 +33,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import netlist, signoff, spice, tools
-from .cells import Cell, get
+from .cells import Cell, get, names
 from .errors import ZicelError
 
 TEMPLATE = tools.ROOT / "magic" / "extract.tcl"
@@ -234,3 +234,75 @@ def pex(cells: list[Cell], corner: str = "tt", say=print) -> list[str]:
     say(f"pex: {len(cells) - len(errors)}/{len(cells)} cells extracted, netgen matches"
         f" (Magic R+C, corner {corner} recorded) -> {tools.BUILD / 'pex'}")
     return errors
+
+
+# --- reports/pex.md ------------------------------------------------------------------------
+REPORT_CORNERS = ("tt", "ss")
+
+
+def _json(*parts: str) -> dict | None:
+    p = tools.BUILD.joinpath("signoff", *parts)
+    return json.loads(p.read_text()) if p.exists() else None
+
+
+def write_report() -> Path:
+    """reports/pex.md from build/signoff/pex (extraction) and build/signoff/hold
+    (the logic proof on table and R+C netlists, the DC tests); missing results
+    show as 'not run'."""
+    from . import dctest, holdstate
+
+    def ps(x):
+        return "-" if x is None else f"{x * 1e12:.0f}"
+
+    L = ["# Post-layout: extraction, logic proof and DC tests", "",
+         "Regenerate: `zicel gen all && zicel pex all && zicel hold all --corner tt --extracted &&"
+         " zicel hold all --corner ss --extracted && zicel hold all --corner tt && zicel hold all --corner ss"
+         " && zicel report`.", "",
+         "- Extraction: Magic with the kit's magicrc, each cell between two TAPs: devices (netgen against the"
+         " table's X-form netlist), C (`ext2spice cthresh 0`), R+C (`extresist all`, `rthresh 0`).",
+         "- Logic proof (`zicel hold`, zicel/holdstate.py): every single-input change from every reachable"
+         " state, each input driven from a 100 ps PWL edge through two INV_1, outputs loaded by four INV_1"
+         f" (FO4), {holdstate.STEP * 1e9:g} ns per vector with every node shunted by"
+         f" {holdstate.RSHUNT / 1e6:g} MOhm to one rail, then to the other (leakage stress); output within"
+         f" {holdstate.RAIL_TOL:.0%} of the expected rail {holdstate.SETTLE * 1e9:g} ns after each vector and at"
+         " its end, and equal to the Verilog model (iverilog) at every step.",
+         "- Worst level: the largest distance of any output sample from its expected rail (mV), over both"
+         " leakage directions. Worst delay: the largest input (DUT pin, 50 %) to output (50 %) delay of any"
+         " output edge of the walk on the bench (ps).",
+         f"- DC tests (zicel/dctest.py): TIEHI's H / TIELO's L within {dctest.TIE_TOL:.0%} of the rail while"
+         f" sourcing / sinking {dctest.TIE_CURRENT * 1e6:g} uA; TAP and FILL: VDD current at most"
+         f" {dctest.LEAK_MAX * 1e9:g} nA (VDD-VSS resistance at least VDD / {dctest.LEAK_MAX * 1e9:g} nA).", "",
+         "## Extraction", "",
+         "| cell | netgen | devices | nets | R | C total (fF) |", "|---|---|---|---|---|---|"]
+    for name in names():
+        r = _json("pex", f"{name}.json")
+        if r is None:
+            L.append(f"| {name} | not run | | | | |")
+            continue
+        L.append(f"| {name} | {'match' if r['netgen_match'] else 'FAIL'} | {r.get('devices', '-')} |"
+                 f" {r.get('nets', '-')} | {r.get('r_count', '-')} | {r.get('c_total_fF', '-')} |")
+    for corner in REPORT_CORNERS:
+        c = spice.corner(corner)
+        L += ["", f"## Corner {corner} ({c.section}, {c.vdd:g} V, {c.temp:g} C)", "",
+              "| cell | steps | table: worst level (mV) | table: worst delay (ps) | R+C: worst level (mV) |"
+              " R+C: worst delay (ps) | result |", "|---|---|---|---|---|---|---|"]
+        for name in names():
+            t, x = _json("hold", "table", corner, f"{name}.json"), _json("hold", "rc", corner, f"{name}.json")
+            if x is not None and "levels" in x:          # a DC test
+                what = "; ".join(f"{p} {v:.4f} V" for p, v in x["levels"].items() if v is not None) or \
+                    f"I(VDD) {abs(x['i_vdd_A']):.2g} A"
+                L.append(f"| {name} | DC | | | {what} | | {'pass' if not x['errors'] else 'FAIL'} |")
+                continue
+
+            def cols(r):
+                if r is None:
+                    return "not run", "not run"
+                lv = "-" if r["worst_level_V"] is None else f"{r['worst_level_V'] * 1e3:.1f}"
+                return lv, ps(r["worst_delay_s"])
+            ok = [r for r in (t, x) if r is not None]
+            verdict = "not run" if len(ok) < 2 else ("pass" if not any(r["errors"] for r in ok) else "FAIL")
+            steps = (x or t or {}).get("steps", "-")
+            L.append(f"| {name} | {steps} | {' | '.join(cols(t))} | {' | '.join(cols(x))} | {verdict} |")
+    path = tools.REPORTS / "pex.md"
+    tools.write_atomic(path, "\n".join(L) + "\n")
+    return path

@@ -53,8 +53,8 @@ def workdir(*parts: str) -> Path:
     init = tools.kit() / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.exists():
         raise ZicelError(f"{init} missing: the kit's ngspice setup loads the OSDI models")
-    if not (d / ".spiceinit").exists():
-        shutil.copyfile(init, d / ".spiceinit")
+    if not (d / ".spiceinit").exists():  # atomic: parallel runs share a folder
+        tools.write_atomic(d / ".spiceinit", init.read_text())
     return d
 
 
@@ -68,7 +68,6 @@ def run(deck: str, name: str, folder: Path, timeout: int = 1800) -> dict[str, fl
     path = folder / f"{name}.sp"
     path.write_text(deck.rstrip() + "\n.end\n")
     env = tools.kit_env()
-    env["OMP_NUM_THREADS"] = "1"
     log = folder / f"{name}.log"
     with open(log, "w") as fh:
         p = subprocess.run([shutil.which("ngspice"), "-b", path.name], cwd=folder, env=env,

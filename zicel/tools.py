@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -38,6 +39,10 @@ def kit_env() -> dict:
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"   # the shell may preset sky130A: ngspice then loads no OSDI models
     env["KLAYOUT_PATH"] = str(kit() / "libs.tech" / "klayout")
+    # ngspice links libgomp: its idle threads spin by default, and two spinning
+    # ngspice on two cores ran 18x slower than with passive waiting (measured)
+    env["OMP_NUM_THREADS"] = "1"
+    env["OMP_WAIT_POLICY"] = "PASSIVE"
     return env
 
 
@@ -68,13 +73,15 @@ def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: int = 1800)
 
 def write_atomic(path: Path, text: str) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".tmp")
+    tmp = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")  # one per writer
     tmp.write_text(text)
     tmp.replace(path)
 
 
 def jobs() -> int:
-    return max(1, min(os.cpu_count() or 1, int(os.environ.get("ZICEL_JOBS", "0")) or os.cpu_count() or 1))
+    """ZICEL_JOBS, at most the cores this process may run on (taskset, cgroup cpusets)."""
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(cores, int(os.environ.get("ZICEL_JOBS", "0")) or cores))
 
 
 def parallel(fn, items, progress=None):
