@@ -1,0 +1,192 @@
+"""Liberty (zicel/liberty.py): regeneration equals the committed libs, one arc
+per cell re-simulated off-grid within 10 %, a damaged delay is caught,
+OpenSTA reads every lib with the Muller ring; plus the logic-derived parts
+(statetable, arcs) on their own, without simulation."""
+import math
+import re
+
+import pytest
+
+from zicel import cells, liberty
+from zicel.cells import Cell
+
+CORNERS = list(liberty.CORNERS)
+SEED = 5
+
+
+# --- no simulation ------------------------------------------------------------------
+def test_statetable_from_set_reset():
+    lg = liberty.Logic(cells.get("C2_CMA_INV"))
+    assert liberty.statetable(lg, "Q") == ("A B", ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"])
+
+
+def test_three_input_statetable_and_arcs():
+    c = Cell(name="C3", kind="core", pins={"A": "input", "B": "input", "C": "input", "Q": "output"},
+             logic={"Q": {"set": "A & B & C", "reset": "!A & !B & !C"}})
+    lg = liberty.Logic(c)
+    ins, rows = liberty.statetable(lg, "Q")
+    assert ins == "A B C" and len(rows) == 8
+    assert rows[0] == "L L L : - : L" and rows[-1] == "H H H : - : H"
+    assert all(r.endswith(": N") for r in rows[1:-1])
+    arcs = {a.key: a for a in lg.arcs()}
+    assert set(arcs) == {f"{p}{e}_Q{e}" for p in "ABC" for e in "rf"}
+    a = arcs["Ar_Qr"]                        # A rising sets Q with B, C already high
+    assert a.pre.vec == (0, 1, 1) and a.pre.qs == (0,)
+    assert all(lg.sense(p, "Q") == "positive_unate" for p in "ABC")
+
+
+def test_asymmetric_cell_has_no_b_fall_arc():
+    keys = {a.key for a in liberty.Logic(cells.get("C2_ASYM_INV")).arcs()}
+    assert "Br_Qr" in keys and not any(k.startswith("Bf") for k in keys)
+
+
+def test_reset_arcs():
+    lg = liberty.Logic(cells.get("C2_RSTN_INV"))
+    keys = {a.key for a in lg.arcs()}
+    assert {"RNf_Qf", "RNr_Qr"} <= keys and lg.sense("RN", "Q") == "positive_unate"
+
+
+def test_number_format():
+    assert [liberty.num(x) for x in (0.0, 1.0, 0.123456, 1.23456e-5, -0.0, 2.0, 123456.7)] == \
+        ["0", "1", "0.12346", "0.000012346", "0", "2", "123460"]
+
+
+def test_bilinear_on_grid_and_between():
+    i1, i2, rows = [1.0, 2.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 4.0]]
+    assert liberty.bilinear(i1, i2, rows, 1.0, 10.0) == 1.0
+    assert math.isclose(liberty.bilinear(i1, i2, rows, 1.5, 15.0), 2.5)
+
+
+# --- simulation ------------------------------------------------------------------------
+@pytest.fixture(scope="session")
+def regenerated(tmp_path_factory):
+    d = tmp_path_factory.mktemp("lib")
+    return {c: liberty.write_lib(c, out=d / liberty.lib_path(c).name, say=lambda *_: None) for c in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_lib_equals_regenerated(regenerated, corner):
+    committed = liberty.lib_path(corner)
+    assert committed.exists(), f"{committed} missing: zicel lib --corner {corner}"
+    assert regenerated[corner].read_text() == committed.read_text(), \
+        f"{committed.name} differs from a regeneration ({regenerated[corner]}): rerun zicel lib --corner {corner}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_resim_within_tolerance(regenerated, corner):
+    errors = liberty.resim_check(corner, SEED, lib=regenerated[corner], say=lambda *_: None)
+    assert not errors, errors
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_capacitance_methods_agree(regenerated, corner):
+    errors = liberty.pincap_errors(corner)
+    assert not errors, errors
+
+
+def cell_blocks(text: str) -> dict:
+    return {m.group(1): m.group(2) for m in re.finditer(r"^  cell \((\w+)\) \{\n(.*?)^  \}\n", text, re.S | re.M)}
+
+
+def pin_blocks(cell_text: str) -> dict:
+    return {m.group(1): m.group(2) for m in re.finditer(r"^    pin \((\w+)\) \{\n(.*?)^    \}\n", cell_text, re.S | re.M)}
+
+
+def test_lib_content(regenerated):
+    """What the issue asks of every cell, read back from a written lib."""
+    text = regenerated["tt"].read_text()
+    blocks = cell_blocks(text)
+    assert set(blocks) == set(cells.names())
+    assert len(re.findall(r"index_1 \(\"([^\"]*)\"\)", text)[0].split(",")) >= 7
+    lef = {m.group(1): float(m.group(2)) * float(m.group(3)) for m in re.finditer(
+        r"^MACRO (\w+)\n.*?^  SIZE ([0-9.]+) BY ([0-9.]+) ;", (liberty.tools.ROOT / "lef" / "zicel_hv.lef").read_text(),
+        re.S | re.M)}
+    problems = []
+    for name, body in blocks.items():
+        cell = cells.get(name)
+        lg = liberty.Logic(cell)
+        area = float(re.search(r"area : ([0-9.]+);", body).group(1))
+        if abs(area - lef[name]) > 1e-3 * lef[name]:
+            problems.append(f"{name}: area {area} != LEF SIZE {lef[name]:.4f}")
+        pins = pin_blocks(body)
+        for p in cell.inputs:
+            if not re.search(r"\bcapacitance : [0-9.]+;", pins[p]):
+                problems.append(f"{name}.{p}: no capacitance")
+        for p in cell.outputs:
+            if "max_capacitance" not in pins[p] or "max_transition" not in pins[p]:
+                problems.append(f"{name}.{p}: no max_capacitance / max_transition")
+            arcs = [a for a in lg.arcs() if a.out == p]
+            for rel in {a.pin for a in arcs}:
+                t = re.search(rf'timing \(\) \{{\n\s*related_pin : "{rel}";(.*?)\n      \}}', pins[p], re.S)
+                kinds = {f"cell_{'rise' if a.out_rise else 'fall'}" for a in arcs if a.pin == rel}
+                if not t or any(k not in t.group(1) for k in kinds):
+                    problems.append(f"{name} {rel}->{p}: missing {kinds}")
+                ip = re.search(rf'internal_power \(\) \{{\n\s*related_pin : "{rel}";(.*?)\n      \}}', pins[p], re.S)
+                if not ip or any(k.replace("cell_", "") + "_power" not in ip.group(1) for k in kinds):
+                    problems.append(f"{name} {rel}->{p}: internal_power missing")
+        if cell.devices and lg.inputs:
+            n = len(re.findall(r"leakage_power \(\)", body))
+            if n != len(lg.reachable()):
+                problems.append(f"{name}: {n} leakage_power groups, {len(lg.reachable())} reachable states")
+        if lg.state_outs:
+            q = pins["Q"]
+            if 'function : "IQ"' not in q or 'internal_node : "IQ"' not in q:
+                problems.append(f"{name}: Q lacks function / internal_node IQ")
+            senses = re.findall(r'related_pin : "(\w+)";\n\s*timing_sense : (\w+);', q)
+            if {r for r, _ in senses} != set(cell.inputs) or {s for _, s in senses} != {"positive_unate"}:
+                problems.append(f"{name}: arcs {senses}, want positive_unate from every input")
+    symmetric = [n for n in blocks if n.startswith("C2_") and n not in ("C2_ASYM_INV", "C2_RSTN_INV")]
+    assert len(symmetric) == 10, symmetric
+    for name in symmetric:
+        rows = re.search(r'table : "(.*?)";', blocks[name], re.S).group(1)
+        rows = [r.strip(" \\\n") for r in rows.split(",")]
+        assert rows == ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"], (name, rows)
+    asym = pin_blocks(blocks["C2_ASYM_INV"])["Q"]
+    b_timing = re.search(r'related_pin : "B";.*?\n      \}', asym, re.S).group(0)
+    assert "cell_rise" in b_timing and "cell_fall" not in b_timing
+    assert 'related_pin : "RN"' in pin_blocks(blocks["C2_RSTN_INV"])["Q"]
+    assert not problems, problems
+
+
+def damage(text: str, cell: str, rel: str, kind: str, at: tuple | None) -> str:
+    """Halve the table KIND of CELL's timing arc from REL: the entry nearest AT
+    (slew, load), or the whole table if AT is None."""
+    cm = re.search(rf"^  cell \({cell}\) \{{\n.*?^  \}}\n", text, re.S | re.M)
+    tm = re.search(rf'timing \(\) \{{\n\s*related_pin : "{rel}";.*?\n      \}}\n', cm.group(0), re.S)
+    km = re.search(rf"{kind} \((\w+)\) \{{\s*values \( \\\n(.*?)\);", tm.group(0), re.S)
+    rows = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', km.group(2))]
+    if at is None:
+        rows = [[v / 2 for v in r] for r in rows]
+    else:
+        i = min(range(len(liberty.SLEWS)), key=lambda k: abs(math.log(liberty.SLEWS[k] / at[0])))
+        lds = liberty.loads(cells.get(cell))
+        j = min(range(len(lds)), key=lambda k: abs(math.log(lds[k] / at[1])))
+        rows[i][j] /= 2
+    new_vals = km.group(2)
+    for old, new in zip(re.findall(r'"[^"]*"', km.group(2)), rows):
+        new_vals = new_vals.replace(old, liberty.nums(new), 1)
+    table = km.group(0).replace(km.group(2), new_vals)
+    timing = tm.group(0).replace(km.group(0), table)
+    cell_txt = cm.group(0).replace(tm.group(0), timing)
+    out = text.replace(cm.group(0), cell_txt)
+    assert out != text
+    return out
+
+
+@pytest.mark.parametrize("whole", [True, False], ids=["table", "nearest_entry"])
+def test_halved_delay_is_caught(regenerated, tmp_path, whole):
+    corner, name = "tt", "C2_CMA_INV"
+    key, s, l = liberty.resim_points(corner, SEED)[name]
+    a = next(a for a in liberty.Logic(cells.get(name)).arcs() if a.key == key)
+    kind = "cell_rise" if a.out_rise else "cell_fall"
+    clean = liberty.resim_check(corner, SEED, lib=regenerated[corner], cell_list=[cells.get(name)], say=lambda *_: None)
+    assert not clean, clean
+    bad = tmp_path / "damaged.lib"
+    bad.write_text(damage(regenerated[corner].read_text(), name, a.pin, kind, None if whole else (s, l)))
+    errors = liberty.resim_check(corner, SEED, lib=bad, cell_list=[cells.get(name)], say=lambda *_: None)
+    assert any(e.startswith(f"{name} ") and kind in e for e in errors), errors
+
+
+def test_sta_reads_every_lib(regenerated):
+    errors = [e for path in regenerated.values() for e in liberty.sta_errors(path)]
+    assert not errors, errors
