@@ -38,8 +38,7 @@ block: install
 	zicel block muller8
 
 tau: install
-	zicel tau all --corner tt
-	zicel tau all --corner ss
+	zicel tau all
 
 test: install
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

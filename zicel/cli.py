@@ -112,11 +112,26 @@ def _hold(a):
 
 
 @command("lib", "characterise every cell (Magic R+C, ngspice) -> lib/zicel_hv_<corner>.lib",
-         [(("--corner",), {"required": True, "help": "tt | ss | ff"})])
+         [(("--corner",), {"help": "tt | ss | ff (required unless --accuracy)"}),
+          (("--accuracy",), {"action": "store_true",
+                             "help": "measure the simulator settings against a tight reference instead"})])
 def _lib(a):
-    from .liberty import write_lib, write_report
-    write_lib(a.corner)
+    from .errors import ZicelError
+    from .liberty import accuracy, write_lib, write_report
+    if a.accuracy:
+        accuracy()
+    elif a.corner:
+        write_lib(a.corner)
+    else:
+        raise ZicelError("zicel lib needs --corner tt|ss|ff (or --accuracy)")
     print(f"lib: report {write_report()}")
+    return 0
+
+
+@command("compare", "our cells beside the nearest kit sg13g2_stdcell cells on one bench -> reports/compare.md")
+def _compare(a):
+    from .compare import write_report
+    write_report()
     return 0
 
 
@@ -130,11 +145,11 @@ def _sta(a):
          "each printed with a one-line explanation; 'all' writes reports/tau.md",
          [(("cell",), {"help": "a C-element, sg13g2_dlhq_1 (the kit latch: tt 1.2 V, ss 1.08 V 125 C), or 'all' "
                                "(every C-element and the kit latch -> reports/tau.md)"}),
-          (("--corner",), {"help": "tt | ss | ff, or a list tt,ss (default: tt; for 'all': tt,ss)"})])
+          (("--corner",), {"default": "tt", "help": "tt | ss | ff, or a list tt,ss; 'all' always measures "
+                                                    "tt and ss (the report's corners) plus any other given"})])
 def _tau(a):
     from .tau import tau_cmd
-    corners = (a.corner or ("tt,ss" if a.cell == "all" else "tt")).split(",")
-    return finish(tau_cmd(a.cell, corners), "tau")
+    return finish(tau_cmd(a.cell, a.corner.split(",")), "tau")
 
 
 @command("block", "place and route blocks/NAME with OpenROAD, kit DRC/LVS, pin deck, STA, simulations",

@@ -107,7 +107,23 @@ def extract(layout: db.Layout, name: str, run_dir: Path) -> dict[str, Path]:
     missing = [f.name for f in files.values() if not f.exists()]
     if rc != 0 or missing:
         raise ZicelError(f"{name}: Magic failed (exit {rc}, missing {', '.join(missing) or '-'}); see {log}")
+    for f in files.values():
+        sort_capacitors(f)
     return files
+
+
+def sort_capacitors(path: Path) -> None:
+    """Magic writes the coupling capacitors between top-level nets in a different
+    order (and terminal order) from run to run; ngspice's last digits follow the
+    element order, and the committed Liberty must regenerate equal. Put each
+    C line's two nets in name order, the C lines in order, numbered afresh."""
+    lines = path.read_text().splitlines()
+    is_cap = [ln.startswith(("C", "c")) for ln in lines]
+    caps = sorted((sorted(t[1:3]), t[3:]) for t in (ln.split() for ln, c in zip(lines, is_cap) if c))
+    at = is_cap.index(True) if caps else len(lines)
+    rest = [ln for ln, c in zip(lines, is_cap) if not c]
+    body = [" ".join([f"C{k}", *nets, *vals]) for k, (nets, vals) in enumerate(caps)]
+    path.write_text("\n".join(rest[:at] + body + rest[at:]) + "\n")
 
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)((?:[^\n]*)(?:\n\+[^\n]*)*)", re.I | re.M)

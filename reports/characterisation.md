@@ -20,11 +20,11 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 
 | corner | cells (timed) | simulations | wall s | ngspice CPU s | threads | load avg start/end | simulations / min | cells / min |
 |---|---|---|---|---|---|---|---|---|
-| tt | 24 (18) | 184 | 127 | 246 | 2 of 8 | 7.1 / 8.5 | 87 | 11.3 |
-| ss | 24 (18) | 186 | 136 | 265 | 2 of 8 | 8.4 / 8.3 | 82 | 10.5 |
-| ff | 24 (18) | 184 | 135 | 263 | 2 of 8 | 8.3 / 4.3 | 82 | 10.7 |
+| tt | 24 (18) | 184 | 59 | 284 | 5 of 8 | 5.1 / 9.4 | 186 | 24.3 |
+| ss | 24 (18) | 186 | 60 | 288 | 5 of 8 | 9.1 / 10.3 | 187 | 24.1 |
+| ff | 24 (18) | 184 | 59 | 286 | 5 of 8 | 10.3 / 10.8 | 186 | 24.3 |
 
-A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 7 slews, so 18 cells x 7 x 7 = 882 table points per corner (416 points / min in the tt run); plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
+A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 7 slews, so 18 cells x 7 x 7 = 882 table points per corner (892 points / min in the tt run); plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
 
 The machine is shared: a load average above the thread count means other sessions' jobs ran at the same time, and the wall time is an upper bound. CPU seconds are the ngspice processes' own.
 
@@ -96,7 +96,7 @@ The machine is shared: a load average above the thread count means other session
 | TIELO | 0 | 0 | 0 |
 ## Accuracy of the simulator settings (accuracy())
 
-Corner tt; cells INV_1, C2_CMA_STD, C3_CSU_INV, C2_RSTN_INV; slews 0.02, 0.2, 2.0 ns; loads 1, 20, 200 fF x drive; every arc. Worst deviation from the reference (`reltol=1e-6 trtol=1 chgtol=1e-17`, maximum step 5 ps), and the ngspice CPU time of each setting (`python -m zicel.liberty accuracy`).
+Corner tt; cells INV_1, C2_CMA_STD, C3_CSU_INV, C2_RSTN_INV; slews 0.02, 0.2, 2.0 ns; loads 1, 20, 200 fF x drive; every arc. Worst deviation from the reference (`reltol=1e-6 trtol=1 chgtol=1e-17`, maximum step 5 ps), and the ngspice CPU time of each setting (`zicel lib --accuracy`).
 
 | setting | options | max step ns | CPU s | delay | transition | energy |
 |---|---|---|---|---|---|---|
