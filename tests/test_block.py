@@ -140,7 +140,7 @@ def test_sta_reports_handshake_cycles(routed):
         assert not d["warnings"], d["warnings"]
         assert set(d["loops"]) == {f"{a}-{b}" for a, b in pairs}
         assert all(v["cycle"] > 0 for v in d["loops"].values())
-        assert d["cycle_ns"] == max(v["cycle"] for v in d["loops"].values())
+        assert d["cycle_ns"] == round(max(v["cycle"] for v in d["loops"].values()), 4)  # as written
         path = d["paths"]["req_in->req_out"]
         assert path["endpoint"] == "req_out" and path["arrival"] > 0, path["report"]
     tt, ss = routed["sta"]["tt"], routed["sta"]["ss"]

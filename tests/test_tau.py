@@ -103,3 +103,16 @@ def test_real_cell_bisection_converges_and_tau_is_stable():
         assert r["node"] != "Q"          # an INV cell: timed on P, the output inverter's input
     assert abs(a["bisection"]["balance"] - b["bisection"]["balance"]) < 1e-17
     assert abs(a["fit"]["tau"] / b["fit"]["tau"] - 1) < 0.05, (a["fit"], b["fit"])
+
+
+def test_aborted_simulation_is_an_error_not_an_outcome():
+    """ngspice stopping a probe early ("Timestep too small", forced here by absurd
+    tolerances) raises SimFailed and caches nothing; the real options run to an outcome."""
+    b = tau.bench("C2_CMA_INV", "tt")
+    b.tag = "_test_abort"
+    assert tau.probe(b, 2e-9)["flipped"]
+    b.options = {**tau.OPTIONS, "reltol": 1e-12, "abstol": 1e-19}
+    cached = set(tau._points_dir(b).glob("*.json"))
+    with pytest.raises(tau.SimFailed, match="Timestep too small"):
+        tau.probe(b, 2e-9)
+    assert set(tau._points_dir(b).glob("*.json")) == cached

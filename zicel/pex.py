@@ -39,6 +39,7 @@ from .errors import ZicelError
 TEMPLATE = tools.ROOT / "magic" / "extract.tcl"
 PIN_DATATYPE = 2  # Metal1.pin 8/2, Metal2.pin 10/2, ...
 OUTPUTS = ("lvs", "c", "rc")
+CAP_DIGITS = 4            # significant digits kept of each extracted capacitor (sort_capacitors)
 
 
 def magicrc() -> Path:
@@ -116,10 +117,14 @@ def sort_capacitors(path: Path) -> None:
     """Magic writes the coupling capacitors between top-level nets in a different
     order (and terminal order) from run to run; ngspice's last digits follow the
     element order, and the committed Liberty must regenerate equal. Put each
-    C line's two nets in name order, the C lines in order, numbered afresh."""
+    C line's two nets in name order, the C lines in order, numbered afresh.
+    Values to CAP_DIGITS significant digits: `extresist` splits a node's
+    capacitance slightly differently from run to run (C2_RSTN_INV: 0.92038f
+    or 0.92039f on the same GDS, 2 runs in 10)."""
     lines = path.read_text().splitlines()
     is_cap = [ln.startswith(("C", "c")) for ln in lines]
-    caps = sorted((sorted(t[1:3]), t[3:]) for t in (ln.split() for ln, c in zip(lines, is_cap) if c))
+    caps = sorted((sorted(t[1:3]), [f"{value(t[3]) * 1e15:.{CAP_DIGITS}g}f", *t[4:]])
+                  for t in (ln.split() for ln, c in zip(lines, is_cap) if c))
     at = is_cap.index(True) if caps else len(lines)
     rest = [ln for ln, c in zip(lines, is_cap) if not c]
     body = [" ".join([f"C{k}", *nets, *vals]) for k, (nets, vals) in enumerate(caps)]

@@ -58,6 +58,11 @@ def workdir(*parts: str) -> Path:
     return d
 
 
+class Aborted(ZicelError):
+    """ngspice ended a transient early (e.g. "Timestep too small") and still exited 0."""
+
+
+ABORTED = re.compile(r"Timestep too small[^\n]*|simulation\(s\) aborted")
 MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
@@ -75,5 +80,8 @@ def run(deck: str, name: str, folder: Path, timeout: int = 1800) -> dict[str, fl
     text = log.read_text(errors="replace")
     if p.returncode != 0 or "Error opening osdi" in text:
         raise ZicelError(f"ngspice failed on {path} (exit {p.returncode}); see {log}")
+    aborted = ABORTED.search(text)   # ngspice exits 0 after an aborted transient
+    if aborted:
+        raise Aborted(f"ngspice aborted {path}: {aborted.group(0).strip()}; see {log}")
     wanted = {m.lower() for m in re.findall(r"^\s*\.meas\w*\s+\w+\s+(\w+)", deck, re.M | re.I)}
     return {m.group(1).lower(): float(m.group(2)) for m in MEAS.finditer(text) if m.group(1).lower() in wanted}

@@ -32,12 +32,15 @@ model, is the result, so a poor prediction costs a round, never accuracy.
 Stop when the bracket is <= PREC (1e-19 s; the issue asks 1e-18 s). Each
 probe's outcome is the balance node's side at the end (the run stops as soon
 as it is within 5 % of the flipped rail; a probe not within 10 % of a rail at
-tstop is rerun with twice the settling time). Monotone: no kept skew above
+tstop is rerun with twice the settling time). A probe whose transient ngspice
+ended early ("Timestep too small": neither tstop nor a stop condition
+reached) has no outcome: it raises SimFailed (its end state once read as "kept"
+and failed the option check). Monotone: no kept skew above
 the bracket; where the outcome is not (the simulator's noise near the
 balance: C3_CSU_INV at ss kept at a skew 4.4e-19 s above one that flipped
-with max step 10 ps; monotone with 5 ps; reltol 1e-7 aborted there with
-"timestep too small") the tight stage runs again with the maximum step halved,
-down to MIN_TMAX; a bench still not monotone is reported below the acceptance.
+with max step 10 ps; monotone with 5 ps), or where a probe failed, the tight
+stage runs again with the maximum step halved, down to MIN_TMAX; a bench
+still not monotone is reported below the acceptance, one still failing is an error.
 
 Balance node (balance_node()): the node whose escape is timed. Q itself in
 STD cells (Q is in the storage loop); in INV cells and the kit latch the
@@ -83,8 +86,8 @@ Terms (terms()):
 Simulator options (OPTIONS): reltol 1e-6, abstol 1e-15 A, vntol 1e-9 V,
 chgtol 1e-18 C, maximum step TMAX; check_options() repeats the measurement
 with TMAX / 2 and with reltol / 10 (reports/tau.md records the differences).
-Tighter than that fails: reltol 1e-8 or abstol 1e-17 stop ngspice with
-"timestep too small" at the first source corner.
+With a 0 V source for VSS, reltol 1e-8 or abstol 1e-17 stopped ngspice with
+"timestep too small" at the first source corner (why VSS is ground: deck()).
 
 Cache: every probe is a JSON in build/tau/points/CELL_CORNER[TAG]/KEY.json,
 KEY = sha256 of the full deck text (cell, corner, netlists, skew, options,
@@ -118,6 +121,7 @@ T0 = 1.2e-9             # s, X changes (the race starts)
 SETTLE = {"tt": 6e-9, "ss": 12e-9, "ff": 5e-9}   # s after T0 (doubled while a probe is unsettled)
 SETTLE_MAX = 64e-9
 FANOUT = 4
+GND = "0"               # VSS of every instance: ground itself, no 0 V source (see deck())
 RES_LEVEL = 0.9         # resolved: the balance node's last crossing of 90 % of VDD (10 % when it falls)
 NOFLIP_GUARD = 1e-9     # s after Y from which the balance node back at its kept rail ends the run
 OPTIONS = {"reltol": 1e-6, "abstol": 1e-15, "vntol": 1e-9, "chgtol": 1e-18}
@@ -257,7 +261,7 @@ class Bench:
         return hashlib.sha256(self.subckts.encode()).hexdigest()[:16]
 
     def inv(self, inst: str, a: str, y: str) -> str:
-        conn = {"A": a, "Y": y, "VDD": "VDD", "VSS": "VSS"}
+        conn = {"A": a, "Y": y, "VDD": "VDD", "VSS": GND}
         return f"{inst} {' '.join(conn[p] for p in self.drv_order)} {self.driver}"
 
 
@@ -373,15 +377,27 @@ def _t(x: float) -> str:
     return f"{x:.17e}"
 
 
+def tstop(skew: float, settle_s: float) -> float:
+    return T0 + max(skew, 0.0) + settle_s
+
+
 def deck(b: Bench, skew: float, settle_s: float) -> str:
-    """The race with Y changing SKEW after X (at the ideal sources)."""
+    """The race with Y changing SKEW after X (at the ideal sources).
+
+    VSS is the ground node itself: a 0 V source "VSS VSS 0 0" adds its branch
+    current (the sum of every device's, near zero while the circuit is static)
+    as a Newton unknown, and at a source corner that current's convergence test
+    failed at reltol 1e-7 until the step fell below ngspice's minimum ("Timestep
+    too small ... trouble with node vss#branch"; C2_CMA_INV tt: every probe at
+    max step 5 ps, one at 10 ps). Measured with VSS grounded: no such abort in
+    C2_CMA_INV tt and C3_CSU_INV ss at reltol 1e-6 .. 1e-8, max step 2.5 .. 10 ps."""
     c, sc = b.corner, b.sc
     pre, start = dict(sc.pre), dict(sc.start)
-    tstop = T0 + max(skew, 0.0) + settle_s
+    t_stop = tstop(skew, settle_s)
     opts = " ".join(f"{k}={v:g}" for k, v in b.options.items())
     lines = [f"* tau race {b.name} corner {c.name}: {sc.describe()}; skew {skew!r}",
              f".lib {b.lib} {c.section}", f".temp {c.temp}", f".option {opts}",
-             f"VDD VDD 0 {c.vdd}", "VSS VSS 0 0", b.subckts.rstrip()]
+             f"VDD VDD 0 {c.vdd}", b.subckts.rstrip()]
     for p in b.inputs:
         pts = [(0.0, pre[p])]
         if start[p] != pre[p]:
@@ -393,7 +409,7 @@ def deck(b: Bench, skew: float, settle_s: float) -> str:
         lines.append(f"V_{p} src_{p} 0 PWL({pwl})")
         lines.append(b.inv(f"XD1_{p}", f"src_{p}", f"mid_{p}"))
         lines.append(b.inv(f"XD2_{p}", f"mid_{p}", p))
-    lines.append(f"XDUT {' '.join(b.dut_ports)} {b.name}")
+    lines.append(f"XDUT {' '.join(GND if p == 'VSS' else p for p in b.dut_ports)} {b.name}")
     # FO4: four INV_1 in parallel as one instance with m=4 (their outputs are
     # unloaded, so this is the same circuit with fewer device evaluations)
     lines.append(b.inv("XL", sc.q, "load") + f" m={FANOUT}")
@@ -405,10 +421,10 @@ def deck(b: Bench, skew: float, settle_s: float) -> str:
     lines.append(f".meas tran tx when v({sc.x})={b.vh:g} cross=last")
     lines.append(f".meas tran ty when v({sc.y})={b.vh:g} cross=last")
     lines.append(f".meas tran tn when {n}={v_res:g} cross=last")
-    lines.append(f".meas tran nlate find {n} at={_t(tstop - 0.1 * settle_s)}")
+    lines.append(f".meas tran nlate find {n} at={_t(t_stop - 0.1 * settle_s)}")
     # nend: the node's last value; this .meas only names it for spice.run (it fails when a
     # stop fires before tstop), the `print nend` below gives the value in either case
-    lines.append(f".meas tran nend find {n} at={_t(tstop - 1e-12)}")
+    lines.append(f".meas tran nend find {n} at={_t(t_stop - 1e-12)}")
     # stop once the node is within 5 % of a rail for good: the flipped rail at any
     # time, the kept rail from NOFLIP_GUARD after Y (it has left that rail by then
     # if it is going to hover: a metastable node sits between the rails)
@@ -418,7 +434,8 @@ def deck(b: Bench, skew: float, settle_s: float) -> str:
               # `tran` here, no .tran card: `ngspice -b` runs a deck's .tran again after the
               # .control block, from the first run's end state (measured: a second, different
               # transient per probe, whose .meas results were the ones read)
-              f"tran 1p {_t(tstop)} 0 {b.tmax:g}", f"let nend = {n}[length({n})-1]", "print nend", ".endc"]
+              f"tran 1p {_t(t_stop)} 0 {b.tmax:g}", f"let nend = {n}[length({n})-1]", "print nend",
+              "let tend = time[length(time)-1]", "print tend", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -443,13 +460,17 @@ def probe(b: Bench, skew: float, stats: dict | None = None) -> dict:
             name = f"p_{key}"
             t0 = time.time()
             with _SLOTS:
-                meas = spice.run(text, name, folder, timeout=7200)
+                try:
+                    meas = spice.run(text, name, folder, timeout=7200)
+                except spice.Aborted as e:
+                    raise SimFailed(f"{b.name} {b.corner.name}: probe at skew {skew!r} (max step {b.tmax:g} s): {e}") from e
             dt = time.time() - t0
             vdd = b.corner.vdd
             nend, nlate = meas.get("nend"), meas.get("nlate")
             if nend is None:
                 raise ZicelError(f"{b.name} {b.corner.name}: probe at skew {skew!r} measured no {b.node}; "
                                  f"see {folder / name}.log")
+            _check_finished(b, skew, folder / f"{name}.log", tstop(skew, s))
             flipped = (nend > b.vh) == node_rises(b)
             stopped = min(nend, vdd - nend) <= 0.05 * vdd   # a stop condition fired
             settled = stopped or (min(nend, vdd - nend) <= 0.1 * vdd and nlate is not None
@@ -475,6 +496,26 @@ def probe(b: Bench, skew: float, stats: dict | None = None) -> dict:
 
 
 _STATS_LOCK = threading.Lock()
+
+
+class SimFailed(ZicelError):
+    """ngspice ended a probe's transient early: no outcome (measure() halves the step)."""
+
+
+class BracketError(ZicelError):
+    """The bracket's ends do not keep / flip Q."""
+
+
+def _check_finished(b: Bench, skew: float, log: Path, t_stop: float) -> None:
+    """The transient ran to tstop or ended on one of the deck's stop conditions;
+    else the end state is no outcome (an abort is caught by spice.run already)."""
+    text = log.read_text(errors="replace")
+    m = re.search(r"^tend\s*=\s*(\S+)", text, re.M)
+    end = float(m.group(1)) if m else None
+    if end is not None and ("condition met: stop" in text or end >= t_stop * (1 - 1e-9)):
+        return
+    raise SimFailed(f"{b.name} {b.corner.name}: probe at skew {skew!r} (max step {b.tmax:g} s) ended at "
+                    f"{end} s of {t_stop:.4g} s (no stop condition met); see {log}")
 
 
 def batch(b: Bench, skews: list[float], stats: dict) -> list[dict]:
@@ -534,8 +575,8 @@ def bisect(b: Bench, bracket=BRACKET, prec: float = PREC, k: int | None = None, 
     lo, hi = bracket
     ends = batch(b, [lo, hi], stats)
     if ends[0]["flipped"] or not ends[1]["flipped"]:
-        raise ZicelError(f"{b.name} {b.corner.name}: skew {lo:.3g} s must keep Q and {hi:.3g} s flip it "
-                         f"(got {ends[0]['flipped']}, {ends[1]['flipped']}); widen the bracket")
+        raise BracketError(f"{b.name} {b.corner.name}: skew {lo:.3g} s must keep Q and {hi:.3g} s flip it "
+                           f"(got {ends[0]['flipped']}, {ends[1]['flipped']}); widen the bracket")
     flips = [(hi, ends[1]["t_res"])] if ends[1]["t_res"] is not None else []
     keeps = [lo]
     rounds, probes, rho, plain_next = 0, 2, 0.01, False
@@ -679,14 +720,20 @@ def measure(cell_name: str, corner: str, bracket=BRACKET, tmax: float = TMAX, k:
         f"{k or min(tools.jobs(), 4)} probes per round")
     cstats = new_stats()
     lo, hi = coarse(b, bracket, k, cstats, say)
-    bis = tight(b, (lo, hi), bracket, prec, k, stats, say)
-    while not bis["monotone"] and b.tmax / 2 >= MIN_TMAX:
-        # the outcome is not monotone in the skew at this scale (the simulator's noise):
-        # the tight stage again with the maximum step halved
+    while True:
+        # the tight stage again with the maximum step halved (down to MIN_TMAX) where the
+        # outcome is not monotone in the skew (the simulator's noise) or ngspice aborted a probe
+        try:
+            bis = tight(b, (lo, hi), bracket, prec, k, stats, say)
+            if bis["monotone"] or b.tmax / 2 < MIN_TMAX:
+                break
+            why = "outcome not monotone in the skew near the balance"
+        except SimFailed as e:
+            if b.tmax / 2 < MIN_TMAX:
+                raise
+            why = str(e)
         b.tmax /= 2
-        say(f"  {b.name} {corner}: outcome not monotone in the skew near the balance; again with "
-            f"maximum step {b.tmax * 1e12:g} ps")
-        bis = tight(b, (lo, hi), bracket, prec, k, stats, say)
+        say(f"  {b.name} {corner}: {why}; again with maximum step {b.tmax * 1e12:g} ps")
     bal = bis["balance"]
     step = 1.0 / per_decade
     have = [(u - bal, t) for u, t in bis["flips"]
@@ -722,7 +769,7 @@ def tight(b: Bench, coarse_bracket, bracket, prec, k, stats, say) -> dict:
         try:
             bis = bisect(b, (lo - margin, hi + margin), prec, k, stats, say=say)
             break
-        except ZicelError as e:
+        except BracketError as e:
             say(f"  {b.name} {b.corner.name}: {e}; margin x10")
             margin *= 10
     else:
@@ -938,7 +985,10 @@ def write_report(corners=CORNERS_REPORT, cells=None, path: Path | None = None, s
          f"f_d = {F_D / 1e6:g} MHz.",
          f"- ngspice: {', '.join(f'{k} {v:g}' for k, v in OPTIONS.items())}, maximum step {TMAX * 1e12:g} ps; "
          "a probe whose node is not within 10 % "
-         "of a rail at the end is rerun with twice the settling time.", ""]
+         "of a rail at the end is rerun with twice the settling time. VSS is the ground node (a 0 V source's "
+         "branch current failed ngspice's convergence test at source corners: \"Timestep too small\"); a probe "
+         "that ngspice ends early is an error, never an outcome, and the tight stage is run again with the "
+         "maximum step halved.", ""]
     if check:
         ref = check[0]
         L += ["## Option check (C2_CMA_INV tt, full measurement per variant)", "",

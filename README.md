@@ -6,13 +6,16 @@ on its own row template (11 Metal1 tracks, 4.62 um; site `zicel_hv_site`
 0.48 x 4.62 um). Every view is derived from one table per cell in `cells/`.
 
 ```sh
-make library   # install zicel, draw every cell, kit DRC + LVS, pin and template decks, reports/signoff.md
-make test      # install zicel and run the sign-off tests (what .ci/run calls)
+make library   # install zicel, draw every cell, kit DRC + LVS, pin / template decks, extraction, logic proofs, XOR, reports, and the committed views (LEF, Verilog, Liberty x3, OpenSTA)
+make test      # install zicel and run the sign-off tests (what .ci/run calls; ~25 min on 2 cores)
 ```
 
 Both need `PDK_ROOT` (holding `ihp-sg13g2`), `PYTHON_EXE` (a Python with
 `klayout.db`, used for the kit's `run_drc.py` / `run_lvs.py`) and klayout,
-magic, netgen, ngspice on PATH. `make JOBS=2 ...` bounds the parallel runs.
+magic, netgen, ngspice, openroad, sta, iverilog on PATH. `make JOBS=2 ...`
+bounds the parallel runs (default: the cores this process may use).
+`make block` routes the muller8 block, `make tau` measures tau of every
+C-element (about 15 min on 6 cores).
 
 ## Command line
 
@@ -24,13 +27,18 @@ magic, netgen, ngspice on PATH. `make JOBS=2 ...` bounds the parallel runs.
 | `zicel lvs CELL\|all` | the kit's `run_lvs.py` on each cell between two TAPs against the table CDL |
 | `zicel pins CELL\|all` | pin deck `decks/pins.rb`: every signal pin holds >= 2 on-grid Via1 sites and stays out of the rail keep-outs |
 | `zicel tdeck CELL\|all` | template deck `decks/template.drc`: boundary, rails, NWell / pSD / ThickGateOx / DigiBnd edges, keep-outs |
-| `zicel pex CELL\|all [--corner C]` | Magic extraction of the cell between taps (devices, C, R+C) into `build/pex/CELL/`, and netgen against the table's X-form netlist |
+| `zicel pex CELL\|all` | Magic extraction of the cell between taps (devices, C, R+C) into `build/pex/CELL/`, and netgen against the table's X-form netlist |
+| `zicel hold CELL\|all --corner tt\|ss [--extracted]` | logic proof: every cell with logic walked through every single-input change from every state in ngspice (table netlist, or with `--extracted` the Magic R+C netlist) and in iverilog, which must agree at every step; with `--extracted` ties, taps and fills get their DC tests |
 | `zicel xor CELL\|all` | KLayout XOR of Activ, GatPoly, Metal1 against every cell of every kit library GDS: no cell may equal a kit cell; nearest kit cell in `reports/xor.md` |
 | `zicel show CELL\|all` | PNG of each layout with the kit's layer colours; `reports/cells.md` |
 | `zicel lef` | `lef/zicel_hv.lef` from the GDS (pins = their Metal1.pin shapes, OBS = the rest of Metal1) and the LEF-vs-GDS check |
 | `zicel verilog` | `verilog/zicel_hv.v` from the tables' `logic` |
-| `zicel hold CELL\|all --corner tt\|ss` | hold-state proof: every C-element walked through every set, reset and hold (both orders) in ngspice and in iverilog, which must agree at every step |
-| `zicel report` | `reports/signoff.md` from the per-cell results in `build/signoff/` |
+| `zicel lib --corner tt\|ss\|ff` | NLDM Liberty `lib/zicel_hv_<corner>.lib` from ngspice on the Magic R+C netlists; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
+| `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
+| `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
+| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md` |
+| `zicel block muller8` | OpenROAD place and route of `blocks/muller8`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss, iverilog and ngspice runs -> `reports/block.md`, `reports/block.png` |
+| `zicel report` | `reports/signoff.md` and `reports/pex.md` from the per-cell results in `build/signoff/` |
 
 Errors name the cell, the rule or net and the file to open; bad input gets one
 line and a non-zero exit; outputs are written to a temporary name and renamed.
@@ -74,3 +82,28 @@ puts the threshold at 1.55 V (47 % of VDD) in 3 sites; `reports/sizing.md`.
   environment and gives no device netlist for netgen.
 - The kit's PCell library writes fixed file names into TMPDIR; every KLayout run
   gets its own TMPDIR so cells can be drawn in parallel.
+- ngspice links libgomp, whose idle threads spin: two ngspice runs on two cores
+  took 18x longer than with `OMP_WAIT_POLICY=PASSIVE`, which `zicel.tools.kit_env()`
+  sets for every tool run.
+- Magic writes the coupling capacitors in a different order from run to run;
+  `zicel.pex` sorts them, so ngspice (and the committed Liberty) repeat to the
+  last digit.
+
+## Tools used in place of those named
+
+- Characterisation is our own (`zicel/liberty.py`, in the manner of CharLib:
+  a config block, benches that register themselves, tests by concern) rather
+  than CharLib itself: CharLib needs one netlist per cell and its own runner,
+  while every figure here comes from the Magic R+C netlists in one pool of
+  one-thread ngspice runs (about 2 min per corner on 2 cores).
+- The block flow is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`), not
+  OpenROAD-flow-scripts: the library brings its own SITE, tracks, tap cell and
+  rails, which ORFS would take from a copied platform at ~50 s overhead per run.
+
+## Reports (each regenerated by the command named in its header)
+
+`signoff.md` (DRC / LVS / pins per cell), `pex.md` (extraction, logic proof
+at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
+`compare.md` (beside the kit cells), `tau.md` (metastability), `block.md`
+(muller8), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
+`cma_2xw.md`, `ci.md` (stage times of the last full test run).

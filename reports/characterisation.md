@@ -20,11 +20,11 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 
 | corner | cells (timed) | simulations | wall s | ngspice CPU s | threads | load avg start/end | simulations / min | cells / min |
 |---|---|---|---|---|---|---|---|---|
-| tt | 24 (18) | 184 | 59 | 284 | 5 of 8 | 5.1 / 9.4 | 186 | 24.3 |
-| ss | 24 (18) | 186 | 60 | 288 | 5 of 8 | 9.1 / 10.3 | 187 | 24.1 |
-| ff | 24 (18) | 184 | 59 | 286 | 5 of 8 | 10.3 / 10.8 | 186 | 24.3 |
+| tt | 24 (18) | 184 | 130 | 254 | 2 of 8 | 1.4 / 3.6 | 85 | 11.1 |
+| ss | 24 (18) | 186 | 147 | 287 | 2 of 8 | 3.6 / 3.2 | 76 | 9.8 |
+| ff | 24 (18) | 184 | 170 | 334 | 2 of 8 | 3.2 / 3.8 | 65 | 8.4 |
 
-A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 7 slews, so 18 cells x 7 x 7 = 882 table points per corner (892 points / min in the tt run); plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
+A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 7 slews, so 18 cells x 7 x 7 = 882 table points per corner (407 points / min in the tt run); plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
 
 The machine is shared: a load average above the thread count means other sessions' jobs ran at the same time, and the wall time is an upper bound. CPU seconds are the ngspice processes' own.
 
@@ -39,14 +39,14 @@ The machine is shared: a load average above the thread count means other session
 | C2_CMA_2XW | A | 8.20 | 8.19 | 8.29 | 7.50 | 0.96 |
 | C2_CMA_2XW | B | 9.24 | 9.22 | 8.25 | 7.59 | 0.86 |
 | C2_CMA_INV | A | 5.42 | 5.42 | 5.50 | 4.91 | 0.96 |
-| C2_CMA_INV | B | 5.82 | 5.82 | 4.84 | 4.56 | 0.81 |
+| C2_CMA_INV | B | 5.82 | 5.81 | 4.84 | 4.56 | 0.81 |
 | C2_CMA_STD | A | 5.32 | 5.31 | 5.34 | 4.74 | 0.95 |
 | C2_CMA_STD | B | 5.70 | 5.69 | 4.67 | 4.42 | 0.80 |
 | C2_CMO_INV | A | 10.29 | 9.85 | 10.53 | 8.90 | 0.96 |
 | C2_CMO_INV | B | 8.45 | 10.08 | 8.36 | 8.84 | 0.93 |
 | C2_CMO_STD | A | 10.29 | 9.85 | 10.97 | 9.33 | 1.01 |
 | C2_CMO_STD | B | 8.45 | 10.08 | 8.47 | 8.94 | 0.94 |
-| C2_CSU_2XW | A | 14.58 | 14.57 | 14.81 | 14.15 | 0.99 |
+| C2_CSU_2XW | A | 14.58 | 14.57 | 14.81 | 14.14 | 0.99 |
 | C2_CSU_2XW | B | 15.88 | 15.90 | 15.66 | 14.95 | 0.96 |
 | C2_CSU_INV | A | 9.72 | 9.73 | 9.86 | 9.35 | 0.99 |
 | C2_CSU_INV | B | 9.84 | 9.85 | 9.33 | 8.91 | 0.93 |
@@ -60,7 +60,7 @@ The machine is shared: a load average above the thread count means other session
 | C2_RSTN_INV | B | 10.60 | 10.61 | 10.19 | 9.72 | 0.94 |
 | C2_RSTN_INV | RN | 9.74 | 9.77 | 8.36 | 8.47 | 0.86 |
 | C3_CSU_INV | A | 10.05 | 10.03 | 10.18 | 9.65 | 0.99 |
-| C3_CSU_INV | B | 10.32 | 10.26 | 9.64 | 9.21 | 0.92 |
+| C3_CSU_INV | B | 10.33 | 10.26 | 9.64 | 9.21 | 0.92 |
 | C3_CSU_INV | C | 10.08 | 10.10 | 9.46 | 9.07 | 0.92 |
 | INV_1 | A | 5.91 | 5.91 | 5.42 | 4.83 | 0.87 |
 | INV_2 | A | 11.42 | 11.40 | 11.19 | 9.59 | 0.91 |
