@@ -3,6 +3,7 @@ the tables, and on a real cell (C2_CMA_INV at tt, extracted R+C) that the
 bisection converges and tau is positive and does not depend on the starting
 bracket."""
 import math
+import os
 import random
 from concurrent.futures import ThreadPoolExecutor
 
@@ -105,13 +106,22 @@ def test_real_cell_bisection_converges_and_tau_is_stable():
     assert abs(a["fit"]["tau"] / b["fit"]["tau"] - 1) < 0.05, (a["fit"], b["fit"])
 
 
-def test_aborted_simulation_is_an_error_not_an_outcome():
-    """ngspice stopping a probe early ("Timestep too small", forced here by absurd
-    tolerances) raises SimFailed and caches nothing; the real options run to an outcome."""
+def test_aborted_simulation_is_an_error_not_an_outcome(tmp_path, monkeypatch):
+    """ngspice ends an aborted transient with exit 0 ("Timestep too small"): a
+    stand-in ngspice that does just that makes spice.run raise, and a tau probe
+    SimFailed, with nothing cached; the real ngspice on the same probe gives an
+    outcome. (Real aborts, e.g. at absurd tolerances, take from seconds to many
+    minutes to appear, so the test forces the log line instead.)"""
     b = tau.bench("C2_CMA_INV", "tt")
     b.tag = "_test_abort"
     assert tau.probe(b, 2e-9)["flipped"]
-    b.options = {**tau.OPTIONS, "reltol": 1e-12, "abstol": 1e-19}
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-09'\n"
+                                  "echo 'simulation(s) aborted'\nexit 0\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    b.options = {**tau.OPTIONS, "reltol": 2e-6}     # a deck not in the cache
     cached = set(tau._points_dir(b).glob("*.json"))
     with pytest.raises(tau.SimFailed, match="Timestep too small"):
         tau.probe(b, 2e-9)
