@@ -32,7 +32,7 @@ import statistics
 from pathlib import Path
 
 from . import cells as cells_mod
-from . import liberty, spice, tools
+from . import liberty, pex, spice, tools
 from .cells import Cell
 from .errors import ZicelError
 from .tau import kit_spice, kit_subckt
@@ -208,7 +208,7 @@ def measure(say=print) -> dict:
     kit_names = sorted({k for _, k in cl} | {KIT_INV})
     kits = {k.name: k for k in register_kit(kit_names)}
     _, ours_c = liberty.lib_corner(OUR_CORNER)
-    liberty.ensure_extracted([c for c, _ in cl], say)
+    pex.ensure_extracted([c for c, _ in cl], say)
     inv = cells_mod.get(OUR_INV)
     res = {"ours_fo4": fo4(inv, ours_c, "compare_ours"), "kit_fo4": fo4(kits[KIT_INV], KIT_CORNER, "compare_kit")}
     say(f"compare: FO4 ours {res['ours_fo4']['slew'] * 1e3:.1f} ps / {res['ours_fo4']['load'] * 1e3:.2f} fF,"

@@ -17,7 +17,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from . import netlist, spice, tools
+from . import netlist, pex, spice, tools
 from .cells import Cell
 from .errors import ZicelError
 
@@ -49,7 +49,7 @@ def check(cell: Cell, corner: str, dut: Path | None = None) -> dict:
     c = spice.corner(corner)
     if cell.inputs:
         raise ZicelError(f"{cell.name} has inputs: it gets the logic proof (zicel hold), not the DC test")
-    dut = dut or tools.BUILD / "pex" / cell.name / f"{cell.name}_rc.spice"
+    dut = dut or pex.rc_path(cell.name)
     if not dut.exists():
         raise ZicelError(f"{dut} missing: run zicel pex {cell.name}")
     m = spice.run(deck(cell, c, dut), f"dc_{cell.name}_{c.name}", spice.workdir("dctest", cell.name))

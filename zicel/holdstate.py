@@ -40,7 +40,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cells_mod
-from . import netlist, spice, tools, verilog
+from . import netlist, pex, spice, tools, verilog
 from .cells import SUPPLIES, Cell
 from .errors import ZicelError
 
@@ -439,13 +439,6 @@ LEAKS = ("VSS", "VDD")
 NETLISTS = ("table", "rc")   # the table's schematic; Magic's R+C extraction (zicel pex)
 
 
-def rc_netlist(cell: Cell) -> Path:
-    path = tools.BUILD / "pex" / cell.name / f"{cell.name}_rc.spice"
-    if not path.exists():
-        raise ZicelError(f"{path} missing: run zicel pex {cell.name}")
-    return path
-
-
 def run_all(cell_list: list[Cell], corners: list[str], netlist_file=None, pin_map=None,
             tag: str = "", netlist_kind: str = "table", say=lambda *_: None) -> list[dict]:
     """Every cell x corner x leakage direction in parallel (one ngspice thread each);
@@ -454,7 +447,7 @@ def run_all(cell_list: list[Cell], corners: list[str], netlist_file=None, pin_ma
     NETLIST_FILE (one cell) any other netlist of it."""
     if netlist_kind not in NETLISTS:
         raise ZicelError(f"unknown netlist {netlist_kind!r}; use one of {', '.join(NETLISTS)}")
-    files = {c.name: netlist_file or (rc_netlist(c) if netlist_kind == "rc" else None) for c in cell_list}
+    files = {c.name: netlist_file or (pex.rc_path(c.name) if netlist_kind == "rc" else None) for c in cell_list}
     model = model_file(cell_list)
     prepared = {}
     for cell in cell_list:

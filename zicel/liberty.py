@@ -50,7 +50,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cells_mod
-from . import geometry, spice, tools, verilog
+from . import geometry, pex, spice, tools, verilog
 from .cells import Cell
 from .errors import ZicelError
 from .netlist import ports
@@ -249,7 +249,7 @@ MODELS = "cornerMOShv.lib"
 def netlist_path(cell: Cell) -> Path:
     if cell.name in EXTERNAL:
         return EXTERNAL[cell.name][0]
-    return tools.BUILD / "pex" / cell.name / f"{cell.name}_rc.spice"
+    return pex.rc_path(cell.name)
 
 
 def leak_netlist(cell: Cell) -> Path:
@@ -265,22 +265,8 @@ def header(cell: Cell, c: Corner, options: str) -> str:
 
 
 def ensure_extracted(cell_list: list[Cell], say=print) -> None:
-    """Magic R+C netlists for CELL_LIST (zicel gen + zicel pex when missing or
-    older than the table)."""
-    from . import gen, pex
-    stale = [c for c in cell_list if not netlist_path(c).exists()
-             or netlist_path(c).stat().st_mtime < c.path.stat().st_mtime]
-    if not stale:
-        return
-    say(f"lib: extracting {len(stale)} cell(s) first: {' '.join(c.name for c in stale)}")
-    need = {c.name: c for c in stale}
-    if any(c.kind != "tap" for c in stale) or not stale:
-        need.setdefault("TAP", cells_mod.get("TAP"))
-    need.setdefault(pex.signoff.LVS_HOST, cells_mod.get(pex.signoff.LVS_HOST))
-    errors = gen.gen(list(need.values()), say=lambda *_: None)
-    errors += pex.pex(stale, say=lambda *_: None)
-    if errors:
-        raise ZicelError("extraction failed: " + "; ".join(errors))
+    """pex.ensure_extracted for our cells; an EXTERNAL cell brings its own netlist."""
+    pex.ensure_extracted([c for c in cell_list if c.name not in EXTERNAL], say)
 
 
 def node(pin: str) -> str:

@@ -28,6 +28,7 @@ from __future__ import annotations
 import json
 import re
 import shutil
+import threading
 from pathlib import Path
 
 import klayout.db as db
@@ -233,6 +234,32 @@ def pex_cell(cell: Cell, corner: str = "tt") -> dict:
         res["why"] = str(e)
     return res
 
+
+def rc_path(name: str) -> Path:
+    """The Magic R+C netlist of cell NAME (written by pex_cell)."""
+    return tools.BUILD / "pex" / name / f"{name}_rc.spice"
+
+
+_EXTRACT_LOCK = threading.Lock()
+
+
+def ensure_extracted(cell_list: list[Cell], say=print) -> None:
+    """R+C netlists for CELL_LIST: gen + pex of the cells whose netlist is missing
+    or older than their table (with TAP and the LVS host they stand beside)."""
+    from . import gen
+    with _EXTRACT_LOCK:   # benches of several cells may ask at once
+        stale = [c for c in cell_list if not rc_path(c.name).exists()
+                 or rc_path(c.name).stat().st_mtime < c.path.stat().st_mtime]
+        if not stale:
+            return
+        say(f"extracting {len(stale)} cell(s) first: {' '.join(c.name for c in stale)}")
+        need = {c.name: c for c in stale}
+        for helper in ("TAP", signoff.LVS_HOST):
+            need.setdefault(helper, get(helper))
+        errors = gen.gen(list(need.values()), say=lambda *_: None)
+        errors += pex(stale, say=lambda *_: None)
+        if errors:
+            raise ZicelError("extraction failed: " + "; ".join(errors))
 
 def pex(cells: list[Cell], corner: str = "tt", say=print) -> list[str]:
     """Extract CELLS; one progress line per cell, one summary line; return error lines."""

@@ -110,7 +110,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cells_mod
-from . import netlist, spice, tools, verilog
+from . import netlist, pex, spice, tools, verilog
 from .cells import Cell
 from .errors import ZicelError
 
@@ -265,39 +265,6 @@ class Bench:
         return f"{inst} {' '.join(conn[p] for p in self.drv_order)} {self.driver}"
 
 
-def _rc(name: str) -> Path:
-    return tools.BUILD / "pex" / name / f"{name}_rc.spice"
-
-
-def ensure_extracted(names: list[str], say=print) -> None:
-    """Draw and extract CELLS whose R+C netlist is missing (gen TAP + cell, pex)."""
-    from . import gen, pex
-    with _EXTRACT_LOCK:
-        _ensure_extracted(names, gen, pex, say)
-
-
-_EXTRACT_LOCK = threading.Lock()
-
-
-def _ensure_extracted(names, gen, pex, say) -> None:
-    missing = [n for n in names if not _rc(n).exists()]
-    if not missing:
-        return
-    if not gen.gds_path("TAP").exists():
-        err = gen.gen_cell(cells_mod.get("TAP"))
-        if err:
-            raise ZicelError(f"gen TAP: {err}")
-    for n in missing:
-        say(f"  {n}: no R+C netlist in {_rc(n).parent}; gen + pex")
-        cell = cells_mod.get(n)
-        err = gen.gen_cell(cell)
-        if err:
-            raise ZicelError(f"gen {n}: {err}")
-        res = pex.pex_cell(cell)
-        if not res.get("netgen_match"):
-            raise ZicelError(f"pex {n}: {res.get('why')}")
-
-
 def kit_spice() -> Path:
     p = tools.kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     if not p.exists():
@@ -330,11 +297,11 @@ def bench(cell_name: str, corner_name: str, say=print) -> Bench:
     cell = cells_mod.get(cell_name)
     sc = scenario(cell)
     c = spice.corner(corner_name)
-    ensure_extracted(["INV_1", cell_name], say)
-    text = _rc("INV_1").read_text() + _rc(cell_name).read_text()
+    pex.ensure_extracted([cells_mod.get("INV_1"), cells_mod.get(cell_name)], say)
+    text = pex.rc_path("INV_1").read_text() + pex.rc_path(cell_name).read_text()
     ports = _ports(text, cell_name)
     if ports != netlist.ports(cell):
-        raise ZicelError(f"{_rc(cell_name)}: ports {' '.join(ports)}, table {' '.join(netlist.ports(cell))}")
+        raise ZicelError(f"{pex.rc_path(cell_name)}: ports {' '.join(ports)}, table {' '.join(netlist.ports(cell))}")
     return Bench(cell_name, c, "cornerMOShv.lib", text, ports, "INV_1", _ports(text, "INV_1"), sc,
                  cell.inputs, *balance_node(text, cell_name, sc.q, cell.inputs))
 
