@@ -22,6 +22,7 @@ library: install
 	zicel hold all --corner tt
 	zicel hold all --corner ss
 	zicel xor all
+	zicel faults all
 	zicel report
 	$(MAKE) views
 

@@ -1,7 +1,7 @@
 """Shared fixtures: one build of every cell per test session, sign-off run once."""
 import pytest
 
-from zicel import cells, gen, signoff
+from zicel import cells, gen, pex, signoff
 
 
 @pytest.fixture(scope="session")
@@ -26,6 +26,18 @@ def lvs_errors(generated):
     return signoff.lvs(generated, say=lambda *_: None)
 
 
+@pytest.fixture(scope="session")
+def pex_errors(generated):
+    """Magic extraction of every cell (build/pex), netgen against every table: error lines."""
+    return pex.pex(generated, "tt", say=lambda *_: None)
+
+
+@pytest.fixture(scope="session")
+def extracted(generated, pex_errors):
+    assert not pex_errors, pex_errors
+    return generated
+
+
 # --- stage times: one stage per test file, printed by .ci/run and kept as reports/ci.md ----
 import os  # noqa: E402
 import time  # noqa: E402
@@ -36,19 +48,21 @@ from zicel import tools  # noqa: E402
 
 STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_cli.py": "command line: bad input, missing tools, no partial files",
-    "test_signoff.py": "cell rebuild; kit DRC (cells + abutment array), kit LVS; planted spacing / contact faults",
+    "test_signoff.py": "cell rebuild; kit DRC (cells + abutment array, every kit rule ran), kit LVS; planted DRC / LVS faults",
     "test_pex.py": "Magic extraction + netgen of every cell",
     "test_holdstate.py": "logic proof on table and R+C netlists at tt/ss, DC tests; ASYM swap, CVB cut, tie/fill faults",
+    "test_faults.py": "fault sweep: every drawn internal net of every C-element cut, every pin shifted",
     "test_verilog.py": "Verilog model from the tables",
     "test_pin_deck.py": "pin deck on every cell; pin shifted off the grid",
     "test_template_deck.py": "template deck on every cell; every template rule damaged",
     "test_lef.py": "LEF regenerated equal; LEF pin moved",
-    "test_liberty.py": "Liberty regenerated equal (3 corners), arc re-simulation, halved delay, OpenSTA",
+    "test_liberty.py": "Liberty regenerated equal (3 corners), every arc re-simulated at every corner, halved delay, OpenSTA",
     "test_compare.py": "comparison bench against the kit cells",
     "test_xor.py": "XOR against every kit cell",
     "test_show.py": "layout pictures",
     "test_tau.py": "metastability tau: fit, bisection, stability",
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
+    "test_release.py": "no release while reports/unmet.md lists a figure",
 }
 _STAGES = defaultdict(lambda: {"seconds": 0.0, "passed": 0, "failed": 0, "skipped": 0, "first_failure": ""})
 _START = time.time()

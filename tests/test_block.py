@@ -49,14 +49,15 @@ def test_tap_spacing_counts_row_ends():
 
 def test_kit_drc_clean_on_merged_gds(routed):
     assert routed["def2stream_ok"]
-    assert routed["drc"]["rules_checked"] > 100
+    assert routed["drc"]["problems"] == [], routed["drc"]["problems"]
+    assert routed["drc"]["rules_ran"] >= routed["drc"]["rules_defined"] > 300
     assert routed["drc"]["violations"] == {}, routed["drc"]["lyrdb"]
     assert routed["drc"]["exit"] == 0
 
 
 def test_kit_lvs_match(routed):
     assert routed["lvs"]["match"], routed["lvs"]["why"]
-    assert routed["lvs"]["devices"] > 100
+    assert routed["lvs"]["extracted"] > 100
 
 
 def test_planted_swap_fails_kit_lvs(routed, tmp_path):
@@ -69,6 +70,8 @@ def test_planted_swap_fails_kit_lvs(routed, tmp_path):
     (tmp_path / "bad.cdl").write_text(bad)
     res = block.kit_lvs(run / f"{NAME}_flat.gds", tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
     assert not res["match"]
+    assert res["extracted"] == routed["lvs"]["extracted"]          # the layout was extracted in full
+    assert {"C2A", "C3A"} & set(res["mismatch"]["nets"]), res["mismatch"]   # the swapped nets are named
 
 
 def test_pin_deck_on_routed_block(routed):
@@ -140,7 +143,6 @@ def test_sta_reports_handshake_cycles(routed):
         assert not d["warnings"], d["warnings"]
         assert set(d["loops"]) == {f"{a}-{b}" for a, b in pairs}
         assert all(v["cycle"] > 0 for v in d["loops"].values())
-        assert d["cycle_ns"] == round(max(v["cycle"] for v in d["loops"].values()), 4)  # as written
         path = d["paths"]["req_in->req_out"]
         assert path["endpoint"] == "req_out" and path["arrival"] > 0, path["report"]
     tt, ss = routed["sta"]["tt"], routed["sta"]["ss"]

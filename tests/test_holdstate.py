@@ -6,19 +6,12 @@ must fail them."""
 import klayout.db as db
 import pytest
 
-from zicel import cells, dctest, holdstate, netlist, pex, tools, verilog
+from zicel import cells, dctest, faults, holdstate, kit, netlist, pex, signoff, tools, verilog
 
 LOGIC_CELLS = [c.name for c in holdstate.logic_cells()]
 STATE_CELLS = [n for n in LOGIC_CELLS if verilog.is_state_holding(cells.get(n))]
 DC_CELLS = [n for n in cells.names() if n not in LOGIC_CELLS]
 CORNERS = ["tt", "ss"]
-
-
-@pytest.fixture(scope="session")
-def extracted(generated):
-    errors = pex.pex(generated, "tt", say=lambda *_: None)
-    assert not errors, errors
-    return generated
 
 
 @pytest.fixture(scope="session")
@@ -57,13 +50,15 @@ def test_fault_tiehi_weak_driver_fails_dc(extracted, tmp_path):
     bad.write_text("\n".join(lines) + "\n")
     assert bad.read_text() != text
     r = dctest.check(cells.get("TIEHI"), "tt", dut=bad)
-    assert r["errors"], r
+    assert r["levels"]["H"] < (1 - dctest.TIE_TOL) * 3.3, r
+    assert len(r["errors"]) == 1 and r["errors"][0].startswith("TIEHI tt: H ") and "not within" in r["errors"][0], r
 
 
 def test_fault_fill_leak_path_fails_dc(tmp_path):
     """A FILL_1 netlist with a 1 GOhm VDD-VSS path (tests/cases) draws 3.3 nA: caught."""
     r = dctest.check(cells.get("FILL_1"), "tt", dut=tools.ROOT / "tests" / "cases" / "fill_1_leak.spice")
-    assert r["errors"] and "from VDD" in r["errors"][0], r
+    assert r["i_vdd_A"] > dctest.LEAK_MAX, r
+    assert len(r["errors"]) == 1 and "A from VDD, limit" in r["errors"][0], r
 
 
 @pytest.mark.parametrize("name", STATE_CELLS)
@@ -101,17 +96,22 @@ def test_x_form_of_klayout_extraction():
     assert holdstate.subckt_ports(out, "C") == ["VSS", "Q", "A", "B", "VDD"]
 
 
+def settled_mismatches(results) -> list[str]:
+    """The logic proof's findings: an output settled at a rail the table does not say."""
+    return [e for r in results for e in r["errors"] if ": SPICE " in e and "table says" in e]
+
+
 def test_fault_asym_inputs_swapped():
-    """A and B exchanged at the instance: B would reset the cell -> must fail."""
+    """A and B exchanged at the instance: B alone would now reset the cell; the walk
+    must see Q settle at the wrong rail at every corner (an abort would raise)."""
     cell = cells.get("C2_ASYM_INV")
     for r in holdstate.run_all([cell], CORNERS, pin_map={"A": "B", "B": "A"}, tag="_swapAB"):
-        assert r["errors"], f"swapped A/B passed the hold-state proof at {r['corner']}"
+        assert settled_mismatches([r]), f"swapped A/B passed the proof at {r['corner']}: {r['errors'][:3]}"
 
 
 def test_fault_asym_labels_swapped_fails_lvs(generated, tmp_path):
     """C2_ASYM_INV with its A and B labels exchanged in a copy of the layout:
-    kit LVS against the table must fail (the unswapped copy matches: test_signoff)."""
-    from zicel import signoff
+    kit LVS names A and B (the unswapped copy matches: test_signoff)."""
     cell = cells.get("C2_ASYM_INV")
     layout = signoff.tapped_layout(cell)
     top = layout.cell(cell.name)
@@ -124,20 +124,23 @@ def test_fault_asym_labels_swapped_fails_lvs(generated, tmp_path):
     gds, cdl = tmp_path / f"{cell.name}.gds", tmp_path / f"{cell.name}.cdl"
     layout.write(str(gds))
     cdl.write_text(signoff.lvs_schematic(cell))
-    match, _why, _log = signoff.run_kit_lvs(gds, cdl, cell.name, tmp_path)
-    assert not match, "kit LVS matched C2_ASYM_INV with A and B swapped"
+    res = kit.run_lvs(gds, cdl, cell.name, tmp_path)
+    assert not res["match"], "kit LVS matched C2_ASYM_INV with A and B swapped"
+    assert res["extracted"] > 0 and {"A", "B"} <= set(res["mismatch"]["nets"]), res["mismatch"]
 
 
 def test_fault_cvb_keeper_node_cut(extracted, tmp_path):
     """The keeper's inner node (table key fault_node) cut in a copy of the layout:
-    kit LVS must fail against the table CDL, and the logic proof must fail on the
-    cut layout's Magic R+C extraction (the intact extraction passes: test_logic_proof)."""
+    kit LVS names it, and the logic proof on the cut copy's Magic R+C netlist
+    sees Q settle at the wrong rail at every corner (the intact extraction passes:
+    test_logic_proof)."""
     cell = cells.get("C2_CVB_STD")
-    assert cell.fault_node, "C2_CVB_STD.yaml needs `fault_node: <keeper inner net>`"
-    assert cell.fault_node in cell.nets, f"fault_node {cell.fault_node} is no net of the table"
-    match = holdstate.fault_lvs(cell, cell.fault_node, tmp_path / "lvs")
-    assert not match, f"LVS matched with {cell.fault_node} cut"
-    files = pex.extract(holdstate.cut_layout(cell, cell.fault_node), cell.name, tmp_path / "pex")
+    net = cell.fault_node
+    assert net in faults.cut_nets(cell), f"fault_node {net!r} is not a drawn internal net of the table"
+    lvs = faults.lvs_of(faults.cut_layout(cell, net), cell, tmp_path / "lvs")
+    assert not lvs["match"] and faults.named(net, lvs["mismatch"]["nets"]), lvs["mismatch"]
+    files = pex.extract(faults.cut_layout(cell, net), cell.name, tmp_path / "pex")
     pex.set_ports(files["rc"], cell.name, netlist.ports(cell))
-    for r in holdstate.run_all([cell], CORNERS, netlist_file=files["rc"], tag="_cut"):
-        assert r["errors"], f"cut {cell.fault_node} passed the logic proof at {r['corner']}"
+    res = holdstate.run_all([cell], CORNERS, netlist_file=files["rc"], tag="_cut")
+    for r in res:
+        assert settled_mismatches([r]), f"cut {net} passed the proof at {r['corner']}: {r['errors'][:3]}"

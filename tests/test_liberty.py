@@ -1,5 +1,5 @@
-"""Liberty (zicel/liberty.py): regeneration equals the committed libs, one arc
-per cell re-simulated off-grid within 10 %, a damaged delay is caught,
+"""Liberty (zicel/liberty.py): regeneration equals the committed libs, every arc
+of every cell re-simulated off-grid at every corner, a damaged delay is caught at every corner,
 OpenSTA reads every lib with the Muller ring; plus the logic-derived parts
 (statetable, arcs) on their own, without simulation."""
 import math
@@ -173,18 +173,38 @@ def damage(text: str, cell: str, rel: str, kind: str, at: tuple | None) -> str:
     return out
 
 
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("whole", [True, False], ids=["table", "nearest_entry"])
-def test_halved_delay_is_caught(regenerated, tmp_path, whole):
-    corner, name = "tt", "C2_CMA_INV"
-    key, s, l = liberty.resim_points(corner, SEED)[name]
-    a = next(a for a in liberty.Logic(cells.get(name)).arcs() if a.key == key)
-    kind = "cell_rise" if a.out_rise else "cell_fall"
-    clean = liberty.resim_check(corner, SEED, lib=regenerated[corner], cell_list=[cells.get(name)], say=lambda *_: None)
-    assert not clean, clean
+def test_halved_delay_is_caught(regenerated, tmp_path, whole, corner):
+    name = "C2_CMA_INV"
+    cell, a, s, l = next(p for p in liberty.resim_points(corner, SEED) if p[0].name == name and p[1].out_rise)
+    kind = "cell_rise"
     bad = tmp_path / "damaged.lib"
     bad.write_text(damage(regenerated[corner].read_text(), name, a.pin, kind, None if whole else (s, l)))
-    errors = liberty.resim_check(corner, SEED, lib=bad, cell_list=[cells.get(name)], say=lambda *_: None)
-    assert any(e.startswith(f"{name} ") and kind in e for e in errors), errors
+    errors = liberty.resim_check(corner, SEED, lib=bad, cell_list=[cell], say=lambda *_: None)
+    hit = [e for e in errors if e.startswith(f"{name} {a.key} {kind} ")]
+    assert hit, errors                                  # the damaged arc, and its delay table
+    assert all(e.startswith(f"{name} {a.key} {kind} ") for e in errors), errors   # nothing else
+
+
+def accuracy_figures() -> dict:
+    """Worst deviations (fractions) written by `zicel lib --accuracy` into the committed report."""
+    text = (liberty.tools.REPORTS / "characterisation.md").read_text()
+    row = re.search(r"^\| library \| .*$", text, re.M).group(0)
+    pct = [float(x) / 100 for x in re.findall(r"\| ([0-9.]+) % \(", row)]
+    interp = re.search(r"interpolation error at the grid-cell centres: delay ([0-9.]+) %, transition ([0-9.]+) %",
+                       text)
+    return {"delay": pct[0], "trans": pct[1], "energy": pct[2],
+            "interp_delay": float(interp.group(1)) / 100, "interp_trans": float(interp.group(2)) / 100}
+
+
+def test_tolerances_follow_the_measured_accuracy():
+    """RESIM_TOL and PINCAP_AGREE are the sums their comments state, of figures that
+    `zicel lib --accuracy` measured (committed report), rounded up to the next 0.5 %."""
+    f = accuracy_figures()
+    up = lambda x: math.ceil(x * 200 - 1e-9) / 200  # noqa: E731
+    assert liberty.PINCAP_AGREE == up(2 * f["energy"])
+    assert liberty.RESIM_TOL == up(max(f["delay"], f["trans"]) + max(f["interp_delay"], f["interp_trans"]))
 
 
 def test_sta_reads_every_lib(regenerated):

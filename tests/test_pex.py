@@ -9,11 +9,6 @@ from zicel import cells, netlist, pex, signoff, spice, tools
 NAMES = cells.names()
 
 
-@pytest.fixture(scope="session")
-def pex_errors(generated):
-    return pex.pex(generated, "tt", say=lambda *_: None)
-
-
 def _result(name):
     return json.loads((tools.BUILD / "signoff" / "pex" / f"{name}.json").read_text())
 
@@ -54,6 +49,9 @@ def test_gate_contact_removed_fails_netgen(generated, tmp_path):
     sch.write_text(netlist.spice(cell))
     match, why = pex.netgen_compare(files["lvs"], sch, "INV_1", tmp_path / "netgen.txt")
     assert not match, "netgen matched with the gate contact removed"
+    m = pex.netgen_mismatch(tmp_path / "netgen.txt")
+    assert m["devices"] == (2, 2), m          # both devices extracted
+    assert "A" in m["nets"], m                # the damaged net is the one named
 
 
 def test_ngspice_runs_inv_1_rc(pex_errors):

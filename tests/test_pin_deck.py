@@ -11,6 +11,7 @@ import json
 import klayout.db as kdb
 import pytest
 
+import faults as own
 from zicel import cells, gen, pins, tools
 from zicel.template import TEMPLATE as T
 
@@ -20,23 +21,18 @@ ALL = cells.names()
 @pytest.fixture(scope="module")
 def build(generated):
     """The session's build of every cell (tests/conftest.py)."""
-    return tools.BUILD, {name: "" for name in ALL}
+    return tools.BUILD
 
 
 def damaged(src, dst, cell, pin, dx=0.0, dy=0.0, label_dx=None, label_dy=None):
     """Copy SRC to DST moving PIN's Metal1 (8/0), Metal1.pin (8/2) and label (8/25)."""
-    ly = kdb.Layout()
-    ly.read(str(src))
-    top = ly.cell(cell)
-    d = kdb.Trans(round(dx / ly.dbu), round(dy / ly.dbu))
-    ld = kdb.Trans(round((dx if label_dx is None else label_dx) / ly.dbu),
-                   round((dy if label_dy is None else label_dy) / ly.dbu))
-    txt = [s for s in top.shapes(ly.layer(8, 25)).each() if s.is_text() and s.text.string == pin]
-    assert len(txt) == 1, f"{cell} has no single label {pin}"
-    at = kdb.Box(txt[0].text.x - 1, txt[0].text.y - 1, txt[0].text.x + 1, txt[0].text.y + 1)
-    probe = kdb.Region(at)
+    ly, top = own.read(src, cell)
+    d = kdb.Trans(own.um(dx), own.um(dy))
+    ld = kdb.Trans(own.um(dx if label_dx is None else label_dx), own.um(dy if label_dy is None else label_dy))
+    at = own.label_point(ly, top, pin)
+    probe = kdb.Region(kdb.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1))
     moved = 0
-    for layer in ((8, 0), (8, 2)):
+    for layer in (own.PIN, own.PIN_SHAPE):
         shapes = top.shapes(ly.layer(*layer))
         hit = [s for s in shapes.each() if not s.is_text() and
                not kdb.Region(s.polygon).interacting(probe).is_empty()]
@@ -44,17 +40,15 @@ def damaged(src, dst, cell, pin, dx=0.0, dy=0.0, label_dx=None, label_dy=None):
         for s in hit:
             s.transform(d)
             moved += 1
-    txt[0].transform(ld)
+    for s in top.shapes(ly.layer(*own.LABEL)).each():
+        if s.is_text() and s.text.string == pin:
+            s.transform(ld)
     assert moved >= 2
-    ly.write(str(dst))
-    return dst
+    return own.write(ly, dst)
 
 
 def deck(build, gds, cell, tag):
-    root, _ = build
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(tools, "BUILD", root)
-        return pins.check_gds(gds, cell, out=root / "test" / f"{tag}.json")
+    return pins.check_gds(gds, cell, out=build / "test" / f"{tag}.json")
 
 
 def by_pin(res):
@@ -77,8 +71,7 @@ def all_pins(build):
 
 @pytest.mark.parametrize("name", ALL)
 def test_generated_cell_passes(build, all_pins, name):
-    root, errs = build
-    assert not errs[name], errs[name]
+    root = build
     cell = cells.get(name)
     errors, lines = all_pins
     res = json.loads((root / "signoff" / "pins" / f"{name}.json").read_text())
@@ -103,10 +96,10 @@ def test_all_cells_summary(all_pins):
 # --- damaged INV_1 ------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def inv(build):
-    root, errs = build
-    assert not errs.get("INV_1"), errs.get("INV_1")
-    return root / "gds" / "INV_1.gds"
+def inv(build, all_pins):
+    errors, _ = all_pins
+    assert not [e for e in errors if e.startswith("INV_1:")], errors
+    return build / "gds" / "INV_1.gds"
 
 
 def test_inv_baseline(build, inv):
@@ -160,14 +153,11 @@ def test_half_track_shift_in_y_fails(build, inv, tmp_path):
 
 def stretched(src, dst, cell, pin, box):
     """Copy SRC to DST adding BOX (um) to PIN's Metal1 (8/0) and Metal1.pin (8/2)."""
-    ly = kdb.Layout()
-    ly.read(str(src))
-    top = ly.cell(cell)
+    ly, top = own.read(src, cell)
     b = kdb.DBox(*box).to_itype(ly.dbu)
-    for layer in ((8, 0), (8, 2)):
+    for layer in (own.PIN, own.PIN_SHAPE):
         top.shapes(ly.layer(*layer)).insert(b)
-    ly.write(str(dst))
-    return dst
+    return own.write(ly, dst)
 
 
 def test_pin_in_rail_keepout_fails_pin_b(build, inv, tmp_path):
@@ -193,11 +183,39 @@ def test_label_off_pin_fails_pin_c(build, inv, tmp_path):
     assert rules(res) == ["PIN.c"]
 
 
+def test_pin_not_on_metal_fails_pin_d(build, inv, tmp_path):
+    """Metal1 drawing cut away under the right end of A's pin shape: PIN.d (and the
+    sites there lost: A keeps one)."""
+    ly, top = own.read(inv, "INV_1")
+    at = own.label_point(ly, top, "A")
+    pin = kdb.Region(top.shapes(ly.layer(*own.PIN_SHAPE))).interacting(
+        kdb.Region(kdb.Box(at.x - 1, at.y - 1, at.x + 1, at.y + 1))).bbox()
+    m1 = ly.layer(*own.PIN)
+    cut = kdb.Region(kdb.Box(pin.right - own.um(0.3), pin.bottom, pin.right, pin.top))
+    kept = kdb.Region(top.shapes(m1)) - cut
+    top.shapes(m1).clear()
+    top.shapes(m1).insert(kept)
+    res = deck(build, own.write(ly, tmp_path / "d.gds"), "INV_1", "inv_d")
+    assert "PIN.d" in rules(res, "A") and rules(res, "Y") == [], res["errors"]
+
+
+def test_label_not_in_table_fails_pin_e(build, inv, tmp_path):
+    """Label A renamed Z: the table's A has no label, Z is no pin of the table (PIN.e twice)."""
+    ly, top = own.read(inv, "INV_1")
+    for s in top.shapes(ly.layer(*own.LABEL)).each():
+        if s.is_text() and s.text.string == "A":
+            s.text = kdb.Text("Z", s.text.trans)
+    res = pins.check_cell(cells.get("INV_1"), gds=own.write(ly, tmp_path / "INV_1.gds"),
+                          out=tmp_path / "INV_1.json")
+    e = sorted((x["rule"], x["pin"]) for x in res["errors"])
+    assert e == [("PIN.e", "A"), ("PIN.e", "Z")], res["errors"]
+    assert not res["pass"]
+
+
 def test_error_lines_name_cell_pin_rule_file(build, inv, tmp_path):
-    root, _ = build
-    bad = damaged(inv, tmp_path / "INV_1.gds", "INV_1", "A", dx=T.m2_pitch / 2)
+    bad = damaged(inv, tmp_path / "bad.gds", "INV_1", "A", dx=T.m2_pitch / 2)
     with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(tools, "BUILD", root / "bad")
+        mp.setattr(tools, "BUILD", tmp_path / "build")
         gds = gen.gds_path("INV_1")
         gds.write_bytes(bad.read_bytes())
         lines = []

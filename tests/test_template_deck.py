@@ -8,13 +8,13 @@ work on a clean clone and do not race with other builds in build/.
 from __future__ import annotations
 
 import json
+import re
 
+import klayout.db as db
 import pytest
 
-db = pytest.importorskip("klayout.db")
-
-from zicel import cells, gen, tdeck, tools  # noqa: E402
-from zicel.template import TEMPLATE as T  # noqa: E402
+from zicel import cells, gen, tdeck, tools
+from zicel.template import TEMPLATE as T
 
 CORE, TAP = "INV_1", "TAP"
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.text": (8, 25), "pSD": (14, 0),
@@ -188,21 +188,21 @@ def test_damaged_cell_fails(damaged, name):
 
 
 def test_every_rule_has_a_failing_case():
-    rules = set().union(*(r for _, _, r in CASES.values()))
-    assert rules == {f"TPL.{c}" for c in "abcdefghijklmno"}
+    """Every rule the deck writes (its output calls) has a damaged case, and no case names another."""
+    deck_rules = set(re.findall(r"""output\(\s*['"](TPL\.\w+)['"]""", tdeck.DECK.read_text()))
+    assert len(deck_rules) >= 15
+    assert set().union(*(r for _, _, r in CASES.values())) == deck_rules
 
 
 def test_error_lines_name_cell_rule_and_report(build, tmp_path):
     """A failing cell gives error lines with the cell, the rule and the lyrdb to open."""
-    folder, _ = build
     cell = cells.get(CORE)
-    gds = gen.gds_path(CORE)
-    keep = gds.read_bytes()
-    try:
-        damage(gds, gds, CORE, CASES["nwell_edge_up"][1])
+    src = gen.gds_path(CORE)
+    with pytest.MonkeyPatch.context() as mp:   # a build of its own: the shared build stays intact
+        folder = tmp_path / "build"
+        mp.setattr(tools, "BUILD", folder)
+        damage(src, gen.gds_path(CORE), CORE, CASES["nwell_edge_up"][1])
         errors = tdeck.tdeck([cell], say=lambda s: None)
-    finally:
-        gds.write_bytes(keep)
     assert len(errors) == 1
     assert errors[0].startswith(f"{CORE}: TPL.i")
     assert str(folder / "signoff" / "tdeck" / f"{CORE}.lyrdb") in errors[0]

@@ -46,7 +46,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import cells as cells_mod
-from . import gen, lef, netlist, pins, spice, tools, verilog
+from . import gen, kit, lef, netlist, pins, spice, tools, verilog
 from .errors import ZicelError
 from .template import TEMPLATE as T
 
@@ -243,26 +243,11 @@ def merge_gds(run: Path, name: str, cell_names: list[str]) -> tuple[Path, str]:
 
 
 def kit_drc(gds: Path, top: str, run_dir: Path) -> dict:
-    """Kit run_drc.py, extra rules on, no density, flat mode -> rule counts."""
-    import klayout.rdb as rdb
+    """Kit run_drc.py, extra rules on, no density, flat mode (zicel.kit.run_drc)."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    log = run_dir / "run.log"
-    rc = tools.run([tools.kit_python(), str(tools.kit() / "libs.tech/klayout/tech/drc/run_drc.py"),
-                    f"--path={gds}", f"--topcell={top}", "--no_density", "--run_mode=flat",
-                    f"--run_dir={run_dir}"], log)
-    dbs = list(run_dir.glob("*_full.lyrdb"))
-    if not dbs:
-        raise ZicelError(f"kit DRC produced no report (exit {rc}); see {log}")
-    report = rdb.ReportDatabase("")
-    report.load(str(dbs[0]))
-    counts: dict = {}
-    for item in report.each_item():
-        rule = report.category_by_id(item.category_id()).name()
-        counts[rule] = counts.get(rule, 0) + 1
-    m = re.findall(r"Rule \S+: \d+ error", log.read_text(errors="replace"))
-    return {"exit": rc, "violations": counts, "rules_checked": len(m), "lyrdb": str(dbs[0]), "log": str(log)}
+    res = kit.run_drc(gds, top, run_dir, ("--run_mode=flat",))
+    return {k: v for k, v in res.items() if k != "report"}
 
 
 def flat_for_lvs(gds: Path, top: str, out: Path) -> Path:
@@ -283,22 +268,10 @@ def flat_for_lvs(gds: Path, top: str, out: Path) -> Path:
 
 
 def kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> dict:
+    """Kit run_lvs.py --run_mode=deep (zicel.kit.run_lvs)."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    log = run_dir / "run.log"
-    rc = tools.run([tools.kit_python(), str(tools.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"),
-                    f"--layout={gds}", f"--netlist={cdl}", f"--topcell={top}", "--run_mode=deep",
-                    f"--run_dir={run_dir}"], log)
-    text = log.read_text(errors="replace")
-    match = "PASS (netlists match)" in text
-    devices = None
-    ext = run_dir / f"{gds.stem}_extracted.cir"
-    if ext.exists():
-        devices = len(re.findall(r"^M", ext.read_text(), re.M))
-    why = "" if match else ((re.findall(r"ERROR : (.*)", text) or [f"run_lvs.py exit {rc}"])[-1]
-                            + f"; open {run_dir / (gds.stem + '.lvsdb')} over {gds}")
-    return {"match": match, "why": why, "devices": devices, "log": str(log)}
+    return kit.run_lvs(gds, cdl, top, run_dir, deep=True)
 
 
 # --- STA ---------------------------------------------------------------------
@@ -606,7 +579,7 @@ def report_md(r: dict) -> str:
              f"| taps | {o['taps']} tapcells + {o['endcaps']} row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) "
              f"{max(r['tap_gaps']):.2f} um (template tap_pitch_max {T.tap_pitch_max}) |",
              f"| kit DRC (run_drc.py --no_density, extra rules, flat) | "
-             f"{sum(r['drc']['violations'].values())} violations over {r['drc']['rules_checked']} rules |",
+             f"{sum(r['drc']['violations'].values())} violations over {r['drc']['rules_ran']} rules |",
              f"| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | "
              f"{'match' if r['lvs']['match'] else 'FAIL ' + r['lvs']['why']} ({r['lvs']['devices']} devices) |",
              f"| pin deck on the routed block | {'pass' if r['pins']['pass'] else 'FAIL'} "
@@ -733,11 +706,8 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     if broken:
         raise ZicelError(f"{netlist_path}: tables of {', '.join(broken)} do not load: "
                          + "; ".join(bad_tables[c] for c in broken))
-    # (re)draw cells whose GDS is missing or older than their table or the drawing code
-    code = max(p.stat().st_mtime for p in (tools.ROOT / "zicel" / "geometry.py", tools.MACROS / "place.rb")
-               if p.exists())
-    missing_gds = [c for c in lib_cells if not gen.gds_path(c.name).exists()
-                   or gen.gds_path(c.name).stat().st_mtime < max(code, c.path.stat().st_mtime)]
+    # (re)draw cells whose GDS is missing or was drawn from other inputs (gen.key)
+    missing_gds = [c for c in lib_cells if not gen.current(c)]
     if missing_gds:
         say(f"block: drawing {', '.join(c.name for c in missing_gds)}")
         errs = gen.gen(missing_gds, say=lambda *_: None)
@@ -781,7 +751,7 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     t0, c0 = time.time(), cpu()
     drc = kit_drc(gds, name, run / "drc")
     secs["kit_drc"], cpus["kit_drc"] = time.time() - t0, cpu() - c0
-    say(f"  kit DRC: {sum(drc['violations'].values())} violations ({drc['rules_checked']} rules, {secs['kit_drc']:.0f} s)")
+    say(f"  kit DRC: {sum(drc['violations'].values())} violations ({drc['rules_ran']} rules, {secs['kit_drc']:.0f} s)")
     # 4. LVS
     t0, c0 = time.time(), cpu()
     cdl = run / f"{name}_lvs.cdl"
@@ -859,8 +829,9 @@ def errors_of(r: dict) -> list[str]:
         e.append(f"tap gap {max(r['tap_gaps'])} um > tap_pitch_max {T.tap_pitch_max}; see {run}/{r['name']}.def")
     if not r["def2stream_ok"]:
         e.append(f"def2stream reported errors; see {run}/def2stream.log")
-    if r["drc"]["violations"] or r["drc"]["exit"] != 0:
-        e.append(f"kit DRC: {r['drc']['violations']} (exit {r['drc']['exit']}); open {r['drc']['lyrdb']}")
+    if r["drc"]["violations"] or r["drc"]["exit"] != 0 or r["drc"]["problems"]:
+        e.append(f"kit DRC: {r['drc']['violations']} (exit {r['drc']['exit']}) {'; '.join(r['drc']['problems'])};"
+                 f" open {r['drc']['lyrdb']}")
     if not r["lvs"]["match"]:
         e.append(f"kit LVS: {r['lvs']['why']}")
     if not r["pins"]["pass"]:

@@ -76,6 +76,13 @@ def _pex(a):
     return finish(pex(cells.select(a.cell), a.corner), "pex")
 
 
+@command("faults", "planted faults: cut every drawn internal net of each C-element (kit LVS, netgen, logic"
+         " proof) and shift every signal pin (pin deck) -> reports/faults.md", [CELL_ARG])
+def _faults(a):
+    from .faults import faults
+    return finish(faults(cells.select(a.cell)), "faults")
+
+
 @command("lef", "write lef/zicel_hv.lef from the GDS and check every pin against its GDS shape")
 def _lef(a):
     from .lef import check_lef, write_lef

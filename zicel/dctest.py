@@ -56,19 +56,21 @@ def check(cell: Cell, corner: str, dut: Path | None = None) -> dict:
     errors, levels = [], {}
     for pin in cell.outputs:
         v = m.get(f"v_{pin.lower()}")
+        if v is None:
+            raise ZicelError(f"{cell.name} {c.name}: no value of {pin} in the ngspice output (a broken bench)")
         levels[pin] = v
         rail = c.vdd if cell.logic[pin] == "1" else 0.0
-        if v is None or abs(v - rail) > TIE_TOL * c.vdd:
-            got = "no value" if v is None else f"{v:.4f} V"
-            errors.append(f"{cell.name} {c.name}: {pin} {got} with {TIE_CURRENT * 1e6:g} uA load,"
+        if abs(v - rail) > TIE_TOL * c.vdd:
+            errors.append(f"{cell.name} {c.name}: {pin} {v:.4f} V with {TIE_CURRENT * 1e6:g} uA load,"
                           f" not within {TIE_TOL:.0%} of {rail:g} V")
     drawn = None
     if not cell.outputs:               # tap, fill: nothing may flow from VDD
         i = m.get("i_vdd")
-        drawn = None if i is None else -i   # i(VDD) < 0 when the source delivers current
-        if drawn is None or abs(drawn) > LEAK_MAX:
-            got = "no VDD current measured" if drawn is None else f"{abs(drawn):.3g} A from VDD"
-            errors.append(f"{cell.name} {c.name}: {got}, limit {LEAK_MAX:g} A"
+        if i is None:
+            raise ZicelError(f"{cell.name} {c.name}: no VDD current in the ngspice output (a broken bench)")
+        drawn = -i   # i(VDD) < 0 when the source delivers current
+        if abs(drawn) > LEAK_MAX:
+            errors.append(f"{cell.name} {c.name}: {abs(drawn):.3g} A from VDD, limit {LEAK_MAX:g} A"
                           f" (VDD-VSS at least {c.vdd / LEAK_MAX:.3g} ohm); see {dut}")
     return {"cell": cell.name, "corner": c.name, "netlist": "rc", "errors": errors, "levels": levels,
             "i_vdd_A": drawn, "r_vdd_vss_ohm": None if not drawn else c.vdd / abs(drawn)}

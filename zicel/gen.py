@@ -3,7 +3,7 @@ from __future__ import annotations
 
 import json
 
-from . import geometry, netlist, tools
+from . import geometry, kit, netlist, tools
 from .cells import Cell
 from .errors import ZicelError
 
@@ -12,10 +12,27 @@ def gds_path(name: str):
     return tools.build("gds", f"{name}.gds")
 
 
+# everything a drawing is made from, besides the cell's own table
+DRAWING_CODE = [tools.ROOT / "zicel" / f for f in ("cells.py", "template.py", "geometry.py", "netlist.py")] + \
+    [tools.MACROS / "place.rb"]
+
+
+def key(cell: Cell) -> str:
+    """Content key of CELL's drawing and netlists: its table, the drawing code, the kit's PCells."""
+    return tools.digest(cell.path, *DRAWING_CODE, kit.pcell_key())
+
+
+def current(cell: Cell) -> bool:
+    """build/gds/CELL.gds was drawn from what key(cell) hashes now."""
+    k = tools.build("gds", f"{cell.name}.key")
+    return gds_path(cell.name).exists() and k.exists() and k.read_text() == key(cell)
+
+
 def gen_cell(cell: Cell) -> str:
     """Write build/{spec,gds,cdl,spice}/CELL.*; return '' or an error line."""
     out = gds_path(cell.name)
     out.unlink(missing_ok=True)
+    tools.build("gds", f"{cell.name}.key").unlink(missing_ok=True)
     try:
         spec = geometry.spec(cell)
     except ZicelError as e:
@@ -30,6 +47,7 @@ def gen_cell(cell: Cell) -> str:
         return f"{cell.name}: placer failed (exit {rc}); see {log}"
     tools.write_atomic(tools.build("cdl", f"{cell.name}.cdl"), netlist.cdl(cell))
     tools.write_atomic(tools.build("spice", f"{cell.name}.spice"), netlist.spice(cell))
+    tools.write_atomic(tools.build("gds", f"{cell.name}.key"), key(cell))
     return ""
 
 

@@ -50,6 +50,10 @@ EDGE = 100e-12       # s PWL edge at the driver chain input
 RSHUNT = 1e7         # ohm, every node to node 0 (leakage stress on dynamic nodes)
 RAIL_TOL = 0.10      # Q within 10 % of a rail
 DRIVER = "INV_1"
+# Simulator settings, tried in turn when ngspice aborts ("Timestep too small"): a floating
+# node (a planted cut) can stall the trapezoidal rule at reltol 1e-4; gear, then gear at
+# ngspice's default reltol 1e-3, take it. The verdict (levels within RAIL_TOL) is the same.
+SETTINGS = ("reltol=1e-4 method=trap", "reltol=1e-4 method=gear", "reltol=1e-3 method=gear")
 FANOUT = 4
 
 
@@ -227,7 +231,7 @@ def _pwl(values: list[int], vdd: float, base: float = 0.0) -> str:
 
 
 def deck(cell: Cell, vec: Vectors, corner: spice.Corner, dut_text: str | None = None,
-         pin_map: dict | None = None, leak_to: str = "VSS") -> str:
+         pin_map: dict | None = None, leak_to: str = "VSS", settings: str = SETTINGS[0]) -> str:
     """ngspice deck: drivers, DUT, FO4 load, samples q<out>_<k>_s (settled) / _e (end).
     LEAK_TO: the rail that is node 0, i.e. where rshunt pulls every node (with VDD
     as node 0, VSS sits at -VDD; samples are then taken as v(Q) + VDD)."""
@@ -242,7 +246,7 @@ def deck(cell: Cell, vec: Vectors, corner: spice.Corner, dut_text: str | None = 
     for p in list(cell.pins) + list(SUPPLIES):
         if p not in ports:
             raise ZicelError(f"{cell.name}: the DUT netlist's .SUBCKT has no port {p} (ports: {' '.join(ports)})")
-    head = spice.header(corner, f"reltol=1e-4 rshunt={RSHUNT:g}")
+    head = spice.header(corner, f"{settings} rshunt={RSHUNT:g}")
     base = 0.0
     if leak_to == "VDD":
         supplies = f"VDD VDD 0 {corner.vdd}\nVSS VSS 0 0\n"
@@ -297,7 +301,13 @@ def spice_run(cell: Cell, corner_name: str, vec: Vectors, dut_text: str | None =
     c = spice.corner(corner_name)
     folder = spice.workdir("holdstate", f"{cell.name}{tag}_{c.name}")
     name = f"hold_{cell.name}{tag}_{c.name}_leak{leak_to}"
-    meas = spice.run(deck(cell, vec, c, dut_text, pin_map, leak_to), name, folder, timeout=900)
+    for settings in SETTINGS:
+        try:
+            meas = spice.run(deck(cell, vec, c, dut_text, pin_map, leak_to, settings), name, folder, timeout=900)
+            break
+        except spice.Aborted:
+            if settings == SETTINGS[-1]:
+                raise
     off = c.vdd if leak_to == "VDD" else 0.0
     out = {}
     for o in vec.outputs:
@@ -308,6 +318,7 @@ def spice_run(cell: Cell, corner_name: str, vec: Vectors, dut_text: str | None =
         out[o] = vals
     out["delay"] = {o: {k: meas.get(f"d{o}_{k}".lower()) for k, _, _ in output_edges(vec, o)}
                     for o in vec.outputs}
+    out["settings"] = settings
     return out
 
 
@@ -397,11 +408,9 @@ def check(cell: Cell, corner_name: str, netlist_file: Path | str | None = None,
     if vlog is None:
         vlog = verilog_run(cell, vec)
     errors = []
-    try:
-        sp = spice_run(cell, c.name, vec, dut, pin_map, tag, leak_to)
-    except ZicelError as e:
-        return {"cell": cell.name, "corner": c.name, "leak_to": leak_to, "steps": len(vec.steps),
-                "errors": [str(e)], "worst_level_V": None, "worst_delay_s": None}
+    # an aborted or failed simulation raises: it is a broken run, never a finding
+    sp = spice_run(cell, c.name, vec, dut, pin_map, tag, leak_to)
+    wrong_steps = set()
     for o in vec.outputs:
         first = vec.first_defined(o)
         for k in range(len(vec.steps)):
@@ -415,18 +424,25 @@ def check(cell: Cell, corner_name: str, netlist_file: Path | str | None = None,
                 errors.append(f"{where}: Verilog {vv}, table says {exp}")
             v_s, v_e = sp[o][k]
             for label, v in (("settled", v_s), ("end", v_e)):
-                lv = level(v, c.vdd)
-                if lv != exp:
-                    got = "no sample" if v is None else f"{v:.3f} V"
-                    errors.append(f"{where}: SPICE {label} {got}, table says {exp} "
+                if v is None:
+                    raise ZicelError(f"{where}: no {label} sample in the ngspice output (a broken bench);"
+                                     f" see {spice.workdir('holdstate', cell.name + tag + '_' + c.name)}")
+                if level(v, c.vdd) != exp:
+                    wrong_steps.add(k)
+                    errors.append(f"{where}: SPICE {label} {v:.3f} V, table says {exp} "
                                   f"(within {RAIL_TOL:.0%} of a rail)")
     worst_level = max((abs(v - exp * c.vdd) for o in vec.outputs
                        for k, (exp, samples) in enumerate(zip((e[o] for e in vec.expect), sp[o]))
                        if k >= vec.first_defined(o) for v in samples if v is not None), default=None)
     delays = [d for o in vec.outputs for d in sp["delay"][o].values()]
-    if None in delays:
-        errors.append(f"{cell.name} {c.name} leak->{leak_to}: an output edge without a delay measurement")
+    # an edge not measured although the output was right before and after it: the bench is broken
+    lost = [k for o in vec.outputs for k, d in sp["delay"][o].items()
+            if d is None and not {k - 1, k} & wrong_steps]
+    if lost:
+        raise ZicelError(f"{cell.name} {c.name} leak->{leak_to}: output edge of step {lost[0]} without a delay"
+                         " measurement although the level is right")
     return {"cell": cell.name, "corner": c.name, "leak_to": leak_to, "steps": len(vec.steps), "errors": errors,
+            "settings": sp["settings"],
             "worst_level_V": worst_level, "worst_delay_s": max((d for d in delays if d is not None), default=None)}
 
 
@@ -502,60 +518,3 @@ def holdstate_cmd(cell_list: list[Cell], corner: str, netlist_kind: str = "table
         errors += res["errors"]
     say(f"hold: {len(results)} cells at {corner} ({netlist_kind} netlists), {len(errors)} errors")
     return errors
-
-
-# --- planted faults: a net cut in the layout ---------------------------------------------
-def cut_layout(cell: Cell, net: str):
-    """CELL between TAPs (as signed off: signoff.tapped_layout) with every Metal1
-    wire and contact that the table's `wires` draw for NET removed, so NET falls
-    apart into its separate device strips / gates. Needs build/gds/{TAP,CELL}.gds."""
-    import klayout.db as db
-
-    from . import geometry, signoff
-    from .template import TEMPLATE as T
-
-    dr = geometry.Drawing(cell)
-    dr.devices()
-    k = len(dr.rects)
-    for item in cell.wires:
-        dr.wire(item)
-    cut = [r for r in dr.rects[k:] if r.net == net and r.layer in ("Metal1", "Cont")]
-    if not cut:
-        raise ZicelError(f"{cell.name}: the table draws no Metal1 wire or contact for net {net!r}; nothing to cut")
-    layout = signoff.tapped_layout(cell)
-    top = layout.cell(cell.name)
-    tap = cells_mod.get("TAP")
-    dx = round(tap.width_sites * T.site_width * 1000)
-    for lname in ("Metal1", "Cont"):
-        boxes = db.Region()
-        for r in cut:
-            if r.layer == lname:
-                x1, y1, x2, y2 = (round(v * 1000) for v in r.as_list())
-                boxes.insert(db.Box(x1 + dx, y1, x2 + dx, y2))
-        if boxes.is_empty():
-            continue
-        li = layout.layer(*geometry.LAYERS[lname])
-        kept = db.Region(top.begin_shapes_rec(li)) - boxes
-        top.shapes(li).clear()
-        top.shapes(li).insert(kept)
-    return layout
-
-
-def fault_lvs(cell: Cell, net: str, run_dir: Path) -> bool:
-    """Kit LVS of the cut layout against the table CDL -> netlists match (the
-    deck must have extracted the layout: a crashed run is an error, not a mismatch)."""
-    from . import signoff
-
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*"):
-        if old.is_file():
-            old.unlink()
-    gds = run_dir / f"{cell.name}.gds"
-    cdl = run_dir / f"{cell.name}.cdl"
-    cut_layout(cell, net).write(str(gds))
-    tools.write_atomic(cdl, signoff.lvs_schematic(cell))
-    match, _why, _log = signoff.run_kit_lvs(gds, cdl, cell.name, run_dir)
-    ext = run_dir / f"{cell.name}_extracted.cir"
-    if not ext.exists():
-        raise ZicelError(f"{cell.name}: the kit LVS wrote no {ext.name}; see {run_dir / 'run.log'}")
-    return match

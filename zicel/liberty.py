@@ -25,8 +25,8 @@ Measurement conventions (also in each lib's header comment):
   VDD source over the step window, minus C_load * VDD^2 on a rising output
   (the energy that ends up in / passes through the load, which the tool books
   as switching power); pin capacitance = charge drawn from an ideal source
-  during a slow (1 ns) edge / VDD, cross-checked by the RC method (pin driven
-  through PINCAP_R from a fast step: C = t50 / (R ln 2)); leakage = VDD *
+  during a slow (1 ns) edge / VDD, cross-checked by the charge through PINCAP_R
+  from a fast step (a second copy, the same states); leakage = VDD *
   the DC supply current in each reachable state (C-only netlist).
 
 Simulator settings (SPICE_OPTIONS, TSTEP) are checked against a tight
@@ -81,16 +81,26 @@ SETTLE_PER_PF = 40e-9     # s per pF per drive unit (x3, x9 windows on retry)
 SETTLED = 0.02            # output within 2 % of its rail at the end of each step
 PINCAP_SLEW = 1.0         # ns, slow edge of the charge method
 PINCAP_LOAD = 0.01        # pF on each output during the pin-capacitance bench
-PINCAP_R = 20e3           # ohm, RC method
-PINCAP_EDGE = 0.01        # ns, the RC method's step
-PINCAP_AGREE = 0.25       # the two methods differ in edge rate (Miller share): 0.78-1.07 seen
+PINCAP_R = 20e3           # ohm, the cross-check drives the pin through this
+PINCAP_EDGE = 0.01        # ns, the cross-check's step
+# Both methods integrate the charge of the same full transition (gate and Miller charge
+# do not depend on the edge rate once the output has switched): they differ by the
+# integration error of the simulator settings alone, at most the library settings'
+# worst energy (charge) error against the reference, 1.97 % (lib --accuracy,
+# reports/characterisation.md), in each of the two runs: 2 x 1.97 % -> 4 %.
+PINCAP_AGREE = 0.04
 # leakage DC: tight tolerances; itl1 lets Newton converge from the nodesets, not via
 # gmin stepping, which forgets them (and then found the other state of C2_CVB_STD)
 DC_ABSTOL = 1e-15         # A: DC currents are resolved to this; a smaller supply current is written as 0
 DC_OPTIONS = f"reltol=1e-6 abstol={DC_ABSTOL:g} itl1=1000"
 LEAK_WALK = 10e-9         # s per state of the leakage bench's walk (its nodes seed the DC states)
 SIGFIG = 5
-RESIM_TOL = 0.10
+# A re-simulated point against the table: the table's bilinear interpolation error
+# (worst 5.65 % at the grid-cell centres) plus the library settings' error against
+# the reference (worst 7.46 %: a 38.5 ps delay of INV_1 off by 2.9 ps at a 2 ns slew;
+# the two benches' time grids need not share it), both measured by
+# `zicel lib --accuracy` (reports/characterisation.md): 13.11 % -> 13.5 %.
+RESIM_TOL = 0.135
 
 
 def lib_corner(name: str) -> tuple[str, Corner]:
@@ -531,7 +541,7 @@ class PinCapBench:
     """Two copies of the cell walked through the same states. Copy 1: ideal
     sources with PINCAP_SLEW edges, C = |charge drawn by the pin| / VDD over the
     edge's window. Copy 2: each input through PINCAP_R from a PINCAP_EDGE step,
-    C = t50 / (R ln 2). Per input a rising and a falling edge, each in the state
+    C = |charge through R| / VDD. Per input a rising and a falling edge, each in the state
     of that input's timing arc (else the first state that allows it)."""
 
     @staticmethod
@@ -576,8 +586,7 @@ class PinCapBench:
             n = f"{a.pin.lower()}_{e[0]}"
             names.append((a.pin, e, n))
             lines += [f".meas tran q_{n} integ i(V{a.pin}) from={t:.6e} to={t + per:.6e}",
-                      f".meas tran r_{n} trig v(f_{a.pin.lower()}) val={MID * vdd} td={t:.6e} {e}=1"
-                      f" targ v({n2(a.pin)}) val={MID * vdd} td={t:.6e} {e}=1"]
+                      f".meas tran r_{n} integ i(VF{a.pin}) from={t:.6e} to={t + per:.6e}"]
 
         def parse(m: dict) -> list:
             out = {}
@@ -585,7 +594,7 @@ class PinCapBench:
                 if f"q_{n}" not in m or f"r_{n}" not in m:
                     return [{"error": f"pin capacitance {n} missing"}]
                 out.setdefault(pin, {})[e] = {"charge": abs(m[f"q_{n}"]) / vdd * 1e12,
-                                              "rc": m[f"r_{n}"] / (PINCAP_R * math.log(2)) * 1e12}
+                                              "rc": abs(m[f"r_{n}"]) / vdd * 1e12}
             return [{"pins": out}]
         return [Job(cell.name, "pincap", "pincap", "\n".join(lines) + "\n", parse)]
 
@@ -886,7 +895,7 @@ def parse_lib(text: str) -> dict:
 
 
 def pincap_errors(corner: str) -> list[str]:
-    """Pin capacitance, the written value (charge method) against the RC method
+    """Pin capacitance, the written value (slow edge) against the charge through R
     of the same run (build/lib/<corner>.json): every pin and edge within PINCAP_AGREE."""
     p = tools.BUILD / "lib" / f"{corner}.json"
     if not p.exists():
@@ -914,67 +923,103 @@ def bilinear(i1, i2, rows, x, y) -> float:
             + (1 - fx) * fy * r[i][j + 1] + fx * fy * r[i + 1][j + 1])
 
 
-def resim_points(corner: str, seed: int, cell_list: list[Cell] | None = None) -> dict:
-    """cell -> (arc key, slew ns, load pF): one arc per timed cell, a slew and a load
-    drawn log-uniformly inside the table, never on a grid line."""
-    cell_list = cell_list or lib_cells()
-    pts = {}
-    for cell in sorted(cell_list, key=lambda x: x.name):
-        arcs = Logic(cell).arcs()
-        if not arcs:
-            continue
-        rng = random.Random(f"{seed}:{corner}:{cell.name}")
-        a = rng.choice(arcs)
-        ld = loads(cell)
+def arc_job(cell: Cell, c: Corner, arc: Arc, slew: float, load: float, tag: str = "",
+            sim: tuple[str, float] | None = None) -> Job:
+    """One transient for one arc at one (slew ns, load pF), written apart from
+    TimingBench: the cell starts in its initial state (a DC operating point),
+    walks to the arc's state with the fastest edges, each step given the full
+    settling window, then takes the arc's input edge in SLEW. -> delay, trans (ns)."""
+    options, tstep = sim or (SPICE_OPTIONS, TSTEP)
+    logic = Logic(cell)
+    start = logic.initial()
+    walk = logic.path(start, arc.pre) + [logic.flip(arc.pre, logic.inputs.index(arc.pin))]
+    window = settle(load, drive(cell)) * 3
+    fast, ramp = ramp_of(SLEWS[0]), ramp_of(slew)
+    t_meas = T0 + (len(walk) - 1) * window
+    pts = {p: [(0.0, v * c.vdd)] for p, v in zip(logic.inputs, start.vec)}
+    prev = start
+    for k, s in enumerate(walk):
+        t, r = T0 + k * window, (ramp if k == len(walk) - 1 else fast)
+        for p, a_, b_ in zip(logic.inputs, prev.vec, s.vec):
+            if a_ != b_:
+                pts[p] += [(t, a_ * c.vdd), (t + r, b_ * c.vdd)]
+        prev = s
+    ie, oe = ("rise" if arc.in_rise else "fall"), ("rise" if arc.out_rise else "fall")
+    lo, hi = (SLEW_LO, SLEW_HI) if arc.out_rise else (SLEW_HI, SLEW_LO)
+    lines = [f"* zicel lib resim: {cell.name} {arc.key} slew {slew:g} ns load {load * 1e3:g} fF",
+             header(cell, c, options).rstrip(), f".include {netlist_path(cell)}", dut(cell)]
+    lines += [f"V{p} {node(p)} 0 {pwl(v)}" for p, v in pts.items()]
+    lines += [f"CL_{o} {node(o)} 0 {load * 1e-12:.6e}" for o in cell.outputs]
+    lines += [f".tran {tstep:.3e} {t_meas + window:.6e}",
+              f".meas tran d trig v({node(arc.pin)}) val={MID * c.vdd} td={t_meas:.6e} {ie}=1"
+              f" targ v({node(arc.out)}) val={MID * c.vdd} td={t_meas:.6e} {oe}=1",
+              f".meas tran t trig v({node(arc.out)}) val={lo * c.vdd} td={t_meas:.6e} {oe}=1"
+              f" targ v({node(arc.out)}) val={hi * c.vdd} td={t_meas:.6e} {oe}=1",
+              f".meas tran s find v({node(arc.out)}) at={t_meas + window * 0.999:.6e}"]
 
-        def draw(ax):
-            while True:
-                v = math.exp(rng.uniform(math.log(ax[0]), math.log(ax[-1])))
-                if min(abs(v - g) / g for g in ax) > 0.02:
-                    return round(v, 6)
-        pts[cell.name] = (a.key, draw(SLEWS), draw(ld))
+    def parse(m: dict) -> list:
+        if any(k not in m for k in "dts"):
+            return [{"error": f"resim measurement missing ({', '.join(k for k in 'dts' if k not in m)})"}]
+        if abs(m["s"] - (c.vdd if arc.out_rise else 0.0)) > SETTLED * c.vdd:
+            return [{"error": f"{arc.out} did not settle after {arc.key}"}]
+        return [{"delay": m["d"] * 1e9, "trans": m["t"] * 1e9}]
+    name = f"r_{arc.key}_{slew:g}_{load:g}{tag}".replace(".", "p")
+    return Job(cell.name, "resim", name, "\n".join(lines) + "\n", parse)
+
+
+def off_grid(rng: random.Random, axis) -> float:
+    """A value drawn log-uniformly inside AXIS, at least 2 % from every grid value."""
+    while True:
+        v = math.exp(rng.uniform(math.log(axis[0]), math.log(axis[-1])))
+        if min(abs(v - g) / g for g in axis) > 0.02:
+            return round(v, 6)
+
+
+def resim_points(corner: str, seed: int, cell_list: list[Cell] | None = None) -> list[tuple]:
+    """(cell, arc, slew ns, load pF) for EVERY arc of every timed cell: a slew and a
+    load drawn log-uniformly inside the table, never on a grid line."""
+    pts = []
+    for cell in sorted(cell_list or lib_cells(), key=lambda x: x.name):
+        for a in Logic(cell).arcs():
+            rng = random.Random(f"{seed}:{corner}:{cell.name}:{a.key}")
+            pts.append((cell, a, off_grid(rng, SLEWS), off_grid(rng, loads(cell))))
     return pts
 
 
 def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list[Cell] | None = None,
                 say=print) -> list[str]:
-    """For one arc per cell (resim_points), simulate at a random slew / load
-    inside the table and compare delay and transition with the Liberty's
-    bilinear interpolation; error lines for any beyond RESIM_TOL."""
+    """Every arc of every cell (resim_points) simulated on its own (arc_job) and compared
+    with the Liberty's bilinear interpolation: delay and transition within RESIM_TOL."""
     _, c = lib_corner(corner)
     lib = lib or lib_path(corner)
     if not lib.exists():
         return [f"{lib} missing: run zicel lib --corner {corner}"]
     tabs = parse_lib(lib.read_text())
-    cell_list = cell_list or lib_cells()
     pts = resim_points(corner, seed, cell_list)
-    ensure_extracted([x for x in cell_list if x.name in pts], say)
-    by_name = {x.name: x for x in cell_list}
-    lines: list[str] = []
-    jobs = [TimingBench.job(by_name[n], c, l, (s,), tag=f"_resim{seed}") for n, (k, s, l) in pts.items()]
+    ensure_extracted(list({p[0].name: p[0] for p in pts}.values()), say)
+    jobs = [arc_job(cell, c, a, s, l, tag=f"_{seed}") for cell, a, s, l in pts]
     results = tools.parallel(lambda j: run_job(j, c, corner + "_resim")[0][0], jobs)
-    errors = []
-    for (n, (key, s, l)), r in zip(pts.items(), results):
-        a = next(a for a in Logic(by_name[n]).arcs() if a.key == key)
+    lines, errors = [], []
+    for (cell, a, s, l), sim in zip(pts, results):
         d = "rise" if a.out_rise else "fall"
-        t = tabs.get(n, {}).get((a.pin, a.out))
+        t = tabs.get(cell.name, {}).get((a.pin, a.out))
         if not t or f"cell_{d}" not in t:
-            errors.append(f"{n}: {lib.name} has no {a.pin}->{a.out} cell_{d} table")
+            errors.append(f"{cell.name}: {lib.name} has no {a.pin}->{a.out} cell_{d} table")
             continue
-        sim = r["arcs"][key]
         for kind, q in ((f"cell_{d}", "delay"), (f"{d}_transition", "trans")):
             want = bilinear(*t[kind], s, l)
             dev = (want - sim[q]) / abs(sim[q])
-            err = abs(dev)
-            line = (f"{n} {a.pin}->{a.out} {kind} at slew {s:g} ns, load {l * 1e3:g} fF: "
+            line = (f"{cell.name} {a.key} {kind} at slew {s:g} ns, load {l * 1e3:g} fF: "
                     f"sim {sim[q] * 1e3:.1f} ps, table {want * 1e3:.1f} ps ({dev * 100:+.1f} %)")
-            lines.append(("ok   " if err <= RESIM_TOL else "FAIL ") + line)
-            say("  " + lines[-1])
-            if err > RESIM_TOL:
+            lines.append(("ok   " if abs(dev) <= RESIM_TOL else "FAIL ") + line)
+            if abs(dev) > RESIM_TOL:
                 errors.append(line + f" > {RESIM_TOL * 100:g} %")
-    if lib == lib_path(corner):
+    say(f"resim {corner}: {len(pts)} arcs, {len(errors)} beyond {RESIM_TOL * 100:g} %")
+    if lib == lib_path(corner) or lib.name == lib_path(corner).name:
+        worst = max((abs(float(x.rsplit("(", 1)[1].split(" %")[0])) for x in lines), default=0.0)
         tools.write_atomic(tools.build("lib", f"{corner}_resim.json"),
-                           json.dumps({"seed": seed, "lines": lines, "errors": errors}, indent=1))
+                           json.dumps({"seed": seed, "arcs": len(pts), "worst_pct": worst, "lines": lines,
+                                       "errors": errors}, indent=1))
     return errors
 
 
@@ -1072,8 +1117,37 @@ def accuracy(corner: str = "tt", say=print) -> dict:
                 if d > w.get(q, (0,))[0]:
                     w[q] = (round(d, 5), f"{key[0]} {key[3]} slew {key[1]:g} ns load {key[2] * 1e3:g} fF")
         out["worst"][name] = w
+    out["interpolation"] = interpolation(corner, cl, say)
     tools.write_atomic(tools.build("lib", "accuracy.json"), json.dumps(out, indent=1))
     return out
+
+
+INTERP_CELLS = 3      # grid cells per axis sampled at their geometric centre (first, middle, last)
+
+
+def interpolation(corner: str, cl: list[Cell], say=print) -> dict:
+    """The table's own error: arc_job at the geometric centre of grid cells (first,
+    middle and last interval of each axis, every arc of CL) against the committed
+    Liberty's bilinear interpolation -> worst |deviation| of delay and transition."""
+    _, c = lib_corner(corner)
+    tabs = parse_lib(lib_path(corner).read_text())
+    pts = []
+    for cell in cl:
+        ld = loads(cell)
+        picks = lambda ax: [math.sqrt(ax[i] * ax[i + 1]) for i in (0, len(ax) // 2 - 1, len(ax) - 2)]  # noqa: E731
+        pts += [(cell, a, sl, lo) for a in Logic(cell).arcs() for sl in picks(SLEWS) for lo in picks(ld)]
+    res = tools.parallel(lambda p: run_job(arc_job(p[0], c, *p[1:], tag="_interp"), c, corner + "_accuracy")[0][0], pts)
+    worst: dict = {}
+    for (cell, a, sl, lo), r in zip(pts, res):
+        d = "rise" if a.out_rise else "fall"
+        t = tabs[cell.name][(a.pin, a.out)]
+        for kind, q in ((f"cell_{d}", "delay"), (f"{d}_transition", "trans")):
+            dev = abs(bilinear(*t[kind], sl, lo) - r[q]) / abs(r[q])
+            if dev > worst.get(q, (0,))[0]:
+                worst[q] = (round(dev, 5), f"{cell.name} {a.key} slew {sl:.3g} ns load {lo * 1e3:.3g} fF")
+    say(f"accuracy interpolation: {len(pts)} centre points, worst delay {worst['delay'][0]:.2%},"
+        f" transition {worst['trans'][0]:.2%}")
+    return {"points": len(pts), "worst": worst}
 
 
 # --- 6. Report ----------------------------------------------------------------------
@@ -1122,7 +1196,8 @@ def write_report(path: Path = REPORT) -> Path:
          f" {PINCAP_SLEW:g} ns edge / VDD, output loaded with {PINCAP_LOAD * 1e3:g} fF, in the state of"
          " that input's timing arc (so it includes the Miller charge of the switching output)."
          f" Method 2 (cross-check): the pin driven through {PINCAP_R / 1e3:g} kOhm from a"
-         f" {PINCAP_EDGE * 1e3:g} ps step, C = t50 / (R ln 2), same states, a second copy in the same deck.",
+         f" {PINCAP_EDGE * 1e3:g} ps step, C = the charge through R / VDD, same states, a second copy in the"
+         f" same deck; both must agree within {PINCAP_AGREE:.0%} (the reason is beside PINCAP_AGREE).",
          "- max_transition 2 ns on every output; max_capacitance = the load at which the worst output"
          " transition (any slew row, rise or fall) reaches 2 ns, linear between table loads, the table's"
          " last load if never (ties: the drive-1 table end, 200 fF).",
@@ -1155,7 +1230,7 @@ def write_report(path: Path = REPORT) -> Path:
           " ngspice processes' own.", ""]
     first = runs.get("tt") or next(iter(runs.values()))
     L += ["## Pin capacitance, two methods (fF, " + first["_stats"]["corner"] + ")", "",
-          "| cell | pin | charge rise | charge fall | RC rise | RC fall | RC / charge |", "|---|---|---|---|---|---|---|"]
+          "| cell | pin | slow edge rise | slow edge fall | via R rise | via R fall | via R / slow edge |", "|---|---|---|---|---|---|---|"]
     for cell in sorted(k for k in first if not k.startswith("_")):
         pc = first[cell].get("pincap") or []
         for pin, v in (pc[0]["pins"].items() if pc else []):
@@ -1185,15 +1260,29 @@ def write_report(path: Path = REPORT) -> Path:
             w = a["worst"].get(name)
             cols = [f"{w[q][0] * 100:.2f} % ({w[q][1]})" for q in ("delay", "trans", "energy")] if w else ["-"] * 3
             L.append(f"| {name} | `{opt}` | {ts * 1e9:g} | {a['cpu_seconds'][name]} | " + " | ".join(cols) + " |")
-        L.append("")
+        ip = a["interpolation"]
+        L += ["", f"The table's own interpolation error at the grid-cell centres: delay"
+              f" {ip['worst']['delay'][0] * 100:.2f} %, transition {ip['worst']['trans'][0] * 100:.2f} %"
+              f" ({ip['points']} points: the geometric centres of the first, middle and last slew x load"
+              " intervals, every arc of the cells above, each simulated alone by arc_job with the library"
+              " settings and compared with the committed Liberty's bilinear interpolation; worst at"
+              f" {ip['worst']['delay'][1]} / {ip['worst']['trans'][1]}).", ""]
+    elif path.exists() and "## Accuracy" in path.read_text():   # measured offline: keep the last section
+        old = path.read_text()
+        L += [old[old.index("## Accuracy"):].split("\n## ", 1)[0].rstrip(), ""]
     res = {c: json.loads(p.read_text()) for c in CORNERS if (p := tools.BUILD / "lib" / f"{c}_resim.json").exists()}
     if res:
         L += ["", "## Re-simulation off the grid (resim_check)", "",
-              "One arc per cell, a seeded random slew and load inside the table (never on a grid line),"
-              f" simulated and compared with the table's bilinear interpolation; limit {RESIM_TOL * 100:g} %.", ""]
+              "Every arc of every cell simulated on its own deck (arc_job, written apart from the timing"
+              " bench) at a seeded random slew and load inside the table (never on a grid line) and compared"
+              f" with the table's bilinear interpolation; limit {RESIM_TOL * 100:g} % (RESIM_TOL: its reason"
+              " is beside it in zicel/liberty.py).", "",
+              "| corner | seed | arcs | worst deviation | beyond the limit | worst point |", "|---|---|---|---|---|---|"]
         for c, r in res.items():
-            L += [f"Corner {c}, seed {r['seed']}: {len(r['errors'])} beyond the limit.", "", "```"]
-            L += r["lines"] + ["```", ""]
+            worst = max(r["lines"], key=lambda x: abs(float(x.rsplit("(", 1)[1].split(" %")[0])), default="-")
+            L.append(f"| {c} | {r['seed']} | {r['arcs']} | {r['worst_pct']:.2f} % | {len(r['errors'])} |"
+                     f" {worst[5:]} |")
+        L.append("")
     tools.write_atomic(path, "\n".join(L).rstrip() + "\n")
     return path
 

@@ -210,8 +210,33 @@ def netgen_compare(lay: Path, sch: Path, name: str, out: Path) -> tuple[bool, st
     return True, ""
 
 
+def netgen_mismatch(report: Path) -> dict:
+    """What a netgen report says did not match: {nets: schematic (circuit 2) nets of
+    the mismatch fragments and pins or nodes left without their port, instances:
+    schematic devices of the device fragments,
+    devices: (layout, schematic) device counts, nets_count}."""
+    text = report.read_text(errors="replace")
+    nets = []
+    for block in re.split(r"^NET mismatches:", text, flags=re.M)[1:]:
+        block = block.split("Netlists do not match")[0]
+        for m in re.finditer(r"^Net: (\S+)\s*\|Net: (\S+)", block, re.M):
+            nets.append(m.group(2))
+        for m in re.finditer(r"^\(no matching net\)\s*\|Net: (\S+)", block, re.M):
+            nets.append(m.group(1))
+    instances = re.findall(r"\|Instance: \w+:(\S+)", text)
+    # pins: "(no pin, node is X) | A" (the schematic's A lost its port), "A | (no matching pin)"
+    pins = re.findall(r"^\(no pin, node is \S+\)\s*\|(\S+)", text, re.M)
+    pins += re.findall(r"^(\S+)\s*\|\(no matching pin\)", text, re.M)
+    pins += re.findall(r"disconnected node: (\S+)", text)
+    dev = re.findall(r"Number of devices: (\d+)", text)
+    count = re.findall(r"Number of nets: (\d+)", text)
+    return {"nets": sorted(set(nets + pins)), "instances": sorted(set(instances)), "devices": tuple(int(d) for d in dev[-2:]),
+            "nets_count": tuple(int(n) for n in count[-2:])}
+
+
 def pex_cell(cell: Cell, corner: str = "tt") -> dict:
     top = tools.build("pex", cell.name, ".keep").parent
+    key_path(cell.name).unlink(missing_ok=True)
     res = {"cell": cell.name, "corner": corner, "netgen_match": False, "why": ""}
     try:
         files = extract(signoff.tapped_layout(cell), cell.name, top)
@@ -230,6 +255,7 @@ def pex_cell(cell: Cell, corner: str = "tt") -> dict:
             res["netgen_host"] = signoff.LVS_HOST
         res["netgen_match"], res["why"] = netgen_compare(files["lvs"], sch, cell.name, top / "netgen.txt")
         res["files"] = {k: str(v) for k, v in files.items()} | {"gds": str(top / f"{cell.name}.gds")}
+        tools.write_atomic(key_path(cell.name), key(cell))
     except ZicelError as e:
         res["why"] = str(e)
     return res
@@ -240,26 +266,44 @@ def rc_path(name: str) -> Path:
     return tools.BUILD / "pex" / name / f"{name}_rc.spice"
 
 
+def key(cell: Cell) -> str:
+    """Content key of CELL's extraction: the drawings it is made of (the cell, TAP,
+    the LVS host of a device-less cell), this module, the Magic script, the kit's
+    Magic setup and Magic's version."""
+    from . import gen
+    parts = [gen.key(c) for c in (cell, get("TAP"), get(signoff.LVS_HOST) if not cell.devices else cell)]
+    return tools.digest(*parts, Path(__file__), TEMPLATE, magicrc(), tools.version("magic"))
+
+
+def key_path(name: str) -> Path:
+    return tools.BUILD / "pex" / name / "key"
+
+
+def current(cell: Cell) -> bool:
+    k = key_path(cell.name)
+    return rc_path(cell.name).exists() and k.exists() and k.read_text() == key(cell)
+
+
 _EXTRACT_LOCK = threading.Lock()
 
 
 def ensure_extracted(cell_list: list[Cell], say=print) -> None:
-    """R+C netlists for CELL_LIST: gen + pex of the cells whose netlist is missing
-    or older than their table (with TAP and the LVS host they stand beside)."""
+    """R+C netlists for CELL_LIST: gen + pex of the cells whose extraction is missing
+    or was made from other inputs than key() hashes now (with TAP and the LVS host)."""
     from . import gen
     with _EXTRACT_LOCK:   # benches of several cells may ask at once
-        stale = [c for c in cell_list if not rc_path(c.name).exists()
-                 or rc_path(c.name).stat().st_mtime < c.path.stat().st_mtime]
+        stale = [c for c in cell_list if not current(c)]
         if not stale:
             return
         say(f"extracting {len(stale)} cell(s) first: {' '.join(c.name for c in stale)}")
         need = {c.name: c for c in stale}
         for helper in ("TAP", signoff.LVS_HOST):
             need.setdefault(helper, get(helper))
-        errors = gen.gen(list(need.values()), say=lambda *_: None)
+        errors = gen.gen([c for c in need.values() if not gen.current(c)], say=lambda *_: None)
         errors += pex(stale, say=lambda *_: None)
         if errors:
             raise ZicelError("extraction failed: " + "; ".join(errors))
+
 
 def pex(cells: list[Cell], corner: str = "tt", say=print) -> list[str]:
     """Extract CELLS; one progress line per cell, one summary line; return error lines."""

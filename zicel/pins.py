@@ -55,14 +55,15 @@ def check_gds(gds, topcell: str, out=None, template=None) -> dict:
     return res
 
 
-def check_cell(cell: Cell) -> dict:
-    """Deck result for one generated cell, with the table cross-check (PIN.e)."""
+def check_cell(cell: Cell, gds: Path | None = None, out: Path | None = None) -> dict:
+    """Deck result for one generated cell (or GDS, a copy of it), with the table
+    cross-check (PIN.e)."""
     from .gen import gds_path
-    gds = gds_path(cell.name)
+    gds = gds or gds_path(cell.name)
     if not gds.exists():
         return {"cell": cell.name, "fatal": f"{cell.name}: no {gds}; run `zicel gen {cell.name}` first"}
     try:
-        res = check_gds(gds, cell.name)
+        res = check_gds(gds, cell.name, out=out)
     except ZicelError as e:
         return {"cell": cell.name, "fatal": str(e)}
     labelled = {p["pin"] for p in res["pins"]}

@@ -16,12 +16,10 @@ cell named like the cell, against the table's CDL (never from the layout).
 from __future__ import annotations
 
 import json
-import re
 
 import klayout.db as db
-import klayout.rdb as rdb
 
-from . import gen, netlist, tools
+from . import gen, kit, netlist, tools
 from .cells import Cell, get, names
 from .errors import ZicelError
 from .template import TEMPLATE as T
@@ -144,31 +142,13 @@ def _marker_box(item) -> db.DBox | None:
     return None if box.empty() else box
 
 
-def run_kit_drc(gds, topcell: str, run_dir):
-    """The kit's run_drc.py (extra rules on, no density) -> (report, lyrdb, exit, log)."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
-        old.unlink()
-    script = tools.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
-    log = run_dir / "run.log"
-    rc = tools.run([tools.kit_python(), str(script), f"--path={gds}", f"--topcell={topcell}",
-                    "--no_density", f"--run_dir={run_dir}"], log)
-    dbs = list(run_dir.glob("*_full.lyrdb"))
-    if not dbs:
-        raise ZicelError(f"kit DRC produced no report (exit {rc}); see {log}")
-    report = rdb.ReportDatabase("")
-    report.load(str(dbs[0]))
-    return report, dbs[0], rc, log
-
-
 def drc_counts(gds, topcell: str, run_dir) -> dict:
-    """Rule -> marker count for one layout (used by the planted-fault tests)."""
-    report, *_ = run_kit_drc(gds, topcell, run_dir)
-    counts: dict = {}
-    for item in report.each_item():
-        rule = report.category_by_id(item.category_id()).name()
-        counts[rule] = counts.get(rule, 0) + 1
-    return counts
+    """Rule -> marker count of one layout (the planted-fault tests); a run that
+    cannot be trusted raises."""
+    res = kit.run_drc(gds, topcell, run_dir)
+    if res["problems"]:
+        raise ZicelError("; ".join(res["problems"]))
+    return res["violations"]
 
 
 def drc(cells: list[Cell], say=print) -> list[str]:
@@ -178,42 +158,64 @@ def drc(cells: list[Cell], say=print) -> list[str]:
     gallery = tools.build("drc", "gallery.gds")
     layout.write(str(gallery))
     say(f"drc: gallery of {len(cells)} cells, {len(pl.spots)} placements -> {gallery}")
-    report, lyrdb, rc, log = run_kit_drc(gallery, "GALLERY", run_dir)
-    per_cell = {c.name: {"alone": {}, "array": {}} for c in cells}
-    unmapped = {}
+    res = kit.run_drc(gallery, "GALLERY", run_dir)
+    lyrdb = res["lyrdb"]
+    found, unmapped = assign(res["report"], pl)
+    per_cell = {c.name: found.get(c.name, {"alone": {}, "array": {}}) for c in cells}
+    errors = []
+    for c in cells:
+        r = per_cell[c.name]
+        ok = not r["alone"] and not r["array"]
+        tools.write_atomic(tools.build("signoff", "drc", f"{c.name}.json"),
+                           json.dumps({"cell": c.name, "clean": ok, **r}, indent=1, sort_keys=True))
+        say(f"  {c.name:14s} {'clean' if ok else 'FAIL'}"
+            + "".join(f"  {sec}: " + ", ".join(f"{r} x{n}" for r, n in sorted(v.items()))
+                      for sec, v in r.items() if v))
+        for sec, v in r.items():
+            for rule, n in sorted(v.items()):
+                errors.append(f"{c.name}: DRC {rule} x{n} ({'between taps' if sec == 'alone' else 'abutment array'});"
+                              f" open {lyrdb} over {gallery}")
+    for rule, n in sorted(unmapped.items()):
+        errors.append(f"gallery: DRC {rule} x{n} not inside any placement; open {lyrdb} over {gallery}")
+    for name in sorted(set(found) - set(per_cell)):   # a TAP placed beside the checked cells
+        for sec, v in found[name].items():
+            errors += [f"gallery: DRC {rule} x{n} on the helper {name}; open {lyrdb} over {gallery}"
+                       for rule, n in sorted(v.items())]
+    errors += [f"gallery: {p}" for p in res["problems"]]
+    tools.write_atomic(gallery_result(), json.dumps(
+        {"cells": [c.name for c in cells], "placements": len(pl.spots), "exit": res["exit"],
+         "rules_ran": res["rules_ran"], "rules_defined": res["rules_defined"], "unmapped": unmapped,
+         "problems": res["problems"], "errors": errors}, indent=1, sort_keys=True))
+    clean = sum(1 for c in cells if not per_cell[c.name]["alone"] and not per_cell[c.name]["array"])
+    say(f"drc: {clean}/{len(cells)} cells clean alone and in the abutment array; {res['rules_ran']} rule categories"
+        f" ran ({res['rules_defined']} defined by name in the kit decks), exit {res['exit']}")
+    return errors
+
+
+def assign(report, pl: Placer) -> tuple[dict, dict]:
+    """Markers of REPORT -> ({cell: {alone|array: {rule: n}}}, {rule: n} of markers inside no placement).
+    A marker belongs to the cells it touches (a TAP's marker to its neighbours)."""
+    dbu = pl.layout.dbu
+    per_cell: dict = {}
+    unmapped: dict = {}
     for item in report.each_item():
         rule = report.category_by_id(item.category_id()).name()
         box = _marker_box(item)
         hits = [] if box is None else [
-            s for s in pl.spots if s[1].to_dtype(layout.dbu).overlaps(box) or s[1].to_dtype(layout.dbu).touches(box)]
+            s for s in pl.spots if s[1].to_dtype(dbu).overlaps(box) or s[1].to_dtype(dbu).touches(box)]
         owners = [s for s in hits if s[2] in ("alone", "array")] or hits
         if not owners:
             unmapped[rule] = unmapped.get(rule, 0) + 1
         for name, _, tag in owners:
-            if name in per_cell:
-                section = "alone" if tag in ("alone", "tap") else "array"
-                d = per_cell[name][section]
-                d[rule] = d.get(rule, 0) + 1
-    errors = []
-    for c in cells:
-        res = per_cell[c.name]
-        ok = not res["alone"] and not res["array"]
-        tools.write_atomic(tools.build("signoff", "drc", f"{c.name}.json"),
-                           json.dumps({"cell": c.name, "clean": ok, **res}, indent=1, sort_keys=True))
-        say(f"  {c.name:14s} {'clean' if ok else 'FAIL'}"
-            + "".join(f"  {sec}: " + ", ".join(f"{r} x{n}" for r, n in sorted(v.items()))
-                      for sec, v in res.items() if v))
-        for sec, v in res.items():
-            for r, n in sorted(v.items()):
-                errors.append(f"{c.name}: DRC {r} x{n} ({'between taps' if sec == 'alone' else 'abutment array'});"
-                              f" open {lyrdb} over {gallery}")
-    for r, n in sorted(unmapped.items()):
-        errors.append(f"gallery: DRC {r} x{n} not inside any placement; open {lyrdb}")
-    clean = sum(1 for c in cells if not per_cell[c.name]["alone"] and not per_cell[c.name]["array"])
-    say(f"drc: {clean}/{len(cells)} cells clean alone and in the abutment array ({rc=} from run_drc.py)")
-    if rc != 0 and not errors:
-        errors.append(f"run_drc.py exited {rc} with no markers; see {log}")
-    return errors
+            section = "alone" if tag in ("alone", "tap") else "array"
+            d = per_cell.setdefault(name, {"alone": {}, "array": {}})[section]
+            d[rule] = d.get(rule, 0) + 1
+    return per_cell, unmapped
+
+
+def gallery_result():
+    """The gallery run as a whole: exit, rules, markers outside every placement, run problems."""
+    return tools.build("signoff", "drc", "_gallery.json")
 
 
 LVS_HOST = "INV_1"  # the device cell a device-less cell (TAP, FILL) is checked beside
@@ -247,21 +249,6 @@ def lvs_schematic(cell: Cell) -> str:
     return netlist.cdl(Cell(name=cell.name, kind=cell.kind, pins=host.pins, devices=host.devices))
 
 
-def run_kit_lvs(gds, cdl, topcell: str, run_dir) -> tuple[bool, str, object]:
-    """The kit's run_lvs.py -> (netlists match, why not, log)."""
-    script = tools.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
-    log = run_dir / "run.log"
-    rc = tools.run([tools.kit_python(), str(script), f"--layout={gds}", f"--netlist={cdl}",
-                    f"--topcell={topcell}", f"--run_dir={run_dir}"], log)
-    text = log.read_text(errors="replace")
-    match = "PASS (netlists match)" in text
-    why = ""
-    if not match:
-        m = re.findall(r"ERROR : (.*)", text)
-        why = (m[-1] if m else f"run_lvs.py exit {rc}") + f"; open {run_dir / (topcell + '.lvsdb')} with {gds}"
-    return match, why, log
-
-
 def lvs_cell(cell: Cell) -> dict:
     run_dir = tools.build("lvs", cell.name)
     run_dir.mkdir(exist_ok=True)
@@ -274,8 +261,11 @@ def lvs_cell(cell: Cell) -> dict:
     except ZicelError as e:
         return {"cell": cell.name, "match": False, "why": str(e)}
     tools.write_atomic(cdl, lvs_schematic(cell))
-    match, why, log = run_kit_lvs(gds, cdl, cell.name, run_dir)
-    return {"cell": cell.name, "match": match, "why": why, "log": str(log)}
+    try:
+        r = kit.run_lvs(gds, cdl, cell.name, run_dir)
+    except ZicelError as e:
+        return {"cell": cell.name, "match": False, "why": str(e)}
+    return {"cell": cell.name, "match": r["match"], "why": r["why"], "log": r["log"], "extracted": r["extracted"]}
 
 
 def lvs(cells: list[Cell], say=print) -> list[str]:

@@ -78,10 +78,12 @@ def run(deck: str, name: str, folder: Path, timeout: int = 1800) -> dict[str, fl
         p = subprocess.run([shutil.which("ngspice"), "-b", path.name], cwd=folder, env=env,
                            stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
     text = log.read_text(errors="replace")
-    if p.returncode != 0 or "Error opening osdi" in text:
-        raise ZicelError(f"ngspice failed on {path} (exit {p.returncode}); see {log}")
-    aborted = ABORTED.search(text)   # ngspice exits 0 after an aborted transient
+    if "Error opening osdi" in text:
+        raise ZicelError(f"ngspice could not load the kit's OSDI models for {path}; see {log}")
+    aborted = ABORTED.search(text)   # ngspice exits 0 or 1 after an aborted transient
     if aborted:
         raise Aborted(f"ngspice aborted {path}: {aborted.group(0).strip()}; see {log}")
+    if p.returncode != 0:
+        raise ZicelError(f"ngspice failed on {path} (exit {p.returncode}); see {log}")
     wanted = {m.lower() for m in re.findall(r"^\s*\.meas\w*\s+\w+\s+(\w+)", deck, re.M | re.I)}
     return {m.group(1).lower(): float(m.group(2)) for m in MEAS.finditer(text) if m.group(1).lower() in wanted}

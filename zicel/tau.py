@@ -91,7 +91,7 @@ With a 0 V source for VSS, reltol 1e-8 or abstol 1e-17 stopped ngspice with
 
 Cache: every probe is a JSON in build/tau/points/CELL_CORNER[TAG]/KEY.json,
 KEY = sha256 of the full deck text (cell, corner, netlists, skew, options,
-stop time); a measurement in build/tau/CELL_CORNER[TAG].json. A tagged
+stop time, and the content key of the kit's models and ngspice, zicel.kit.models_key); a measurement in build/tau/CELL_CORNER[TAG].json. A tagged
 measurement (the option check, the tests) has its own probe cache. Decks and logs of a
 probe go to build/sim/tau/CELL_CORNER[TAG]/ (concurrent measurements of one cell
 run the same coarse decks) and are deleted after a clean run.
@@ -110,7 +110,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cells_mod
-from . import netlist, pex, spice, tools, verilog
+from . import kit, netlist, pex, spice, tools, verilog
 from .cells import Cell
 from .errors import ZicelError
 
@@ -363,6 +363,7 @@ def deck(b: Bench, skew: float, settle_s: float) -> str:
     t_stop = tstop(skew, settle_s)
     opts = " ".join(f"{k}={v:g}" for k, v in b.options.items())
     lines = [f"* tau race {b.name} corner {c.name}: {sc.describe()}; skew {skew!r}",
+             f"* kit models {kit.models_key()[:16]}",   # part of the probe cache key (probe())
              f".lib {b.lib} {c.section}", f".temp {c.temp}", f".option {opts}",
              f"VDD VDD 0 {c.vdd}", b.subckts.rstrip()]
     for p in b.inputs:

@@ -2,12 +2,15 @@
 atomic writes and bounded parallel runs."""
 from __future__ import annotations
 
+import hashlib
 import os
+import re
 import shutil
 import subprocess
 import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from functools import lru_cache
 from pathlib import Path
 
 from .errors import ZicelError
@@ -53,6 +56,14 @@ def tool(name: str) -> str:
     return path
 
 
+@lru_cache(maxsize=None)
+def version(name: str) -> str:
+    """The first line a tool prints of its version (part of the cache keys)."""
+    flag = {"klayout": "-v", "ngspice": "-v"}.get(name, "--version")
+    p = subprocess.run([tool(name), flag], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    return next((ln.strip(" *") for ln in (p.stdout + p.stderr).splitlines() if re.search(r"\d+\.\d+|-\d+", ln)), "?")
+
+
 def kit_python() -> str:
     exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
     if not exe or not Path(exe).exists():
@@ -76,6 +87,22 @@ def write_atomic(path: Path, text: str) -> None:
     tmp = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")  # one per writer
     tmp.write_text(text)
     tmp.replace(path)
+
+
+def digest(*items) -> str:
+    """sha256 over ITEMS: a Path contributes its contents (a folder: every file under
+    it, by relative name), anything else its str(). The key of every cache."""
+    h = hashlib.sha256()
+    for it in items:
+        if isinstance(it, Path):
+            files = sorted(p for p in it.rglob("*") if p.is_file()) if it.is_dir() else [it]
+            for f in files:
+                h.update(str(f.relative_to(it) if it.is_dir() else f.name).encode())
+                h.update(f.read_bytes() if f.exists() else b"<missing>")
+        else:
+            h.update(str(it).encode())
+        h.update(b"\0")
+    return h.hexdigest()
 
 
 def jobs() -> int:

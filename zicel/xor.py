@@ -45,7 +45,6 @@ from .errors import ZicelError
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 DBU = 0.001                                   # common grid (um per unit)
 ORIENTS = {"R0": db.Trans.R0, "R180": db.Trans.R180, "M0": db.Trans.M0, "M90": db.Trans.M90}
-INDEX_VERSION = 1
 STDCELL = "sg13g2_stdcell"
 
 
@@ -71,8 +70,9 @@ def _box(b: db.Box, s: db.ICplxTrans) -> list | None:
 
 # ---------------------------------------------------------------- kit index
 
-def _index_key(files: list[Path]) -> list:
-    return [INDEX_VERSION, DBU] + [[str(f), f.stat().st_size, int(f.stat().st_mtime)] for f in files]
+def _index_key(files: list[Path]) -> str:
+    """Content key of the index: the kit GDS files themselves, this module, the layers and grid."""
+    return tools.digest(Path(__file__), DBU, LAYERS, *files)
 
 
 def build_index(files: list[Path] | None = None, cache: Path | None = None) -> dict:

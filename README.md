@@ -29,6 +29,7 @@ C-element (about 15 min on 6 cores).
 | `zicel tdeck CELL\|all` | template deck `decks/template.drc`: boundary, rails, NWell / pSD / ThickGateOx / DigiBnd edges, keep-outs |
 | `zicel pex CELL\|all` | Magic extraction of the cell between taps (devices, C, R+C) into `build/pex/CELL/`, and netgen against the table's X-form netlist |
 | `zicel hold CELL\|all --corner tt\|ss [--extracted]` | logic proof: every cell with logic walked through every single-input change from every state in ngspice (table netlist, or with `--extracted` the Magic R+C netlist) and in iverilog, which must agree at every step; with `--extracted` ties, taps and fills get their DC tests |
+| `zicel faults CELL\|all` | planted faults: every internal net the table draws cut in each C-element (kit LVS and netgen must name it, the logic proof on the cut's R+C netlist must see a wrong rail), every signal pin shifted (pin deck) -> `reports/faults.md` |
 | `zicel xor CELL\|all` | KLayout XOR of Activ, GatPoly, Metal1 against every cell of every kit library GDS: no cell may equal a kit cell; nearest kit cell in `reports/xor.md` |
 | `zicel show CELL\|all` | PNG of each layout with the kit's layer colours; `reports/cells.md` |
 | `zicel lef` | `lef/zicel_hv.lef` from the GDS (pins = their Metal1.pin shapes, OBS = the rest of Metal1) and the LEF-vs-GDS check |
@@ -42,6 +43,18 @@ C-element (about 15 min on 6 cores).
 
 Errors name the cell, the rule or net and the file to open; bad input gets one
 line and a non-zero exit; outputs are written to a temporary name and renamed.
+
+Sign-off rules the checks keep: a check that could not run (a crashed or
+partial kit DRC run, an LVS run that extracted nothing, an ngspice abort, a
+missing measurement) is an error, never a pass and never a caught fault; every
+planted fault must be caught by the finding that names it (zicel/faults.py).
+Caches are keyed by content (`zicel.tools.digest`: the cell table, the drawing
+and extraction code, the kit's PCells and models, the tools' versions), never
+by file times; `.ci/run` builds in a fresh `build/`.
+
+`reports/unmet.md` is the one list of figures the library has set itself and
+not yet met; CI prints it last (`python3 -m zicel.unmet`), and no release (a
+version without `.dev`, a tag) is cut while it holds a row.
 
 ## Cells
 

@@ -11,7 +11,7 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 - One transient per (cell, load) walks the cell through every arc at every slew (shortest paths between the sensitising states derived from the table's `logic`); per arc delay (50-50 %), output transition (20-80 %), VDD energy over the step window (minus C_load VDD^2 on a rising output). A measured step lasts the input ramp + 1 ns + 40 ns/pF x load / drive; the unmeasured steps between arcs ramp in the fastest slew and last 1 ns when no output switches; a deck whose outputs are not within 2 % of their rail at the end of a step is rerun with 3x (then 9x) windows.
 - ngspice options `reltol=1e-3 trtol=1 chgtol=1e-16`, maximum step 0.2 ns (see the accuracy section).
 - Leakage: VDD x the DC supply current in every reachable state (inputs and, for a C-element, Q; `when` names both), on the C-only extraction: DC currents do not depend on wire resistance, and the milliohm resistors of the R+C netlist bury sub-pA currents in float rounding. A transient walk (10 ns per state) records every node; one DC deck then holds a copy of the cell per state with its nodes .nodeset to those records and checks every output against the logic. A transient hold is no substitute: at tt high-impedance nodes still move after 20 us (C2_CMA_STD, measured while choosing the method: 35 pW after 2 us, 3.9 pW after 20 us, DC 0.8-1.5 pW). DC currents are converged to 1e-15 A (abstol); a smaller supply current (the tie cells: no path between the rails) is written as 0. TAP / FILL have no devices in the extracted netlist: leakage 0 (well diodes not modelled).
-- Pin capacitance, method 1 (the value written): charge drawn from an ideal source during a 1 ns edge / VDD, output loaded with 10 fF, in the state of that input's timing arc (so it includes the Miller charge of the switching output). Method 2 (cross-check): the pin driven through 20 kOhm from a 10 ps step, C = t50 / (R ln 2), same states, a second copy in the same deck.
+- Pin capacitance, method 1 (the value written): charge drawn from an ideal source during a 1 ns edge / VDD, output loaded with 10 fF, in the state of that input's timing arc (so it includes the Miller charge of the switching output). Method 2 (cross-check): the pin driven through 20 kOhm from a 10 ps step, C = the charge through R / VDD, same states, a second copy in the same deck; both must agree within 4% (the reason is beside PINCAP_AGREE).
 - max_transition 2 ns on every output; max_capacitance = the load at which the worst output transition (any slew row, rise or fall) reaches 2 ns, linear between table loads, the table's last load if never (ties: the drive-1 table end, 200 fF).
 - C-elements: `statetable` derived from `logic: {Q: {set, reset}}` (all 2^n input rows), `internal_node` / `function : "IQ"` on Q, combinational positive_unate arcs from every input that can switch Q, measured in the state that sensitises it (A->Q rise with B high, A->Q fall with B low). C2_ASYM_INV has no B->Q fall arc (B takes no part in the reset). The reset cell's RN->Q: RN fall -> Q fall (clear) and RN rise -> Q rise (release with A = B = 1 sets Q), one positive_unate combinational arc; the stated equivalent of recovery/removal: a C-element samples nothing, so releasing RN is a set input like A and B, timed by the RN->Q rise arc.
 - Internal power of input pins for events that do not switch the output (e.g. B rising while A is low in a C-element) is not modelled.
@@ -20,51 +20,51 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 
 | corner | cells (timed) | simulations | wall s | ngspice CPU s | threads | load avg start/end | simulations / min | cells / min |
 |---|---|---|---|---|---|---|---|---|
-| tt | 24 (18) | 184 | 130 | 254 | 2 of 8 | 1.4 / 3.6 | 85 | 11.1 |
-| ss | 24 (18) | 186 | 147 | 287 | 2 of 8 | 3.6 / 3.2 | 76 | 9.8 |
-| ff | 24 (18) | 184 | 170 | 334 | 2 of 8 | 3.2 / 3.8 | 65 | 8.4 |
+| tt | 24 (18) | 184 | 111 | 294 | 4 of 8 | 10.9 / 19.7 | 100 | 13.0 |
+| ss | 24 (18) | 186 | 124 | 302 | 4 of 8 | 19.6 / 18.4 | 90 | 11.6 |
+| ff | 24 (18) | 184 | 122 | 288 | 4 of 8 | 18.4 / 23.2 | 90 | 11.8 |
 
-A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 7 slews, so 18 cells x 7 x 7 = 882 table points per corner (407 points / min in the tt run); plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
+A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 7 slews, so 18 cells x 7 x 7 = 882 table points per corner (478 points / min in the tt run); plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
 
 The machine is shared: a load average above the thread count means other sessions' jobs ran at the same time, and the wall time is an upper bound. CPU seconds are the ngspice processes' own.
 
 ## Pin capacitance, two methods (fF, tt)
 
-| cell | pin | charge rise | charge fall | RC rise | RC fall | RC / charge |
+| cell | pin | slow edge rise | slow edge fall | via R rise | via R fall | via R / slow edge |
 |---|---|---|---|---|---|---|
-| BUF_2 | A | 5.69 | 5.69 | 5.44 | 4.85 | 0.90 |
-| BUF_4 | A | 5.69 | 5.69 | 5.39 | 4.84 | 0.90 |
-| C2_ASYM_INV | A | 5.03 | 5.01 | 4.53 | 4.36 | 0.88 |
-| C2_ASYM_INV | B | 4.73 | 4.60 | 4.65 | 4.53 | 0.98 |
-| C2_CMA_2XW | A | 8.20 | 8.19 | 8.29 | 7.50 | 0.96 |
-| C2_CMA_2XW | B | 9.24 | 9.22 | 8.25 | 7.59 | 0.86 |
-| C2_CMA_INV | A | 5.42 | 5.42 | 5.50 | 4.91 | 0.96 |
-| C2_CMA_INV | B | 5.82 | 5.81 | 4.84 | 4.56 | 0.81 |
-| C2_CMA_STD | A | 5.32 | 5.31 | 5.34 | 4.74 | 0.95 |
-| C2_CMA_STD | B | 5.70 | 5.69 | 4.67 | 4.42 | 0.80 |
-| C2_CMO_INV | A | 10.29 | 9.85 | 10.53 | 8.90 | 0.96 |
-| C2_CMO_INV | B | 8.45 | 10.08 | 8.36 | 8.84 | 0.93 |
-| C2_CMO_STD | A | 10.29 | 9.85 | 10.97 | 9.33 | 1.01 |
-| C2_CMO_STD | B | 8.45 | 10.08 | 8.47 | 8.94 | 0.94 |
-| C2_CSU_2XW | A | 14.58 | 14.57 | 14.81 | 14.14 | 0.99 |
-| C2_CSU_2XW | B | 15.88 | 15.90 | 15.66 | 14.95 | 0.96 |
-| C2_CSU_INV | A | 9.72 | 9.73 | 9.86 | 9.35 | 0.99 |
-| C2_CSU_INV | B | 9.84 | 9.85 | 9.33 | 8.91 | 0.93 |
-| C2_CSU_STD | A | 9.72 | 9.74 | 10.40 | 9.86 | 1.04 |
-| C2_CSU_STD | B | 9.83 | 9.86 | 9.74 | 9.29 | 0.97 |
-| C2_CVB_INV | A | 8.81 | 8.72 | 8.24 | 8.04 | 0.93 |
-| C2_CVB_INV | B | 8.92 | 8.82 | 8.33 | 8.16 | 0.93 |
-| C2_CVB_STD | A | 8.85 | 8.71 | 9.00 | 8.71 | 1.01 |
-| C2_CVB_STD | B | 8.97 | 8.85 | 8.55 | 8.33 | 0.95 |
-| C2_RSTN_INV | A | 10.61 | 10.60 | 10.74 | 10.22 | 0.99 |
-| C2_RSTN_INV | B | 10.60 | 10.61 | 10.19 | 9.72 | 0.94 |
-| C2_RSTN_INV | RN | 9.74 | 9.77 | 8.36 | 8.47 | 0.86 |
-| C3_CSU_INV | A | 10.05 | 10.03 | 10.18 | 9.65 | 0.99 |
-| C3_CSU_INV | B | 10.33 | 10.26 | 9.64 | 9.21 | 0.92 |
-| C3_CSU_INV | C | 10.08 | 10.10 | 9.46 | 9.07 | 0.92 |
-| INV_1 | A | 5.91 | 5.91 | 5.42 | 4.83 | 0.87 |
-| INV_2 | A | 11.42 | 11.40 | 11.19 | 9.59 | 0.91 |
-| INV_4 | A | 22.60 | 22.60 | 23.28 | 19.20 | 0.94 |
+| BUF_2 | A | 5.69 | 5.69 | 5.69 | 5.69 | 1.00 |
+| BUF_4 | A | 5.69 | 5.69 | 5.69 | 5.69 | 1.00 |
+| C2_ASYM_INV | A | 5.03 | 5.01 | 5.02 | 5.00 | 1.00 |
+| C2_ASYM_INV | B | 4.73 | 4.60 | 4.77 | 4.59 | 1.00 |
+| C2_CMA_2XW | A | 8.20 | 8.19 | 8.19 | 8.19 | 1.00 |
+| C2_CMA_2XW | B | 9.24 | 9.22 | 9.20 | 9.20 | 1.00 |
+| C2_CMA_INV | A | 5.42 | 5.42 | 5.42 | 5.42 | 1.00 |
+| C2_CMA_INV | B | 5.82 | 5.81 | 5.79 | 5.79 | 0.99 |
+| C2_CMA_STD | A | 5.32 | 5.31 | 5.31 | 5.31 | 1.00 |
+| C2_CMA_STD | B | 5.70 | 5.69 | 5.66 | 5.66 | 0.99 |
+| C2_CMO_INV | A | 10.29 | 9.85 | 10.29 | 9.85 | 1.00 |
+| C2_CMO_INV | B | 8.45 | 10.08 | 8.45 | 10.08 | 1.00 |
+| C2_CMO_STD | A | 10.29 | 9.85 | 10.29 | 9.85 | 1.00 |
+| C2_CMO_STD | B | 8.45 | 10.08 | 8.44 | 10.08 | 1.00 |
+| C2_CSU_2XW | A | 14.58 | 14.57 | 14.59 | 14.57 | 1.00 |
+| C2_CSU_2XW | B | 15.88 | 15.90 | 15.88 | 15.89 | 1.00 |
+| C2_CSU_INV | A | 9.72 | 9.73 | 9.76 | 9.73 | 1.00 |
+| C2_CSU_INV | B | 9.84 | 9.85 | 9.83 | 9.84 | 1.00 |
+| C2_CSU_STD | A | 9.72 | 9.74 | 9.76 | 9.75 | 1.00 |
+| C2_CSU_STD | B | 9.83 | 9.86 | 9.83 | 9.85 | 1.00 |
+| C2_CVB_INV | A | 8.81 | 8.72 | 8.81 | 8.71 | 1.00 |
+| C2_CVB_INV | B | 8.92 | 8.82 | 8.92 | 8.82 | 1.00 |
+| C2_CVB_STD | A | 8.85 | 8.71 | 8.81 | 8.70 | 1.00 |
+| C2_CVB_STD | B | 8.97 | 8.85 | 8.95 | 8.84 | 1.00 |
+| C2_RSTN_INV | A | 10.61 | 10.60 | 10.63 | 10.60 | 1.00 |
+| C2_RSTN_INV | B | 10.60 | 10.61 | 10.60 | 10.60 | 1.00 |
+| C2_RSTN_INV | RN | 9.74 | 9.77 | 9.73 | 9.73 | 1.00 |
+| C3_CSU_INV | A | 10.05 | 10.03 | 10.06 | 10.03 | 1.00 |
+| C3_CSU_INV | B | 10.33 | 10.26 | 10.40 | 10.27 | 1.00 |
+| C3_CSU_INV | C | 10.08 | 10.10 | 10.07 | 10.08 | 1.00 |
+| INV_1 | A | 5.91 | 5.91 | 5.90 | 5.90 | 1.00 |
+| INV_2 | A | 11.42 | 11.40 | 11.42 | 11.42 | 1.00 |
+| INV_4 | A | 22.60 | 22.60 | 22.59 | 22.57 | 1.00 |
 
 ## Leakage (pW, mean over reachable states)
 
@@ -100,134 +100,19 @@ Corner tt; cells INV_1, C2_CMA_STD, C3_CSU_INV, C2_RSTN_INV; slews 0.02, 0.2, 2.
 
 | setting | options | max step ns | CPU s | delay | transition | energy |
 |---|---|---|---|---|---|---|
-| reference | `reltol=1e-6 trtol=1 chgtol=1e-17` | 0.005 | 202.7 | - | - | - |
-| library | `reltol=1e-3 trtol=1 chgtol=1e-16` | 0.2 | 17.2 | 1.79 % (INV_1 Ar_Yf slew 2 ns load 1 fF) | 3.02 % (C3_CSU_INV Af_Qf slew 2 ns load 1 fF) | 1.91 % (INV_1 Ar_Yf slew 2 ns load 200 fF) |
-| default chgtol, reltol 1e-4 | `reltol=1e-4 trtol=1` | 0.2 | 13.4 | 8.55 % (INV_1 Ar_Yf slew 2 ns load 1 fF) | 3.84 % (C2_RSTN_INV RNr_Qr slew 0.02 ns load 1 fF) | 2.08 % (INV_1 Ar_Yf slew 0.2 ns load 1 fF) |
+| reference | `reltol=1e-6 trtol=1 chgtol=1e-17` | 0.005 | 234.0 | - | - | - |
+| library | `reltol=1e-3 trtol=1 chgtol=1e-16` | 0.2 | 18.4 | 7.46 % (INV_1 Ar_Yf slew 2 ns load 1 fF) | 2.66 % (INV_1 Ar_Yf slew 0.2 ns load 1 fF) | 1.97 % (INV_1 Ar_Yf slew 2 ns load 200 fF) |
+| default chgtol, reltol 1e-4 | `reltol=1e-4 trtol=1` | 0.2 | 15.4 | 6.18 % (INV_1 Ar_Yf slew 2 ns load 1 fF) | 3.50 % (C2_RSTN_INV RNr_Qr slew 0.2 ns load 1 fF) | 1.92 % (INV_1 Ar_Yf slew 0.2 ns load 1 fF) |
+
+The table's own interpolation error at the grid-cell centres: delay 5.65 %, transition 3.22 % (162 points: the geometric centres of the first, middle and last slew x load intervals, every arc of the cells above, each simulated alone by arc_job with the library settings and compared with the committed Liberty's bilinear interpolation; worst at INV_1 Ar_Yf slew 1.41 ns load 2.24 fF / INV_1 Af_Yr slew 0.0316 ns load 2.24 fF).
 
 
 ## Re-simulation off the grid (resim_check)
 
-One arc per cell, a seeded random slew and load inside the table (never on a grid line), simulated and compared with the table's bilinear interpolation; limit 10 %.
+Every arc of every cell simulated on its own deck (arc_job, written apart from the timing bench) at a seeded random slew and load inside the table (never on a grid line) and compared with the table's bilinear interpolation; limit 13.5 % (RESIM_TOL: its reason is beside it in zicel/liberty.py).
 
-Corner tt, seed 5: 0 beyond the limit.
-
-```
-ok   BUF_2 A->X cell_rise at slew 0.569371 ns, load 388.926 fF: sim 1334.1 ps, table 1332.4 ps (-0.1 %)
-ok   BUF_2 A->X rise_transition at slew 0.569371 ns, load 388.926 fF: sim 1591.0 ps, table 1594.1 ps (+0.2 %)
-ok   BUF_4 A->X cell_fall at slew 1.15761 ns, load 17.324 fF: sim 528.0 ps, table 523.5 ps (-0.9 %)
-ok   BUF_4 A->X fall_transition at slew 1.15761 ns, load 17.324 fF: sim 102.2 ps, table 100.6 ps (-1.6 %)
-ok   C2_ASYM_INV B->Q cell_rise at slew 0.391089 ns, load 1.08 fF: sim 278.1 ps, table 275.7 ps (-0.9 %)
-ok   C2_ASYM_INV B->Q rise_transition at slew 0.391089 ns, load 1.08 fF: sim 60.7 ps, table 60.9 ps (+0.3 %)
-ok   C2_CMA_2XW A->Q cell_fall at slew 0.024303 ns, load 8.706 fF: sim 487.1 ps, table 486.3 ps (-0.2 %)
-ok   C2_CMA_2XW A->Q fall_transition at slew 0.024303 ns, load 8.706 fF: sim 131.6 ps, table 131.8 ps (+0.1 %)
-ok   C2_CMA_INV A->Q cell_rise at slew 0.056594 ns, load 1.379 fF: sim 184.8 ps, table 184.4 ps (-0.2 %)
-ok   C2_CMA_INV A->Q rise_transition at slew 0.056594 ns, load 1.379 fF: sim 58.3 ps, table 58.0 ps (-0.5 %)
-ok   C2_CMA_STD A->Q cell_fall at slew 1.75696 ns, load 159.209 fF: sim 2069.0 ps, table 2063.7 ps (-0.3 %)
-ok   C2_CMA_STD A->Q fall_transition at slew 1.75696 ns, load 159.209 fF: sim 1340.0 ps, table 1341.4 ps (+0.1 %)
-ok   C2_CMO_INV A->Q cell_fall at slew 0.163719 ns, load 2.511 fF: sim 444.6 ps, table 443.7 ps (-0.2 %)
-ok   C2_CMO_INV A->Q fall_transition at slew 0.163719 ns, load 2.511 fF: sim 41.4 ps, table 41.1 ps (-0.9 %)
-ok   C2_CMO_STD B->Q cell_fall at slew 0.023315 ns, load 180.102 fF: sim 2567.1 ps, table 2567.1 ps (-0.0 %)
-ok   C2_CMO_STD B->Q fall_transition at slew 0.023315 ns, load 180.102 fF: sim 3005.2 ps, table 3002.0 ps (-0.1 %)
-ok   C2_CSU_2XW B->Q cell_fall at slew 0.078199 ns, load 44.818 fF: sim 710.0 ps, table 709.4 ps (-0.1 %)
-ok   C2_CSU_2XW B->Q fall_transition at slew 0.078199 ns, load 44.818 fF: sim 252.7 ps, table 255.8 ps (+1.2 %)
-ok   C2_CSU_INV B->Q cell_rise at slew 1.53898 ns, load 3.364 fF: sim 475.0 ps, table 467.2 ps (-1.6 %)
-ok   C2_CSU_INV B->Q rise_transition at slew 1.53898 ns, load 3.364 fF: sim 93.0 ps, table 92.3 ps (-0.8 %)
-ok   C2_CSU_STD A->Q cell_fall at slew 0.374177 ns, load 72.851 fF: sim 790.1 ps, table 791.4 ps (+0.2 %)
-ok   C2_CSU_STD A->Q fall_transition at slew 0.374177 ns, load 72.851 fF: sim 613.3 ps, table 614.3 ps (+0.2 %)
-ok   C2_CVB_INV A->Q cell_fall at slew 0.053969 ns, load 168.555 fF: sim 867.0 ps, table 866.1 ps (-0.1 %)
-ok   C2_CVB_INV A->Q fall_transition at slew 0.053969 ns, load 168.555 fF: sim 754.8 ps, table 755.0 ps (+0.0 %)
-ok   C2_CVB_STD A->Q cell_rise at slew 0.020484 ns, load 54.561 fF: sim 587.4 ps, table 588.4 ps (+0.2 %)
-ok   C2_CVB_STD A->Q rise_transition at slew 0.020484 ns, load 54.561 fF: sim 720.2 ps, table 724.8 ps (+0.6 %)
-ok   C2_RSTN_INV A->Q cell_rise at slew 0.0255 ns, load 6.337 fF: sim 397.0 ps, table 396.3 ps (-0.2 %)
-ok   C2_RSTN_INV A->Q rise_transition at slew 0.0255 ns, load 6.337 fF: sim 119.9 ps, table 119.4 ps (-0.4 %)
-ok   C3_CSU_INV C->Q cell_rise at slew 0.039637 ns, load 188.385 fF: sim 1878.8 ps, table 1879.4 ps (+0.0 %)
-ok   C3_CSU_INV C->Q rise_transition at slew 0.039637 ns, load 188.385 fF: sim 2151.5 ps, table 2153.0 ps (+0.1 %)
-ok   INV_1 A->Y cell_rise at slew 0.125036 ns, load 5.422 fF: sim 97.2 ps, table 95.9 ps (-1.4 %)
-ok   INV_1 A->Y rise_transition at slew 0.125036 ns, load 5.422 fF: sim 76.4 ps, table 77.2 ps (+1.0 %)
-ok   INV_2 A->Y cell_rise at slew 0.310142 ns, load 36.948 fF: sim 231.8 ps, table 226.6 ps (-2.3 %)
-ok   INV_2 A->Y rise_transition at slew 0.310142 ns, load 36.948 fF: sim 196.0 ps, table 199.3 ps (+1.7 %)
-ok   INV_4 A->Y cell_rise at slew 1.02695 ns, load 4.568 fF: sim 160.7 ps, table 159.4 ps (-0.8 %)
-ok   INV_4 A->Y rise_transition at slew 1.02695 ns, load 4.568 fF: sim 143.3 ps, table 141.6 ps (-1.2 %)
-```
-
-Corner ss, seed 5: 0 beyond the limit.
-
-```
-ok   BUF_2 A->X cell_fall at slew 0.06648 ns, load 28.515 fF: sim 330.9 ps, table 330.2 ps (-0.2 %)
-ok   BUF_2 A->X fall_transition at slew 0.06648 ns, load 28.515 fF: sim 180.6 ps, table 180.8 ps (+0.1 %)
-ok   BUF_4 A->X cell_rise at slew 0.342795 ns, load 56.66 fF: sim 492.3 ps, table 489.5 ps (-0.6 %)
-ok   BUF_4 A->X rise_transition at slew 0.342795 ns, load 56.66 fF: sim 229.0 ps, table 230.8 ps (+0.8 %)
-ok   C2_ASYM_INV B->Q cell_rise at slew 0.114032 ns, load 3.33 fF: sim 390.8 ps, table 388.9 ps (-0.5 %)
-ok   C2_ASYM_INV B->Q rise_transition at slew 0.114032 ns, load 3.33 fF: sim 120.6 ps, table 119.2 ps (-1.1 %)
-ok   C2_CMA_2XW B->Q cell_fall at slew 0.174103 ns, load 12.178 fF: sim 867.8 ps, table 868.6 ps (+0.1 %)
-ok   C2_CMA_2XW B->Q fall_transition at slew 0.174103 ns, load 12.178 fF: sim 226.0 ps, table 225.7 ps (-0.1 %)
-ok   C2_CMA_INV B->Q cell_fall at slew 0.136571 ns, load 167.834 fF: sim 1916.8 ps, table 1917.5 ps (+0.0 %)
-ok   C2_CMA_INV B->Q fall_transition at slew 0.136571 ns, load 167.834 fF: sim 1777.2 ps, table 1776.6 ps (-0.0 %)
-ok   C2_CMA_STD B->Q cell_fall at slew 0.180625 ns, load 22.306 fF: sim 868.8 ps, table 868.1 ps (-0.1 %)
-ok   C2_CMA_STD B->Q fall_transition at slew 0.180625 ns, load 22.306 fF: sim 414.8 ps, table 414.8 ps (+0.0 %)
-ok   C2_CMO_INV B->Q cell_fall at slew 0.562478 ns, load 152.983 fF: sim 1413.1 ps, table 1412.1 ps (-0.1 %)
-ok   C2_CMO_INV B->Q fall_transition at slew 0.562478 ns, load 152.983 fF: sim 979.8 ps, table 980.5 ps (+0.1 %)
-ok   C2_CMO_STD B->Q cell_fall at slew 0.763299 ns, load 20.831 fF: sim 784.9 ps, table 781.5 ps (-0.4 %)
-ok   C2_CMO_STD B->Q fall_transition at slew 0.763299 ns, load 20.831 fF: sim 760.6 ps, table 759.1 ps (-0.2 %)
-ok   C2_CSU_2XW B->Q cell_fall at slew 0.595799 ns, load 1.654 fF: sim 909.5 ps, table 909.1 ps (-0.0 %)
-ok   C2_CSU_2XW B->Q fall_transition at slew 0.595799 ns, load 1.654 fF: sim 159.6 ps, table 157.1 ps (-1.5 %)
-ok   C2_CSU_INV A->Q cell_fall at slew 0.637556 ns, load 32.481 fF: sim 866.3 ps, table 861.5 ps (-0.5 %)
-ok   C2_CSU_INV A->Q fall_transition at slew 0.637556 ns, load 32.481 fF: sim 299.7 ps, table 303.4 ps (+1.2 %)
-ok   C2_CSU_STD A->Q cell_rise at slew 0.024744 ns, load 3.251 fF: sim 390.2 ps, table 389.5 ps (-0.2 %)
-ok   C2_CSU_STD A->Q rise_transition at slew 0.024744 ns, load 3.251 fF: sim 197.8 ps, table 198.2 ps (+0.2 %)
-ok   C2_CVB_INV B->Q cell_fall at slew 0.138421 ns, load 7.104 fF: sim 449.9 ps, table 448.5 ps (-0.3 %)
-ok   C2_CVB_INV B->Q fall_transition at slew 0.138421 ns, load 7.104 fF: sim 132.1 ps, table 132.3 ps (+0.2 %)
-ok   C2_CVB_STD B->Q cell_rise at slew 0.181459 ns, load 4.303 fF: sim 318.6 ps, table 317.8 ps (-0.2 %)
-ok   C2_CVB_STD B->Q rise_transition at slew 0.181459 ns, load 4.303 fF: sim 224.1 ps, table 224.8 ps (+0.3 %)
-ok   C2_RSTN_INV RN->Q cell_rise at slew 0.106182 ns, load 76.773 fF: sim 1266.1 ps, table 1266.8 ps (+0.1 %)
-ok   C2_RSTN_INV RN->Q rise_transition at slew 0.106182 ns, load 76.773 fF: sim 1030.6 ps, table 1029.1 ps (-0.2 %)
-ok   C3_CSU_INV C->Q cell_rise at slew 0.062143 ns, load 3.989 fF: sim 634.0 ps, table 632.0 ps (-0.3 %)
-ok   C3_CSU_INV C->Q rise_transition at slew 0.062143 ns, load 3.989 fF: sim 166.9 ps, table 166.1 ps (-0.5 %)
-ok   INV_1 A->Y cell_fall at slew 0.051855 ns, load 189.25 fF: sim 1501.0 ps, table 1500.5 ps (-0.0 %)
-ok   INV_1 A->Y fall_transition at slew 0.051855 ns, load 189.25 fF: sim 1992.3 ps, table 1993.3 ps (+0.1 %)
-ok   INV_2 A->Y cell_rise at slew 0.02922 ns, load 12.557 fF: sim 99.6 ps, table 99.8 ps (+0.2 %)
-ok   INV_2 A->Y rise_transition at slew 0.02922 ns, load 12.557 fF: sim 105.1 ps, table 104.8 ps (-0.3 %)
-ok   INV_4 A->Y cell_fall at slew 0.187476 ns, load 144.898 fF: sim 367.7 ps, table 368.5 ps (+0.2 %)
-ok   INV_4 A->Y fall_transition at slew 0.187476 ns, load 144.898 fF: sim 401.3 ps, table 399.1 ps (-0.5 %)
-```
-
-Corner ff, seed 5: 0 beyond the limit.
-
-```
-ok   BUF_2 A->X cell_rise at slew 0.025088 ns, load 5.541 fF: sim 102.9 ps, table 102.2 ps (-0.6 %)
-ok   BUF_2 A->X rise_transition at slew 0.025088 ns, load 5.541 fF: sim 35.3 ps, table 35.0 ps (-0.8 %)
-ok   BUF_4 A->X cell_fall at slew 0.112266 ns, load 84.202 fF: sim 269.0 ps, table 268.9 ps (-0.0 %)
-ok   BUF_4 A->X fall_transition at slew 0.112266 ns, load 84.202 fF: sim 136.6 ps, table 136.7 ps (+0.1 %)
-ok   C2_ASYM_INV B->Q cell_rise at slew 1.45056 ns, load 2.405 fF: sim 220.2 ps, table 213.1 ps (-3.2 %)
-ok   C2_ASYM_INV B->Q rise_transition at slew 1.45056 ns, load 2.405 fF: sim 74.2 ps, table 72.8 ps (-1.9 %)
-ok   C2_CMA_2XW A->Q cell_rise at slew 0.20678 ns, load 4.403 fF: sim 170.0 ps, table 169.1 ps (-0.5 %)
-ok   C2_CMA_2XW A->Q rise_transition at slew 0.20678 ns, load 4.403 fF: sim 61.0 ps, table 61.3 ps (+0.4 %)
-ok   C2_CMA_INV B->Q cell_rise at slew 0.278679 ns, load 3.65 fF: sim 216.5 ps, table 210.5 ps (-2.8 %)
-ok   C2_CMA_INV B->Q rise_transition at slew 0.278679 ns, load 3.65 fF: sim 58.9 ps, table 58.2 ps (-1.1 %)
-ok   C2_CMA_STD A->Q cell_rise at slew 1.4951 ns, load 82.577 fF: sim 363.7 ps, table 357.0 ps (-1.8 %)
-ok   C2_CMA_STD A->Q rise_transition at slew 1.4951 ns, load 82.577 fF: sim 521.6 ps, table 521.8 ps (+0.1 %)
-ok   C2_CMO_INV A->Q cell_rise at slew 1.36076 ns, load 52.595 fF: sim 786.1 ps, table 782.5 ps (-0.5 %)
-ok   C2_CMO_INV A->Q rise_transition at slew 1.36076 ns, load 52.595 fF: sim 305.6 ps, table 307.1 ps (+0.5 %)
-ok   C2_CMO_STD A->Q cell_rise at slew 0.030477 ns, load 47.11 fF: sim 439.7 ps, table 440.4 ps (+0.1 %)
-ok   C2_CMO_STD A->Q rise_transition at slew 0.030477 ns, load 47.11 fF: sim 378.0 ps, table 378.2 ps (+0.1 %)
-ok   C2_CSU_2XW A->Q cell_fall at slew 0.602048 ns, load 17.211 fF: sim 576.8 ps, table 575.3 ps (-0.3 %)
-ok   C2_CSU_2XW A->Q fall_transition at slew 0.602048 ns, load 17.211 fF: sim 125.2 ps, table 125.6 ps (+0.3 %)
-ok   C2_CSU_INV B->Q cell_fall at slew 0.118405 ns, load 5.66 fF: sim 271.4 ps, table 271.7 ps (+0.1 %)
-ok   C2_CSU_INV B->Q fall_transition at slew 0.118405 ns, load 5.66 fF: sim 75.2 ps, table 74.7 ps (-0.7 %)
-ok   C2_CSU_STD B->Q cell_fall at slew 0.351904 ns, load 1.145 fF: sim 309.4 ps, table 307.5 ps (-0.6 %)
-ok   C2_CSU_STD B->Q fall_transition at slew 0.351904 ns, load 1.145 fF: sim 73.1 ps, table 72.6 ps (-0.8 %)
-ok   C2_CVB_INV A->Q cell_fall at slew 0.389917 ns, load 1.416 fF: sim 226.0 ps, table 223.5 ps (-1.1 %)
-ok   C2_CVB_INV A->Q fall_transition at slew 0.389917 ns, load 1.416 fF: sim 49.3 ps, table 48.9 ps (-0.8 %)
-ok   C2_CVB_STD A->Q cell_fall at slew 0.02818 ns, load 6.322 fF: sim 208.4 ps, table 208.3 ps (-0.0 %)
-ok   C2_CVB_STD A->Q fall_transition at slew 0.02818 ns, load 6.322 fF: sim 101.6 ps, table 101.4 ps (-0.2 %)
-ok   C2_RSTN_INV RN->Q cell_fall at slew 0.105677 ns, load 63.598 fF: sim 390.1 ps, table 389.7 ps (-0.1 %)
-ok   C2_RSTN_INV RN->Q fall_transition at slew 0.105677 ns, load 63.598 fF: sim 360.9 ps, table 361.3 ps (+0.1 %)
-ok   C3_CSU_INV A->Q cell_fall at slew 0.022021 ns, load 81.771 fF: sim 593.3 ps, table 592.8 ps (-0.1 %)
-ok   C3_CSU_INV A->Q fall_transition at slew 0.022021 ns, load 81.771 fF: sim 292.0 ps, table 295.0 ps (+1.0 %)
-ok   INV_1 A->Y cell_rise at slew 1.48582 ns, load 64.772 fF: sim 726.0 ps, table 712.2 ps (-1.9 %)
-ok   INV_1 A->Y rise_transition at slew 1.48582 ns, load 64.772 fF: sim 613.2 ps, table 600.3 ps (-2.1 %)
-ok   INV_2 A->Y cell_rise at slew 0.040309 ns, load 24.937 fF: sim 77.0 ps, table 77.2 ps (+0.2 %)
-ok   INV_2 A->Y rise_transition at slew 0.040309 ns, load 24.937 fF: sim 80.2 ps, table 80.0 ps (-0.2 %)
-ok   INV_4 A->Y cell_rise at slew 0.034371 ns, load 10.858 fF: sim 35.7 ps, table 35.4 ps (-1.0 %)
-ok   INV_4 A->Y rise_transition at slew 0.034371 ns, load 10.858 fF: sim 26.0 ps, table 27.5 ps (+5.7 %)
-```
+| corner | seed | arcs | worst deviation | beyond the limit | worst point |
+|---|---|---|---|---|---|
+| tt | 5 | 65 | 4.70 % | 0 | INV_1 Ar_Yf cell_fall at slew 0.767899 ns, load 2.143 fF: sim 84.3 ps, table 80.3 ps (-4.7 %) |
+| ss | 5 | 65 | 3.60 % | 0 | INV_2 Ar_Yf fall_transition at slew 0.06732 ns, load 2.079 fF: sim 30.3 ps, table 31.4 ps (+3.6 %) |
+| ff | 5 | 65 | 5.40 % | 0 | INV_4 Ar_Yf cell_fall at slew 0.44775 ns, load 11.076 fF: sim 54.5 ps, table 51.5 ps (-5.4 %) |
