@@ -1,4 +1,4 @@
-# zicel pex: Magic extraction of one cell (filled in by zicel/pex.py).
+# zicel pex: Magic extraction of one cell (filled in by zicel/verify/extract.py).
 # @GDS@ holds top cell @CELL@ with its pin shapes split into rectangles
 # (Magic attaches a label to only the first rectangle of a pin polygon).
 # Writes @CELL@_c.spice (devices + C), @CELL@_rc.spice (devices + R + C)

@@ -1,7 +1,9 @@
 """Shared fixtures: one build of every cell per test session, sign-off run once."""
 import pytest
 
-from zicel import cells, gen, pex, signoff
+from zicel import cells
+from zicel.layout import draw
+from zicel.verify import extract, gallery, lvs
 
 
 @pytest.fixture(scope="session")
@@ -11,25 +13,25 @@ def all_cells():
 
 @pytest.fixture(scope="session")
 def generated(all_cells):
-    errors = gen.gen(all_cells, say=lambda *_: None)
+    errors = draw.draw(all_cells, say=lambda *_: None)
     assert not errors, errors
     return all_cells
 
 
 @pytest.fixture(scope="session")
 def drc_errors(generated):
-    return signoff.drc(generated, say=lambda *_: None)
+    return gallery.drc(generated, say=lambda *_: None)
 
 
 @pytest.fixture(scope="session")
 def lvs_errors(generated):
-    return signoff.lvs(generated, say=lambda *_: None)
+    return lvs.lvs(generated, say=lambda *_: None)
 
 
 @pytest.fixture(scope="session")
 def pex_errors(generated):
     """Magic extraction of every cell (build/pex), netgen against every table: error lines."""
-    return pex.pex(generated, "tt", say=lambda *_: None)
+    return extract.extract_cells(generated, "tt", say=lambda *_: None)
 
 
 @pytest.fixture(scope="session")

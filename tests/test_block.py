@@ -3,10 +3,15 @@ with the kit's DRC and LVS and the pin deck, simulated with the library's
 Verilog models and at transistor level. One flow run per session (the whole file took 181 s
 with ZICEL_JOBS=2 on two cores, cell build included; step times in reports/block.md)."""
 import re
+from pathlib import Path
 
 import pytest
 
-from zicel import block, cells
+from zicel import cells
+from zicel.blocks import config as blocks_config
+from zicel.blocks import flow, openroad, sim
+from zicel.blocks import signoff as blocks_signoff
+from zicel.blocks import sta as blocks_sta
 from zicel.template import TEMPLATE
 
 NAME = "muller8"
@@ -14,20 +19,20 @@ NAME = "muller8"
 
 @pytest.fixture(scope="session")
 def routed(generated):
-    return block.run_block(NAME, say=lambda *_: None, write_report=False)
+    return flow.run_block(NAME, say=lambda *_: None, write_report=False)
 
 
 def test_no_pin_access_errors(routed):
     o = routed["openroad"]
     assert not o["no_access"], f"DRT-0073/0074 in {routed['run']}/openroad.log"
     assert o["std_cell_pin_no_ap"] and not any(o["std_cell_pin_no_ap"]), o["std_cell_pin_no_ap"]
-    log = (block.Path(routed["run"]) / "openroad.log").read_text()
+    log = (Path(routed["run"]) / "openroad.log").read_text()
     assert not re.search(r"DRT-007[34]", log)
 
 
 def test_detailed_routing_clean(routed):
     assert routed["openroad"]["drt_violations"] == 0
-    assert not (block.Path(routed["run"]) / "drt.rpt").read_text().strip()
+    assert not (Path(routed["run"]) / "drt.rpt").read_text().strip()
     assert routed["openroad"]["wirelength_um"] > 0
 
 
@@ -42,9 +47,9 @@ def test_tap_spacing_counts_row_ends():
     row = [("r0", 4.8, 4.62, 85, 0.48)]
     good = {"rows": row, "components": {"t0": ("TAP", 4.8, 4.62, "N"), "t1": ("TAP", 40.8 + 4.8 - 0.96, 4.62, "N"),
                                         "t2": ("TAP", 24.72, 4.62, "N")}}
-    assert block.tap_gaps(good, w) == [19.92]
+    assert openroad.tap_gaps(good, w) == [19.92]
     no_end = {"rows": row, "components": {k: v for k, v in good["components"].items() if k != "t1"}}
-    assert block.tap_gaps(no_end, w)[0] > TEMPLATE.tap_pitch_max
+    assert openroad.tap_gaps(no_end, w)[0] > TEMPLATE.tap_pitch_max
 
 
 def test_kit_drc_clean_on_merged_gds(routed):
@@ -62,13 +67,13 @@ def test_kit_lvs_match(routed):
 
 def test_planted_swap_fails_kit_lvs(routed, tmp_path):
     """The block LVS is not vacuous: two acknowledge inverters with swapped inputs in the schematic fail."""
-    run = block.Path(routed["run"])
+    run = Path(routed["run"])
     cdl = (run / f"{NAME}_lvs.cdl").read_text()
     bad = re.sub(r"^(Xi2a )c2a ", r"\1c3a ", cdl, flags=re.M)
     bad = re.sub(r"^(Xi3a )c3a ", r"\1c2a ", bad, flags=re.M)
     assert bad != cdl
     (tmp_path / "bad.cdl").write_text(bad)
-    res = block.kit_lvs(run / f"{NAME}_flat.gds", tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
+    res = blocks_signoff.kit_lvs(run / f"{NAME}_flat.gds", tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
     assert not res["match"]
     assert res["extracted"] == routed["lvs"]["extracted"]          # the layout was extracted in full
     assert {"C2A", "C3A"} & set(res["mismatch"]["nets"]), res["mismatch"]   # the swapped nets are named
@@ -76,8 +81,8 @@ def test_planted_swap_fails_kit_lvs(routed, tmp_path):
 
 def test_pin_deck_on_routed_block(routed):
     assert routed["pins"]["pass"], routed["pins"]["errors"]
-    text = (block.BLOCKS / NAME / f"{NAME}.v").read_text()
-    signal_pins = sum(len(cells.get(c).pins) for c, _ in block.instances(text))
+    text = (blocks_config.BLOCKS / NAME / f"{NAME}.v").read_text()
+    signal_pins = sum(len(cells.get(c).pins) for c, _ in blocks_config.instances(text))
     assert routed["pins"]["count"] >= signal_pins
 
 
@@ -90,8 +95,8 @@ def test_every_cell_present(routed):
 def test_every_c_element_has_a_job():
     """Each C-element of the library is instantiated in the netlist itself (not left to the flow),
     its output drives another cell or an output, and every input is a driven net (no tie)."""
-    text = (block.BLOCKS / NAME / f"{NAME}.v").read_text()
-    conn = block.connectivity(text)
+    text = (blocks_config.BLOCKS / NAME / f"{NAME}.v").read_text()
+    conn = blocks_sta.connectivity(text)
     celems = {n for n in cells.names() if n.startswith(("C2_", "C3_"))}
     assert celems <= {c for c, _ in conn.values()}, sorted(celems - {c for c, _ in conn.values()})
     outputs = {"Q", "Y", "X", "H", "L"}
@@ -107,7 +112,7 @@ def test_every_c_element_has_a_job():
         for p, net in pc.items():
             if p not in outputs:
                 assert net in ports or (net in drivers and net not in ties), f"{inst}.{p} = {net}"
-    assert len(block.stages(text)) == 11
+    assert len(blocks_sta.stages(text)) == 11
 
 
 def test_iverilog_token_test(routed):
@@ -118,12 +123,12 @@ def test_iverilog_token_test(routed):
 
 def test_token_test_catches_a_missing_reset(routed, tmp_path):
     """The testbench is not vacuous: a stage whose acknowledge gate never resets leaves x behind."""
-    text = (block.BLOCKS / NAME / f"{NAME}.v").read_text()
+    text = (blocks_config.BLOCKS / NAME / f"{NAME}.v").read_text()
     bad = re.sub(r"(g5\s*\(.*?\.RN\()rst_b", r"\1tie_hi", text, count=1)
     assert bad != text
     (tmp_path / f"{NAME}.v").write_text(bad)
-    masters = sorted({c for c, _ in block.instances(text)})
-    iv = block.run_iverilog(tmp_path, NAME, block.BLOCKS / NAME, tmp_path / f"{NAME}.v", masters)
+    masters = sorted({c for c, _ in blocks_config.instances(text)})
+    iv = sim.run_iverilog(tmp_path, NAME, blocks_config.BLOCKS / NAME, tmp_path / f"{NAME}.v", masters)
     assert not iv["pass"]
 
 
@@ -131,14 +136,14 @@ def test_spice_handshake_and_cycle(routed):
     sp = routed["spice"]
     assert sp["pass"], sp["why"]
     assert 0.5 < sp["cycle_ns"] < 10
-    assert all(abs(p - sp["cycle_ns"]) <= block.STEADY * sp["cycle_ns"] for p in sp["periods_ns"])
+    assert all(abs(p - sp["cycle_ns"]) <= blocks_config.STEADY * sp["cycle_ns"] for p in sp["periods_ns"])
 
 
 def test_sta_reports_handshake_cycles(routed):
     """OpenSTA ran at tt and ss with no warning at all: the request path and every handshake loop timed."""
-    pairs = block.handshake_pairs(block.stages((block.BLOCKS / NAME / f"{NAME}.v").read_text()))
+    pairs = blocks_sta.handshake_pairs(blocks_sta.stages((blocks_config.BLOCKS / NAME / f"{NAME}.v").read_text()))
     assert len(pairs) == 11
-    assert set(routed["sta"]) == set(block.STA_CORNERS) == {"tt", "ss"}, routed["sta_note"]
+    assert set(routed["sta"]) == set(blocks_config.STA_CORNERS) == {"tt", "ss"}, routed["sta_note"]
     for corner, d in routed["sta"].items():
         assert not d["warnings"], d["warnings"]
         assert set(d["loops"]) == {f"{a}-{b}" for a, b in pairs}
@@ -154,16 +159,16 @@ def test_sta_reports_handshake_cycles(routed):
 
 def test_sdc_cut_checked_by_sta(routed, tmp_path):
     """An SDC that leaves one handshake loop to OpenSTA's own choice is reported."""
-    run = block.Path(routed["run"])
-    sdc = (block.BLOCKS / NAME / f"{NAME}.sdc").read_text()
+    run = Path(routed["run"])
+    sdc = (blocks_config.BLOCKS / NAME / f"{NAME}.sdc").read_text()
     bad = sdc.replace("s1 s2a s3a", "s1 s3a")
     assert bad != sdc
     (tmp_path / "bad.sdc").write_text(bad)
-    pairs = block.handshake_pairs(block.stages((block.BLOCKS / NAME / f"{NAME}.v").read_text()))
-    conn = block.connectivity((block.BLOCKS / NAME / f"{NAME}.v").read_text())
+    pairs = blocks_sta.handshake_pairs(blocks_sta.stages((blocks_config.BLOCKS / NAME / f"{NAME}.v").read_text()))
+    conn = blocks_sta.connectivity((blocks_config.BLOCKS / NAME / f"{NAME}.v").read_text())
     tmp_run = tmp_path / "run"
     tmp_run.mkdir()
     for f in (f"{NAME}_routed.v", f"{NAME}.spef"):
         (tmp_run / f).symlink_to(run / f)
-    res = block.run_sta(tmp_run, NAME, tmp_path / "bad.sdc", pairs, "tt", conn)
+    res = blocks_sta.run_sta(tmp_run, NAME, tmp_path / "bad.sdc", pairs, "tt", conn)
     assert any("does not cut s2a/B" in w for w in res["warnings"]), res["warnings"]

@@ -1,7 +1,8 @@
-"""zicel/compare.py: the kit's cells read as zicel Cells, and the comparison
+"""zicel/characterise/compare.py: the kit's cells read as zicel Cells, and the comparison
 bench measuring something real: the kit inverter on our bench against the
 kit's own Liberty at the same FO4 slew and load."""
-from zicel import compare, liberty
+from zicel import logic
+from zicel.characterise import compare
 
 FACTOR = 1.5          # a bench measuring the wrong node, edge or unit is off by more
 LEAK_FACTOR = 2.0
@@ -12,7 +13,7 @@ def test_kit_cells_read_from_the_kit():
     assert list(inv.pins) == ["Y", "A"] and inv.logic == {"Y": "!(A)"}
     lat = compare.kit_cell("sg13g2_dlhq_1")
     assert lat.logic == {"Q": {"set": "GATE & D", "reset": "GATE & !D"}}
-    keys = {a.key: a for a in liberty.Logic(lat).arcs()}
+    keys = {a.key: a for a in logic.Logic(lat).arcs()}
     assert {"Dr_Qr", "Df_Qf"} <= set(keys)
     assert keys["Dr_Qr"].pre.vec[lat.inputs.index("GATE")] == 1   # D -> Q with GATE open
 

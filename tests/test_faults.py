@@ -1,4 +1,4 @@
-"""The fault sweep (zicel.faults, `zicel faults all`, reports/faults.md): every
+"""The fault sweep (zicel.verify.faults, `zicel faults all`, reports/faults.md): every
 drawn internal net of every C-element cut, every signal pin shifted; each
 fault caught by a check that names its cause, or shown to change nothing."""
 import json
@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 import faults as own
-from zicel import cells, faults, tools
+from zicel import cells, logic, tools
+from zicel.verify import faults
 
 
 @pytest.fixture(scope="session")
@@ -20,7 +21,7 @@ def sweep(extracted):
 
 def test_sweep_covers_every_drawn_internal_net(sweep):
     _, cuts, _ = sweep
-    want = {(c.name, n) for c in cells.select("all") if faults.verilog.is_state_holding(c)
+    want = {(c.name, n) for c in cells.select("all") if logic.is_state_holding(c)
             for n in faults.cut_nets(c)}
     assert {(r["cell"], r["net"]) for r in cuts} == want
     assert len(want) >= 40

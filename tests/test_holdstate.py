@@ -1,15 +1,16 @@
-"""Logic proof (zicel.holdstate): every cell with logic, on its table netlist
+"""Logic proof (zicel.verify.proof): every cell with logic, on its table netlist
 and on its Magic R+C extraction (ngspice, tt and ss), and its Verilog model
 (iverilog) agree with the table's `logic` at every step of the covering walk;
-the cells without logic pass their DC tests (zicel.dctest); planted faults
+the cells without logic pass their DC tests (zicel.verify.dctest); planted faults
 must fail them."""
 import klayout.db as db
 import pytest
 
-from zicel import cells, dctest, faults, holdstate, kit, netlist, pex, signoff, tools, verilog
+from zicel import cells, kit, logic, netlist, tools
+from zicel.verify import dctest, extract, faults, lvs, proof
 
-LOGIC_CELLS = [c.name for c in holdstate.logic_cells()]
-STATE_CELLS = [n for n in LOGIC_CELLS if verilog.is_state_holding(cells.get(n))]
+LOGIC_CELLS = [c.name for c in proof.logic_cells()]
+STATE_CELLS = [n for n in LOGIC_CELLS if logic.is_state_holding(cells.get(n))]
 DC_CELLS = [n for n in cells.names() if n not in LOGIC_CELLS]
 CORNERS = ["tt", "ss"]
 
@@ -17,12 +18,12 @@ CORNERS = ["tt", "ss"]
 @pytest.fixture(scope="session")
 def proofs(extracted):
     """All cells x corners x netlists in one parallel batch per netlist kind."""
-    res = [r for kind in holdstate.NETLISTS
-           for r in holdstate.run_all([cells.get(n) for n in LOGIC_CELLS], CORNERS, netlist_kind=kind)]
+    res = [r for kind in proof.NETLISTS
+           for r in proof.run_all([cells.get(n) for n in LOGIC_CELLS], CORNERS, netlist_kind=kind)]
     return {(r["cell"], r["corner"], r["netlist"]): r for r in res}
 
 
-@pytest.mark.parametrize("kind", holdstate.NETLISTS)
+@pytest.mark.parametrize("kind", proof.NETLISTS)
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", LOGIC_CELLS)
 def test_logic_proof(proofs, name, corner, kind):
@@ -30,7 +31,7 @@ def test_logic_proof(proofs, name, corner, kind):
     assert r["steps"] > 0
     assert not r["errors"], "\n".join(r["errors"])
     assert r["worst_delay_s"] is not None and 0 < r["worst_delay_s"] < 5e-9, r
-    assert r["worst_level_V"] < holdstate.RAIL_TOL * 3.0, r
+    assert r["worst_level_V"] < proof.RAIL_TOL * 3.0, r
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -64,8 +65,8 @@ def test_fault_fill_leak_path_fails_dc(tmp_path):
 @pytest.mark.parametrize("name", STATE_CELLS)
 def test_walk_covers_every_change_from_every_state(name):
     cell = cells.get(name)
-    vec = holdstate.vectors(cell)
-    funcs = holdstate.proof_functions(cell)
+    vec = proof.vectors(cell)
+    funcs = logic.functions(cell)   # every output of these cells holds state
     states = [(tuple(s[i] for i in vec.inputs), tuple(e[o] for o in vec.outputs))
               for s, e in zip(vec.steps, vec.expect)]
     assert None in states[0][1], "the walk starts with the output unknown"
@@ -76,13 +77,13 @@ def test_walk_covers_every_change_from_every_state(name):
             bits = list(s[0])
             bits[i] ^= 1
             vals = dict(zip(vec.inputs, bits))
-            q = tuple(verilog.next_state(funcs[o], vals, s[1][k]) for k, o in enumerate(vec.outputs))
+            q = tuple(logic.next_state(funcs[o], vals, s[1][k]) for k, o in enumerate(vec.outputs))
             assert (s, (tuple(bits), q)) in taken, (s, vec.inputs[i])
 
 
 def test_c_element_walk_enters_holds_from_both_sides():
     cell = cells.get("C2_CMA_INV")
-    vec = holdstate.vectors(cell)
+    vec = proof.vectors(cell)
     pairs = {(s["A"], s["B"], e["Q"]) for s, e in zip(vec.steps, vec.expect)}
     assert {(0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (0, 0, 0), (1, 1, 1)} <= pairs
 
@@ -91,9 +92,9 @@ def test_x_form_of_klayout_extraction():
     text = (".SUBCKT C VSS Q A B VDD\n"
             "M$1 \\$3 A VSS VSS sg13_hv_nmos L=0.45u W=0.3u AS=0.102p AD=0.057p PS=1.28u\n"
             "+ PD=0.68u rfmode=0\n.ENDS C\n")
-    out = holdstate.x_form(text)
+    out = netlist.x_form(text)
     assert "XM1 n_3 A VSS VSS sg13_hv_nmos l=0.45u w=0.3u as=0.102p ad=0.057p ps=1.28u pd=0.68u rfmode=0" in out
-    assert holdstate.subckt_ports(out, "C") == ["VSS", "Q", "A", "B", "VDD"]
+    assert netlist.subckt_ports(out, "C") == ["VSS", "Q", "A", "B", "VDD"]
 
 
 def settled_mismatches(results) -> list[str]:
@@ -105,7 +106,7 @@ def test_fault_asym_inputs_swapped():
     """A and B exchanged at the instance: B alone would now reset the cell; the walk
     must see Q settle at the wrong rail at every corner (an abort would raise)."""
     cell = cells.get("C2_ASYM_INV")
-    for r in holdstate.run_all([cell], CORNERS, pin_map={"A": "B", "B": "A"}, tag="_swapAB"):
+    for r in proof.run_all([cell], CORNERS, pin_map={"A": "B", "B": "A"}, tag="_swapAB"):
         assert settled_mismatches([r]), f"swapped A/B passed the proof at {r['corner']}: {r['errors'][:3]}"
 
 
@@ -113,7 +114,7 @@ def test_fault_asym_labels_swapped_fails_lvs(generated, tmp_path):
     """C2_ASYM_INV with its A and B labels exchanged in a copy of the layout:
     kit LVS names A and B (the unswapped copy matches: test_signoff)."""
     cell = cells.get("C2_ASYM_INV")
-    layout = signoff.tapped_layout(cell)
+    layout = lvs.tapped_layout(cell)
     top = layout.cell(cell.name)
     label = layout.layer(8, 25)
     texts = {s.text.string: s for s in top.shapes(label).each() if s.is_text() and s.text.string in ("A", "B")}
@@ -123,7 +124,7 @@ def test_fault_asym_labels_swapped_fails_lvs(generated, tmp_path):
     texts["B"].text = db.Text("A", b.trans)
     gds, cdl = tmp_path / f"{cell.name}.gds", tmp_path / f"{cell.name}.cdl"
     layout.write(str(gds))
-    cdl.write_text(signoff.lvs_schematic(cell))
+    cdl.write_text(lvs.lvs_schematic(cell))
     res = kit.run_lvs(gds, cdl, cell.name, tmp_path)
     assert not res["match"], "kit LVS matched C2_ASYM_INV with A and B swapped"
     assert res["extracted"] > 0 and {"A", "B"} <= set(res["mismatch"]["nets"]), res["mismatch"]
@@ -139,8 +140,8 @@ def test_fault_cvb_keeper_node_cut(extracted, tmp_path):
     assert net in faults.cut_nets(cell), f"fault_node {net!r} is not a drawn internal net of the table"
     lvs = faults.lvs_of(faults.cut_layout(cell, net), cell, tmp_path / "lvs")
     assert not lvs["match"] and faults.named(net, lvs["mismatch"]["nets"]), lvs["mismatch"]
-    files = pex.extract(faults.cut_layout(cell, net), cell.name, tmp_path / "pex")
-    pex.set_ports(files["rc"], cell.name, netlist.ports(cell))
-    res = holdstate.run_all([cell], CORNERS, netlist_file=files["rc"], tag="_cut")
+    files = extract.extract(faults.cut_layout(cell, net), cell.name, tmp_path / "pex")
+    extract.set_ports(files["rc"], cell.name, netlist.ports(cell))
+    res = proof.run_all([cell], CORNERS, netlist_file=files["rc"], tag="_cut")
     for r in res:
         assert settled_mismatches([r]), f"cut {net} passed the proof at {r['corner']}: {r['errors'][:3]}"

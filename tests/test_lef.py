@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import pytest
 
-from zicel import lef
+from zicel.views import lef, lef_check
 
 
 @pytest.fixture(scope="session")
@@ -46,7 +46,7 @@ def test_classes(generated, lef_text):
 
 
 def test_check_lef_passes_on_all_cells(generated, fresh_lef):
-    assert lef.check_lef(generated, fresh_lef) == []
+    assert lef_check.check_lef(generated, fresh_lef) == []
 
 
 def _damage(text, macro, pin, dx):
@@ -66,7 +66,7 @@ def test_moved_pin_is_caught(generated, lef_text, tmp_path):
     bad = tmp_path / "moved.lef"
     bad.write_text(_damage(lef_text, "INV_1", "A", 0.24))
     assert bad.read_text() != lef_text
-    errors = lef.check_lef(generated, bad)
+    errors = lef_check.check_lef(generated, bad)
     assert errors and all(e.startswith("INV_1 A:") for e in errors), errors
 
 
@@ -77,11 +77,11 @@ def test_dropped_obs_and_wrong_size_are_caught(generated, lef_text, tmp_path):
     assert obs_rect.lstrip().startswith("RECT")
     bad = tmp_path / "obs.lef"
     bad.write_text(lef_text.replace(block, block.replace(obs_rect + "\n", "", 1), 1))
-    errors = lef.check_lef(generated, bad)
+    errors = lef_check.check_lef(generated, bad)
     assert any(e.startswith(f"{macro}: OBS") for e in errors), errors
     bad.write_text(lef_text.replace("  SIZE 1.440 BY 4.620 ;\n  SYMMETRY X Y ;\n  SITE zicel_hv_site ;\n  PIN A",
                                     "  SIZE 1.920 BY 4.620 ;\n  SYMMETRY X Y ;\n  SITE zicel_hv_site ;\n  PIN A", 1))
-    assert any("SIZE" in e for e in lef.check_lef(generated, bad))
+    assert any("SIZE" in e for e in lef_check.check_lef(generated, bad))
 
 
 def test_rects_are_an_exact_decomposition():
@@ -96,7 +96,7 @@ def test_rects_are_an_exact_decomposition():
 
 
 def test_openroad_reads_the_lef(fresh_lef, tmp_path):
-    rc, bad = lef.openroad_read(fresh_lef, tmp_path)
+    rc, bad = lef_check.openroad_read(fresh_lef, tmp_path)
     assert rc == 0
     assert not [b for b in bad if "ERROR" in b or "Error" in b], bad
     assert not bad, f"OpenROAD warnings: {bad}"

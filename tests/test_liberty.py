@@ -1,4 +1,4 @@
-"""Liberty (zicel/liberty.py): regeneration equals the committed libs, every arc
+"""Liberty (zicel/characterise): regeneration equals the committed libs, every arc
 of every cell re-simulated off-grid at every corner, a damaged delay is caught at every corner,
 OpenSTA reads every lib with the Muller ring; plus the logic-derived parts
 (statetable, arcs) on their own, without simulation."""
@@ -7,24 +7,27 @@ import re
 
 import pytest
 
-from zicel import cells, liberty
+from zicel import cells, corners, logic, tools
+from zicel.characterise import checks, writer
+from zicel.characterise import config as lib_config
+from zicel.characterise import sta as lib_sta
 from zicel.cells import Cell
 
-CORNERS = list(liberty.CORNERS)
+CORNERS = list(corners.CORNERS)
 SEED = 5
 
 
 # --- no simulation ------------------------------------------------------------------
 def test_statetable_from_set_reset():
-    lg = liberty.Logic(cells.get("C2_CMA_INV"))
-    assert liberty.statetable(lg, "Q") == ("A B", ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"])
+    lg = logic.Logic(cells.get("C2_CMA_INV"))
+    assert lg.statetable("Q") == ("A B", ["L L : - : L", "L H : - : N", "H L : - : N", "H H : - : H"])
 
 
 def test_three_input_statetable_and_arcs():
     c = Cell(name="C3", kind="core", pins={"A": "input", "B": "input", "C": "input", "Q": "output"},
              logic={"Q": {"set": "A & B & C", "reset": "!A & !B & !C"}})
-    lg = liberty.Logic(c)
-    ins, rows = liberty.statetable(lg, "Q")
+    lg = logic.Logic(c)
+    ins, rows = lg.statetable("Q")
     assert ins == "A B C" and len(rows) == 8
     assert rows[0] == "L L L : - : L" and rows[-1] == "H H H : - : H"
     assert all(r.endswith(": N") for r in rows[1:-1])
@@ -36,37 +39,37 @@ def test_three_input_statetable_and_arcs():
 
 
 def test_asymmetric_cell_has_no_b_fall_arc():
-    keys = {a.key for a in liberty.Logic(cells.get("C2_ASYM_INV")).arcs()}
+    keys = {a.key for a in logic.Logic(cells.get("C2_ASYM_INV")).arcs()}
     assert "Br_Qr" in keys and not any(k.startswith("Bf") for k in keys)
 
 
 def test_reset_arcs():
-    lg = liberty.Logic(cells.get("C2_RSTN_INV"))
+    lg = logic.Logic(cells.get("C2_RSTN_INV"))
     keys = {a.key for a in lg.arcs()}
     assert {"RNf_Qf", "RNr_Qr"} <= keys and lg.sense("RN", "Q") == "positive_unate"
 
 
 def test_number_format():
-    assert [liberty.num(x) for x in (0.0, 1.0, 0.123456, 1.23456e-5, -0.0, 2.0, 123456.7)] == \
+    assert [writer.num(x) for x in (0.0, 1.0, 0.123456, 1.23456e-5, -0.0, 2.0, 123456.7)] == \
         ["0", "1", "0.12346", "0.000012346", "0", "2", "123460"]
 
 
 def test_bilinear_on_grid_and_between():
     i1, i2, rows = [1.0, 2.0], [10.0, 20.0], [[1.0, 2.0], [3.0, 4.0]]
-    assert liberty.bilinear(i1, i2, rows, 1.0, 10.0) == 1.0
-    assert math.isclose(liberty.bilinear(i1, i2, rows, 1.5, 15.0), 2.5)
+    assert checks.bilinear(i1, i2, rows, 1.0, 10.0) == 1.0
+    assert math.isclose(checks.bilinear(i1, i2, rows, 1.5, 15.0), 2.5)
 
 
 # --- simulation ------------------------------------------------------------------------
 @pytest.fixture(scope="session")
 def regenerated(tmp_path_factory):
     d = tmp_path_factory.mktemp("lib")
-    return {c: liberty.write_lib(c, out=d / liberty.lib_path(c).name, say=lambda *_: None) for c in CORNERS}
+    return {c: writer.write_lib(c, out=d / lib_config.lib_path(c).name, say=lambda *_: None) for c in CORNERS}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_lib_equals_regenerated(regenerated, corner):
-    committed = liberty.lib_path(corner)
+    committed = lib_config.lib_path(corner)
     assert committed.exists(), f"{committed} missing: zicel lib --corner {corner}"
     assert regenerated[corner].read_text() == committed.read_text(), \
         f"{committed.name} differs from a regeneration ({regenerated[corner]}): rerun zicel lib --corner {corner}"
@@ -74,13 +77,13 @@ def test_committed_lib_equals_regenerated(regenerated, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_resim_within_tolerance(regenerated, corner):
-    errors = liberty.resim_check(corner, SEED, lib=regenerated[corner], say=lambda *_: None)
+    errors = checks.resim_check(corner, SEED, lib=regenerated[corner], say=lambda *_: None)
     assert not errors, errors
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_pin_capacitance_methods_agree(regenerated, corner):
-    errors = liberty.pincap_errors(corner)
+    errors = checks.pincap_errors(corner)
     assert not errors, errors
 
 
@@ -99,12 +102,12 @@ def test_lib_content(regenerated):
     assert set(blocks) == set(cells.names())
     assert len(re.findall(r"index_1 \(\"([^\"]*)\"\)", text)[0].split(",")) >= 7
     lef = {m.group(1): float(m.group(2)) * float(m.group(3)) for m in re.finditer(
-        r"^MACRO (\w+)\n.*?^  SIZE ([0-9.]+) BY ([0-9.]+) ;", (liberty.tools.ROOT / "lef" / "zicel_hv.lef").read_text(),
+        r"^MACRO (\w+)\n.*?^  SIZE ([0-9.]+) BY ([0-9.]+) ;", (tools.ROOT / "lef" / "zicel_hv.lef").read_text(),
         re.S | re.M)}
     problems = []
     for name, body in blocks.items():
         cell = cells.get(name)
-        lg = liberty.Logic(cell)
+        lg = logic.Logic(cell)
         area = float(re.search(r"area : ([0-9.]+);", body).group(1))
         if abs(area - lef[name]) > 1e-3 * lef[name]:
             problems.append(f"{name}: area {area} != LEF SIZE {lef[name]:.4f}")
@@ -158,13 +161,13 @@ def damage(text: str, cell: str, rel: str, kind: str, at: tuple | None) -> str:
     if at is None:
         rows = [[v / 2 for v in r] for r in rows]
     else:
-        i = min(range(len(liberty.SLEWS)), key=lambda k: abs(math.log(liberty.SLEWS[k] / at[0])))
-        lds = liberty.loads(cells.get(cell))
+        i = min(range(len(lib_config.SLEWS)), key=lambda k: abs(math.log(lib_config.SLEWS[k] / at[0])))
+        lds = lib_config.loads(cells.get(cell))
         j = min(range(len(lds)), key=lambda k: abs(math.log(lds[k] / at[1])))
         rows[i][j] /= 2
     new_vals = km.group(2)
     for old, new in zip(re.findall(r'"[^"]*"', km.group(2)), rows):
-        new_vals = new_vals.replace(old, liberty.nums(new), 1)
+        new_vals = new_vals.replace(old, writer.nums(new), 1)
     table = km.group(0).replace(km.group(2), new_vals)
     timing = tm.group(0).replace(km.group(0), table)
     cell_txt = cm.group(0).replace(tm.group(0), timing)
@@ -177,11 +180,11 @@ def damage(text: str, cell: str, rel: str, kind: str, at: tuple | None) -> str:
 @pytest.mark.parametrize("whole", [True, False], ids=["table", "nearest_entry"])
 def test_halved_delay_is_caught(regenerated, tmp_path, whole, corner):
     name = "C2_CMA_INV"
-    cell, a, s, l = next(p for p in liberty.resim_points(corner, SEED) if p[0].name == name and p[1].out_rise)
+    cell, a, s, l = next(p for p in checks.resim_points(corner, SEED) if p[0].name == name and p[1].out_rise)
     kind = "cell_rise"
     bad = tmp_path / "damaged.lib"
     bad.write_text(damage(regenerated[corner].read_text(), name, a.pin, kind, None if whole else (s, l)))
-    errors = liberty.resim_check(corner, SEED, lib=bad, cell_list=[cell], say=lambda *_: None)
+    errors = checks.resim_check(corner, SEED, lib=bad, cell_list=[cell], say=lambda *_: None)
     hit = [e for e in errors if e.startswith(f"{name} {a.key} {kind} ")]
     assert hit, errors                                  # the damaged arc, and its delay table
     assert all(e.startswith(f"{name} {a.key} {kind} ") for e in errors), errors   # nothing else
@@ -189,7 +192,7 @@ def test_halved_delay_is_caught(regenerated, tmp_path, whole, corner):
 
 def accuracy_figures() -> dict:
     """Worst deviations (fractions) written by `zicel lib --accuracy` into the committed report."""
-    text = (liberty.tools.REPORTS / "characterisation.md").read_text()
+    text = (tools.REPORTS / "characterisation.md").read_text()
     row = re.search(r"^\| library \| .*$", text, re.M).group(0)
     pct = [float(x) / 100 for x in re.findall(r"\| ([0-9.]+) % \(", row)]
     interp = re.search(r"interpolation error at the grid-cell centres: delay ([0-9.]+) %, transition ([0-9.]+) %",
@@ -203,10 +206,10 @@ def test_tolerances_follow_the_measured_accuracy():
     `zicel lib --accuracy` measured (committed report), rounded up to the next 0.5 %."""
     f = accuracy_figures()
     up = lambda x: math.ceil(x * 200 - 1e-9) / 200  # noqa: E731
-    assert liberty.PINCAP_AGREE == up(2 * f["energy"])
-    assert liberty.RESIM_TOL == up(max(f["delay"], f["trans"]) + max(f["interp_delay"], f["interp_trans"]))
+    assert lib_config.PINCAP_AGREE == up(2 * f["energy"])
+    assert lib_config.RESIM_TOL == up(max(f["delay"], f["trans"]) + max(f["interp_delay"], f["interp_trans"]))
 
 
 def test_sta_reads_every_lib(regenerated):
-    errors = [e for path in regenerated.values() for e in liberty.sta_errors(path)]
+    errors = [e for path in regenerated.values() for e in lib_sta.sta_errors(path)]
     assert not errors, errors

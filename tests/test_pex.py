@@ -4,7 +4,8 @@ import json
 import klayout.db as db
 import pytest
 
-from zicel import cells, netlist, pex, signoff, spice, tools
+from zicel import cells, corners, netlist, spice, tools
+from zicel.verify import extract, lvs
 
 NAMES = cells.names()
 
@@ -25,7 +26,7 @@ def test_rc_netlist_has_r_c_and_table_ports(name, pex_errors):
     assert res["netgen_match"], res["why"]
     cell = cells.get(name)
     assert res["devices"] == sum(d.ng for d in cell.devices)  # Magic: one device per finger
-    rc = pex.elements(tools.BUILD / "pex" / name / f"{name}_rc.spice")
+    rc = extract.elements(tools.BUILD / "pex" / name / f"{name}_rc.spice")
     assert any(t[0][0] in "rR" for t in rc) and any(t[0][0] in "cC" for t in rc)
     for kind in ("c", "rc"):
         text = (tools.BUILD / "pex" / name / f"{name}_{kind}.spice").read_text()
@@ -36,7 +37,7 @@ def test_rc_netlist_has_r_c_and_table_ports(name, pex_errors):
 def test_gate_contact_removed_fails_netgen(generated, tmp_path):
     """INV_1 with the only contact of its gate net A removed: netgen must not match."""
     cell = cells.get("INV_1")
-    layout = signoff.tapped_layout(cell)
+    layout = lvs.tapped_layout(cell)
     top = layout.top_cell()
     cont, poly, activ = layout.layer(6, 0), layout.layer(5, 0), layout.layer(1, 0)
     gate_conts = [s for s in top.shapes(cont).each()
@@ -44,12 +45,12 @@ def test_gate_contact_removed_fails_netgen(generated, tmp_path):
                   and db.Region(top.shapes(poly)).interacting(db.Region(s.bbox())).count()]
     assert len(gate_conts) == 1, "INV_1 should have exactly one gate contact"
     top.shapes(cont).erase(gate_conts[0])
-    files = pex.extract(layout, "INV_1", tmp_path)
+    files = extract.extract(layout, "INV_1", tmp_path)
     sch = tmp_path / "sch.spice"
     sch.write_text(netlist.spice(cell))
-    match, why = pex.netgen_compare(files["lvs"], sch, "INV_1", tmp_path / "netgen.txt")
+    match, why = extract.netgen_compare(files["lvs"], sch, "INV_1", tmp_path / "netgen.txt")
     assert not match, "netgen matched with the gate contact removed"
-    m = pex.netgen_mismatch(tmp_path / "netgen.txt")
+    m = extract.netgen_mismatch(tmp_path / "netgen.txt")
     assert m["devices"] == (2, 2), m          # both devices extracted
     assert "A" in m["nets"], m                # the damaged net is the one named
 
@@ -58,7 +59,7 @@ def test_ngspice_runs_inv_1_rc(pex_errors):
     """The kit models take Magic's w/l/ad/as/pd/ps: a transient on INV_1_rc
     inverts with full levels and a plausible delay."""
     assert _result("INV_1")["netgen_match"]
-    c = spice.corner("tt")
+    c = corners.corner("tt")
     rc = tools.BUILD / "pex" / "INV_1" / "INV_1_rc.spice"
     deck = (f"* INV_1 extracted R+C\n{spice.header(c)}.include {rc}\n"
             f"XI A Y VDD VSS INV_1\nCL Y 0 5f\n"

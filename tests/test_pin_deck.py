@@ -1,4 +1,4 @@
-"""The pin deck (decks/pins.rb via zicel.pins): generated cells pass, damaged
+"""The pin deck (decks/pins.rb via zicel.verify.pins): generated cells pass, damaged
 copies fail the rule they break and only that rule.
 
 Cells come from the session's build (tests/conftest.py); damaged copies are
@@ -12,7 +12,9 @@ import klayout.db as kdb
 import pytest
 
 import faults as own
-from zicel import cells, gen, pins, tools
+from zicel import cells, tools
+from zicel.layout import draw
+from zicel.verify import pins
 from zicel.template import TEMPLATE as T
 
 ALL = cells.names()
@@ -216,7 +218,7 @@ def test_error_lines_name_cell_pin_rule_file(build, inv, tmp_path):
     bad = damaged(inv, tmp_path / "bad.gds", "INV_1", "A", dx=T.m2_pitch / 2)
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(tools, "BUILD", tmp_path / "build")
-        gds = gen.gds_path("INV_1")
+        gds = draw.gds_path("INV_1")
         gds.write_bytes(bad.read_bytes())
         lines = []
         errors = pins.pins([cells.get("INV_1")], say=lines.append)

@@ -2,8 +2,9 @@
 import klayout.lay as lay
 import pytest
 
-from zicel import cells, show
-from zicel.gen import gds_path
+from zicel import cells
+from zicel.layout import show
+from zicel.layout.draw import gds_path
 from zicel.template import TEMPLATE
 
 

@@ -4,7 +4,8 @@ import json
 import klayout.db as db
 import pytest
 
-from zicel import cells, kit, signoff, tools
+from zicel import cells, kit, tools
+from zicel.verify import gallery, lvs
 
 NAMES = cells.names()
 
@@ -17,7 +18,7 @@ def test_drc_clean(name, drc_errors):
 
 def test_gallery_run_is_sound(drc_errors):
     """The gallery run as a whole: every kit rule ran, no run error, no marker outside the placements."""
-    g = json.loads(signoff.gallery_result().read_text())
+    g = json.loads(gallery.gallery_result().read_text())
     assert g["cells"] == NAMES
     assert g["problems"] == [] and g["unmapped"] == {}, g
     assert g["rules_ran"] >= g["rules_defined"] > 300, g
@@ -33,13 +34,13 @@ def test_lvs_match(name, lvs_errors):
 def test_gallery_holds_every_ordered_pair(generated):
     """The abutment array steps along every ordered pair of oriented cells."""
     nodes = [(c.name, m) for c in generated for m in (False, True)]
-    walk = signoff.euler_pairs(nodes)
+    walk = gallery.euler_pairs(nodes)
     pairs = set(zip(walk, walk[1:]))
     assert pairs == {(a, b) for a in nodes for b in nodes}
 
 
 def _tapped(name, tmp_path):
-    layout = signoff.tapped_layout(cells.get(name))
+    layout = lvs.tapped_layout(cells.get(name))
     return layout, layout.top_cell()
 
 
@@ -47,7 +48,7 @@ def test_planted_spacing_fault_fails_kit_drc(generated, tmp_path):
     """A Metal1 shape 0.12 um from pin Y's wire (M1.b is 0.18) must be reported."""
     layout, top = _tapped("INV_1", tmp_path)
     m1 = layout.layer(8, 0)
-    ref = signoff.drc_counts  # clean reference first: the fault, not the frame, must cause the marker
+    ref = gallery.drc_counts  # clean reference first: the fault, not the frame, must cause the marker
     gds = tmp_path / "clean.gds"
     layout.write(str(gds))
     assert "M1.b" not in ref(gds, "INV_1", tmp_path / "clean")
@@ -62,7 +63,7 @@ def test_planted_spacing_fault_fails_kit_drc(generated, tmp_path):
 
 def _stray_gallery(tmp_path):
     """INV_1 between TAPs, plus a Metal1 sliver (M1.a) far from every placement."""
-    layout, pl = signoff.build_gallery([cells.get("INV_1")])
+    layout, pl = gallery.build_gallery([cells.get("INV_1")])
     layout.top_cell().shapes(layout.layer(8, 0)).insert(db.Box(-20000, -20000, -19900, -19000))
     gds = tmp_path / "gallery.gds"
     layout.write(str(gds))
@@ -73,7 +74,7 @@ def test_marker_outside_placements_fails_drc(generated, tmp_path):
     gds, pl = _stray_gallery(tmp_path)
     res = kit.run_drc(gds, "GALLERY", tmp_path / "run")
     assert res["problems"] == [] and res["violations"].get("M1.a") == 1, res["violations"]
-    per_cell, unmapped = signoff.assign(res["report"], pl)
+    per_cell, unmapped = gallery.assign(res["report"], pl)
     assert unmapped == {"M1.a": 1} and not any(v for c in per_cell.values() for v in c.values()), per_cell
 
 
@@ -104,7 +105,7 @@ def test_planted_missing_contact_fails_kit_lvs(lvs_errors, tmp_path):
     top.shapes(cont).erase(gate_conts[0])
     gds, cdl = tmp_path / "INV_1.gds", tmp_path / "INV_1.cdl"
     layout.write(str(gds))
-    cdl.write_text(signoff.lvs_schematic(cells.get("INV_1")))
+    cdl.write_text(lvs.lvs_schematic(cells.get("INV_1")))
     res = kit.run_lvs(gds, cdl, "INV_1", tmp_path)
     intact = json.loads((tools.BUILD / "signoff" / "lvs" / "INV_1.json").read_text())
     assert not res["match"], "LVS passed with the gate contact removed"

@@ -1,4 +1,4 @@
-"""zicel.tau: the fit on a synthetic resolution curve, the race scenarios from
+"""zicel.metastability: the fit on a synthetic resolution curve, the race scenarios from
 the tables, and on a real cell (C2_CMA_INV at tt, extracted R+C) that the
 bisection converges and tau is positive and does not depend on the starting
 bracket."""
@@ -9,7 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from zicel import cells, tau, verilog
+from zicel import cells, kit, logic
+from zicel.errors import ZicelError
+from zicel.metastability import bench as tau_bench
+from zicel.metastability import config as tau_config
+from zicel.metastability import fit, measure, scenario, search
 
 TAU = 42e-12      # s, the synthetic cell
 T0 = 180e-12      # s, delay outside the metastable stage
@@ -30,13 +34,13 @@ def synthetic(noise: float, seed: int = 1):
 @pytest.mark.parametrize("noise,seed", [(0.0, 1), (0.01, 1), (0.01, 2), (0.02, 3)])
 def test_fit_recovers_known_tau(noise, seed):
     d, t = synthetic(noise, seed)
-    f = tau.fit(d, t)
+    f = fit.fit(d, t)
     assert f["ok"]
     assert abs(f["tau"] / TAU - 1) < 0.02, f
     assert f["d_min"] >= 0.99 * FLOOR         # the floor is left out
     assert f["d_max"] < 0.1 * V_E / G        # the knee into the plain delay is left out
     assert f["n"] >= 15 and f["r2"] > 0.999
-    terms = tau.terms(f, 3.3)
+    terms = fit.terms(f, 3.3)
     # in the linear range t_res = T0 + TAU ln(V_E / (G d)): intercept and window
     assert abs(f["c"] - (T0 + TAU * math.log(V_E / G))) < 0.05 * TAU
     assert abs(terms["t_w"] / (2 * math.exp(f["c"] / f["tau"])) - 1) < 1e-9
@@ -46,18 +50,18 @@ def test_fit_recovers_known_tau(noise, seed):
 def test_fit_refuses_a_flat_curve():
     d = [10 ** (e / 2) for e in range(-36, -20)]
     rnd = random.Random(4)
-    assert not tau.fit(d, [1e-10 + rnd.gauss(0, 1e-13) for _ in d])["ok"]
+    assert not fit.fit(d, [1e-10 + rnd.gauss(0, 1e-13) for _ in d])["ok"]
 
 
 def test_predict_finds_the_balance_from_three_flips():
     star = 1.8e-10 + 3.3e-17
     flips = [(star + x, T0 - TAU * math.log(x)) for x in (1e-15, 1e-14, 2e-13)]
-    p = tau.predict(flips, 1.7e-10, star + 1e-15, 1e-19)
+    p = search.predict(flips, 1.7e-10, star + 1e-15, 1e-19)
     assert abs(p - star) < 1e-18
 
 
 def test_scenarios_from_the_tables():
-    got = {n: tau.scenario(cells.get(n)) for n in cells.names() if verilog.is_state_holding(cells.get(n))}
+    got = {n: scenario.scenario(cells.get(n)) for n in cells.names() if logic.is_state_holding(cells.get(n))}
     assert "C2_CMA_INV" in got
     sc = got["C2_CMA_INV"]
     assert (sc.x, sc.y, sc.q0, dict(sc.start)) == ("A", "B", 0, {"A": 0, "B": 1})
@@ -67,19 +71,19 @@ def test_scenarios_from_the_tables():
 
 def test_balance_node():
     """Q when Q is in the storage loop, else the input of Q's output inverter."""
-    text = tau.kit_subckt(tau.KIT_LATCH)
-    assert tau.balance_node(text, tau.KIT_LATCH, "Q", ["D", "GATE"]) == ("xdut.qint_b", False)
+    text = kit.stdcell_subckt(tau_config.KIT_LATCH)
+    assert tau_bench.balance_node(text, tau_config.KIT_LATCH, "Q", ["D", "GATE"]) == ("xdut.qint_b", False)
     std = """.subckt C A B Q VDD VSS
 X0 Q.t0 P.t1 VDD.t0 VDD.t0 sg13_hv_pmos w=1u l=0.45u
 X1 Q.t1 P.t2 VSS.t0 VSS.t0 sg13_hv_nmos w=1u l=0.45u
 X2 P.t0 Q.t2 k.t0 VSS.t0 sg13_hv_nmos w=1u l=0.45u
 .ends
 """
-    assert tau.balance_node(std, "C", "Q", ["A", "B"]) == ("Q", True)
+    assert tau_bench.balance_node(std, "C", "Q", ["A", "B"]) == ("Q", True)
     inv = std.replace("Q.t2", "QI.t0")
-    assert tau.balance_node(inv, "C", "Q", ["A", "B"]) == ("xdut.P.t1", False)
-    with pytest.raises(tau.ZicelError):     # Q driven by a NAND-like stage: no single balance node
-        tau.balance_node(inv.replace("X1 Q.t1 P.t2", "X1 Q.t1 A.t2"), "C", "Q", ["A", "B"])
+    assert tau_bench.balance_node(inv, "C", "Q", ["A", "B"]) == ("xdut.P.t1", False)
+    with pytest.raises(ZicelError):     # Q driven by a NAND-like stage: no single balance node
+        tau_bench.balance_node(inv.replace("X1 Q.t1 P.t2", "X1 Q.t1 A.t2"), "C", "Q", ["A", "B"])
 
 
 def test_real_cell_bisection_converges_and_tau_is_stable():
@@ -92,7 +96,7 @@ def test_real_cell_bisection_converges_and_tau_is_stable():
     brackets = [(0.0, 1.0e-9), (-0.3e-9, 0.6e-9)]
 
     def run(i):
-        return tau.measure("C2_CMA_INV", "tt", bracket=brackets[i], k=2, decades=(-16.0, -11.0),
+        return measure.measure("C2_CMA_INV", "tt", bracket=brackets[i], k=2, decades=(-16.0, -11.0),
                            per_decade=2, prec=1e-18, tag=f"_test{i}", say=lambda *_: None)
 
     with ThreadPoolExecutor(2) as ex:
@@ -112,17 +116,17 @@ def test_aborted_simulation_is_an_error_not_an_outcome(tmp_path, monkeypatch):
     SimFailed, with nothing cached; the real ngspice on the same probe gives an
     outcome. (Real aborts, e.g. at absurd tolerances, take from seconds to many
     minutes to appear, so the test forces the log line instead.)"""
-    b = tau.bench("C2_CMA_INV", "tt")
+    b = tau_bench.bench("C2_CMA_INV", "tt")
     b.tag = "_test_abort"
-    assert tau.probe(b, 2e-9)["flipped"]
+    assert search.probe(b, 2e-9)["flipped"]
     fake = tmp_path / "bin"
     fake.mkdir()
     (fake / "ngspice").write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-09'\n"
                                   "echo 'simulation(s) aborted'\nexit 0\n")
     (fake / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
-    b.options = {**tau.OPTIONS, "reltol": 2e-6}     # a deck not in the cache
-    cached = set(tau._points_dir(b).glob("*.json"))
-    with pytest.raises(tau.SimFailed, match="Timestep too small"):
-        tau.probe(b, 2e-9)
-    assert set(tau._points_dir(b).glob("*.json")) == cached
+    b.options = {**tau_config.OPTIONS, "reltol": 2e-6}     # a deck not in the cache
+    cached = set(search._points_dir(b).glob("*.json"))
+    with pytest.raises(search.SimFailed, match="Timestep too small"):
+        search.probe(b, 2e-9)
+    assert set(search._points_dir(b).glob("*.json")) == cached

@@ -13,8 +13,11 @@ import re
 import klayout.db as db
 import pytest
 
-from zicel import cells, gen, tdeck, tools
+from zicel import cells, kit, tools
+from zicel.layout import draw
+from zicel.verify import tdeck
 from zicel.template import TEMPLATE as T
+from zicel.template import template_json
 
 CORE, TAP = "INV_1", "TAP"
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal1.text": (8, 25), "pSD": (14, 0),
@@ -28,7 +31,7 @@ H = T.height
 @pytest.fixture(scope="module")
 def build(generated):
     """The session's build of every cell (tests/conftest.py); yield (folder, template.json)."""
-    return tools.BUILD, tdeck.template_json()
+    return tools.BUILD, template_json()
 
 
 # --- damage: each takes (layout, top cell, cell width um) and edits it in place --------------------
@@ -137,7 +140,7 @@ def damage(src, dst, cell, fn):
 
 def run_deck(gds, cell, kind, template, out):
     log = out.with_suffix(".log")
-    rc = tools.run([tools.tool("klayout"), "-b", "-r", str(tdeck.DECK), "-rd", f"input={gds}",
+    rc = kit.run([tools.tool("klayout"), "-b", "-r", str(tdeck.DECK), "-rd", f"input={gds}",
                     "-rd", f"topcell={cell}", "-rd", f"template={template}", "-rd", f"report={out}",
                     "-rd", f"kind={kind}"], log, timeout=300)
     assert rc == 0 and out.exists(), f"deck failed (exit {rc}): {log.read_text()[-2000:]}"
@@ -197,11 +200,11 @@ def test_every_rule_has_a_failing_case():
 def test_error_lines_name_cell_rule_and_report(build, tmp_path):
     """A failing cell gives error lines with the cell, the rule and the lyrdb to open."""
     cell = cells.get(CORE)
-    src = gen.gds_path(CORE)
+    src = draw.gds_path(CORE)
     with pytest.MonkeyPatch.context() as mp:   # a build of its own: the shared build stays intact
         folder = tmp_path / "build"
         mp.setattr(tools, "BUILD", folder)
-        damage(src, gen.gds_path(CORE), CORE, CASES["nwell_edge_up"][1])
+        damage(src, draw.gds_path(CORE), CORE, CASES["nwell_edge_up"][1])
         errors = tdeck.tdeck([cell], say=lambda s: None)
     assert len(errors) == 1
     assert errors[0].startswith(f"{CORE}: TPL.i")

@@ -1,12 +1,14 @@
 """verilog/zicel_hv.v: committed file = regeneration from the tables; iverilog
 compiles it (with and without power pins); every cell's model does what its
 table's `logic` says (exhaustive truth table for combinational outputs; the
-hold-state walk of zicel.holdstate for state-holding outputs)."""
+hold-state walk of zicel.verify.proof for state-holding outputs)."""
 import itertools
 
 import pytest
 
-from zicel import cells, holdstate, tools, verilog
+from zicel import cells, logic, tools
+from zicel.verify import proof
+from zicel.views import verilog
 
 NAMES = cells.names()
 
@@ -41,27 +43,27 @@ def test_bad_logic_is_one_clear_error():
                         ({"Y": {"set": "A"}}, "set and reset"), ({}, "no `logic` entry")]:
         inv.logic = bad
         with pytest.raises(ZicelError, match=needle):
-            verilog.functions(inv)
+            logic.functions(inv)
 
 
 def test_evaluate():
-    assert verilog.evaluate("!RN | (!A & !B)", {"RN": 1, "A": 0, "B": 0}) == 1
-    assert verilog.evaluate("!RN | (!A & !B)", {"RN": 1, "A": 1, "B": 0}) == 0
-    assert verilog.evaluate("A ^ B", {"A": 1, "B": 1}) == 0
-    assert verilog.evaluate("1", {}) == 1 and verilog.evaluate("1'b0", {}) == 0
+    assert logic.evaluate("!RN | (!A & !B)", {"RN": 1, "A": 0, "B": 0}) == 1
+    assert logic.evaluate("!RN | (!A & !B)", {"RN": 1, "A": 1, "B": 0}) == 0
+    assert logic.evaluate("A ^ B", {"A": 1, "B": 1}) == 0
+    assert logic.evaluate("1", {}) == 1 and logic.evaluate("1'b0", {}) == 0
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_cell_logic(name):
     cell = cells.get(name)
     if not cell.pins:  # TAP / FILL: an empty module that compiles
-        assert not verilog.functions(cell)
+        assert not logic.functions(cell)
         return
-    funcs = verilog.functions(cell)
+    funcs = logic.functions(cell)
     folder = tools.build("verilog_test", ".keep").parent
-    if verilog.is_state_holding(cell):
-        vec = holdstate.vectors(cell)
-        got = holdstate.verilog_run(cell, vec, verilog.VERILOG)
+    if logic.is_state_holding(cell):
+        vec = proof.vectors(cell)
+        got = proof.verilog_run(cell, vec, verilog.VERILOG)
         for o in vec.outputs:
             first = vec.first_defined(o)
             assert first > 0 and all(v == "x" for v in got[o][:first]), (o, got[o])
@@ -73,20 +75,20 @@ def test_cell_logic(name):
             vals = dict(zip(cell.inputs, bits))
             for o in vec.outputs:
                 f = funcs[o]
-                if verilog.evaluate(f.reset, vals):
+                if logic.evaluate(f.reset, vals):
                     assert (bits, 0) in seen
-                elif verilog.evaluate(f.set, vals):
+                elif logic.evaluate(f.set, vals):
                     assert (bits, 1) in seen
         return
-    vec = holdstate.Vectors(cell.name, cell.inputs, [])
+    vec = proof.Vectors(cell.name, cell.inputs, [])
     for bits in itertools.product((0, 1), repeat=len(cell.inputs)):
         vec.steps.append(dict(zip(cell.inputs, bits)))
     if not vec.steps or not cell.inputs:
         vec.steps = [{}]
-    got = holdstate.iverilog([verilog.VERILOG], holdstate.testbench(cell, vec), folder, name)
+    got = proof.iverilog([verilog.VERILOG], proof.testbench(cell, vec), folder, name)
     lines = [ln for ln in got.splitlines() if ln.startswith("STEP")]
     assert len(lines) == len(vec.steps)
     for k, s in enumerate(vec.steps):
         for o in cell.outputs:
-            want = verilog.evaluate(funcs[o], s)
+            want = logic.evaluate(funcs[o], s)
             assert f" {o}={want}" in lines[k] + " ", (o, s, lines[k])

@@ -5,7 +5,8 @@ import json
 import klayout.db as db
 import pytest
 
-from zicel import tools, xor
+from zicel import kit, tools
+from zicel.verify import xor
 
 STD = "sg13g2_stdcell"
 
@@ -38,7 +39,7 @@ def test_index_covers_every_kit_library(index):
 def _planted(tmp_path, trans: db.Trans, name="INV_1"):
     """The kit's sg13g2_inv_1 as a cell INV_1 (placed with TRANS) in a tmp GDS."""
     src = db.Layout()
-    src.read(str(tools.kit() / "libs.ref" / STD / "gds" / f"{STD}.gds"))
+    src.read(str(kit.root() / "libs.ref" / STD / "gds" / f"{STD}.gds"))
     ly = db.Layout()
     ly.dbu = src.dbu
     copy = ly.create_cell("kit_copy")

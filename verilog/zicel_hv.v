@@ -1,10 +1,10 @@
 // zicel_hv: Verilog simulation models of the zicel 3.3 V cell library (IHP SG13G2,
-// sg13_hv_nmos / sg13_hv_pmos). Generated from cells/*.yaml by zicel.verilog
+// sg13_hv_nmos / sg13_hv_pmos). Generated from cells/*.yaml by zicel.views.verilog
 // (`zicel verilog`); do not edit. Define USE_POWER_PINS for VDD / VSS ports.
 
 `timescale 1ns/10ps
 `celldefine
-// BUF_2: generated from cells/BUF_2.yaml by zicel.verilog; do not edit
+// BUF_2: generated from cells/BUF_2.yaml by zicel.views.verilog; do not edit
 module BUF_2 (
     output X,
     input A
@@ -19,7 +19,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// BUF_4: generated from cells/BUF_4.yaml by zicel.verilog; do not edit
+// BUF_4: generated from cells/BUF_4.yaml by zicel.views.verilog; do not edit
 module BUF_4 (
     output X,
     input A
@@ -34,7 +34,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_ASYM_INV: generated from cells/C2_ASYM_INV.yaml by zicel.verilog; do not edit
+// C2_ASYM_INV: generated from cells/C2_ASYM_INV.yaml by zicel.views.verilog; do not edit
 module C2_ASYM_INV (
     output Q,
     input A,
@@ -62,7 +62,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CMA_2XW: generated from cells/C2_CMA_2XW.yaml by zicel.verilog; do not edit
+// C2_CMA_2XW: generated from cells/C2_CMA_2XW.yaml by zicel.views.verilog; do not edit
 module C2_CMA_2XW (
     output Q,
     input A,
@@ -90,7 +90,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CMA_INV: generated from cells/C2_CMA_INV.yaml by zicel.verilog; do not edit
+// C2_CMA_INV: generated from cells/C2_CMA_INV.yaml by zicel.views.verilog; do not edit
 module C2_CMA_INV (
     output Q,
     input A,
@@ -118,7 +118,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CMA_STD: generated from cells/C2_CMA_STD.yaml by zicel.verilog; do not edit
+// C2_CMA_STD: generated from cells/C2_CMA_STD.yaml by zicel.views.verilog; do not edit
 module C2_CMA_STD (
     output Q,
     input A,
@@ -146,7 +146,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CMO_INV: generated from cells/C2_CMO_INV.yaml by zicel.verilog; do not edit
+// C2_CMO_INV: generated from cells/C2_CMO_INV.yaml by zicel.views.verilog; do not edit
 module C2_CMO_INV (
     output Q,
     input A,
@@ -174,7 +174,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CMO_STD: generated from cells/C2_CMO_STD.yaml by zicel.verilog; do not edit
+// C2_CMO_STD: generated from cells/C2_CMO_STD.yaml by zicel.views.verilog; do not edit
 module C2_CMO_STD (
     output Q,
     input A,
@@ -202,7 +202,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CSU_2XW: generated from cells/C2_CSU_2XW.yaml by zicel.verilog; do not edit
+// C2_CSU_2XW: generated from cells/C2_CSU_2XW.yaml by zicel.views.verilog; do not edit
 module C2_CSU_2XW (
     output Q,
     input A,
@@ -230,7 +230,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CSU_INV: generated from cells/C2_CSU_INV.yaml by zicel.verilog; do not edit
+// C2_CSU_INV: generated from cells/C2_CSU_INV.yaml by zicel.views.verilog; do not edit
 module C2_CSU_INV (
     output Q,
     input A,
@@ -258,7 +258,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CSU_STD: generated from cells/C2_CSU_STD.yaml by zicel.verilog; do not edit
+// C2_CSU_STD: generated from cells/C2_CSU_STD.yaml by zicel.views.verilog; do not edit
 module C2_CSU_STD (
     output Q,
     input A,
@@ -286,7 +286,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CVB_INV: generated from cells/C2_CVB_INV.yaml by zicel.verilog; do not edit
+// C2_CVB_INV: generated from cells/C2_CVB_INV.yaml by zicel.views.verilog; do not edit
 module C2_CVB_INV (
     output Q,
     input A,
@@ -314,7 +314,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_CVB_STD: generated from cells/C2_CVB_STD.yaml by zicel.verilog; do not edit
+// C2_CVB_STD: generated from cells/C2_CVB_STD.yaml by zicel.views.verilog; do not edit
 module C2_CVB_STD (
     output Q,
     input A,
@@ -342,7 +342,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C2_RSTN_INV: generated from cells/C2_RSTN_INV.yaml by zicel.verilog; do not edit
+// C2_RSTN_INV: generated from cells/C2_RSTN_INV.yaml by zicel.views.verilog; do not edit
 module C2_RSTN_INV (
     output Q,
     input A,
@@ -371,7 +371,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// C3_CSU_INV: generated from cells/C3_CSU_INV.yaml by zicel.verilog; do not edit
+// C3_CSU_INV: generated from cells/C3_CSU_INV.yaml by zicel.views.verilog; do not edit
 module C3_CSU_INV (
     output Q,
     input A,
@@ -400,7 +400,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// FILL_1: generated from cells/FILL_1.yaml by zicel.verilog; do not edit
+// FILL_1: generated from cells/FILL_1.yaml by zicel.views.verilog; do not edit
 module FILL_1 (
 `ifdef USE_POWER_PINS
     inout VDD,
@@ -412,7 +412,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// FILL_2: generated from cells/FILL_2.yaml by zicel.verilog; do not edit
+// FILL_2: generated from cells/FILL_2.yaml by zicel.views.verilog; do not edit
 module FILL_2 (
 `ifdef USE_POWER_PINS
     inout VDD,
@@ -424,7 +424,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// FILL_4: generated from cells/FILL_4.yaml by zicel.verilog; do not edit
+// FILL_4: generated from cells/FILL_4.yaml by zicel.views.verilog; do not edit
 module FILL_4 (
 `ifdef USE_POWER_PINS
     inout VDD,
@@ -436,7 +436,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// INV_1: generated from cells/INV_1.yaml by zicel.verilog; do not edit
+// INV_1: generated from cells/INV_1.yaml by zicel.views.verilog; do not edit
 module INV_1 (
     output Y,
     input A
@@ -451,7 +451,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// INV_2: generated from cells/INV_2.yaml by zicel.verilog; do not edit
+// INV_2: generated from cells/INV_2.yaml by zicel.views.verilog; do not edit
 module INV_2 (
     output Y,
     input A
@@ -466,7 +466,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// INV_4: generated from cells/INV_4.yaml by zicel.verilog; do not edit
+// INV_4: generated from cells/INV_4.yaml by zicel.views.verilog; do not edit
 module INV_4 (
     output Y,
     input A
@@ -481,7 +481,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// TAP: generated from cells/TAP.yaml by zicel.verilog; do not edit
+// TAP: generated from cells/TAP.yaml by zicel.views.verilog; do not edit
 module TAP (
 `ifdef USE_POWER_PINS
     inout VDD,
@@ -493,7 +493,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// TIEHI: generated from cells/TIEHI.yaml by zicel.verilog; do not edit
+// TIEHI: generated from cells/TIEHI.yaml by zicel.views.verilog; do not edit
 module TIEHI (
     output H
 `ifdef USE_POWER_PINS
@@ -507,7 +507,7 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
-// TIELO: generated from cells/TIELO.yaml by zicel.verilog; do not edit
+// TIELO: generated from cells/TIELO.yaml by zicel.views.verilog; do not edit
 module TIELO (
     output L
 `ifdef USE_POWER_PINS

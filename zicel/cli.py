@@ -6,6 +6,7 @@ import sys
 
 from . import cells
 from .errors import ZicelError
+from .corners import CORNERS
 from .template import TEMPLATE
 
 COMMANDS = {}
@@ -39,72 +40,73 @@ def _template(a):
 
 @command("gen", "draw cells: build/gds/CELL.gds, build/cdl/CELL.cdl", [CELL_ARG])
 def _gen(a):
-    from .gen import gen
-    return finish(gen(cells.select(a.cell)), "gen")
+    from .layout.draw import draw
+    return finish(draw(cells.select(a.cell)), "gen")
 
 
 @command("drc", "kit DRC (extra rules on, no density) over a gallery of cells", [CELL_ARG])
 def _drc(a):
-    from .signoff import drc
+    from .verify.gallery import drc
     return finish(drc(cells.select(a.cell)), "drc")
 
 
 @command("lvs", "kit LVS of each cell (between taps) against its table CDL", [CELL_ARG])
 def _lvs(a):
-    from .signoff import lvs
+    from .verify.lvs import lvs
     return finish(lvs(cells.select(a.cell)), "lvs")
 
 
 @command("pins", "pin deck: >= 2 on-grid Via1 sites per signal pin, none in a rail keep-out", [CELL_ARG])
 def _pins(a):
-    from .pins import pins
+    from .verify.pins import pins
     return finish(pins(cells.select(a.cell)), "pins")
 
 
 @command("tdeck", "template deck: boundary, rails, well/implant edges, keep-outs", [CELL_ARG])
 def _tdeck(a):
-    from .tdeck import tdeck
+    from .verify.tdeck import tdeck
     return finish(tdeck(cells.select(a.cell)), "tdeck")
 
 
-CORNER_ARG = (("--corner",), {"default": "tt", "help": "tt | ss | ff"})
+CORNER_ARG = (("--corner",), {"default": "tt", "help": " | ".join(CORNERS)})
 
 
 @command("pex", "Magic extraction (devices, C, R+C) between taps + netgen against the table", [CELL_ARG, CORNER_ARG])
 def _pex(a):
-    from .pex import pex
-    return finish(pex(cells.select(a.cell), a.corner), "pex")
+    from .verify.extract import extract_cells
+    return finish(extract_cells(cells.select(a.cell), a.corner), "pex")
 
 
 @command("faults", "planted faults: cut every drawn internal net of each C-element (kit LVS, netgen, logic"
          " proof) and shift every signal pin (pin deck) -> reports/faults.md", [CELL_ARG])
 def _faults(a):
-    from .faults import faults
+    from .verify.faults import faults
     return finish(faults(cells.select(a.cell)), "faults")
 
 
 @command("lef", "write lef/zicel_hv.lef from the GDS and check every pin against its GDS shape")
 def _lef(a):
-    from .lef import check_lef, write_lef
+    from .views.lef import write_lef
+    from .views.lef_check import check_lef
     print(f"lef: wrote {write_lef()}")
     return finish(check_lef(cells.select("all")), "lef")
 
 
 @command("xor", "XOR Activ/GatPoly/Metal1 against every kit cell; nearest kit cell per cell", [CELL_ARG])
 def _xor(a):
-    from .xor import xor
+    from .verify.xor import xor
     return finish(xor(cells.select(a.cell)), "xor")
 
 
 @command("show", "PNG of each cell's layout (kit layer colours); reports/cells.md", [CELL_ARG])
 def _show(a):
-    from .show import show
+    from .layout.show import show
     return finish(show(cells.select(a.cell)), "show")
 
 
 @command("verilog", "write verilog/zicel_hv.v from the tables' logic")
 def _verilog(a):
-    from .verilog import write_verilog
+    from .views.verilog import write_verilog
     print(f"verilog: wrote {write_verilog()}")
     return 0
 
@@ -114,8 +116,8 @@ def _verilog(a):
          [CELL_ARG, CORNER_ARG, (("--extracted",), {"action": "store_true",
                                                      "help": "use build/pex/CELL/CELL_rc.spice (zicel pex first)"})])
 def _hold(a):
-    from .holdstate import holdstate_cmd
-    return finish(holdstate_cmd(cells.select(a.cell), a.corner, "rc" if a.extracted else "table"), "hold")
+    from .verify.proof import hold_cmd
+    return finish(hold_cmd(cells.select(a.cell), a.corner, "rc" if a.extracted else "table"), "hold")
 
 
 @command("lib", "characterise every cell (Magic R+C, ngspice) -> lib/zicel_hv_<corner>.lib",
@@ -123,8 +125,9 @@ def _hold(a):
           (("--accuracy",), {"action": "store_true",
                              "help": "measure the simulator settings against a tight reference instead"})])
 def _lib(a):
-    from .errors import ZicelError
-    from .liberty import accuracy, write_lib, write_report
+    from .characterise.accuracy import accuracy
+    from .characterise.report import write_report
+    from .characterise.writer import write_lib
     if a.accuracy:
         accuracy()
     elif a.corner:
@@ -137,14 +140,14 @@ def _lib(a):
 
 @command("compare", "our cells beside the nearest kit sg13g2_stdcell cells on one bench -> reports/compare.md")
 def _compare(a):
-    from .compare import write_report
+    from .characterise.compare import write_report
     write_report()
     return 0
 
 
 @command("sta", "OpenSTA reads each committed Liberty with a Muller ring; any unexpected warning fails")
 def _sta(a):
-    from .liberty import sta
+    from .characterise.sta import sta
     return finish(sta(), "sta")
 
 
@@ -155,23 +158,35 @@ def _sta(a):
           (("--corner",), {"default": "tt", "help": "tt | ss | ff, or a list tt,ss; 'all' always measures "
                                                     "tt and ss (the report's corners) plus any other given"})])
 def _tau(a):
-    from .tau import tau_cmd
+    from .metastability.report import tau_cmd
     return finish(tau_cmd(a.cell, a.corner.split(",")), "tau")
 
 
 @command("block", "place and route blocks/NAME with OpenROAD, kit DRC/LVS, pin deck, STA, simulations",
          [(("name",), {"help": "a folder of blocks/, e.g. muller8"})])
 def _block(a):
-    from .block import block
+    from .blocks.flow import block
     return finish(block(a.name), "block")
+
+
+@command("study", "a design study behind a sizing choice (zicel/studies) -> its report",
+         [(("name",), {"help": "sizing | cma2xw"})])
+def _study(a):
+    import importlib
+
+    from .studies import STUDIES
+    if a.name not in STUDIES:
+        raise ZicelError(f"unknown study {a.name!r}; studies: {', '.join(STUDIES)}")
+    module, report = STUDIES[a.name]
+    print(f"study {a.name}: wrote {importlib.import_module(module).write_report()}")
+    return 0
 
 
 @command("report", "write reports/signoff.md and reports/pex.md from the per-cell results in build/signoff")
 def _report(a):
-    from .pex import write_report
-    from .signoff import report
-    print(report())
-    print(f"report: {write_report()}")
+    from .verify.report import write_postlayout, write_signoff
+    print(write_signoff())
+    print(f"report: {write_postlayout()}")
     return 0
 
 

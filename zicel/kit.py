@@ -1,5 +1,6 @@
-"""The kit's own sign-off decks, run as the kit ships them: run_drc.py and
-run_lvs.py of ihp-sg13g2 (KLayout). Every caller (cells, gallery, blocks,
+"""The kit (ihp-sg13g2 under $PDK_ROOT): where it is, the environment every tool
+runs in (run()), the content keys of its PCells and models, and its own sign-off
+decks, run as the kit ships them: run_drc.py and run_lvs.py (KLayout). Every caller (cells, gallery, blocks,
 planted faults) goes through run_drc() / run_lvs(), which judge the run itself
 before its verdict: a crashed or partial run is an error, never a pass and
 never a caught fault.
@@ -14,7 +15,11 @@ devices that did not match.
 """
 from __future__ import annotations
 
+import os
 import re
+import shutil
+import subprocess
+import tempfile
 from functools import lru_cache
 from pathlib import Path
 
@@ -48,28 +53,70 @@ PCELLS = "libs.tech/klayout/python/sg13g2_pycell_lib"      # the nmosHV / pmosHV
 MODELS = ("libs.tech/ngspice/models", "libs.tech/ngspice/osdi")  # every ngspice run's models
 
 
+def root() -> Path:
+    """The kit: $PDK_ROOT/ihp-sg13g2."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ZicelError("PDK_ROOT is not set; export PDK_ROOT=<folder holding ihp-sg13g2>")
+    k = Path(pdk) / "ihp-sg13g2"
+    if not (k / "libs.tech" / "klayout").is_dir():
+        raise ZicelError(f"PDK_ROOT={pdk} holds no ihp-sg13g2/libs.tech/klayout; point PDK_ROOT at the IHP kit")
+    return k
+
+
+def env() -> dict:
+    """The environment every tool runs in."""
+    e = dict(os.environ)
+    e["PDK"] = "ihp-sg13g2"   # the shell may preset sky130A: ngspice then loads no OSDI models
+    e["KLAYOUT_PATH"] = str(root() / "libs.tech" / "klayout")
+    # ngspice links libgomp: its idle threads spin by default, and two spinning
+    # ngspice on two cores ran 18x slower than with passive waiting (measured)
+    e["OMP_NUM_THREADS"] = "1"
+    e["OMP_WAIT_POLICY"] = "PASSIVE"
+    return e
+
+
+def python() -> str:
+    """The Python with klayout.db that runs the kit's run_drc.py / run_lvs.py."""
+    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
+    if not exe or not Path(exe).exists():
+        raise ZicelError("PYTHON_EXE is not set to a Python with klayout.db; export PYTHON_EXE=<python>")
+    return exe
+
+
+def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: int = 1800) -> int:
+    """Run a tool in the kit's environment, its output to LOG; return its exit status."""
+    log.parent.mkdir(parents=True, exist_ok=True)
+    e = env()
+    # the kit's PCell library writes fixed names into TMPDIR: one folder per run
+    with tempfile.TemporaryDirectory(prefix="zicel") as tmp, open(log, "w") as fh:
+        e["TMPDIR"] = tmp
+        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=cwd, env=e, timeout=timeout)
+    return p.returncode
+
+
 @lru_cache(maxsize=1)
 def pcell_key() -> str:
-    return tools.digest(tools.kit() / PCELLS, tools.version("klayout"))
+    return tools.digest(root() / PCELLS, tools.version("klayout"))
 
 
 @lru_cache(maxsize=1)
 def models_key() -> str:
-    return tools.digest(*(tools.kit() / m for m in MODELS), tools.version("ngspice"))
+    return tools.digest(*(root() / m for m in MODELS), tools.version("ngspice"))
 
 
 def drc_script() -> Path:
-    return tools.kit() / DRC_DIR / "run_drc.py"
+    return root() / DRC_DIR / "run_drc.py"
 
 
 def lvs_script() -> Path:
-    return tools.kit() / LVS_DIR / "run_lvs.py"
+    return root() / LVS_DIR / "run_lvs.py"
 
 
 @lru_cache(maxsize=1)
 def kit_rules() -> frozenset:
     """Rule names the enabled DRC decks define (literal output names), minus DATA_GUARDED."""
-    base = tools.kit() / DRC_DIR
+    base = root() / DRC_DIR
     files = [f for t in DRC_TABLES for f in sorted((base / t).glob("*.drc"))] + [base / DRC_EXTRA]
     names = {m.group(2) for f in files for m in _OUTPUT.finditer(f.read_text(errors="replace"))}
     if not names:
@@ -97,7 +144,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, extra_args: tuple = ()) -> d
     for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
         old.unlink()
     log = run_dir / "run.log"
-    rc = tools.run([tools.kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={topcell}",
+    rc = run([python(), str(drc_script()), f"--path={gds}", f"--topcell={topcell}",
                     "--no_density", f"--run_dir={run_dir}", *extra_args], log)
     text = log.read_text(errors="replace")
     problems = [f"run_drc.py: {p}" for p in log_problems(text)]
@@ -172,9 +219,9 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, deep: bool = Fals
     extracted nothing, or left no LVS database, raises: it is not a verdict."""
     run_dir.mkdir(parents=True, exist_ok=True)
     log = run_dir / "run.log"
-    args = [tools.kit_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
+    args = [python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
             f"--topcell={topcell}", f"--run_dir={run_dir}"] + (["--run_mode=deep"] if deep else [])
-    rc = tools.run(args, log)
+    rc = run(args, log)
     text = log.read_text(errors="replace")
     ext = run_dir / f"{Path(gds).stem}_extracted.cir"
     lvsdb = run_dir / f"{Path(gds).stem}.lvsdb"
@@ -192,3 +239,30 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, deep: bool = Fals
         what = ", ".join(x["nets"][:6]) or ", ".join(x["devices"][:6]) or ", ".join(x["pins"][:6]) or "?"
         res["why"] = f"netlists differ at {what}; open {lvsdb} with {gds}"
     return res
+
+
+def stdcell_areas() -> dict:
+    """MACRO -> area (um^2) from the kit's sg13g2_stdcell LEF."""
+    lef = root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    areas, name = {}, None
+    for line in lef.read_text().splitlines():
+        f = line.split()
+        if f[:1] == ["MACRO"]:
+            name = f[1]
+        elif f[:1] == ["SIZE"] and name:
+            areas[name] = float(f[1]) * float(f[3])
+    return areas
+
+
+def stdcell_spice() -> Path:
+    p = root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    if not p.exists():
+        raise ZicelError(f"{p} missing: the kit's standard-cell spice netlist")
+    return p
+
+
+def stdcell_subckt(name: str) -> str:
+    m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends[^\n]*\n", stdcell_spice().read_text(), re.M | re.S | re.I)
+    if not m:
+        raise ZicelError(f"{stdcell_spice()}: no .subckt {name}")
+    return m.group(0)

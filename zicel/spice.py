@@ -1,4 +1,4 @@
-"""ngspice with the kit's thick-oxide models: corners, decks, runs, measurements.
+"""ngspice with the kit's models: deck headers, runs, measurements.
 
 Every simulation of the project goes through run(): one ngspice process, one
 thread, in its own folder under build/ (with the kit's .spiceinit beside the
@@ -9,38 +9,17 @@ from __future__ import annotations
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, tools
+from . import kit, netlist, tools
 from .cells import Cell
+from .corners import Corner
 from .errors import ZicelError
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    section: str      # section of cornerMOShv.lib
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("tt", "mos_tt", 3.3, 27.0),
-    "ss": Corner("ss", "mos_ss", 3.0, 125.0),
-    "ff": Corner("ff", "mos_ff", 3.6, -40.0),
-}
-
-
-def corner(name: str) -> Corner:
-    if name not in CORNERS:
-        raise ZicelError(f"unknown corner {name!r}; use one of {', '.join(CORNERS)}")
-    return CORNERS[name]
 
 
 def header(c: Corner, options: str = "reltol=1e-4") -> str:
     """Model section, temperature, options and the supplies VDD / VSS."""
-    return (f".lib cornerMOShv.lib {c.section}\n.temp {c.temp}\n.option {options}\n"
+    return (f".lib {c.models} {c.section}\n.temp {c.temp}\n.option {options}\n"
             f"VDD VDD 0 {c.vdd}\nVSS VSS 0 0\n")
 
 
@@ -50,7 +29,7 @@ def subckts(cells: list[Cell]) -> str:
 
 def workdir(*parts: str) -> Path:
     d = tools.build("sim", *parts, ".keep").parent
-    init = tools.kit() / "libs.tech" / "ngspice" / ".spiceinit"
+    init = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.exists():
         raise ZicelError(f"{init} missing: the kit's ngspice setup loads the OSDI models")
     if not (d / ".spiceinit").exists():  # atomic: parallel runs share a folder
@@ -72,7 +51,7 @@ def run(deck: str, name: str, folder: Path, timeout: int = 1800) -> dict[str, fl
     tools.tool("ngspice")
     path = folder / f"{name}.sp"
     path.write_text(deck.rstrip() + "\n.end\n")
-    env = tools.kit_env()
+    env = kit.env()
     log = folder / f"{name}.log"
     with open(log, "w") as fh:
         p = subprocess.run([shutil.which("ngspice"), "-b", path.name], cwd=folder, env=env,

@@ -6,7 +6,11 @@ origin at the cell's lower-left corner, VSS rail on y = 0, VDD rail on y = H.
 """
 from __future__ import annotations
 
+import json
 from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import tools
 
 DBU = 0.001  # um per database unit (kit GDS grid is 5 nm; we stay on it)
 
@@ -114,3 +118,12 @@ class Template:
 
 
 TEMPLATE = Template()
+
+
+def template_json() -> Path:
+    """build/template.json: the decks' only source of numbers (what `zicel template json` prints)."""
+    path = tools.build("template.json")
+    text = json.dumps(TEMPLATE.as_dict(), indent=1) + "\n"
+    if not path.exists() or path.read_text() != text:
+        tools.write_atomic(path, text)
+    return path

@@ -1,5 +1,6 @@
-"""The machine: the kit under $PDK_ROOT, the tools on PATH, build/ paths,
-atomic writes and bounded parallel runs."""
+"""The machine: the tools on PATH and their versions, build/ paths, atomic
+writes, content keys of caches and bounded parallel runs. (The kit and runs of
+tools in its environment: zicel.kit.)"""
 from __future__ import annotations
 
 import hashlib
@@ -7,7 +8,6 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
@@ -28,27 +28,6 @@ def build(*parts: str) -> Path:
     return p
 
 
-def kit() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ZicelError("PDK_ROOT is not set; export PDK_ROOT=<folder holding ihp-sg13g2>")
-    k = Path(root) / "ihp-sg13g2"
-    if not (k / "libs.tech" / "klayout").is_dir():
-        raise ZicelError(f"PDK_ROOT={root} holds no ihp-sg13g2/libs.tech/klayout; point PDK_ROOT at the IHP kit")
-    return k
-
-
-def kit_env() -> dict:
-    env = dict(os.environ)
-    env["PDK"] = "ihp-sg13g2"   # the shell may preset sky130A: ngspice then loads no OSDI models
-    env["KLAYOUT_PATH"] = str(kit() / "libs.tech" / "klayout")
-    # ngspice links libgomp: its idle threads spin by default, and two spinning
-    # ngspice on two cores ran 18x slower than with passive waiting (measured)
-    env["OMP_NUM_THREADS"] = "1"
-    env["OMP_WAIT_POLICY"] = "PASSIVE"
-    return env
-
-
 def tool(name: str) -> str:
     path = shutil.which(name)
     if not path:
@@ -62,24 +41,6 @@ def version(name: str) -> str:
     flag = {"klayout": "-v", "ngspice": "-v"}.get(name, "--version")
     p = subprocess.run([tool(name), flag], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
     return next((ln.strip(" *") for ln in (p.stdout + p.stderr).splitlines() if re.search(r"\d+\.\d+|-\d+", ln)), "?")
-
-
-def kit_python() -> str:
-    exe = os.environ.get("PYTHON_EXE") or shutil.which("python3")
-    if not exe or not Path(exe).exists():
-        raise ZicelError("PYTHON_EXE is not set to a Python with klayout.db; export PYTHON_EXE=<python>")
-    return exe
-
-
-def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: int = 1800) -> int:
-    """Run a tool, its output to LOG; return its exit status."""
-    log.parent.mkdir(parents=True, exist_ok=True)
-    env = kit_env()
-    # the kit's PCell library writes fixed names into TMPDIR: one folder per run
-    with tempfile.TemporaryDirectory(prefix="zicel") as tmp, open(log, "w") as fh:
-        env["TMPDIR"] = tmp
-        p = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, cwd=cwd, env=env, timeout=timeout)
-    return p.returncode
 
 
 def write_atomic(path: Path, text: str) -> None:

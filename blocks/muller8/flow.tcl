@@ -1,6 +1,6 @@
 # muller8 place and route: plain OpenROAD Tcl, run as
 #   openroad -no_init -exit flow.tcl      (cwd = the run folder)
-# zicel.block writes params.tcl beside it (every number from zicel/template.py
+# zicel.blocks writes params.tcl beside it (every number from zicel/template.py
 # and the netlist's cell areas) and reads the log lines tagged ZICEL.
 source params.tcl
 

@@ -16,7 +16,7 @@ set_load 0.01 [all_outputs]
 # of the C3 join).  What remains are the request (forward) paths
 # req_in -> entry gate -> stages -> req_out.  Each handshake cycle (forward
 # arc of one stage plus the acknowledge of the other, rising and falling) is
-# summed per stage pair by zicel.block from OpenSTA's arc delays
+# summed per stage pair by zicel.blocks from OpenSTA's arc delays
 # (reports/block.md).
 set two_input_stages {s1 s2a s3a s4a s2b s3b s4b s6 s7 s8}
 set join_stage s5

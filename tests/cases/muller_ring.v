@@ -1,5 +1,5 @@
 // A 3-stage Muller ring (C2_CMA_INV + INV_1) with an enable C-element, for
-// `zicel sta` (zicel/liberty.py): stage i has A = previous stage's Q and
+// `zicel sta` (zicel/characterise/): stage i has A = previous stage's Q and
 // B = the inverted Q of the next stage; the enable C-element (C2_CSU_INV)
 // gates the ring's feedback into stage 0. muller_ring.sdc cuts every loop.
 module muller_ring (en, out);

@@ -1,0 +1,35 @@
+"""`zicel block NAME` (zicel.blocks): place and route blocks/NAME/NAME.v with the library, sign it off, simulate it.
+
+The flow (blocks/NAME/flow.tcl) is plain OpenROAD Tcl in `openroad -no_init
+-exit`, not OpenROAD-flow-scripts: the library has its own SITE, tracks, tap
+cell and power rails, which ORFS would take from a copied platform folder
+(about 50 s of overhead per run on a block this small); a direct script is
+about 10 s and every number in it comes from zicel/template.py (written to
+params.tcl). Steps, all into build/block/NAME/:
+
+  1. LEF of every cell from the current GDS (lef.write_lef), cells' CDL from
+     the tables; OpenROAD: floorplan on the site, own make_tracks, tapcell at
+     the template's tap spacing, a Metal1 + TopMetal1 power grid, placement,
+     fillers, global route, pin access, detailed route -> NAME.def, the
+     routed Verilog, NAME_top.cdl (write_cdl -masters), NAME.spef;
+  2. KLayout def2stream ($FLOW_HOME/util/def2stream.py, the ORFS sg13g2 .lyt
+     and .map with our LEF) -> NAME.gds, the cells' GDS merged;
+  3. kit run_drc.py --no_density --run_mode=flat on NAME.gds (deep mode
+     crashed KLayout 0.30.8 once in three runs on this block, segfault in a
+     threaded compound operation; flat is also faster here: 16 s vs 73 s);
+  4. kit run_lvs.py --run_mode=deep: the merged GDS flattened (the cells are
+     tapless, so a cell's well and substrate are its own floating nets until the
+     block's taps join them: a hierarchical compare fails every cell on bulk
+     pins) with the cells' own labels removed, against cells' CDL + NAME_top.cdl;
+  5. the pin deck (decks/pins.rb) on NAME.gds;
+  6. OpenSTA on the routed netlist + SPEF with the Liberty at tt and ss
+     (a missing Liberty, SDC or SPEF is an error);
+  7. iverilog: blocks/NAME/NAME_tb.v with the library's Verilog models;
+  8. ngspice: the routed netlist (NAME_top.cdl) with the cells' schematic
+     SPICE, self-timed environments on both channels, at tt;
+  9. reports/block.md and reports/block.png.
+
+`block(name)` returns error lines (empty when everything passed); the full
+result is build/block/NAME/result.json.
+"""
+from __future__ import annotations

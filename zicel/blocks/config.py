@@ -1,0 +1,61 @@
+"""Blocks: where they live, their inputs, the flow's fixed numbers."""
+from __future__ import annotations
+
+import os
+import re
+import resource
+from pathlib import Path
+
+
+from .. import tools
+from ..characterise.config import lib_path
+from ..errors import ZicelError
+
+
+BLOCKS = tools.ROOT / "blocks"
+STA_CORNERS = ("tt", "ss")
+UTILISATION = 0.55          # target core utilisation before fillers
+MARGIN_SITES = 10           # die margin left/right of the core, in sites (pins, straps)
+MARGIN_ROWS = 1             # die margin below/above the core, in rows
+PX_PER_UM = 12              # reports/block.png
+T_STOP_NS = 20.0            # ngspice: 1 ns reset, then tokens; 5 tokens out in time for a cycle up to ~3.5 ns
+PERIODS = (2, 3, 4)         # req_out periods measured: token k to k + 1; the cycle time is token 3 to 4
+STEADY = 0.01               # steady state: every measured period within 1 % of the cycle time
+
+
+def cpu() -> float:
+    """CPU seconds used so far by finished child processes (the tools)."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+# --- inputs ------------------------------------------------------------------
+def source(name: str) -> Path:
+    d = BLOCKS / name
+    if not (d / f"{name}.v").exists():
+        known = sorted(p.name for p in BLOCKS.iterdir() if p.is_dir()) if BLOCKS.exists() else []
+        raise ZicelError(f"no block {name!r}: {d / (name + '.v')} is missing (blocks: {', '.join(known) or 'none'})")
+    return d
+
+
+_INST = re.compile(r"^\s*([A-Za-z_]\w*)\s+([A-Za-z_]\w*)\s*\(", re.M)
+_KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign", "endmodule", "parameter"}
+
+
+def instances(verilog_text: str) -> list[tuple[str, str]]:
+    """(cell, instance) of every cell instance in a flat structural netlist."""
+    text = re.sub(r"//.*", "", verilog_text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    return [(c, i) for c, i in _INST.findall(text) if c not in _KEYWORDS]
+
+
+def liberty(corner: str) -> Path | None:
+    p = lib_path(corner)
+    return p if p.exists() else None
+
+
+def flow_home() -> Path:
+    home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (home / "util" / "def2stream.py").exists():
+        raise ZicelError(f"{home}/util/def2stream.py not found; export FLOW_HOME=<OpenROAD-flow-scripts>/flow")
+    return home

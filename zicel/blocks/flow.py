@@ -1,0 +1,202 @@
+"""`zicel block NAME`: the whole flow, and its errors."""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import time
+
+
+from .. import cells as cells_mod
+from .. import kit, netlist, tools
+from ..characterise.config import lib_path
+from ..errors import ZicelError
+from ..layout import draw
+from ..template import TEMPLATE as T
+from ..verify import pins
+from ..views import lef
+from .config import STA_CORNERS, cpu, instances, liberty, source
+from .openroad import parse_openroad, read_def, tap_gaps, write_params
+from .report import fmt, jobs_from_netlist, picture, report_md
+from .signoff import flat_for_lvs, kit_drc, kit_lvs, merge_gds
+from .sim import run_iverilog, run_spice
+from .sta import connectivity, handshake_pairs, run_sta, stages
+
+
+# --- the flow ----------------------------------------------------------------------
+def run_block(name: str, say=print, write_report: bool = True) -> dict:
+    """The whole flow; the result dict (also build/block/NAME/result.json); WRITE_REPORT
+    writes the report and picture in reports/."""
+    t_start = time.time()
+    src = source(name)
+    netlist_path = src / f"{name}.v"
+    text = netlist_path.read_text()
+    run = tools.build("block", name, ".keep").parent
+    secs, cpus = {}, {}
+    known = set(cells_mod.names())
+    inst = instances(text)
+    masters = sorted({c for c, _ in inst})
+    unknown = [c for c in masters if c not in known]
+    if unknown:
+        raise ZicelError(f"{netlist_path}: cells {', '.join(unknown)} have no table in cells/; "
+                         "add the tables (or change the netlist)")
+    lib_cells, bad_tables = [], {}
+    for n in sorted(known):
+        try:
+            lib_cells.append(cells_mod.get(n))
+        except ZicelError as e:      # a table being written: reported, the rest still routes
+            bad_tables[n] = str(e)
+    broken = [c for c in masters if c in bad_tables]
+    if broken:
+        raise ZicelError(f"{netlist_path}: tables of {', '.join(broken)} do not load: "
+                         + "; ".join(bad_tables[c] for c in broken))
+    # (re)draw cells whose GDS is missing or was drawn from other inputs (gen.key)
+    missing_gds = [c for c in lib_cells if not draw.current(c)]
+    if missing_gds:
+        say(f"block: drawing {', '.join(c.name for c in missing_gds)}")
+        errs = draw.draw(missing_gds, say=lambda *_: None)
+        if errs:
+            raise ZicelError("; ".join(errs))
+    # 1. views + OpenROAD
+    lef.write_lef(run / f"{T.library}.lef", lib_cells)
+    tools.write_atomic(run / "cells.cdl", "".join(netlist.cdl(c) for c in lib_cells))
+    area = {}
+    for c in lib_cells:
+        m = re.search(rf"MACRO {c.name}\n.*?SIZE ([\d.]+) BY ([\d.]+)", (run / f"{T.library}.lef").read_text(), re.S)
+        area[c.name] = (float(m.group(1)), float(m.group(2)))
+    cell_area = sum(area[c][0] * area[c][1] for c, _ in inst)
+    libs = [p for p in (liberty("tt"),) if p]
+    fp = write_params(run, name, netlist_path, cell_area, libs)
+    shutil.copyfile(src / "flow.tcl", run / "flow.tcl")
+    for old in (run / f"{name}.def", run / f"{name}.spef", run / f"{name}_top.cdl", run / "drt.rpt"):
+        old.unlink(missing_ok=True)
+    say(f"block {name}: {len(inst)} cells ({cell_area:.0f} um^2), core {fp['rows']} rows x {fp['sites']} sites;"
+        f" OpenROAD in {run}")
+    t0, c0 = time.time(), cpu()
+    log = run / "openroad.log"
+    rc = kit.run([tools.tool("openroad"), "-no_init", "-exit", "flow.tcl"], log, cwd=run, timeout=1800)
+    secs["openroad"], cpus["openroad"] = time.time() - t0, cpu() - c0
+    o = parse_openroad(log.read_text(errors="replace"))
+    if rc != 0 or not o["done"]:
+        raise ZicelError(f"OpenROAD failed (exit {rc}): {'; '.join(o['errors'][:3]) or 'see log'}; see {log}")
+    say(f"  routed: {o['drt_violations']} DRT violations, #stdCellPinNoAp {o['std_cell_pin_no_ap']},"
+        f" wirelength {o['wirelength_um']} um, {secs['openroad']:.1f} s")
+    d = read_def(run / f"{name}.def")
+    count: dict = {}
+    for m, *_ in d["components"].values():
+        count[m] = count.get(m, 0) + 1
+    widths = {c: area[c][0] for c in area}
+    gaps = tap_gaps(d, widths)
+    # 2. GDS
+    t0, c0 = time.time(), cpu()
+    gds, d2s = merge_gds(run, name, [c.name for c in lib_cells])
+    secs["def2stream"], cpus["def2stream"] = time.time() - t0, cpu() - c0
+    # 3. DRC
+    t0, c0 = time.time(), cpu()
+    drc = kit_drc(gds, name, run / "drc")
+    secs["kit_drc"], cpus["kit_drc"] = time.time() - t0, cpu() - c0
+    say(f"  kit DRC: {sum(drc['violations'].values())} violations ({drc['rules_ran']} rules, {secs['kit_drc']:.0f} s)")
+    # 4. LVS
+    t0, c0 = time.time(), cpu()
+    cdl = run / f"{name}_lvs.cdl"
+    tools.write_atomic(cdl, (run / "cells.cdl").read_text() + (run / f"{name}_top.cdl").read_text())
+    lvs = kit_lvs(flat_for_lvs(gds, name, run / f"{name}_flat.gds"), cdl, name, run / "lvs")
+    secs["kit_lvs"], cpus["kit_lvs"] = time.time() - t0, cpu() - c0
+    say(f"  kit LVS: {'match' if lvs['match'] else 'FAIL ' + lvs['why']}")
+    # 5. pins
+    t0, c0 = time.time(), cpu()
+    pr = pins.check_gds(gds, name, out=run / "pins" / f"{name}.json")
+    secs["pin_deck"], cpus["pin_deck"] = time.time() - t0, cpu() - c0
+    pin_res = {"pass": pr["pass"], "count": len(pr["pins"]), "errors": pr["errors"][:20], "json": pr["json"]}
+    say(f"  pin deck: {'pass' if pr['pass'] else 'FAIL'} ({len(pr['pins'])} pins)")
+    # 6. STA
+    sta = {}
+    t0, c0 = time.time(), cpu()
+    missing_sta = [str(lib_path(c)) for c in STA_CORNERS if not liberty(c)]
+    missing_sta += [str(p) for p in (src / f"{name}.sdc", run / f"{name}.spef") if not p.exists()]
+    if missing_sta:
+        sta_note = "missing " + ", ".join(missing_sta)
+        say(f"  STA not run: {sta_note}")
+    else:
+        sta_note = ""
+        pairs = handshake_pairs(stages(text))
+        for c in STA_CORNERS:
+            sta[c] = run_sta(run, name, src / f"{name}.sdc", pairs, c, connectivity(text))
+            say(f"  STA {c}: cycle estimate {fmt(sta[c].get('cycle_ns'))} ns ({sta[c].get('cycle_loop')}),"
+                f" {len(sta[c]['warnings'])} warnings")
+    secs["sta"], cpus["sta"] = time.time() - t0, cpu() - c0
+    # 7. iverilog
+    t0, c0 = time.time(), cpu()
+    iv = run_iverilog(run, name, src, netlist_path, masters)
+    secs["iverilog"], cpus["iverilog"] = time.time() - t0, cpu() - c0
+    say(f"  iverilog: {'pass' if iv['pass'] else 'FAIL ' + iv['why']} {iv.get('summary', '')}")
+    # 8. ngspice
+    t0, c0 = time.time(), cpu()
+    sp = run_spice(run, name, sorted(count))
+    secs["ngspice"], cpus["ngspice"] = time.time() - t0, cpu() - c0
+    say(f"  ngspice tt: {'pass' if sp['pass'] else 'FAIL ' + sp['why']}, cycle {fmt(sp['cycle_ns'])} ns"
+        f" ({sp['seconds']} s)")
+    # 9. picture + report
+    png = picture(gds, name) if write_report else None
+    secs_total = time.time() - t_start
+    tap_area = count.get("TAP", 0) * area["TAP"][0] * area["TAP"][1]
+    r = {
+        "name": name, "netlist": str(netlist_path), "run": str(run), "openroad": o, "floorplan": fp,
+        "core_area": (fp["core"][2] - fp["core"][0]) * (fp["core"][3] - fp["core"][1]),
+        "cell_area": cell_area + tap_area, "logic_area": cell_area, "tap_area": tap_area,
+        "cell_count": count, "missing_cells": sorted(known - set(count)), "bad_tables": bad_tables, "tap_gaps": gaps,
+        "def2stream_ok": "[ERROR]" not in d2s, "drc": drc, "lvs": lvs, "pins": pin_res,
+        "sta": sta, "sta_note": sta_note, "iverilog": iv, "spice": sp, "png": str(png) if png else None,
+        "png_kb": png.stat().st_size // 1024 if png else None, "seconds": {k: round(v, 1) for k, v in secs.items()},
+        "seconds_total": round(secs_total, 1),
+        "cpu_seconds": {k: round(v, 1) for k, v in cpus.items()}, "cpu_total": round(sum(cpus.values()), 1), "jobs": jobs_from_netlist(name, text),
+    }
+    tools.write_atomic(run / "result.json", json.dumps(r, indent=1, default=str))
+    if write_report:
+        tools.write_atomic(tools.REPORTS / "block.md" if name == "muller8" else tools.REPORTS / f"{name}.md",
+                           report_md(r))
+    say(f"block {name}: done in {secs_total:.0f} s; {run / 'result.json'}")
+    return r
+
+
+def errors_of(r: dict) -> list[str]:
+    e = []
+    o = r["openroad"]
+    run = r["run"]
+    if o["no_access"]:
+        e.append(f"OpenROAD pin access: {', '.join(o['no_access'])}; see {run}/openroad.log")
+    if any(o["std_cell_pin_no_ap"]):
+        e.append(f"#stdCellPinNoAp {o['std_cell_pin_no_ap']}; see {run}/openroad.log")
+    if o["drt_violations"] != 0:
+        e.append(f"detailed routing left {o['drt_violations']} violations; see {run}/drt.rpt")
+    if max(r["tap_gaps"]) > T.tap_pitch_max + 1e-6:
+        e.append(f"tap gap {max(r['tap_gaps'])} um > tap_pitch_max {T.tap_pitch_max}; see {run}/{r['name']}.def")
+    if not r["def2stream_ok"]:
+        e.append(f"def2stream reported errors; see {run}/def2stream.log")
+    if r["drc"]["violations"] or r["drc"]["exit"] != 0 or r["drc"]["problems"]:
+        e.append(f"kit DRC: {r['drc']['violations']} (exit {r['drc']['exit']}) {'; '.join(r['drc']['problems'])};"
+                 f" open {r['drc']['lyrdb']}")
+    if not r["lvs"]["match"]:
+        e.append(f"kit LVS: {r['lvs']['why']}")
+    if not r["pins"]["pass"]:
+        e.append(f"pin deck: {len(r['pins']['errors'])} errors; open {r['pins']['json']}")
+    if r["missing_cells"]:
+        e.append(f"cells not in the routed block: {', '.join(r['missing_cells'])}; add them to blocks/{r['name']}/{r['name']}.v")
+    for n, why in r.get("bad_tables", {}).items():
+        e.append(f"cells/{n}.yaml does not load: {why}")
+    if not r["iverilog"]["pass"]:
+        e.append(f"iverilog: {r['iverilog']['why']}")
+    if not r["spice"]["pass"]:
+        e.append(f"ngspice: {r['spice']['why']}")
+    if r["sta_note"]:
+        e.append(f"STA not run: {r['sta_note']}")
+    for c, d in r["sta"].items():
+        if d["warnings"] or d.get("cycle_ns") is None or d["paths"]["req_in->req_out"]["arrival"] is None:
+            e.append(f"STA {c}: {'; '.join(d['warnings'][:3]) or 'no cycle estimate or no req_in -> req_out path'}"
+                     f"; see {r['run']}/sta/{c}/sta.log")
+    return e
+
+
+def block(name: str, say=print) -> list[str]:
+    """Place, route, sign off and simulate blocks/NAME; error lines (empty when clean)."""
+    return errors_of(run_block(name, say))

@@ -1,0 +1,36 @@
+"""`zicel lib`: NLDM Liberty of every cell from ngspice runs on the extracted
+(Magic R+C) netlists; `zicel sta`: OpenSTA reads the result.
+
+    write_lib(corner)          -> lib/zicel_hv_<corner name>.lib (committed)
+    resim_check(corner, seed)  -> error lines (one arc per cell re-simulated off-grid)
+    sta()                      -> error lines (OpenSTA on each lib + tests/cases/muller_ring.v)
+
+The package (zicel.characterise), one module per stage:
+  config     axes, thresholds, settling windows, precision, tolerances (here)
+  bench      decks, jobs, the registry of benches and the pool that runs them
+  timing, leakage, pincap   the benches; each registers itself (bench.register)
+  writer     the Liberty text, deterministic, numbers to SIGFIG digits
+  checks     the written Liberty read back: arcs re-simulated off the grid, pin caps
+  sta        OpenSTA reads every Liberty with a Muller ring
+  accuracy   the simulator settings and the tables' interpolation against a reference
+  report     reports/characterisation.md
+  compare    our cells beside the kit's on one bench (reports/compare.md)
+Arcs, sensitising states, statetables and leakage states come from zicel.logic.
+
+Measurement conventions (also in each lib's header comment):
+  delay 50 % in -> 50 % out; transition 20-80 %, input slews given 20-80 %
+  (the ideal PWL ramp runs 0-100 % in slew / 0.6); internal energy from the
+  VDD source over the step window, minus C_load * VDD^2 on a rising output
+  (the energy that ends up in / passes through the load, which the tool books
+  as switching power); pin capacitance = charge drawn from an ideal source
+  during a slow (1 ns) edge / VDD, cross-checked by the charge through PINCAP_R
+  from a fast step (a second copy, the same states); leakage = VDD *
+  the DC supply current in each reachable state (C-only netlist).
+
+Simulator settings (SPICE_OPTIONS, TSTEP) are checked against a tight
+reference by accuracy() (reports/characterisation.md): chgtol 1e-16 lets the
+truncation-error control see the fF nodes of these cells (the default 1e-14 C
+hides them), after which reltol 1e-3 suffices.
+"""
+# the benches register themselves in bench.BENCHES when imported
+from . import leakage, pincap, timing  # noqa: E402,F401

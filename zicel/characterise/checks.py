@@ -1,0 +1,166 @@
+"""The written Liberty read back and checked: every arc re-simulated off the grid on
+a deck of its own (arc_job), the two pin-capacitance methods against each other."""
+from __future__ import annotations
+
+import json
+import math
+import random
+import re
+from pathlib import Path
+
+from .. import corners, spice, tools
+from ..cells import Cell
+from ..corners import Corner
+from ..logic import Arc, Logic
+from .bench import Job, dut, ensure_extracted, netlist_path, node, pwl, ramp_of, run_job, settle
+from .config import (MID, PINCAP_AGREE, RESIM_TOL, SETTLED, SLEW_HI, SLEW_LO, SLEWS, SPICE_OPTIONS, T0, TSTEP,
+                     drive, lib_cells, lib_path, loads)
+
+
+def parse_lib(text: str) -> dict:
+    """Timing tables of a Liberty written by this module:
+    {cell: {(related, out): {table kind: (index_1, index_2, rows)}}}."""
+    tmpl = {m.group(1): (m.group(2), m.group(3)) for m in re.finditer(
+        r"lu_table_template \((\w+)\) \{[^}]*?index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);", text)}
+    fl = lambda s: [float(x) for x in s.split(",")]  # noqa: E731
+    out: dict = {}
+    for cm in re.finditer(r"^  cell \((\w+)\) \{\n(.*?)^  \}\n", text, re.S | re.M):
+        cell = cm.group(1)
+        for pm in re.finditer(r"^    pin \((\w+)\) \{\n(.*?)^    \}\n", cm.group(2), re.S | re.M):
+            for tm in re.finditer(r"^      timing \(\) \{\n(.*?)^      \}\n", pm.group(2), re.S | re.M):
+                rel = re.search(r'related_pin : "(\w+)"', tm.group(1)).group(1)
+                for km in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition) \((\w+)\) \{\s*"
+                                      r"values \( \\\n(.*?)\);", tm.group(1), re.S):
+                    rows = [fl(r) for r in re.findall(r'"([^"]*)"', km.group(3))]
+                    i1, i2 = tmpl[km.group(2)]
+                    out.setdefault(cell, {}).setdefault((rel, pm.group(1)), {})[km.group(1)] = (fl(i1), fl(i2), rows)
+    return out
+
+
+def pincap_errors(corner: str) -> list[str]:
+    """Pin capacitance, the written value (slow edge) against the charge through R
+    of the same run (build/lib/<corner>.json): every pin and edge within PINCAP_AGREE."""
+    p = tools.BUILD / "lib" / f"{corner}.json"
+    if not p.exists():
+        return [f"{p} missing: run zicel lib --corner {corner}"]
+    errors, seen = [], 0
+    for cell, r in sorted(json.loads(p.read_text()).items()):
+        for pin, edges in (r["pincap"][0]["pins"].items() if not cell.startswith("_") and r["pincap"] else []):
+            for e, v in edges.items():
+                seen += 1
+                if abs(v["rc"] / v["charge"] - 1) > PINCAP_AGREE:
+                    errors.append(f"{cell}.{pin} {e}: charge {v['charge'] * 1e3:.2f} fF, RC {v['rc'] * 1e3:.2f} fF"
+                                  f" (> {PINCAP_AGREE * 100:g} % apart)")
+    return errors if seen else [f"{p}: no pin capacitance recorded"]
+
+
+def bilinear(i1, i2, rows, x, y) -> float:
+    """Table lookup as OpenSTA does it inside the table: bilinear."""
+    def seg(ax, v):
+        k = max(0, min(len(ax) - 2, next((j for j in range(len(ax) - 1) if v <= ax[j + 1]), len(ax) - 2)))
+        return k, (v - ax[k]) / (ax[k + 1] - ax[k])
+    i, fx = seg(i1, x)
+    j, fy = seg(i2, y)
+    r = rows
+    return ((1 - fx) * (1 - fy) * r[i][j] + fx * (1 - fy) * r[i + 1][j]
+            + (1 - fx) * fy * r[i][j + 1] + fx * fy * r[i + 1][j + 1])
+
+
+def arc_job(cell: Cell, c: Corner, arc: Arc, slew: float, load: float, tag: str = "",
+            sim: tuple[str, float] | None = None) -> Job:
+    """One transient for one arc at one (slew ns, load pF), written apart from
+    TimingBench: the cell starts in its initial state (a DC operating point),
+    walks to the arc's state with the fastest edges, each step given the full
+    settling window, then takes the arc's input edge in SLEW. -> delay, trans (ns)."""
+    options, tstep = sim or (SPICE_OPTIONS, TSTEP)
+    logic = Logic(cell)
+    start = logic.initial()
+    walk = logic.path(start, arc.pre) + [logic.flip(arc.pre, logic.inputs.index(arc.pin))]
+    window = settle(load, drive(cell)) * 3
+    fast, ramp = ramp_of(SLEWS[0]), ramp_of(slew)
+    t_meas = T0 + (len(walk) - 1) * window
+    pts = {p: [(0.0, v * c.vdd)] for p, v in zip(logic.inputs, start.vec)}
+    prev = start
+    for k, s in enumerate(walk):
+        t, r = T0 + k * window, (ramp if k == len(walk) - 1 else fast)
+        for p, a_, b_ in zip(logic.inputs, prev.vec, s.vec):
+            if a_ != b_:
+                pts[p] += [(t, a_ * c.vdd), (t + r, b_ * c.vdd)]
+        prev = s
+    ie, oe = ("rise" if arc.in_rise else "fall"), ("rise" if arc.out_rise else "fall")
+    lo, hi = (SLEW_LO, SLEW_HI) if arc.out_rise else (SLEW_HI, SLEW_LO)
+    lines = [f"* zicel lib resim: {cell.name} {arc.key} slew {slew:g} ns load {load * 1e3:g} fF",
+             spice.header(c, options).rstrip(), f".include {netlist_path(cell)}", dut(cell)]
+    lines += [f"V{p} {node(p)} 0 {pwl(v)}" for p, v in pts.items()]
+    lines += [f"CL_{o} {node(o)} 0 {load * 1e-12:.6e}" for o in cell.outputs]
+    lines += [f".tran {tstep:.3e} {t_meas + window:.6e}",
+              f".meas tran d trig v({node(arc.pin)}) val={MID * c.vdd} td={t_meas:.6e} {ie}=1"
+              f" targ v({node(arc.out)}) val={MID * c.vdd} td={t_meas:.6e} {oe}=1",
+              f".meas tran t trig v({node(arc.out)}) val={lo * c.vdd} td={t_meas:.6e} {oe}=1"
+              f" targ v({node(arc.out)}) val={hi * c.vdd} td={t_meas:.6e} {oe}=1",
+              f".meas tran s find v({node(arc.out)}) at={t_meas + window * 0.999:.6e}"]
+
+    def parse(m: dict) -> list:
+        if any(k not in m for k in "dts"):
+            return [{"error": f"resim measurement missing ({', '.join(k for k in 'dts' if k not in m)})"}]
+        if abs(m["s"] - (c.vdd if arc.out_rise else 0.0)) > SETTLED * c.vdd:
+            return [{"error": f"{arc.out} did not settle after {arc.key}"}]
+        return [{"delay": m["d"] * 1e9, "trans": m["t"] * 1e9}]
+    name = f"r_{arc.key}_{slew:g}_{load:g}{tag}".replace(".", "p")
+    return Job(cell.name, "resim", name, "\n".join(lines) + "\n", parse)
+
+
+def off_grid(rng: random.Random, axis) -> float:
+    """A value drawn log-uniformly inside AXIS, at least 2 % from every grid value."""
+    while True:
+        v = math.exp(rng.uniform(math.log(axis[0]), math.log(axis[-1])))
+        if min(abs(v - g) / g for g in axis) > 0.02:
+            return round(v, 6)
+
+
+def resim_points(corner: str, seed: int, cell_list: list[Cell] | None = None) -> list[tuple]:
+    """(cell, arc, slew ns, load pF) for EVERY arc of every timed cell: a slew and a
+    load drawn log-uniformly inside the table, never on a grid line."""
+    pts = []
+    for cell in sorted(cell_list or lib_cells(), key=lambda x: x.name):
+        for a in Logic(cell).arcs():
+            rng = random.Random(f"{seed}:{corner}:{cell.name}:{a.key}")
+            pts.append((cell, a, off_grid(rng, SLEWS), off_grid(rng, loads(cell))))
+    return pts
+
+
+def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list[Cell] | None = None,
+                say=print) -> list[str]:
+    """Every arc of every cell (resim_points) simulated on its own (arc_job) and compared
+    with the Liberty's bilinear interpolation: delay and transition within RESIM_TOL."""
+    c = corners.corner(corner)
+    lib = lib or lib_path(corner)
+    if not lib.exists():
+        return [f"{lib} missing: run zicel lib --corner {corner}"]
+    tabs = parse_lib(lib.read_text())
+    pts = resim_points(corner, seed, cell_list)
+    ensure_extracted(list({p[0].name: p[0] for p in pts}.values()), say)
+    jobs = [arc_job(cell, c, a, s, l, tag=f"_{seed}") for cell, a, s, l in pts]
+    results = tools.parallel(lambda j: run_job(j, c, corner + "_resim")[0][0], jobs)
+    lines, errors = [], []
+    for (cell, a, s, l), sim in zip(pts, results):
+        d = "rise" if a.out_rise else "fall"
+        t = tabs.get(cell.name, {}).get((a.pin, a.out))
+        if not t or f"cell_{d}" not in t:
+            errors.append(f"{cell.name}: {lib.name} has no {a.pin}->{a.out} cell_{d} table")
+            continue
+        for kind, q in ((f"cell_{d}", "delay"), (f"{d}_transition", "trans")):
+            want = bilinear(*t[kind], s, l)
+            dev = (want - sim[q]) / abs(sim[q])
+            line = (f"{cell.name} {a.key} {kind} at slew {s:g} ns, load {l * 1e3:g} fF: "
+                    f"sim {sim[q] * 1e3:.1f} ps, table {want * 1e3:.1f} ps ({dev * 100:+.1f} %)")
+            lines.append(("ok   " if abs(dev) <= RESIM_TOL else "FAIL ") + line)
+            if abs(dev) > RESIM_TOL:
+                errors.append(line + f" > {RESIM_TOL * 100:g} %")
+    say(f"resim {corner}: {len(pts)} arcs, {len(errors)} beyond {RESIM_TOL * 100:g} %")
+    if lib == lib_path(corner) or lib.name == lib_path(corner).name:
+        worst = max((abs(float(x.rsplit("(", 1)[1].split(" %")[0])) for x in lines), default=0.0)
+        tools.write_atomic(tools.build("lib", f"{corner}_resim.json"),
+                           json.dumps({"seed": seed, "arcs": len(pts), "worst_pct": worst, "lines": lines,
+                                       "errors": errors}, indent=1))
+    return errors

@@ -1,0 +1,67 @@
+"""Configuration of the characterisation: corners' Liberty files, axes, thresholds,
+settling windows, precision, the tolerances of its checks (each with its reason)."""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from .. import cells as cells_mod
+from .. import corners, tools
+from ..cells import Cell
+
+LIB_DIR = tools.ROOT / "lib"
+LIBRARY = "zicel_hv"
+SLEWS = (0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0)          # ns, 20-80 %, every cell
+LOADS_X1 = (0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2)  # pF for drive 1; x drive for stronger cells
+X1_PMOS_W = 1.41          # um of output PMOS that counts as drive 1 (INV_1's full P row)
+MAX_TRANSITION = 2.0      # ns, every output: the largest slew of the table axis
+SLEW_LO, SLEW_HI, MID = 0.2, 0.8, 0.5
+SPICE_OPTIONS = "reltol=1e-3 trtol=1 chgtol=1e-16"   # see the module docstring: measured against a reference
+TSTEP = 0.2e-9            # s, maximum time step of the timing and pin-capacitance decks
+T0 = 0.2e-9               # s before the first step
+WALK_SETTLE = 1.0e-9      # s after an unmeasured step that switches no output
+SETTLE0 = 1.0e-9          # s after the ramp, plus SETTLE_PER_PF * load / drive
+SETTLE_PER_PF = 40e-9     # s per pF per drive unit (x3, x9 windows on retry)
+SETTLED = 0.02            # output within 2 % of its rail at the end of each step
+PINCAP_SLEW = 1.0         # ns, slow edge of the charge method
+PINCAP_LOAD = 0.01        # pF on each output during the pin-capacitance bench
+PINCAP_R = 20e3           # ohm, the cross-check drives the pin through this
+PINCAP_EDGE = 0.01        # ns, the cross-check's step
+# Both methods integrate the charge of the same full transition (gate and Miller charge
+# do not depend on the edge rate once the output has switched): they differ by the
+# integration error of the simulator settings alone, at most the library settings'
+# worst energy (charge) error against the reference, 1.97 % (lib --accuracy,
+# reports/characterisation.md), in each of the two runs: 2 x 1.97 % -> 4 %.
+PINCAP_AGREE = 0.04
+# leakage DC: tight tolerances; itl1 lets Newton converge from the nodesets, not via
+# gmin stepping, which forgets them (and then found the other state of C2_CVB_STD)
+DC_ABSTOL = 1e-15         # A: DC currents are resolved to this; a smaller supply current is written as 0
+DC_OPTIONS = f"reltol=1e-6 abstol={DC_ABSTOL:g} itl1=1000"
+LEAK_WALK = 10e-9         # s per state of the leakage bench's walk (its nodes seed the DC states)
+SIGFIG = 5
+# A re-simulated point against the table: the table's bilinear interpolation error
+# (worst 5.65 % at the grid-cell centres) plus the library settings' error against
+# the reference (worst 7.46 %: a 38.5 ps delay of INV_1 off by 2.9 ps at a 2 ns slew;
+# the two benches' time grids need not share it), both measured by
+# `zicel lib --accuracy` (reports/characterisation.md): 13.11 % -> 13.5 %.
+RESIM_TOL = 0.135
+
+
+def lib_path(corner: str) -> Path:
+    return LIB_DIR / f"{LIBRARY}_{corners.corner(corner).lib_name}.lib"
+
+
+def drive(cell: Cell) -> int:
+    """Drive unit: output PMOS width / INV_1's, rounded to a power of two (>= 1)."""
+    w = sum(d.w for d in cell.devices if d.type == "pmos" and (d.d in cell.outputs or d.s in cell.outputs))
+    x = max(1.0, w / X1_PMOS_W)
+    return 2 ** round(math.log2(x))
+
+
+def loads(cell: Cell) -> tuple:
+    k = drive(cell)
+    return tuple(round(c * k, 6) for c in LOADS_X1)
+
+
+def lib_cells() -> list[Cell]:
+    return [cells_mod.get(n) for n in cells_mod.names()]

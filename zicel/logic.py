@@ -1,0 +1,307 @@
+"""The logic of a cell, read from its table's `logic`: the one place every view
+and check takes it from (Verilog behaviour, the logic proof's walk, Liberty arcs,
+statetables and leakage states, tau's race, the block benches).
+
+A table's `logic` maps each output pin to
+  - a combinational expression over the input pins, e.g. {Y: "!A"}; "1" / "0"
+    are the constants of the tie cells;
+  - or, for a state-holding output, {set: EXPR, reset: EXPR}: the output goes 1
+    while `set` is true, 0 while `reset` is true (reset wins when both are), and
+    holds otherwise. The shorthand "C(A,B,...)" is set = all inputs 1, reset =
+    all inputs 0.
+Expressions use pin names, 0/1, ! ~ & | ^ && || and parentheses.
+
+Logic(cell) is the cell as a state machine over single-input changes: a State is
+(input vector, values of the state-holding outputs), None where unknown.
+"""
+from __future__ import annotations
+
+import itertools
+import re
+from collections import deque
+from dataclasses import dataclass
+
+from .cells import Cell
+from .errors import ZicelError
+
+_C_FORM = re.compile(r"^\s*C\s*\(\s*([A-Za-z_]\w*(?:\s*,\s*[A-Za-z_]\w*)*)\s*\)\s*$")
+TOKEN = re.compile(r"\s*(?:(1'b[01]|[01])|([A-Za-z_]\w*)|(&&|\|\||[!~&|^()]))")
+
+
+@dataclass(frozen=True)
+class SetReset:
+    """A state-holding output: goes 1 on set, 0 on reset (reset wins), else holds."""
+    set: str
+    reset: str
+
+
+def check_expr(expr: str, inputs: list[str], where: str) -> None:
+    """EXPR may only use the inputs, 0/1 constants and ! ~ & | ^ && || ( )."""
+    pos, depth = 0, 0
+    text = str(expr)
+    if not text.strip():
+        raise ZicelError(f"{where}: empty logic expression")
+    while pos < len(text):
+        if text[pos:].strip() == "":
+            break
+        m = TOKEN.match(text, pos)
+        if not m:
+            raise ZicelError(f"{where}: cannot read {text[pos:]!r} in logic {text!r} "
+                             "(use pin names, 0/1, ! ~ & | ^ && || and parentheses)")
+        if m.group(2) and m.group(2) not in inputs:
+            raise ZicelError(f"{where}: logic {text!r} names {m.group(2)!r}, not an input pin ({', '.join(inputs)})")
+        depth += {"(": 1, ")": -1}.get(m.group(3) or "", 0)
+        if depth < 0:
+            raise ZicelError(f"{where}: unbalanced parentheses in logic {text!r}")
+        pos = m.end()
+    if depth:
+        raise ZicelError(f"{where}: unbalanced parentheses in logic {text!r}")
+
+
+def functions(cell: Cell) -> dict:
+    """Output pin -> expression string (combinational) or SetReset, checked."""
+    out = {}
+    logic = cell.logic or {}
+    for pin in logic:
+        if cell.pins.get(pin) != "output":
+            raise ZicelError(f"{cell.name}.yaml: logic for {pin!r}, which is not an output pin")
+    for pin in cell.outputs:
+        where = f"{cell.name}.yaml logic {pin}"
+        if pin not in logic:
+            raise ZicelError(f"{cell.name}.yaml: output {pin} has no `logic` entry")
+        f = logic[pin]
+        if isinstance(f, dict):
+            if set(f) != {"set", "reset"}:
+                raise ZicelError(f"{where}: a state-holding output needs exactly set and reset, got {sorted(f)}")
+            st = SetReset(str(f["set"]).strip(), str(f["reset"]).strip())
+            check_expr(st.set, cell.inputs, where + ".set")
+            check_expr(st.reset, cell.inputs, where + ".reset")
+            out[pin] = st
+            continue
+        f = str(int(f)) if isinstance(f, (bool, int)) else str(f)
+        m = _C_FORM.match(f)
+        if m:
+            ins = [s.strip() for s in m.group(1).split(",")]
+            for i in ins:
+                if i not in cell.inputs:
+                    raise ZicelError(f"{where}: C({m.group(1)}) names {i!r}, not an input pin")
+            out[pin] = SetReset(" & ".join(ins), " & ".join("!" + i for i in ins))
+            continue
+        check_expr(f, cell.inputs, where)
+        out[pin] = f.strip()
+    return out
+
+
+def is_state_holding(cell: Cell) -> bool:
+    try:
+        return any(isinstance(f, SetReset) for f in functions(cell).values())
+    except ZicelError:
+        return False
+
+
+def evaluate(expr: str, values: dict) -> int:
+    """Value (0/1) of a checked expression for 0/1 input VALUES."""
+    py = []
+    for m in TOKEN.finditer(expr):
+        const, name, op = m.groups()
+        if const:
+            py.append(const[-1])
+        elif name:
+            py.append(str(int(values[name])))
+        else:
+            py.append({"!": "~", "~": "~", "&&": "&", "||": "|"}.get(op, op))
+    return eval(" ".join(py), {"__builtins__": {}}) & 1  # noqa: S307 (tokens checked above)
+
+
+def next_state(st: SetReset, values: dict, q):
+    """Next value of a state-holding output (q may be None = unknown)."""
+    if evaluate(st.reset, values):
+        return 0
+    if evaluate(st.set, values):
+        return 1
+    return q
+
+
+@dataclass(frozen=True)
+class State:
+    vec: tuple      # input values, in cell.inputs order
+    qs: tuple       # state-output values, in Logic.state_outs order (None = unknown)
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    out: str
+    in_rise: bool
+    out_rise: bool
+    pre: State      # state just before the input edge
+
+    @property
+    def key(self) -> str:
+        return f"{self.pin}{'r' if self.in_rise else 'f'}_{self.out}{'r' if self.out_rise else 'f'}"
+
+
+class Logic:
+    """The table's logic as a state machine over single-input changes."""
+
+    def __init__(self, cell: Cell):
+        self.cell = cell
+        self.inputs = cell.inputs
+        self.funcs = functions(cell) if cell.outputs else {}
+        self.state_outs = [o for o, f in self.funcs.items() if isinstance(f, SetReset)]
+
+    def env(self, vec) -> dict:
+        return dict(zip(self.inputs, vec))
+
+    def step(self, vec, qs) -> tuple:
+        e = self.env(vec)
+        return tuple(next_state(self.funcs[o], e, q) for o, q in zip(self.state_outs, qs))
+
+    def outputs(self, s: State) -> dict:
+        e = self.env(s.vec)
+        out = {}
+        for o, f in self.funcs.items():
+            out[o] = s.qs[self.state_outs.index(o)] if isinstance(f, SetReset) else evaluate(f, e)
+        return out
+
+    def vectors(self):
+        return itertools.product((0, 1), repeat=len(self.inputs))
+
+    def initial(self) -> State:
+        """First input vector (all 0 first) that determines every state output."""
+        for vec in self.vectors():
+            qs = self.step(vec, (None,) * len(self.state_outs))
+            if None not in qs:
+                return State(vec, qs)
+        raise ZicelError(f"{self.cell.name}: no input vector sets or resets every state output")
+
+    def unknown(self) -> State:
+        """First input vector that leaves a state output unknown (a hold vector), with
+        the outputs unknown; for a cell that holds nothing, the first vector."""
+        none = (None,) * len(self.state_outs)
+        for vec in self.vectors():
+            qs = self.step(vec, none)
+            if None in qs:
+                return State(vec, qs)
+        vec = next(iter(self.vectors()))
+        return State(vec, self.step(vec, none))
+
+    def flip(self, s: State, i: int) -> State:
+        vec = list(s.vec)
+        vec[i] ^= 1
+        vec = tuple(vec)
+        return State(vec, self.step(vec, s.qs))
+
+    def reachable(self, start: State | None = None) -> list[State]:
+        start = start or self.initial()
+        seen, todo = {start}, deque([start])
+        while todo:
+            s = todo.popleft()
+            for i in range(len(self.inputs)):
+                n = self.flip(s, i)
+                if n not in seen:
+                    seen.add(n)
+                    todo.append(n)
+        return sorted(seen, key=lambda s: (s.vec, tuple(-1 if q is None else q for q in s.qs)))
+
+    def path(self, a: State, b: State) -> list[State]:
+        """Shortest list of states after each single-input change from a to b."""
+        if a == b:
+            return []
+        prev, todo = {a: None}, deque([a])
+        while todo:
+            s = todo.popleft()
+            for i in range(len(self.inputs)):
+                n = self.flip(s, i)
+                if n not in prev:
+                    prev[n] = s
+                    if n == b:
+                        out = [n]
+                        while prev[out[-1]] != a:
+                            out.append(prev[out[-1]])
+                        return out[::-1]
+                    todo.append(n)
+        raise ZicelError(f"{self.cell.name}: state {b} unreachable from {a}")
+
+    def walk(self) -> list[State]:
+        """From unknown(), a walk that takes EVERY single-input change out of EVERY
+        reachable state with its outputs defined: each set and reset vector is
+        entered from every neighbour, each hold vector from both sides; the walk
+        moves on a shortest path whenever the current state has no untaken change."""
+        n = len(self.inputs)
+        start = self.unknown()
+        uncovered = {(s, i) for s in self.reachable(start) if None not in s.qs for i in range(n)}
+        walk, cur = [start], start
+        while uncovered:
+            free = [i for i in range(n) if (cur, i) in uncovered]
+            if free:
+                uncovered.discard((cur, free[0]))
+                cur = self.flip(cur, free[0])
+                walk.append(cur)
+                continue
+            prev, todo, goal = {cur: None}, deque([cur]), None
+            while todo and goal is None:
+                s = todo.popleft()
+                for i in range(n):
+                    t = self.flip(s, i)
+                    if t not in prev:
+                        prev[t] = (s, i)
+                        if any((t, j) in uncovered for j in range(n)):
+                            goal = t
+                            break
+                        todo.append(t)
+            if goal is None:
+                raise ZicelError(f"{self.cell.name}: the covering walk is stuck (states not mutually reachable)")
+            path, t = [], goal
+            while prev[t] is not None:
+                s, i = prev[t]
+                path.append((s, i))
+                t = s
+            for s, i in reversed(path):
+                uncovered.discard((s, i))
+                cur = self.flip(s, i)
+                walk.append(cur)
+        return walk
+
+    def arcs(self) -> list[Arc]:
+        """One arc per (input, output, input edge, output edge) that exists. Of the
+        sensitising states, the one with the most other inputs already at the
+        input's new value (B high for A rising in a C-element), then the first."""
+        cands: dict = {}
+        for s in self.reachable():
+            before = self.outputs(s)
+            for i, pin in enumerate(self.inputs):
+                n = self.flip(s, i)
+                after = self.outputs(n)
+                for o in self.funcs:
+                    if before[o] != after[o] and after[o] is not None and before[o] is not None:
+                        new = n.vec[i]
+                        score = sum(1 for j, v in enumerate(s.vec) if j != i and v == new)
+                        k = (pin, o, bool(new), bool(after[o]))
+                        cands.setdefault(k, []).append((-score, s.vec, s.qs, s))
+        arcs = [Arc(pin, o, ir, orise, min(lst)[3]) for (pin, o, ir, orise), lst in cands.items()]
+        order = {p: i for i, p in enumerate(self.cell.pins)}
+        return sorted(arcs, key=lambda a: (order[a.out], order[a.pin], not a.out_rise, a.in_rise))
+
+    def sense(self, pin: str, out: str) -> str:
+        kinds = {a.in_rise == a.out_rise for a in self.arcs() if a.pin == pin and a.out == out}
+        if kinds == {True}:
+            return "positive_unate"
+        if kinds == {False}:
+            return "negative_unate"
+        raise ZicelError(f"{self.cell.name}: {pin}->{out} is non-unate; the writer does not model that yet")
+
+    def when(self, s: State) -> str:
+        terms = [p if v else f"!{p}" for p, v in zip(self.inputs, s.vec)]
+        terms += [o if q else f"!{o}" for o, q in zip(self.state_outs, s.qs)]
+        return "&".join(terms)
+
+    def statetable(self, out: str) -> tuple[str, list[str]]:
+        """Liberty statetable of state output OUT: (input names, rows 'L H : - : N')."""
+        f = self.funcs[out]
+        rows = []
+        for vec in self.vectors():
+            e = self.env(vec)
+            nxt = "L" if evaluate(f.reset, e) else ("H" if evaluate(f.set, e) else "N")
+            rows.append(" ".join("H" if v else "L" for v in vec) + " : - : " + nxt)
+        return " ".join(self.inputs), rows

@@ -1,0 +1,89 @@
+"""Verilog simulation models from the tables' `logic` field -> verilog/zicel_hv.v.
+
+The logic of each output comes from zicel.logic (the table's `logic` field).
+
+State-holding outputs are modelled by an always block on a reg that starts
+as x (no initial value), so a simulation shows x until the first vector that
+sets or resets it. An x on `set` or `reset` gives x unless the state would not
+change either way. Cells without pins (TAP, FILL) are empty modules, as the
+kit's fill and decap cells are. Power pins VDD / VSS are inout ports under
+`ifdef USE_POWER_PINS`.
+
+    zicel verilog       # rewrites verilog/zicel_hv.v (committed; a test checks it)
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from .. import cells as cells_mod
+from .. import tools
+from ..cells import SUPPLIES, Cell
+from ..logic import TOKEN, SetReset, functions
+
+VERILOG = tools.ROOT / "verilog" / "zicel_hv.v"
+
+
+# --- Verilog text -------------------------------------------------------------
+def _vexpr(expr: str) -> str:
+    """Expression as Verilog: bare 0/1 become 1'b0/1'b1."""
+    out = []
+    for m in TOKEN.finditer(expr):
+        const, name, op = m.groups()
+        out.append(f"1'b{const[-1]}" if const else (name or op))
+    s = " ".join(out)
+    return re.sub(r"([(!~]) ", r"\1", s).replace(" )", ")")
+
+
+def module(cell: Cell) -> str:
+    funcs = functions(cell) if cell.pins else {}
+    outs, ins = cell.outputs, cell.inputs
+    sig = [f"output {p}" for p in outs] + [f"input {p}" for p in ins]
+    pwr = [f"inout {s}" for s in SUPPLIES]
+    lines = ["`timescale 1ns/10ps", "`celldefine",
+             f"// {cell.name}: generated from cells/{cell.name}.yaml by zicel.views.verilog; do not edit",
+             f"module {cell.name} ("]
+    if sig:
+        lines.append(",\n".join("    " + p for p in sig))
+    lines.append("`ifdef USE_POWER_PINS")
+    lines.append(("    , " if sig else "    ") + ",\n    ".join(pwr))
+    lines += ["`endif", ");"]
+    for pin in outs:
+        f = funcs[pin]
+        if isinstance(f, SetReset):
+            s, r, q = f"set_{pin}", f"reset_{pin}", f"state_{pin}"
+            lines += [
+                f"    // {pin}: 1 when ({f.set}), 0 when ({f.reset}) (reset wins), else holds; x until first set/reset",
+                f"    wire {s} = {_vexpr(f.set)};",
+                f"    wire {r} = {_vexpr(f.reset)};",
+                f"    reg {q};",
+                f"    always @({s} or {r}) begin",
+                f"        if ({r} === 1'b1) {q} = 1'b0;",
+                f"        else if ({r} === 1'b0) begin",
+                f"            if ({s} === 1'b1) {q} = 1'b1;",
+                f"            else if ({s} !== 1'b0 && {q} !== 1'b1) {q} = 1'bx;",
+                "        end",
+                f"        else if ({s} !== 1'b0 || {q} !== 1'b0) {q} = 1'bx;",
+                "    end",
+                f"    assign {pin} = {q};",
+            ]
+        else:
+            lines.append(f"    assign {pin} = {_vexpr(f)};")
+    lines += ["endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+def text(cell_list: list[Cell] | None = None) -> str:
+    if cell_list is None:
+        cell_list = [cells_mod.get(n) for n in cells_mod.names()]
+    head = ("// zicel_hv: Verilog simulation models of the zicel 3.3 V cell library (IHP SG13G2,\n"
+            "// sg13_hv_nmos / sg13_hv_pmos). Generated from cells/*.yaml by zicel.views.verilog\n"
+            "// (`zicel verilog`); do not edit. Define USE_POWER_PINS for VDD / VSS ports.\n\n")
+    return head + "\n".join(module(c) for c in sorted(cell_list, key=lambda c: c.name))
+
+
+def write_verilog(path: Path | None = None) -> Path:
+    """Regenerate verilog/zicel_hv.v from every table; return its path."""
+    path = path or VERILOG
+    tools.write_atomic(path, text())
+    return path

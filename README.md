@@ -47,7 +47,7 @@ line and a non-zero exit; outputs are written to a temporary name and renamed.
 Sign-off rules the checks keep: a check that could not run (a crashed or
 partial kit DRC run, an LVS run that extracted nothing, an ngspice abort, a
 missing measurement) is an error, never a pass and never a caught fault; every
-planted fault must be caught by the finding that names it (zicel/faults.py).
+planted fault must be caught by the finding that names it (zicel/verify/faults.py).
 Caches are keyed by content (`zicel.tools.digest`: the cell table, the drawing
 and extraction code, the kit's PCells and models, the tools' versions), never
 by file times; `.ci/run` builds in a fresh `build/`.
@@ -79,10 +79,55 @@ low-Vt thick-oxide device). Inverters are sized at a stated ratio, not for a
 VDD/2 threshold: every finger is Wp 1.41 (the full P row) / Wn 0.60 um, which
 puts the threshold at 1.55 V (47 % of VDD) in 3 sites; `reports/sizing.md`.
 
+## Architecture
+
+One cell table (`cells/CELL.yaml`) is the source of every view and every check.
+Imports run one way: the command line and the stages use the shared concepts;
+a stage uses earlier stages only; no module imports a later one.
+
+```
+ cells/CELL.yaml ──► layout/ ──► views/ ──────────────► lef/ verilog/ (committed)
+ (table, logic)       geometry    lef, lef_check, verilog
+                      draw ─► build/gds, cdl, spice
+                      place, show
+                        │
+                        ▼
+                     verify/  gallery (kit DRC), lvs (kit LVS), pins, tdeck,
+                              extract (Magic + netgen), proof (logic proof),
+                              dctest, xor, faults, report ─► reports/signoff.md, pex.md, faults.md
+                        │
+          ┌─────────────┼──────────────────┐
+          ▼             ▼                  ▼
+   characterise/   metastability/      blocks/        studies/ (design studies,
+   bench, timing,  scenario, bench,    openroad,      `zicel study NAME`)
+   leakage, pincap, search, fit,       signoff, sta,
+   writer, checks, measure, report     sim, report,
+   sta, accuracy,                      flow
+   report, compare ─► lib/*.lib
+```
+
+| concept | module | used by |
+|---|---|---|
+| the machine (build paths, parallel runs, content keys, tool versions) | `zicel/tools.py` | everything |
+| the kit (paths, tool environment, run_drc / run_lvs judged, PCell and model keys) | `zicel/kit.py` | every stage |
+| the corners (one table: benches, Liberty, tau, blocks, studies) | `zicel/corners.py` | every simulation |
+| a cell's logic (state graph, covering walk, arcs, statetable) | `zicel/logic.py` | proof, Verilog, Liberty, tau |
+| the row template, the tables, the table netlists, ngspice runs | `template.py`, `cells.py`, `netlist.py`, `spice.py` | every stage |
+| the figures not yet met | `zicel/unmet.py`, `reports/unmet.md` | CI |
+
+Each report is written by one function: `verify.report.write_signoff` (signoff.md),
+`verify.report.write_postlayout` (pex.md), `verify.faults.write_report` (faults.md),
+`verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
+(characterisation.md), `characterise.compare.write_report` (compare.md),
+`metastability.report.write_report` (tau.md), `blocks.report` (block.md, block.png),
+the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (ci.md).
+Tests are split by concern (`tests/test_*.py`); `tests/faults.py` holds the
+helpers the planted-fault tests share.
+
 ## Layout
 - `zicel/template.py` fixes the row (see `reports/template.md` for the height).
 - `cells/CELL.yaml`: devices (type, W, fingers, nets, column), wires on the
-  template's tracks, pins; `zicel/geometry.py` turns it into a drawing spec,
+  template's tracks, pins; `zicel/layout/geometry.py` turns it into a drawing spec,
   `macros/place.rb` draws it with the kit's PCells, `zicel/netlist.py` writes
   the CDL and SPICE.
 - Tapless cells: every core cell relies on TAP cells (LU.a / LU.b: 20 um);
@@ -96,15 +141,15 @@ puts the threshold at 1.55 V (47 % of VDD) in 3 sites; `reports/sizing.md`.
 - The kit's PCell library writes fixed file names into TMPDIR; every KLayout run
   gets its own TMPDIR so cells can be drawn in parallel.
 - ngspice links libgomp, whose idle threads spin: two ngspice runs on two cores
-  took 18x longer than with `OMP_WAIT_POLICY=PASSIVE`, which `zicel.tools.kit_env()`
+  took 18x longer than with `OMP_WAIT_POLICY=PASSIVE`, which `zicel.kit.env()`
   sets for every tool run.
 - Magic writes the coupling capacitors in a different order from run to run;
-  `zicel.pex` sorts them, so ngspice (and the committed Liberty) repeat to the
+  `zicel.verify.extract` sorts them, so ngspice (and the committed Liberty) repeat to the
   last digit.
 
 ## Tools used in place of those named
 
-- Characterisation is our own (`zicel/liberty.py`, in the manner of CharLib:
+- Characterisation is our own (`zicel/characterise/`, in the manner of CharLib:
   a config block, benches that register themselves, tests by concern) rather
   than CharLib itself: CharLib needs one netlist per cell and its own runner,
   while every figure here comes from the Magic R+C netlists in one pool of
