@@ -1,14 +1,22 @@
 # zicel: `make library` builds and signs off every cell and regenerates the views;
 # `make test` runs the sign-off tests (what .ci/run calls).
+# Everything runs in the project's own virtual environment (.venv, made from PYTHON
+# with the system's site packages: klayout, PyYAML, pytest), so two clones never
+# re-point each other's install.
 PYTHON ?= python3
+VENV   ?= .venv
 JOBS   ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export ZICEL_JOBS := $(JOBS)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install library views block tau test clean
+.PHONY: install library views block tau studies test clean
 
-install:
-	$(PYTHON) -m pip install -q -e .
+$(VENV)/bin/python:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+
+install: $(VENV)/bin/python
+	$(VENV)/bin/python -m pip install -q --no-build-isolation -e .
 
 library: install
 	zicel gen all
@@ -22,6 +30,7 @@ library: install
 	zicel hold all --corner tt
 	zicel hold all --corner ss
 	zicel xor all
+	zicel show all
 	zicel faults all
 	zicel report
 	$(MAKE) views
@@ -41,8 +50,16 @@ block: install
 tau: install
 	zicel tau all
 
+# the design studies behind the sizing choices in the tables (reports/sizing.md, cma_2xw.md, c4.md, datapath.md)
+studies: install
+	zicel study sizing
+	zicel study cma2xw
+	zicel study c4
+	zicel study datapath
+	zicel study drives
+
 test: install
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)

@@ -14,7 +14,7 @@ from zicel.characterise import sta as lib_sta
 from zicel.cells import Cell
 
 CORNERS = list(corners.CORNERS)
-SEED = 5
+SEED = lib_config.RESIM_SEED
 
 
 # --- no simulation ------------------------------------------------------------------

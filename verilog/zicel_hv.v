@@ -4,6 +4,22 @@
 
 `timescale 1ns/10ps
 `celldefine
+// AND2: generated from cells/AND2.yaml by zicel.views.verilog; do not edit
+module AND2 (
+    output X,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    assign X = A & B;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // BUF_2: generated from cells/BUF_2.yaml by zicel.views.verilog; do not edit
 module BUF_2 (
     output X,
@@ -400,6 +416,126 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
+// C4_CMA_INV: generated from cells/C4_CMA_INV.yaml by zicel.views.verilog; do not edit
+module C4_CMA_INV (
+    output Q,
+    input A,
+    input B,
+    input C,
+    input D
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B & C & D), 0 when (!A & !B & !C & !D) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B & C & D;
+    wire reset_Q = !A & !B & !C & !D;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1) state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1) state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C4_CMO_INV: generated from cells/C4_CMO_INV.yaml by zicel.views.verilog; do not edit
+module C4_CMO_INV (
+    output Q,
+    input A,
+    input B,
+    input C,
+    input D
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B & C & D), 0 when (!A & !B & !C & !D) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B & C & D;
+    wire reset_Q = !A & !B & !C & !D;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1) state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1) state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C4_CSU_INV: generated from cells/C4_CSU_INV.yaml by zicel.views.verilog; do not edit
+module C4_CSU_INV (
+    output Q,
+    input A,
+    input B,
+    input C,
+    input D
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B & C & D), 0 when (!A & !B & !C & !D) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B & C & D;
+    wire reset_Q = !A & !B & !C & !D;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1) state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1) state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// DLY2: generated from cells/DLY2.yaml by zicel.views.verilog; do not edit
+module DLY2 (
+    output X,
+    input A
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    assign X = A;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// DLY4: generated from cells/DLY4.yaml by zicel.views.verilog; do not edit
+module DLY4 (
+    output X,
+    input A
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    assign X = A;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // FILL_1: generated from cells/FILL_1.yaml by zicel.views.verilog; do not edit
 module FILL_1 (
 `ifdef USE_POWER_PINS
@@ -476,6 +612,82 @@ module INV_4 (
 `endif
 );
     assign Y = !A;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// LATCH: generated from cells/LATCH.yaml by zicel.views.verilog; do not edit
+module LATCH (
+    output Q,
+    input D,
+    input EN
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (EN & D), 0 when (EN & !D) (reset wins), else holds; x until first set/reset
+    wire set_Q = EN & D;
+    wire reset_Q = EN & !D;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1) state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1) state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// NAND2: generated from cells/NAND2.yaml by zicel.views.verilog; do not edit
+module NAND2 (
+    output Y,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    assign Y = !(A & B);
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// NOR2: generated from cells/NOR2.yaml by zicel.views.verilog; do not edit
+module NOR2 (
+    output Y,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    assign Y = !(A | B);
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// OR2: generated from cells/OR2.yaml by zicel.views.verilog; do not edit
+module OR2 (
+    output X,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    assign X = A | B;
 endmodule
 `endcelldefine
 

@@ -1,12 +1,13 @@
-"""zicel command line. Each subcommand registers itself in COMMANDS."""
+"""zicel: the 3.3 V asynchronous cell library for IHP SG13G2 -- draw, sign off,
+characterise and route it. Each subcommand registers itself in COMMANDS."""
 from __future__ import annotations
 
 import argparse
 import sys
 
 from . import cells
-from .errors import ZicelError
 from .corners import CORNERS
+from .errors import ZicelError
 from .template import TEMPLATE
 
 COMMANDS = {}
@@ -120,22 +121,27 @@ def _hold(a):
     return finish(hold_cmd(cells.select(a.cell), a.corner, "rc" if a.extracted else "table"), "hold")
 
 
-@command("lib", "characterise every cell (Magic R+C, ngspice) -> lib/zicel_hv_<corner>.lib",
-         [(("--corner",), {"help": "tt | ss | ff (required unless --accuracy)"}),
+@command("lib", "characterise every cell (Magic R+C, ngspice) -> lib/zicel_hv_<corner's lib name>.lib"
+         " (e.g. zicel_hv_tt_3p30V_25C.lib), then re-simulate every arc off the grid",
+         [(("--corner",), {"help": " | ".join(CORNERS) + " (required unless --accuracy)"}),
           (("--accuracy",), {"action": "store_true",
                              "help": "measure the simulator settings against a tight reference instead"})])
 def _lib(a):
     from .characterise.accuracy import accuracy
+    from .characterise.checks import resim_check
+    from .characterise.config import RESIM_SEED
     from .characterise.report import write_report
     from .characterise.writer import write_lib
+    errors = []
     if a.accuracy:
         accuracy()
     elif a.corner:
         write_lib(a.corner)
+        errors = resim_check(a.corner, RESIM_SEED)
     else:
-        raise ZicelError("zicel lib needs --corner tt|ss|ff (or --accuracy)")
+        raise ZicelError(f"zicel lib needs --corner {'|'.join(CORNERS)} (or --accuracy)")
     print(f"lib: report {write_report()}")
-    return 0
+    return finish(errors, "lib")
 
 
 @command("compare", "our cells beside the nearest kit sg13g2_stdcell cells on one bench -> reports/compare.md")
@@ -170,7 +176,7 @@ def _block(a):
 
 
 @command("study", "a design study behind a sizing choice (zicel/studies) -> its report",
-         [(("name",), {"help": "sizing | cma2xw"})])
+         [(("name",), {"help": "sizing | cma2xw | c4 | datapath | drives"})])
 def _study(a):
     import importlib
 
@@ -190,11 +196,23 @@ def _report(a):
     return 0
 
 
+EPILOG = """environment:
+  PDK_ROOT    folder holding ihp-sg13g2 (required)
+  PYTHON_EXE  a Python with klayout.db for the kit's run_drc.py / run_lvs.py (default: python3)
+  ZICEL_JOBS  parallel tool runs (default: the cores this process may use)
+  ZICEL_BUILD build folder (default: build/ in the checkout)
+  FLOW_HOME   OpenROAD-flow-scripts' flow/ folder (zicel block; default /opt/orfs/flow)
+every command exits 0 when everything passed, 1 on a failure or bad input (one line each)"""
+
+
 def parser() -> argparse.ArgumentParser:
-    p = argparse.ArgumentParser(prog="zicel", description=__doc__)
+    p = argparse.ArgumentParser(prog="zicel", description="the zicel 3.3 V cell library for IHP SG13G2: draw, sign"
+                                " off, characterise and route it", epilog=EPILOG,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = p.add_subparsers(dest="cmd", required=True)
     for name, (fn, help_text, args) in COMMANDS.items():
-        sp = sub.add_parser(name, help=help_text)
+        sp = sub.add_parser(name, help=help_text, description=help_text, epilog=EPILOG,
+                            formatter_class=argparse.RawDescriptionHelpFormatter)
         for flags, kw in args:
             sp.add_argument(*flags, **kw)
         sp.set_defaults(fn=fn)
@@ -209,6 +227,8 @@ def main(argv=None) -> int:
         print(f"zicel: {e}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
+        print("zicel: interrupted; the step in progress wrote nothing (outputs are renamed into place only"
+              " when complete)", file=sys.stderr)
         return 130
 
 

@@ -60,7 +60,10 @@ def root() -> Path:
         raise ZicelError("PDK_ROOT is not set; export PDK_ROOT=<folder holding ihp-sg13g2>")
     k = Path(pdk) / "ihp-sg13g2"
     if not (k / "libs.tech" / "klayout").is_dir():
-        raise ZicelError(f"PDK_ROOT={pdk} holds no ihp-sg13g2/libs.tech/klayout; point PDK_ROOT at the IHP kit")
+        if (Path(pdk) / "libs.tech" / "klayout").is_dir():
+            raise ZicelError(f"PDK_ROOT={pdk} is the kit itself; set PDK_ROOT to its parent: export PDK_ROOT={Path(pdk).parent}")
+        raise ZicelError(f"PDK_ROOT={pdk} holds no ihp-sg13g2/libs.tech/klayout; set PDK_ROOT to the folder that"
+                         " holds the IHP kit ihp-sg13g2")
     return k
 
 

@@ -41,6 +41,10 @@ class Aborted(ZicelError):
     """ngspice ended a transient early (e.g. "Timestep too small") and still exited 0."""
 
 
+class Timeout(ZicelError):
+    """ngspice did not finish within the time a deck may take."""
+
+
 ABORTED = re.compile(r"Timestep too small[^\n]*|simulation\(s\) aborted")
 MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
@@ -54,8 +58,11 @@ def run(deck: str, name: str, folder: Path, timeout: int = 1800) -> dict[str, fl
     env = kit.env()
     log = folder / f"{name}.log"
     with open(log, "w") as fh:
-        p = subprocess.run([shutil.which("ngspice"), "-b", path.name], cwd=folder, env=env,
-                           stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
+        try:
+            p = subprocess.run([shutil.which("ngspice"), "-b", path.name], cwd=folder, env=env,
+                               stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise Timeout(f"ngspice ran past {timeout} s on {path}; see {log}") from None
     text = log.read_text(errors="replace")
     if "Error opening osdi" in text:
         raise ZicelError(f"ngspice could not load the kit's OSDI models for {path}; see {log}")

@@ -9,6 +9,8 @@ import re
 import shutil
 import subprocess
 import threading
+import time
+from contextlib import contextmanager
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 from pathlib import Path
@@ -72,12 +74,42 @@ def jobs() -> int:
     return max(1, min(cores, int(os.environ.get("ZICEL_JOBS", "0")) or cores))
 
 
-def parallel(fn, items, progress=None):
-    """Map FN over ITEMS on jobs() threads (each runs one external tool), in order."""
+PROGRESS_EVERY = 10.0   # s between progress lines of a long step
+
+
+def parallel(fn, items, progress=None, label: str = "", say=print):
+    """Map FN over ITEMS on jobs() threads (each runs one external tool), in order.
+    With LABEL, a line 'LABEL: done/total, elapsed, estimate' at most every
+    PROGRESS_EVERY seconds while it runs."""
+    items = list(items)
     results = []
+    t0 = last = time.time()
     with ThreadPoolExecutor(max_workers=jobs()) as ex:
-        for item, res in zip(items, ex.map(fn, items)):
+        for k, (item, res) in enumerate(zip(items, ex.map(fn, items)), 1):
             if progress:
                 progress(item, res)
             results.append(res)
+            now = time.time()
+            if label and now - last >= PROGRESS_EVERY and k < len(items):
+                last = now
+                say(f"{label}: {k}/{len(items)} done, {now - t0:.0f} s elapsed,"
+                    f" about {(now - t0) / k * (len(items) - k):.0f} s left")
     return results
+
+
+@contextmanager
+def heartbeat(label: str, say=print, every: float = 3 * PROGRESS_EVERY):
+    """While the block runs (one long tool run), a line 'LABEL: N s elapsed' every EVERY seconds."""
+    stop = threading.Event()
+    t0 = time.time()
+
+    def beat():
+        while not stop.wait(every):
+            say(f"{label}: still running, {time.time() - t0:.0f} s elapsed")
+    th = threading.Thread(target=beat, daemon=True)
+    th.start()
+    try:
+        yield
+    finally:
+        stop.set()
+        th.join()

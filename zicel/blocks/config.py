@@ -7,6 +7,7 @@ import resource
 from pathlib import Path
 
 
+from .. import cells as cells_mod
 from .. import tools
 from ..characterise.config import lib_path
 from ..errors import ZicelError
@@ -59,3 +60,20 @@ def flow_home() -> Path:
     if not (home / "util" / "def2stream.py").exists():
         raise ZicelError(f"{home}/util/def2stream.py not found; export FLOW_HOME=<OpenROAD-flow-scripts>/flow")
     return home
+
+
+def names() -> list[str]:
+    """Every block: a folder of blocks/ with NAME/NAME.v."""
+    return sorted(d.name for d in BLOCKS.iterdir() if (d / f"{d.name}.v").exists()) if BLOCKS.exists() else []
+
+
+def coverage() -> dict[str, list[str]]:
+    """Library cell -> the blocks that use it: instantiated in the block's netlist, or
+    (taps and fillers) inserted by every block's flow."""
+    flow_cells = [c.name for c in cells_mod.select("all") if c.kind in ("tap", "fill")]
+    out: dict[str, list[str]] = {n: [] for n in cells_mod.names()}
+    for b in names():
+        used = {c for c, _ in instances((BLOCKS / b / f"{b}.v").read_text())} | set(flow_cells)
+        for c in used & set(out):
+            out[c].append(b)
+    return out

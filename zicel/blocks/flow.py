@@ -144,7 +144,7 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
         "name": name, "netlist": str(netlist_path), "run": str(run), "openroad": o, "floorplan": fp,
         "core_area": (fp["core"][2] - fp["core"][0]) * (fp["core"][3] - fp["core"][1]),
         "cell_area": cell_area + tap_area, "logic_area": cell_area, "tap_area": tap_area,
-        "cell_count": count, "missing_cells": sorted(known - set(count)), "bad_tables": bad_tables, "tap_gaps": gaps,
+        "cell_count": count, "bad_tables": bad_tables, "tap_gaps": gaps,
         "def2stream_ok": "[ERROR]" not in d2s, "drc": drc, "lvs": lvs, "pins": pin_res,
         "sta": sta, "sta_note": sta_note, "iverilog": iv, "spice": sp, "png": str(png) if png else None,
         "png_kb": png.stat().st_size // 1024 if png else None, "seconds": {k: round(v, 1) for k, v in secs.items()},
@@ -180,8 +180,6 @@ def errors_of(r: dict) -> list[str]:
         e.append(f"kit LVS: {r['lvs']['why']}")
     if not r["pins"]["pass"]:
         e.append(f"pin deck: {len(r['pins']['errors'])} errors; open {r['pins']['json']}")
-    if r["missing_cells"]:
-        e.append(f"cells not in the routed block: {', '.join(r['missing_cells'])}; add them to blocks/{r['name']}/{r['name']}.v")
     for n, why in r.get("bad_tables", {}).items():
         e.append(f"cells/{n}.yaml does not load: {why}")
     if not r["iverilog"]["pass"]:

@@ -113,6 +113,8 @@ class Job:
     deck: str
     parse: object           # (meas dict) -> list of records, or the next Job to run (a second deck)
     retry: object = None    # () -> Job with longer windows, when settling failed
+    timeout: int = 1800     # s the deck may run
+    fallback: object = None  # () -> Job to run instead when ngspice aborts or times out on this one
 
 
 def settle(load_pf: float, k: int) -> float:
@@ -131,7 +133,13 @@ def run_job(job: Job, c: Corner, folder_tag: str) -> tuple[list, int]:
     while True:
         folder = spice.workdir("lib", folder_tag, job.cell)
         runs += 1
-        res = job.parse(spice.run(job.deck, job.name, folder))
+        try:
+            res = job.parse(spice.run(job.deck, job.name, folder, timeout=job.timeout))
+        except (spice.Aborted, spice.Timeout):
+            if not job.fallback:
+                raise
+            job = job.fallback()
+            continue
         if isinstance(res, Job):  # a bench's second run
             job = res
             continue
@@ -165,7 +173,7 @@ def characterise(cell_list: list[Cell], corner: str, say=print) -> dict:
 
     load0 = os.getloadavg()[0]
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    tools.parallel(work, jobs, progress)
+    tools.parallel(work, jobs, progress, label=f"lib {corner}", say=say)
     dt = time.time() - t
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     out["_stats"] = {"corner": corner, "cells": len(cell_list), "simulations": runs[0],

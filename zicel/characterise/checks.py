@@ -141,7 +141,7 @@ def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list
     pts = resim_points(corner, seed, cell_list)
     ensure_extracted(list({p[0].name: p[0] for p in pts}.values()), say)
     jobs = [arc_job(cell, c, a, s, l, tag=f"_{seed}") for cell, a, s, l in pts]
-    results = tools.parallel(lambda j: run_job(j, c, corner + "_resim")[0][0], jobs)
+    results = tools.parallel(lambda j: run_job(j, c, corner + "_resim")[0][0], jobs, label=f"resim {corner}", say=say)
     lines, errors = [], []
     for (cell, a, s, l), sim in zip(pts, results):
         d = "rise" if a.out_rise else "fall"

@@ -45,6 +45,7 @@ SIGFIG = 5
 # the two benches' time grids need not share it), both measured by
 # `zicel lib --accuracy` (reports/characterisation.md): 13.11 % -> 13.5 %.
 RESIM_TOL = 0.135
+RESIM_SEED = 5             # the off-grid points of resim_check (zicel lib and the tests draw the same)
 
 
 def lib_path(corner: str) -> Path:

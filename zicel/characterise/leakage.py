@@ -29,6 +29,15 @@ def internal_nets(path: Path, name: str) -> list[str]:
     return sorted(nets - ports - {"0"})
 
 
+# Starts of the DC solution, tried in turn for the states whose outputs came out other
+# than the logic says (Newton can land in the other stored state, or on the unstable
+# equilibrium between): every node at its value at the end of the walk; the same
+# clamped to the rails (a floating stack node's -0.3 V undershoot forward-biases its
+# junctions); only the nodes the walk left at a rail (those hold the state).
+NODESETS = ("walk", "clamped", "rails")
+DC_TIMEOUT = 300          # s: a DC solve still iterating by then has found no operating point
+
+
 @register("leakage")
 class LeakageBench:
     """Leakage = VDD x the DC supply current in each reachable state, on the
@@ -41,7 +50,8 @@ class LeakageBench:
     state) and records every node; then one DC deck holds one copy of the cell
     per state, each with its own supply, its nodes .nodeset to those records
     (selecting the stored state of a C-element), and checks that every
-    output settled at its logic value."""
+    output settled at its logic value; a state that did not is solved again,
+    alone in a deck, from the next start of NODESETS."""
 
     @staticmethod
     def jobs(cell: Cell, c: Corner) -> list[Job]:
@@ -68,37 +78,62 @@ class LeakageBench:
                 lines += [f".meas tran w{i}_{j} find v({p}) at={T0 + (k + 1) * LEAK_WALK * 0.999:.6e}"
                           for j, p in enumerate(probes)]
 
-        def dc_job(m: dict) -> Job:
+        def start_value(v: float, strategy: str) -> float | None:
+            if strategy == "walk":
+                return v
+            if strategy == "clamped":
+                return min(max(v, 0.0), c.vdd)
+            return v if min(abs(v), abs(v - c.vdd)) <= SETTLED * c.vdd else None   # "rails"
+
+        def dc_job(m: dict, todo: list[int], strategy: int, done: dict, retry: list) -> Job:
             dl = [head(DC_OPTIONS)]
-            for i, s in enumerate(states):
+            for i in todo:
+                s = states[i]
                 names = {"VDD": f"vdd_{i}", "VSS": "VSS"}
                 dl.append(f"VDD_{i} vdd_{i} 0 {c.vdd}")
                 dl += [f"V{p}_{i} {node(p)}_{i} 0 {v * c.vdd}" for p, v in zip(logic.inputs, s.vec)]
                 dl.append(f"X{i} " + " ".join(names.get(p, f"{node(p)}_{i}") for p in ports(cell)) + f" {cell.name}")
                 for j, p in enumerate(probes):
                     where = f"{p}_{i}" if j < len(cell.outputs) else f"x{i}.{p[5:]}"
-                    dl.append(f".nodeset v({where})={m[f'w{i}_{j}']:.6g}")
+                    v = start_value(m[f"w{i}_{j}"], NODESETS[strategy])
+                    if v is not None:
+                        dl.append(f".nodeset v({where})={v:.6g}")
             # the DC point: a two-point sweep of an unconnected source (.meas needs a sweep)
             dl += ["VSWEEP n_sweep 0 0", ".dc VSWEEP 0 1 1"]
-            for i in range(len(states)):
+            for i in todo:
                 dl.append(f".meas dc l{i} find i(VDD_{i}) at=0")
                 dl += [f".meas dc o{i}_{o.lower()} find v({node(o)}_{i}) at=0" for o in cell.outputs]
 
-            def parse_dc(md: dict) -> list:
-                out = []
-                for i, s in enumerate(states):
+            def parse_dc(md: dict):
+                for i in todo:
+                    s = states[i]
                     want = logic.outputs(s)
-                    for o in cell.outputs:
-                        v = md.get(f"o{i}_{o.lower()}")
-                        if v is None or abs(v - want[o] * c.vdd) > SETTLED * c.vdd:
-                            return [{"error": f"DC state {logic.when(s) or 'tie'}: {o} = {v} V, logic says {want[o]}"}]
-                    i_vdd = -md[f"l{i}"]
-                    p_w = i_vdd * c.vdd if abs(i_vdd) > DC_ABSTOL else 0.0
-                    out.append({"when": logic.when(s), "power": p_w * 1e12})
-                return [{"states": out}]
-            return Job(cell.name, "leakage", "leak_dc", "\n".join(dl) + "\n", parse_dc)
+                    bad = [(o, md.get(f"o{i}_{o.lower()}")) for o in cell.outputs
+                           if md.get(f"o{i}_{o.lower()}") is None
+                           or abs(md[f"o{i}_{o.lower()}"] - want[o] * c.vdd) > SETTLED * c.vdd]
+                    if not bad:
+                        i_vdd = -md[f"l{i}"]
+                        p_w = i_vdd * c.vdd if abs(i_vdd) > DC_ABSTOL else 0.0
+                        done[i] = {"when": logic.when(s), "power": p_w * 1e12}
+                    elif strategy + 1 < len(NODESETS):
+                        retry.append((i, strategy + 1))
+                    else:
+                        return [{"error": f"DC state {logic.when(s) or 'tie'}: {bad[0][0]} = {bad[0][1]} V, logic"
+                                          f" says {want[bad[0][0]]} from every start ({', '.join(NODESETS)})"}]
+                if retry:   # one state per deck from here: a hard copy does not hold up the others
+                    i, k = retry.pop(0)
+                    return dc_job(m, [i], k, done, retry)
+                return [{"states": [done[i] for i in range(len(states))]}]
+            name = f"leak_dc_{NODESETS[strategy]}" + (f"_{todo[0]}" if len(todo) == 1 else "")
+            # no operating point from this start (an abort, or still iterating at DC_TIMEOUT):
+            # the same states, each alone, from the next start
+            later = [(i, strategy + 1) for i in todo] if strategy + 1 < len(NODESETS) else []
+            fallback = (lambda: dc_job(m, [later[0][0]], later[0][1], done, retry + later[1:])) if later else None
+            return Job(cell.name, "leakage", name, "\n".join(dl) + "\n", parse_dc, timeout=DC_TIMEOUT,
+                       fallback=fallback)
 
         def parse(m: dict):
             missing = [k for k in (f"w{i}_{j}" for i in range(len(states)) for j in range(len(probes))) if k not in m]
-            return [{"error": f"walk measurement {missing[0]} missing"}] if missing else dc_job(m)
+            return [{"error": f"walk measurement {missing[0]} missing"}] if missing else \
+                dc_job(m, list(range(len(states))), 0, {}, [])
         return [Job(cell.name, "leakage", "leak_walk", "\n".join(lines) + "\n", parse)]

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 from .. import cells as cells_mod
 from .. import corners, kit, netlist
+from ..cells import Cell
 from ..errors import ZicelError
 from ..verify import extract
 from .config import EDGE, FANOUT, GND, KIT_INV, KIT_LATCH, NOFLIP_GUARD, OPTIONS, RES_LEVEL, SETTLE, T0, TMAX, T_PRE
@@ -51,7 +52,9 @@ def _ports(text: str, name: str) -> list[str]:
     return [t for t in m.group(1).split() if "=" not in t]
 
 
-def bench(cell_name: str, corner_name: str, say=print) -> Bench:
+def bench(cell_name: str, corner_name: str, say=print, variant: Cell | None = None) -> Bench:
+    """The race bench of CELL_NAME (its Magic R+C netlist), the kit latch, or VARIANT:
+    a cell of a design study, named CELL_NAME, on its table netlist."""
     if cell_name == KIT_LATCH:
         if corner_name not in corners.KIT:
             raise ZicelError(f"{KIT_LATCH}: corners {', '.join(corners.KIT)} (1.2 V tt 25 C, 1.08 V ss 125 C)")
@@ -59,16 +62,17 @@ def bench(cell_name: str, corner_name: str, say=print) -> Bench:
         return Bench(KIT_LATCH, corners.KIT[corner_name], "cornerMOSlv.lib", text, _ports(text, KIT_LATCH),
                      KIT_INV, _ports(text, KIT_INV), KIT_SCENARIO, ["D", "GATE"],
                      *balance_node(text, KIT_LATCH, "Q", ["D", "GATE"]), kind="kit")
-    cell = cells_mod.get(cell_name)
-    sc = scenario(cell)
+    sc_cell = variant or cells_mod.get(cell_name)
+    sc = scenario(sc_cell)
     c = corners.corner(corner_name)
-    extract.ensure_extracted([cells_mod.get("INV_1"), cells_mod.get(cell_name)], say)
-    text = extract.rc_path("INV_1").read_text() + extract.rc_path(cell_name).read_text()
+    extract.ensure_extracted([cells_mod.get("INV_1")] + ([] if variant else [sc_cell]), say)
+    dut = netlist.spice(variant) if variant else extract.rc_path(cell_name).read_text()
+    text = extract.rc_path("INV_1").read_text() + dut
     ports = _ports(text, cell_name)
-    if ports != netlist.ports(cell):
-        raise ZicelError(f"{extract.rc_path(cell_name)}: ports {' '.join(ports)}, table {' '.join(netlist.ports(cell))}")
+    if ports != netlist.ports(sc_cell):
+        raise ZicelError(f"{cell_name}: netlist ports {' '.join(ports)}, table {' '.join(netlist.ports(sc_cell))}")
     return Bench(cell_name, c, "cornerMOShv.lib", text, ports, "INV_1", _ports(text, "INV_1"), sc,
-                 cell.inputs, *balance_node(text, cell_name, sc.q, cell.inputs))
+                 sc_cell.inputs, *balance_node(text, cell_name, sc.q, sc_cell.inputs))
 
 
 def _base(net: str) -> str:
@@ -81,19 +85,28 @@ def balance_node(text: str, name: str, q: str, inputs: list[str]) -> tuple[str, 
     is in the storage loop (it drives a gate in the cell: STD cells); else the
     input of the inverter that drives Q (INV cells, the kit latch: the loop is
     isolated from Q, and Q = NOT(node) can sit near a rail while the node still
-    hovers, so Q's crossings do not time the escape). -> (deck path, follows Q)."""
+    hovers, so Q's crossings do not time the escape); through a buffer chain
+    (drive 2 / 4 cells) back to the storage node. -> (deck path, follows Q)."""
     m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.M | re.S | re.I)
     devs = [ln.split() for ln in m.group(0).splitlines()[1:] if ln[:1] in "XxMm"]
     devs = [t for t in devs if len(t) > 5 and "mos" in t[5]]          # d g s b model
     if any(_base(t[2]) == q for t in devs):
         return q, True
-    drivers = [t for t in devs if q in (_base(t[1]), _base(t[3]))]
-    gates = {_base(t[2]) for t in drivers}
-    if len(gates) != 1 or gates & set(inputs) or {_base(t[1]) for t in drivers} | {_base(t[3]) for t in drivers} \
-            != {q, "VDD", "VSS"}:
+    node, follows, path = q, True, None
+    while True:   # back through the inverters that drive Q, while each one's input feeds only it
+        drivers = [t for t in devs if node in (_base(t[1]), _base(t[3]))]
+        gates = {_base(t[2]) for t in drivers}
+        if len(gates) != 1 or gates & set(inputs) or {_base(t[1]) for t in drivers} | {_base(t[3]) for t in drivers} \
+                != {node, "VDD", "VSS"}:
+            break
+        node, follows, path = gates.pop(), not follows, f"xdut.{drivers[0][2]}"
+        # a node that feeds only the inverter just passed is a buffer (drive 2 / 4 cells), not storage
+        if [t for t in devs if _base(t[2]) == node] != drivers:
+            break
+    if path is None:
         raise ZicelError(f"{name}: {q} is neither in the storage loop nor driven by one inverter; "
                          "no balance node to observe")
-    return f"xdut.{drivers[0][2]}", False
+    return path, follows
 
 
 def node_rises(b: Bench) -> bool:

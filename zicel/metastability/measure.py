@@ -30,7 +30,7 @@ def coarse(b: Bench, bracket, k, stats, say=print) -> tuple[float, float]:
 
 def measure(cell_name: str, corner: str, bracket=BRACKET, tmax: float = TMAX, k: int | None = None,
             decades=DECADES, per_decade: int = PER_DECADE, tag: str = "", prec: float = PREC,
-            options: dict | None = None, say=print) -> dict:
+            options: dict | None = None, say=print, variant=None) -> dict:
     """Coarse stage, tight bisection, sweep, fit and terms for one cell at one
     corner; saved to build/tau/CELL_CORNER[TAG].json.
 
@@ -39,7 +39,7 @@ def measure(cell_name: str, corner: str, bracket=BRACKET, tmax: float = TMAX, k:
     (within a quarter of the grid step, in log) is not simulated again, the
     probe is used instead (its d measured from the final balance)."""
     t_start = time.time()
-    b = bench(cell_name, corner, say)
+    b = bench(cell_name, corner, say, variant)
     b.tmax = tmax
     b.options = dict(options or OPTIONS)
     b.tag = tag

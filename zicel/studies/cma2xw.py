@@ -121,7 +121,7 @@ def variant(factor: float, keeper: float = KEEPER_SCALE, name: str = "CMAV") -> 
 
 
 # --- benches ---------------------------------------------------------------------
-def _pwl(events: list[tuple[float, int]], vdd: float, edge: float = 100e-12) -> str:
+def pwl_events(events: list[tuple[float, int]], vdd: float, edge: float = 100e-12) -> str:
     """PWL for the INV_1 driver input: the complement of the wanted logic level."""
     pts, level = [(0.0, vdd)], 0
     for t, v in events:
@@ -150,7 +150,7 @@ def bench(cell: Cell, c: Corner, inv1: Cell) -> str:
     h = c.vdd / 2
     lines = [f"* zicel cma2xw: {cell.name} at {c.section} {c.temp:g} C {c.vdd} V", spice.header(c),
              spice.subckts([cell, inv1]),
-             f"VA a0 0 PWL({_pwl(a_ev, c.vdd)})", f"VB b0 0 PWL({_pwl(b_ev, c.vdd)})",
+             f"VA a0 0 PWL({pwl_events(a_ev, c.vdd)})", f"VB b0 0 PWL({pwl_events(b_ev, c.vdd)})",
              f"XIA a0 a VDD VSS {inv1.name}", f"XIB b0 b VDD VSS {inv1.name}",
              f"XDUT a b q VDD VSS {cell.name}"]
     lines += [f"XL{k} q l{k} VDD VSS {inv1.name}" for k in range(4)]

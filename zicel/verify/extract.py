@@ -323,7 +323,7 @@ def extract_cells(cells: list[Cell], corner: str = "tt", say=print) -> list[str]
             say(f"  {cell.name:14s} FAIL   {res['why']}")
             errors.append(f"{cell.name}: pex {res['why']}")
 
-    tools.parallel(lambda c: extract_cell(c, corner), cells, progress)
+    tools.parallel(lambda c: extract_cell(c, corner), cells, progress, label="pex", say=say)
     say(f"pex: {len(cells) - len(errors)}/{len(cells)} cells extracted, netgen matches"
         f" (Magic R+C, corner {corner} recorded) -> {tools.BUILD / 'pex'}")
     return errors

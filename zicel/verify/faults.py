@@ -204,7 +204,7 @@ def cut_sweep(cell_list: list[Cell], say=print) -> list[dict]:
 
     def progress(job, r):
         say(f"  {r['cell']:14s} cut {r['net']:5s} {r['verdict']:9s} by {', '.join(r['caught_by']) or '-'}")
-    return tools.parallel(cut_one, jobs, progress)
+    return tools.parallel(cut_one, jobs, progress, label="faults: cuts", say=say)
 
 
 # --- pin shifts ------------------------------------------------------------------------
@@ -244,7 +244,7 @@ def pin_one(job) -> dict:
 def pin_sweep(cell_list: list[Cell], say=print) -> list[dict]:
     jobs = [(c.name, p, s) for c in cell_list for p in c.pins for s in PIN_SHIFTS]
     say(f"faults: {len(jobs)} pin shifts over {len({j[:2] for j in jobs})} pins")
-    return tools.parallel(pin_one, jobs)
+    return tools.parallel(pin_one, jobs, label="faults: pin shifts", say=say)
 
 
 # --- driver and report ---------------------------------------------------------------------

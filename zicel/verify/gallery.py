@@ -115,7 +115,8 @@ def drc(cells: list[Cell], say=print) -> list[str]:
     gallery = tools.build("drc", "gallery.gds")
     layout.write(str(gallery))
     say(f"drc: gallery of {len(cells)} cells, {len(pl.spots)} placements -> {gallery}")
-    res = kit.run_drc(gallery, "GALLERY", run_dir)
+    with tools.heartbeat("drc: kit run_drc.py on the gallery", say):
+        res = kit.run_drc(gallery, "GALLERY", run_dir)
     lyrdb = res["lyrdb"]
     found, unmapped = assign(res["report"], pl)
     per_cell = {c.name: found.get(c.name, {"alone": {}, "array": {}}) for c in cells}

@@ -73,6 +73,6 @@ def lvs(cells: list[Cell], say=print) -> list[str]:
         if not res["match"]:
             errors.append(f"{cell.name}: LVS {res['why']}")
 
-    tools.parallel(lvs_cell, cells, progress)
+    tools.parallel(lvs_cell, cells, progress, label="lvs", say=say)
     say(f"lvs: {len(cells) - len(errors)}/{len(cells)} cells match their table CDL")
     return errors

@@ -386,6 +386,8 @@ def hold_cmd(cell_list: list[Cell], corner: str, netlist_kind: str = "table", sa
     if not targets and not dc:
         raise ZicelError("no cell with logic among those given (the DC tests of ties, taps and fills"
                          " run with --extracted)")
+    if netlist_kind == "rc":      # as every bench does: extract what is missing or stale first
+        extract.ensure_extracted(cell_list, say)
     results = run_all(targets, [corner], netlist_kind=netlist_kind, say=say) if targets else []
     results += dctest.run_all(dc, corner, say=say)
     errors = []

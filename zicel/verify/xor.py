@@ -332,7 +332,9 @@ def xor(cells, say=print, write_report: bool = True) -> list[str]:
     for m in missing:
         say(f"  FAIL {m}")
     names = [n for n in names if gds_path(n).exists()]
-    _INDEX = build_index()
+    say("xor: reading the kit's GDS into an index (cached by content: the first run takes about a minute)")
+    with tools.heartbeat("xor: indexing the kit", say):
+        _INDEX = build_index()
     say(f"xor: {len(names)} cells x {len(_INDEX['cells'])} kit cells ({len(_INDEX['files'])} kit GDS files)")
     results = []
     workers = max(1, min(tools.jobs(), len(names)))
@@ -357,7 +359,7 @@ def xor(cells, say=print, write_report: bool = True) -> list[str]:
             e = r["equal"][0]
             errors.append(f"{r['cell']}: equal to kit cell {e['cell']} ({e['lib']}) on Activ/GatPoly/Metal1"
                           f" ({e['alignment']}); see {tools.build('signoff', 'xor', r['cell'] + '.json')}")
-    if write_report:
+    if write_report and set(names) == set(cells_mod.names()):   # the report covers the whole library
         tools.write_atomic(tools.REPORTS / "xor.md", report(stored_results(), _INDEX))
     say(f"xor: {len(names) + len(missing) - len(errors)}/{len(names) + len(missing)} cells equal to no kit cell")
     return errors

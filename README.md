@@ -10,10 +10,13 @@ make library   # install zicel, draw every cell, kit DRC + LVS, pin / template d
 make test      # install zicel and run the sign-off tests (what .ci/run calls; ~25 min on 2 cores)
 ```
 
-Both need `PDK_ROOT` (holding `ihp-sg13g2`), `PYTHON_EXE` (a Python with
-`klayout.db`, used for the kit's `run_drc.py` / `run_lvs.py`) and klayout,
-magic, netgen, ngspice, openroad, sta, iverilog on PATH. `make JOBS=2 ...`
-bounds the parallel runs (default: the cores this process may use).
+Both install zicel into the project's own virtual environment `.venv` (made
+from `python3` with the system's site packages; `make PYTHON=...` picks another
+Python) and need `PDK_ROOT` (the folder holding `ihp-sg13g2`) and klayout,
+magic, netgen, ngspice, openroad, sta, iverilog on PATH. `PYTHON_EXE` names the
+Python with `klayout.db` that runs the kit's `run_drc.py` / `run_lvs.py`
+(default: `python3`). `make JOBS=2 ...` bounds the parallel runs (default: the
+cores this process may use). `zicel --help` lists every command and variable.
 `make block` routes the muller8 block, `make tau` measures tau of every
 C-element (about 15 min on 6 cores).
 
@@ -34,7 +37,7 @@ C-element (about 15 min on 6 cores).
 | `zicel show CELL\|all` | PNG of each layout with the kit's layer colours; `reports/cells.md` |
 | `zicel lef` | `lef/zicel_hv.lef` from the GDS (pins = their Metal1.pin shapes, OBS = the rest of Metal1) and the LEF-vs-GDS check |
 | `zicel verilog` | `verilog/zicel_hv.v` from the tables' `logic` |
-| `zicel lib --corner tt\|ss\|ff` | NLDM Liberty `lib/zicel_hv_<corner>.lib` from ngspice on the Magic R+C netlists; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
+| `zicel lib --corner tt\|ss\|ff` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md` |
@@ -65,7 +68,6 @@ version without `.dev`, a tag) is cut while it holds a row.
 | `TIEHI`, `TIELO` | H, L | tie cells |
 | `TAP` | - | P+ tie near VSS, N+ tie in the NWell |
 | `FILL_1`, `FILL_2`, `FILL_4` | - | fillers of 1, 2, 4 sites |
-
 | `C2_CMA_STD`, `C2_CMA_INV`, `C2_CMA_2XW` | A B -> Q | Martin (weak keeper); INV adds an isolating output inverter; 2XW doubles the storage pair and widens the stacks 1.40x (`reports/cma_2xw.md`, by simulation) |
 | `C2_CSU_STD`, `C2_CSU_INV`, `C2_CSU_2XW` | A B -> Q | Sutherland (feedback disabled while switching) |
 | `C2_CVB_STD`, `C2_CVB_INV` | A B -> Q | van Berkel (keeper merged into the logic) |

@@ -5,6 +5,7 @@ DRC: kit run_drc.py --no_density with the extra rules, each cell between two TAP
 
 | cell | devices | width (sites) | area (um^2) | DRC | LVS | pins | kit peer | kit area (um^2, 1.2 V) |
 |---|---|---|---|---|---|---|---|---|
+| AND2 | 6 | 7 | 15.52 | clean | match | pass (A 2, B 2, X 2 sites) | sg13g2_and2_1 | 9.07 |
 | BUF_2 | 4 | 7 | 15.52 | clean | match | pass (A 2, X 2 sites) | sg13g2_buf_2 | 9.07 |
 | BUF_4 | 4 | 10 | 22.18 | clean | match | pass (A 2, X 4 sites) | sg13g2_buf_4 | 14.52 |
 | C2_ASYM_INV | 10 | 12 | 26.61 | clean | match | pass (A 2, B 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
@@ -20,12 +21,21 @@ DRC: kit run_drc.py --no_density with the extra rules, each cell between two TAP
 | C2_CVB_STD | 12 | 17 | 37.70 | clean | match | pass (A 7, B 7, Q 9 sites) | sg13g2_dlhq_1 | 30.84 |
 | C2_RSTN_INV | 17 | 19 | 42.13 | clean | match | pass (A 8, B 9, Q 2, RN 2 sites) | sg13g2_dlhq_1 | 30.84 |
 | C3_CSU_INV | 18 | 21 | 46.57 | clean | match | pass (A 5, B 5, C 5, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
+| C4_CMA_INV | 24 | 26 | 57.66 | clean | match | pass (A 2, B 6, C 8, D 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
+| C4_CMO_INV | 24 | 29 | 64.31 | clean | match | pass (A 14, B 10, C 7, D 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
+| C4_CSU_INV | 22 | 26 | 57.66 | clean | match | pass (A 14, B 10, C 7, D 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
+| DLY2 | 14 | 16 | 35.48 | clean | match | pass (A 2, X 2 sites) | sg13g2_dlygate4sd3_1 | 16.33 |
+| DLY4 | 38 | 40 | 88.70 | clean | match | pass (A 2, X 2 sites) | sg13g2_dlygate4sd3_1 | 16.33 |
 | FILL_1 | 0 | 1 | 2.22 | clean | match | pass | sg13g2_fill_1 | 1.81 |
 | FILL_2 | 0 | 2 | 4.44 | clean | match | pass | sg13g2_fill_2 | 3.63 |
 | FILL_4 | 0 | 4 | 8.87 | clean | match | pass | sg13g2_fill_4 | 7.26 |
 | INV_1 | 2 | 3 | 6.65 | clean | match | pass (A 2, Y 2 sites) | sg13g2_inv_1 | 5.44 |
 | INV_2 | 2 | 5 | 11.09 | clean | match | pass (A 2, Y 2 sites) | sg13g2_inv_2 | 7.26 |
 | INV_4 | 2 | 9 | 19.96 | clean | match | pass (A 2, Y 4 sites) | sg13g2_inv_4 | 10.89 |
+| LATCH | 14 | 17 | 37.70 | clean | match | pass (D 2, EN 4, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
+| NAND2 | 4 | 5 | 11.09 | clean | match | pass (A 2, B 2, Y 2 sites) | sg13g2_nand2_1 | 7.26 |
+| NOR2 | 4 | 5 | 11.09 | clean | match | pass (A 2, B 2, Y 2 sites) | sg13g2_nor2_1 | 7.26 |
+| OR2 | 6 | 7 | 15.52 | clean | match | pass (A 2, B 2, X 2 sites) | sg13g2_or2_1 | 9.07 |
 | TAP | 0 | 3 | 6.65 | clean | match | pass | - | - |
 | TIEHI | 2 | 3 | 6.65 | clean | match | pass (H 2 sites) | sg13g2_tiehi | 7.26 |
 | TIELO | 2 | 3 | 6.65 | clean | match | pass (L 2 sites) | sg13g2_tielo | 7.26 |

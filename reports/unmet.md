@@ -10,10 +10,12 @@ version without `.dev`, a tag) while a row stands.
 | Liberty corners | 7 (tt 3.3 V 25 C, ss, ff, tt -40 C, tt 125 C, fs, sf) | 3 (tt, ss, ff) | `ls lib/` | #17 |
 | characterisation of the whole library at every corner, 2 cores | <= 12 min | 3 corners of 24 cells: 130-170 s each on 2 threads (reports/characterisation.md) | `zicel lib --corner C` (Run time section) | #17 |
 | logic proof and tau at ff | tt, ss, ff | tt, ss | `zicel hold all --corner ff --extracted`, `zicel tau all --corner ff` | #17 |
-| four-input C-elements | C4_CSU_INV, C4_CMA_INV signed off (+ CVB / CMO or a measured reason) | none | `zicel gen/drc/lvs/pex/hold C4_CSU_INV` | #14 |
+| cells used in a routed block | every cell | missing: AND2 C4_CMA_INV C4_CMO_INV C4_CSU_INV DLY2 DLY4 LATCH NAND2 NOR2 OR2 | `python3 -c "from zicel.blocks.config import coverage; print(coverage())"` | #14 #15 #16 |
+| tau of the four-input C-elements | C4_CSU_INV, C4_CMA_INV, C4_CMO_INV at tt and ss | not measured | `zicel tau C4_CSU_INV --corner tt,ss` | #14 |
 | Muller ring per topology read through a divider chain | 4 rings, per-stage delay from the divided pulse widths | none | - (not built) | #14 |
 | drives 2 and 4 of the INV C-elements | 8 cells, tau not worse than drive 1 | none | `zicel tau C2_CMA_INV_2` | #15 |
 | C2_SETN_INV, C2_BN_INV, C2_ASYMR_INV | signed off; C2_BN_INV faster and smaller than INV_1 + C2 | none | `zicel compare` | #15 |
-| data path and arbitration cells | LATCH, NAND2, NOR2, AND2, OR2, DLY x2, MUTEX signed off | none | `zicel gen/drc/lvs/pex/hold CELL` | #16 |
+| MUTEX | signed off; grants never both above 10 % of VDD at the balance point | not built | `zicel tau MUTEX` | #16 |
+| tau of LATCH beside the C-elements and the kit latch | measured | not measured | `zicel tau LATCH` | #16 |
 | kit KLayout LVS of a 1,000-instance block | match | "Netlists don't match" (two C2_CVB instances, a 1,060-instance block) | `zicel block <large block>` | #18 |
 | critical charge per state-holding cell | Qcrit of every node, tt and ss | not measured | `zicel seu CELL --corner C` | #19 |
