@@ -5,7 +5,7 @@ JOBS   ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export ZICEL_JOBS := $(JOBS)
 
-.PHONY: install library views block tau test clean
+.PHONY: install library views block orfs librelane tau test clean
 
 install:
 	$(PYTHON) -m pip install -q -e .
@@ -38,10 +38,22 @@ views: install
 block: install
 	zicel block muller8
 
+# the users' own flows: ORFS on platform/zicel_hv, LibreLane (its own venv, LIBRELANE_VERSION)
+LIBRELANE_VERSION ?= 3.0.12
+.venv-librelane/bin/librelane:
+	$(PYTHON) -m venv .venv-librelane
+	.venv-librelane/bin/pip install -q librelane==$(LIBRELANE_VERSION)
+
+orfs: install
+	zicel orfs muller8
+
+librelane: install .venv-librelane/bin/librelane
+	zicel librelane muller8
+
 tau: install
 	zicel tau all
 
-test: install
+test: install .venv-librelane/bin/librelane
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:

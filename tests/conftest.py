@@ -64,6 +64,8 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_show.py": "layout pictures",
     "test_tau.py": "metastability tau: fit, bisection, stability",
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
+    "test_orfs.py": "muller8 through ORFS on platform/zicel_hv: pin access, DRT, kit DRC/LVS; planted faults",
+    "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",
     "test_release.py": "no release while reports/unmet.md lists a figure",
 }
 _STAGES = defaultdict(lambda: {"seconds": 0.0, "passed": 0, "failed": 0, "skipped": 0, "first_failure": ""})

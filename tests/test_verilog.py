@@ -92,3 +92,13 @@ def test_cell_logic(name):
         for o in cell.outputs:
             want = logic.evaluate(funcs[o], s)
             assert f" {o}={want}" in lines[k] + " ", (o, s, lines[k])
+
+
+def test_no_line_librelane_drops():
+    """LibreLane (3.0.12, common/toolbox.py create_blackbox_model) drops every line matching this
+    pattern, meant for cell instances, from the models it lints and synthesises with: a one-line
+    `if (...) x = ...;` would vanish and leave a dangling `else`."""
+    import re
+    dropped = re.compile(r"^\s+(\w+|(\\\S+?))\s*\(.*\).*;")
+    bad = [ln for ln in verilog.VERILOG.read_text().splitlines() if dropped.search(ln)]
+    assert bad == [], bad[:3]

@@ -49,9 +49,11 @@ module C2_ASYM_INV (
     wire reset_Q = !A;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -77,9 +79,11 @@ module C2_CMA_2XW (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -105,9 +109,11 @@ module C2_CMA_INV (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -133,9 +139,11 @@ module C2_CMA_STD (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -161,9 +169,11 @@ module C2_CMO_INV (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -189,9 +199,11 @@ module C2_CMO_STD (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -217,9 +229,11 @@ module C2_CSU_2XW (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -245,9 +259,11 @@ module C2_CSU_INV (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -273,9 +289,11 @@ module C2_CSU_STD (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -301,9 +319,11 @@ module C2_CVB_INV (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -329,9 +349,11 @@ module C2_CVB_STD (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -358,9 +380,11 @@ module C2_RSTN_INV (
     wire reset_Q = !RN | (!A & !B);
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -387,9 +411,11 @@ module C3_CSU_INV (
     wire reset_Q = !A & !B & !C;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;

@@ -169,6 +169,21 @@ def _block(a):
     return finish(block(a.name), "block")
 
 
+@command("orfs", "route blocks/NAME with OpenROAD-flow-scripts on platform/zicel_hv; pin access, DRT,"
+         " kit DRC/LVS of its final GDS", [(("name",), {"help": "a folder of blocks/ with a config.mk"})])
+def _orfs(a):
+    from .blocks.orfs import orfs
+    return finish(orfs(a.name), "orfs")
+
+
+@command("librelane", "route blocks/NAME with LibreLane (blocks/NAME/librelane.yaml); pin access, DRT,"
+         " kit DRC/LVS of its final GDS, LibreLane's own verdicts",
+         [(("name",), {"help": "a folder of blocks/ with a librelane.yaml"})])
+def _librelane(a):
+    from .blocks.librelane import librelane
+    return finish(librelane(a.name), "librelane")
+
+
 @command("study", "a design study behind a sizing choice (zicel/studies) -> its report",
          [(("name",), {"help": "sizing | cma2xw"})])
 def _study(a):

@@ -2,8 +2,8 @@
 
 The flow (blocks/NAME/flow.tcl) is plain OpenROAD Tcl in `openroad -no_init
 -exit`, not OpenROAD-flow-scripts: the library has its own SITE, tracks, tap
-cell and power rails, which ORFS would take from a copied platform folder
-(about 50 s of overhead per run on a block this small); a direct script is
+cell and power rails, which ORFS takes from platform/zicel_hv (`zicel orfs`,
+zicel/blocks/orfs.py; about 50 s of overhead per run on a block this small); a direct script is
 about 10 s and every number in it comes from zicel/template.py (written to
 params.tcl). Steps, all into build/block/NAME/:
 

@@ -1,0 +1,79 @@
+"""muller8 through LibreLane 3.0.12 (its Classic flow, --manual-pdk with the kit's ihp-sg13g2)
+with the zicel_hv cells (blocks/muller8/librelane.yaml): the same claims as through ORFS,
+and LibreLane's own verdicts read back. One flow run per session (~150 s on 2 cores)."""
+import re
+from pathlib import Path
+
+import pytest
+
+import flows
+from zicel.blocks import librelane, openroad, userflow
+from zicel.template import TEMPLATE
+
+
+@pytest.fixture(scope="session")
+def routed(generated):
+    return librelane.run_librelane(flows.NAME, say=lambda *_: None)
+
+
+def test_version(routed):
+    assert routed["version"] == librelane.VERSION
+
+
+def test_no_pin_access_errors(routed):
+    flows.no_pin_access_errors(routed)
+
+
+def test_detailed_routing_clean(routed):
+    flows.detailed_route_clean(routed)
+
+
+def test_netlist_kept_and_taps_within_spacing(routed):
+    flows.netlist_kept_and_taps(routed)
+
+
+def test_kit_drc_clean_on_final_gds(routed):
+    flows.kit_drc_clean(routed)
+
+
+def test_kit_lvs_match(routed):
+    flows.kit_lvs_match(routed)
+
+
+def test_planted_swap_fails_kit_lvs(routed, tmp_path):
+    flows.planted_swap_fails_kit_lvs(routed, tmp_path)
+
+
+def test_our_checks_clean(routed):
+    assert userflow.errors_of(routed) == []
+
+
+def test_librelane_lvs_klayout_drc_antenna(routed):
+    v = routed["librelane"]
+    assert v["lvs"].startswith("Passed"), v
+    assert v["klayout_drc"] == 0, v
+    assert v["antenna"].startswith("Passed"), v
+
+
+def test_magic_drc_findings_are_the_digibnd_rule_only(routed):
+    """LibreLane's Magic DRC (the kit's Magic tech) reports NW.e1 (N+ tie in NWell, 0.62 um in
+    ThickGateOx) at the outer NWell edge of each row-end TAP; the kit's KLayout deck, which has
+    the DigiBnd variant NW.e1.dig (0.24 um), passes the same GDS. Nothing else is reported."""
+    rpt = next(Path(routed["run"]).glob("*-magic-drc/reports/drc.magic.rpt")).read_text()
+    rules = {ln.strip() for ln in rpt.splitlines()
+             if ln.strip() and not ln.startswith(("-", " ", "[INFO]")) and ln.strip() != flows.NAME}
+    assert rules <= {"N-well overlap of HV N-tap < 124 (NW.e1)"}, rules
+    boxes = [tuple(float(v) for v in ln.replace("um", "").split()) for ln in rpt.splitlines() if re.match(r"^\s+[\d.]+um", ln)]
+    assert boxes and len(boxes) == routed["librelane"]["magic_drc"]
+    rows = openroad.read_def(Path(routed["def"]))["rows"]
+    left = min(x0 for _, x0, *_ in rows) - TEMPLATE.side_overhang            # outer NWell edge of the row ends
+    right = max(x0 + n * step for _, x0, _, n, step in rows) + TEMPLATE.side_overhang
+    for x0, y0, x1, y1 in boxes:      # each marker touches one of those two edges, outside the row
+        assert abs(x1 - left) < 0.011 or abs(x0 - right) < 0.011, (x0, y0, x1, y1, left, right)
+
+
+@pytest.mark.xfail(strict=True, reason="the kit's Magic tech has no DigiBnd rule (NW.e1.dig): "
+                   "row-end TAPs fail NW.e1 in Magic, pass in the kit's KLayout deck")
+def test_librelane_magic_drc_clean(routed):
+    assert routed["librelane"]["magic_drc"] == 0
+    assert routed["exit"] == 0

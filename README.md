@@ -7,7 +7,7 @@ on its own row template (11 Metal1 tracks, 4.62 um; site `zicel_hv_site`
 
 ```sh
 make library   # install zicel, draw every cell, kit DRC + LVS, pin / template decks, extraction, logic proofs, XOR, reports, and the committed views (LEF, Verilog, Liberty x3, OpenSTA)
-make test      # install zicel and run the sign-off tests (what .ci/run calls; ~25 min on 2 cores)
+make test      # install zicel (and LibreLane's venv) and run the sign-off tests (what .ci/run calls; ~32 min on 2 cores)
 ```
 
 Both need `PDK_ROOT` (holding `ihp-sg13g2`), `PYTHON_EXE` (a Python with
@@ -39,6 +39,8 @@ C-element (about 15 min on 6 cores).
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md` |
 | `zicel block muller8` | OpenROAD place and route of `blocks/muller8`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss, iverilog and ngspice runs -> `reports/block.md`, `reports/block.png` |
+| `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
+| `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
 | `zicel report` | `reports/signoff.md` and `reports/pex.md` from the per-cell results in `build/signoff/` |
 
 Errors name the cell, the rule or net and the file to open; bad input gets one
@@ -55,6 +57,47 @@ by file times; `.ci/run` builds in a fresh `build/`.
 `reports/unmet.md` is the one list of figures the library has set itself and
 not yet met; CI prints it last (`python3 -m zicel.unmet`), and no release (a
 version without `.dev`, a tag) is cut while it holds a row.
+
+## Use zicel in your block
+
+The cells are a structural library: a block is a netlist of zicel cells (Yosys, the
+synthesis of both flows below, cannot read the C-elements' statetable Liberty: "Can't
+resolve wire name IQ"; and INV / BUF are the only Boolean cells). First draw the cells
+(`make library`, or `zicel gen all`: their GDS, SPICE and CDL land in `build/`, or
+`$ZICEL_BUILD`). The LEF `lef/zicel_hv.lef` names the kit's layers and holds the site
+`zicel_hv_site`: every tool must read the kit's tech LEF
+(`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef`) first.
+
+OpenROAD-flow-scripts (`FLOW_HOME` = ORFS's `flow/`): the platform `platform/zicel_hv/`
+(config.mk, own tracks, TAP tapcell at 36 um, Metal1 + TopMetal1 power grid, FILL_4/2/1,
+the kit's KLayout tech and layer map, the kit's OpenRCX rules, ORFS's ihp-sg13g2 layer RC,
+all by path). A design config sets `PLATFORM = zicel_hv`, `PLATFORM_DIR` to that folder and
+`SYNTH_NETLIST_FILES` to the netlist (`blocks/muller8/config.mk`):
+
+```sh
+make -C $FLOW_HOME DESIGN_CONFIG=$PWD/blocks/muller8/config.mk WORK_HOME=$PWD/build/orfs NUM_CORES=2
+```
+
+The platform keeps a self-timed netlist as drawn (no buffer removal, no port buffers, no
+timing-driven placement). ORFS's own `make drc` / `make lvs` are not set up: sign off with
+the kit's `run_drc.py` / `run_lvs.py`, as `zicel orfs BLOCK` does (about 95 s for muller8 on
+2 cores: 57 s flow, 25 s DRC, 9 s LVS).
+
+LibreLane 3.0.12 (`make librelane` puts it in `.venv-librelane`; 3.0.13 and newer stop at
+their first timing step on these machines): the block's YAML replaces the kit's
+sg13g2_stdcell by the zicel cells (`blocks/muller8/librelane.yaml`: LEF, Liberty at three
+corners, Verilog, GDS, SPICE, CDL, site, tracks, TAP, fillers, ties, power pins VDD / VSS):
+
+```sh
+librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 -j 2 blocks/muller8/librelane.yaml
+```
+
+It writes `blocks/muller8/runs/` (ignored by git); `zicel librelane BLOCK` runs it into
+`build/` instead and signs the result off as for ORFS (about 150 s). LibreLane's own
+checks pass (Netgen LVS, KLayout DRC 0, antenna) but for its Magic DRC: the kit's Magic
+tech has no DigiBnd rules, so it reports NW.e1 (0.62 um) at the outer NWell edge of each
+row-end TAP, where the kit's KLayout deck applies NW.e1.dig (0.24 um) and passes; the flow
+therefore exits 2 after writing every final view.
 
 ## Cells
 
@@ -102,7 +145,8 @@ a stage uses earlier stages only; no module imports a later one.
    bench, timing,  scenario, bench,    openroad,      `zicel study NAME`)
    leakage, pincap, search, fit,       signoff, sta,
    writer, checks, measure, report     sim, report,
-   sta, accuracy,                      flow
+   sta, accuracy,                      flow; userflow,
+                                       orfs, librelane
    report, compare ─► lib/*.lib
 ```
 
@@ -154,9 +198,10 @@ helpers the planted-fault tests share.
   than CharLib itself: CharLib needs one netlist per cell and its own runner,
   while every figure here comes from the Magic R+C netlists in one pool of
   one-thread ngspice runs (about 2 min per corner on 2 cores).
-- The block flow is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`), not
-  OpenROAD-flow-scripts: the library brings its own SITE, tracks, tap cell and
-  rails, which ORFS would take from a copied platform at ~50 s overhead per run.
+- `zicel block` is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`, ~10 s), with
+  STA and simulation; users' flows (ORFS on `platform/zicel_hv`, LibreLane) are
+  checked by `zicel orfs` / `zicel librelane` (`zicel/blocks/orfs.py`, `librelane.py`,
+  the shared sign-off in `userflow.py`).
 
 ## Reports (each regenerated by the command named in its header)
 
