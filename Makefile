@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export ZICEL_JOBS := $(JOBS)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install library views block tau studies test clean
+.PHONY: install library views block orfs librelane tau studies test clean
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -47,6 +47,18 @@ views: install
 block: install
 	zicel block muller8
 
+# the users' own flows: ORFS on platform/zicel_hv, LibreLane (its own venv, LIBRELANE_VERSION)
+LIBRELANE_VERSION ?= 3.0.12
+.venv-librelane/bin/librelane:
+	$(PYTHON) -m venv .venv-librelane
+	.venv-librelane/bin/pip install -q librelane==$(LIBRELANE_VERSION)
+
+orfs: install
+	zicel orfs muller8
+
+librelane: install .venv-librelane/bin/librelane
+	zicel librelane muller8
+
 tau: install
 	zicel tau all
 
@@ -58,8 +70,8 @@ studies: install
 	zicel study datapath
 	zicel study drives
 
-test: install
+test: install .venv-librelane/bin/librelane
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf build $(VENV)
+	rm -rf build $(VENV) .venv-librelane

@@ -65,9 +65,11 @@ module C2_ASYM_INV (
     wire reset_Q = !A;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -93,9 +95,11 @@ module C2_CMA_2XW (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -121,9 +125,11 @@ module C2_CMA_INV (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -149,9 +155,11 @@ module C2_CMA_STD (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -177,9 +185,11 @@ module C2_CMO_INV (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -205,9 +215,11 @@ module C2_CMO_STD (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -233,9 +245,11 @@ module C2_CSU_2XW (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -261,9 +275,11 @@ module C2_CSU_INV (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -289,9 +305,11 @@ module C2_CSU_STD (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -317,9 +335,11 @@ module C2_CVB_INV (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -345,9 +365,11 @@ module C2_CVB_STD (
     wire reset_Q = !A & !B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -374,9 +396,11 @@ module C2_RSTN_INV (
     wire reset_Q = !RN | (!A & !B);
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -403,9 +427,11 @@ module C3_CSU_INV (
     wire reset_Q = !A & !B & !C;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
