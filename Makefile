@@ -25,10 +25,7 @@ library: install
 	zicel pins all
 	zicel tdeck all
 	zicel pex all
-	zicel hold all --corner tt --extracted
-	zicel hold all --corner ss --extracted
-	zicel hold all --corner tt
-	zicel hold all --corner ss
+	for c in tt ss ff; do zicel hold all --corner $$c --extracted && zicel hold all --corner $$c || exit 1; done
 	zicel xor all
 	zicel show all
 	zicel faults all
@@ -39,9 +36,7 @@ library: install
 views: install
 	zicel lef
 	zicel verilog
-	zicel lib --corner tt
-	zicel lib --corner ss
-	zicel lib --corner ff
+	for c in tt ss ff tt_m40 tt_125 fs sf; do zicel lib --corner $$c || exit 1; done
 	zicel sta
 
 block: install

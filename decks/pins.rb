@@ -4,6 +4,8 @@
 #
 #   klayout -b -r decks/pins.rb -rd input=GDS -rd topcell=CELL \
 #           -rd template=build/template.json -rd out=RESULT.json
+#   or, for several top cells of one GDS in one run (planted-fault sweeps):
+#           -rd topcell=CELL1,CELL2,... -rd out=FOLDER  (FOLDER/CELLn.json each)
 #
 # Every number comes from the template JSON (`zicel template json`):
 #   Metal1 tracks  y = m1_offset + k * m1_pitch
@@ -43,8 +45,9 @@ fail_input("no such GDS #{$input}") unless File.exist?($input)
 t = JSON.parse(File.read($template))
 layout = RBA::Layout.new
 layout.read($input)
-top = layout.cell($topcell)
-fail_input("no top cell #{$topcell} in #{$input}") unless top
+tops = $topcell.to_s.split(",")
+tops.each { |n| fail_input("no top cell #{n} in #{$input}") unless layout.cell(n) }
+outs = tops.size == 1 ? [$out] : tops.map { |n| File.join($out, "#{n}.json") }
 dbu = layout.dbu
 um = lambda { |v| (v.to_f / dbu).round }
 
@@ -62,144 +65,150 @@ def layer_region(layout, top, l, d)
   li ? RBA::Region.new(top.begin_shapes_rec(li)).merged : RBA::Region.new
 end
 
-m1 = layer_region(layout, top, 8, 0)
-# pin shapes as drawn (not merged): a pin is the 8/2 polygon(s) under its
-# label, so a neighbour's pin that merely touches or overlaps it lends it no sites
-m1pin = RBA::Region.new
-(li_pin = layout.find_layer(8, 2)) && (m1pin = RBA::Region.new(top.begin_shapes_rec(li_pin)))
-m1pin.merged_semantics = false
-bnd = layer_region(layout, top, 189, 4)
-cell_box = bnd.is_empty? ? top.bbox : bnd.bbox
+check = lambda do |topname, out|
+  top = layout.cell(topname)
+  m1 = layer_region(layout, top, 8, 0)
+  # pin shapes as drawn (not merged): a pin is the 8/2 polygon(s) under its
+  # label, so a neighbour's pin that merely touches or overlaps it lends it no sites
+  m1pin = RBA::Region.new
+  (li_pin = layout.find_layer(8, 2)) && (m1pin = RBA::Region.new(top.begin_shapes_rec(li_pin)))
+  m1pin.merged_semantics = false
+  bnd = layer_region(layout, top, 189, 4)
+  cell_box = bnd.is_empty? ? top.bbox : bnd.bbox
 
-# labels (flattened: works on a cell and on a routed block)
-labels = []
-li_txt = layout.find_layer(8, 25)
-if li_txt
-  it = top.begin_shapes_rec(li_txt)
-  until it.at_end?
-    s = it.shape
-    if s.is_text?
-      tx = s.text.transformed(it.trans)
-      labels << { "text" => tx.string, "x" => tx.x, "y" => tx.y }
+  # labels (flattened: works on a cell and on a routed block)
+  labels = []
+  li_txt = layout.find_layer(8, 25)
+  if li_txt
+    it = top.begin_shapes_rec(li_txt)
+    until it.at_end?
+      s = it.shape
+      if s.is_text?
+        tx = s.text.transformed(it.trans)
+        labels << { "text" => tx.string, "x" => tx.x, "y" => tx.y }
+      end
+      it.next
     end
-    it.next
   end
-end
-labels.sort_by! { |l| [l["text"], l["x"], l["y"]] }
+  labels.sort_by! { |l| [l["text"], l["x"], l["y"]] }
 
-# rail keep-out bands: rails centred on every multiple of the row height
-# that the cell spans (a cell: VSS at 0, VDD at height; a block: every row)
-bands = RBA::Region.new
-x1 = cell_box.left - um.call(1); x2 = cell_box.right + um.call(1)
-k0 = (cell_box.bottom.to_f / height).floor
-k1 = (cell_box.top.to_f / height).ceil
-(k0..k1).each do |k|
-  yr = k * height
-  bands.insert(RBA::Box.new(x1, yr + rail_half, x2, yr + rail_half + keepout))
-  bands.insert(RBA::Box.new(x1, yr - rail_half - keepout, x2, yr - rail_half))
-end
-bands.merge
+  # rail keep-out bands: rails centred on every multiple of the row height
+  # that the cell spans (a cell: VSS at 0, VDD at height; a block: every row)
+  bands = RBA::Region.new
+  x1 = cell_box.left - um.call(1); x2 = cell_box.right + um.call(1)
+  k0 = (cell_box.bottom.to_f / height).floor
+  k1 = (cell_box.top.to_f / height).ceil
+  (k0..k1).each do |k|
+    yr = k * height
+    bands.insert(RBA::Box.new(x1, yr + rail_half, x2, yr + rail_half + keepout))
+    bands.insert(RBA::Box.new(x1, yr - rail_half - keepout, x2, yr - rail_half))
+  end
+  bands.merge
 
-f = lambda { |v| (v * dbu).round(4) }
-box_um = lambda { |b| [f.call(b.left), f.call(b.bottom), f.call(b.right), f.call(b.top)] }
+  f = lambda { |v| (v * dbu).round(4) }
+  box_um = lambda { |b| [f.call(b.left), f.call(b.bottom), f.call(b.right), f.call(b.top)] }
 
-# enclosure boxes: (wire along x) and (wire along y)
-hx = via / 2 + enc_along; hy = via / 2 + enc_across
-orients = { "h" => [hx, hy], "v" => [hy, hx] }
-hv = via / 2
+  # enclosure boxes: (wire along x) and (wire along y)
+  hx = via / 2 + enc_along; hy = via / 2 + enc_across
+  orients = { "h" => [hx, hy], "v" => [hy, hx] }
+  hv = via / 2
 
-pins = []
-errors = []
-labels.each do |lab|
-  next if SUPPLY.include?(lab["text"])
-  name = lab["text"]
-  pt = RBA::Point.new(lab["x"], lab["y"])
-  probe = RBA::Region.new(RBA::Box.new(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
-  entry = { "pin" => name, "label" => [f.call(pt.x), f.call(pt.y)], "sites" => [], "count" => 0, "errors" => [] }
-  add_err = lambda do |rule, msg, where|
-    e = { "rule" => rule, "pin" => name, "message" => msg, "where" => where }
-    entry["errors"] << e
-    errors << e
-  end
-  shape = m1pin.interacting(probe)
-  shape.merged_semantics = true
-  shape = shape.merged
-  if shape.is_empty?
-    add_err.call("PIN.c", "label #{name} at (#{f.call(pt.x)}, #{f.call(pt.y)}) is not on a Metal1.pin (8/2) shape",
-                 [f.call(pt.x), f.call(pt.y)])
-    pins << entry
-    next
-  end
-  entry["pin_shapes"] = shape.each.map { |p| box_um.call(p.bbox) }
-  uncovered = shape - m1
-  unless uncovered.is_empty?
-    add_err.call("PIN.d", "Metal1.pin of #{name} not covered by Metal1 drawing at #{box_um.call(uncovered.bbox)}",
-                 box_um.call(uncovered.bbox))
-  end
-  pin_m1 = shape & m1
-  # PIN.b: the Metal1 drawing that carries the pin, against the keep-out bands
-  wire = m1.interacting(shape)
-  hit = wire & bands
-  unless hit.is_empty?
-    add_err.call("PIN.b", "Metal1 of #{name} enters a rail keep-out band at #{box_um.call(hit.bbox)}" \
-                 " (rail edge .. +#{t['rail_keepout']} um)", box_um.call(hit.bbox))
-  end
-  # PIN.a: on-grid Via1 sites
-  bb = pin_m1.bbox
-  unless pin_m1.is_empty?
-    kx0 = ((bb.left - m2_off).to_f / m2_pitch).ceil; kx1 = ((bb.right - m2_off).to_f / m2_pitch).floor
-    ky0 = ((bb.bottom - m1_off).to_f / m1_pitch).ceil; ky1 = ((bb.top - m1_off).to_f / m1_pitch).floor
-    (ky0..ky1).each do |ky|
-      y = m1_off + ky * m1_pitch
-      (kx0..kx1).each do |kx|
-        x = m2_off + kx * m2_pitch
-        vbox = RBA::Box.new(x - hv, y - hv, x + hv, y + hv)
-        next unless cell_box.contains?(vbox.p1) && cell_box.contains?(vbox.p2)
-        ok = orients.select do |_, (ax, ay)|
-          (RBA::Region.new(RBA::Box.new(x - ax, y - ay, x + ax, y + ay)) - pin_m1).is_empty?
-        end.keys
-        next if ok.empty?
-        entry["sites"] << { "x" => f.call(x), "y" => f.call(y), "m2_track" => kx, "m1_track" => ky, "enc" => ok }
+  pins = []
+  errors = []
+  labels.each do |lab|
+    next if SUPPLY.include?(lab["text"])
+    name = lab["text"]
+    pt = RBA::Point.new(lab["x"], lab["y"])
+    probe = RBA::Region.new(RBA::Box.new(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+    entry = { "pin" => name, "label" => [f.call(pt.x), f.call(pt.y)], "sites" => [], "count" => 0, "errors" => [] }
+    add_err = lambda do |rule, msg, where|
+      e = { "rule" => rule, "pin" => name, "message" => msg, "where" => where }
+      entry["errors"] << e
+      errors << e
+    end
+    shape = m1pin.interacting(probe)
+    shape.merged_semantics = true
+    shape = shape.merged
+    if shape.is_empty?
+      add_err.call("PIN.c", "label #{name} at (#{f.call(pt.x)}, #{f.call(pt.y)}) is not on a Metal1.pin (8/2) shape",
+                   [f.call(pt.x), f.call(pt.y)])
+      pins << entry
+      next
+    end
+    entry["pin_shapes"] = shape.each.map { |p| box_um.call(p.bbox) }
+    uncovered = shape - m1
+    unless uncovered.is_empty?
+      add_err.call("PIN.d", "Metal1.pin of #{name} not covered by Metal1 drawing at #{box_um.call(uncovered.bbox)}",
+                   box_um.call(uncovered.bbox))
+    end
+    pin_m1 = shape & m1
+    # PIN.b: the Metal1 drawing that carries the pin, against the keep-out bands
+    wire = m1.interacting(shape)
+    hit = wire & bands
+    unless hit.is_empty?
+      add_err.call("PIN.b", "Metal1 of #{name} enters a rail keep-out band at #{box_um.call(hit.bbox)}" \
+                   " (rail edge .. +#{t['rail_keepout']} um)", box_um.call(hit.bbox))
+    end
+    # PIN.a: on-grid Via1 sites
+    bb = pin_m1.bbox
+    unless pin_m1.is_empty?
+      kx0 = ((bb.left - m2_off).to_f / m2_pitch).ceil; kx1 = ((bb.right - m2_off).to_f / m2_pitch).floor
+      ky0 = ((bb.bottom - m1_off).to_f / m1_pitch).ceil; ky1 = ((bb.top - m1_off).to_f / m1_pitch).floor
+      (ky0..ky1).each do |ky|
+        y = m1_off + ky * m1_pitch
+        (kx0..kx1).each do |kx|
+          x = m2_off + kx * m2_pitch
+          vbox = RBA::Box.new(x - hv, y - hv, x + hv, y + hv)
+          next unless cell_box.contains?(vbox.p1) && cell_box.contains?(vbox.p2)
+          ok = orients.select do |_, (ax, ay)|
+            (RBA::Region.new(RBA::Box.new(x - ax, y - ay, x + ax, y + ay)) - pin_m1).is_empty?
+          end.keys
+          next if ok.empty?
+          entry["sites"] << { "x" => f.call(x), "y" => f.call(y), "m2_track" => kx, "m1_track" => ky, "enc" => ok }
+        end
       end
     end
+    entry["count"] = entry["sites"].size
+    if entry["count"] < MIN_SITES
+      add_err.call("PIN.a", "#{name} has #{entry['count']} on-grid Via1 site(s), needs #{MIN_SITES}" \
+                   " (Metal2 x = #{t['m2_offset']} + k*#{t['m2_pitch']}, Metal1 y = #{t['m1_offset']} + k*#{t['m1_pitch']})",
+                   box_um.call(bb.empty? ? RBA::Box.new(pt, pt) : bb))
+    end
+    pins << entry
   end
-  entry["count"] = entry["sites"].size
-  if entry["count"] < MIN_SITES
-    add_err.call("PIN.a", "#{name} has #{entry['count']} on-grid Via1 site(s), needs #{MIN_SITES}" \
-                 " (Metal2 x = #{t['m2_offset']} + k*#{t['m2_pitch']}, Metal1 y = #{t['m1_offset']} + k*#{t['m1_pitch']})",
-                 box_um.call(bb.empty? ? RBA::Box.new(pt, pt) : bb))
+
+  result = {
+    "input" => $input, "topcell" => topname, "cell_box" => box_um.call(cell_box),
+    "min_sites" => MIN_SITES, "signal_pins" => pins.size,
+    "pins" => pins, "errors" => errors, "pass" => errors.empty?
+  }
+
+  # marker database beside the JSON
+  rdb = RBA::ReportDatabase.new("zicel pins")
+  rdb.top_cell_name = topname
+  rdb.generator = "decks/pins.rb"
+  rcell = rdb.create_cell(topname)
+  cats = {}
+  errors.each do |e|
+    cat = (cats[e["rule"]] ||= rdb.create_category(e["rule"]))
+    w = e["where"]
+    item = rdb.create_item(rcell.rdb_id, cat.rdb_id)
+    if w.size == 4
+      item.add_value(RBA::DBox.new(w[0], w[1], w[2], w[3]))
+    else
+      item.add_value(RBA::DBox.new(w[0] - 0.05, w[1] - 0.05, w[0] + 0.05, w[1] + 0.05))
+    end
+    item.add_value("#{e['pin']}: #{e['message']}")
   end
-  pins << entry
+  lyrdb = out.sub(/\.json\z/, "") + ".lyrdb"
+  rdb.save(lyrdb)
+  result["lyrdb"] = lyrdb
+
+  tmp = out + ".tmp"
+  File.write(tmp, JSON.pretty_generate(result))
+  File.rename(tmp, out)
+  errors.empty?
 end
 
-result = {
-  "input" => $input, "topcell" => $topcell, "cell_box" => box_um.call(cell_box),
-  "min_sites" => MIN_SITES, "signal_pins" => pins.size,
-  "pins" => pins, "errors" => errors, "pass" => errors.empty?
-}
-
-# marker database beside the JSON
-rdb = RBA::ReportDatabase.new("zicel pins")
-rdb.top_cell_name = $topcell
-rdb.generator = "decks/pins.rb"
-rcell = rdb.create_cell($topcell)
-cats = {}
-errors.each do |e|
-  cat = (cats[e["rule"]] ||= rdb.create_category(e["rule"]))
-  w = e["where"]
-  item = rdb.create_item(rcell.rdb_id, cat.rdb_id)
-  if w.size == 4
-    item.add_value(RBA::DBox.new(w[0], w[1], w[2], w[3]))
-  else
-    item.add_value(RBA::DBox.new(w[0] - 0.05, w[1] - 0.05, w[0] + 0.05, w[1] + 0.05))
-  end
-  item.add_value("#{e['pin']}: #{e['message']}")
-end
-lyrdb = $out.sub(/\.json\z/, "") + ".lyrdb"
-rdb.save(lyrdb)
-result["lyrdb"] = lyrdb
-
-tmp = $out + ".tmp"
-File.write(tmp, JSON.pretty_generate(result))
-File.rename(tmp, $out)
-exit(errors.empty? ? 0 : 1)
+passed = tops.zip(outs).map { |n, o| check.call(n, o) }
+exit(passed.all? ? 0 : 1)

@@ -67,7 +67,7 @@ def test_x_shift_caught_exactly_when_fewer_than_two_sites(sweep):
     assert xs
     caught = 0
     for r in xs:
-        n = own.via1_sites(Path(r["gds"]), r["cell"], r["pin"])
+        n = own.via1_sites(Path(r["gds"]), r["top"], r["pin"])
         assert n == r["sites"], r
         assert ("PIN.a" in r["rules"]) == (n < 2), (r, n)
         caught += n < 2

@@ -6,13 +6,13 @@ must fail them."""
 import klayout.db as db
 import pytest
 
-from zicel import cells, kit, logic, netlist, tools
+from zicel import cells, corners, kit, logic, netlist, tools
 from zicel.verify import dctest, extract, faults, lvs, proof
 
 LOGIC_CELLS = [c.name for c in proof.logic_cells()]
 STATE_CELLS = [n for n in LOGIC_CELLS if logic.is_state_holding(cells.get(n))]
 DC_CELLS = [n for n in cells.names() if n not in LOGIC_CELLS]
-CORNERS = ["tt", "ss"]
+CORNERS = list(corners.SIGNOFF)
 
 
 @pytest.fixture(scope="session")

@@ -135,11 +135,12 @@ def test_lib_content(regenerated):
             q = pins["Q"]
             if 'function : "IQ"' not in q or 'internal_node : "IQ"' not in q:
                 problems.append(f"{name}: Q lacks function / internal_node IQ")
-            senses = re.findall(r'related_pin : "(\w+)";\n\s*timing_sense : (\w+);', q)
-            if {r for r, _ in senses} != set(cell.inputs) or {s for _, s in senses} != {"positive_unate"}:
-                problems.append(f"{name}: arcs {senses}, want positive_unate from every input")
-    symmetric = [n for n in blocks if n.startswith("C2_") and n not in ("C2_ASYM_INV", "C2_RSTN_INV")]
-    assert len(symmetric) == 10, symmetric
+            senses = set(re.findall(r'related_pin : "(\w+)";\n\s*timing_sense : (\w+);', q))
+            want = {(p, lg.sense(p, "Q")) for p in {a.pin for a in lg.arcs() if a.out == "Q"}}
+            if senses != want:
+                problems.append(f"{name}: arcs {sorted(senses)}, the logic says {sorted(want)}")
+    symmetric = [n for n in blocks if n.startswith("C2_") and cells.get(n).logic.get("Q") == {"set": "A & B", "reset": "!A & !B"}]
+    assert len(symmetric) >= 18, symmetric
     for name in symmetric:
         rows = re.search(r'table : "(.*?)";', blocks[name], re.S).group(1)
         rows = [r.strip(" \\\n") for r in rows.split(",")]

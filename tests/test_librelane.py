@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 import flows
+from zicel import unmet
 from zicel.blocks import librelane, openroad, userflow
 from zicel.template import TEMPLATE
 
@@ -72,8 +73,9 @@ def test_magic_drc_findings_are_the_digibnd_rule_only(routed):
         assert abs(x1 - left) < 0.011 or abs(x0 - right) < 0.011, (x0, y0, x1, y1, left, right)
 
 
-@pytest.mark.xfail(strict=True, reason="the kit's Magic tech has no DigiBnd rule (NW.e1.dig): "
-                   "row-end TAPs fail NW.e1 in Magic, pass in the kit's KLayout deck")
-def test_librelane_magic_drc_clean(routed):
-    assert routed["librelane"]["magic_drc"] == 0
-    assert routed["exit"] == 0
+def test_librelane_magic_drc_as_listed_unmet(routed):
+    """Clean, or exactly the count reports/unmet.md lists (a figure not yet met, never a skip)."""
+    row = [r for r in unmet.rows() if r["figure"] == "LibreLane's Magic DRC of muller8"]
+    listed = int(re.match(r"\d+", row[0]["measured now"]).group(0)) if row else 0
+    assert routed["librelane"]["magic_drc"] == listed
+    assert (routed["exit"] == 0) == (listed == 0)

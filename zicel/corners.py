@@ -36,7 +36,12 @@ CORNERS = {c.name: c for c in (
     Corner("tt", "mos_tt", 3.3, 25.0),
     Corner("ss", "mos_ss", 3.0, 125.0),
     Corner("ff", "mos_ff", 3.6, -40.0),
+    Corner("tt_m40", "mos_tt", 3.3, -40.0),
+    Corner("tt_125", "mos_tt", 3.3, 125.0),
+    Corner("fs", "mos_fs", 3.3, 25.0),
+    Corner("sf", "mos_sf", 3.3, 25.0),
 )}
+SIGNOFF = ("tt", "ss", "ff")     # the corners of the logic proof, tau and the blocks' simulations
 # every process section of cornerMOShv.lib, for the studies that sweep them all
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 KIT = {c.name: c for c in (

@@ -35,7 +35,7 @@ def internal_nets(path: Path, name: str) -> list[str]:
 # clamped to the rails (a floating stack node's -0.3 V undershoot forward-biases its
 # junctions); only the nodes the walk left at a rail (those hold the state).
 NODESETS = ("walk", "clamped", "rails")
-DC_TIMEOUT = 300          # s: a DC solve still iterating by then has found no operating point
+DC_TIMEOUT = 60           # s: a DC solve still iterating by then (they take 0.1-10 s) has found no operating point
 
 
 @register("leakage")

@@ -25,7 +25,7 @@ PAPER_TABLE_I = {  # 65 nm, Moreira et al., Table I: (tau ps, g_tv as printed)
 }
 MODS = ("STD", "INV", "2XW")
 PAPER_TOPOS = ("C2_CMA", "C2_CSU", "C2_CVB", "C2_CMO")
-CORNERS_REPORT = ("tt", "ss")
+CORNERS_REPORT = corners.SIGNOFF
 REPORT_CMD = "zicel tau all"
 
 

@@ -186,11 +186,12 @@ def cut_one(job) -> dict:
 def cut_sweep(cell_list: list[Cell], say=print) -> list[dict]:
     targets = [c for c in cell_list if logic.is_state_holding(c)]
     if not targets:
-        raise ZicelError("no state-holding cell among those given; the cut sweep is for C-elements")
+        say("faults: no state-holding cell among those given: no cuts")
+        return []
     model = proof.model_file(targets)
 
     def intact(c):   # devices the kit LVS extracts from the uncut cell: the cut runs must see as many
-        r = lvs_of(lvs.tapped_layout(c), c, folder("cuts", f"{c.name}__intact"))
+        r = lvs.result(c) or lvs_of(lvs.tapped_layout(c), c, folder("cuts", f"{c.name}__intact"))
         if not r["match"]:
             raise ZicelError(f"{c.name}: the intact cell fails kit LVS ({r['why']}); fix it before the sweep")
         return r["extracted"]
@@ -208,43 +209,54 @@ def cut_sweep(cell_list: list[Cell], say=print) -> list[dict]:
 
 
 # --- pin shifts ------------------------------------------------------------------------
-def shifted(src: Path, dst: Path, cell: str, pin: str, dx: float, dy: float) -> Path:
-    """Copy SRC to DST with PIN's Metal1 (8/0) and Metal1.pin (8/2) shapes under its
-    label, and the label, moved by (DX, DY) um."""
-    ly = db.Layout()
-    ly.read(str(src))
-    top = ly.cell(cell)
-    d = db.Trans(round(dx / ly.dbu), round(dy / ly.dbu))
-    txt = [s for s in top.shapes(ly.layer(8, 25)).each() if s.is_text() and s.text.string == pin]
+def shifted(layout: db.Layout, cell: str, pin: str, dx: float, dy: float, name: str) -> None:
+    """A copy of CELL in LAYOUT, new top cell NAME, with PIN's Metal1 (8/0) and Metal1.pin
+    (8/2) shapes under its label, and the label, moved by (DX, DY) um."""
+    top = layout.create_cell(name)
+    top.copy_tree(layout.cell(cell))
+    d = db.Trans(round(dx / layout.dbu), round(dy / layout.dbu))
+    txt = [s for s in top.shapes(layout.layer(8, 25)).each() if s.is_text() and s.text.string == pin]
     if len(txt) != 1:
         raise ZicelError(f"{cell}: {len(txt)} labels {pin}, want one")
     t = txt[0].text
     probe = db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))
     for layer in ((8, 0), (8, 2)):
-        for s in [s for s in top.shapes(ly.layer(*layer)).each()
+        for s in [s for s in top.shapes(layout.layer(*layer)).each()
                   if not s.is_text() and not db.Region(s.polygon).interacting(probe).is_empty()]:
             s.transform(d)
     txt[0].transform(d)
-    ly.write(str(dst))
-    return dst
 
 
-def pin_one(job) -> dict:
-    cell, pin, shift = job
-    dx, dy = PIN_SHIFTS[shift]
-    d = folder("pins", cell)
-    gds = shifted(tools.BUILD / "gds" / f"{cell}.gds", d / f"{pin}_{shift}.gds", cell, pin, dx, dy)
-    res = pins.check_gds(gds, cell, out=d / f"{pin}_{shift}.json")
-    p = next((q for q in res["pins"] if q["pin"] == pin), {"count": 0})
-    return {"cell": cell, "pin": pin, "shift": shift, "gds": str(gds), "sites": p["count"],
-            "rules": sorted({e["rule"] for e in res["errors"] if e["pin"] == pin}),
-            "other_rules": sorted({f"{e['pin']} {e['rule']}" for e in res["errors"] if e["pin"] != pin})}
+def variant(cell: str, pin: str, shift: str) -> str:
+    return f"{cell}__{pin}__{shift.replace('+', 'p').replace('-', 'm')}"
+
+
+def pin_cell(cell: Cell) -> list[dict]:
+    """Every signal pin of CELL shifted every PIN_SHIFTS way, as top cells of one GDS
+    (build/faults/pins/CELL.gds), judged by the pin deck in one run."""
+    layout = db.Layout()
+    layout.read(str(tools.BUILD / "gds" / f"{cell.name}.gds"))
+    jobs = [(p, s) for p in cell.pins for s in PIN_SHIFTS]
+    for p, s in jobs:
+        shifted(layout, cell.name, p, *PIN_SHIFTS[s], variant(cell.name, p, s))
+    gds = folder("pins") / f"{cell.name}.gds"
+    layout.write(str(gds))
+    res = pins.check_many(gds, [variant(cell.name, p, s) for p, s in jobs], folder("pins", cell.name))
+    out = []
+    for p, s in jobs:
+        r = res[variant(cell.name, p, s)]
+        q = next((x for x in r["pins"] if x["pin"] == p), {"count": 0})
+        out.append({"cell": cell.name, "pin": p, "shift": s, "gds": str(gds), "top": variant(cell.name, p, s),
+                    "sites": q["count"], "rules": sorted({e["rule"] for e in r["errors"] if e["pin"] == p}),
+                    "other_rules": sorted({f"{e['pin']} {e['rule']}" for e in r["errors"] if e["pin"] != p})})
+    return out
 
 
 def pin_sweep(cell_list: list[Cell], say=print) -> list[dict]:
-    jobs = [(c.name, p, s) for c in cell_list for p in c.pins for s in PIN_SHIFTS]
-    say(f"faults: {len(jobs)} pin shifts over {len({j[:2] for j in jobs})} pins")
-    return tools.parallel(pin_one, jobs, label="faults: pin shifts", say=say)
+    with_pins = [c for c in cell_list if c.pins]
+    say(f"faults: {sum(len(c.pins) for c in with_pins) * len(PIN_SHIFTS)} pin shifts over"
+        f" {sum(len(c.pins) for c in with_pins)} pins")
+    return [r for rs in tools.parallel(pin_cell, with_pins, label="faults: pin shifts", say=say) for r in rs]
 
 
 # --- driver and report ---------------------------------------------------------------------
@@ -261,7 +273,7 @@ def faults(cell_list: list[Cell], say=print) -> list[str]:
     errors = [f"{r['cell']}: cut {r['net']} changed the circuit and no check caught it"
               f" (LVS: {r['lvs']['why']}; netgen: {r['netgen']['why']}; proof: {r['proof']['why']})"
               for r in cuts if r["verdict"] == "MISSED"]
-    errors += [f"{r['cell']}: pin {r['pin']} shifted {r['shift']} passed the pin deck; open {r['gds']}"
+    errors += [f"{r['cell']}: pin {r['pin']} shifted {r['shift']} passed the pin deck; open {r['gds']} ({r['top']})"
                for r in shifts if r["shift"].startswith("y") and "PIN.a" not in r["rules"]]
     missed = sum(r["verdict"] == "MISSED" for r in cuts)
     say(f"faults: {len(cuts) - missed}/{len(cuts)} cuts caught or unchanged, {len(shifts)} pin shifts judged")

@@ -10,6 +10,7 @@ import klayout.db as db
 from .. import kit, netlist, tools
 from ..cells import Cell, get
 from ..errors import ZicelError
+from ..layout import draw
 from ..layout.place import UM, Placer
 
 
@@ -60,7 +61,21 @@ def lvs_cell(cell: Cell) -> dict:
         r = kit.run_lvs(gds, cdl, cell.name, run_dir)
     except ZicelError as e:
         return {"cell": cell.name, "match": False, "why": str(e)}
-    return {"cell": cell.name, "match": r["match"], "why": r["why"], "log": r["log"], "extracted": r["extracted"]}
+    return {"cell": cell.name, "match": r["match"], "why": r["why"], "log": r["log"], "extracted": r["extracted"],
+            "key": key(cell)}
+
+
+def key(cell: Cell) -> str:
+    """Content key of a cell's kit LVS: its drawing (and TAP's, the LVS host's), its CDL, the kit deck."""
+    parts = [draw.key(c) for c in (cell, get("TAP"), get(LVS_HOST) if not cell.devices else cell)]
+    return tools.digest(*parts, lvs_schematic(cell), kit.root() / kit.LVS_DIR)
+
+
+def result(cell: Cell) -> dict | None:
+    """The stored kit LVS result of CELL (build/signoff/lvs), if it was made from what key() hashes now."""
+    p = tools.BUILD / "signoff" / "lvs" / f"{cell.name}.json"
+    r = json.loads(p.read_text()) if p.exists() else None
+    return r if r and r.get("key") == key(cell) else None
 
 
 def lvs(cells: list[Cell], say=print) -> list[str]:

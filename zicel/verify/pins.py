@@ -47,6 +47,26 @@ def check_gds(gds, topcell: str, out=None, template=None) -> dict:
     return res
 
 
+def check_many(gds: Path, topcells: list[str], folder: Path) -> dict[str, dict]:
+    """The pin deck on several top cells of one GDS in one run -> {top cell: result}
+    (FOLDER/TOP.json each). Raises ZicelError if the deck could not run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for t in topcells:
+        (folder / f"{t}.json").unlink(missing_ok=True)
+    log = folder / "pins.log"
+    rc = kit.run([tools.tool("klayout"), "-b", "-r", str(DECK), "-rd", f"input={gds}", "-rd",
+                  f"topcell={','.join(topcells)}", "-rd", f"template={template_json()}", "-rd", f"out={folder}"], log)
+    missing = [t for t in topcells if not (folder / f"{t}.json").exists()]
+    if rc not in (0, 1) or missing:
+        raise ZicelError(f"{gds.name}: pin deck failed to run (exit {rc}, no result for {len(missing)} cells); see {log}")
+    out = {t: json.loads((folder / f"{t}.json").read_text()) for t in topcells}
+    if (rc == 0) != all(r["pass"] for r in out.values()):
+        raise ZicelError(f"{gds.name}: pin deck exit {rc} disagrees with its results; see {log}")
+    for t, r in out.items():
+        r.update(json=str(folder / f"{t}.json"), log=str(log), gds=str(gds))
+    return out
+
+
 def check_cell(cell: Cell, gds: Path | None = None, out: Path | None = None) -> dict:
     """Deck result for one generated cell (or GDS, a copy of it), with the table
     cross-check (PIN.e)."""

@@ -48,7 +48,7 @@ def write_signoff() -> str:
 
 
 # --- reports/pex.md ------------------------------------------------------------------------
-REPORT_CORNERS = ("tt", "ss")
+REPORT_CORNERS = corners.SIGNOFF
 
 
 def _json(*parts: str) -> dict | None:
@@ -64,12 +64,12 @@ def write_postlayout() -> Path:
         return "-" if x is None else f"{x * 1e12:.0f}"
 
     L = ["# Post-layout: extraction, logic proof and DC tests", "",
-         "Regenerate: `zicel gen all && zicel pex all && zicel hold all --corner tt --extracted &&"
-         " zicel hold all --corner ss --extracted && zicel hold all --corner tt && zicel hold all --corner ss"
+         "Regenerate: `zicel gen all && zicel pex all && for c in tt ss ff; do zicel hold all --corner $c"
+         " --extracted && zicel hold all --corner $c; done"
          " && zicel report`.", "",
          "- Extraction: Magic with the kit's magicrc, each cell between two TAPs: devices (netgen against the"
          " table's X-form netlist), C (`ext2spice cthresh 0`), R+C (`extresist all`, `rthresh 0`).",
-         "- Logic proof (`zicel hold`, zicel/proof.py): every single-input change from every reachable"
+         "- Logic proof (`zicel hold`, zicel/verify/proof.py): every single-input change from every reachable"
          " state, each input driven from a 100 ps PWL edge through two INV_1, outputs loaded by four INV_1"
          f" (FO4), {proof.STEP * 1e9:g} ns per vector with every node shunted by"
          f" {proof.RSHUNT / 1e6:g} MOhm to one rail, then to the other (leakage stress); output within"

@@ -118,6 +118,15 @@ therefore exits 2 after writing every final view.
 | `C3_CSU_INV` | A B C -> Q | three-input Sutherland |
 | `C2_ASYM_INV` | A B -> Q | B in the set path only: Q rises on A & B, falls on !A |
 | `C2_RSTN_INV` | A B RN -> Q | active-low reset RN forces Q = 0 |
+| `C2_SETN_INV` | A B SN -> Q | active-low set SN forces Q = 1 |
+| `C2_ASYMR_INV` | A B -> Q | B in the reset path only: Q rises on A, falls on !A & !B |
+| `C2_BN_INV` | A B -> Q | B inverted inside: Q rises on A & !B, falls on !A & B (weak-conditioned half buffers) |
+| `C2_CMA_INV_2`, `_4`; `C2_CSU_INV_2`, `_4`; `C2_CVB_INV_2`, `_4`; `C2_CMO_INV_2`, `_4` | A B -> Q | drives 2 and 4: the storage node stays as lightly loaded as drive 1's, an INV_2 / INV_4 output stage (`reports/drives.md`) |
+| `C4_CSU_INV`, `C4_CMA_INV`, `C4_CMO_INV` | A B C D -> Q | four-input C-elements (no four-input CVB: `reports/c4.md`) |
+| `NAND2`, `NOR2` | A B -> Y | gates, drive 1 |
+| `AND2`, `OR2` | A B -> X | gates, drive 1 |
+| `DLY2`, `DLY4` | A -> X | delay elements of 2 and 4 inverting stages (`reports/datapath.md`: delay at tt / ss / ff, area per ns) |
+| `LATCH` | D EN -> Q | transparent-high D latch, static keeper isolated from Q |
 
 Not built: the paper's LVt and ALL variants (not portable: SG13G2 has no
 low-Vt thick-oxide device). Inverters are sized at a stated ratio, not for a
