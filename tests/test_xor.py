@@ -26,8 +26,7 @@ def test_no_cell_equals_a_kit_cell(generated, xor_errors):
     for c in generated:
         res = json.loads((tools.BUILD / "signoff" / "xor" / f"{c.name}.json").read_text())
         assert res["pass"] and not res["equal"]
-        assert res["nearest"] and res["nearest"]["xor_um2"] > 0
-        assert res["nearest_stdcell"]["lib"] == STD
+        assert res["nearest_stdcell"]["lib"] == STD and res["nearest_stdcell"]["xor_um2"] > 0
 
 
 def test_index_covers_every_kit_library(index):
@@ -58,7 +57,7 @@ def test_planted_kit_copy_is_caught(tmp_path, index, trans):
     res = xor.compare_gds(_planted(tmp_path, trans), "INV_1", index)
     assert not res["pass"]
     assert {"lib": STD, "cell": "sg13g2_inv_1"} in [{k: e[k] for k in ("lib", "cell")} for e in res["equal"]]
-    assert res["nearest"]["xor_um2"] == 0 and res["nearest"]["cell"] == "sg13g2_inv_1"
+    assert res["nearest_stdcell"]["xor_um2"] == 0 and res["nearest_stdcell"]["cell"] == "sg13g2_inv_1"
 
 
 def test_one_shape_off_is_not_equal(tmp_path, index):
@@ -73,4 +72,4 @@ def test_one_shape_off_is_not_equal(tmp_path, index):
     ly.write(str(gds))
     res = xor.compare_gds(gds, "INV_1", index)
     assert res["pass"], res["equal"]
-    assert res["nearest"]["cell"] == "sg13g2_inv_1" and 0 < res["nearest"]["xor_um2"] <= gone + 1e-9
+    assert res["nearest_stdcell"]["cell"] == "sg13g2_inv_1" and 0 < res["nearest_stdcell"]["xor_um2"] <= gone + 1e-9

@@ -289,7 +289,7 @@ class Logic:
             return "positive_unate"
         if kinds == {False}:
             return "negative_unate"
-        raise ZicelError(f"{self.cell.name}: {pin}->{out} is non-unate; the writer does not model that yet")
+        return "non_unate"       # e.g. a latch's enable: Q follows D either way
 
     def when(self, s: State) -> str:
         terms = [p if v else f"!{p}" for p, v in zip(self.inputs, s.vec)]

@@ -20,14 +20,16 @@ ours; the boxes come from the hierarchy without flattening, so the 100-million
 -shape SRAM macros cost nothing. Only pairs that pass it are XORed for the
 equality verdict (and the XOR, not the boxes, decides).
 
-Nearest kit cell: the smallest XOR area / union area over all pairs and
-alignments, found exactly by branch and bound. Per layer XOR >= |area_kit -
+Nearest kit cell (for scale, in reports/xor.md): among sg13g2_stdcell, the
+library a user compares with (over every kit library the search cost 95 % of
+the run: 1,272 XORs for C2_CMA_INV against 80), the smallest XOR area / union
+area over all pairs and alignments, found exactly by branch and bound. Per layer XOR >= |area_kit -
 area_ours|, and ratio = 2X / (S + X) (S the summed areas, X the summed XOR)
 grows with X, so 2D / (S + D) with D = sum |area_kit - area_ours| is a lower
 bound; kit cells are visited in order of that bound and the search stops when
 the bound reaches the best ratio found. Merged areas of the kit cells are
 computed hierarchically (DeepShapeStore) once and cached in
-build/signoff/xor/kit_index.json (keyed by the kit files' size and mtime).
+build/signoff/xor/kit_index.json (keyed by the kit files' content).
 """
 from __future__ import annotations
 
@@ -235,13 +237,12 @@ def compare(layout: db.Layout, cell: db.Cell, index: dict) -> dict:
             if sum(x.values()) == 0:
                 equal.append({"lib": e["lib"], "cell": e["cell"], "alignment": name})
                 break
-    best, visited = nearest(ours, obox, oarea, index["cells"])
     std = [e for e in index["cells"] if e["lib"] == STDCELL]
     best_std, visited_std = nearest(ours, obox, oarea, std)
     return {"cell": cell.name, "areas_um2": oarea, "kit_cells": len(index["cells"]),
             "kit_empty_skipped": index.get("empty_skipped", 0), "bbox_exits": bbox_exits,
-            "equality_xors": exact, "nearest_search_xored": visited,
-            "equal": equal, "nearest": best, "nearest_stdcell": best_std,
+            "equality_xors": exact,
+            "equal": equal, "nearest_stdcell": best_std,
             "nearest_stdcell_xored": visited_std, "pass": not equal}
 
 
@@ -290,24 +291,21 @@ def report(results: list[dict], index: dict) -> str:
              "its bounding-box lower-left corner (of the three layers together, or of each layer) on ours.", "",
              "*Equal* means an empty XOR on all three layers under some alignment. Pairs whose per-layer "
              "bounding boxes cannot coincide under any alignment are non-equal without an XOR (fast exit); "
-             "the rest are XORed. *Nearest* is the kit cell with the smallest XOR area / union area (summed over "
+             "the rest are XORed. *Nearest* is the sg13g2_stdcell cell with the smallest XOR area / union area (summed over "
              "the three layers), found exactly by branch and bound on the area-difference bound "
-             "(see `zicel/verify/xor.py`).", "",
-             "The second group of columns repeats the search over sg13g2_stdcell only (the library a user "
-             "would compare with). Alignment names the kit cell's orientation and which lower-left corner "
-             "was put on ours.", "",
-             "| cell | equal to a kit cell | nearest kit cell (any library) | alignment | XOR um^2 | XOR / union "
-             "| nearest sg13g2_stdcell cell | alignment | XOR um^2 | XOR / union | pairs XORed (equality / nearest) |",
-             "|---|---|---|---|---:|---:|---|---|---:|---:|---|"]
+             "(see `zicel/verify/xor.py`). Alignment names the kit cell's orientation and which lower-left"
+             " corner was put on ours.", "",
+             "| cell | equal to a kit cell | nearest sg13g2_stdcell cell | alignment | XOR um^2 | XOR / union "
+             "| pairs XORed (equality / nearest) |",
+             "|---|---|---|---|---:|---:|---|"]
     for r in results:
         if r.get("fatal"):
             lines.append(f"| {r['cell']} | ERROR: {r['fatal']} | | | | | |")
             continue
         eq = "**YES: " + ", ".join(f"{e['cell']} ({e['lib']})" for e in r["equal"]) + "**" if r["equal"] else "no"
-        near = " | ".join(_fmt_nearest(r["nearest"]))
         std = " | ".join(_fmt_nearest(r.get("nearest_stdcell")))
-        lines.append(f"| {r['cell']} | {eq} | {near} | {std} | {r['equality_xors']} / "
-                     f"{r['nearest_search_xored'] + r.get('nearest_stdcell_xored', 0)} |")
+        lines.append(f"| {r['cell']} | {eq} | {std} | {r['equality_xors']} / "
+                     f"{r['nearest_stdcell_xored']} |")
     bad = [r["cell"] for r in results if not r.get("pass")]
     lines += ["", f"Result: {len(results) - len(bad)}/{len(results)} cells equal to no kit cell."
               + (f" FAILING: {', '.join(bad)}." if bad else ""), ""]
@@ -344,11 +342,9 @@ def xor(cells, say=print, write_report: bool = True) -> list[str]:
             if res.get("fatal"):
                 say(f"  {name:14s} FAIL {res['fatal']}")
             else:
-                n = res["nearest"] or {}
                 verdict = "EQUAL to " + ", ".join(e["cell"] for e in res["equal"]) if res["equal"] else "unique"
                 m = res["nearest_stdcell"] or {}
-                say(f"  {name:14s} {verdict}; nearest {n.get('cell')} xor {n.get('xor_um2', 0):.3f} um^2"
-                    f" ({n.get('ratio', 0):.3f} of union); nearest stdcell {m.get('cell')}"
+                say(f"  {name:14s} {verdict}; nearest stdcell {m.get('cell')}"
                     f" {m.get('xor_um2', 0):.3f} um^2 ({m.get('ratio', 0):.3f}); {res['seconds']:.1f} s")
             results.append(res)
     errors = list(missing)
