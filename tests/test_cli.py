@@ -51,3 +51,31 @@ def test_failed_placer_leaves_no_gds(tmp_path):
     assert r.returncode != 0
     assert "INV_1: placer failed" in r.stderr
     assert not (build / "gds" / "INV_1.gds").exists()
+
+
+def _typo_table(monkeypatch, tmp_path, old, new):
+    """cells/ZZ_TYPO.yaml in a copy of cells/ (INV_1 with OLD replaced by NEW), made the cells folder."""
+    import shutil
+
+    from zicel import cells
+    d = tmp_path / "cells"
+    shutil.copytree(cells.CELLS_DIR, d)
+    text = (d / "INV_1.yaml").read_text()
+    assert old in text
+    (d / "ZZ_TYPO.yaml").write_text(text.replace("name: INV_1", "name: ZZ_TYPO").replace(old, new))
+    monkeypatch.setattr(cells, "CELLS_DIR", d)
+
+
+@pytest.mark.parametrize("old,new,needle", [
+    ("{net: Y, m1: [[m1", "{net: Yy, m1: [[m1", "wire 3 names net 'Yy', which no device has"),
+    ("{net: A, contact: [g0", "{net: A, contact: [g3", "no gate of A at g3")])
+def test_table_typo_names_the_file_once(monkeypatch, tmp_path, capsys, old, new, needle):
+    """A typo in a table's wires: one line, naming cells/ZZ_TYPO.yaml, printed once, exit 1."""
+    from zicel import cli
+    _typo_table(monkeypatch, tmp_path, old, new)
+    assert cli.main(["gen", "ZZ_TYPO"]) == 1
+    out = capsys.readouterr()
+    both = out.out + out.err
+    assert both.count(needle) == 1, both
+    line = next(ln for ln in both.splitlines() if needle in ln)
+    assert "cells/ZZ_TYPO.yaml: " in line, line

@@ -102,3 +102,31 @@ def test_no_line_librelane_drops():
     dropped = re.compile(r"^\s+(\w+|(\\\S+?))\s*\(.*\).*;")
     bad = [ln for ln in verilog.VERILOG.read_text().splitlines() if dropped.search(ln)]
     assert bad == [], bad[:3]
+
+
+@pytest.mark.parametrize("old,new,needle", [
+    ("{net: Y, m1: [[m1", "{net: Yy, m1: [[m1", "names net 'Yy'"),
+    ("{net: A, contact: [g0", "{net: A, contact: [g3", "no gate of A at g3"),
+    ("logic: {Y: \"!A\"}", "logic: {Y: \"!B\"}", "'B', not an input pin")])
+def test_verilog_refuses_a_table_that_does_not_load(monkeypatch, tmp_path, capsys, old, new, needle):
+    """The rule (zicel/views/verilog.py): a table whose wires, drawing or logic do not load fails
+    `zicel verilog` with one line naming the file, and no Verilog is written."""
+    import shutil
+
+    from zicel import cli
+    d = tmp_path / "cells"
+    shutil.copytree(cells.CELLS_DIR, d)
+    text = (d / "INV_1.yaml").read_text()
+    assert old in text, old
+    (d / "ZZ_TYPO.yaml").write_text(text.replace("name: INV_1", "name: ZZ_TYPO").replace(old, new))
+    monkeypatch.setattr(cells, "CELLS_DIR", d)
+    out_v = tmp_path / "zicel_hv.v"
+    monkeypatch.setattr(verilog, "VERILOG", out_v)
+    assert cli.main(["verilog"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "cells/ZZ_TYPO.yaml" in err[0] and needle in err[0], err
+    assert not out_v.exists()
+    # the same folder without the typo writes every module
+    (d / "ZZ_TYPO.yaml").unlink()
+    assert cli.main(["verilog"]) == 0
+    assert out_v.read_text().count("\nmodule ") == len(list(d.glob("*.yaml")))

@@ -84,16 +84,24 @@ class Cell:
         return seen
 
 
+def where(path: Path) -> str:
+    """How an error names a table: cells/CELL.yaml (relative to the checkout when it is there)."""
+    try:
+        return str(path.resolve().relative_to(CELLS_DIR.parent))
+    except ValueError:
+        return str(path)
+
+
 def _check(cond: bool, path: Path, msg: str) -> None:
     if not cond:
-        raise ZicelError(f"{path.name}: {msg}")
+        raise ZicelError(f"{where(path)}: {msg}")
 
 
 def load(path: Path) -> Cell:
     try:
         raw = yaml.safe_load(path.read_text())
     except yaml.YAMLError as e:
-        raise ZicelError(f"{path}: not valid YAML ({e}); fix the table") from None
+        raise ZicelError(f"{where(path)}: not valid YAML ({e}); fix the table") from None
     _check(isinstance(raw, dict) and "name" in raw, path, "needs a 'name'")
     _check(raw["name"] == path.stem, path, f"name {raw['name']!r} differs from the file name")
     devices = []
@@ -104,7 +112,7 @@ def load(path: Path) -> Cell:
                          d=str(d["d"]), g=str(d["g"]), s=str(d["s"]), col=int(d["col"]),
                          flip=bool(d.get("flip", False)), role=str(d.get("role", "")))
         except KeyError as e:
-            raise ZicelError(f"{path.name}: device {i} lacks {e}; every device needs name, type, w, d, g, s, col") from None
+            raise ZicelError(f"{where(path)}: device {i} lacks {e}; every device needs name, type, w, d, g, s, col") from None
         _check(dev.type in MODELS, path, f"device {dev.name}: type must be nmos or pmos")
         _check(abs(dev.l - TEMPLATE.gate_length) < 1e-9, path,
                f"device {dev.name}: L must be the template's {TEMPLATE.gate_length} um (the column grid assumes it)")
@@ -128,6 +136,11 @@ def load(path: Path) -> Cell:
                 notes=raw.get("notes", ""), path=path)
     for p in pins:
         _check(p in cell.nets, path, f"pin {p} is on no device")
+    known = set(cell.nets) | set(SUPPLIES)
+    for i, w in enumerate(cell.wires):
+        _check(isinstance(w, dict) and w.get("net"), path, f"wire {i} has no net: {w}")
+        _check(w["net"] in known, path, f"wire {i} names net {w['net']!r}, which no device has"
+               f" (nets: {', '.join(sorted(known))})")
     # one net and one finger width per shared diffusion strip (the PCells'
     # contacts only line up, and Gat.d only holds, when both widths agree)
     strips: dict = {}

@@ -64,11 +64,11 @@ def functions(cell: Cell) -> dict:
     logic = cell.logic or {}
     for pin in logic:
         if cell.pins.get(pin) != "output":
-            raise ZicelError(f"{cell.name}.yaml: logic for {pin!r}, which is not an output pin")
+            raise ZicelError(f"cells/{cell.name}.yaml: logic for {pin!r}, which is not an output pin")
     for pin in cell.outputs:
-        where = f"{cell.name}.yaml logic {pin}"
+        where = f"cells/{cell.name}.yaml logic {pin}"
         if pin not in logic:
-            raise ZicelError(f"{cell.name}.yaml: output {pin} has no `logic` entry")
+            raise ZicelError(f"cells/{cell.name}.yaml: output {pin} has no `logic` entry")
         f = logic[pin]
         if isinstance(f, dict):
             if set(f) != {"set", "reset"}:

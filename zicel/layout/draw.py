@@ -58,7 +58,7 @@ def draw(cells: list[Cell], say=print) -> list[str]:
     errors = []
 
     def progress(cell, err):
-        say(f"  {cell.name:14s} {'FAIL ' + err if err else 'ok'}")
+        say(f"  {cell.name:14s} {'FAIL (the reason is printed once, at the end)' if err else 'ok'}")
         if err:
             errors.append(err)
 

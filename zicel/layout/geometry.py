@@ -15,6 +15,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
+from .. import cells as cells_mod
 from ..cells import SUPPLIES, Cell
 from ..errors import ZicelError
 from ..template import TEMPLATE as T
@@ -68,6 +69,8 @@ class Drawing:
         self.pcells: list[dict] = []
         self.labels: list[dict] = []
         self.width = 0.0
+        # errors name the table to open
+        self.where = cells_mod.where(cell.path) if cell.path else f"cells/{cell.name}.yaml"
 
     # --- coordinates -----------------------------------------------------------
     @staticmethod
@@ -104,7 +107,7 @@ class Drawing:
             return (a + b) / 2
         if kind == "m":
             return T.m2_track_x(num)
-        raise ZicelError(f"{self.cell.name}: bad x {tok!r} (use sN, gN or mK)")
+        raise ZicelError(f"{self.where}: bad x {tok!r} (use sN, gN or mK)")
 
     def y_of(self, xtok, ytok) -> tuple[float, bool]:
         """y of a wire point, and whether it lies on a Metal1 track."""
@@ -113,9 +116,9 @@ class Drawing:
         if ytok in ("n", "p") and isinstance(xtok, str) and xtok.startswith("s"):
             span = self.strip_span(ytok, int(xtok[1:]))
             if span is None:
-                raise ZicelError(f"{self.cell.name}: no diffusion at {xtok} in the {ytok} row")
+                raise ZicelError(f"{self.where}: no diffusion at {xtok} in the {ytok} row")
             return (span[1] - 0.05, False) if ytok == "n" else (span[0] + 0.05, False)
-        raise ZicelError(f"{self.cell.name}: bad y {ytok!r} at x {xtok!r} (use a track number, or n/p at an sN)")
+        raise ZicelError(f"{self.where}: bad y {ytok!r} at x {xtok!r} (use a track number, or n/p at an sN)")
 
     # --- drawing ---------------------------------------------------------------
     def add(self, layer, x1, y1, x2, y2, net=""):
@@ -165,20 +168,21 @@ class Drawing:
     def wire(self, item: dict):
         net = item.get("net")
         if not net:
-            raise ZicelError(f"{self.cell.name}: wire without a net: {item}")
+            raise ZicelError(f"{self.where}: wire without a net: {item}")
         if "contact" in item:
             xt, yt = item["contact"]
             c = int(str(xt)[1:])
             ty = T.m1_track_y(yt)
             a, b = self.gate_x(c)
             hit = False
-            for row, (d, edge) in zip("np", self._gate_pairs().get(c, (None, None))):
+            for row, pair in zip("np", self._gate_pairs().get(c, (None, None))):
+                d, edge = pair or (None, None)
                 if d is not None and d.g == net:
                     hit = True
                     lo, hi = (edge, ty + POLY_PAD) if row == "n" else (ty - POLY_PAD, edge)
                     self.add("GatPoly", a, lo, b, hi, net)
             if not hit:
-                raise ZicelError(f"{self.cell.name}: contact {item['contact']} for {net}: no gate of {net} at {xt}")
+                raise ZicelError(f"{self.where}: contact {item['contact']} for {net}: no gate of {net} at {xt}")
             xc = (a + b) / 2
             self.add("Cont", xc - CONT / 2, ty - CONT / 2, xc + CONT / 2, ty + CONT / 2, net)
             self.add("Metal1", xc - 0.13, ty - WIRE_W / 2, xc + 0.13, ty + WIRE_W / 2, net)
@@ -195,7 +199,7 @@ class Drawing:
                 (yp, tp), (yq, tq) = self.y_of(p[0], p[1]), self.y_of(q[0], q[1])
                 if abs(yp - yq) < 1e-9:
                     if not (tp and tq):
-                        raise ZicelError(f"{self.cell.name}: horizontal wire {p}->{q} of {net} is off the Metal1 tracks")
+                        raise ZicelError(f"{self.where}: horizontal wire {p}->{q} of {net} is off the Metal1 tracks")
                     self.add("Metal1", min(xp, xq) - WIRE_EXT, yp - WIRE_W / 2,
                              max(xp, xq) + WIRE_EXT, yp + WIRE_W / 2, net)
                 elif abs(xp - xq) < 1e-9:
@@ -204,7 +208,7 @@ class Drawing:
                     y2 = hi[0] + (WIRE_W / 2 if hi[1] else 0)
                     self.add("Metal1", xp - M1_W / 2, y1, xp + M1_W / 2, y2, net)
                 else:
-                    raise ZicelError(f"{self.cell.name}: wire {p}->{q} of {net} is neither horizontal nor vertical")
+                    raise ZicelError(f"{self.where}: wire {p}->{q} of {net} is neither horizontal nor vertical")
         if "rect" in item:  # a literal shape for tie-off structures (TAP)
             self.add(item["layer"], *item["rect"], net)
 
@@ -238,7 +242,7 @@ class Drawing:
         for net in list(self.cell.pins) + list(SUPPLIES):
             shapes = [r for r in self.rects if r.layer == "Metal1" and r.net == net]
             if not shapes:
-                raise ZicelError(f"{self.cell.name}: pin {net} has no Metal1")
+                raise ZicelError(f"{self.where}: pin {net} has no Metal1")
             # label the widest shape (a track wire or the rail)
             r = max(shapes, key=lambda s: (s.y2 - s.y1 <= WIRE_W + 1e-6 and s.x2 - s.x1, s.x2 - s.x1))
             self.labels.append({"text": net, "x": r5((r.x1 + r.x2) / 2), "y": r5((r.y1 + r.y2) / 2)})

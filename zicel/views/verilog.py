@@ -9,6 +9,14 @@ change either way. Cells without pins (TAP, FILL) are empty modules, as the
 kit's fill and decap cells are. Power pins VDD / VSS are inout ports under
 `ifdef USE_POWER_PINS`.
 
+Rule: a module is written only from a table that loads whole -- it parses
+(zicel.cells), its logic reads (zicel.logic) and its drawing spec builds
+(zicel.layout.geometry, the check `zicel gen` makes before the placer). One
+table that does not fails `zicel verilog` with one line naming cells/CELL.yaml,
+and nothing is written: the Verilog never describes a cell the layout cannot
+have. (Tool runs -- placer, DRC, LVS -- are not consulted: the Verilog depends
+on the tables only.)
+
     zicel verilog       # rewrites verilog/zicel_hv.v (committed; a test checks it)
 """
 from __future__ import annotations
@@ -19,6 +27,7 @@ from pathlib import Path
 from .. import cells as cells_mod
 from .. import tools
 from ..cells import SUPPLIES, Cell
+from ..layout import geometry
 from ..logic import TOKEN, SetReset, functions
 
 VERILOG = tools.ROOT / "verilog" / "zicel_hv.v"
@@ -76,9 +85,17 @@ def module(cell: Cell) -> str:
     return "\n".join(lines)
 
 
+def loaded(name: str) -> Cell:
+    """The table of NAME, loaded whole (see the rule above); ZicelError names its file."""
+    cell = cells_mod.get(name)
+    functions(cell)
+    geometry.spec(cell)
+    return cell
+
+
 def text(cell_list: list[Cell] | None = None) -> str:
     if cell_list is None:
-        cell_list = [cells_mod.get(n) for n in cells_mod.names()]
+        cell_list = [loaded(n) for n in cells_mod.names()]
     head = ("// zicel_hv: Verilog simulation models of the zicel 3.3 V cell library (IHP SG13G2,\n"
             "// sg13_hv_nmos / sg13_hv_pmos). Generated from cells/*.yaml by zicel.views.verilog\n"
             "// (`zicel verilog`); do not edit. Define USE_POWER_PINS for VDD / VSS ports.\n\n")
