@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export ZICEL_JOBS := $(JOBS)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install library views block orfs librelane tau studies test clean
+.PHONY: install library views datasheet block orfs librelane tau studies test clean
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -38,6 +38,11 @@ views: install
 	zicel verilog
 	for c in tt ss ff tt_m40 tt_125 fs sf; do zicel lib --corner $$c || exit 1; done
 	zicel sta
+	zicel datasheet all
+
+# docs/cells: one datasheet per cell from the tables, reports/cells/*.png, lib/*.lib and the tau results
+datasheet: install
+	zicel datasheet all
 
 block: install
 	zicel block muller8

@@ -62,6 +62,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_compare.py": "comparison bench against the kit cells",
     "test_xor.py": "XOR against every kit cell",
     "test_show.py": "layout pictures",
+    "test_datasheet.py": "datasheets: every figure read back against the Liberty and tau results",
     "test_tau.py": "metastability tau: fit, bisection, stability",
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
     "test_orfs.py": "muller8 through ORFS on platform/zicel_hv: pin access, DRT, kit DRC/LVS; planted faults",

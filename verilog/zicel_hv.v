@@ -50,6 +50,36 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
+// C2_ASYMR_INV: generated from cells/C2_ASYMR_INV.yaml by zicel.views.verilog; do not edit
+module C2_ASYMR_INV (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // C2_ASYM_INV: generated from cells/C2_ASYM_INV.yaml by zicel.views.verilog; do not edit
 module C2_ASYM_INV (
     output Q,
@@ -63,6 +93,36 @@ module C2_ASYM_INV (
     // Q: 1 when (A & B), 0 when (!A) (reset wins), else holds; x until first set/reset
     wire set_Q = A & B;
     wire reset_Q = !A;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C2_BN_INV: generated from cells/C2_BN_INV.yaml by zicel.views.verilog; do not edit
+module C2_BN_INV (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & !B), 0 when (!A & B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & !B;
+    wire reset_Q = !A & B;
     reg state_Q;
     always @(set_Q or reset_Q) begin
         if (reset_Q === 1'b1)
@@ -140,6 +200,66 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
+// C2_CMA_INV_2: generated from cells/C2_CMA_INV_2.yaml by zicel.views.verilog; do not edit
+module C2_CMA_INV_2 (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C2_CMA_INV_4: generated from cells/C2_CMA_INV_4.yaml by zicel.views.verilog; do not edit
+module C2_CMA_INV_4 (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // C2_CMA_STD: generated from cells/C2_CMA_STD.yaml by zicel.views.verilog; do not edit
 module C2_CMA_STD (
     output Q,
@@ -172,6 +292,66 @@ endmodule
 `celldefine
 // C2_CMO_INV: generated from cells/C2_CMO_INV.yaml by zicel.views.verilog; do not edit
 module C2_CMO_INV (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C2_CMO_INV_2: generated from cells/C2_CMO_INV_2.yaml by zicel.views.verilog; do not edit
+module C2_CMO_INV_2 (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C2_CMO_INV_4: generated from cells/C2_CMO_INV_4.yaml by zicel.views.verilog; do not edit
+module C2_CMO_INV_4 (
     output Q,
     input A,
     input B
@@ -290,6 +470,66 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
+// C2_CSU_INV_2: generated from cells/C2_CSU_INV_2.yaml by zicel.views.verilog; do not edit
+module C2_CSU_INV_2 (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C2_CSU_INV_4: generated from cells/C2_CSU_INV_4.yaml by zicel.views.verilog; do not edit
+module C2_CSU_INV_4 (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // C2_CSU_STD: generated from cells/C2_CSU_STD.yaml by zicel.views.verilog; do not edit
 module C2_CSU_STD (
     output Q,
@@ -322,6 +562,66 @@ endmodule
 `celldefine
 // C2_CVB_INV: generated from cells/C2_CVB_INV.yaml by zicel.views.verilog; do not edit
 module C2_CVB_INV (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C2_CVB_INV_2: generated from cells/C2_CVB_INV_2.yaml by zicel.views.verilog; do not edit
+module C2_CVB_INV_2 (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// C2_CVB_INV_4: generated from cells/C2_CVB_INV_4.yaml by zicel.views.verilog; do not edit
+module C2_CVB_INV_4 (
     output Q,
     input A,
     input B
@@ -411,6 +711,37 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
+// C2_SETN_INV: generated from cells/C2_SETN_INV.yaml by zicel.views.verilog; do not edit
+module C2_SETN_INV (
+    output Q,
+    input A,
+    input B,
+    input SN
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (!SN | (A & B)), 0 when (SN & !A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = !SN | (A & B);
+    wire reset_Q = SN & !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // C3_CSU_INV: generated from cells/C3_CSU_INV.yaml by zicel.views.verilog; do not edit
 module C3_CSU_INV (
     output Q,
@@ -459,9 +790,11 @@ module C4_CMA_INV (
     wire reset_Q = !A & !B & !C & !D;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -489,9 +822,11 @@ module C4_CMO_INV (
     wire reset_Q = !A & !B & !C & !D;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -519,9 +854,11 @@ module C4_CSU_INV (
     wire reset_Q = !A & !B & !C & !D;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
@@ -658,9 +995,11 @@ module LATCH (
     wire reset_Q = EN & !D;
     reg state_Q;
     always @(set_Q or reset_Q) begin
-        if (reset_Q === 1'b1) state_Q = 1'b0;
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
         else if (reset_Q === 1'b0) begin
-            if (set_Q === 1'b1) state_Q = 1'b1;
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
             else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
         end
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;

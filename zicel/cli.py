@@ -105,6 +105,14 @@ def _show(a):
     return finish(show(cells.select(a.cell)), "show")
 
 
+@command("datasheet", "docs/cells/CELL.md (picture, function, devices, pins, area, timing / energy / leakage at every"
+         " corner in lib/, tau) and the index docs/cells/README.md", [CELL_ARG])
+def _datasheet(a):
+    from .views.datasheet import write
+    write(cells.select(a.cell))
+    return 0
+
+
 @command("verilog", "write verilog/zicel_hv.v from the tables' logic")
 def _verilog(a):
     from .views.verilog import write_verilog

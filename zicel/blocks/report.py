@@ -6,35 +6,21 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
+from .. import cells as cells_mod
 from .. import tools
-from ..layout.show import lyp
+from ..layout.show import render
 from ..template import TEMPLATE as T
-from .config import BLOCKS, PERIODS, PX_PER_UM, STA_CORNERS, STEADY, UTILISATION
+from .config import BLOCKS, HIDE, HIDE_NAMES, PERIODS, PX_PER_UM, STA_CORNERS, STEADY, UTILISATION
 from .sta import stages
 
 
 # --- report ----------------------------------------------------------------------
 def picture(gds: Path, name: str) -> Path:
     """reports/block.png (muller8) or reports/NAME.png: the routed block in the kit's
-    colours, labels off (hundreds of pin labels would hide the drawing), kept small."""
-    import klayout.lay as lay
+    colours with a legend, labels off (hundreds of pin labels would hide the drawing),
+    the cells' outlines and whole-cell layers (HIDE) left out so the routing shows."""
     out = tools.REPORTS / ("block.png" if name == "muller8" else f"{name}.png")
-    ly = db.Layout()
-    ly.read(str(gds))
-    box = ly.cell(name).dbbox().enlarged(1.0, 1.0)
-    view = lay.LayoutView()
-    for k, v in (("background-color", "#ffffff"), ("grid-visible", "false"), ("grid-show-ruler", "false"),
-                 ("text-visible", "false")):
-        view.set_config(k, v)
-    idx = view.load_layout(str(gds), False)
-    view.select_cell(view.cellview(idx).layout().cell(name).cell_index(), idx)
-    view.load_layer_props(str(lyp()))
-    view.max_hier()
-    tmp = out.with_name(out.stem + ".tmp.png")
-    view.save_image_with_options(str(tmp), round(box.width() * PX_PER_UM), round(box.height() * PX_PER_UM),
-                                 0, 1, 0, box, False)
-    tmp.replace(out)
-    return out
+    return render(gds, name, out, PX_PER_UM, hide=HIDE, labels=False)[0]
 
 
 def fmt(v, f="{:.3f}"):
@@ -49,7 +35,7 @@ def report_md(r: dict) -> str:
              f"`blocks/{name}/{name}.v` (netlist), `{name}.sdc`, `flow.tcl`, `{name}_tb.v`.", "",
              "An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-element per stage, "
              "inverters and reset gates on the acknowledge path) with a fork after stage 1 into two three-stage "
-             "branches and a three-input C-element join; it instantiates every cell of the library.", "",
+             "branches and a three-input C-element join.", "",
              "## Sign-off", "",
              "| check | result |", "|---|---|",
              f"| OpenROAD pin access | #stdCellPinNoAp = {o['std_cell_pin_no_ap']}, DRT-0073/0074: "
@@ -60,7 +46,7 @@ def report_md(r: dict) -> str:
              f"| kit DRC (run_drc.py --no_density, extra rules, flat) | "
              f"{sum(r['drc']['violations'].values())} violations over {r['drc']['rules_ran']} rules |",
              f"| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | "
-             f"{'match' if r['lvs']['match'] else 'FAIL ' + r['lvs']['why']} ({r['lvs']['devices']} devices) |",
+             f"{'match' if r['lvs']['match'] else 'FAIL ' + r['lvs']['why']} ({r['lvs']['extracted']} devices) |",
              f"| pin deck on the routed block | {'pass' if r['pins']['pass'] else 'FAIL'} "
              f"({r['pins']['count']} cell pins, >= 2 on-grid Via1 sites each) |",
              f"| iverilog token test | {'pass' if r['iverilog']['pass'] else 'FAIL ' + r['iverilog']['why']}: "
@@ -82,9 +68,9 @@ def report_md(r: dict) -> str:
              "", "## Cells", "", "| cell | count | job |", "|---|---|---|"]
     for cell, n in sorted(r["cell_count"].items()):
         lines.append(f"| `{cell}` | {n} | {r['jobs'].get(cell, '')} |")
-    missing = r["missing_cells"]
+    missing = sorted(set(cells_mod.names()) - set(r["cell_count"]))
     lines += ["", ("Every cell of `cells/` is in the routed block." if not missing
-                   else "MISSING from the routed block: " + ", ".join(missing)), ""]
+                   else f"Cells of `cells/` not in this block ({len(missing)}): " + ", ".join(missing)), ""]
     s, sta = r["spice"], r.get("sta", {})
     lines += ["## Cycle time", "",
               "Measured: ngspice, transistor level (the cells' schematic SPICE from the tables, the block netlist "
@@ -131,7 +117,8 @@ def report_md(r: dict) -> str:
             lines.append(f"  - {k}: fwd+ {v['fwd_rise']:.3f}, ack {v['ack_after_rise']:.3f}, fwd- {v['fwd_fall']:.3f},"
                          f" ack {v['ack_after_fall']:.3f} -> {v['cycle']:.3f} ns")
     lines += ["", f"![{name}](block.png)", "",
-              f"Routed block ({PX_PER_UM} px/um, kit layer colours): `build/block/{name}/{name}.gds`.", ""]
+              f"Routed block ({PX_PER_UM} px/um, kit layer colours, legend on the right; left out so the routing "
+              f"shows: {', '.join(HIDE_NAMES)}): `build/block/{name}/{name}.gds`.", ""]
     return "\n".join(lines)
 
 

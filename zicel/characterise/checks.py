@@ -21,7 +21,7 @@ def parse_lib(text: str) -> dict:
     """Timing tables of a Liberty written by this module:
     {cell: {(related, out): {table kind: (index_1, index_2, rows)}}}."""
     tmpl = {m.group(1): (m.group(2), m.group(3)) for m in re.finditer(
-        r"lu_table_template \((\w+)\) \{[^}]*?index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);", text)}
+        r"(?:lu_table_template|power_lut_template) \((\w+)\) \{[^}]*?index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);", text)}
     fl = lambda s: [float(x) for x in s.split(",")]  # noqa: E731
     out: dict = {}
     for cm in re.finditer(r"^  cell \((\w+)\) \{\n(.*?)^  \}\n", text, re.S | re.M):
@@ -34,6 +34,46 @@ def parse_lib(text: str) -> dict:
                     rows = [fl(r) for r in re.findall(r'"([^"]*)"', km.group(3))]
                     i1, i2 = tmpl[km.group(2)]
                     out.setdefault(cell, {}).setdefault((rel, pm.group(1)), {})[km.group(1)] = (fl(i1), fl(i2), rows)
+    return out
+
+
+def parse_cells(text: str) -> dict:
+    """Everything else a cell of a Liberty written by this module holds, for the datasheets:
+    {cell: {area, leakage, leakage_states [(when, pW)], pins {pin: {attribute: value}},
+    power {(related, out): {rise_power | fall_power: (index_1, index_2, rows)}}, timing
+    (parse_lib's tables)}}. Units as the file states them (ns, pF, pW; energy V x pF = pJ)."""
+    timing = parse_lib(text)
+    tmpl = {m.group(1): (m.group(2), m.group(3)) for m in re.finditer(
+        r"power_lut_template \((\w+)\) \{[^}]*?index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);", text)}
+    fl = lambda s: [float(x) for x in s.split(",")]  # noqa: E731
+    num = lambda body, key: (float(m.group(1)) if (m := re.search(rf"^\s*{key} : ([-\d.eE+]+);", body, re.M))  # noqa: E731
+                             else None)
+    out: dict = {}
+    for cm in re.finditer(r"^  cell \((\w+)\) \{\n(.*?)^  \}\n", text, re.S | re.M):
+        name, body = cm.group(1), cm.group(2)
+        head = re.split(r"^    (?:pin|statetable) ", body, maxsplit=1, flags=re.M)[0]
+        c = {"area": num(head, "area"), "leakage": num(head, "cell_leakage_power"),
+             "leakage_states": [(w, float(v)) for v, w in re.findall(
+                 r"leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : \"([^\"]*)\";", head)],
+             "pins": {}, "power": {}, "timing": timing.get(name, {})}
+        for pm in re.finditer(r"^    pin \((\w+)\) \{\n(.*?)^    \}\n", body, re.S | re.M):
+            pin, pb = pm.group(1), pm.group(2)
+            own = re.split(r"^      (?:timing|internal_power) \(\)", pb, maxsplit=1, flags=re.M)[0]
+            attrs = {k: num(own, k) for k in ("capacitance", "rise_capacitance", "fall_capacitance",
+                                              "max_capacitance", "max_transition")}
+            attrs = {k: v for k, v in attrs.items() if v is not None}
+            for k in ("direction", "function"):
+                if m := re.search(rf'^      {k} : "?([^";]*)"?;', own, re.M):
+                    attrs[k] = m.group(1)
+            c["pins"][pin] = attrs
+            for ip in re.finditer(r"^      internal_power \(\) \{\n(.*?)^      \}\n", pb, re.S | re.M):
+                rel = re.search(r'related_pin : "(\w+)"', ip.group(1))
+                for km in re.finditer(r"(rise_power|fall_power) \((\w+)\) \{\s*values \( \\\n(.*?)\);",
+                                      ip.group(1), re.S):
+                    i1, i2 = tmpl[km.group(2)]
+                    rows = [fl(r) for r in re.findall(r'"([^"]*)"', km.group(3))]
+                    c["power"].setdefault((rel.group(1) if rel else "", pin), {})[km.group(1)] = (fl(i1), fl(i2), rows)
+        out[name] = c
     return out
 
 

@@ -34,9 +34,10 @@ C-element (about 15 min on 6 cores).
 | `zicel hold CELL\|all --corner tt\|ss [--extracted]` | logic proof: every cell with logic walked through every single-input change from every state in ngspice (table netlist, or with `--extracted` the Magic R+C netlist) and in iverilog, which must agree at every step; with `--extracted` ties, taps and fills get their DC tests |
 | `zicel faults CELL\|all` | planted faults: every internal net the table draws cut in each C-element (kit LVS and netgen must name it, the logic proof on the cut's R+C netlist must see a wrong rail), every signal pin shifted (pin deck) -> `reports/faults.md` |
 | `zicel xor CELL\|all` | KLayout XOR of Activ, GatPoly, Metal1 against every cell of every kit library GDS: no cell may equal a kit cell; nearest kit cell in `reports/xor.md` |
-| `zicel show CELL\|all` | PNG of each layout with the kit's layer colours; `reports/cells.md` |
+| `zicel show CELL\|all` | PNG of each layout (100 px/um, the kit's layer colours, a legend of the layers drawn; 8-bit palette) -> `reports/cells/CELL.png`, `reports/cells.md` |
+| `zicel datasheet CELL\|all` | `docs/cells/CELL.md` (picture, function / statetable, devices, area, pin capacitance, delay / transition / energy / leakage at every corner in `lib/`, tau and MTBF terms) and the index `docs/cells/README.md`; `make datasheet` |
 | `zicel lef` | `lef/zicel_hv.lef` from the GDS (pins = their Metal1.pin shapes, OBS = the rest of Metal1) and the LEF-vs-GDS check |
-| `zicel verilog` | `verilog/zicel_hv.v` from the tables' `logic` |
+| `zicel verilog` | `verilog/zicel_hv.v` from the tables' `logic`; every table must load whole (parse, logic, drawing spec), else one line naming `cells/CELL.yaml` and nothing written |
 | `zicel lib --corner tt\|ss\|ff` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
@@ -175,6 +176,8 @@ Each report is written by one function: `verify.report.write_signoff` (signoff.m
 `verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
 (characterisation.md), `characterise.compare.write_report` (compare.md),
 `metastability.report.write_report` (tau.md), `blocks.report` (block.md, block.png),
+`views.datasheet` (docs/cells: drawn last, it reads the committed Liberty and the tau results
+through their stages' readers, the one view that imports later stages),
 the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (ci.md).
 Tests are split by concern (`tests/test_*.py`); `tests/faults.py` holds the
 helpers the planted-fault tests share.
