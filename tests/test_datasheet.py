@@ -4,14 +4,13 @@ here on their own, not through the page's code path) and the tau results; a cell
 Liberty lacks is reported as not characterised there, never filled in."""
 import json
 import re
-import shutil
 
 import pytest
 
 from zicel import cells, corners
 from zicel.characterise.config import LIB_DIR, LIBRARY
 from zicel.template import TEMPLATE
-from zicel.views import datasheet as ds
+from zicel.docs import datasheet as ds
 
 LIBS = sorted(LIB_DIR.glob(f"{LIBRARY}_*.lib"))
 CORNER_OF = {f"{LIBRARY}_{c.lib_name}": n for n, c in corners.CORNERS.items()}

@@ -108,7 +108,7 @@ def _show(a):
 @command("datasheet", "docs/cells/CELL.md (picture, function, devices, pins, area, timing / energy / leakage at every"
          " corner in lib/, tau) and the index docs/cells/README.md", [CELL_ARG])
 def _datasheet(a):
-    from .views.datasheet import write
+    from .docs.datasheet import write
     write(cells.select(a.cell))
     return 0
 

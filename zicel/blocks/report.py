@@ -3,7 +3,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import klayout.db as db
 import yaml
 
 from .. import cells as cells_mod

@@ -1,0 +1,1 @@
+"""Documentation drawn from every stage: the cell datasheets (docs/cells/)."""

@@ -160,6 +160,9 @@ a stage uses earlier stages only; no module imports a later one.
    sta, accuracy,                      flow; userflow,
                                        orfs, librelane
    report, compare ─► lib/*.lib
+                        │
+                        ▼
+                     docs/  datasheet ─► docs/cells/ (a page per cell)
 ```
 
 | concept | module | used by |
@@ -176,8 +179,8 @@ Each report is written by one function: `verify.report.write_signoff` (signoff.m
 `verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
 (characterisation.md), `characterise.compare.write_report` (compare.md),
 `metastability.report.write_report` (tau.md), `blocks.report` (block.md, block.png),
-`views.datasheet` (docs/cells: drawn last, it reads the committed Liberty and the tau results
-through their stages' readers, the one view that imports later stages),
+`docs.datasheet` (docs/cells/: the last stage, it reads the committed Liberty and the tau results
+through their stages' readers),
 the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (ci.md).
 Tests are split by concern (`tests/test_*.py`); `tests/faults.py` holds the
 helpers the planted-fault tests share.
