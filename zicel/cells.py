@@ -18,6 +18,7 @@ from .template import TEMPLATE
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 SUPPLIES = ("VDD", "VSS")
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+DEVICE_KEYS = {"name", "type", "w", "l", "ng", "d", "g", "s", "col", "flip", "role"}
 
 
 @dataclass
@@ -106,6 +107,9 @@ def load(path: Path) -> Cell:
     _check(raw["name"] == path.stem, path, f"name {raw['name']!r} differs from the file name")
     devices = []
     for i, d in enumerate(raw.get("devices", [])):
+        extra = sorted(set(d) - DEVICE_KEYS) if isinstance(d, dict) else []
+        _check(not extra, path, f"device {i} ({d.get('name', '?')}) has unknown keys {extra}: a value with a comma"
+                                " inside {...} needs quotes, e.g. role: \"u2 (keeper, 2-stack)\"")
         try:
             dev = Device(name=d["name"], type=d["type"], w=float(d["w"]),
                          l=float(d.get("l", TEMPLATE.gate_length)), ng=int(d.get("ng", 1)),
