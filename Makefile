@@ -15,8 +15,16 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 
+# zicel runs from this checkout: a .pth file and a `zicel` launcher in the venv (what an
+# editable install makes, without needing a build backend or `wheel`); the registry is asked
+# only for the imported packages the base Python lacks (PyYAML, klayout, pytest)
 install: $(VENV)/bin/python
-	$(VENV)/bin/python -m pip install -q --no-build-isolation -e .
+	$(VENV)/bin/python -c "import yaml" 2>/dev/null || $(VENV)/bin/python -m pip install -q "PyYAML>=6"
+	$(VENV)/bin/python -c "import klayout.db" 2>/dev/null || $(VENV)/bin/python -m pip install -q "klayout>=0.30"
+	$(VENV)/bin/python -c "import pytest" 2>/dev/null || $(VENV)/bin/python -m pip install -q "pytest>=7"
+	$(VENV)/bin/python -c "import sysconfig; open(sysconfig.get_paths()['purelib'] + '/zicel.pth', 'w').write('$(CURDIR)\n')"
+	printf '#!$(CURDIR)/$(VENV)/bin/python\nimport sys\nfrom zicel.cli import main\nsys.exit(main())\n' > $(VENV)/bin/zicel
+	chmod +x $(VENV)/bin/zicel
 
 library: install
 	zicel gen all
