@@ -10,6 +10,7 @@ import pytest
 from zicel import cells, logic, unmet
 from zicel.blocks import config as blocks_config
 from zicel.blocks import flow, openroad, sim
+from zicel.blocks.benches import muller8 as muller8_bench
 from zicel.blocks import signoff as blocks_signoff
 from zicel.blocks import sta as blocks_sta
 from zicel.template import TEMPLATE
@@ -146,7 +147,7 @@ def test_spice_handshake_and_cycle(routed):
     sp = routed["spice"]
     assert sp["pass"], sp["why"]
     assert 0.5 < sp["cycle_ns"] < 10
-    assert all(abs(p - sp["cycle_ns"]) <= blocks_config.STEADY * sp["cycle_ns"] for p in sp["periods_ns"])
+    assert all(abs(p - sp["cycle_ns"]) <= muller8_bench.STEADY * sp["cycle_ns"] for p in sp["periods_ns"])
 
 
 def test_sta_reports_handshake_cycles(routed):

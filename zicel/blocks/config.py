@@ -22,9 +22,6 @@ PX_PER_UM = 20              # reports/block.png
 # left out of reports/block.png: the cells' outlines and the layers that cover whole cells
 HIDE_NAMES = {"DigiBnd": (16, 0), "prBoundary": (189, 4), "ThickGateOx": (44, 0), "NWell": (31, 0), "pSD": (14, 0)}
 HIDE = list(HIDE_NAMES.values())
-T_STOP_NS = 20.0            # ngspice: 1 ns reset, then tokens; 5 tokens out in time for a cycle up to ~3.5 ns
-PERIODS = (2, 3, 4)         # req_out periods measured: token k to k + 1; the cycle time is token 3 to 4
-STEADY = 0.01               # steady state: every measured period within 1 % of the cycle time
 
 
 def cpu() -> float:

@@ -19,7 +19,8 @@ from .config import STA_CORNERS, cpu, instances, liberty, source
 from .openroad import parse_openroad, read_def, tap_gaps, write_params
 from .report import fmt, jobs_from_netlist, picture, report_md
 from .signoff import flat_for_lvs, kit_drc, kit_lvs, merge_gds
-from .sim import run_iverilog, run_spice
+from .benches.muller8 import run_spice
+from .sim import run_iverilog
 from .sta import connectivity, handshake_pairs, run_sta, stages
 
 

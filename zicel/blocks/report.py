@@ -9,7 +9,8 @@ from .. import cells as cells_mod
 from .. import tools
 from ..layout.show import render
 from ..template import TEMPLATE as T
-from .config import BLOCKS, HIDE, HIDE_NAMES, PERIODS, PX_PER_UM, STA_CORNERS, STEADY, UTILISATION
+from .benches.muller8 import PERIODS, STEADY
+from .config import BLOCKS, HIDE, HIDE_NAMES, PX_PER_UM, STA_CORNERS, UTILISATION
 from .sta import stages
 
 
