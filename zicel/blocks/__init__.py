@@ -22,11 +22,12 @@ params.tcl). Steps, all into build/block/NAME/:
      block's taps join them: a hierarchical compare fails every cell on bulk
      pins) with the cells' own labels removed, against cells' CDL + NAME_top.cdl;
   5. the pin deck (decks/pins.rb) on NAME.gds;
-  6. OpenSTA on the routed netlist + SPEF with the Liberty at tt and ss
-     (a missing Liberty, SDC or SPEF is an error);
+  6. the block's bench (zicel/blocks/benches/, one module per kind of block):
+     OpenSTA on the routed netlist + SPEF with the Liberty at tt and ss (a
+     missing Liberty, SDC or SPEF is an error) and the figures the bench asks of it;
   7. iverilog: blocks/NAME/NAME_tb.v with the library's Verilog models;
-  8. ngspice: the routed netlist (NAME_top.cdl) with the cells' schematic
-     SPICE, self-timed environments on both channels, at tt;
+  8. the bench's transistor-level run (ngspice; muller8: the routed netlist with
+     the cells' schematic SPICE, self-timed environments on both channels, tt);
   9. reports/block.md and reports/block.png.
 
 `block(name)` returns error lines (empty when everything passed); the full

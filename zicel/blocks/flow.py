@@ -17,11 +17,10 @@ from ..verify import pins
 from ..views import lef
 from .config import STA_CORNERS, cpu, instances, liberty, source
 from .openroad import parse_openroad, read_def, tap_gaps, write_params
-from .report import fmt, jobs_from_netlist, picture, report_md
+from .report import jobs_from_netlist, picture, report_md
 from .signoff import flat_for_lvs, kit_drc, kit_lvs, merge_gds
-from .benches.muller8 import run_spice
+from . import benches
 from .sim import run_iverilog
-from .sta import connectivity, handshake_pairs, run_sta, stages
 
 
 # --- the flow ----------------------------------------------------------------------
@@ -30,6 +29,7 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     writes the report and picture in reports/."""
     t_start = time.time()
     src = source(name)
+    bench = benches.get(name)
     netlist_path = src / f"{name}.v"
     text = netlist_path.read_text()
     run = tools.build("block", name, ".keep").parent
@@ -120,11 +120,9 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
         say(f"  STA not run: {sta_note}")
     else:
         sta_note = ""
-        pairs = handshake_pairs(stages(text))
         for c in STA_CORNERS:
-            sta[c] = run_sta(run, name, src / f"{name}.sdc", pairs, c, connectivity(text))
-            say(f"  STA {c}: cycle estimate {fmt(sta[c].get('cycle_ns'))} ns ({sta[c].get('cycle_loop')}),"
-                f" {len(sta[c]['warnings'])} warnings")
+            sta[c] = bench.sta(run, name, src, text, c)
+            say(f"  STA {c}: {sta[c].get('summary', '')}, {len(sta[c]['warnings'])} warnings")
     secs["sta"], cpus["sta"] = time.time() - t0, cpu() - c0
     # 7. iverilog
     t0, c0 = time.time(), cpu()
@@ -133,10 +131,9 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     say(f"  iverilog: {'pass' if iv['pass'] else 'FAIL ' + iv['why']} {iv.get('summary', '')}")
     # 8. ngspice
     t0, c0 = time.time(), cpu()
-    sp = run_spice(run, name, sorted(count))
+    sp = bench.spice(run, name, sorted(count))
     secs["ngspice"], cpus["ngspice"] = time.time() - t0, cpu() - c0
-    say(f"  ngspice tt: {'pass' if sp['pass'] else 'FAIL ' + sp['why']}, cycle {fmt(sp['cycle_ns'])} ns"
-        f" ({sp['seconds']} s)")
+    say(f"  ngspice: {'pass' if sp['pass'] else 'FAIL ' + sp['why']}, {sp.get('summary', '')}")
     # 9. picture + report
     png = picture(gds, name) if write_report else None
     secs_total = time.time() - t_start
@@ -155,7 +152,7 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     tools.write_atomic(run / "result.json", json.dumps(r, indent=1, default=str))
     if write_report:
         tools.write_atomic(tools.REPORTS / "block.md" if name == "muller8" else tools.REPORTS / f"{name}.md",
-                           report_md(r))
+                           report_md(r, bench))
     say(f"block {name}: done in {secs_total:.0f} s; {run / 'result.json'}")
     return r
 
@@ -190,9 +187,8 @@ def errors_of(r: dict) -> list[str]:
     if r["sta_note"]:
         e.append(f"STA not run: {r['sta_note']}")
     for c, d in r["sta"].items():
-        if d["warnings"] or d.get("cycle_ns") is None or d["paths"]["req_in->req_out"]["arrival"] is None:
-            e.append(f"STA {c}: {'; '.join(d['warnings'][:3]) or 'no cycle estimate or no req_in -> req_out path'}"
-                     f"; see {r['run']}/sta/{c}/sta.log")
+        if d["warnings"] or d["errors"]:
+            e.append(f"STA {c}: {'; '.join((d['warnings'] + d['errors'])[:3])}; see {r['run']}/sta/{c}/sta.log")
     return e
 
 

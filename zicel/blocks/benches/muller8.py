@@ -7,7 +7,10 @@ from pathlib import Path
 
 from ... import cells as cells_mod
 from ... import corners, spice
-from ..config import cpu
+from ..config import STA_CORNERS, cpu
+from ..report import fmt
+from ..sta import connectivity, handshake_pairs, run_sta, stages
+from . import register
 
 T_STOP_NS = 20.0            # ngspice: 1 ns reset, then tokens; 5 tokens out in time for a cycle up to ~3.5 ns
 PERIODS = (2, 3, 4)         # req_out periods measured: token k to k + 1; the cycle time is token 3 to 4
@@ -94,3 +97,73 @@ def run_spice(run: Path, name: str, masters: list[str]) -> dict:
             "meas": res, "missing": missing, "seconds": round(sec, 1), "cpu_seconds": round(sec_cpu, 1),
             "cycle_ns": cycle * 1e9 if steady else None,
             "periods_ns": [p * 1e9 if p else None for p in periods], "deck": str(folder / f"{name}.sp")}
+
+
+@register("muller8")
+class Muller8:
+    about = ("An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-element per stage, "
+             "inverters and reset gates on the acknowledge path) with a fork after stage 1 into two three-stage "
+             "branches and a three-input C-element join.")
+
+    def sta(self, run: Path, name: str, src: Path, text: str, corner: str) -> dict:
+        """The request path req_in -> req_out and every handshake loop (zicel.blocks.sta.run_sta)."""
+        d = run_sta(run, name, src / f"{name}.sdc", handshake_pairs(stages(text)), corner, connectivity(text))
+        d["errors"] = [] if d.get("cycle_ns") is not None and d["paths"]["req_in->req_out"]["arrival"] is not None \
+            else ["no cycle estimate or no req_in -> req_out path"]
+        d["summary"] = f"cycle estimate {fmt(d.get('cycle_ns'))} ns ({d.get('cycle_loop')})"
+        return d
+
+    def spice(self, run: Path, name: str, masters: list[str]) -> dict:
+        sp = run_spice(run, name, masters)
+        sp["summary"] = f"tt, cycle {fmt(sp['cycle_ns'])} ns ({sp['seconds']} s)"
+        return sp
+
+    def report(self, r: dict) -> list[str]:
+        name = r["name"]
+        lines: list[str] = []
+        s, sta = r["spice"], r.get("sta", {})
+        lines += ["## Cycle time", "",
+                  "Measured: ngspice, transistor level (the cells' schematic SPICE from the tables, the block netlist "
+                  "written by OpenROAD, no wire parasitics), tt corner (mos_tt, 3.3 V, 27 C); self-timed environments "
+                  "(behavioural sources through 2 kohm into 20 fF, about 30 ps): req_in = NOT ack_out (held low "
+                  "while rstn = 0), ack_in = req_out; go = 1. Cycle time: period of req_out from the 3rd to the 4th token; "
+                  "periods from token " + ", ".join(f"{k}-{k + 1}" for k in PERIODS) + ": "
+                  + ", ".join(fmt(p) for p in s.get("periods_ns", [])) + f" ns (steady state: all within {STEADY:.0%}).", "",
+                  "| quantity | ngspice tt | " + " | ".join(f"STA {c}" for c in STA_CORNERS) + " |",
+                  "|---|---|" + "---|" * len(STA_CORNERS)]
+        def sta_v(c, key):
+            d = sta.get(c)
+            return fmt(d.get(key)) if d else "not run"
+        meas = s.get("meas", {})
+        lines.append(f"| cycle time (ns) | {fmt(s.get('cycle_ns'))} | "
+                     + " | ".join(sta_v(c, "cycle_ns") for c in STA_CORNERS) + " |")
+        lines.append(f"| req_in -> req_out latency, empty pipeline (ns) | {fmt(meas.get('latency', 0) * 1e9 or None)} | "
+                     + " | ".join(sta_v(c, "latency_req") for c in STA_CORNERS) + " |")
+        ev = [("req_in+", "req_in_r1"), ("ack_out+", "ack_out_r1"), ("req_in-", "req_in_f1"), ("ack_out-", "ack_out_f1"),
+              ("req_out+", "req_out_r1"), ("ack_in+", "ack_in_r1"), ("req_out-", "req_out_f1"), ("ack_in-", "ack_in_f1")]
+        if all(k in meas for _, k in ev):
+            lines += ["", "First handshake at transistor level (ns; rstn rises at 1.0): left channel "
+                      + ", ".join(f"{a} {meas[k] * 1e9:.3f}" for a, k in ev[:4]) + "; right channel "
+                      + ", ".join(f"{a} {meas[k] * 1e9:.3f}" for a, k in ev[4:]) + "."]
+        lines += ["", "STA estimate: OpenSTA with the Liberty on the routed netlist (OpenROAD write_verilog) and its "
+                  "SPEF (OpenROAD extract_parasitics with the ORFS sg13g2 RCX rules), `muller8.sdc` (acknowledge arcs cut). "
+                  "Every handshake loop of a stage a and its successor b is c_a+ -> c_b+ -> c_a- -> c_b- -> c_a+: "
+                  "b's request arc, then the acknowledge (inverter, reset gate, a's acknowledge arc), rising and falling; "
+                  "each term is OpenSTA's arc delay (report_dcalc: Liberty tables at the routed loads and slews), wires "
+                  "left out. The estimate is the slowest loop. Why not one path report: OpenSTA levelises the graph "
+                  "without looking at set_disable_timing and breaks the handshake loops at arcs of its own choosing "
+                  f"(`build/block/{name}/sta/tt/disabled.txt`), so no single path holds every loop; the request path "
+                  "req_in -> req_out is reported in full (`path_req_in_req_out.txt`; through the branch OpenSTA left uncut)."]
+        for c in STA_CORNERS:
+            d = sta.get(c)
+            if not d:
+                lines.append(f"- {c}: not run ({r.get('sta_note', '')})")
+                continue
+            lines.append(f"- {c}: slowest loop {d.get('cycle_loop')} {fmt(d.get('cycle_ns'))} ns; request path "
+                         f"req_in -> req_out {fmt(d.get('latency_req'))} ns; OpenSTA warnings: "
+                         + ("; ".join(d["warnings"]) or "none") + "; OpenSTA's own loop cuts beyond the SDC's: "
+                         + ", ".join(d["sta_loop_cuts"]))
+            for k, v in sorted(d["loops"].items()):
+                lines.append(f"  - {k}: fwd+ {v['fwd_rise']:.3f}, ack {v['ack_after_rise']:.3f}, fwd- {v['fwd_fall']:.3f},"
+                             f" ack {v['ack_after_fall']:.3f} -> {v['cycle']:.3f} ns")
+        return lines

@@ -1,6 +1,6 @@
 # Block `muller8`
 
-Regenerate: `zicel block muller8` (about 326 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
+Regenerate: `zicel block muller8` (about 59 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
 
 An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-element per stage, inverters and reset gates on the acknowledge path) with a fork after stage 1 into two three-stage branches and a three-input C-element join.
 
@@ -15,15 +15,15 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 | kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (352 devices) |
 | pin deck on the routed block | pass (107 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS muller8 tokens=12 received=12 capacity=4 every stage passed every token, idle at end |
-| ngspice, transistor level, tt | pass |
+| ngspice, transistor level | pass |
 
 ## Size and routing
 
 - die 50.40 x 55.44 um, core 40.80 x 46.20 um (10 rows of 85 sites), core area 1885.0 um^2
 - cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, before fillers; target 55%)
 - wirelength 660.0 um, 176 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 42.6 s; detailed routing 23.82 s, global routing 0.17 s, placement 0.06 s
-- wall times (s): openroad 42.6, def2stream 16.3, kit_drc 106.4, kit_lvs 33.7, pin_deck 10.3, sta 1.4, iverilog 13.2, ngspice 87.9
+- OpenROAD run 10.7 s; detailed routing 5.82 s, global routing 0.06 s, placement 0.01 s
+- wall times (s): openroad 10.7, def2stream 3.2, kit_drc 15.2, kit_lvs 5.2, pin_deck 2.7, sta 0.2, iverilog 1.0, ngspice 15.8
 
 ## Cells
 
