@@ -42,6 +42,7 @@ def extracted(generated, pex_errors):
 
 # --- stage times: one stage per test file, printed by .ci/run and kept as reports/ci.md ----
 import os  # noqa: E402
+import resource  # noqa: E402
 import time  # noqa: E402
 from collections import defaultdict  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -69,8 +70,22 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",
     "test_release.py": "no release while reports/unmet.md lists a figure",
 }
-_STAGES = defaultdict(lambda: {"seconds": 0.0, "passed": 0, "failed": 0, "skipped": 0, "first_failure": ""})
+_STAGES = defaultdict(lambda: {"seconds": 0.0, "cpu": 0.0, "passed": 0, "failed": 0, "skipped": 0,
+                                "first_failure": ""})
 _START = time.time()
+
+
+def _cpu() -> float:
+    """CPU seconds of this process and every tool it has run (finished children)."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    c0 = _cpu()
+    yield
+    _STAGES[Path(item.nodeid.split("::")[0]).name]["cpu"] += _cpu() - c0
 
 
 def pytest_runtest_logreport(report):
@@ -87,15 +102,16 @@ def pytest_sessionfinish(session, exitstatus):
     """build/ci_stages.md (every run); reports/ci.md too when every test file ran."""
     if not _STAGES:
         return
-    rows = ["| stage | test file | wall time (s) | passed | failed | skipped |", "|---|---|---|---|---|---|"]
+    rows = ["| stage | test file | wall time (s) | CPU time (s) | passed | failed | skipped |",
+            "|---|---|---|---|---|---|---|"]
     for name, s in sorted(_STAGES.items(), key=lambda kv: -kv[1]["seconds"]):
-        rows.append(f"| {STAGES.get(name, '?')} | {name} | {s['seconds']:.0f} | {s['passed']} | {s['failed']}"
-                    f" | {s['skipped']} |")
+        rows.append(f"| {STAGES.get(name, '?')} | {name} | {s['seconds']:.0f} | {s['cpu']:.0f} | {s['passed']}"
+                    f" | {s['failed']} | {s['skipped']} |")
     failures = [f"- {s['first_failure']}" for s in _STAGES.values() if s["first_failure"]]
     text = (f"# CI stages\n\nLast run of `make test`: {time.time() - _START:.0f} s wall, "
             f"{len(os.sched_getaffinity(0))} cores usable, ZICEL_JOBS={tools.jobs()}, exit status {int(exitstatus)}."
             " A stage's time includes the shared fixtures it was first to need (cell build, DRC gallery,"
-            " extraction).\n\n" + "\n".join(rows) + "\n"
+            " extraction); CPU time is that of pytest and every tool it ran (what 2 cores must absorb).\n\n" + "\n".join(rows) + "\n"
             + ("\nFirst failure per stage:\n\n" + "\n".join(failures) + "\n" if failures else ""))
     tools.write_atomic(tools.BUILD / "ci_stages.md", text)
     every_file = {p.name for p in Path(__file__).parent.glob("test_*.py")}
