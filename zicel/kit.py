@@ -139,16 +139,22 @@ def log_problems(log_text: str) -> list[str]:
     return out
 
 
-def run_drc(gds: Path, topcell: str, run_dir: Path, extra_args: tuple = ()) -> dict:
+def run_drc(gds: Path, topcell: str, run_dir: Path, extra_args: tuple = (), split: bool = False) -> dict:
     """run_drc.py --no_density (extra rules on) on GDS -> {violations: {rule: markers},
     report (ReportDatabase), lyrdb, log, exit, rules_ran, rules_defined, problems}.
-    PROBLEMS lists why the run itself cannot be trusted (empty for a sound run)."""
+    PROBLEMS lists why the run itself cannot be trusted (empty for a sound run).
+    Each deck runs on one KLayout thread (--density_thr=1 sets the extra deck's threads):
+    KLayout 0.30.8 segfaulted in a threaded compound operation of the extra deck on the
+    cell gallery at 8 threads (1 run in 3), never at 1. SPLIT runs the rule tables in
+    tools.jobs() processes (--mp; worth its start-up on a large layout: the 45-cell gallery
+    took 215 s split over 2 cores, 298-343 s in one process)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
         old.unlink()
     log = run_dir / "run.log"
+    mp = (f"--mp={tools.jobs()}",) if split else ()
     rc = run([python(), str(drc_script()), f"--path={gds}", f"--topcell={topcell}",
-                    "--no_density", f"--run_dir={run_dir}", *extra_args], log)
+                    "--no_density", "--density_thr=1", *mp, f"--run_dir={run_dir}", *extra_args], log)
     text = log.read_text(errors="replace")
     problems = [f"run_drc.py: {p}" for p in log_problems(text)]
     # run_drc.py merges the tables' reports into *_full.lyrdb; a single table's report stays as written

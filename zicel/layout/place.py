@@ -22,6 +22,17 @@ def load(layout: db.Layout, name: str) -> db.Cell:
     return layout.cell(name)
 
 
+def read_top(gds, topcell: str) -> tuple[db.Layout, db.Cell]:
+    """GDS read into a new layout, and its cell TOPCELL; a missing file or cell raises."""
+    if not gds.exists():
+        raise ZicelError(f"{gds}: no such GDS")
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(topcell):
+        raise ZicelError(f"{gds}: no cell {topcell!r}")
+    return ly, ly.cell(topcell)
+
+
 def width(layout: db.Layout, cell: db.Cell) -> int:
     bnd = layout.layer(189, 4)
     return db.Region(cell.begin_shapes_rec(bnd)).bbox().width()

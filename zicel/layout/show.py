@@ -22,6 +22,7 @@ from ..errors import ZicelError
 from ..template import TEMPLATE
 from . import png
 from .draw import gds_path
+from .place import read_top
 
 PX_PER_UM = 100          # reports/cells: readable at a glance (a 0.16 um Metal1 wire is 16 px)
 MARGIN_UM = 0.4
@@ -50,11 +51,7 @@ def picture_path(name: str) -> Path:
 
 def outline(gds: Path, topcell: str) -> tuple[db.DBox, db.DBox]:
     """(prBoundary box, box of everything) of TOPCELL in um."""
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(topcell):
-        raise ZicelError(f"{gds}: no cell {topcell!r}")
-    c = ly.cell(topcell)
+    ly, c = read_top(Path(gds), topcell)
     li = ly.find_layer(*PR_BOUNDARY)
     pr = c.dbbox_per_layer(li) if li is not None else db.DBox()
     return (pr if not pr.empty() else c.dbbox()), c.dbbox()
@@ -85,14 +82,8 @@ def render(gds, topcell: str, out, px_per_um: float = PX_PER_UM, hide=(), labels
     """Draw TOPCELL of GDS at PX_PER_UM into the palette PNG OUT, the layers in HIDE
     left out (and without LABELS the label layers), a legend of the layers shown on
     the right; -> (OUT, colours)."""
-    gds, out = Path(gds), Path(out)
-    if not gds.exists():
-        raise ZicelError(f"{gds}: no such GDS")
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(topcell):
-        raise ZicelError(f"{gds}: no cell {topcell!r}")
-    top = ly.cell(topcell)
+    out = Path(out)
+    ly, top = read_top(Path(gds), topcell)
     box = top.dbbox().enlarged(MARGIN_UM, MARGIN_UM)
     view = lay.LayoutView()
     for k, v in (("background-color", "#ffffff"), ("grid-visible", "false"), ("grid-show-ruler", "false"),

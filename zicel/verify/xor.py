@@ -45,6 +45,7 @@ from .. import cells as cells_mod
 from .. import kit, tools
 from ..errors import ZicelError
 from ..layout.draw import gds_path
+from ..layout.place import read_top
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 DBU = 0.001                                   # common grid (um per unit)
@@ -247,14 +248,8 @@ def compare(layout: db.Layout, cell: db.Cell, index: dict) -> dict:
 
 
 def compare_gds(gds, topcell: str, index: dict | None = None) -> dict:
-    gds = Path(gds)
-    if not gds.exists():
-        raise ZicelError(f"{gds}: no such GDS")
-    ly = db.Layout()
-    ly.read(str(gds))
-    if not ly.has_cell(topcell):
-        raise ZicelError(f"{gds}: no cell {topcell!r}")
-    res = compare(ly, ly.cell(topcell), index if index is not None else build_index())
+    ly, top = read_top(Path(gds), topcell)
+    res = compare(ly, top, index if index is not None else build_index())
     res["gds"] = str(gds)
     return res
 
