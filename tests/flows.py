@@ -5,7 +5,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-from zicel import cells
 from zicel.blocks import config as blocks_config
 from zicel.blocks import signoff as blocks_signoff
 from zicel.template import TEMPLATE
@@ -29,8 +28,7 @@ def detailed_route_clean(r):
 def netlist_kept_and_taps(r):
     text = (blocks_config.BLOCKS / NAME / f"{NAME}.v").read_text()
     assert r["cells_final"] == r["cells_source"]
-    logic = {n for n in cells.names() if cells.get(n).kind not in ("tap", "fill")}
-    assert logic <= set(r["cells_final"])
+    assert set(r["cells_final"]) == {c for c, _ in blocks_config.instances(text)}
     assert sum(r["cells_final"].values()) == len(blocks_config.instances(text))
     assert r["tap_gaps"] and max(r["tap_gaps"]) <= TEMPLATE.tap_pitch_max
 

@@ -30,7 +30,9 @@ def test_logic_proof(proofs, name, corner, kind):
     r = proofs[(name, corner, kind)]
     assert r["steps"] > 0
     assert not r["errors"], "\n".join(r["errors"])
-    assert r["worst_delay_s"] is not None and 0 < r["worst_delay_s"] < 5e-9, r
+    # every output edge measured, and crossing VDD/2 before the step's settled sample is taken
+    # (proof.SETTLE; DLY4 at ss, 6.6 ns, is the slowest cell by design)
+    assert r["worst_delay_s"] is not None and 0 < r["worst_delay_s"] < proof.SETTLE, r
     assert r["worst_level_V"] < proof.RAIL_TOL * 3.0, r
 
 
