@@ -8,8 +8,7 @@ import pytest
 
 import flows
 from zicel import unmet
-from zicel.blocks import librelane, openroad, userflow
-from zicel.template import TEMPLATE
+from zicel.blocks import librelane, userflow
 
 
 @pytest.fixture(scope="session")
@@ -56,21 +55,16 @@ def test_librelane_lvs_klayout_drc_antenna(routed):
     assert v["antenna"].startswith("Passed"), v
 
 
-def test_magic_drc_findings_are_the_digibnd_rule_only(routed):
-    """LibreLane's Magic DRC (the kit's Magic tech) reports NW.e1 (N+ tie in NWell, 0.62 um in
-    ThickGateOx) at the outer NWell edge of each row-end TAP; the kit's KLayout deck, which has
-    the DigiBnd variant NW.e1.dig (0.24 um), passes the same GDS. Nothing else is reported."""
+def test_magic_drc_clean(routed):
+    """LibreLane's Magic DRC (the kit's Magic tech, which has no DigiBnd rules) passes: the TAP's
+    N+ tie sits 0.62 um inside the NWell at a row end (NW.e1 outside DigiBnd; the first TAP, 0.57 um,
+    gave 60 markers there). The report was written and counted nothing."""
     rpt = next(Path(routed["run"]).glob("*-magic-drc/reports/drc.magic.rpt")).read_text()
+    assert re.search(r"^\[INFO\] COUNT: 0$", rpt, re.M), rpt[:500]
     rules = {ln.strip() for ln in rpt.splitlines()
              if ln.strip() and not ln.startswith(("-", " ", "[INFO]")) and ln.strip() != flows.NAME}
-    assert rules <= {"N-well overlap of HV N-tap < 124 (NW.e1)"}, rules
-    boxes = [tuple(float(v) for v in ln.replace("um", "").split()) for ln in rpt.splitlines() if re.match(r"^\s+[\d.]+um", ln)]
-    assert boxes and len(boxes) == routed["librelane"]["magic_drc"]
-    rows = openroad.read_def(Path(routed["def"]))["rows"]
-    left = min(x0 for _, x0, *_ in rows) - TEMPLATE.side_overhang            # outer NWell edge of the row ends
-    right = max(x0 + n * step for _, x0, _, n, step in rows) + TEMPLATE.side_overhang
-    for x0, y0, x1, y1 in boxes:      # each marker touches one of those two edges, outside the row
-        assert abs(x1 - left) < 0.011 or abs(x0 - right) < 0.011, (x0, y0, x1, y1, left, right)
+    assert rules == set(), rules
+    assert routed["librelane"]["magic_drc"] == 0
 
 
 def test_librelane_magic_drc_as_listed_unmet(routed):

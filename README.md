@@ -98,10 +98,10 @@ librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 -j 2 blocks/muller8
 
 It writes `blocks/muller8/runs/` (ignored by git); `zicel librelane BLOCK` runs it into
 `build/` instead and signs the result off as for ORFS (about 150 s). LibreLane's own
-checks pass (Netgen LVS, KLayout DRC 0, antenna) but for its Magic DRC: the kit's Magic
-tech has no DigiBnd rules, so it reports NW.e1 (0.62 um) at the outer NWell edge of each
-row-end TAP, where the kit's KLayout deck applies NW.e1.dig (0.24 um) and passes; the flow
-therefore exits 2 after writing every final view.
+checks pass too (Netgen LVS, KLayout DRC, Magic DRC, antenna). The kit's Magic tech has no
+DigiBnd rules, so it holds the row-end TAP's N+ tie to NW.e1 at 0.62 um, not NW.e1.dig's
+0.24 um: the TAP keeps its tie 0.62 um inside the NWell (0.35 um from the cell edge plus the
+0.27 um side overhang).
 
 ## Cells
 

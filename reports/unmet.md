@@ -20,4 +20,3 @@ version without `.dev`, a tag) while a row stands.
 | tau of LATCH beside the C-elements and the kit latch | measured | not measured | `zicel tau LATCH` | #16 |
 | kit KLayout LVS of a 1,000-instance block | match | "Netlists don't match" (two C2_CVB instances, a 1,060-instance block) | `zicel block <large block>` | #18 |
 | critical charge per state-holding cell | Qcrit of every node, tt and ss | not measured | `zicel seu CELL --corner C` | #19 |
-| LibreLane's Magic DRC of muller8 | 0 markers | 60 markers, all NW.e1 at the outer NWell edge of the row-end TAPs: the kit's Magic tech has no DigiBnd rule (NW.e1.dig 0.24 um); the kit's KLayout deck passes the same GDS | `zicel librelane muller8` | #17 |
