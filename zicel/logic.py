@@ -8,7 +8,11 @@ A table's `logic` maps each output pin to
   - or, for a state-holding output, {set: EXPR, reset: EXPR}: the output goes 1
     while `set` is true, 0 while `reset` is true (reset wins when both are), and
     holds otherwise. The shorthand "C(A,B,...)" is set = all inputs 1, reset =
-    all inputs 0.
+    all inputs 0. A set or reset may also name the cell's OTHER state-holding
+    outputs: an arbiter's grants exclude each other (MUTEX: G1 set = R1 & !G2).
+    Such outputs settle one at a time, in pin order, until none changes
+    (Logic.step): when two could rise at once -- both requests arriving together,
+    which no single-input change does -- the first in pin order takes it.
 Expressions use pin names, 0/1, ! ~ & | ^ && || and parentheses.
 
 Logic(cell) is the cell as a state machine over single-input changes: a State is
@@ -65,6 +69,7 @@ def functions(cell: Cell) -> dict:
     for pin in logic:
         if cell.pins.get(pin) != "output":
             raise ZicelError(f"cells/{cell.name}.yaml: logic for {pin!r}, which is not an output pin")
+    held = [p for p in cell.outputs if isinstance(logic.get(p), dict)]
     for pin in cell.outputs:
         where = f"cells/{cell.name}.yaml logic {pin}"
         if pin not in logic:
@@ -74,8 +79,9 @@ def functions(cell: Cell) -> dict:
             if set(f) != {"set", "reset"}:
                 raise ZicelError(f"{where}: a state-holding output needs exactly set and reset, got {sorted(f)}")
             st = SetReset(str(f["set"]).strip(), str(f["reset"]).strip())
-            check_expr(st.set, cell.inputs, where + ".set")
-            check_expr(st.reset, cell.inputs, where + ".reset")
+            names = cell.inputs + [p for p in held if p != pin]    # the other state outputs (module docstring)
+            check_expr(st.set, names, where + ".set")
+            check_expr(st.reset, names, where + ".reset")
             out[pin] = st
             continue
         f = str(int(f)) if isinstance(f, (bool, int)) else str(f)
@@ -99,8 +105,14 @@ def is_state_holding(cell: Cell) -> bool:
         return False
 
 
-def evaluate(expr: str, values: dict) -> int:
-    """Value (0/1) of a checked expression for 0/1 input VALUES."""
+def evaluate(expr: str, values: dict):
+    """Value (0/1) of a checked expression for 0/1 VALUES; a name whose value is None
+    (an unknown state output) gives None unless the value does not depend on it."""
+    unknown = sorted({m.group(2) for m in TOKEN.finditer(expr) if m.group(2) and values.get(m.group(2)) is None})
+    if unknown:
+        seen = {evaluate(expr, {**values, **dict(zip(unknown, bits))})
+                for bits in itertools.product((0, 1), repeat=len(unknown))}
+        return seen.pop() if len(seen) == 1 else None
     py = []
     for m in TOKEN.finditer(expr):
         const, name, op = m.groups()
@@ -114,12 +126,14 @@ def evaluate(expr: str, values: dict) -> int:
 
 
 def next_state(st: SetReset, values: dict, q):
-    """Next value of a state-holding output (q may be None = unknown)."""
-    if evaluate(st.reset, values):
+    """Next value of a state-holding output (q, and state outputs in VALUES, may be None = unknown)."""
+    r, s = evaluate(st.reset, values), evaluate(st.set, values)
+    kept = 1 if s == 1 else (q if s == 0 else (1 if q == 1 else None))   # the value if reset is false
+    if r == 1:
         return 0
-    if evaluate(st.set, values):
-        return 1
-    return q
+    if r == 0:
+        return kept
+    return 0 if kept == 0 else None
 
 
 @dataclass(frozen=True)
@@ -154,8 +168,16 @@ class Logic:
         return dict(zip(self.inputs, vec))
 
     def step(self, vec, qs) -> tuple:
-        e = self.env(vec)
-        return tuple(next_state(self.funcs[o], e, q) for o, q in zip(self.state_outs, qs))
+        """State outputs after input vector VEC from QS: each in pin order from the values
+        so far, until none changes (module docstring)."""
+        qs = list(qs)
+        for _ in range(len(self.state_outs) + 1):
+            before = list(qs)
+            for i, o in enumerate(self.state_outs):
+                qs[i] = next_state(self.funcs[o], {**self.env(vec), **dict(zip(self.state_outs, qs))}, qs[i])
+            if qs == before:
+                return tuple(qs)
+        raise ZicelError(f"cells/{self.cell.name}.yaml: the state outputs do not settle for inputs {vec}")
 
     def outputs(self, s: State) -> dict:
         e = self.env(s.vec)
@@ -297,11 +319,21 @@ class Logic:
         return "&".join(terms)
 
     def statetable(self, out: str) -> tuple[str, list[str]]:
-        """Liberty statetable of state output OUT: (input names, rows 'L H : - : N')."""
+        """Liberty statetable of state output OUT: (input names, rows 'L H : - : N').
+        A row that depends on another state output (an arbiter's grant) takes the value
+        OUT has in every reachable state with that input vector, N where it has both."""
         f = self.funcs[out]
+        i = self.state_outs.index(out)
         rows = []
         for vec in self.vectors():
-            e = self.env(vec)
-            nxt = "L" if evaluate(f.reset, e) else ("H" if evaluate(f.set, e) else "N")
+            e = {**self.env(vec), **{o: None for o in self.state_outs}}
+            r, s = evaluate(f.reset, e), evaluate(f.set, e)
+            if r == 1:
+                nxt = "L"
+            elif r == 0 and s is not None:
+                nxt = "H" if s else "N"
+            else:
+                seen = {st.qs[i] for st in self.reachable() if st.vec == tuple(vec)}
+                nxt = {frozenset({0}): "L", frozenset({1}): "H"}.get(frozenset(seen), "N")
             rows.append(" ".join("H" if v else "L" for v in vec) + " : - : " + nxt)
         return " ".join(self.inputs), rows

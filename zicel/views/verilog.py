@@ -5,7 +5,9 @@ The logic of each output comes from zicel.logic (the table's `logic` field).
 State-holding outputs are modelled by an always block on a reg that starts
 as x (no initial value), so a simulation shows x until the first vector that
 sets or resets it. An x on `set` or `reset` gives x unless the state would not
-change either way. Cells without pins (TAP, FILL) are empty modules, as the
+change either way. Outputs whose set / reset name each other (an arbiter's
+grants) share one always block that settles them in pin order, pass after pass,
+as zicel.logic.Logic.step does: requests that arrive together grant the first. Cells without pins (TAP, FILL) are empty modules, as the
 kit's fill and decap cells are. Power pins VDD / VSS are inout ports under
 `ifdef USE_POWER_PINS`.
 
@@ -57,8 +59,15 @@ def module(cell: Cell) -> str:
     lines.append("`ifdef USE_POWER_PINS")
     lines.append(("    , " if sig else "    ") + ",\n    ".join(pwr))
     lines += ["`endif", ");"]
+    held = [p for p in outs if isinstance(funcs[p], SetReset)]
+    joint = held if any(re.search(rf"\b{o}\b", funcs[p].set + " " + funcs[p].reset)
+                        for p in held for o in held if o != p) else []
+    if joint:
+        lines += _settled(funcs, joint, ins)
     for pin in outs:
         f = funcs[pin]
+        if pin in joint:
+            continue
         if isinstance(f, SetReset):
             s, r, q = f"set_{pin}", f"reset_{pin}", f"state_{pin}"
             lines += [
@@ -83,6 +92,28 @@ def module(cell: Cell) -> str:
             lines.append(f"    assign {pin} = {_vexpr(f)};")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def _settled(funcs: dict, held: list[str], ins: list[str]) -> list[str]:
+    """One always block for state outputs that name each other (the module docstring)."""
+    state = lambda e: _vexpr(re.sub(r"\b(" + "|".join(held) + r")\b", r"state_\1", e))   # noqa: E731
+    lines = [f"    // {p}: 1 when ({funcs[p].set}), 0 when ({funcs[p].reset}) (reset wins), else holds" for p in held]
+    lines += ["    // settled one at a time in pin order until none changes (zicel/logic.py); x until first set/reset",
+              f"    reg {', '.join('state_' + p for p in held)};", "    integer pass_;",
+              f"    always @({' or '.join(ins + ['state_' + p for p in held])}) begin",
+              f"        for (pass_ = 0; pass_ < {len(held) + 1}; pass_ = pass_ + 1) begin"]
+    for p in held:
+        s, r, q = state(funcs[p].set), state(funcs[p].reset), f"state_{p}"
+        lines += [f"            if (({r}) === 1'b1)",
+                  f"                {q} = 1'b0;",
+                  f"            else if (({r}) === 1'b0) begin",
+                  f"                if (({s}) === 1'b1)",
+                  f"                    {q} = 1'b1;",
+                  f"                else if (({s}) !== 1'b0 && {q} !== 1'b1) {q} = 1'bx;",
+                  "            end",
+                  f"            else if (({s}) !== 1'b0 || {q} !== 1'b0) {q} = 1'bx;"]
+    lines += ["        end", "    end"] + [f"    assign {p} = state_{p};" for p in held]
+    return lines
 
 
 def loaded(name: str) -> Cell:
