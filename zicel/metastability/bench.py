@@ -29,6 +29,7 @@ class Bench:
     node: str                # the balance node observed (deck path), see balance_node()
     node_follows: bool       # it moves with Q (Q itself) or against it (the output inverter's input)
     kind: str = "cell"       # cell / kit
+    others: list = field(default_factory=list)   # the cell's other outputs, loaded as Q is (a MUTEX's G2)
     tag: str = ""            # the measurement's tag: its own probe cache (independent runs share nothing)
     options: dict = field(default_factory=lambda: dict(OPTIONS))
     tmax: float = TMAX
@@ -72,7 +73,8 @@ def bench(cell_name: str, corner_name: str, say=print, variant: Cell | None = No
     if ports != netlist.ports(sc_cell):
         raise ZicelError(f"{cell_name}: netlist ports {' '.join(ports)}, table {' '.join(netlist.ports(sc_cell))}")
     return Bench(cell_name, c, "cornerMOShv.lib", text, ports, "INV_1", _ports(text, "INV_1"), sc,
-                 sc_cell.inputs, *balance_node(text, cell_name, sc.q, sc_cell.inputs))
+                 sc_cell.inputs, *balance_node(text, cell_name, sc.q, sc_cell.inputs),
+                 others=[o for o in sc_cell.outputs if o != sc.q])
 
 
 def _base(net: str) -> str:
@@ -96,8 +98,12 @@ def balance_node(text: str, name: str, q: str, inputs: list[str]) -> tuple[str, 
     while True:   # back through the inverters that drive Q, while each one's input feeds only it
         drivers = [t for t in devs if node in (_base(t[1]), _base(t[3]))]
         gates = {_base(t[2]) for t in drivers}
-        if len(gates) != 1 or gates & set(inputs) or {_base(t[1]) for t in drivers} | {_base(t[3]) for t in drivers} \
-                != {node, "VDD", "VSS"}:
+        rails = {_base(t[1]) for t in drivers} | {_base(t[3]) for t in drivers}
+        # a metastability filter (MUTEX) is an inverter whose PMOS source is the other node of
+        # the storage pair instead of VDD: its gate is the balance node as an inverter's is
+        pair = rails - {node, "VSS"}
+        filt = "VDD" not in rails and len(pair) == 1 and any(_base(t[2]) in pair for t in devs)
+        if len(gates) != 1 or gates & set(inputs) or not (rails == {node, "VDD", "VSS"} or filt):
             break
         node, follows, path = gates.pop(), not follows, f"xdut.{drivers[0][2]}"
         # a node that feeds only the inverter just passed is a buffer (drive 2 / 4 cells), not storage
@@ -159,6 +165,7 @@ def deck(b: Bench, skew: float, settle_s: float) -> str:
     # FO4: four INV_1 in parallel as one instance with m=4 (their outputs are
     # unloaded, so this is the same circuit with fewer device evaluations)
     lines.append(b.inv("XL", sc.q, "load") + f" m={FANOUT}")
+    lines += [b.inv(f"XL_{o}", o, f"load_{o}") + f" m={FANOUT}" for o in b.others]
     n = f"v({b.node})"
     lines.append(f".save v({sc.x}) v({sc.y}) {n}")
     hi, lo = 0.95 * c.vdd, 0.05 * c.vdd

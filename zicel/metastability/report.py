@@ -9,6 +9,7 @@ from .. import cells as cells_mod
 from .. import corners, logic, tools
 from ..errors import ZicelError
 from .config import COARSE_MARGIN, COARSE_PREC, DECADES, EDGE, FIT_MIN, FIT_R2, FIT_RESID, F_C, F_D, GUIDE_BELOW, KIT_LATCH, MIN_TMAX, NOT_PORTABLE, OPTIONS, PER_DECADE, PREC, RES_LEVEL, TMAX, T_S, V_E_FRACTION
+from .glitch import after_tau
 from .measure import accepted, check_options, lines, measure
 
 
@@ -203,7 +204,7 @@ def tau_cmd(cell_name: str, corners: list[str], say=print) -> list[str]:
         res = write_report(corners=[*CORNERS_REPORT, *(c for c in corners if c not in CORNERS_REPORT)], say=say)
         return [f"{n} {c}: {r.get('error', 'fit or bisection below acceptance')}"
                 for (n, c), r in sorted(res.items()) if not accepted(r)]
-    errs = []
+    errs, done = [], {}
     for corner in corners:
         try:
             res = measure(cell_name, corner, say=say)
@@ -214,4 +215,5 @@ def tau_cmd(cell_name: str, corners: list[str], say=print) -> list[str]:
             say(line)
         if not accepted(res):
             errs.append(f"{cell_name} {corner}: fit or bisection below acceptance (see above)")
-    return errs
+        done[corner] = res
+    return errs + (after_tau(cell_name, done, say) if not errs else [])   # an arbiter's glitch check

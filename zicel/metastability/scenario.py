@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import itertools
+import re
 from dataclasses import dataclass
 
 from .. import logic
@@ -27,8 +28,32 @@ class Scenario:
                 f" ({self.q} {'rises' if self.q0 == 0 else 'falls'} if {self.y} is late enough)")
 
 
+def arbiter(cell: Cell) -> Scenario | None:
+    """An arbiter's race (MUTEX), or None for a cell whose state outputs do not name each
+    other: from the initial state two inputs X, Y whose order decides which output is set
+    (R1 and R2 rising together); Q is the one X sets when it comes first, so a small skew
+    (Y first) keeps Q = 0 and a large one sets it."""
+    lg = logic.Logic(cell)
+    named = lambda o: any(re.search(rf"\b{p}\b", lg.funcs[o].set + " " + lg.funcs[o].reset)  # noqa: E731
+                          for p in lg.state_outs if p != o)
+    if not any(named(o) for o in lg.state_outs):
+        return None
+    s0 = lg.initial()
+    start = tuple(zip(cell.inputs, s0.vec))
+    for x, y in itertools.permutations(range(len(cell.inputs)), 2):
+        first_x, first_y = lg.flip(lg.flip(s0, x), y), lg.flip(lg.flip(s0, y), x)
+        won = [o for i, o in enumerate(lg.state_outs) if first_x.qs[i] == 1 and first_y.qs[i] == 0 == s0.qs[i]]
+        if won:
+            return Scenario(won[0], 0, start, start, cell.inputs[x], cell.inputs[y])
+    raise ZicelError(f"{cell.name}: its state outputs name each other, but no two inputs race for them")
+
+
 def scenario(cell: Cell) -> Scenario:
-    """The race described in the module docstring, found from the table's logic."""
+    """The race described in the module docstring, found from the table's logic; an
+    arbiter's race (arbiter()) for a cell whose state outputs name each other."""
+    race = arbiter(cell)
+    if race is not None:
+        return race
     funcs = {p: f for p, f in logic.functions(cell).items() if isinstance(f, logic.SetReset)}
     if not funcs:
         raise ZicelError(f"{cell.name}: no state-holding output in its logic; tau is for C-elements")
