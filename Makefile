@@ -54,6 +54,8 @@ datasheet: install
 
 block: install
 	zicel block muller8
+	zicel block fifo8
+	zicel block arb2
 
 # the users' own flows: ORFS on platform/zicel_hv, LibreLane (its own venv, LIBRELANE_VERSION)
 LIBRELANE_VERSION ?= 3.0.12
@@ -69,6 +71,7 @@ librelane: install .venv-librelane/bin/librelane
 
 tau: install
 	zicel tau all
+	zicel tau MUTEX --corner tt,ss,ff
 
 # the design studies behind the sizing choices in the tables (reports/sizing.md, cma_2xw.md, c4.md, datapath.md)
 studies: install

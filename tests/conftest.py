@@ -66,6 +66,8 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_tau.py": "metastability tau: fit, bisection, stability",
     "test_mutex.py": "MUTEX: logic and Verilog arbitration, tau race, grant-glitch check at the balance point; no-filter fault",
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
+    "test_fifo8.py": "fifo8: OpenROAD, kit DRC/LVS, pin deck, matched delay by STA at tt/ss/ff, iverilog random words, ngspice words; faults",
+    "test_arb2.py": "arb2: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog and ngspice simultaneous requests, exclusive grants; faults",
     "test_orfs.py": "muller8 through ORFS on platform/zicel_hv: pin access, DRT, kit DRC/LVS; planted faults",
     "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",
     "test_release.py": "no release while reports/unmet.md lists a figure",

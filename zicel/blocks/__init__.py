@@ -28,7 +28,7 @@ params.tcl). Steps, all into build/block/NAME/:
   7. iverilog: blocks/NAME/NAME_tb.v with the library's Verilog models;
   8. the bench's transistor-level run (ngspice; muller8: the routed netlist with
      the cells' schematic SPICE, self-timed environments on both channels, tt);
-  9. reports/block.md and reports/block.png.
+  9. reports/blocks/NAME.md, .json, .png and the index reports/block.md (zicel.blocks.report).
 
 `block(name)` returns error lines (empty when everything passed); the full
 result is build/block/NAME/result.json.

@@ -18,8 +18,8 @@ STA_CORNERS = ("tt", "ss")
 UTILISATION = 0.55          # target core utilisation before fillers
 MARGIN_SITES = 10           # die margin left/right of the core, in sites (pins, straps)
 MARGIN_ROWS = 1             # die margin below/above the core, in rows
-PX_PER_UM = 20              # reports/block.png
-# left out of reports/block.png: the cells' outlines and the layers that cover whole cells
+PX_PER_UM = 20              # reports/blocks/NAME.png
+# left out of reports/blocks/NAME.png: the cells' outlines and the layers that cover whole cells
 HIDE_NAMES = {"DigiBnd": (16, 0), "prBoundary": (189, 4), "ThickGateOx": (44, 0), "NWell": (31, 0), "pSD": (14, 0)}
 HIDE = list(HIDE_NAMES.values())
 

@@ -17,7 +17,7 @@ from ..verify import pins
 from ..views import lef
 from .config import STA_CORNERS, cpu, instances, liberty, source
 from .openroad import parse_openroad, read_def, tap_gaps, write_params
-from .report import jobs_from_netlist, picture, report_md
+from .report import jobs_from_netlist, picture, write_block
 from .signoff import flat_for_lvs, kit_drc, kit_lvs, merge_gds
 from . import benches
 from .sim import run_iverilog
@@ -113,14 +113,15 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     # 6. STA
     sta = {}
     t0, c0 = time.time(), cpu()
-    missing_sta = [str(lib_path(c)) for c in STA_CORNERS if not liberty(c)]
+    sta_corners = getattr(bench, "sta_corners", STA_CORNERS)    # a bench may time more corners
+    missing_sta = [str(lib_path(c)) for c in sta_corners if not liberty(c)]
     missing_sta += [str(p) for p in (src / f"{name}.sdc", run / f"{name}.spef") if not p.exists()]
     if missing_sta:
         sta_note = "missing " + ", ".join(missing_sta)
         say(f"  STA not run: {sta_note}")
     else:
         sta_note = ""
-        for c in STA_CORNERS:
+        for c in sta_corners:
             sta[c] = bench.sta(run, name, src, text, c)
             say(f"  STA {c}: {sta[c].get('summary', '')}, {len(sta[c]['warnings'])} warnings")
     secs["sta"], cpus["sta"] = time.time() - t0, cpu() - c0
@@ -151,8 +152,7 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     }
     tools.write_atomic(run / "result.json", json.dumps(r, indent=1, default=str))
     if write_report:
-        tools.write_atomic(tools.REPORTS / "block.md" if name == "muller8" else tools.REPORTS / f"{name}.md",
-                           report_md(r, bench))
+        write_block(r, bench, errors_of(r))
     say(f"block {name}: done in {secs_total:.0f} s; {run / 'result.json'}")
     return r
 

@@ -10,7 +10,7 @@ from .. import cells as cells_mod
 from .. import kit, tools
 from ..errors import ZicelError
 from ..template import TEMPLATE as T
-from .config import MARGIN_ROWS, MARGIN_SITES, UTILISATION, flow_home
+from .config import BLOCKS, MARGIN_ROWS, MARGIN_SITES, UTILISATION, flow_home
 
 
 # --- OpenROAD ------------------------------------------------------------------
@@ -56,6 +56,7 @@ def write_params(run: Path, name: str, netlist_path: Path, cell_area: float, lib
         "liberty": tcl_list(libs),
         "netlist": netlist_path,
         "top": name,
+        "blocks": BLOCKS,           # a block's flow.tcl may source another block's steps
         "site": T.site,
         "die": tcl_list(die),
         "core": tcl_list(core),

@@ -1,6 +1,15 @@
-"""reports/block.md and reports/block.png of a routed block."""
+"""reports/block.md: every block of blocks/, an index with one summary row per block and then
+each block's sections; the pictures reports/blocks/NAME.png.
+
+`zicel block NAME` writes its own part (write_block): reports/blocks/NAME.md (its sections:
+report_md, the shared ones and its bench's) and reports/blocks/NAME.json (its summary row),
+then puts reports/block.md together (write_index) from every reports/blocks/NAME.json and
+NAME.md, so a block not routed in this run keeps what its last run wrote.
+"""
 from __future__ import annotations
 
+import json
+import re
 from pathlib import Path
 
 import yaml
@@ -14,12 +23,15 @@ from .sta import stages
 
 
 # --- report ----------------------------------------------------------------------
+BLOCK_REPORTS = tools.REPORTS / "blocks"
+INDEX = tools.REPORTS / "block.md"
+
+
 def picture(gds: Path, name: str) -> Path:
-    """reports/block.png (muller8) or reports/NAME.png: the routed block in the kit's
-    colours with a legend, labels off (hundreds of pin labels would hide the drawing),
-    the cells' outlines and whole-cell layers (HIDE) left out so the routing shows."""
-    out = tools.REPORTS / ("block.png" if name == "muller8" else f"{name}.png")
-    return render(gds, name, out, PX_PER_UM, hide=HIDE, labels=False)[0]
+    """reports/blocks/NAME.png: the routed block in the kit's colours with a legend, labels
+    off (hundreds of pin labels would hide the drawing), the cells' outlines and whole-cell
+    layers (HIDE) left out so the routing shows."""
+    return render(gds, name, BLOCK_REPORTS / f"{name}.png", PX_PER_UM, hide=HIDE, labels=False)[0]
 
 
 def fmt(v, f="{:.3f}"):
@@ -70,7 +82,7 @@ def report_md(r: dict, bench) -> str:
     lines += ["", ("Every cell of `cells/` is in the routed block." if not missing
                    else f"Cells of `cells/` not in this block ({len(missing)}): " + ", ".join(missing)), ""]
     lines += bench.report(r)
-    png = Path(r["png"]).name if r.get("png") else "block.png"
+    png = Path(r["png"]).name if r.get("png") else f"{name}.png"
     lines += ["", f"![{name}]({png})", "",
               f"Routed block ({PX_PER_UM} px/um, kit layer colours, legend on the right; left out so the routing "
               f"shows: {', '.join(HIDE_NAMES)}): `build/block/{name}/{name}.gds`.", ""]
@@ -88,3 +100,50 @@ def jobs_from_netlist(name: str, text: str) -> dict:
         role = "fork stage" if inst == "s1" else "stage"
         jobs[cell] = (jobs[cell] + ", " if cell in jobs else "") + f"{role} {inst}"
     return jobs
+
+
+# --- every block: reports/block.md ----------------------------------------------------
+def summary(r: dict, bench, errors: list[str]) -> dict:
+    """The block's row in the index of reports/block.md."""
+    o = r["openroad"]
+    cells = sum(n for c, n in r["cell_count"].items() if cells_mod.get(c).kind not in ("tap", "fill"))
+    return {"name": r["name"], "about": bench.about.split(":")[0].split(" (")[0].rstrip("."), "cells": cells,
+            "core_um2": round(r["core_area"], 1), "pin_access": f"{sum(o['std_cell_pin_no_ap'])} / {o['drt_violations']}",
+            "drc": sum(r["drc"]["violations"].values()), "lvs": "match" if r["lvs"]["match"] else "FAIL",
+            "pins": "pass" if r["pins"]["pass"] else "FAIL",
+            "sta": ", ".join(f"{c}: {d.get('summary', '')}" for c, d in r["sta"].items()) or f"not run ({r['sta_note']})",
+            "iverilog": "pass" if r["iverilog"]["pass"] else "FAIL",
+            "ngspice": ("pass" if r["spice"]["pass"] else "FAIL") + f" ({r['spice'].get('summary', '')})",
+            "errors": len(errors), "seconds": r["seconds_total"]}
+
+
+def write_block(r: dict, bench, errors: list[str]) -> Path:
+    """reports/blocks/NAME.md and NAME.json of one block run, then reports/block.md."""
+    name = r["name"]
+    tools.write_atomic(BLOCK_REPORTS / f"{name}.md", report_md(r, bench))
+    tools.write_atomic(BLOCK_REPORTS / f"{name}.json", json.dumps(summary(r, bench, errors), indent=1) + "\n")
+    return write_index()
+
+
+def write_index() -> Path:
+    """reports/block.md from every block's part in reports/blocks/ (module docstring)."""
+    rows = [json.loads(p.read_text()) for p in sorted(BLOCK_REPORTS.glob("*.json"))]
+    L = ["# Blocks", "",
+         "Each block is routed and signed off by `zicel block NAME` (zicel/blocks/flow.py: OpenROAD from "
+         "blocks/NAME/flow.tcl, def2stream, kit DRC and LVS of the merged GDS, the pin deck on the routed block, "
+         "OpenSTA, iverilog with blocks/NAME/NAME_tb.v, ngspice), which rewrites its part below "
+         "(reports/blocks/NAME.md, NAME.json, NAME.png) and this index. Regenerate all: "
+         + ", ".join(f"`zicel block {x['name']}`" for x in rows) + ".", "",
+         "| block | what | cells | core (um^2) | #stdCellPinNoAp / DRT violations | kit DRC | kit LVS | pin deck |"
+         " STA | iverilog | ngspice | flow errors | run (s) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for x in rows:
+        L.append(f"| [{x['name']}](#block-{x['name']}) | {x['about']} | {x['cells']} | {x['core_um2']:.0f} | "
+                 f"{x['pin_access']} | {x['drc']} | {x['lvs']} | {x['pins']} | {x['sta']} | {x['iverilog']} | "
+                 f"{x['ngspice']} | {x['errors']} | {x['seconds']:.0f} |")
+    for x in rows:
+        part = (BLOCK_REPORTS / f"{x['name']}.md").read_text()
+        part = re.sub(r"^(#+) ", r"#\1 ", part, flags=re.M)                # one level below the index
+        part = re.sub(r"\]\((?!http)([^)/]+\.png)\)", r"](blocks/\1)", part)   # pictures beside the part
+        L += ["", part.rstrip()]
+    tools.write_atomic(INDEX, "\n".join(L) + "\n")
+    return INDEX

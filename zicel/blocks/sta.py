@@ -70,6 +70,50 @@ def loop_arcs(conn: dict, a: str, b: str) -> dict:
 _DCALC = re.compile(r"^(\w+) ([\^v]) -> (\w+) ([\^v])\n(?:.*\n)*?Delay = (-?[\d.]+)", re.M)
 
 
+def opensta(run: Path, name: str, sdc: Path, corner: str, arcs=(), paths=()) -> dict:
+    """OpenSTA with CORNER's Liberty on the routed netlist (NAME_routed.v) and its SPEF, SDC:
+    each of PATHS (from port, to port) reported in full (report_checks -unconstrained) into
+    sta/CORNER/path_FROM_TO.txt, the delays of ARCS ((inst, from pin, to pin): report_dcalc,
+    the Liberty tables at the routed loads and slews), report_disabled_edges into
+    disabled.txt. -> {"dir", "log", "text", "warnings" (Warning / Error lines, a non-zero exit),
+    "delays": {(inst, pin): {(edge in, edge out): ns}}, "paths": {"FROM->TO": {"arrival",
+    "report", "endpoint"}}}"""
+    d = run / "sta" / corner
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    cmds = [f"read_liberty {liberty(corner)}", f"read_verilog {run / (name + '_routed.v')}", f"link_design {name}",
+            f"read_sdc {sdc}", f"read_spef {run / (name + '.spef')}"]
+    for a, b in paths:
+        cmds.append("report_checks -unconstrained -format full -digits 3 -fields {slew cap}"
+                    f" -from [get_ports {a}] -to [get_ports {b}] > {d / f'path_{a}_{b}.txt'}")
+    cmds.append(f"report_disabled_edges > {d / 'disabled.txt'}")
+    for inst, pin, out in sorted(set(arcs)):
+        cmds += [f'puts "### {inst} {pin}"',
+                 f"report_dcalc -from [get_pins {inst}/{pin}] -to [get_pins {inst}/{out}] -digits 4"]
+    script = d / "sta.tcl"
+    script.write_text("\n".join(cmds + ["exit"]) + "\n")
+    log = d / "sta.log"
+    rc = kit.run([tools.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], log)
+    text = log.read_text(errors="replace")
+    res = {"dir": d, "log": log, "text": text, "warnings": re.findall(r"^(?:Warning|Error).*", text, re.M),
+           "delays": {}, "paths": {}}
+    if rc != 0:
+        res["warnings"].append(f"sta exit {rc}; see {log}")
+    for a, b in paths:
+        rep = d / f"path_{a}_{b}.txt"
+        ptxt = rep.read_text() if rep.exists() else ""
+        m = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", ptxt, re.M)
+        ep = re.search(r"^Endpoint: (\S+)", ptxt, re.M)
+        res["paths"][f"{a}->{b}"] = {"arrival": float(m.group(1)) if m else None, "report": str(rep),
+                                     "endpoint": ep.group(1) if ep else None}
+    for m in re.finditer(r"^### (\S+) (\S+)\n(.*?)(?=^### |\Z)", text, re.S | re.M):
+        inst, pin, body = m.groups()
+        for a_pin, e_in, q_pin, e_out, dl in _DCALC.findall(body):
+            res["delays"].setdefault((inst, pin), {})[(e_in, e_out)] = float(dl)
+    return res
+
+
 def run_sta(run: Path, name: str, sdc: Path, pairs, corner: str, conn: dict) -> dict:
     """OpenSTA with CORNER's Liberty on the routed netlist and its SPEF.
 
@@ -83,49 +127,17 @@ def run_sta(run: Path, name: str, sdc: Path, pairs, corner: str, conn: dict) -> 
       c_a+ -[b req->Q]-> c_b+ -[inv, gate, a ack->Q]-> c_a- -[..]-> c_b- -[..]-> c_a+
     (wire delays, a few ps here, are left out). Every loop's acknowledge arc
     must be cut by the SDC ('constraint' in report_disabled_edges)."""
-    lib = liberty(corner)
-    spef = run / f"{name}.spef"
-    d = run / "sta" / corner
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    res = {"corner": corner, "liberty": str(lib), "loops": {}, "warnings": [], "paths": {}}
     arcs = {pair: loop_arcs(conn, *pair) for pair in pairs}
-    rep, dis = d / "path_req_in_req_out.txt", d / "disabled.txt"
-    cmds = [f"read_liberty {lib}", f"read_verilog {run / (name + '_routed.v')}", f"link_design {name}",
-            f"read_sdc {sdc}", f"read_spef {spef}",
-            "report_checks -unconstrained -format full -digits 3 -fields {slew cap}"
-            f" -from [get_ports req_in] -to [get_ports req_out] > {rep}",
-            f"report_disabled_edges > {dis}"]
-    for inst, pin, out in sorted({v for pair in pairs for v in arcs[pair].values()}):
-        cmds += [f'puts "### {inst} {pin}"',
-                 f"report_dcalc -from [get_pins {inst}/{pin}] -to [get_pins {inst}/{out}] -digits 4"]
-    script = d / "sta.tcl"
-    script.write_text("\n".join(cmds + ["exit"]) + "\n")
-    log = d / "sta.log"
-    rc = kit.run([tools.tool("sta"), "-no_init", "-no_splash", "-exit", str(script)], log)
-    text = log.read_text(errors="replace")
-    res["warnings"] = re.findall(r"^(?:Warning|Error).*", text, re.M)
-    if rc != 0:
-        res["warnings"].append(f"sta exit {rc}; see {log}")
-    ptxt = rep.read_text() if rep.exists() else ""
-    m = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", ptxt, re.M)
-    ep = re.search(r"^Endpoint: (\S+)", ptxt, re.M)
-    res["paths"]["req_in->req_out"] = {"arrival": float(m.group(1)) if m else None, "report": str(rep),
-                                       "endpoint": ep.group(1) if ep else None}
+    o = opensta(run, name, sdc, corner, [v for pair in pairs for v in arcs[pair].values()], [("req_in", "req_out")])
+    res = {"corner": corner, "liberty": str(liberty(corner)), "loops": {}, "warnings": o["warnings"],
+           "paths": o["paths"]}
+    log, dis, delays = o["log"], o["dir"] / "disabled.txt", o["delays"]
     edges = [line.split() for line in (dis.read_text().splitlines() if dis.exists() else [])]
     sdc_cuts = {(e[0], e[1]) for e in edges if len(e) > 3 and "constraint" in " ".join(e[3:])}
     res["sta_loop_cuts"] = sorted(" ".join(e[:3]) for e in edges if e[-1:] == ["loop"] and (e[0], e[1]) not in sdc_cuts)
     for a, b in pairs:
         if arcs[(a, b)]["ack"][:2] not in sdc_cuts:
             res["warnings"].append(f"loop {a}-{b}: {sdc} does not cut {'/'.join(arcs[(a, b)]['ack'][:2])} -> Q")
-    # arc delays: (inst, pin) -> {(in_edge, out_edge): delay}
-    delays: dict = {}
-    for m in re.finditer(r"^### (\S+) (\S+)\n(.*?)(?=^### |\Z)", text, re.S | re.M):
-        inst, pin, body = m.groups()
-        for a_pin, e_in, q_pin, e_out, dl in _DCALC.findall(body):
-            delays.setdefault((inst, pin), {})[(e_in, e_out)] = float(dl)
-
     def dl(step, e_in, e_out):
         return delays[step[:2]][(e_in, e_out)]
     for a, b in pairs:

@@ -1,14 +1,13 @@
 """muller8's transistor-level bench: self-timed environments on both channels, handshake order and cycle time (ngspice)."""
 from __future__ import annotations
 
-import re
 import time
 from pathlib import Path
 
-from ... import cells as cells_mod
 from ... import corners, spice
 from ..config import STA_CORNERS, cpu
 from ..report import fmt
+from ..sim import spice_dut
 from ..sta import connectivity, handshake_pairs, run_sta, stages
 from . import register
 
@@ -24,15 +23,9 @@ def spice_deck(run: Path, name: str, masters: list[str], corner_name: str = "tt"
     t_stop = t_stop or T_STOP_NS
     c = corners.corner(corner_name)
     vdd, half = c.vdd, c.vdd / 2
-    top = (run / f"{name}_top.cdl").read_text()
-    ports = re.search(rf"^\.SUBCKT {name} (.*?)\n(?!\+)", top, re.M | re.S).group(1).replace("\n+", " ").split()
-    subs = spice.subckts([cells_mod.get(m) for m in masters])
-    conn = {p: p for p in ports}
-    lines = [f"* {name}: routed netlist (write_cdl) + cells' schematic SPICE; tt handshake and cycle time",
-             spice.header(c, "reltol=3e-3 abstol=1e-10 vntol=1e-4 method=gear"),
-             subs, top,
-             f"Xdut {' '.join(conn[p] for p in ports)} {name}",
-             f"Vrst rstn 0 PWL(0 0 1n 0 1.2n {vdd})",
+    lines = spice_dut(run, name, masters, corner_name,
+                      f"{name}: routed netlist (write_cdl) + cells' schematic SPICE; tt handshake and cycle time")
+    lines += [f"Vrst rstn 0 PWL(0 0 1n 0 1.2n {vdd})",
              f"Vgo go 0 {vdd}",
              # smooth logic: s(x) = 1 / (1 + exp(-(x - vdd/2) / 50 mV))
              f"Breq req_env 0 V = {vdd} / (1 + exp(-(V(rstn) - {half}) / 0.05)) / (1 + exp((V(ack_out) - {half}) / 0.05))",

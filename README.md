@@ -17,7 +17,7 @@ magic, netgen, ngspice, openroad, sta, iverilog on PATH. `PYTHON_EXE` names the
 Python with `klayout.db` that runs the kit's `run_drc.py` / `run_lvs.py`
 (default: `python3`). `make JOBS=2 ...` bounds the parallel runs (default: the
 cores this process may use). `zicel --help` lists every command and variable.
-`make block` routes the muller8 block, `make tau` measures tau of every
+`make block` routes the blocks (muller8, fifo8, arb2), `make tau` measures tau of every
 C-element (about 15 min on 6 cores).
 
 ## Command line
@@ -41,8 +41,8 @@ C-element (about 15 min on 6 cores).
 | `zicel lib --corner tt\|ss\|ff` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
-| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md` |
-| `zicel block muller8` | OpenROAD place and route of `blocks/muller8`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss, iverilog and ngspice runs -> `reports/block.md`, `reports/block.png` |
+| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
+| `zicel block muller8\|fifo8\|arb2` | OpenROAD place and route of `blocks/NAME`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss (fifo8: tt / ss / ff, the matched delay of every stage), iverilog and ngspice runs -> `reports/blocks/NAME.md`, `.json`, `.png` and the index of every block `reports/block.md` |
 | `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
 | `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
 | `zicel report` | `reports/signoff.md` and `reports/pex.md` from the per-cell results in `build/signoff/` |
@@ -128,6 +128,7 @@ therefore exits 2 after writing every final view.
 | `AND2`, `OR2` | A B -> X | gates, drive 1 |
 | `DLY2`, `DLY4` | A -> X | delay elements of 2 and 4 inverting stages (`reports/datapath.md`: delay at tt / ss / ff, area per ns) |
 | `LATCH` | D EN -> Q | transparent-high D latch, static keeper isolated from Q |
+| `MUTEX` | R1 R2 -> G1 G2 | mutual-exclusion element (Seitz): cross-coupled NAND pair, a metastability filter per grant (`reports/mutex.md`) |
 
 Not built: the paper's LVt and ALL variants (not portable: SG13G2 has no
 low-Vt thick-oxide device). Inverters are sized at a stated ratio, not for a
@@ -144,7 +145,7 @@ a stage uses earlier stages only; no module imports a later one.
  cells/CELL.yaml ──► layout/ ──► views/ ──────────────► lef/ verilog/ (committed)
  (table, logic)       geometry    lef, lef_check, verilog
                       draw ─► build/gds, cdl, spice
-                      place, show
+                      place, show, plot
                         │
                         ▼
                      verify/  gallery (kit DRC), lvs (kit LVS), pins, tdeck,
@@ -156,9 +157,10 @@ a stage uses earlier stages only; no module imports a later one.
    characterise/   metastability/      blocks/        studies/ (design studies,
    bench, timing,  scenario, bench,    openroad,      `zicel study NAME`)
    leakage, pincap, search, fit,       signoff, sta,
-   writer, checks, measure, report     sim, report,
-   sta, accuracy,                      flow; userflow,
-                                       orfs, librelane
+   writer, checks, measure, report,    sim, report,
+   sta, accuracy,  glitch              flow, benches/;
+                                       userflow, orfs,
+                                       librelane
    report, compare ─► lib/*.lib
                         │
                         ▼
@@ -178,12 +180,13 @@ Each report is written by one function: `verify.report.write_signoff` (signoff.m
 `verify.report.write_postlayout` (pex.md), `verify.faults.write_report` (faults.md),
 `verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
 (characterisation.md), `characterise.compare.write_report` (compare.md),
-`metastability.report.write_report` (tau.md), `blocks.report` (block.md, block.png),
+`metastability.report.write_report` (tau.md), `metastability.glitch.write_report` (mutex.md and its
+pictures), `blocks.report` (block.md, blocks/NAME.md, .json, .png),
 `docs.datasheet` (docs/cells/: the last stage, it reads the committed Liberty and the tau results
 through their stages' readers),
 the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (ci.md).
 Tests are split by concern (`tests/test_*.py`); `tests/faults.py` holds the
-helpers the planted-fault tests share.
+helpers the planted-fault tests share, `tests/blockchecks.py` those of the block tests.
 
 ## Layout
 - `zicel/template.py` fixes the row (see `reports/template.md` for the height).
@@ -215,7 +218,8 @@ helpers the planted-fault tests share.
   than CharLib itself: CharLib needs one netlist per cell and its own runner,
   while every figure here comes from the Magic R+C netlists in one pool of
   one-thread ngspice runs (about 2 min per corner on 2 cores).
-- `zicel block` is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`, ~10 s), with
+- `zicel block` is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`, ~10 s; fifo8's and arb2's
+  flow.tcl source its steps), with
   STA and simulation; users' flows (ORFS on `platform/zicel_hv`, LibreLane) are
   checked by `zicel orfs` / `zicel librelane` (`zicel/blocks/orfs.py`, `librelane.py`,
   the shared sign-off in `userflow.py`).
@@ -224,6 +228,6 @@ helpers the planted-fault tests share.
 
 `signoff.md` (DRC / LVS / pins per cell), `pex.md` (extraction, logic proof
 at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
-`compare.md` (beside the kit cells), `tau.md` (metastability), `block.md`
-(muller8), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
+`compare.md` (beside the kit cells), `tau.md` (metastability), `mutex.md` (the
+MUTEX at its balance point), `block.md` (every block: muller8, fifo8, arb2), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
 `cma_2xw.md`, `ci.md` (stage times of the last full test run).
