@@ -27,7 +27,7 @@ def routed(generated):
 
 def test_routed_and_signed_off(routed):
     signed_off(routed)
-    assert routed["cell_count"]["LATCH"] == 32 and routed["cell_count"]["DLY2"] == 8
+    assert routed["cell_count"]["LATCH"] == 32 and routed["cell_count"]["DLY2"] == 9
 
 
 def test_matched_delay_at_every_corner(routed):
@@ -42,7 +42,7 @@ def test_matched_delay_at_every_corner(routed):
 
 
 def test_a_request_without_its_delay_fails_the_matched_check(routed):
-    """The same routed delays with stage 5's DLY2 taken out of its request path."""
+    """The same routed delays with stage 5's DLY2 taken out of its request path (margin gone)."""
     tt = routed["sta"]["tt"]
     delays = {k: dict(v) for k, v in _delays(routed, "tt").items()}
     delays[("dly5", "A")][("^", "^")] = 0.0

@@ -14,6 +14,10 @@
 // matched delay >= LATCH D->Q + setup (checked by STA at tt / ss / ff: reports/block.md;
 // the C-element and the enable inverter after it are margin on top).
 // The enable n_k (INV_2) drives four latch enables and the acknowledge of stage k-1.
+// The input stage's request goes through two DLY2: its first DLY2 sees the port's edge (0.2 ns
+// in fifo8.sdc), sharper than a C-element's, and one DLY2 left 3 ps of margin at tt (a BUF_2
+// in front made the edge sharper still and the check failed); DLY4 (3.7 ns at tt) would triple
+// the input handshake.
 // Outputs through BUF_2 (ack_out = c_1, req_out = c_8, dout = stage 8's word);
 // BUF_4 drives the reset net (8 loads); INV_1 inverts ack_in. TAP and FILL_* come
 // from the flow. The sender keeps din stable from req_in+ to ack_out+ (bundled data).
@@ -26,7 +30,7 @@ module fifo8 (
     output req_out,  // right channel request (= stage 8)
     output dout0, dout1, dout2, dout3
 );
-    wire rst_b, nack;
+    wire rst_b, nack, d0;
     wire c1, c2, c3, c4, c5, c6, c7, c8;   // stage outputs
     wire n1, n2, n3, n4, n5, n6, n7, n8;   // latch enables = acknowledges (NOT c_k)
     wire d1, d2, d3, d4, d5, d6, d7, d8;   // delayed requests
@@ -44,7 +48,8 @@ module fifo8 (
     INV_1  u_nack   (.A(ack_in), .Y(nack));
 
     // stage 1
-    DLY2        dly1 (.A(req_in), .X(d1));
+    DLY2        dly1 (.A(req_in), .X(d0));
+    DLY2        dly1b (.A(d0), .X(d1));     // the input stage: two DLY2 (see the header)
     AND2        and1 (.A(req_in), .B(d1), .X(r1));
     C2_RSTN_INV s1   (.A(r1), .B(n2), .RN(rst_b), .Q(c1));
     INV_2       en1  (.A(c1), .Y(n1));

@@ -96,7 +96,10 @@ def check(w: dict, vdd: float, sc, other: str) -> dict:
     """The checks of the module docstring on one run's waveforms."""
     t, q = w["time"], sc.q
     lim = GLITCH * vdd
-    late = max(_cross(t, w[p], vdd / 2) or 0.0 for p in (sc.x, sc.y))
+    edges = [_cross(t, w[p], vdd / 2) for p in (sc.x, sc.y)]
+    if None in edges:
+        raise ZicelError(f"a request of the race ({sc.x}, {sc.y}) never crossed VDD/2: a broken bench")
+    late = max(edges)
     pair = {k.split("(")[1][:-1]: w[k] for k in w if k.startswith("pair ")}
     pq, po = pair[q], pair[other]
     i_esc = next((i for i in range(len(t)) if t[i] >= late and abs(pq[i] - po[i]) >= V_E_FRACTION * vdd), None)
@@ -137,7 +140,7 @@ def runs(b: Bench, bis: dict, tag: str = "") -> list[dict]:
     return tools.parallel(one, ["lo", "hi"])
 
 
-# --- R+C check after `zicel tau` and the sizing on the table netlist ----------------------------
+# --- the check after `zicel tau`, and the filter sizing (both on the R+C netlist) -------------
 def rc_check(name: str, corner: str, res: dict, say=print) -> dict:
     """The check on the R+C bench that measure() bisected (RES, its saved result)."""
     b = bench(name, corner, say)

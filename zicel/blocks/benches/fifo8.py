@@ -1,7 +1,8 @@
 """fifo8's bench: the matched delay of every stage against its latches (OpenSTA and the
 LATCH setup time by ngspice, at tt / ss / ff) and words in and out in order at transistor level.
 
-Matched delay (sta()): per stage k, the request's rising delay DLY2 A->X + AND2 B->X
+Matched delay (sta()): per stage k, the request's rising delay DLY2 A->X (two in the input
+stage) + AND2 B->X
 (report_dcalc: the Liberty tables at the routed loads) must be at least the stage's
 slowest LATCH D->Q (rise or fall) plus the LATCH setup time at that corner: the word is
 through the open latch before the enable falls. (The stage C-element A->Q and the enable
@@ -35,9 +36,10 @@ from . import register
 
 STAGES, BITS = 8, 4
 WORDS = (0x5, 0xA, 0x6, 0x9)              # each bit rises and falls at least once
-# ns: first word, sender period, word before request (tt: ack_out rose 1.3 ns after req_in and fell
-# 0.9 ns after it fell; a late acknowledge fails the order check, never passes unseen)
-T_FIRST, T_TOK, T_DATA = 2.0, 4.5, 0.5
+# ns: first word, sender period, word before request (tt, one DLY2 in the input stage: ack_out rose
+# 1.3 ns after req_in and fell 0.9 ns after it fell; the second DLY2 adds about 0.7 ns; a late
+# acknowledge fails the order check, never passes unseen)
+T_FIRST, T_TOK, T_DATA = 2.0, 5.5, 0.5
 T_TAIL = 12.0                             # ns after the last word: 10 ns through the eight stages at tt
 EDGE = 0.1                                # ns, sender edges
 SETUP_PREC = 1e-12                        # s, bisection of the latch setup time
@@ -95,10 +97,16 @@ def latch_setup(corner: str) -> dict:
 
 
 # --- matched delay --------------------------------------------------------------------
+def delay_cells(k: int) -> list[str]:
+    """The DLY2 instances in stage K's request (fifo8.v: two in the input stage)."""
+    return [f"dly{k}", f"dly{k}b"] if k == 1 else [f"dly{k}"]
+
+
 def arcs() -> list[tuple[str, str, str]]:
     out = []
     for k in range(1, STAGES + 1):
-        out += [(f"dly{k}", "A", "X"), (f"and{k}", "B", "X")] + [(f"l{k}_{i}", "D", "Q") for i in range(BITS)]
+        out += [(d, "A", "X") for d in delay_cells(k)] + [(f"and{k}", "B", "X")]
+        out += [(f"l{k}_{i}", "D", "Q") for i in range(BITS)]
     return out
 
 
@@ -107,7 +115,7 @@ def matched(delays: dict, setup: float) -> dict:
     out = {}
     for k in range(1, STAGES + 1):
         try:
-            m = delays[(f"dly{k}", "A")][("^", "^")] + delays[(f"and{k}", "B")][("^", "^")]
+            m = sum(delays[(d, "A")][("^", "^")] for d in delay_cells(k)) + delays[(f"and{k}", "B")][("^", "^")]
             dq = max(v for i in range(BITS) for e, v in delays[(f"l{k}_{i}", "D")].items() if e in (("^", "^"), ("v", "v")))
         except (KeyError, ValueError) as e:
             raise ZicelError(f"fifo8 stage {k}: no arc delay for {e}") from None
@@ -176,8 +184,8 @@ def run_spice(run: Path, name: str, masters: list[str]) -> dict:
 @register("fifo8")
 class Fifo8:
     about = ("An eight-stage bundled-data FIFO of 4-bit words: a four-phase Muller pipeline of C-elements with "
-             "reset, four LATCHes per stage enabled by NOT c_k, each stage's request delayed by DLY2 and AND2 "
-             "(rising after the matched delay, falling at once).")
+             "reset, four LATCHes per stage enabled by NOT c_k, each stage's request delayed by DLY2 (two in the "
+             "input stage) and AND2 (rising after the matched delay, falling at once).")
     sta_corners = ("tt", "ss", "ff")    # the matched delay holds at every corner of the Liberty
 
     def sta(self, run: Path, name: str, src: Path, text: str, corner: str) -> dict:
@@ -206,7 +214,7 @@ class Fifo8:
     def report(self, r: dict) -> list[str]:
         sta, s = r.get("sta", {}), r["spice"]
         L = ["## Matched delay", "",
-             "Per stage: the request's rising delay DLY2 A->X + AND2 B->X (OpenSTA report_dcalc, the Liberty at the "
+             "Per stage: the request's rising delay DLY2 A->X (two in the input stage) + AND2 B->X (OpenSTA report_dcalc, the Liberty at the "
              "routed loads from the SPEF) against the stage's slowest LATCH D->Q plus the LATCH setup time (ngspice on "
              "the LATCH's R+C netlist, D and EN through two INV_1, smallest D-to-EN-fall interval that still captures, "
              f"bisection to {SETUP_PREC * 1e12:g} ps, D rising and falling). The C-element and the enable inverter after "

@@ -1,10 +1,160 @@
-# Block `muller8`
+# Blocks
 
-Regenerate: `zicel block muller8` (about 59 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
+Each block is routed and signed off by `zicel block NAME` (zicel/blocks/flow.py: OpenROAD from blocks/NAME/flow.tcl, def2stream, kit DRC and LVS of the merged GDS, the pin deck on the routed block, OpenSTA, iverilog with blocks/NAME/NAME_tb.v, ngspice), which rewrites its part below (reports/blocks/NAME.md, NAME.json, NAME.png) and this index. Regenerate all: `zicel block arb2`, `zicel block fifo8`, `zicel block muller8`.
+
+| block | what | cells | core (um^2) | #stdCellPinNoAp / DRT violations | kit DRC | kit LVS | pin deck | STA | iverilog | ngspice | flow errors | run (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| [arb2](#block-arb2) | A two-client arbiter for a shared resource around the MUTEX | 13 | 559 | 0 / 0 | 0 | match | pass | tt: r1+ -> ro+ 1.198 ns, ai+ -> a1+ 0.731 ns, r2+ -> ro+ 1.180 ns, ai+ -> a2+ 0.724 ns, ss: r1+ -> ro+ 1.812 ns, ai+ -> a1+ 1.080 ns, r2+ -> ro+ 1.786 ns, ai+ -> a2+ 1.068 ns | pass | pass (tt, 3 pulses of simultaneous requests, both grants at once <= 0.025 V (16.0 s)) | 0 | 106 |
+| [fifo8](#block-fifo8) | An eight-stage bundled-data FIFO of 4-bit words | 73 | 4005 | 0 / 0 | 0 | match | pass | tt: matched-delay margin >= 0.083 ns (stage 3), ss: matched-delay margin >= 0.173 ns (stage 3), ff: matched-delay margin >= 0.126 ns (stage 3) | pass | pass (tt, 4 words, latency 10.659 ns (111.5 s)) | 0 | 161 |
+| [muller8](#block-muller8) | An eight-stage four-phase Muller pipeline | 38 | 1885 | 0 / 0 | 0 | match | pass | tt: cycle estimate 3.637 ns (s5-s6), ss: cycle estimate 5.595 ns (s5-s6) | pass | pass (tt, cycle 2.927 ns (51.5 s)) | 0 | 174 |
+
+## Block `arb2`
+
+Regenerate: `zicel block arb2` (about 106 s here). Source: `blocks/arb2/arb2.v` (netlist), `arb2.sdc`, `flow.tcl`, `arb2_tb.v`.
+
+A two-client arbiter for a shared resource around the MUTEX: four-phase handshakes on both client channels and the resource channel; each MUTEX request held until the resource has returned to zero, each client's acknowledge released only after its grant.
+
+### Sign-off
+
+| check | result |
+|---|---|
+| OpenROAD pin access | #stdCellPinNoAp = [0, 0], DRT-0073/0074: none |
+| detailed routing | 0 violations |
+| taps | 4 tapcells + 12 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 18.72 um (template tap_pitch_max 36.0) |
+| kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
+| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (110 devices) |
+| pin deck on the routed block | pass (37 cell pins, >= 2 on-grid Via1 sites each) |
+| iverilog token test | pass: PASS arb2 served=48+48 (8 rounds with simultaneous requests) resource handshakes=96 every grant exclusive, idle at end |
+| ngspice, transistor level | pass |
+
+### Size and routing
+
+- die 29.76 x 36.96 um, core 20.16 x 27.72 um (6 rows of 42 sites), core area 558.8 um^2
+- cell area 408.0 um^2 (logic cells 301.6, taps 106.4); utilisation 73.0% (OpenROAD, before fillers; target 55%)
+- wirelength 267.0 um, 59 vias (Metal2-Metal5 signal routing)
+- OpenROAD run 5.0 s; detailed routing 3.19 s, global routing 0.10 s, placement 0.01 s
+- wall times (s): openroad 5.0, def2stream 7.2, kit_drc 40.7, kit_lvs 12.1, pin_deck 7.7, sta 0.5, iverilog 3.6, ngspice 16.4
+
+### Cells
+
+| cell | count | job |
+|---|---|---|
+| `AND2` | 2 | granted request g_i = G_i AND r_i |
+| `BUF_2` | 3 | ports a1, a2, ro |
+| `C2_ASYMR_INV` | 4 | x_i: MUTEX request held until the resource returned to zero; a_i: acknowledge released after the grant |
+| `C2_CSU_INV` | 2 | k_i = C(g_i, ai): the resource served client i |
+| `FILL_1` | 12 | filler |
+| `FILL_2` | 6 | filler |
+| `FILL_4` | 11 | filler |
+| `MUTEX` | 1 | arbitration: grants G1, G2 from the held requests x1, x2 (metastability filtered) |
+| `OR2` | 1 | resource request ro = g1 OR g2 |
+| `TAP` | 16 | well taps (tapcell, row ends and between) |
+
+Cells of `cells/` not in this block (36): BUF_4, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_RSTN_INV, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, INV_1, INV_2, INV_4, LATCH, NAND2, NOR2, TIEHI, TIELO
+
+### Delays (OpenSTA)
+
+Uncontested delays through the arbiter, OpenSTA's arc delays (report_dcalc: the Liberty at the routed loads from the SPEF) summed along each chain (zicel/blocks/benches/arb2.py: why not a path report). A contested decision adds the MUTEX's resolution time: tau and the MTBF terms in reports/mutex.md.
+
+| corner | r1+ -> ro+ (ns) | ai+ -> a1+ (ns) | k1- -> ro+ (handover to 2) (ns) | r2+ -> ro+ (ns) | ai+ -> a2+ (ns) | k2- -> ro+ (handover to 1) (ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.198 | 0.731 | 1.627 | 1.180 | 0.724 | 1.610 |
+| ss | 1.812 | 1.080 | 2.506 | 1.786 | 1.068 | 2.480 |
+
+### Simultaneous requests at transistor level
+
+ngspice, tt, the routed netlist with the cells' schematic SPICE (no wire parasitics). Both clients request at every pulse of a common go (every 13 ns, 3 pulses) and hold the request until acknowledged; the resource acknowledges every request. Largest value of the lower of the two grants at any time: 0.025 V; of the two acknowledges: 0.000 V (exclusive: below 10% of VDD).
+
+| pulse | r2 - r1 at the pins (ps) | first acknowledged | a1+ (ns) | a2+ (ns) |
+|---|---|---|---|---|
+| 1 | 0.35 | client 1 | 3.922 | 6.810 |
+| 2 | 0.40 | client 1 | 16.924 | 19.814 |
+| 3 | 0.40 | client 1 | 29.924 | 32.814 |
+
+![arb2](blocks/arb2.png)
+
+Routed block (20 px/um, kit layer colours, legend on the right; left out so the routing shows: DigiBnd, prBoundary, ThickGateOx, NWell, pSD): `build/block/arb2/arb2.gds`.
+
+## Block `fifo8`
+
+Regenerate: `zicel block fifo8` (about 161 s here). Source: `blocks/fifo8/fifo8.v` (netlist), `fifo8.sdc`, `flow.tcl`, `fifo8_tb.v`.
+
+An eight-stage bundled-data FIFO of 4-bit words: a four-phase Muller pipeline of C-elements with reset, four LATCHes per stage enabled by NOT c_k, each stage's request delayed by DLY2 (two in the input stage) and AND2 (rising after the matched delay, falling at once).
+
+### Sign-off
+
+| check | result |
+|---|---|
+| OpenROAD pin access | #stdCellPinNoAp = [0, 0], DRT-0073/0074: none |
+| detailed routing | 0 violations |
+| taps | 24 tapcells + 28 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 36.00 um (template tap_pitch_max 36.0) |
+| kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
+| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (804 devices) |
+| pin deck on the routed block | pass (202 cell pins, >= 2 on-grid Via1 sites each) |
+| iverilog token test | pass: PASS fifo8 words=64 received=64 in order and equal capacity=4 every stage passed every word, idle at end |
+| ngspice, transistor level | pass |
+
+### Size and routing
+
+- die 71.52 x 73.92 um, core 61.92 x 64.68 um (14 rows of 129 sites), core area 4005.0 um^2
+- cell area 2543.6 um^2 (logic cells 2197.6, taps 345.9); utilisation 64.0% (OpenROAD, before fillers; target 55%)
+- wirelength 1526.0 um, 358 vias (Metal2-Metal5 signal routing)
+- OpenROAD run 6.0 s; detailed routing 3.58 s, global routing 0.10 s, placement 0.04 s
+- wall times (s): openroad 6.0, def2stream 3.3, kit_drc 21.0, kit_lvs 6.9, pin_deck 4.4, sta 0.6, iverilog 1.0, ngspice 111.6
+
+### Cells
+
+| cell | count | job |
+|---|---|---|
+| `AND2` | 8 | asymmetric request delay: rises after DLY2, falls at once |
+| `BUF_2` | 6 | channel outputs ack_out, req_out, dout0..3 |
+| `BUF_4` | 1 | reset net (8 loads) |
+| `C2_RSTN_INV` | 8 | stage C-elements c_k = C(r_k, NOT c_{k+1}); RN clears the pipeline |
+| `DLY2` | 9 | matched delay of each stage request (>= LATCH D->Q + setup); two in the input stage |
+| `FILL_1` | 37 | filler |
+| `FILL_2` | 29 | filler |
+| `FILL_4` | 141 | filler |
+| `INV_1` | 1 | inverts ack_in |
+| `INV_2` | 8 | latch enable and acknowledge NOT c_k (four latch enables and one C-element input) |
+| `LATCH` | 32 | data: four per stage (a 4-bit word), enable = NOT c_k |
+| `TAP` | 52 | well taps (tapcell, row ends and between) |
+
+Cells of `cells/` not in this block (34): C2_ASYMR_INV, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY4, INV_4, MUTEX, NAND2, NOR2, OR2, TIEHI, TIELO
+
+### Matched delay
+
+Per stage: the request's rising delay DLY2 A->X (two in the input stage) + AND2 B->X (OpenSTA report_dcalc, the Liberty at the routed loads from the SPEF) against the stage's slowest LATCH D->Q plus the LATCH setup time (ngspice on the LATCH's R+C netlist, D and EN through two INV_1, smallest D-to-EN-fall interval that still captures, bisection to 1 ps, D rising and falling). The C-element and the enable inverter after the request are further margin, not counted. Worst stage per corner:
+
+| corner | LATCH setup rise / fall (ns) | worst stage | DLY2 + AND2 (ns) | LATCH D->Q (ns) | D->Q + setup (ns) | margin (ns) | req_in -> req_out (ns) | din0 -> dout0 (ns) | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.249 / 0.304 | 3 | 0.855 | 0.468 | 0.772 | 0.083 | 16.856 | 3.867 | pass |
+| ss | 0.378 / 0.485 | 3 | 1.392 | 0.734 | 1.219 | 0.173 | 25.838 | 6.038 | pass |
+| ff | 0.187 / 0.200 | 3 | 0.644 | 0.319 | 0.518 | 0.126 | 11.977 | 2.660 | pass |
+
+Margins of every stage (ns): tt 1: 0.742, 2: 0.111, 3: 0.083, 4: 0.104, 5: 0.096, 6: 0.103, 7: 0.110, 8: 0.122; ss 1: 1.143, 2: 0.208, 3: 0.173, 4: 0.203, 5: 0.192, 6: 0.204, 7: 0.210, 8: 0.226; ff 1: 0.615, 2: 0.135, 3: 0.126, 4: 0.140, 5: 0.135, 6: 0.140, 7: 0.144, 8: 0.150.
+
+### Words at transistor level
+
+ngspice, tt, the routed netlist with the cells' schematic SPICE (no wire parasitics). Sender: a word on din0..3 every 5.5 ns from 2 ns, req_in rising 0.5 ns after it and falling half a period later (open loop: each handshake checked to complete within its period); receiver: ack_in = req_out through 2 kohm into 20 fF. dout sampled at each rise of req_out. Latency of the first word, req_in+ to req_out+ (empty FIFO): 10.659 ns.
+
+| word | sent | received | dout at req_out+ (V) | req_in+ (ns) | req_out+ (ns) |
+|---|---|---|---|---|---|
+| 1 | 0101 | 0101 | 3.30, 0.00, 3.30, 0.00 | 2.550 | 13.209 |
+| 2 | 1010 | 1010 | 0.00, 3.30, 0.00, 3.30 | 8.050 | 18.560 |
+| 3 | 0110 | 0110 | 0.00, 3.30, 3.30, 0.00 | 13.550 | 24.059 |
+| 4 | 1001 | 1001 | 3.30, 0.00, 0.00, 3.30 | 19.050 | 29.560 |
+
+![fifo8](blocks/fifo8.png)
+
+Routed block (20 px/um, kit layer colours, legend on the right; left out so the routing shows: DigiBnd, prBoundary, ThickGateOx, NWell, pSD): `build/block/fifo8/fifo8.gds`.
+
+## Block `muller8`
+
+Regenerate: `zicel block muller8` (about 174 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
 
 An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-element per stage, inverters and reset gates on the acknowledge path) with a fork after stage 1 into two three-stage branches and a three-input C-element join.
 
-## Sign-off
+### Sign-off
 
 | check | result |
 |---|---|
@@ -17,15 +167,15 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 | iverilog token test | pass: PASS muller8 tokens=12 received=12 capacity=4 every stage passed every token, idle at end |
 | ngspice, transistor level | pass |
 
-## Size and routing
+### Size and routing
 
 - die 50.40 x 55.44 um, core 40.80 x 46.20 um (10 rows of 85 sites), core area 1885.0 um^2
 - cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, before fillers; target 55%)
 - wirelength 660.0 um, 176 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 10.7 s; detailed routing 5.82 s, global routing 0.06 s, placement 0.01 s
-- wall times (s): openroad 10.7, def2stream 3.2, kit_drc 15.2, kit_lvs 5.2, pin_deck 2.7, sta 0.2, iverilog 1.0, ngspice 15.8
+- OpenROAD run 24.4 s; detailed routing 10.12 s, global routing 0.18 s, placement 0.04 s
+- wall times (s): openroad 24.4, def2stream 9.4, kit_drc 44.3, kit_lvs 16.5, pin_deck 6.8, sta 0.7, iverilog 4.8, ngspice 53.0
 
-## Cells
+### Cells
 
 | cell | count | job |
 |---|---|---|
@@ -54,9 +204,9 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 | `TIEHI` | 1 | constant output tie_hi |
 | `TIELO` | 1 | constant output tie_lo |
 
-Cells of `cells/` not in this block (21): AND2, C2_ASYMR_INV, C2_BN_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMO_INV_2, C2_CMO_INV_4, C2_CSU_INV_2, C2_CSU_INV_4, C2_CVB_INV_2, C2_CVB_INV_4, C2_SETN_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, LATCH, NAND2, NOR2, OR2
+Cells of `cells/` not in this block (22): AND2, C2_ASYMR_INV, C2_BN_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMO_INV_2, C2_CMO_INV_4, C2_CSU_INV_2, C2_CSU_INV_4, C2_CVB_INV_2, C2_CVB_INV_4, C2_SETN_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, LATCH, MUTEX, NAND2, NOR2, OR2
 
-## Cycle time
+### Cycle time
 
 Measured: ngspice, transistor level (the cells' schematic SPICE from the tables, the block netlist written by OpenROAD, no wire parasitics), tt corner (mos_tt, 3.3 V, 27 C); self-timed environments (behavioural sources through 2 kohm into 20 fF, about 30 ps): req_in = NOT ack_out (held low while rstn = 0), ack_in = req_out; go = 1. Cycle time: period of req_out from the 3rd to the 4th token; periods from token 2-3, 3-4, 4-5: 2.926, 2.927, 2.926 ns (steady state: all within 1%).
 
@@ -93,6 +243,6 @@ STA estimate: OpenSTA with the Liberty on the routed netlist (OpenROAD write_ver
   - s6-s7: fwd+ 0.534, ack 1.894, fwd- 0.946, ack 1.822 -> 5.195 ns
   - s7-s8: fwd+ 0.728, ack 2.104, fwd- 0.936, ack 1.561 -> 5.330 ns
 
-![muller8](block.png)
+![muller8](blocks/muller8.png)
 
 Routed block (20 px/um, kit layer colours, legend on the right; left out so the routing shows: DigiBnd, prBoundary, ThickGateOx, NWell, pSD): `build/block/muller8/muller8.gds`.
