@@ -19,9 +19,11 @@ def signed_off(routed):
     assert routed["pins"]["pass"], routed["pins"]["errors"]
 
 
-def swap_fails_lvs(routed, name, subs, nets, tmp_path):
+def swap_fails_lvs(routed, name, subs, nets, devices, tmp_path):
     """The block's LVS netlist with SUBS ((pattern, replacement) on its lines) fails the kit
-    LVS on the same extraction, with one of NETS among the unmatched nets."""
+    LVS on the same extraction, with one of NETS among the unmatched nets or an unmatched
+    device of an instance matching DEVICES (a regex: in a block of identical lanes the kit
+    LVS may report the lanes' devices where the compare diverged, not the swapped nets)."""
     run = Path(routed["run"])
     cdl = (run / f"{name}_lvs.cdl").read_text()
     bad = cdl
@@ -32,4 +34,5 @@ def swap_fails_lvs(routed, name, subs, nets, tmp_path):
     res = blocks_signoff.kit_lvs(run / f"{name}_flat.gds", tmp_path / "bad.cdl", name, tmp_path / "lvs")
     assert not res["match"]
     assert res["extracted"] == routed["lvs"]["extracted"]          # the layout was extracted in full
-    assert set(nets) & set(res["mismatch"]["nets"]), res["mismatch"]
+    m = res["mismatch"]
+    assert set(nets) & set(m["nets"]) or any(re.match(devices, d) for d in m["devices"]), m
