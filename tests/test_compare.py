@@ -18,6 +18,14 @@ def test_kit_cells_read_from_the_kit():
     assert keys["Dr_Qr"].pre.vec[lat.inputs.index("GATE")] == 1   # D -> Q with GATE open
 
 
+def test_kit_liberty_operators_read():
+    """The kit Liberty writes AND / OR as * / + ("(A*B)"): read as & / |, so the gates' peers load."""
+    and2, or2 = compare.kit_cell("sg13g2_and2_1"), compare.kit_cell("sg13g2_or2_1")
+    assert and2.logic == {"X": "(A&B)"} and or2.logic == {"X": "(A|B)"}
+    assert logic.evaluate(logic.functions(and2)["X"], {"A": 1, "B": 0}) == 0
+    assert logic.evaluate(logic.functions(or2)["X"], {"A": 1, "B": 0}) == 1
+
+
 def test_kit_inverter_bench_against_kit_liberty():
     inv = compare.register_kit([compare.KIT_INV])[0]
     point = compare.fo4(inv, compare.KIT_CORNER, "test_compare")

@@ -154,7 +154,7 @@ def kit_cell(name: str) -> Cell:
                 d = re.search(r'data_in : "(\w+)"', latch).group(1)
                 logic[p] = {"set": f"{en} & {d}", "reset": f"{en} & !{d}"}
             else:
-                logic[p] = fn.group(1)
+                logic[p] = fn.group(1).replace("*", "&").replace("+", "|")   # Liberty's AND / OR
     kind = "tie" if not any(v == "input" for v in pins.values()) else "core"
     return Cell(name=name, kind=kind, pins=pins, logic=logic)
 
