@@ -72,6 +72,7 @@ def write_params(run: Path, name: str, netlist_path: Path, cell_area: float, lib
         "drc_report": run / "drt.rpt",
         "cells_cdl": run / "cells.cdl",
         "rcx_rules": rcx,
+        "blocks": BLOCKS,           # a block's flow.tcl may source another block's (the rings: muller8's)
     }
     tools.write_atomic(run / "params.tcl", "".join(
         f"set ::z({k}) {v if str(v).startswith('{') else '{' + str(v) + '}'}\n" for k, v in z.items()))
