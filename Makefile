@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export ZICEL_JOBS := $(JOBS)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install library views datasheet block orfs librelane tau studies test clean
+.PHONY: install library views datasheet block ring orfs librelane tau studies test clean
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -56,6 +56,10 @@ block: install
 	zicel block muller8
 	zicel block fifo8
 	zicel block arb2
+
+# the Muller ring of each topology through its divider, at tt / ss / ff -> reports/ring.md, reports/ring.svg
+ring: install
+	zicel ring all
 
 # the users' own flows: ORFS on platform/zicel_hv, LibreLane (its own venv, LIBRELANE_VERSION)
 LIBRELANE_VERSION ?= 3.0.12

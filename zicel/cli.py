@@ -183,6 +183,16 @@ def _block(a):
     return finish(block(a.name), "block")
 
 
+@command("ring", "a Muller ring per C-element topology read through a divider chain (blocks/ring_<t>): routed,"
+         " signed off, extracted (Magic R+C), simulated; prints each figure with its meaning; 'all' writes"
+         " reports/ring.md and reports/ring.svg; 'blocks' rewrites blocks/ring_<t>/ from zicel/ring/design.py",
+         [(("topology",), {"help": "cma | csu | cvb | cmo, all, or blocks"}),
+          (("--corner",), {"default": None, "help": "tt | ss | ff (default: all three)"})])
+def _ring(a):
+    from .blocks.benches.ring import ring_cmd
+    return finish(ring_cmd(a.topology, a.corner), "ring")
+
+
 @command("orfs", "route blocks/NAME with OpenROAD-flow-scripts on platform/zicel_hv; pin access, DRT,"
          " kit DRC/LVS of its final GDS", [(("name",), {"help": "a folder of blocks/ with a config.mk"})])
 def _orfs(a):

@@ -3,26 +3,30 @@
 Ring. Stage i (1..L) is a C-element c_i = C(A = f_i, B = r_i): f_i is the previous stage's
 output c_{i-1} (forward link), r_i the next stage's output inverted, !c_{i+1} (reverse
 link). A token sits in stage i when c_i != c_{i+1}; the count of tokens N_T is even and
-conserved, the rest are bubbles N_B = L - N_T. With D_f the forward delay of a stage
-(A -> Q) and D_r its reverse delay (inverter + B -> Q), the ring's period is bounded by
-three kinds of loop in its event graph (zicel.ring.sta computes the exact maximum):
-  tokens:  T >= 2 L D_f / N_T     (a token goes round in L D_f; N_T of them share it)
+conserved (half carry a rising edge, half a falling one), the rest are bubbles
+N_B = L - N_T. With D_f the forward delay of a stage (A -> Q) and D_r its reverse delay
+(inverter + B -> Q), the period is bounded by three kinds of loop of the event graph
+(zicel.ring.sta computes the exact maximum cycle mean, and these bounds beside it):
+  tokens:  T >= 2 L D_f / N_T     (a token goes round in L D_f; N_T / 2 of each edge share it)
   bubbles: T >= 2 L D_r / N_B
   a stage and its successor: T >= 2 (D_f + D_r)   (c_i+ c_{i+1}+ c_i- c_{i+1}- c_i+)
 The last holds for any L and N_T, so the fastest steady state is the ring whose token
-and bubble bounds do not exceed it: N_T / L = D_f / (D_f + D_r). With the library's
-C-elements D_r / D_f is about 1.5 (an inverter of about half a C-element's delay, plus
-B -> Q), so N_T / L = 0.4: five stages and two tokens, the smallest ring at that ratio
-(the next are 10 / 4, 15 / 6; the per-stage figures do not depend on L).
-`zicel ring` prints the three bounds from the Liberty for the ring as built.
+and bubble bounds do not exceed it: N_T / L = D_f / (D_f + D_r). Measured with OpenSTA on
+the routed CMA ring (zicel.ring.sta, tt): the forward delay, with the slow falling A -> Q
+of these C-elements and the reset gates on two of the forward links, is as long as the
+reverse one (D_f 0.55, D_r 0.56 ns mean over the stages), so N_T / L = 1 / 2: four stages
+and two tokens. Every (L, N_T) up to ten stages run through the same event graph with
+those delays gives 2.30 ns for 4 / 2 (and 8 / 4), 2.33 for 7 / 4, 2.77 for 5 / 2, 2.94
+for 3 / 2; the per-stage figures hardly depend on L. `zicel ring` prints the bounds of
+each ring as built (the choice holds when the pair bound is the largest or near it).
 
 Reset (rstn = 0) puts the ring in RESET: every stage must see both inputs at its reset
 value. A reverse link whose natural value (!c_{i+1}) disagrees gets a NAND2 (value 1,
 with rstn) or NOR2 (value 0, with rst) in place of its inverter; a forward link that
 disagrees (one per token: c_{i-1} != c_i there) gets an OR2 (value 1, with rst) or AND2
-(value 0, with rstn) in front of the stage. For RESET = 1 1 0 0 0: OR2 and NAND2 on
-stage 1, AND2 and NOR2 on stage 3, NOR2 on stage 4, inverters on 2 and 5; every stage
-is then forced or follows a forced neighbour (check_reset walks every start state).
+(value 0, with rstn) in front of the stage. For RESET = 1 1 0 0: OR2 and NAND2 on
+stage 1, AND2 and NOR2 on stage 3, inverters on 2 and 4; every stage is then forced or
+follows a forced neighbour (tests/test_ring.py walks every start state).
 With rstn = 1 each gate is a wire or an inverter again.
 
 Divider. The ring node c_TAP drives one inverter (t0 = !c_TAP, the ring sees the load of
@@ -48,8 +52,8 @@ from dataclasses import dataclass, field
 from .. import tools
 
 TOPOLOGIES = {"cma": "C2_CMA_INV", "csu": "C2_CSU_INV", "cvb": "C2_CVB_INV", "cmo": "C2_CMO_INV"}
-RESET = (1, 1, 0, 0, 0)     # c_1 .. c_L while rstn = 0: two tokens (c_2 != c_3, c_5 != c_1)
-TAP = 4                     # the ring node the divider reads (stage 4: plain forward link)
+RESET = (1, 1, 0, 0)        # c_1 .. c_L while rstn = 0: two tokens (c_2 != c_3, c_4 != c_1)
+TAP = 4                     # the ring node the divider reads (stage 4: plain links, like stage 2)
 DIVIDER = 4                 # toggle stages: 2^4 = 16 ring periods per divided period
 
 
@@ -312,3 +316,56 @@ def write_blocks(root, topologies=tuple(TOPOLOGIES)) -> list:
             tools.write_atomic(p, text)
             out.append(p)
     return out
+
+
+def inputs_in_reset(d: Design, c: tuple, gates: list | None = None) -> list[tuple[int, int]]:
+    """(A, B) of every stage while rstn = 0, given the stage outputs C (gates: links(d.reset))."""
+    n, out = d.stages, []
+    for i, (fwd, rev) in enumerate(gates or links(d.reset)):
+        prev, nxt = c[i - 1], c[(i + 1) % n]
+        a = {"wire": prev, "OR2": 1, "AND2": 0}[fwd]
+        b = {"INV_1": 1 - nxt, "NAND2": 1, "NOR2": 0}[rev]
+        out.append((a, b))
+    return out
+
+
+def check_reset(d: Design, gates: list | None = None) -> list[str]:
+    """Every start state of the ring, every order of firing, with rstn = 0: the ring must end
+    in d.reset and nowhere else, and never oscillate (a C-element fires when A = B != Q).
+    Error lines (none when the reset is sound)."""
+    n = d.stages
+    errors, ends, seen = [], set(), set()
+    for start in range(2 ** n):
+        stack = [tuple((start >> i) & 1 for i in range(n))]
+        path: set = set()
+        while stack:
+            c = stack.pop()
+            if c in seen:
+                continue
+            seen.add(c)
+            moves = [i for i, (a, b) in enumerate(inputs_in_reset(d, c, gates)) if a == b != c[i]]
+            if not moves:
+                ends.add(c)
+            for i in moves:
+                nxt = c[:i] + (1 - c[i],) + c[i + 1:]
+                stack.append(nxt)
+                path.add((c, nxt))
+    # a cycle under reset: a state that can return to itself
+    graph: dict = {}
+    for a, b in path:
+        graph.setdefault(a, []).append(b)
+    state: dict = {}
+
+    def cyclic(u) -> bool:
+        state[u] = 1
+        for v in graph.get(u, []):
+            if state.get(v) == 1 or (v not in state and cyclic(v)):
+                return True
+        state[u] = 2
+        return False
+    if any(u not in state and cyclic(u) for u in list(graph)):
+        errors.append(f"{d.name}: the ring can oscillate while rstn = 0")
+    if ends != {tuple(d.reset)}:
+        errors.append(f"{d.name}: with rstn = 0 the ring can stop in {sorted(''.join(map(str, e)) for e in ends)},"
+                      f" not only in {''.join(map(str, d.reset))}")
+    return errors
