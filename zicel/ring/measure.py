@@ -64,9 +64,14 @@ def analyse(wave: dict, vdd: float, d_stages: int, d_tokens: int, n: int, tap: i
     div = crossings(t, wave[f"t{n}"], half)
     t1 = crossings(t, wave["t1"], half)
     errors = []
+    count = first_stage_count(edges(ring, -1), edges(t1, 1))
+    if not count["ok"]:
+        errors.append(f"first divider stage: {len(count['wrong'])} of {count['periods']} t1 periods held a ring "
+                      f"edge count other than 2 (first: period {count['wrong'][0][0] if count['wrong'] else '-'},"
+                      f" {count['wrong'][0][1] if count['wrong'] else '-'} edges): it misses edges")
     div_used = div[SKIP_DIVIDED:]
     need = 2 * MIN_PERIODS + 1
-    res: dict = {"divided_transitions": len(div), "ring_transitions": len(ring)}
+    res: dict = {"divided_transitions": len(div), "ring_transitions": len(ring), "count": count}
     if len(div_used) < need:
         errors.append(f"{len(div_used)} divided transitions after the first {SKIP_DIVIDED}, "
                       f"{need} needed for {MIN_PERIODS} periods (simulate longer)")
@@ -79,7 +84,6 @@ def analyse(wave: dict, vdd: float, d_stages: int, d_tokens: int, n: int, tap: i
     ring_period = (rises[-1] - rises[0]) / (len(rises) - 1)
     divided_period = (b - a) / MIN_PERIODS
     ratio = divided_period / 2 ** n / ring_period
-    count = first_stage_count(edges(ring, -1), edges(t1, 1))
     stage = {}
     for i in range(1, d_stages + 1):       # forward phase: c_i's rise to c_{i+1}'s next rise, in the window
         ri = [x for x in edges(crossings(t, wave[f"c{i}"], half), 1) if a <= x <= b]
@@ -89,10 +93,6 @@ def analyse(wave: dict, vdd: float, d_stages: int, d_tokens: int, n: int, tap: i
     if abs(ratio - 1) > RATIO_TOL:
         errors.append(f"divided period / 2^{n} = {divided_period / 2 ** n * 1e9:.4f} ns against the ring period "
                       f"{ring_period * 1e9:.4f} ns on c{tap}: {100 * (ratio - 1):+.2f} % (tolerance {RATIO_TOL:.0%})")
-    if not count["ok"]:
-        errors.append(f"first divider stage: {len(count['wrong'])} of {count['periods']} t1 periods held a ring "
-                      f"edge count other than 2 (first: period {count['wrong'][0][0] if count['wrong'] else '-'},"
-                      f" {count['wrong'][0][1] if count['wrong'] else '-'} edges): it misses edges")
     halves = [(q - p, s0) for (p, s0), (q, _) in zip(div_used[:need], div_used[1:need])]
     high = [x for x, s0 in halves if s0 > 0]
     low = [x for x, s0 in halves if s0 < 0]
@@ -100,7 +100,7 @@ def analyse(wave: dict, vdd: float, d_stages: int, d_tokens: int, n: int, tap: i
                 "high_ns": sum(high) / len(high) * 1e9, "low_ns": sum(low) / len(low) * 1e9,
                 "per_stage_ns": tau * 1e9 * d_tokens / d_stages, "per_stage_sigma_ns": sigma * 1e9 * d_tokens / d_stages,
                 "ring_period_ns": ring_period * 1e9, "ring_period_spread_ns": (max(ring_periods) - min(ring_periods)) * 1e9,
-                "divided_period_ns": divided_period * 1e9, "ratio": ratio, "count": count, "stage_lags_ns": stage,
+                "divided_period_ns": divided_period * 1e9, "ratio": ratio, "stage_lags_ns": stage,
                 "window_ns": (a * 1e9, b * 1e9), "errors": errors})
     return res
 

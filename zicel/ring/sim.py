@@ -1,8 +1,8 @@
 """ngspice runs of a ring block: the Magic R+C extraction of the routed GDS, and the routed
 netlist at transistor level without wires (the cells' schematic SPICE from their tables).
 
-Extraction: the merged GDS flattened with the cells' own labels removed (as for the kit
-LVS), then a label with the net's name put on the output pin of the cell that drives each
+Extraction: the merged GDS flattened with the cells' own labels removed (the flow's
+NAME_flat.gds, made for the kit LVS), then a label with the net's name put on the output pin of the cell that drives each
 net to be probed (the ring nodes c<i>, the divider stages t<k>), so that Magic names those
 nets; zicel.verify.extract runs Magic (extract, ext2spice, extresist: R+C). The netlist's
 subcircuit wrapper is dropped, so the block's ports and the probes are nodes of the deck.
@@ -31,53 +31,47 @@ OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-4 method=gear"   # muller8's bench 
 PIN_LAYER, TEXT_LAYER, BOUNDARY = (8, 2), (8, 25), (189, 4)
 
 
-def _label_point(cell: str, pin: str) -> db.Point:
-    """A point of CELL's PIN (the position of its Metal1 label), in the cell's coordinates (dbu)."""
+def _pin_point(cell: str, pin: str) -> tuple[db.Point, db.Box]:
+    """The position of CELL's PIN label (Metal1.text) and the cell's outline (prBoundary), dbu."""
     ly = db.Layout()
     ly.read(str(draw.gds_path(cell)))
     c = ly.cell(cell)
-    li = ly.find_layer(*TEXT_LAYER)
-    for s in c.shapes(li).each():
+    box = c.bbox_per_layer(ly.find_layer(*BOUNDARY))
+    for s in c.shapes(ly.find_layer(*TEXT_LAYER)).each():
         if s.is_text() and s.text.string == pin:
-            return s.text.trans * db.Point(0, 0)
+            return s.text.trans * db.Point(0, 0), box
     raise ValueError(f"{draw.gds_path(cell)}: no label {pin} on Metal1.text")
 
 
-def probed_layout(gds: Path, top: str, placements: dict, probes: dict) -> db.Layout:
-    """GDS flattened, cell labels removed, a label NET on the driving pin of each probe.
-    PLACEMENTS: inst -> (master, x um, y um, orient) from the DEF; PROBES: net -> (inst, pin)."""
+def placed(point: db.Point, box: db.Box, x: int, y: int, orient: str) -> db.Point:
+    """POINT of a cell (outline BOX) placed by the DEF with its outline's lower left at (X, Y), dbu:
+    N upright, FS mirrored about the x axis (the rows' two orientations)."""
+    if orient == "N":
+        return db.Point(point.x - box.left + x, point.y - box.bottom + y)
+    if orient == "FS":
+        return db.Point(point.x - box.left + x, -point.y + box.top + y)
+    raise ValueError(f"orientation {orient} not expected in a row")
+
+
+def probed_layout(flat_gds: Path, top: str, placements: dict, probes: dict) -> db.Layout:
+    """The flattened block without the cells' labels (the flow's NAME_flat.gds, as for the kit
+    LVS) with a label NET on the driving pin of each probe. PLACEMENTS: inst -> (master, x um,
+    y um, orient) from the DEF; PROBES: net -> (inst, pin)."""
     ly = db.Layout()
-    ly.read(str(gds))
+    ly.read(str(flat_gds))
     t = ly.cell(top)
-    bnd = ly.find_layer(*BOUNDARY)
-    by_corner = {}
-    for inst in t.each_inst():
-        box = inst.cell.bbox_per_layer(bnd).transformed(inst.cplx_trans)
-        by_corner[(inst.cell.name, round(box.left * ly.dbu, 3), round(box.bottom * ly.dbu, 3))] = inst.cplx_trans
-    labels = []
-    for net, (inst, pin) in probes.items():
-        master, x, y, _ = placements[inst]
-        trans = by_corner.get((master, round(x, 3), round(y, 3)))
-        if trans is None:
-            raise ValueError(f"{gds}: no {master} placed at ({x}, {y}) for {inst} (DEF and GDS disagree)")
-        labels.append((net, trans * _label_point(master, pin)))
-    for c in ly.each_cell():
-        if c.cell_index() == t.cell_index():
-            continue
-        for li in ly.layer_indexes():
-            shapes = c.shapes(li)
-            for s in [s for s in shapes.each() if s.is_text()]:
-                shapes.erase(s)
-    t.flatten(-1, True)
     text = ly.layer(*TEXT_LAYER)
-    for net, p in labels:
-        t.shapes(text).insert(db.Text(net, db.Trans(db.Point(round(p.x), round(p.y)))))
+    for net, (inst, pin) in probes.items():
+        master, x, y, orient = placements[inst]
+        point, box = _pin_point(master, pin)
+        p = placed(point, box, round(x / ly.dbu), round(y / ly.dbu), orient)
+        t.shapes(text).insert(db.Text(net, db.Trans(p)))
     return ly
 
 
-def extract_routed(gds: Path, top: str, placements: dict, probes: dict, out: Path) -> Path:
+def extract_routed(flat_gds: Path, top: str, placements: dict, probes: dict, out: Path) -> Path:
     """Magic R+C netlist of the routed block (build/block/NAME/pex/NAME_rc.spice)."""
-    files = pex.extract(probed_layout(gds, top, placements, probes), top, out)
+    files = pex.extract(probed_layout(flat_gds, top, placements, probes), top, out)
     text = files["rc"].read_text()
     missing = [n for n in probes if not re.search(rf"(?<![\w.]){re.escape(n)}(?![\w])", text)]
     if missing:

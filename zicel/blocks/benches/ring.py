@@ -96,7 +96,7 @@ class Ring:
         d = self.design
         t0 = time.time()
         try:
-            rc = sim.extract_routed(run / f"{name}.gds", name, read_def(run / f"{name}.def")["components"],
+            rc = sim.extract_routed(run / f"{name}_flat.gds", name, read_def(run / f"{name}.def")["components"],
                                     probes(d), run / "pex")
         except (ZicelError, ValueError) as e:
             return {"pass": False, "why": f"Magic extraction of the routed GDS: {e}", "corners": {}}

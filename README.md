@@ -17,8 +17,8 @@ magic, netgen, ngspice, openroad, sta, iverilog on PATH. `PYTHON_EXE` names the
 Python with `klayout.db` that runs the kit's `run_drc.py` / `run_lvs.py`
 (default: `python3`). `make JOBS=2 ...` bounds the parallel runs (default: the
 cores this process may use). `zicel --help` lists every command and variable.
-`make block` routes the blocks (muller8, fifo8, arb2), `make tau` measures tau of every
-C-element (about 15 min on 6 cores).
+`make block` routes the blocks (muller8, fifo8, arb2), `make ring` runs the four Muller rings at three
+corners (`reports/ring.md`), `make tau` measures tau of every C-element (about 15 min on 6 cores).
 
 ## Command line
 
@@ -43,6 +43,7 @@ C-element (about 15 min on 6 cores).
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
 | `zicel block muller8\|fifo8\|arb2` | OpenROAD place and route of `blocks/NAME`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss (fifo8: tt / ss / ff, the matched delay of every stage), iverilog and ngspice runs -> `reports/blocks/NAME.md`, `.json`, `.png` and the index of every block `reports/block.md` |
+| `zicel ring cma\|csu\|cvb\|cmo [--corner tt\|ss\|ff]`, `zicel ring all`, `zicel ring blocks` | a Muller ring of the topology's C2_<T>_INV (four stages, two tokens) read through a four-stage LATCH toggle divider, as the block `blocks/ring_<t>` (routed, kit DRC / LVS, pin deck, iverilog as `zicel block`); OpenSTA's ring period at tt / ss / ff; the routed GDS extracted with Magic (R+C) and run in ngspice: ring period on the ring node, divided period, per-stage delay by the paper's eq. 4 / 5, divided / 2^4 against the ring period (1 %), the first toggle's edge count; the routed netlist without wires; each figure printed with its meaning; `all` -> `reports/ring.md`, `reports/ring.svg` (`make ring`); `blocks` rewrites `blocks/ring_<t>/` from `zicel/ring/design.py` |
 | `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
 | `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
 | `zicel report` | `reports/signoff.md` and `reports/pex.md` from the per-cell results in `build/signoff/` |
@@ -174,6 +175,7 @@ a stage uses earlier stages only; no module imports a later one.
 | the corners (one table: benches, Liberty, tau, blocks, studies) | `zicel/corners.py` | every simulation |
 | a cell's logic (state graph, covering walk, arcs, statetable) | `zicel/logic.py` | proof, Verilog, Liberty, tau |
 | the row template, the tables, the table netlists, ngspice runs | `template.py`, `cells.py`, `netlist.py`, `spice.py` | every stage |
+| the Muller rings: design and block files, event-graph STA, extraction with probes, eq. 4 / 5, report | `zicel/ring/` | `zicel/blocks/benches/ring.py`, `zicel ring` |
 | the figures not yet met | `zicel/unmet.py`, `reports/unmet.md` | CI |
 
 Each report is written by one function: `verify.report.write_signoff` (signoff.md),
@@ -230,4 +232,4 @@ helpers the planted-fault tests share, `tests/blockchecks.py` those of the block
 at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
 `compare.md` (beside the kit cells), `tau.md` (metastability), `mutex.md` (the
 MUTEX at its balance point), `block.md` (every block: muller8, fifo8, arb2), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
-`cma_2xw.md`, `ci.md` (stage times of the last full test run).
+`cma_2xw.md`, `ring.md` (the Muller rings, `zicel ring all`), `ci.md` (stage times of the last full test run).
