@@ -69,7 +69,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
     "test_fifo8.py": "fifo8: OpenROAD, kit DRC/LVS, pin deck, matched delay by STA at tt/ss/ff, iverilog random words, ngspice words; faults",
     "test_arb2.py": "arb2: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog and ngspice simultaneous requests, exclusive grants; faults",
-    "test_ring.py": "Muller rings: ring_cma routed and signed off, STA tt/ss/ff, R+C ring at ff (eq. 4, 1 % check, edge count); faults",
+    "test_ring.py": "Muller rings: ring_cma routed and signed off, STA tt/ss/ff, R+C ring at tt (eq. 4, 1 % check, edge count); faults",
     "test_orfs.py": "muller8 through ORFS on platform/zicel_hv: pin access, DRT, kit DRC/LVS; planted faults",
     "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",
     "test_release.py": "no release while reports/unmet.md lists a figure",

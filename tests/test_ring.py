@@ -1,7 +1,9 @@
 """The Muller ring blocks (issue 14): ring_cma routed and signed off like muller8, the ring's
-period from the Liberty at tt / ss / ff, the Magic R+C extraction of the routed GDS run at ff
-(one ring at one corner in CI: the fastest corner, where the first toggle is pressed hardest;
-`make ring` runs every ring at every corner), and planted faults, each caught for its own reason."""
+period from the Liberty at tt / ss / ff, the Magic R+C extraction of the routed GDS run at tt
+(one ring at one corner in CI: tt's R+C run took 200 s here, ff's 720 s for the same number of
+periods; `make ring` runs every ring at every corner and shows the first toggle counting every
+edge at ff), and planted faults, each caught for its own reason (the slowed toggle at ff, where
+the ring is fastest)."""
 import re
 from pathlib import Path
 
@@ -15,7 +17,7 @@ from zicel.blocks.openroad import read_def
 from zicel.ring import design, measure, sim
 from zicel.ring import sta as ring_sta
 
-TOPOLOGY, CORNER = "cma", "ff"
+TOPOLOGY, CORNER, FAULT_CORNER = "cma", "tt", "ff"
 NAME = design.block_name(TOPOLOGY)
 SLOW_T1_FF = 300    # fF on t1 in the planted fault: the first toggle at ff then misses ring edges
                     # (measured: about every second t1 period held 3 or 4 edges; 150 ns, about 120 ring periods)
@@ -107,7 +109,7 @@ def test_sta_at_three_corners(ring):
     assert ring["sta"]["ss"]["period_ns"] > ring["sta"]["tt"]["period_ns"] > ring["sta"]["ff"]["period_ns"]
 
 
-def test_extracted_ring_at_ff(ring):
+def test_extracted_ring(ring):
     """Eq. 4 over >= 10 divided periods; divided period / 2^N equals the ring period within 1 %;
     the first toggle counted every ring edge; the per-stage delay within 15 % of STA's."""
     assert ring["spice"]["pass"], ring["spice"]["why"]
@@ -142,7 +144,7 @@ def test_first_toggle_missing_edges_is_caught(ring):
     body = sim.schematic_body(folder, NAME, masters) + f"\nCslow t1 0 {SLOW_T1_FF}f"
     nodes = [f"c{i}" for i in range(1, d.stages + 1)] + [f"t{k}" for k in range(1, d.divider + 1)]
     work = spice.workdir("ring", "fault_slow_t1")
-    wave = sim.run_deck(sim.deck(body, CORNER, 150, nodes, "@DATA@", "first toggle slowed"), NAME, work, 1800)
-    res = measure.analyse(wave, corners.corner(CORNER).vdd, d.stages, d.tokens, d.divider, d.tap)
+    wave = sim.run_deck(sim.deck(body, FAULT_CORNER, 150, nodes, "@DATA@", "first toggle slowed"), NAME, work, 1800)
+    res = measure.analyse(wave, corners.corner(FAULT_CORNER).vdd, d.stages, d.tokens, d.divider, d.tap)
     assert not res["count"]["ok"] and res["count"]["wrong"]
     assert any("first divider stage" in e and "misses edges" in e for e in res["errors"])

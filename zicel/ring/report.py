@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .. import corners, tools
 from .design import Design, links
+from .sta import candidates
 from .measure import MIN_PERIODS, RATIO_TOL, SKIP_DIVIDED
 
 REPORT = tools.REPORTS / "ring.md"
@@ -30,6 +31,7 @@ def figures(r: dict, corner: str) -> dict:
            "divided_period": x.get("divided_period_ns"), "tau": x.get("tau_ns"), "sigma": x.get("sigma_ns"),
            "stage": x.get("per_stage_ns"), "stage_sigma": x.get("per_stage_sigma_ns"), "ratio": x.get("ratio"),
            "intervals": x.get("intervals"), "count": x.get("count", {}), "lags": x.get("stage_lags_ns", {}),
+           "high": x.get("high_ns"), "low": x.get("low_ns"),
            "nowire_period": s.get("ring_period_ns"), "nowire_stage": s.get("per_stage_ns"),
            "divider_margin": sta.get("divider"), "errors": sp.get("errors", []) + sta.get("errors", [])}
     out["x_sta"] = out["stage"] / out["sta_stage"] if out["stage"] and out["sta_stage"] else None
@@ -169,34 +171,38 @@ def write(results: dict, designs: dict, path: Path = REPORT) -> Path:
               "", "Each is a block (`blocks/ring_<t>/`, written by `zicel ring blocks`): OpenROAD place and route as"
               " muller8, kit DRC, kit LVS, pin deck and iverilog on the merged GDS (table below), OpenSTA at tt / ss / ff,"
               " Magic R+C extraction of the routed GDS and ngspice at each corner.", ""]
-    lines += ["| block | DRC | LVS | pin access | pin deck | iverilog | cells | wirelength um |", "|---|---|---|---|---|---|---|---|"]
+    lines += ["| block | DRC | LVS | pin access | pin deck | iverilog | instances (with taps, fillers) | wirelength um |"
+              " flow time s (ngspice s) |", "|---|---|---|---|---|---|---|---|---|"]
     for t, r in results.items():
         o = r["openroad"]
         lines.append(f"| {r['name']} | {sum(r['drc']['violations'].values())} violations | "
                      f"{'match' if r['lvs']['match'] else 'FAIL'} | #stdCellPinNoAp {o['std_cell_pin_no_ap']}, "
                      f"DRT {o['drt_violations']} | {'pass' if r['pins']['pass'] else 'FAIL'} | "
                      f"{'pass' if r['iverilog']['pass'] else 'FAIL'} | {sum(n for m, n in r['cell_count'].items())} | "
-                     f"{o['wirelength_um']} |")
+                     f"{o['wirelength_um']} | {r['seconds_total']:.0f} ({r['seconds'].get('ngspice', 0):.0f}) |")
     lines += ["", "## Figures per corner", "",
               "ns unless stated. Ring period: on the ring node c4 of the extracted ring, over the same window as eq. 4."
               f" Divided period: t{d0.divider}, mean of {MIN_PERIODS} periods after {SKIP_DIVIDED} transitions"
               f" (the ring's start and the divider's free phase). Eq. 4: tau, the mean divided half period / 2^N,"
               " is half a ring period; per stage = tau x N_T / L (zicel/ring/measure.py). Eq. 5: sigma of the same"
-              " intervals (numerical: a simulation has no noise), scaled alike. STA: OpenSTA's arc delays (Liberty at"
+              " intervals, scaled alike: a simulation has no noise, so sigma is the divided signal's duty: its high"
+              " and low halves differ by the last toggle's rise and fall delays (column high - low; two values"
+              " alternating by h give sigma of about h / 2 / 2^N), which the mean of eq. 4 cancels. STA: OpenSTA's arc delays (Liberty at"
               " the routed loads from the SPEF), slews closed round the loops, the ring's event graph run to its"
               " period (zicel/ring/sta.py); per stage = T N_T / 2L. No wires: the routed netlist with the cells'"
               " schematic SPICE, no parasitics at all, period on c4.", ""]
     for c in cs:
         cc = corners.corner(c)
         lines += [f"### {c} ({cc.section}, {cc.vdd} V, {cc.temp:g} C)", "",
-                  "| topology | ring period | divided period | divided / 2^N vs ring | eq. 4 per stage | eq. 5 sigma ps | "
+                  "| topology | ring period | divided period | divided high - low | divided / 2^N vs ring | eq. 4 per stage | eq. 5 sigma ps | "
                   "first toggle: ring edges counted | STA period | STA per stage | no wires per stage | "
                   "R+C / STA | R+C / no wires | STA / no wires |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for t, r in results.items():
             g = figures(r, c)
             cnt = g["count"]
-            lines.append(f"| {t.upper()} | {f(g['ring_period'], 4)} | {f(g['divided_period'], 2)} | "
+            hl = g["high"] - g["low"] if g["high"] is not None and g["low"] is not None else None
+            lines.append(f"| {t.upper()} | {f(g['ring_period'], 4)} | {f(g['divided_period'], 2)} | {f(hl)} | "
                          f"{f(100 * (g['ratio'] - 1) if g['ratio'] else None, 3)} % | {f(g['stage'], 4)} | "
                          f"{f(g['stage_sigma'] * 1e3 if g['stage_sigma'] is not None else None, 2)} | "
                          f"{cnt.get('ring_edges', '-')} in {cnt.get('periods', '-')} t1 periods"
@@ -204,7 +210,17 @@ def write(results: dict, designs: dict, path: Path = REPORT) -> Path:
                          f"{f(g['nowire_stage'], 4)} | {f(g['x_sta'])} | {f(g['x_nowire'])} | {f(g['sta_nowire'])} |")
         lines.append("")
     lines += ["![per-stage delay by topology and corner](ring.svg)", "",
-              "## STA's loops", "",
+              "## Why four stages and two tokens", "",
+              "Each ring's STA stage delays at tt (a stage with the same reset gates as one of this ring's gets that"
+              " stage's forward and reverse delays) put into every ring of 3 to 8 stages with an even number of"
+              " tokens, the best token spacing of each; ring period from the event graph, ns, fastest first"
+              " (zicel.ring.sta.candidates):", "",
+              "| topology | " + " | ".join(f"{k}." for k in range(1, 6)) + " |", "|---|" + "---|" * 5]
+    for t, r in results.items():
+        st = r.get("sta", {}).get("tt", {}).get("stages")
+        best = candidates(st)[:5] if st else []
+        lines.append(f"| {t.upper()} | " + " | ".join(f"{p:.3f} ({n} stages, {k} tokens)" for p, n, k, _ in best) + " |")
+    lines += ["", "## STA's loops", "",
               "The ring's period from the Liberty is the largest cycle mean of its event graph; the three kinds of"
               " loop of zicel/ring/design.py bound it from below (ns). Where the pair bound is the largest the ring"
               " runs in its fastest steady state (no choice of stages and tokens does better).", "",
@@ -238,6 +254,15 @@ def verdict(results: dict, designs: dict) -> str:
     off = [(t.upper(), c, figures(results[t], c)["x_sta"]) for t in results for c in cs
            if figures(results[t], c)["x_sta"] and abs(figures(results[t], c)["x_sta"] - 1) > STA_TOL]
     s = ("Fastest per stage in the ring: " + ", ".join(f"{names[c]} at {c}" for c in names) + ". ") if names else ""
+    ring_tt = [t.upper() for t, _ in ranking(results, designs, "stage", "tt")]
+    sta_tt = [t.upper() for t, _ in ranking(results, designs, "sta_stage", "tt")]
+    comp = compare_delays()
+    cmp_tt = [t.upper() for _, t in sorted((comp[designs[t].cell], t) for t in results if designs[t].cell in comp)]
+    if len(ring_tt) > 1:
+        s += (f"At tt the ring orders them {' < '.join(ring_tt)}; the Liberty (STA of the same rings) "
+              f"{'the same' if sta_tt == ring_tt else ' < '.join(sta_tt)}"
+              + (f"; reports/compare.md (the cell alone at FO4) {'the same' if cmp_tt == ring_tt else ' < '.join(cmp_tt)}"
+                 if cmp_tt else "") + ". ")
     if off:
         s += ("Per-stage delays more than 15 % from STA: " + ", ".join(f"{t} {c} ({x:.2f}x)" for t, c, x in off)
               + " (see the note below the tables).")

@@ -27,7 +27,11 @@ RESET_NS = 2.0          # rstn low from 0 (every stage forced within about two s
 EDGE_NS = 0.2           # rstn's release ramp
 LOAD_FF = 10            # fF on div_out (a pad-less probe; the output buffer drives it)
 MAX_STEP_PS = 50        # ngspice maximum time step (edges take finer steps by the truncation-error control)
-OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-4 method=gear"   # muller8's bench settings
+# muller8's bench settings, and a 1 Tohm shunt on every node: at ff (-40 C) the R+C netlist's
+# nodes that only capacitors and off transistors reach left the matrix nearly singular, ngspice
+# (KLU) filled it in 2.2x and factored 9x slower (ring_cma, 10 ns: 37 s against 6 s); the shunt
+# draws at most 3.6 pA, and moved ring_cma's ff period by 0.003 % (1.66335 -> 1.66339 ns, 40 ns)
+OPTIONS = "reltol=3e-3 abstol=1e-10 vntol=1e-4 method=gear rshunt=1e12"
 PIN_LAYER, TEXT_LAYER, BOUNDARY = (8, 2), (8, 25), (189, 4)
 
 

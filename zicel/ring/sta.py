@@ -200,3 +200,31 @@ def divider_margin(arcs: dict, d: Design) -> dict:
     slave = worst("ds1", "EN", "Q") + worst("di1", "A", "Y")
     master = worst("u_tapn", "A", "Y") + worst("dm1", "EN", "Q")
     return {"slave_ns": slave, "master_ns": master}
+
+
+def candidates(st: list[dict], max_stages: int = 8, topology: str = "cma") -> list[tuple[float, int, int, tuple]]:
+    """Why these stages and tokens: (period ns, L, N_T, reset state) of every ring of up to
+    MAX_STAGES stages with an even number of tokens, each stage given the delays this ring's
+    STA found for a stage with the same reset gates (design.links), the best reset state
+    (token spacing) of each (L, N_T); fastest first."""
+    kinds = {}
+    for s in st:
+        kinds.setdefault(("fwd", s["fwd_gate"]), s["fwd"])
+        kinds.setdefault(("rev", s["rev_gate"]), s["rev"])
+    out = []
+    for n in range(3, max_stages + 1):
+        best: dict = {}
+        for k in range(2 ** (n - 1)):
+            reset = (1,) + tuple((k >> i) & 1 for i in range(n - 1))
+            d = Design(topology, reset)
+            try:
+                stages = [{"fwd": kinds[("fwd", a)], "rev": kinds[("rev", b)]} for a, b in links(reset)]
+            except KeyError:        # a gate this ring does not have
+                continue
+            if d.tokens == 0 or d.tokens == n:
+                continue
+            t = period(d, stages)
+            if d.tokens not in best or t < best[d.tokens][0]:
+                best[d.tokens] = (t, n, d.tokens, reset)
+        out += best.values()
+    return sorted(out)
