@@ -12,13 +12,15 @@ N_B = L - N_T. With D_f the forward delay of a stage (A -> Q) and D_r its revers
   a stage and its successor: T >= 2 (D_f + D_r)   (c_i+ c_{i+1}+ c_i- c_{i+1}- c_i+)
 The last holds for any L and N_T, so the fastest steady state is the ring whose token
 and bubble bounds do not exceed it: N_T / L = D_f / (D_f + D_r). Measured with OpenSTA on
-the routed CMA ring (zicel.ring.sta, tt): the forward delay, with the slow falling A -> Q
-of these C-elements and the reset gates on two of the forward links, is as long as the
-reverse one (D_f 0.55, D_r 0.56 ns mean over the stages), so N_T / L = 1 / 2: four stages
-and two tokens. Every (L, N_T) up to ten stages run through the same event graph with
-those delays gives 2.30 ns for 4 / 2 (and 8 / 4), 2.33 for 7 / 4, 2.77 for 5 / 2, 2.94
-for 3 / 2; the per-stage figures hardly depend on L. `zicel ring` prints the bounds of
-each ring as built (the choice holds when the pair bound is the largest or near it).
+the routed CMA ring at tt (zicel.ring.sta): with the slow falling A -> Q of these C-elements
+and the reset gates on two of the forward links, a stage's forward delay is nearly its
+reverse one (D_f 0.49, D_r 0.51 ns, mean over stages and edges), so N_T / L = 1 / 2: four
+stages and two tokens, the smallest such ring. Run through the event graph with those stage
+delays (sta.candidates), every ring of 3 to 8 stages and an even number of tokens: 2.29 ns
+for 4 / 2 (and 8 / 4), 2.31 for 7 / 4, 2.75 for 5 / 2, 2.92 for 3 / 2 and 6 / 4; reports/ring.md
+repeats this for each topology. The token loop of the falling edge is the longest loop of
+these rings by a few per cent (the pair loop close behind): two tokens share four stages
+whose falling A -> Q is slower than their rising.
 
 Reset (rstn = 0) puts the ring in RESET: every stage must see both inputs at its reset
 value. A reverse link whose natural value (!c_{i+1}) disagrees gets a NAND2 (value 1,
@@ -35,15 +37,21 @@ is a master-slave toggle of two LATCH cells (transparent while EN = 1): the mast
 m_k = LATCH(D = !t_k, EN = tn_{k-1}), the slave t_k = LATCH(D = m_k, EN = t_{k-1}), one
 inverter sn_k = !t_k, which is also the next stage's tn_k. t_k toggles on each rising
 edge of t_{k-1}: 2^DIVIDER ring periods make one period of t_DIVIDER, high and low for
-whole ring periods (50 % duty). The first stage is latches, as the paper found it needed.
-No C-element toggle exists with two or three C-elements and inverters: a C-element's
-output cannot both rise and fall on the same input edge with that input among its
-own (set needs it 1, reset needs it 0), which a toggle's two state bits require.
+2^(DIVIDER-1) ring periods each but for the last slave's rise and fall delays (EN -> Q).
+The first stage is latches, as the paper found it needed. A toggle of C-elements and
+inverters was looked for first, by a throw-away script (not kept): every circuit of two
+C-elements of two or three inputs, or three of two or three inputs, over the input, the
+C-elements' outputs and their inverses, every order of firing from every start state, no
+excited C-element disabled; none divides by two. With the library's other state-holding
+cells allowed for two gates (C2_ASYM_INV, C2_ASYMR_INV, C2_RSTN_INV, C2_SETN_INV, LATCH),
+every divider found was a pair of LATCHes, master and slave.
 
 Four-input C-elements: the ring has no four-way synchronisation (each stage joins a
-forward and a reverse link) and the divider's toggles are latches; a C4 would need
-tied inputs, or would join the divider's ripple outputs, whose transients pass through
-all-ones and all-zeros states (8 -> 7 in the down-counting chain). So none is used here.
+forward and a reverse link) and the divider's toggles are latches. A C4 here would have
+tied inputs; or join the four ring nodes, which are never all equal (two tokens), so it
+would never switch; or join the divider's ripple outputs, whose transients pass through
+all ones (8 -> 7 of the down-counting chain: 1000 1001 1011 1111 0111), so it would switch
+on a glitch. So none is used here.
 """
 from __future__ import annotations
 

@@ -238,6 +238,26 @@ def write(results: dict, designs: dict, path: Path = REPORT) -> Path:
         for c in cs:
             lags = figures(r, c)["lags"]
             lines.append(f"| {t.upper()} | {c} | " + " | ".join(f(lags.get(i, lags.get(str(i)))) for i in range(1, d0.stages + 1)) + " |")
+    every = [figures(r, c) for r in results.values() for c in cs]
+    def span(key):
+        v = [g[key] for g in every if g[key] is not None]
+        return f"{min(v):.3f} to {max(v):.3f}" if v else "-"
+    lines += ["", "## Notes", "",
+              f"- R+C / STA per stage: {span('x_sta')}. STA carries the cells' own parasitics (the Liberty is"
+              " characterised on their Magic R+C netlists) and the routed wire loads (SPEF); the extracted ring"
+              " adds the wires' resistance and the NLDM tables' interpolation, and times the ring as it runs"
+              " (each stage's output slew as it comes, both inputs' arrival).",
+              f"- R+C / no wires per stage: {span('x_nowire')}; STA / no wires: {span('sta_nowire')}. The run"
+              " without any parasitic (neither the cells' own nor the routing's) is the fast one; these runs do not"
+              " split the two.",
+              "- The first toggle counted every ring edge at every corner where the table says 'all 2': the"
+              " ring's half period leaves the first latch pair its EN -> Q and inverter delay with room"
+              " (STA of the first toggle, ns: "
+              + "; ".join(f"{t.upper()} {c} slave {f(g['divider_margin']['slave_ns'])}, master"
+                          f" {f(g['divider_margin']['master_ns'])} vs half period {f(g['sta_period'] / 2)}"
+                          for t, r in results.items() for c in ("ff",)
+                          for g in [figures(r, c)] if g["divider_margin"] and g["sta_period"]) + ").",
+              f"- CI runs ring_cma at tt (tests/test_ring.py); `make ring` runs the four rings at tt, ss and ff."]
     fails = [f"- {t.upper()} {c}: {e}" for t, r in results.items() for c in cs for e in figures(r, c)["errors"]]
     lines += ["", "## Checks that failed", ""] + (fails or ["none"]) + [""]
     text = "\n".join(lines).replace("@VERDICT@", verdict(results, designs))
