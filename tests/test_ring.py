@@ -148,3 +148,13 @@ def test_first_toggle_missing_edges_is_caught(ring):
     res = measure.analyse(wave, corners.corner(FAULT_CORNER).vdd, d.stages, d.tokens, d.divider, d.tap)
     assert not res["count"]["ok"] and res["count"]["wrong"]
     assert any("first divider stage" in e and "misses edges" in e for e in res["errors"])
+
+
+def test_bad_topology_and_corner_are_one_line_errors(capsys):
+    from zicel import cli
+    assert cli.main(["ring", "cxx"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "unknown topology 'cxx'" in err[0] and "cma" in err[0]
+    assert cli.main(["ring", "cma", "--corner", "sf"]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "not 'sf'" in err[0]
