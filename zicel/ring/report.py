@@ -283,6 +283,10 @@ def verdict(results: dict, designs: dict) -> str:
               f"{'the same' if sta_tt == ring_tt else ' < '.join(sta_tt)}"
               + (f"; reports/compare.md (the cell alone at FO4) {'the same' if cmp_tt == ring_tt else ' < '.join(cmp_tt)}"
                  if cmp_tt else "") + ". ")
+        if cmp_tt and sta_tt == ring_tt and cmp_tt != ring_tt:
+            s += ("The Liberty at the rings' own loads (two or three gate inputs and the wire per stage output)"
+                  " orders them as the rings do, so where compare.md differs it is its load and input slew (FO4),"
+                  " not the timing model. ")
     if off:
         s += ("Per-stage delays more than 15 % from STA: " + ", ".join(f"{t} {c} ({x:.2f}x)" for t, c, x in off)
               + " (see the note below the tables).")

@@ -12,7 +12,6 @@ version without `.dev`, a tag) while a row stands.
 | logic proof and tau at ff | tt, ss, ff | tt, ss | `zicel hold all --corner ff --extracted`, `zicel tau all --corner ff` | #17 |
 | cells used in a routed block | every cell | missing: C2_BN_INV C2_CMA_INV_2 C2_CMA_INV_4 C2_CMO_INV_2 C2_CMO_INV_4 C2_CSU_INV_2 C2_CSU_INV_4 C2_CVB_INV_2 C2_CVB_INV_4 C2_SETN_INV C4_CMA_INV C4_CMO_INV C4_CSU_INV DLY4 | `python3 -c "from zicel.blocks.config import coverage; print(coverage())"` | #14 #15 #16 |
 | tau of the four-input C-elements | C4_CSU_INV, C4_CMA_INV, C4_CMO_INV at tt and ss | not measured | `zicel tau C4_CSU_INV --corner tt,ss` | #14 |
-| Muller ring per topology read through a divider chain | 4 rings, per-stage delay from the divided pulse widths | none | - (not built) | #14 |
 | C-element delay at 80 fF, drive 2 / 4 against drive 1 at 20 fF | within 1.0x | drive 4 at 16 INV_1 (~95 fF) against drive 1 at 4 INV_1 (~24 fF), schematic, tt: CMA 1.49x, CSU 1.52x, CVB 1.76x, CMO 1.50x (the two stages that keep the storage node unloaded cost 80-130 ps; tau is better than drive 1) | `zicel study drives` (reports/drives.md) | #15 |
 | C2_BN_INV area against INV_1 + C2_CMA_INV | smaller | 17 sites, equal (INV_1 3 + C2_CMA_INV 14); faster by 6-12 % at tt/ss/ff | `zicel study drives` (reports/drives.md) | #15 |
 | Monte Carlo with mismatch of every state-holding cell | switches and holds in >= 200 samples at ss and ff | not run | `zicel montecarlo all` | #15 |
