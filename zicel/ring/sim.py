@@ -26,7 +26,7 @@ from ..verify import extract as pex
 RESET_NS = 2.0          # rstn low from 0 (every stage forced within about two stage delays)
 EDGE_NS = 0.2           # rstn's release ramp
 LOAD_FF = 10            # fF on div_out (a pad-less probe; the output buffer drives it)
-MAX_STEP_PS = 50        # ngspice maximum time step (edges take finer steps by the truncation-error control)
+MAX_STEP_PS = 50        # ngspice maximum time step; 100 ps moved ring_cma's tt period by +0.24 % and saved only 14 %
 # muller8's bench settings, and a 1 Tohm shunt on every node: at ff (-40 C) the R+C netlist's
 # nodes that only capacitors and off transistors reach left the matrix nearly singular, ngspice
 # (KLU) filled it in 2.2x and factored 9x slower (ring_cma, 10 ns: 37 s against 6 s); the shunt
