@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export ZICEL_JOBS := $(JOBS)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install library views datasheet block orfs librelane tau studies test clean
+.PHONY: install library views datasheet block large density orfs librelane tau studies test clean
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -54,6 +54,16 @@ datasheet: install
 
 block: install
 	zicel block muller8
+
+# blocks of a user's scale (issue 18), generated from blocks/NAME/block.yaml: hs1k is routed by
+# `make test` (tests/test_large_block.py); `make large` regenerates the sources and routes the rest;
+# `make density` routes hs1k at rising utilisation (OpenROAD alone) -> reports/density.md
+LARGE ?= hs1k hs3k
+large: install
+	for b in $(LARGE); do zicel generate $$b && zicel block $$b || exit 1; done
+
+density: install
+	zicel sweep hs1k 0.80,0.84,0.88,0.92,0.96
 
 # the users' own flows: ORFS on platform/zicel_hv, LibreLane (its own venv, LIBRELANE_VERSION)
 LIBRELANE_VERSION ?= 3.0.12

@@ -70,9 +70,11 @@ check = lambda do |topname, out|
   m1 = layer_region(layout, top, 8, 0)
   # pin shapes as drawn (not merged): a pin is the 8/2 polygon(s) under its
   # label, so a neighbour's pin that merely touches or overlaps it lends it no sites
-  m1pin = RBA::Region.new
-  (li_pin = layout.find_layer(8, 2)) && (m1pin = RBA::Region.new(top.begin_shapes_rec(li_pin)))
-  m1pin.merged_semantics = false
+  # (looked up near each label: a block holds thousands of pins, and a whole-layer operation per
+  # label made the deck quadratic: 394 s CPU on a 1,200-cell block)
+  li_pin = layout.find_layer(8, 2)
+  li_m1 = layout.find_layer(8, 0)
+  near = lambda { |li, box| li ? RBA::Region.new(top.begin_shapes_rec_touching(li, box)) : RBA::Region.new }
   bnd = layer_region(layout, top, 189, 4)
   cell_box = bnd.is_empty? ? top.bbox : bnd.bbox
 
@@ -115,11 +117,21 @@ check = lambda do |topname, out|
 
   pins = []
   errors = []
+  probe_box = lambda { |l| RBA::Box.new(l["x"] - 1, l["y"] - 1, l["x"] + 1, l["y"] + 1) }
+  # PIN.b at once: the Metal1 carrying any signal pin, against the bands; only if that meets a band
+  # is each pin's own wire looked for (the whole-layer step below)
+  signal_probes = RBA::Region.new
+  labels.each { |l| signal_probes.insert(probe_box.call(l)) unless SUPPLY.include?(l["text"]) }
+  all_pins = li_pin ? RBA::Region.new(top.begin_shapes_rec(li_pin)) : RBA::Region.new
+  all_pins.merged_semantics = false
+  any_band_hit = !(m1.interacting(all_pins.interacting(signal_probes)) & bands).is_empty?
   labels.each do |lab|
     next if SUPPLY.include?(lab["text"])
     name = lab["text"]
     pt = RBA::Point.new(lab["x"], lab["y"])
-    probe = RBA::Region.new(RBA::Box.new(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+    probe = RBA::Region.new(probe_box.call(lab))
+    m1pin = near.call(li_pin, probe.bbox)
+    m1pin.merged_semantics = false
     entry = { "pin" => name, "label" => [f.call(pt.x), f.call(pt.y)], "sites" => [], "count" => 0, "errors" => [] }
     add_err = lambda do |rule, msg, where|
       e = { "rule" => rule, "pin" => name, "message" => msg, "where" => where }
@@ -136,15 +148,15 @@ check = lambda do |topname, out|
       next
     end
     entry["pin_shapes"] = shape.each.map { |p| box_um.call(p.bbox) }
-    uncovered = shape - m1
+    m1_here = near.call(li_m1, shape.bbox)     # every Metal1 shape that can overlap the pin
+    uncovered = shape - m1_here
     unless uncovered.is_empty?
       add_err.call("PIN.d", "Metal1.pin of #{name} not covered by Metal1 drawing at #{box_um.call(uncovered.bbox)}",
                    box_um.call(uncovered.bbox))
     end
-    pin_m1 = shape & m1
+    pin_m1 = shape & m1_here
     # PIN.b: the Metal1 drawing that carries the pin, against the keep-out bands
-    wire = m1.interacting(shape)
-    hit = wire & bands
+    hit = any_band_hit ? m1.interacting(shape) & bands : RBA::Region.new
     unless hit.is_empty?
       add_err.call("PIN.b", "Metal1 of #{name} enters a rail keep-out band at #{box_um.call(hit.bbox)}" \
                    " (rail edge .. +#{t['rail_keepout']} um)", box_um.call(hit.bbox))

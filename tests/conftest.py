@@ -66,6 +66,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_datasheet.py": "datasheets: every figure read back against the Liberty and tau results",
     "test_tau.py": "metastability tau: fit, bisection, stability",
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
+    "test_large_block.py": "hs1k, a generated 1,200-instance block at >= 85 %: OpenROAD, kit DRC, hierarchical kit LVS, netgen, pin deck, STA, iverilog, a ring in ngspice",
     "test_orfs.py": "muller8 through ORFS on platform/zicel_hv: pin access, DRT, kit DRC/LVS; planted faults",
     "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",
     "test_release.py": "no release while reports/unmet.md lists a figure",

@@ -69,7 +69,7 @@ def planted_swap_fails_kit_lvs(r, tmp_path):
     bad = re.sub(r"^(Xi3a )c3a ", r"\1c2a ", bad, flags=re.M)
     assert bad != cdl
     (tmp_path / "bad.cdl").write_text(bad)
-    res = blocks_signoff.kit_lvs(run / "signoff" / f"{NAME}_flat.gds", tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
+    res = blocks_signoff.kit_lvs(Path(r["gds"]), tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
     assert not res["match"]
     assert res["extracted"] == r["lvs"]["extracted"]
     assert {"C2A", "C3A"} & set(res["mismatch"]["nets"]), res["mismatch"]

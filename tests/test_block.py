@@ -64,6 +64,14 @@ def test_kit_drc_clean_on_merged_gds(routed):
 def test_kit_lvs_match(routed):
     assert routed["lvs"]["match"], routed["lvs"]["why"]
     assert routed["lvs"]["extracted"] > 100
+    assert routed["lvs"]["instances"] == len(blocks_config.instances((blocks_config.BLOCKS / NAME / f"{NAME}.v").read_text()))
+
+
+def test_netgen_match(routed):
+    """netgen, the second opinion, on Magic's extraction of the routed block; as many devices as the kit LVS."""
+    ng = routed["netgen"]
+    assert ng["match"], ng["why"]
+    assert ng["devices"][0] == ng["devices"][1] == routed["lvs"]["devices"], (ng["devices"], routed["lvs"]["devices"])
 
 
 def test_planted_swap_fails_kit_lvs(routed, tmp_path):
@@ -74,7 +82,7 @@ def test_planted_swap_fails_kit_lvs(routed, tmp_path):
     bad = re.sub(r"^(Xi3a )c3a ", r"\1c2a ", bad, flags=re.M)
     assert bad != cdl
     (tmp_path / "bad.cdl").write_text(bad)
-    res = blocks_signoff.kit_lvs(run / f"{NAME}_flat.gds", tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
+    res = blocks_signoff.kit_lvs(run / f"{NAME}.gds", tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
     assert not res["match"]
     assert res["extracted"] == routed["lvs"]["extracted"]          # the layout was extracted in full
     assert {"C2A", "C3A"} & set(res["mismatch"]["nets"]), res["mismatch"]   # the swapped nets are named

@@ -183,6 +183,27 @@ def _block(a):
     return finish(block(a.name), "block")
 
 
+@command("generate", "write a generated block's sources (NAME.v, NAME.sdc, NAME_tb.v, roles.yaml) from"
+         " blocks/NAME/block.yaml", [(("name",), {"help": "a folder of blocks/ with a block.yaml, e.g. hs1k"})])
+def _generate(a):
+    from .blocks.generate import generate
+    generate(a.name)
+    return 0
+
+
+@command("sweep", "route blocks/NAME with OpenROAD alone at several utilisations -> reports/density.md",
+         [(("name",), {"help": "a folder of blocks/, e.g. hs1k"}),
+          (("targets",), {"help": "utilisations of the logic cells, comma-separated, e.g. 0.80,0.85,0.90"})])
+def _sweep(a):
+    from .blocks.sweep import sweep
+    try:
+        targets = [float(t) for t in a.targets.split(",")]
+    except ValueError:
+        raise ZicelError(f"sweep targets {a.targets!r}: want numbers, e.g. 0.80,0.85,0.90") from None
+    print(f"sweep {a.name}: wrote {sweep(a.name, targets)}")
+    return 0
+
+
 @command("orfs", "route blocks/NAME with OpenROAD-flow-scripts on platform/zicel_hv; pin access, DRT,"
          " kit DRC/LVS of its final GDS", [(("name",), {"help": "a folder of blocks/ with a config.mk"})])
 def _orfs(a):

@@ -13,23 +13,31 @@ from .cells import SUPPLIES, Cell
 from .errors import ZicelError
 
 
-def ports(cell: Cell) -> list[str]:
-    return list(cell.pins) + list(SUPPLIES)
+# A tapless cell's bulks as pins of their own (the NWell under its P devices, the substrate under
+# its N devices): in a block they reach their supply only through the neighbours' wells and the
+# TAPs, so a hierarchical block LVS sees them as the cell's own nets. Pin -> the supply a TAP ties.
+BULK_PINS = {"VNW": "VDD", "VPW": "VSS"}
 
 
-def subckt(cell: Cell, prefix: str = "M") -> str:
+def ports(cell: Cell, bulk_pins: bool = False) -> list[str]:
+    return list(cell.pins) + list(SUPPLIES) + (list(BULK_PINS) if bulk_pins and cell.devices else [])
+
+
+def subckt(cell: Cell, prefix: str = "M", bulk_pins: bool = False) -> str:
+    """The table's netlist; BULK_PINS: the devices' bulks on the pins VNW / VPW instead of VDD / VSS."""
     lines = [f"* {cell.name}: generated from cells/{cell.name}.yaml by zicel",
-             f".SUBCKT {cell.name} {' '.join(ports(cell))}"]
+             f".SUBCKT {cell.name} {' '.join(ports(cell, bulk_pins))}"]
+    wells = {"nmos": "VPW", "pmos": "VNW"} if bulk_pins else {"nmos": "VSS", "pmos": "VDD"}
     for d in cell.devices:
-        bulk = "VSS" if d.type == "nmos" else "VDD"
+        bulk = wells[d.type]
         lines.append(f"{prefix}{d.name} {d.d} {d.g} {d.s} {bulk} {d.model} "
                      f"w={d.w:.3f}u l={d.l:.3f}u ng={d.ng} m=1")
     lines.append(f".ENDS {cell.name}")
     return "\n".join(lines) + "\n"
 
 
-def cdl(cell: Cell) -> str:
-    return subckt(cell, "M")
+def cdl(cell: Cell, bulk_pins: bool = False) -> str:
+    return subckt(cell, "M", bulk_pins)
 
 
 def spice(cell: Cell) -> str:
@@ -40,7 +48,7 @@ def spice(cell: Cell) -> str:
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 
 
-def _join_continuations(text: str) -> list[str]:
+def join_continuations(text: str) -> list[str]:
     lines: list[str] = []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
@@ -61,7 +69,7 @@ def x_form(text: str) -> str:
     for ngspice. Parameters are kept (the kit's subcircuits take w, l, ng, m, as,
     ad, ps, pd, trise, rfmode ...), lower-cased; net names are sanitised."""
     out = []
-    for line in _join_continuations(text):
+    for line in join_continuations(text):
         s = re.sub(r"\s\$\s.*$", "", line).strip()   # inline comment (Magic: "$ **FLOATING")
         if not s or s.startswith("*"):
             out.append(line)

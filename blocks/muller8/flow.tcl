@@ -3,6 +3,7 @@
 # zicel.blocks writes params.tcl beside it (every number from zicel/template.py
 # and the netlist's cell areas) and reads the log lines tagged ZICEL.
 source params.tcl
+set_thread_count $::z(threads)
 
 proc zicel_time {what script} {
     set t0 [clock milliseconds]

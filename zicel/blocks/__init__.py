@@ -17,10 +17,14 @@ params.tcl). Steps, all into build/block/NAME/:
   3. kit run_drc.py --no_density --run_mode=flat on NAME.gds (deep mode
      crashed KLayout 0.30.8 once in three runs on this block, segfault in a
      threaded compound operation; flat is also faster here: 16 s vs 73 s);
-  4. kit run_lvs.py --run_mode=deep: the merged GDS flattened (the cells are
-     tapless, so a cell's well and substrate are its own floating nets until the
-     block's taps join them: a hierarchical compare fails every cell on bulk
-     pins) with the cells' own labels removed, against cells' CDL + NAME_top.cdl;
+  4. kit run_lvs.py --run_mode=deep on the merged GDS kept hierarchical (every
+     cell a subcircuit with its own labels) against the cells' CDL with their
+     bulks as pins (the cells are tapless: a cell's NWell and substrate reach
+     their supply only through the neighbours' wells and the TAPs) and
+     NAME_top.cdl tying those pins to VDD / VSS (signoff.block_lvs; the former
+     flat compare mispaired C2_CVB's inner stack nodes in large blocks, issue 18);
+     netgen on Magic's extraction of the block flattened, against the cells'
+     SPICE and NAME_top.cdl (signoff.block_netgen);
   5. the pin deck (decks/pins.rb) on NAME.gds;
   6. the block's bench (zicel/blocks/benches/, one module per kind of block):
      OpenSTA on the routed netlist + SPEF with the Liberty at tt and ss (a

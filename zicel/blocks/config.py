@@ -6,6 +6,7 @@ import re
 import resource
 from pathlib import Path
 
+import yaml
 
 from .. import cells as cells_mod
 from .. import tools
@@ -15,7 +16,9 @@ from ..errors import ZicelError
 
 BLOCKS = tools.ROOT / "blocks"
 STA_CORNERS = ("tt", "ss")
-UTILISATION = 0.55          # target core utilisation before fillers
+UTILISATION = 0.55          # target core utilisation before fillers (logic cells / core; taps come on top)
+DENSITY = 0.6               # global_placement -density (at least the utilisation with taps)
+FLOW_TCL = BLOCKS / "muller8" / "flow.tcl"   # the plain OpenROAD flow, for a block without its own flow.tcl
 MARGIN_SITES = 10           # die margin left/right of the core, in sites (pins, straps)
 MARGIN_ROWS = 1             # die margin below/above the core, in rows
 PX_PER_UM = 20              # reports/block.png
@@ -48,6 +51,21 @@ def instances(verilog_text: str) -> list[tuple[str, str]]:
     text = re.sub(r"//.*", "", verilog_text)
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     return [(c, i) for c, i in _INST.findall(text) if c not in _KEYWORDS]
+
+
+def settings(name: str) -> dict:
+    """The block's flow settings: the `flow:` section of blocks/NAME/block.yaml (a block may choose
+    its utilisation and placement density) over UTILISATION and DENSITY."""
+    out = {"utilisation": UTILISATION, "density": DENSITY}
+    path = BLOCKS / name / "block.yaml"
+    flow = (yaml.safe_load(path.read_text()) or {}).get("flow") or {} if path.exists() else {}
+    bad = sorted(set(flow) - set(out))
+    if bad:
+        raise ZicelError(f"{path}: unknown flow setting(s) {', '.join(bad)}; known: {', '.join(out)}")
+    out.update(flow)
+    if not all(isinstance(v, (int, float)) and 0 < v <= 1 for v in out.values()) or out["density"] < out["utilisation"]:
+        raise ZicelError(f"{path}: flow {out}: want 0 < utilisation <= density <= 1")
+    return out
 
 
 def liberty(corner: str) -> Path | None:

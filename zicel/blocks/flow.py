@@ -15,15 +15,44 @@ from ..layout import draw
 from ..template import TEMPLATE as T
 from ..verify import pins
 from ..views import lef
-from .config import STA_CORNERS, cpu, instances, liberty, source
+from .config import FLOW_TCL, STA_CORNERS, cpu, instances, liberty, settings, source
 from .openroad import parse_openroad, read_def, tap_gaps, write_params
 from .report import jobs_from_netlist, picture, report_md
-from .signoff import flat_for_lvs, kit_drc, kit_lvs, merge_gds
+from .signoff import block_lvs, block_netgen, flat_for_lvs, flat_lvs, kit_drc, merge_gds
 from . import benches
 from .sim import run_iverilog
 
 
 # --- the flow ----------------------------------------------------------------------
+def views(run, lib_cells: list) -> dict:
+    """The cells' LEF (from the current GDS) and CDL in RUN, for OpenROAD; cell -> (width, height) um."""
+    lef.write_lef(run / f"{T.library}.lef", lib_cells)
+    tools.write_atomic(run / "cells.cdl", "".join(netlist.cdl(c) for c in lib_cells))
+    text = (run / f"{T.library}.lef").read_text()
+    return {c.name: tuple(float(v) for v in re.search(rf"MACRO {c.name}\n.*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S).groups())
+            for c in lib_cells}
+
+
+def route(name: str, src, run, cell_area: float, flow: dict, say=print) -> tuple[dict, dict, float, float]:
+    """OpenROAD (the block's flow.tcl, else FLOW_TCL, with params.tcl) on blocks/NAME in RUN at the FLOW
+    settings (config.settings); the cells' LEF and CDL must be in RUN. -> (floorplan, the log parsed,
+    wall s, CPU s); an OpenROAD run that did not finish raises."""
+    libs = [p for p in (liberty("tt"),) if p]
+    fp = write_params(run, name, src / f"{name}.v", cell_area, libs, flow)
+    shutil.copyfile(src / "flow.tcl" if (src / "flow.tcl").exists() else FLOW_TCL, run / "flow.tcl")
+    for old in (run / f"{name}.def", run / f"{name}.spef", run / f"{name}_top.cdl", run / "drt.rpt"):
+        old.unlink(missing_ok=True)
+    say(f"block {name}: {cell_area:.0f} um^2 of cells, core {fp['rows']} rows x {fp['sites']} sites"
+        f" (utilisation {flow['utilisation']}, density {flow['density']}); OpenROAD in {run}")
+    t0, c0 = time.time(), cpu()
+    log = run / "openroad.log"
+    rc = kit.run([tools.tool("openroad"), "-no_init", "-exit", "flow.tcl"], log, cwd=run, timeout=3600)
+    o = parse_openroad(log.read_text(errors="replace"))
+    if rc != 0 or not o["done"]:
+        raise ZicelError(f"OpenROAD failed (exit {rc}): {'; '.join(o['errors'][:3]) or 'see log'}; see {log}")
+    return fp, o, time.time() - t0, cpu() - c0
+
+
 def run_block(name: str, say=print, write_report: bool = True) -> dict:
     """The whole flow; the result dict (also build/block/NAME/result.json); WRITE_REPORT
     writes the report and picture in reports/."""
@@ -59,27 +88,9 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
         if errs:
             raise ZicelError("; ".join(errs))
     # 1. views + OpenROAD
-    lef.write_lef(run / f"{T.library}.lef", lib_cells)
-    tools.write_atomic(run / "cells.cdl", "".join(netlist.cdl(c) for c in lib_cells))
-    area = {}
-    for c in lib_cells:
-        m = re.search(rf"MACRO {c.name}\n.*?SIZE ([\d.]+) BY ([\d.]+)", (run / f"{T.library}.lef").read_text(), re.S)
-        area[c.name] = (float(m.group(1)), float(m.group(2)))
+    area = views(run, lib_cells)
     cell_area = sum(area[c][0] * area[c][1] for c, _ in inst)
-    libs = [p for p in (liberty("tt"),) if p]
-    fp = write_params(run, name, netlist_path, cell_area, libs)
-    shutil.copyfile(src / "flow.tcl", run / "flow.tcl")
-    for old in (run / f"{name}.def", run / f"{name}.spef", run / f"{name}_top.cdl", run / "drt.rpt"):
-        old.unlink(missing_ok=True)
-    say(f"block {name}: {len(inst)} cells ({cell_area:.0f} um^2), core {fp['rows']} rows x {fp['sites']} sites;"
-        f" OpenROAD in {run}")
-    t0, c0 = time.time(), cpu()
-    log = run / "openroad.log"
-    rc = kit.run([tools.tool("openroad"), "-no_init", "-exit", "flow.tcl"], log, cwd=run, timeout=1800)
-    secs["openroad"], cpus["openroad"] = time.time() - t0, cpu() - c0
-    o = parse_openroad(log.read_text(errors="replace"))
-    if rc != 0 or not o["done"]:
-        raise ZicelError(f"OpenROAD failed (exit {rc}): {'; '.join(o['errors'][:3]) or 'see log'}; see {log}")
+    fp, o, secs["openroad"], cpus["openroad"] = route(name, src, run, cell_area, settings(name), say)
     say(f"  routed: {o['drt_violations']} DRT violations, #stdCellPinNoAp {o['std_cell_pin_no_ap']},"
         f" wirelength {o['wirelength_um']} um, {secs['openroad']:.1f} s")
     d = read_def(run / f"{name}.def")
@@ -97,13 +108,24 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     drc = kit_drc(gds, name, run / "drc")
     secs["kit_drc"], cpus["kit_drc"] = time.time() - t0, cpu() - c0
     say(f"  kit DRC: {sum(drc['violations'].values())} violations ({drc['rules_ran']} rules, {secs['kit_drc']:.0f} s)")
-    # 4. LVS
+    # 4. LVS: the kit's (hierarchical), netgen's (second opinion), the former flat one if the bench asks
     t0, c0 = time.time(), cpu()
-    cdl = run / f"{name}_lvs.cdl"
-    tools.write_atomic(cdl, (run / "cells.cdl").read_text() + (run / f"{name}_top.cdl").read_text())
-    lvs = kit_lvs(flat_for_lvs(gds, name, run / f"{name}_flat.gds"), cdl, name, run / "lvs")
+    top_cdl = run / f"{name}_top.cdl"
+    lvs = block_lvs(gds, lib_cells, top_cdl, name, run / "lvs")
     secs["kit_lvs"], cpus["kit_lvs"] = time.time() - t0, cpu() - c0
-    say(f"  kit LVS: {'match' if lvs['match'] else 'FAIL ' + lvs['why']}")
+    say(f"  kit LVS: {'match' if lvs['match'] else 'FAIL ' + lvs['why']} ({lvs['instances']} cell instances,"
+        f" {lvs['devices']} devices, {secs['kit_lvs']:.0f} s)")
+    t0, c0 = time.time(), cpu()
+    flat = flat_for_lvs(gds, name, run / f"{name}_flat.gds")
+    ng = block_netgen(flat, lib_cells, top_cdl, name, run / "netgen")
+    secs["netgen"], cpus["netgen"] = time.time() - t0, cpu() - c0
+    say(f"  netgen: {'match' if ng['match'] else 'FAIL ' + ng['why']} (devices {ng['devices']}, {secs['netgen']:.0f} s)")
+    lvs_flat = None
+    if getattr(bench, "record_flat_lvs", False):
+        t0, c0 = time.time(), cpu()
+        lvs_flat = flat_lvs(flat, lib_cells, top_cdl, name, run / "lvs_flat")
+        secs["kit_lvs_flat"], cpus["kit_lvs_flat"] = time.time() - t0, cpu() - c0
+        say(f"  kit LVS flat, the former method (for the record): {'match' if lvs_flat['match'] else lvs_flat['why']}")
     # 5. pins
     t0, c0 = time.time(), cpu()
     pr = pins.check_gds(gds, name, out=run / "pins" / f"{name}.json")
@@ -143,7 +165,8 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
         "core_area": (fp["core"][2] - fp["core"][0]) * (fp["core"][3] - fp["core"][1]),
         "cell_area": cell_area + tap_area, "logic_area": cell_area, "tap_area": tap_area,
         "cell_count": count, "bad_tables": bad_tables, "tap_gaps": gaps,
-        "def2stream_ok": "[ERROR]" not in d2s, "drc": drc, "lvs": lvs, "pins": pin_res,
+        "def2stream_ok": "[ERROR]" not in d2s, "drc": drc, "lvs": lvs, "netgen": ng, "lvs_flat": lvs_flat,
+        "pins": pin_res,
         "sta": sta, "sta_note": sta_note, "iverilog": iv, "spice": sp, "png": str(png) if png else None,
         "png_kb": png.stat().st_size // 1024 if png else None, "seconds": {k: round(v, 1) for k, v in secs.items()},
         "seconds_total": round(secs_total, 1),
@@ -176,6 +199,8 @@ def errors_of(r: dict) -> list[str]:
                  f" open {r['drc']['lyrdb']}")
     if not r["lvs"]["match"]:
         e.append(f"kit LVS: {r['lvs']['why']}")
+    if not r["netgen"]["match"]:
+        e.append(f"netgen: {r['netgen']['why']}")
     if not r["pins"]["pass"]:
         e.append(f"pin deck: {len(r['pins']['errors'])} errors; open {r['pins']['json']}")
     for n, why in r.get("bad_tables", {}).items():

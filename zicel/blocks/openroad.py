@@ -10,16 +10,16 @@ from .. import cells as cells_mod
 from .. import kit, tools
 from ..errors import ZicelError
 from ..template import TEMPLATE as T
-from .config import MARGIN_ROWS, MARGIN_SITES, UTILISATION, flow_home
+from .config import MARGIN_ROWS, MARGIN_SITES, flow_home
 
 
 # --- OpenROAD ------------------------------------------------------------------
-def floorplan(cell_area: float) -> tuple[list[float], list[float], int, int]:
-    """Die and core boxes (um) for CELL_AREA at UTILISATION: square-ish core,
+def floorplan(cell_area: float, utilisation: float) -> tuple[list[float], list[float], int, int]:
+    """Die and core boxes (um) for CELL_AREA at UTILISATION (before taps): square-ish core,
     width a whole number of sites, height a whole number of rows, core origin
     on the row grid."""
     sw, h = T.site_width, T.height
-    core_area = cell_area / UTILISATION
+    core_area = cell_area / utilisation
     rows = max(2, math.ceil(math.sqrt(core_area) / h))
     sites = math.ceil(core_area / rows / h / sw)
     x0, y0 = MARGIN_SITES * sw, MARGIN_ROWS * h
@@ -42,8 +42,9 @@ def tcl_list(items) -> str:
     return "{" + " ".join(str(i) for i in items) + "}"
 
 
-def write_params(run: Path, name: str, netlist_path: Path, cell_area: float, libs: list[Path]) -> dict:
-    die, core, rows, sites = floorplan(cell_area)
+def write_params(run: Path, name: str, netlist_path: Path, cell_area: float, libs: list[Path], flow: dict) -> dict:
+    """params.tcl for flow.tcl; FLOW: the block's settings (config.settings)."""
+    die, core, rows, sites = floorplan(cell_area, flow["utilisation"])
     fillers = sorted((c for c in cells_mod.names() if cells_mod.get(c).kind == "fill"),
                      key=lambda c: -(cells_mod.get(c).width_sites or 0))
     physical = [c for c in cells_mod.names() if cells_mod.get(c).kind in ("fill", "tap")]
@@ -65,7 +66,8 @@ def write_params(run: Path, name: str, netlist_path: Path, cell_area: float, lib
         "strap_width": 2.0,
         "strap_pitch": 20.0,
         "strap_offset": 5.0,
-        "density": 0.6,
+        "density": flow["density"],
+        "threads": tools.jobs(),
         "fillers": tcl_list(fillers),
         "physical_only": tcl_list(physical),
         "drc_report": run / "drt.rpt",
@@ -74,7 +76,7 @@ def write_params(run: Path, name: str, netlist_path: Path, cell_area: float, lib
     }
     tools.write_atomic(run / "params.tcl", "".join(
         f"set ::z({k}) {v if str(v).startswith('{') else '{' + str(v) + '}'}\n" for k, v in z.items()))
-    return {"die": die, "core": core, "rows": rows, "sites": sites}
+    return {"die": die, "core": core, "rows": rows, "sites": sites, **flow}
 
 
 def parse_openroad(log: str) -> dict:
@@ -97,6 +99,20 @@ def parse_openroad(log: str) -> dict:
         "errors": re.findall(r"^\[ERROR [^\]]+\].*", log, re.M),
         "done": "ZICEL done" in log,
     }
+
+
+def route_times(log: str) -> dict:
+    """Pin access and detailed routing from the OpenROAD log: CPU and wall seconds (DRT-0267 lines after
+    each step's start), violations per detailed-route iteration."""
+    secs = lambda hms: sum(int(x) * f for x, f in zip(hms.split(":"), (3600, 60, 1)))
+    out = {}
+    for step, mark in (("pin_access", "ZICEL time global_route"), ("detailed_route", "ZICEL time pin_access")):
+        part = log.split(mark, 1)[-1].split("ZICEL time", 1)[0]
+        t = re.findall(r"DRT-0267\] cpu time = ([\d:]+), elapsed time = ([\d:]+)", part)
+        out[step] = {"cpu": sum(secs(c) for c, _ in t), "wall": sum(secs(w) for _, w in t)}
+    dr = log.split("ZICEL time pin_access", 1)[-1]
+    out["violations"] = [int(v) for v in re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", dr)]
+    return out
 
 
 def read_def(path: Path) -> dict:

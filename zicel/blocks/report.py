@@ -43,8 +43,12 @@ def report_md(r: dict, bench) -> str:
              f"{max(r['tap_gaps']):.2f} um (template tap_pitch_max {T.tap_pitch_max}) |",
              f"| kit DRC (run_drc.py --no_density, extra rules, flat) | "
              f"{sum(r['drc']['violations'].values())} violations over {r['drc']['rules_ran']} rules |",
-             f"| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | "
-             f"{'match' if r['lvs']['match'] else 'FAIL ' + r['lvs']['why']} ({r['lvs']['extracted']} devices) |",
+             f"| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk "
+             f"pins and the write_cdl netlist) | {'match' if r['lvs']['match'] else 'FAIL ' + r['lvs']['why']}"
+             f" ({r['lvs'].get('instances')} cell instances, {r['lvs'].get('devices')} devices) |",
+             f"| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | "
+             f"{'match' if r['netgen']['match'] else 'FAIL ' + r['netgen']['why']} (devices layout / schematic: "
+             f"{' / '.join(map(str, r['netgen']['devices']))}) |",
              f"| pin deck on the routed block | {'pass' if r['pins']['pass'] else 'FAIL'} "
              f"({r['pins']['count']} cell pins, >= 2 on-grid Via1 sites each) |",
              f"| iverilog token test | {'pass' if r['iverilog']['pass'] else 'FAIL ' + r['iverilog']['why']}: "
@@ -56,7 +60,7 @@ def report_md(r: dict, bench) -> str:
              f"{r['floorplan']['core'][3] - r['floorplan']['core'][1]:.2f} um "
              f"({r['floorplan']['rows']} rows of {r['floorplan']['sites']} sites), core area {r['core_area']:.1f} um^2",
              f"- cell area {r['cell_area']:.1f} um^2 (logic cells {r['logic_area']:.1f}, taps {r['tap_area']:.1f});"
-             f" utilisation {o['utilisation']}% (OpenROAD, before fillers; target {UTILISATION:.0%})",
+             f" utilisation {o['utilisation']}% (OpenROAD, taps included, before fillers; target {r['floorplan'].get('utilisation', UTILISATION):.0%} before taps)",
              f"- wirelength {o['wirelength_um']} um, {o['vias']} vias (Metal2-Metal5 signal routing)",
              f"- OpenROAD run {r['seconds']['openroad']:.1f} s; detailed routing "
              f"{o['times_ms'].get('detailed_route', 0) / 1000:.2f} s, global routing "

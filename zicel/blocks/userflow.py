@@ -21,7 +21,7 @@ from ..layout import draw
 from ..template import TEMPLATE as T
 from .config import instances, source
 from .openroad import parse_openroad, read_def, tap_gaps
-from .signoff import flat_for_lvs, kit_drc, kit_lvs
+from .signoff import block_lvs, kit_drc
 
 PHYSICAL = ("tap", "fill")      # cell kinds the flows add themselves
 LEF = tools.ROOT / "lef" / f"{T.library}.lef"   # the committed abstract both flows read
@@ -79,12 +79,10 @@ def signoff(name: str, src_text: str, gds: Path, odb: Path, def_path: Path, fina
     secs["kit_drc"] = time.time() - t0
     say(f"  kit DRC: {sum(drc['violations'].values())} violations ({drc['rules_ran']} rules, {secs['kit_drc']:.0f} s)")
     t0 = time.time()
-    cdl = cells_cdl()
-    lvs_cdl = run / f"{name}_lvs.cdl"
-    tools.write_atomic(lvs_cdl, cdl.read_text() + top_cdl(odb, run / f"{name}_top.cdl", cdl).read_text())
-    lvs = kit_lvs(flat_for_lvs(gds, name, run / f"{name}_flat.gds"), lvs_cdl, name, run / "lvs")
+    lib_cells = [cells_mod.get(n) for n in cells_mod.names()]
+    lvs = block_lvs(gds, lib_cells, top_cdl(odb, run / f"{name}_top.cdl", cells_cdl()), name, run / "lvs")
     secs["kit_lvs"] = time.time() - t0
-    say(f"  kit LVS: {'match' if lvs['match'] else 'FAIL ' + lvs['why']} ({lvs['extracted']} devices,"
+    say(f"  kit LVS: {'match' if lvs['match'] else 'FAIL ' + lvs['why']} ({lvs['devices']} devices,"
         f" {secs['kit_lvs']:.0f} s)")
     want, got = logic_counts(src_text), logic_counts(final_v.read_text())
     return {"drc": drc, "lvs": lvs, "tap_gaps": tap_gaps(read_def(def_path), widths),

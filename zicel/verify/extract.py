@@ -196,12 +196,12 @@ def schematic(cell: Cell) -> tuple[str, list[str]]:
     return netlist.spice(hosted), netlist.ports(hosted)
 
 
-def netgen_compare(lay: Path, sch: Path, name: str, out: Path) -> tuple[bool, str]:
+def netgen_compare(lay: Path, sch: Path, name: str, out: Path, timeout: int = 300) -> tuple[bool, str]:
     """netgen lvs with the kit setup -> (match, why not). A match needs
     'Circuits match uniquely', no property errors and no pin mismatch."""
     log = out.with_suffix(".log")
     rc = kit.run([tools.tool("netgen"), "-batch", "lvs", f"{lay} {name}", f"{sch} {name}",
-                    str(netgen_setup()), str(out)], log, cwd=out.parent, timeout=300)
+                    str(netgen_setup()), str(out)], log, cwd=out.parent, timeout=timeout)
     text = out.read_text(errors="replace") if out.exists() else ""
     if "Final result: Circuits match uniquely." not in text:
         why = re.findall(r"^(Netlists do not match.*|Final result:.*)$", text, re.M)

@@ -17,7 +17,9 @@ magic, netgen, ngspice, openroad, sta, iverilog on PATH. `PYTHON_EXE` names the
 Python with `klayout.db` that runs the kit's `run_drc.py` / `run_lvs.py`
 (default: `python3`). `make JOBS=2 ...` bounds the parallel runs (default: the
 cores this process may use). `zicel --help` lists every command and variable.
-`make block` routes the muller8 block, `make tau` measures tau of every
+`make block` routes the muller8 block, `make large` the generated blocks of a user's scale
+(`blocks/hs1k`, 1,200 instances, and `blocks/hs3k`), `make density` routes hs1k at rising
+utilisation (`reports/density.md`), `make tau` measures tau of every
 C-element (about 15 min on 6 cores).
 
 ## Command line
@@ -42,7 +44,9 @@ C-element (about 15 min on 6 cores).
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md` |
-| `zicel block muller8` | OpenROAD place and route of `blocks/muller8`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss, iverilog and ngspice runs -> `reports/block.md`, `reports/block.png` |
+| `zicel block muller8` | OpenROAD place and route of `blocks/muller8`, kit DRC of the merged GDS, kit LVS of it kept hierarchical (each cell a subcircuit; the cells' bulks as pins VNW / VPW, tied to VDD / VSS in the top as the TAPs tie the wells), netgen on Magic's extraction of it as the second opinion, pin deck, OpenSTA at tt / ss, iverilog and ngspice runs -> `reports/block.md`, `reports/block.png` |
+| `zicel generate NAME` | a block of a user's scale from `blocks/NAME/block.yaml` (`generate:` control pipelines with forks and joins, bundled-data pipelines with latches, rings, fan-out trees; every cell; `flow:` its utilisation and placement density) -> `blocks/NAME/NAME.v`, `NAME.sdc`, `NAME_tb.v` (iverilog liveness of every stage), `roles.yaml`; `zicel block NAME` routes it (STA, iverilog, one ring in ngspice) |
+| `zicel sweep NAME U1,U2,...` | OpenROAD alone on `blocks/NAME` at each target utilisation: placement, pin access, routing violations and times -> `reports/density.md` |
 | `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
 | `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
 | `zicel report` | `reports/signoff.md` and `reports/pex.md` from the per-cell results in `build/signoff/` |
@@ -158,7 +162,9 @@ a stage uses earlier stages only; no module imports a later one.
    leakage, pincap, search, fit,       signoff, sta,
    writer, checks, measure, report     sim, report,
    sta, accuracy,                      flow; userflow,
-                                       orfs, librelane
+                                       orfs, librelane;
+                                       generate, testbench,
+                                       sweep; benches/
    report, compare ─► lib/*.lib
                         │
                         ▼
