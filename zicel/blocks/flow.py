@@ -24,6 +24,16 @@ from .sim import run_iverilog
 
 
 # --- the flow ----------------------------------------------------------------------
+def ensure_drawn(lib_cells: list, say=print) -> None:
+    """(Re)draw the cells whose GDS is missing or was drawn from other inputs (gen.key)."""
+    missing_gds = [c for c in lib_cells if not draw.current(c)]
+    if missing_gds:
+        say(f"block: drawing {', '.join(c.name for c in missing_gds)}")
+        errs = draw.draw(missing_gds, say=lambda *_: None)
+        if errs:
+            raise ZicelError("; ".join(errs))
+
+
 def views(run, lib_cells: list) -> dict:
     """The cells' LEF (from the current GDS) and CDL in RUN, for OpenROAD; cell -> (width, height) um."""
     lef.write_lef(run / f"{T.library}.lef", lib_cells)
@@ -80,13 +90,7 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     if broken:
         raise ZicelError(f"{netlist_path}: tables of {', '.join(broken)} do not load: "
                          + "; ".join(bad_tables[c] for c in broken))
-    # (re)draw cells whose GDS is missing or was drawn from other inputs (gen.key)
-    missing_gds = [c for c in lib_cells if not draw.current(c)]
-    if missing_gds:
-        say(f"block: drawing {', '.join(c.name for c in missing_gds)}")
-        errs = draw.draw(missing_gds, say=lambda *_: None)
-        if errs:
-            raise ZicelError("; ".join(errs))
+    ensure_drawn(lib_cells, say)
     # 1. views + OpenROAD
     area = views(run, lib_cells)
     cell_area = sum(area[c][0] * area[c][1] for c, _ in inst)

@@ -16,13 +16,17 @@ from __future__ import annotations
 import shutil
 from pathlib import Path
 
+import klayout.db as db
 
 from .. import kit, netlist, tools
 from ..cells import Cell
 from ..errors import ZicelError
 from ..layout import draw
 from ..template import TEMPLATE as T
+from ..verify import extract
 from .config import flow_home
+
+MAGIC_BLOCK = tools.ROOT / "magic" / "extract_block.tcl"
 
 
 # --- GDS, DRC, LVS --------------------------------------------------------------

@@ -15,7 +15,7 @@ from .. import cells as cells_mod
 from .. import tools
 from ..errors import ZicelError
 from .config import cpu, instances, settings, source
-from .flow import route, views
+from .flow import ensure_drawn, route, views
 from .openroad import parse_openroad, route_times
 
 DENSITY_MARGIN = 0.12       # placement density above the target: 0.80 -> 0.92 routed clean (hs1k, measured)
@@ -44,6 +44,7 @@ def sweep(name: str, targets: list[float], say=print) -> Path:
     if not targets or not all(0 < u <= 1 for u in targets):
         raise ZicelError(f"sweep targets {targets}: want utilisations in (0, 1], e.g. 0.80,0.85,0.90")
     src = source(name)
+    ensure_drawn([cells_mod.get(n) for n in cells_mod.names()], say)
     t0 = time.time()
     say(f"sweep {name}: {len(targets)} targets, OpenROAD only, in {tools.BUILD / 'block' / name / 'sweep'}")
     rows = [point(name, src, tools.build("block", name, "sweep", f"u{u:.2f}", ".keep").parent, u, say) for u in targets]

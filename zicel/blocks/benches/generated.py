@@ -182,10 +182,12 @@ def report(r: dict) -> list[str]:
     lines += ["", "The sign-off LVS is the hierarchical one: every cell is compared once as a subcircuit (its pins "
               "named by its labels; its NWell and substrate as pins of their own, VNW / VPW in the cells' CDL, which "
               "the routed top ties to VDD / VSS as the TAPs do in the layout), then the block compares cell "
-              "instances. The former flat compare pairs the inner nodes of each C2_CVB's two series stacks "
+              "instances. The former flat compare has to pair the inner nodes of each C2_CVB's two series stacks "
               "(VSS-A-x-B-P and VSS-B-y-A-P, alike but for which of A and B gates the device at the rail) among "
-              "all the unnamed devices of the block, and in this block it paired them the wrong way round; netgen "
-              "on the same GDS matches uniquely.", "",
+              "all the unnamed devices of the block; "
+              + ("here it paired them the wrong way round (the row above), on the GDS that the hierarchical LVS "
+                 "and netgen match." if r.get("lvs_flat") and not r["lvs_flat"]["match"]
+                 else "here it matched." if r.get("lvs_flat") else "it was not run here."), "",
               "## Utilisation and routing", ""]
     d = route_times((Path(r["run"]) / "openroad.log").read_text(errors="replace"))
     lines += [f"- utilisation {o['utilisation']}% with the taps (OpenROAD, before fillers), target "
@@ -231,6 +233,11 @@ class Generated:
     def sta(self, run: Path, name: str, src: Path, text: str, corner: str) -> dict:
         b = generate.build(name, generate.load(name))
         d = run_sta(run, name, src / f"{name}.sdc", b.pipes, corner)
+        have = set(re.findall(r"^\s*cell \((\w+)\)", liberty(corner).read_text(), re.M))
+        lacking = sorted({i.cell for i in b.insts} - have)
+        if lacking:
+            d["errors"].append(f"{liberty(corner)} lacks {len(lacking)} cells of the block ({', '.join(lacking)}): OpenSTA"
+                               f" makes them black boxes; characterise them: zicel lib --corner {corner}")
         d["summary"] = f"worst path {fmt(d['worst']['arrival'])} ns ({d['worst'].get('startpoint')} -> " \
                        f"{d['worst'].get('endpoint')}), {d['sdc_cuts']} SDC cuts"
         return d

@@ -1,6 +1,6 @@
 # Block `muller8`
 
-Regenerate: `zicel block muller8` (about 59 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
+Regenerate: `zicel block muller8` (about 191 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
 
 An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-element per stage, inverters and reset gates on the acknowledge path) with a fork after stage 1 into two three-stage branches and a three-input C-element join.
 
@@ -12,7 +12,8 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 | detailed routing | 0 violations |
 | taps | 12 tapcells + 20 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 36.00 um (template tap_pitch_max 36.0) |
 | kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
-| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (352 devices) |
+| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk pins and the write_cdl netlist) | match (38 cell instances, 352 devices) |
+| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | match (devices layout / schematic: 352 / 352) |
 | pin deck on the routed block | pass (107 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS muller8 tokens=12 received=12 capacity=4 every stage passed every token, idle at end |
 | ngspice, transistor level | pass |
@@ -20,10 +21,10 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 ## Size and routing
 
 - die 50.40 x 55.44 um, core 40.80 x 46.20 um (10 rows of 85 sites), core area 1885.0 um^2
-- cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, before fillers; target 55%)
+- cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, taps included, before fillers; target 55% before taps)
 - wirelength 660.0 um, 176 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 10.7 s; detailed routing 5.82 s, global routing 0.06 s, placement 0.01 s
-- wall times (s): openroad 10.7, def2stream 3.2, kit_drc 15.2, kit_lvs 5.2, pin_deck 2.7, sta 0.2, iverilog 1.0, ngspice 15.8
+- OpenROAD run 31.0 s; detailed routing 14.59 s, global routing 0.22 s, placement 0.09 s
+- wall times (s): openroad 31.0, def2stream 13.1, kit_drc 52.7, kit_lvs 15.9, netgen 3.8, pin_deck 6.4, sta 0.3, iverilog 2.7, ngspice 44.1
 
 ## Cells
 
