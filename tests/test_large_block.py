@@ -57,6 +57,22 @@ def test_bad_parameters_are_one_line_errors(tmp_path, monkeypatch):
         generate.load("x")
 
 
+def test_bad_flow_settings_and_sweep_targets_are_one_line_errors(tmp_path, monkeypatch):
+    from zicel.blocks import sweep
+    monkeypatch.setattr(blocks_config, "BLOCKS", tmp_path)
+    (tmp_path / "x").mkdir()
+    (tmp_path / "x" / "block.yaml").write_text("flow: {utilisation: 0.9, density: 0.8}\n")
+    with pytest.raises(ZicelError, match="want 0 < utilisation <= density <= 1"):
+        blocks_config.settings("x")
+    (tmp_path / "x" / "block.yaml").write_text("flow: {rows: 3}\n")
+    with pytest.raises(ZicelError, match=r"unknown flow setting\(s\) rows"):
+        blocks_config.settings("x")
+    assert blocks_config.settings("muller8_absent") == {"utilisation": blocks_config.UTILISATION,
+                                                       "density": blocks_config.DENSITY}
+    with pytest.raises(ZicelError, match=r"want utilisations in \(0, 1\]"):
+        sweep.sweep(NAME, [0.8, 1.2])
+
+
 def test_pin_access_and_routing_clean(large):
     o = large["openroad"]
     assert not o["no_access"], f"DRT-0073/0074 in {large['run']}/openroad.log"

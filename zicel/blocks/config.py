@@ -22,6 +22,7 @@ FLOW_TCL = BLOCKS / "muller8" / "flow.tcl"   # the plain OpenROAD flow, for a bl
 MARGIN_SITES = 10           # die margin left/right of the core, in sites (pins, straps)
 MARGIN_ROWS = 1             # die margin below/above the core, in rows
 PX_PER_UM = 20              # reports/block.png
+PNG_MAX_PX = 1600           # a larger block's picture: at most this many pixels on its long side
 # left out of reports/block.png: the cells' outlines and the layers that cover whole cells
 HIDE_NAMES = {"DigiBnd": (16, 0), "prBoundary": (189, 4), "ThickGateOx": (44, 0), "NWell": (31, 0), "pSD": (14, 0)}
 HIDE = list(HIDE_NAMES.values())

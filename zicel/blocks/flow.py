@@ -161,7 +161,7 @@ def run_block(name: str, say=print, write_report: bool = True) -> dict:
     secs["ngspice"], cpus["ngspice"] = time.time() - t0, cpu() - c0
     say(f"  ngspice: {'pass' if sp['pass'] else 'FAIL ' + sp['why']}, {sp.get('summary', '')}")
     # 9. picture + report
-    png = picture(gds, name) if write_report else None
+    png = picture(gds, name, fp["die"]) if write_report else None
     secs_total = time.time() - t_start
     tap_area = count.get("TAP", 0) * area["TAP"][0] * area["TAP"][1]
     r = {

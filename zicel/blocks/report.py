@@ -9,17 +9,22 @@ from .. import cells as cells_mod
 from .. import tools
 from ..layout.show import render
 from ..template import TEMPLATE as T
-from .config import BLOCKS, HIDE, HIDE_NAMES, PX_PER_UM, UTILISATION
+from .config import BLOCKS, HIDE, HIDE_NAMES, PNG_MAX_PX, PX_PER_UM, UTILISATION
 from .sta import stages
 
 
 # --- report ----------------------------------------------------------------------
-def picture(gds: Path, name: str) -> Path:
+def px_per_um(die: list) -> float:
+    """PX_PER_UM, or less for a block whose long side would pass PNG_MAX_PX pixels."""
+    return min(PX_PER_UM, PNG_MAX_PX / max(die[2] - die[0], die[3] - die[1]))
+
+
+def picture(gds: Path, name: str, die: list) -> Path:
     """reports/block.png (muller8) or reports/NAME.png: the routed block in the kit's
     colours with a legend, labels off (hundreds of pin labels would hide the drawing),
     the cells' outlines and whole-cell layers (HIDE) left out so the routing shows."""
     out = tools.REPORTS / ("block.png" if name == "muller8" else f"{name}.png")
-    return render(gds, name, out, PX_PER_UM, hide=HIDE, labels=False)[0]
+    return render(gds, name, out, px_per_um(die), hide=HIDE, labels=False)[0]
 
 
 def fmt(v, f="{:.3f}"):
@@ -53,7 +58,8 @@ def report_md(r: dict, bench) -> str:
              f"({r['pins']['count']} cell pins, >= 2 on-grid Via1 sites each) |",
              f"| iverilog token test | {'pass' if r['iverilog']['pass'] else 'FAIL ' + r['iverilog']['why']}: "
              f"{r['iverilog'].get('summary', '')} |",
-             f"| ngspice, transistor level | {'pass' if r['spice']['pass'] else 'FAIL ' + r['spice']['why']} |",
+             f"| ngspice, transistor level | {'pass' if r['spice']['pass'] else 'FAIL ' + r['spice']['why']}: "
+             f"{r['spice'].get('summary', '')} |",
              "", "## Size and routing", "",
              f"- die {r['floorplan']['die'][2]:.2f} x {r['floorplan']['die'][3]:.2f} um, core "
              f"{r['floorplan']['core'][2] - r['floorplan']['core'][0]:.2f} x "
@@ -76,7 +82,7 @@ def report_md(r: dict, bench) -> str:
     lines += bench.report(r)
     png = Path(r["png"]).name if r.get("png") else "block.png"
     lines += ["", f"![{name}]({png})", "",
-              f"Routed block ({PX_PER_UM} px/um, kit layer colours, legend on the right; left out so the routing "
+              f"Routed block ({px_per_um(r['floorplan']['die']):.3g} px/um, kit layer colours, legend on the right; left out so the routing "
               f"shows: {', '.join(HIDE_NAMES)}): `build/block/{name}/{name}.gds`.", ""]
     return "\n".join(lines)
 

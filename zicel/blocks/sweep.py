@@ -8,6 +8,7 @@ detailed routing came through, the violations left per routing iteration, and th
 """
 from __future__ import annotations
 
+import re
 import time
 from pathlib import Path
 
@@ -33,8 +34,9 @@ def point(name: str, src: Path, run: Path, u: float, say=print) -> dict:
     except ZicelError as e:
         o, fp = parse_openroad((run / "openroad.log").read_text(errors="replace")), {}
         row.update(wall=time.time() - t0, cpu=cpu() - c0, error=str(e).split("; see")[0])
-    row.update(o=o, rows_sites=f"{fp.get('rows', '-')} x {fp.get('sites', '-')}",
-               times=route_times((run / "openroad.log").read_text(errors="replace")))
+    log = (run / "openroad.log").read_text(errors="replace")
+    row.update(o=o, rows_sites=f"{fp.get('rows', '-')} x {fp.get('sites', '-')}", times=route_times(log),
+               unplaced=re.findall(r"DPL-0035\]\s+(\S+)", log))
     say(f"  {u:.2f}: utilisation {o['utilisation']} %, DRT {o['drt_violations']}, #stdCellPinNoAp"
         f" {o['std_cell_pin_no_ap']}{', ' + row['error'] if row['error'] else ''} ({row['wall']:.0f} s)")
     return row
@@ -60,11 +62,26 @@ def sweep(name: str, targets: list[float], say=print) -> Path:
     for r in rows:
         o, t = r["o"], r["times"]
         ok = not r["error"] and o["drt_violations"] == 0 and not any(o["std_cell_pin_no_ap"]) and not o["no_access"]
-        verdict = "yes, clean" if ok else "no: " + (r["error"] or f"{o['drt_violations']} violations left")
+        verdict = r["verdict"] = "yes, clean" if ok else "no: " + (r["error"] or f"{o['drt_violations']} violations left")
         lines.append(f"| {r['target']:.2f} | {r['density']:.2f} | {o['utilisation'] if o['utilisation'] is not None else '-'} % | "
                      f"{r['rows_sites']} | {o['std_cell_pin_no_ap'] or '-'} | {' -> '.join(map(str, t['violations'])) or '-'} | "
                      f"{t['pin_access']['cpu']} / {t['pin_access']['wall']} | {t['detailed_route']['cpu']} / "
                      f"{t['detailed_route']['wall']} | {r['cpu']:.0f} / {r['wall']:.0f} | {verdict} |")
+    clean = [r for r in rows if r["verdict"] == "yes, clean"]
+    failed = [r for r in rows if r["verdict"] != "yes, clean" and (not clean or r["target"] > clean[-1]["target"])]
+    if clean:
+        lines += ["", f"Highest target that came through clean: {clean[-1]['target']:.2f}, "
+                  f"{clean[-1]['o']['utilisation']} % of the core with the taps."]
+    if failed:
+        f = failed[0]
+        lines.append(f"The next, {f['target']:.2f}, stopped at: {f['verdict'][4:]}"
+                     + (f" ({len(f['unplaced'])} instances left without a legal site: {', '.join(f['unplaced'][:8])})"
+                        if f["unplaced"] else "") + ".")
+    routed = [r for r in rows if not r["error"]]
+    if routed and all(r["verdict"] == "yes, clean" for r in routed):
+        lines.append("Every target that placed also routed clean (no pin without access, no violation left): the "
+                     "limit comes from placement legalisation, i.e. fitting the cells into the row segments "
+                     "between the TAPs, not from pin access or routing.")
     out = tools.REPORTS / "density.md"
     tools.write_atomic(out, "\n".join(lines) + "\n")
     return out
