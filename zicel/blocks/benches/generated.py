@@ -1,9 +1,10 @@
 """The bench of the blocks zicel.blocks.generate makes (blocks/NAME/block.yaml with `generate:`).
 
 At a thousand instances and more the whole block is not run at transistor level. What is checked:
-  - OpenSTA at tt and ss on the routed netlist and its SPEF: no warning, every handshake loop cut by
-    the SDC (none left to OpenSTA's choice), the worst path and each pipeline's request path
-    req_in -> req_out;
+  - OpenSTA at tt and ss on the routed netlist and its SPEF, with a Liberty that holds every cell of
+    the block: no warning, every cut of the SDC in effect, the worst path and each pipeline's request
+    path req_in -> req_out where OpenSTA's own loop cuts left it whole; the SDC must leave no loop of
+    the block's timing graph whole (uncut_loop);
   - iverilog (the shared flow step): liveness of every stage (zicel.blocks.testbench);
   - ngspice, transistor level, on one part of the routed netlist: ring r0 alone (its cells as
     write_cdl placed them, the cells' schematic SPICE, no wire parasitics) running free
@@ -23,6 +24,7 @@ from .. import generate
 from ..config import STA_CORNERS, cpu, instances, liberty
 from ..openroad import route_times
 from ..report import fmt
+from ..sta import connectivity
 from . import register
 
 RING = "r0"                 # the ring simulated at transistor level
@@ -105,9 +107,50 @@ def run_ring(run: Path, name: str) -> dict:
             "deck": str(folder / f"{name}_{RING}.sp"), "summary": f"ring {RING} ({n} cells), tt: period {fmt(period)} ns"}
 
 
+_CUT = re.compile(r"^set_disable_timing -from (\w+) -to (\w+) \[get_cells (\w+)\]", re.M)
+
+
+def uncut_loop(verilog_text: str, sdc_text: str) -> list[str]:
+    """A loop of the block's timing graph (every cell's arcs from its inputs to its outputs) that the
+    SDC's set_disable_timing arcs leave whole, as the instances along it; [] if every loop is cut."""
+    cuts = {(i, a, z) for a, z, i in _CUT.findall(sdc_text)}
+    conn = connectivity(verilog_text)
+    lib = {cell: cells_mod.get(cell) for cell in {c for c, _ in conn.values()}}
+    succ: dict = {}
+    for inst, (cell, pins) in conn.items():
+        c = lib[cell]
+        for a in c.inputs:
+            for z in c.outputs:
+                if a in pins and z in pins and (inst, a, z) not in cuts:
+                    succ.setdefault(pins[a], []).append((pins[z], inst))
+    state: dict = {}           # net -> 1 on the DFS path, 2 done
+    for start in list(succ):
+        if state.get(start):
+            continue
+        stack, path = [(start, iter(succ.get(start, ())))], [(start, None)]
+        state[start] = 1
+        while stack:
+            net, it = stack[-1]
+            nxt = next(it, None)
+            if nxt is None:
+                state[net] = 2
+                stack.pop()
+                path.pop()
+            elif state.get(nxt[0]) == 1:
+                nets = [n for n, _ in path]
+                return [i for _, i in path[nets.index(nxt[0]) + 1:]] + [nxt[1]]
+            elif not state.get(nxt[0]):
+                state[nxt[0]] = 1
+                stack.append((nxt[0], iter(succ.get(nxt[0], ()))))
+                path.append(nxt)
+    return []
+
+
 def run_sta(run: Path, name: str, sdc: Path, pipes: list[str], corner: str) -> dict:
     """OpenSTA with CORNER's Liberty on the routed netlist and SPEF: the worst path, each pipeline's
-    req_in -> req_out, OpenSTA's own loop cuts (any is a warning: the SDC must cut every loop)."""
+    req_in -> req_out where OpenSTA left it whole, the SDC's cuts that took effect and OpenSTA's own
+    loop cuts (OpenSTA 3.1.0 levelises the graph without looking at set_disable_timing and cuts arcs of
+    its own, zicel.blocks.sta; whether the SDC cuts every loop is uncut_loop's question)."""
     d = run / "sta" / corner
     if d.exists():
         shutil.rmtree(d)
@@ -134,14 +177,10 @@ def run_sta(run: Path, name: str, sdc: Path, pipes: list[str], corner: str) -> d
     ends = re.findall(r"^(Startpoint|Endpoint): (\S+)", w, re.M)
     res["worst"] = {"arrival": arrival(w), **{k.lower(): v for k, v in ends}}
     edges = [ln.split() for ln in (d / "disabled.txt").read_text().splitlines()] if (d / "disabled.txt").exists() else []
-    res["sta_loop_cuts"] = sorted(" ".join(e[:3]) for e in edges if e[-1:] == ["loop"])
-    if res["sta_loop_cuts"]:
-        res["warnings"].append(f"OpenSTA cut loops the SDC left: {', '.join(res['sta_loop_cuts'][:5])}; see {d / 'disabled.txt'}")
     res["sdc_cuts"] = sum(1 for e in edges if "constraint" in " ".join(e[3:]))
-    missing = [p for p in pipes if res["paths"][p] is None]
-    if missing or res["worst"]["arrival"] is None:
-        res["errors"].append(f"no req_in -> req_out path for {', '.join(missing) or '-'}"
-                             + ("; no worst path" if res["worst"]["arrival"] is None else ""))
+    res["sta_loop_cuts"] = sorted(" ".join(e[:3]) for e in edges if "loop" in e[3:] and "constraint" not in " ".join(e[3:]))
+    if res["worst"]["arrival"] is None:
+        res["errors"].append(f"no path reported; see {d / 'worst.txt'}")
     return res
 
 
@@ -207,12 +246,17 @@ def report(r: dict) -> list[str]:
             continue
         ps = [v for v in d["paths"].values() if v is not None]
         lines.append(f"| {c} | {fmt(d['worst']['arrival'])} | {d['worst'].get('startpoint')} | "
-                     f"{d['worst'].get('endpoint')} | {fmt(min(ps, default=None))} .. {fmt(max(ps, default=None))} |")
+                     f"{d['worst'].get('endpoint')} | {fmt(min(ps, default=None))} .. {fmt(max(ps, default=None))} "
+                     f"({len(ps)} of {len(d['paths'])}: " + ", ".join(f"{k} {fmt(v)}" for k, v in d["paths"].items()) + ") |")
     s = r["spice"]
-    lines += ["", f"OpenSTA on the routed netlist with its SPEF and `{name}.sdc` (every handshake loop cut at its "
-              "acknowledge arc, every ring at stage 0's request arc: "
-              + ", ".join(f"{c}: {r['sta'][c]['sdc_cuts']} cuts, OpenSTA's own loop cuts: "
-                          f"{len(r['sta'][c]['sta_loop_cuts'])}" for c in r["sta"]) + ").", "",
+    lines += ["", f"OpenSTA on the routed netlist with its SPEF and `{name}.sdc`, which cuts every handshake loop at "
+              "its stage's acknowledge arc and every ring at stage 0's request arc (checked: the block's timing graph "
+              "less those arcs has no loop; "
+              + ", ".join(f"{c}: {r['sta'][c]['sdc_cuts']} cuts took effect" for c in r["sta"]) + "). OpenSTA 3.1.0 "
+              "levelises the graph without looking at set_disable_timing and cuts arcs of its own ("
+              + ", ".join(f"{c}: {len(r['sta'][c]['sta_loop_cuts'])}" for c in r["sta"]) + f", `build/block/{name}/sta/"
+              "CORNER/disabled.txt`): a pipeline whose request path crosses one of them has no req_in -> req_out path "
+              "in the table (-).", "",
               "## Simulation", "",
               f"- iverilog, every stage of the block: {r['iverilog'].get('summary', '')}",
               f"- ngspice, transistor level, one part only: ring {RING} ({s.get('cells', '?')} of {len(b.insts)} cells; "
@@ -232,14 +276,21 @@ class Generated:
 
     def sta(self, run: Path, name: str, src: Path, text: str, corner: str) -> dict:
         b = generate.build(name, generate.load(name))
-        d = run_sta(run, name, src / f"{name}.sdc", b.pipes, corner)
+        sdc = src / f"{name}.sdc"
+        d = run_sta(run, name, sdc, b.pipes, corner)
+        loop = uncut_loop(text, sdc.read_text())
+        if loop:
+            d["errors"].append(f"{sdc} leaves a loop whole: {' -> '.join(loop[:8])}{' ...' if len(loop) > 8 else ''}")
+        if d["sdc_cuts"] != len(_CUT.findall(sdc.read_text())):
+            d["errors"].append(f"{d['sdc_cuts']} of the {len(_CUT.findall(sdc.read_text()))} cuts of {sdc} took effect")
         have = set(re.findall(r"^\s*cell \((\w+)\)", liberty(corner).read_text(), re.M))
         lacking = sorted({i.cell for i in b.insts} - have)
         if lacking:
             d["errors"].append(f"{liberty(corner)} lacks {len(lacking)} cells of the block ({', '.join(lacking)}): OpenSTA"
                                f" makes them black boxes; characterise them: zicel lib --corner {corner}")
         d["summary"] = f"worst path {fmt(d['worst']['arrival'])} ns ({d['worst'].get('startpoint')} -> " \
-                       f"{d['worst'].get('endpoint')}), {d['sdc_cuts']} SDC cuts"
+                       f"{d['worst'].get('endpoint')}), {d['sdc_cuts']} SDC cuts, " + \
+                       ("every loop cut by the SDC" if not loop else "a loop left whole")
         return d
 
     def spice(self, run: Path, name: str, masters: list[str]) -> dict:
