@@ -72,4 +72,4 @@ def planted_swap_fails_kit_lvs(r, tmp_path):
     res = blocks_signoff.kit_lvs(Path(r["gds"]), tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
     assert not res["match"]
     assert res["extracted"] == r["lvs"]["extracted"]
-    assert {"C2A", "C3A"} & set(res["mismatch"]["nets"]), res["mismatch"]
+    assert {"C2A", "C3A", "N2A", "N3A"} & set(res["mismatch"]["nets"]), res["mismatch"]

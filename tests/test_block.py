@@ -85,7 +85,7 @@ def test_planted_swap_fails_kit_lvs(routed, tmp_path):
     res = blocks_signoff.kit_lvs(run / f"{NAME}.gds", tmp_path / "bad.cdl", NAME, tmp_path / "lvs")
     assert not res["match"]
     assert res["extracted"] == routed["lvs"]["extracted"]          # the layout was extracted in full
-    assert {"C2A", "C3A"} & set(res["mismatch"]["nets"]), res["mismatch"]   # the swapped nets are named
+    assert {"C2A", "C3A", "N2A", "N3A"} & set(res["mismatch"]["nets"]), res["mismatch"]   # the swapped inverters' nets are named
 
 
 def test_pin_deck_on_routed_block(routed):

@@ -115,13 +115,14 @@ def test_netgen_match(large):
 
 
 def swap_inputs(cdl: str, cell: str) -> tuple[str, set]:
-    """CDL with the input nets of the first two CELL instances (of different inputs) swapped."""
+    """CDL with the input nets of the first two CELL instances (of different inputs) swapped; the
+    nets of the two (inputs and outputs)."""
     lines = cdl.splitlines()
     picked = [k for k, ln in enumerate(lines) if ln.startswith("X") and ln.split()[-1] == cell]
     a = picked[0]
     b = next(k for k in picked[1:] if lines[k].split()[1] != lines[a].split()[1])
     fa, fb = lines[a].split(), lines[b].split()
-    nets = {fa[1], fb[1]}
+    nets = {fa[1], fb[1], fa[2], fb[2]}
     fa[1], fb[1] = fb[1], fa[1]
     lines[a], lines[b] = " ".join(fa), " ".join(fb)
     return "\n".join(lines) + "\n", nets

@@ -189,11 +189,12 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, extra_args: tuple = (), spli
 def lvs_xref(lvsdb: Path) -> dict:
     """Cross-reference of a KLayout LVS database -> {nets, devices, pins: schematic
     names that did not match (status other than Match / MatchWithWarning; a pin
-    without a partner; a port net paired with a layout net of another name),
+    without a partner; a port net of the top paired with a layout net of another name),
     layout_devices: devices extracted}."""
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     xref = lvs.xref()
+    top = lvs.netlist().top_circuit()
     out = {"nets": [], "devices": [], "pins": [], "layout_devices": 0, "circuits": []}
     good = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
@@ -209,8 +210,10 @@ def lvs_xref(lvsdb: Path) -> dict:
             out["layout_devices"] += sum(1 for _ in lay.each_device())
         for np in xref.each_net_pair(cp):
             lay_n, sch_n = np.first(), np.second()
-            # a port net paired with a layout net of another name: its label sits elsewhere
-            moved = lay_n and sch_n and sch_n.pin_count() and lay_n.expanded_name().upper() != sch_n.expanded_name().upper()
+            # a port net of the top paired with a layout net of another name: its label sits elsewhere
+            # (a subcircuit's pins pair by topology: a tapless cell's bulk pins carry no label)
+            moved = (lay_n and sch_n and sch_n.pin_count() and top and lay.name == top.name
+                     and lay_n.expanded_name().upper() != sch_n.expanded_name().upper())
             if np.status() not in good or moved:
                 out["nets"].append(name(np, "net"))
         for dp in xref.each_device_pair(cp):

@@ -28,8 +28,8 @@ from ..sta import connectivity
 from . import register
 
 RING = "r0"                 # the ring simulated at transistor level
-T_STOP_NS = 40.0            # ngspice: 1 ns reset, then the ring runs free; period 5.46 ns (hs1k r0, tt, measured): 7 periods
-PERIODS = (3, 4, 5)         # ring_r0 periods measured: rise k to k + 1 (the first two settle after reset)
+NS_PER_STAGE = 0.5         # ring period per stage at tt, rounded up: 5.46 ns / 12 stages (hs1k), 6.97 ns / 16 (hs3k)
+PERIODS = (4, 5, 6)         # ring_r0 periods measured: rise k to k + 1 (hs3k's 16-stage ring settles by rise 4)
 STEADY = 0.01               # steady state: every measured period within 1 % of their mean
 FANS = {"rstn": "reset", "rst": "reset high", "step": "vdd", "hold": "0"}   # ring inputs from the trees
 
@@ -39,10 +39,10 @@ def tree_of(net: str) -> str | None:
     return next((f for f in sorted(FANS, key=len, reverse=True) if net == f or net.startswith(f + "_t")), None)
 
 
-def ring_deck(run: Path, name: str, corner_name: str = "tt") -> tuple[str, int, list[str]]:
+def ring_deck(run: Path, name: str, corner_name: str = "tt") -> tuple[str, int, list[str], float]:
     """Ring RING's instances from the routed netlist (write_cdl) with the cells' schematic SPICE; its
     inputs from the fan-out trees driven by sources (rstn low for 1 ns, step = 1, hold = 0).
-    Returns (deck, cells in the ring, measurement names)."""
+    Returns (deck, cells in the ring, measurement names, simulated ns)."""
     c = corners.corner(corner_name)
     vdd, half = c.vdd, c.vdd / 2
     lines = [ln.split() for ln in netlist.join_continuations((run / f"{name}_top.cdl").read_text())]
@@ -61,25 +61,26 @@ def ring_deck(run: Path, name: str, corner_name: str = "tt") -> tuple[str, int, 
                          f" the fan-out trees: {strange}")
     src = {"reset": f"PWL(0 0 1n 0 1.2n {vdd})", "reset high": f"PWL(0 {vdd} 1n {vdd} 1.2n 0)", "vdd": f"{vdd}", "0": "0"}
     out = f"ring_{RING}"
+    t_stop = 1 + (PERIODS[-1] + 2) * NS_PER_STAGE * generate.load(name)["ring"]   # ns: 1 ns of reset, then rises
     deck = [f"* {name}: ring {RING} of the routed netlist (write_cdl) with the cells' schematic SPICE, free running",
             spice.header(c, "reltol=3e-3 abstol=1e-10 vntol=1e-4 method=gear"),
             spice.subckts(list(cells.values())),
             *(" ".join(f) for f in ring),
             *(f"V{k} {n} 0 {src[FANS[tree_of(n)]]}" for k, n in enumerate(inputs)),
             f"Cout {out} 0 10f",
-            f".tran 10p {T_STOP_NS}n"]
+            f".tran 10p {t_stop}n"]
     meas = []
     for k in PERIODS:
         meas.append(f"period_{k}")
         deck.append(f".meas tran period_{k} trig v({out}) val={half} rise={k} targ v({out}) val={half} rise={k + 1}")
     meas += ["low", "high"]
-    deck += [f".meas tran low min v({out}) from=20n to={T_STOP_NS}n", f".meas tran high max v({out}) from=20n to={T_STOP_NS}n"]
-    return "\n".join(deck), len(ring), meas
+    deck += [f".meas tran low min v({out}) from=20n to={t_stop}n", f".meas tran high max v({out}) from=20n to={t_stop}n"]
+    return "\n".join(deck), len(ring), meas, t_stop
 
 
 def run_ring(run: Path, name: str) -> dict:
     try:
-        deck, n, wanted = ring_deck(run, name)
+        deck, n, wanted, t_stop = ring_deck(run, name)
     except ValueError as e:
         return {"pass": False, "why": str(e), "ran": False}
     folder = spice.workdir("block", name)
@@ -92,7 +93,7 @@ def run_ring(run: Path, name: str) -> dict:
     vdd = corners.corner("tt").vdd
     why = []
     if None in periods:
-        why.append(f"fewer than {PERIODS[-1] + 1} rises of ring_{RING} in {T_STOP_NS} ns")
+        why.append(f"fewer than {PERIODS[-1] + 1} rises of ring_{RING} in {t_stop} ns")
     else:
         mean = sum(periods) / len(periods)
         if any(abs(p - mean) > STEADY * mean for p in periods):
@@ -236,7 +237,9 @@ def report(r: dict) -> list[str]:
               f"CPU {d['detailed_route']['cpu']} s, wall {d['detailed_route']['wall']} s, violations per iteration "
               f"{' -> '.join(map(str, d['violations']))}; {o['wirelength_um']} um, {o['vias']} vias",
               f"- the whole flow: {r['seconds_total']:.0f} s wall, {r.get('cpu_total', 0):.0f} s CPU of the tools "
-              f"(machine shared with other jobs: wall times vary, CPU times less)", ""]
+              f"(machine shared with other jobs: wall times vary, CPU times less)",
+              "- how far the utilisation goes and what stops it: `reports/density.md` (`make density`: OpenROAD alone "
+              "on hs1k at rising targets)", ""]
     lines += ["## Timing (OpenSTA)", "", "| corner | worst path (ns) | from | to | pipelines' req_in -> req_out (ns) |",
               "|---|---|---|---|---|"]
     for c in STA_CORNERS:
