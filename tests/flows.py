@@ -45,7 +45,7 @@ def kit_drc_clean(r):
 
 def kit_lvs_match(r):
     assert r["lvs"]["match"], r["lvs"]["why"]
-    assert r["lvs"]["extracted"] > 300
+    assert r["lvs"]["devices"] > 300       # the block's devices (every instance's), as extracted
 
 
 def planted_metal2_sliver_fails_kit_drc(r, tmp_path):
