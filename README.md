@@ -89,7 +89,12 @@ make -C $FLOW_HOME DESIGN_CONFIG=$PWD/blocks/muller8/config.mk WORK_HOME=$PWD/bu
 The platform keeps a self-timed netlist as drawn (no buffer removal, no port buffers, no
 timing-driven placement). ORFS's own `make drc` / `make lvs` are not set up: sign off with
 the kit's `run_drc.py` / `run_lvs.py`, as `zicel orfs BLOCK` does (about 95 s for muller8 on
-2 cores: 57 s flow, 25 s DRC, 9 s LVS).
+2 cores: 57 s flow, 25 s DRC, 9 s LVS). Run the kit LVS on the merged GDS kept hierarchical
+(`--run_mode=deep`) against the cells' CDL with their bulks as pins VNW / VPW
+(`zicel.netlist.cdl(cell, bulk_pins=True)`) and the block's CDL with those pins on VDD / VSS
+(`zicel.blocks.signoff.block_lvs`): the cells are tapless, so in a hierarchical extraction a cell's
+NWell and substrate are nets of its own; flattened and compared flat, blocks of a thousand cells
+failed on C2_CVB's inner stack nodes (issue 18, `reports/hs1k.md`).
 
 LibreLane 3.0.12 (`make librelane` puts it in `.venv-librelane`; 3.0.13 and newer stop at
 their first timing step on these machines): the block's YAML replaces the kit's
