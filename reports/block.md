@@ -1,6 +1,6 @@
 # Block `muller8`
 
-Regenerate: `zicel block muller8` (about 191 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
+Regenerate: `zicel block muller8` (about 72 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
 
 An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-element per stage, inverters and reset gates on the acknowledge path) with a fork after stage 1 into two three-stage branches and a three-input C-element join.
 
@@ -16,15 +16,15 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 | netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | match (devices layout / schematic: 352 / 352) |
 | pin deck on the routed block | pass (107 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS muller8 tokens=12 received=12 capacity=4 every stage passed every token, idle at end |
-| ngspice, transistor level | pass |
+| ngspice, transistor level | pass: tt, cycle 2.927 ns (16.5 s) |
 
 ## Size and routing
 
 - die 50.40 x 55.44 um, core 40.80 x 46.20 um (10 rows of 85 sites), core area 1885.0 um^2
 - cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, taps included, before fillers; target 55% before taps)
 - wirelength 660.0 um, 176 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 31.0 s; detailed routing 14.59 s, global routing 0.22 s, placement 0.09 s
-- wall times (s): openroad 31.0, def2stream 13.1, kit_drc 52.7, kit_lvs 15.9, netgen 3.8, pin_deck 6.4, sta 0.3, iverilog 2.7, ngspice 44.1
+- OpenROAD run 9.0 s; detailed routing 4.40 s, global routing 0.07 s, placement 0.28 s
+- wall times (s): openroad 9.0, def2stream 3.7, kit_drc 21.0, kit_lvs 7.8, netgen 1.1, pin_deck 3.2, sta 0.2, iverilog 1.3, ngspice 16.9
 
 ## Cells
 
