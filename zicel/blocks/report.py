@@ -18,7 +18,7 @@ from .. import cells as cells_mod
 from .. import tools
 from ..layout.show import render
 from ..template import TEMPLATE as T
-from .config import BLOCKS, HIDE, HIDE_NAMES, PX_PER_UM, UTILISATION
+from .config import BLOCKS, HIDE, HIDE_NAMES, PNG_MAX_PX, PX_PER_UM, UTILISATION
 from .sta import stages
 
 
@@ -27,11 +27,16 @@ BLOCK_REPORTS = tools.REPORTS / "blocks"
 INDEX = tools.REPORTS / "block.md"
 
 
-def picture(gds: Path, name: str) -> Path:
+def px_per_um(die: list) -> float:
+    """PX_PER_UM, or less for a block whose long side would pass PNG_MAX_PX pixels."""
+    return min(PX_PER_UM, PNG_MAX_PX / max(die[2] - die[0], die[3] - die[1]))
+
+
+def picture(gds: Path, name: str, die: list) -> Path:
     """reports/blocks/NAME.png: the routed block in the kit's colours with a legend, labels
     off (hundreds of pin labels would hide the drawing), the cells' outlines and whole-cell
     layers (HIDE) left out so the routing shows."""
-    return render(gds, name, BLOCK_REPORTS / f"{name}.png", PX_PER_UM, hide=HIDE, labels=False)[0]
+    return render(gds, name, BLOCK_REPORTS / f"{name}.png", px_per_um(die), hide=HIDE, labels=False)[0]
 
 
 def fmt(v, f="{:.3f}"):
@@ -55,20 +60,25 @@ def report_md(r: dict, bench) -> str:
              f"{max(r['tap_gaps']):.2f} um (template tap_pitch_max {T.tap_pitch_max}) |",
              f"| kit DRC (run_drc.py --no_density, extra rules, flat) | "
              f"{sum(r['drc']['violations'].values())} violations over {r['drc']['rules_ran']} rules |",
-             f"| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | "
-             f"{'match' if r['lvs']['match'] else 'FAIL ' + r['lvs']['why']} ({r['lvs']['extracted']} devices) |",
+             f"| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk "
+             f"pins and the write_cdl netlist) | {'match' if r['lvs']['match'] else 'FAIL ' + r['lvs']['why']}"
+             f" ({r['lvs'].get('instances')} cell instances, {r['lvs'].get('devices')} devices) |",
+             f"| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | "
+             f"{'match' if r['netgen']['match'] else 'FAIL ' + r['netgen']['why']} (devices layout / schematic: "
+             f"{' / '.join(map(str, r['netgen']['devices']))}) |",
              f"| pin deck on the routed block | {'pass' if r['pins']['pass'] else 'FAIL'} "
              f"({r['pins']['count']} cell pins, >= 2 on-grid Via1 sites each) |",
              f"| iverilog token test | {'pass' if r['iverilog']['pass'] else 'FAIL ' + r['iverilog']['why']}: "
              f"{r['iverilog'].get('summary', '')} |",
-             f"| ngspice, transistor level | {'pass' if r['spice']['pass'] else 'FAIL ' + r['spice']['why']} |",
+             f"| ngspice, transistor level | {'pass' if r['spice']['pass'] else 'FAIL ' + r['spice']['why']}: "
+             f"{r['spice'].get('summary', '')} |",
              "", "## Size and routing", "",
              f"- die {r['floorplan']['die'][2]:.2f} x {r['floorplan']['die'][3]:.2f} um, core "
              f"{r['floorplan']['core'][2] - r['floorplan']['core'][0]:.2f} x "
              f"{r['floorplan']['core'][3] - r['floorplan']['core'][1]:.2f} um "
              f"({r['floorplan']['rows']} rows of {r['floorplan']['sites']} sites), core area {r['core_area']:.1f} um^2",
              f"- cell area {r['cell_area']:.1f} um^2 (logic cells {r['logic_area']:.1f}, taps {r['tap_area']:.1f});"
-             f" utilisation {o['utilisation']}% (OpenROAD, before fillers; target {UTILISATION:.0%})",
+             f" utilisation {o['utilisation']}% (OpenROAD, taps included, before fillers; target {r['floorplan'].get('utilisation', UTILISATION):.0%} before taps)",
              f"- wirelength {o['wirelength_um']} um, {o['vias']} vias (Metal2-Metal5 signal routing)",
              f"- OpenROAD run {r['seconds']['openroad']:.1f} s; detailed routing "
              f"{o['times_ms'].get('detailed_route', 0) / 1000:.2f} s, global routing "
@@ -84,7 +94,7 @@ def report_md(r: dict, bench) -> str:
     lines += bench.report(r)
     png = Path(r["png"]).name if r.get("png") else f"{name}.png"
     lines += ["", f"![{name}]({png})", "",
-              f"Routed block ({PX_PER_UM} px/um, kit layer colours, legend on the right; left out so the routing "
+              f"Routed block ({px_per_um(r['floorplan']['die']):.3g} px/um, kit layer colours, legend on the right; left out so the routing "
               f"shows: {', '.join(HIDE_NAMES)}): `build/block/{name}/{name}.gds`.", ""]
     return "\n".join(lines)
 

@@ -18,7 +18,9 @@ Python with `klayout.db` that runs the kit's `run_drc.py` / `run_lvs.py`
 (default: `python3`). `make JOBS=2 ...` bounds the parallel runs (default: the
 cores this process may use). `zicel --help` lists every command and variable.
 `make block` routes the blocks (muller8, fifo8, arb2), `make ring` runs the four Muller rings at three
-corners (`reports/ring.md`), `make tau` measures tau of every C-element (about 15 min on 6 cores).
+corners (`reports/ring.md`), `make large` the generated blocks of a user's scale (`blocks/hs1k`,
+1,200 instances, and `blocks/hs3k`), `make density` routes hs1k at rising utilisation
+(`reports/density.md`), `make tau` measures tau of every C-element (about 15 min on 6 cores).
 
 ## Command line
 
@@ -42,8 +44,10 @@ corners (`reports/ring.md`), `make tau` measures tau of every C-element (about 1
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
-| `zicel block muller8\|fifo8\|arb2` | OpenROAD place and route of `blocks/NAME`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss (fifo8: tt / ss / ff, the matched delay of every stage), iverilog and ngspice runs -> `reports/blocks/NAME.md`, `.json`, `.png` and the index of every block `reports/block.md` |
+| `zicel block NAME` | OpenROAD place and route of `blocks/NAME` (muller8, fifo8, arb2, ring_<t>, hs1k ...), kit DRC of the merged GDS, kit LVS of it kept hierarchical (each cell a subcircuit; the cells' bulks as pins VNW / VPW, tied to VDD / VSS in the top as the TAPs tie the wells), netgen on Magic's extraction of it as the second opinion, pin deck, the block's bench (`zicel/blocks/benches/`: OpenSTA at tt / ss, fifo8 also ff and the matched delay of every stage; ngspice runs), iverilog -> `reports/blocks/NAME.md`, `.json`, `.png` and the index of every block `reports/block.md` |
 | `zicel ring cma\|csu\|cvb\|cmo [--corner tt\|ss\|ff]`, `zicel ring all`, `zicel ring blocks` | a Muller ring of the topology's C2_<T>_INV (four stages, two tokens) read through a four-stage LATCH toggle divider, as the block `blocks/ring_<t>` (routed, kit DRC / LVS, pin deck, iverilog as `zicel block`); OpenSTA's ring period at tt / ss / ff; the routed GDS extracted with Magic (R+C) and run in ngspice: ring period on the ring node, divided period, per-stage delay by the paper's eq. 4 / 5, divided / 2^4 against the ring period (1 %), the first toggle's edge count; the routed netlist without wires; each figure printed with its meaning; `all` -> `reports/ring.md`, `reports/ring.svg` (`make ring`); `blocks` rewrites `blocks/ring_<t>/` from `zicel/ring/design.py` |
+| `zicel generate NAME` | a block of a user's scale from `blocks/NAME/block.yaml` (`generate:` control pipelines with forks and joins, bundled-data pipelines with latches, rings, fan-out trees; every cell; `flow:` its utilisation and placement density) -> `blocks/NAME/NAME.v`, `NAME.sdc`, `NAME_tb.v` (iverilog liveness of every stage), `roles.yaml`; `zicel block NAME` routes it (STA, iverilog, one ring in ngspice) |
+| `zicel sweep NAME U1,U2,...` | OpenROAD alone on `blocks/NAME` at each target utilisation: placement, pin access, routing violations and times -> `reports/density.md` |
 | `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
 | `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
 | `zicel report` | `reports/signoff.md` and `reports/pex.md` from the per-cell results in `build/signoff/` |
@@ -86,7 +90,12 @@ make -C $FLOW_HOME DESIGN_CONFIG=$PWD/blocks/muller8/config.mk WORK_HOME=$PWD/bu
 The platform keeps a self-timed netlist as drawn (no buffer removal, no port buffers, no
 timing-driven placement). ORFS's own `make drc` / `make lvs` are not set up: sign off with
 the kit's `run_drc.py` / `run_lvs.py`, as `zicel orfs BLOCK` does (about 95 s for muller8 on
-2 cores: 57 s flow, 25 s DRC, 9 s LVS).
+2 cores: 57 s flow, 25 s DRC, 9 s LVS). Run the kit LVS on the merged GDS kept hierarchical
+(`--run_mode=deep`) against the cells' CDL with their bulks as pins VNW / VPW
+(`zicel.netlist.cdl(cell, bulk_pins=True)`) and the block's CDL with those pins on VDD / VSS
+(`zicel.blocks.signoff.block_lvs`): the cells are tapless, so in a hierarchical extraction a cell's
+NWell and substrate are nets of its own; flattened and compared flat, blocks of a thousand cells
+failed on C2_CVB's inner stack nodes (issue 18, `reports/blocks/hs1k.md`).
 
 LibreLane 3.0.12 (`make librelane` puts it in `.venv-librelane`; 3.0.13 and newer stop at
 their first timing step on these machines): the block's YAML replaces the kit's
@@ -159,9 +168,10 @@ a stage uses earlier stages only; no module imports a later one.
    bench, timing,  scenario, bench,    openroad,      `zicel study NAME`)
    leakage, pincap, search, fit,       signoff, sta,
    writer, checks, measure, report,    sim, report,
-   sta, accuracy,  glitch              flow, benches/;
-                                       userflow, orfs,
-                                       librelane
+   sta, accuracy,  glitch              flow; userflow,
+                                       orfs, librelane;
+                                       generate, testbench,
+                                       sweep; benches/
    report, compare ─► lib/*.lib
                         │
                         ▼

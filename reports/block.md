@@ -162,15 +162,16 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 | detailed routing | 0 violations |
 | taps | 12 tapcells + 20 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 36.00 um (template tap_pitch_max 36.0) |
 | kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
-| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (352 devices) |
+| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk pins and the write_cdl netlist) | match (38 cell instances, 352 devices) |
+| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | match (devices layout / schematic: 352 / 352) |
 | pin deck on the routed block | pass (107 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS muller8 tokens=12 received=12 capacity=4 every stage passed every token, idle at end |
-| ngspice, transistor level | pass |
+| ngspice, transistor level | pass: tt, cycle 2.927 ns (16.5 s) |
 
 ### Size and routing
 
 - die 50.40 x 55.44 um, core 40.80 x 46.20 um (10 rows of 85 sites), core area 1885.0 um^2
-- cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, before fillers; target 55%)
+- cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, taps included, before fillers; target 55% before taps)
 - wirelength 660.0 um, 176 vias (Metal2-Metal5 signal routing)
 - OpenROAD run 24.4 s; detailed routing 10.12 s, global routing 0.18 s, placement 0.04 s
 - wall times (s): openroad 24.4, def2stream 9.4, kit_drc 44.3, kit_lvs 16.5, pin_deck 6.8, sta 0.7, iverilog 4.8, ngspice 53.0
