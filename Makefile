@@ -40,7 +40,7 @@ library: install
 	zicel report
 	$(MAKE) views
 
-# committed views: LEF, Verilog, Liberty at three corners, then OpenSTA on them
+# committed views: LEF, Verilog, Liberty at the seven corners of zicel/corners.py, then OpenSTA on them
 views: install
 	zicel lef
 	zicel verilog

@@ -58,7 +58,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_pin_deck.py": "pin deck on every cell; pin shifted off the grid",
     "test_template_deck.py": "template deck on every cell; every template rule damaged",
     "test_lef.py": "LEF regenerated equal; LEF pin moved",
-    "test_liberty.py": "Liberty regenerated equal (3 corners), every arc re-simulated at every corner, halved delay, OpenSTA",
+    "test_liberty.py": "Liberty regenerated equal (7 corners), every arc re-simulated at every corner, halved delay, OpenSTA",
     "test_compare.py": "comparison bench against the kit cells",
     "test_xor.py": "XOR against every kit cell",
     "test_show.py": "layout pictures",

@@ -8,7 +8,7 @@ import re
 import pytest
 
 from zicel import cells, corners, logic, tools
-from zicel.characterise import checks, writer
+from zicel.characterise import bench, checks, writer
 from zicel.characterise import config as lib_config
 from zicel.characterise import sta as lib_sta
 from zicel.cells import Cell
@@ -47,6 +47,32 @@ def test_reset_arcs():
     lg = logic.Logic(cells.get("C2_RSTN_INV"))
     keys = {a.key for a in lg.arcs()}
     assert {"RNf_Qf", "RNr_Qr"} <= keys and lg.sense("RN", "Q") == "positive_unate"
+
+
+def test_walk_changes_held_inputs_together():
+    """A C-element leaves its hold in one step (B, C, D fall together while A holds Q
+    high); a gate's inputs never change together when that would switch or glitch the
+    output (AND2 11 -> 00 switches X, 01 -> 10 passes 11)."""
+    c4 = logic.Logic(cells.get("C4_CSU_INV"))
+    hi, lo = logic.State((1, 1, 1, 1), (1,)), logic.State((1, 0, 0, 0), (1,))
+    assert c4.path(hi, lo, True) == [lo] and len(c4.path(hi, lo)) == 3
+    and2 = logic.Logic(cells.get("AND2"))
+    assert not and2.holds(logic.State((1, 1), ()), (0, 0))
+    assert not and2.holds(logic.State((0, 1), ()), (1, 0))
+    assert and2.holds(logic.State((0, 0), ()), (0, 0))
+
+
+def test_schedule_walks_once_per_c_element_arc():
+    """The timing deck's walk: one unmeasured step per measured arc of a C-element (each
+    arc ends with all inputs equal, none starts there), none for an inverter whose arcs
+    chain, one step per arc for the four-input C-element (three before issue 17)."""
+    for name, walks_per_arc in (("C2_CMA_INV", 1), ("C4_CMA_INV", 1), ("INV_1", 0), ("NOR2", 0)):
+        lg = logic.Logic(cells.get(name))
+        arcs = lg.arcs()
+        steps = bench.schedule(lg, [(a.pre, a.pin, (i, a)) for i in range(7) for a in arcs], lg.initial())
+        measured = [tg for _, tg in steps if tg is not None]
+        assert sorted(measured, key=str) == sorted([(i, a) for i in range(7) for a in arcs], key=str), name
+        assert len(steps) - len(measured) == walks_per_arc * len(measured), (name, len(steps), len(measured))
 
 
 def test_number_format():

@@ -149,6 +149,7 @@ class Logic:
         self.inputs = cell.inputs
         self.funcs = functions(cell) if cell.outputs else {}
         self.state_outs = [o for o, f in self.funcs.items() if isinstance(f, SetReset)]
+        self._moves: dict = {}
 
     def env(self, vec) -> dict:
         return dict(zip(self.inputs, vec))
@@ -204,15 +205,17 @@ class Logic:
                     todo.append(n)
         return sorted(seen, key=lambda s: (s.vec, tuple(-1 if q is None else q for q in s.qs)))
 
-    def path(self, a: State, b: State) -> list[State]:
-        """Shortest list of states after each single-input change from a to b."""
+    def path(self, a: State, b: State, together: bool = False) -> list[State]:
+        """Shortest list of states after each single-input change from a to b; with
+        TOGETHER, over moves(): inputs that switch no output may change in one step
+        (B, C, D of a four-input C-element leave its hold at once, not one by one)."""
         if a == b:
             return []
+        nbrs = self.moves if together else (lambda s: [self.flip(s, i) for i in range(len(self.inputs))])
         prev, todo = {a: None}, deque([a])
         while todo:
             s = todo.popleft()
-            for i in range(len(self.inputs)):
-                n = self.flip(s, i)
+            for n in nbrs(s):
                 if n not in prev:
                     prev[n] = s
                     if n == b:
@@ -222,6 +225,31 @@ class Logic:
                         return out[::-1]
                     todo.append(n)
         raise ZicelError(f"{self.cell.name}: state {b} unreachable from {a}")
+
+    def holds(self, s: State, vec: tuple) -> bool:
+        """Changing S's inputs to VEC all at once switches no output, in whatever order
+        the inputs cross: every vector between the two (each changed input at its old
+        or its new value) leaves every output as in S (a hold of a C-element)."""
+        want = self.outputs(s)
+        diff = [i for i, (a, b) in enumerate(zip(s.vec, vec)) if a != b]
+        for sub in itertools.product((0, 1), repeat=len(diff)):
+            v = list(s.vec)
+            for i, f in zip(diff, sub):
+                v[i] ^= f
+            if self.outputs(State(tuple(v), self.step(tuple(v), s.qs))) != want:
+                return False
+        return True
+
+    def moves(self, s: State) -> list[State]:
+        """The states one step from S: each single-input change, then each change of
+        several inputs at once that holds() (the outputs stay as they are)."""
+        if s not in self._moves:
+            out = [self.flip(s, i) for i in range(len(self.inputs))]
+            for vec in self.vectors():
+                if sum(a != b for a, b in zip(s.vec, vec)) > 1 and self.holds(s, vec):
+                    out.append(State(vec, s.qs))
+            self._moves[s] = out
+        return self._moves[s]
 
     def walk(self) -> list[State]:
         """From unknown(), a walk that takes EVERY single-input change out of EVERY

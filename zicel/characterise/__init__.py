@@ -2,7 +2,7 @@
 (Magic R+C) netlists; `zicel sta`: OpenSTA reads the result.
 
     write_lib(corner)          -> lib/zicel_hv_<corner name>.lib (committed)
-    resim_check(corner, seed)  -> error lines (one arc per cell re-simulated off-grid)
+    resim_check(corner, seed)  -> error lines (every arc of every cell re-simulated off-grid)
     sta()                      -> error lines (OpenSTA on each lib + tests/cases/muller_ring.v)
 
 The package (zicel.characterise), one module per stage:
@@ -28,9 +28,20 @@ Measurement conventions (also in each lib's header comment):
   the DC supply current in each reachable state (C-only netlist).
 
 Simulator settings (SPICE_OPTIONS, TSTEP) are checked against a tight
-reference by accuracy() (reports/characterisation.md): chgtol 1e-16 lets the
-truncation-error control see the fF nodes of these cells (the default 1e-14 C
-hides them), after which reltol 1e-3 suffices.
+reference by accuracy() (reports/characterisation.md). ngspice's truncation-error
+control allows trtol x reltol x max(|q|, chgtol) per charge: the default chgtol
+(1e-14 C) hides the fF nodes of these cells, so chgtol is lowered (5e-16) and
+trtol (0.5) shares the tightening. The corner at the middle of each measured ramp
+(timing) puts a timepoint at the input's 50 % crossing, which took most of the
+delay error at slow slews. Measured with this package's decks (accuracy set plus
+C4_CSU_INV and C2_CVB_INV_4, tt; worst delay / transition / energy against the
+reference, and ngspice iterations x devices): trtol 1 chgtol 1e-16 (the setting
+until issue 17) 2.43 / 3.07 / 1.74 %, 3.07 M; trtol 0.7 chgtol 1e-16 1.66 / 2.14 /
+1.78 %, 3.42 M; trtol 0.5 chgtol 5e-16 1.40 / 2.01 / 1.64 %, 2.86 M; trtol 0.7
+chgtol 5e-16 2.15 / 4.00 / 1.47 %, 2.61 M. Without the middle corner (trtol 1,
+chgtol 1e-16) the delay missed by 7.45 %. Looser control (trtol 3 or 7, chgtol
+1e-15, Gear) saved up to half the timepoints but missed transitions by 5.5-131 %;
+a larger maximum step (0.5, 1 ns) saved under 10 % and missed energies by up to 11 %.
 """
 # the benches register themselves in bench.BENCHES when imported
 from . import leakage, pincap, timing  # noqa: E402,F401

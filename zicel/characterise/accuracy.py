@@ -22,7 +22,7 @@ ACCURACY_LOADS_X1 = (0.001, 0.02, 0.2)
 ACCURACY_SIMS = {  # name -> (ngspice options, maximum step)
     "reference": ("reltol=1e-6 trtol=1 chgtol=1e-17", 5e-12),
     "library": (SPICE_OPTIONS, TSTEP),
-    "default chgtol, reltol 1e-4": ("reltol=1e-4 trtol=1", TSTEP),
+    "trtol 1 (until issue 17)": ("reltol=1e-3 trtol=1 chgtol=1e-16", TSTEP),
 }
 
 
@@ -39,7 +39,7 @@ def accuracy(corner: str = "tt", say=print) -> dict:
         jobs = [TimingBench.job(cell, c, x * drive(cell), ACCURACY_SLEWS, tag=f"_acc{k}", sim=sim)
                 for cell in cl for x in ACCURACY_LOADS_X1]
         c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        res = tools.parallel(lambda j: run_job(j, c, corner + "_accuracy")[0], jobs)
+        res = tools.parallel(lambda j: run_job(j, c, corner + "_accuracy", fresh=True)[0], jobs)   # CPU measured
         c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu[name] = round(c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime, 1)
         vals[name] = {(j.cell, r["slew"], r["load"], k): a for j, rs in zip(jobs, res) for r in rs

@@ -3,13 +3,16 @@ the benches add themselves to (register), and the pool that runs every deck of
 every cell at a corner (characterise)."""
 from __future__ import annotations
 
+import json
 import os
+import re
 import resource
 import time
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
-from .. import corners, spice, tools
+from .. import corners, kit, spice, tools
 from ..cells import Cell
 from ..corners import Corner
 from ..errors import ZicelError
@@ -44,38 +47,46 @@ def pwl(times_vals: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in times_vals) + ")"
 
 
-def schedule(logic: Logic, targets: list[tuple[State, str | None, object]], start: State) -> list[tuple[State, object]]:
+def schedule(logic: Logic, targets: list[tuple[State, str | None, object]], start: State,
+             short: bool = True) -> list[tuple[State, object]]:
     """Steps (state after the step, tag or None) visiting each (pre-state, pin, tag):
     walk to the pre-state, then take the tagged step (with a pin: that input's
-    edge; without: the visit itself is the tagged step)."""
-    steps, cur = [], start
-    for pre, pin, tag in targets:
+    edge; without: the visit itself is the tagged step). SHORT: the walk takes the
+    fewest steps, inputs that switch no output changing together (Logic.path
+    together), and the targets are taken nearest first (fewest walk steps from where
+    the cell is, then in the order given): one walk step per arc of a C-element, none
+    for a gate whose arcs chain (A rises, A falls, A rises at the next slew ...).
+    Otherwise single-input steps, the targets in the order given."""
+    @lru_cache(maxsize=None)
+    def walk(cur: State, pre: State, pin: str | None) -> tuple[list[State], State]:
         if pin is not None:
-            for s in logic.path(cur, pre):
-                steps.append((s, None))
-            nxt = logic.flip(pre, logic.inputs.index(pin))
-            steps.append((nxt, tag))
-            cur = nxt
-        else:
-            p = logic.path(cur, pre)
-            if not p:  # already there: leave and come back, so every visit is a step
-                p = logic.path(cur, logic.flip(cur, 0)) + logic.path(logic.flip(cur, 0), pre)
-            for s in p[:-1]:
-                steps.append((s, None))
-            steps.append((p[-1], tag))
-            cur = p[-1]
+            return logic.path(cur, pre, short), logic.flip(pre, logic.inputs.index(pin))
+        p = logic.path(cur, pre, short)
+        if not p:  # already there: leave and come back, so every visit is a step
+            away = logic.flip(cur, 0)
+            p = [away] + logic.path(away, pre, short)
+        return p[:-1], p[-1]
+    steps, cur, todo = [], start, list(targets)
+    while todo:
+        k = min(range(len(todo)), key=lambda j: len(walk(cur, todo[j][0], todo[j][1])[0])) if short else 0
+        pre, pin, tag = todo.pop(k)
+        w, cur = walk(cur, pre, pin)
+        steps += [(s, None) for s in w] + [(cur, tag)]
     return steps
 
 
 def sources(logic: Logic, start: State, steps, times, vdd: float, prefix: str = "V", nodes=node) -> list[str]:
-    """One PWL source per input: step k starts at times[k][0] and ramps in times[k][1] (s)."""
+    """One PWL source per input: step k starts at times[k][0] and ramps in times[k][1] (s);
+    with a third element True, the ramp also has a corner at its middle (the same straight
+    line: a breakpoint, so ngspice takes a timepoint at the input's 50 % crossing)."""
     lines = []
     for i, pin in enumerate(logic.inputs):
         v = start.vec[i]
         pts = [(0.0, v * vdd)]
-        for (s, _), (t, ramp) in zip(steps, times):
+        for (s, _), (t, ramp, *mid) in zip(steps, times):
             if s.vec[i] != v:
-                pts += [(t, v * vdd), (t + ramp, s.vec[i] * vdd)]
+                pts += [(t, v * vdd)] + ([(t + ramp / 2, (v + s.vec[i]) / 2 * vdd)] if mid and mid[0] else [])
+                pts += [(t + ramp, s.vec[i] * vdd)]
                 v = s.vec[i]
         lines.append(f"{prefix}{pin} {nodes(pin)} 0 {pwl(pts)}")
     return lines
@@ -126,16 +137,44 @@ def ramp_of(slew_ns: float) -> float:
     return slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
 
 
-def run_job(job: Job, c: Corner, folder_tag: str) -> tuple[list, int]:
-    """Run JOB (and its longer-window retries while an output has not
-    settled); return (its records, simulations run)."""
-    runs = 0
+def cache_path(deck: str) -> Path:
+    """Where the .meas values of DECK are kept: a key of its content, of the files it
+    includes (the cell's netlist), of the kit's models and ngspice's version
+    (kit.models_key), of the kit's .spiceinit and of zicel/spice.py, which reads them."""
+    inc = [Path(p) for p in re.findall(r"^\.include\s+(\S+)", deck, re.M)]
+    key = tools.digest(deck, *inc, kit.models_key(), kit.root() / "libs.tech" / "ngspice" / ".spiceinit",
+                       Path(spice.__file__))
+    return tools.BUILD / "sim" / "cache" / key[:2] / f"{key}.json"
+
+
+def simulate(deck: str, name: str, folder: Path, timeout: int, fresh: bool = False) -> tuple[dict, bool]:
+    """spice.run, kept by content (cache_path) -> (.meas values, simulated). A rerun of
+    `zicel lib` (make library) and the checks that run the same decks again (resim_check
+    of a regenerated or damaged Liberty) read the values instead of simulating; CI
+    starts from an empty build/, so its run is cold. A run that aborts keeps nothing.
+    FRESH: simulate even if the values are kept (a measurement of the run time)."""
+    path = cache_path(deck)
+    if path.exists() and not fresh:
+        return json.loads(path.read_text()), False
+    meas = spice.run(deck, name, folder, timeout=timeout)
+    tools.write_atomic(path, json.dumps(meas))
+    return meas, True
+
+
+def run_job(job: Job, c: Corner, folder_tag: str, fresh: bool = False) -> tuple[list, int, int]:
+    """Run JOB (and its longer-window retries while an output has not settled, its
+    second deck, its fallback); return (its records, simulations run, decks: run or
+    read from the cache, see simulate)."""
+    runs = decks = 0
     while True:
         folder = spice.workdir("lib", folder_tag, job.cell)
-        runs += 1
+        decks += 1
         try:
-            res = job.parse(spice.run(job.deck, job.name, folder, timeout=job.timeout))
+            meas, ran = simulate(job.deck, job.name, folder, job.timeout, fresh)
+            runs += ran
+            res = job.parse(meas)
         except (spice.Aborted, spice.Timeout):
+            runs += 1
             if not job.fallback:
                 raise
             job = job.fallback()
@@ -150,19 +189,24 @@ def run_job(job: Job, c: Corner, folder_tag: str) -> tuple[list, int]:
         if err:
             raise ZicelError(f"{job.cell} {job.kind} {job.name}: {err} (corner {c.name});"
                              f" see {folder / (job.name + '.log')}")
-        return res, runs
+        return res, runs, decks
+
+
+def longest_first(jobs: list[Job], cell_list: list[Cell]) -> list[Job]:
+    """JOBS in the order the pool should take them: the longest first (deck text, which
+    grows with the edges, x the cell's devices), so that no long deck runs alone at the end."""
+    devices = {x.name: len(x.devices) for x in cell_list}
+    return sorted(jobs, key=lambda j: -len(j.deck) * devices[j.cell])
 
 
 def characterise(cell_list: list[Cell], corner: str, say=print) -> dict:
     """All benches of all cells at CORNER in one pool -> {cell: {bench: [results]}, '_stats': ...}."""
     c = corners.corner(corner)
     ensure_extracted(cell_list, say)
-    by_name = {x.name: x for x in cell_list}
-    jobs = [j for cell in cell_list for b in BENCHES.values() for j in b.jobs(cell, c)]
-    jobs.sort(key=lambda j: -len(j.deck) * len(by_name[j.cell].devices))  # longest first: no lone tail
+    jobs = longest_first([j for cell in cell_list for b in BENCHES.values() for j in b.jobs(cell, c)], cell_list)
     t = time.time()
     out: dict = {cell.name: {b: [] for b in BENCHES} for cell in cell_list}
-    runs = [0]
+    runs = [0, 0]
 
     def work(job):
         return run_job(job, c, corner)
@@ -170,17 +214,19 @@ def characterise(cell_list: list[Cell], corner: str, say=print) -> dict:
     def progress(job, res):
         out[job.cell][job.kind] += res[0]
         runs[0] += res[1]
+        runs[1] += res[2]
 
     load0 = os.getloadavg()[0]
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     tools.parallel(work, jobs, progress, label=f"lib {corner}", say=say)
     dt = time.time() - t
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    out["_stats"] = {"corner": corner, "cells": len(cell_list), "simulations": runs[0],
+    out["_stats"] = {"corner": corner, "cells": len(cell_list), "simulations": runs[0], "cached": runs[1] - runs[0],
                      "timed_cells": sum(1 for x in cell_list if Logic(x).arcs()),
                      "seconds": round(dt, 1), "cpu_seconds": round(cpu1.ru_utime + cpu1.ru_stime
                                                                    - cpu0.ru_utime - cpu0.ru_stime, 1),
                      "jobs": tools.jobs(), "cpus": os.cpu_count(),
                      "loadavg": [round(load0, 1), round(os.getloadavg()[0], 1)]}
-    say(f"lib {corner}: {len(cell_list)} cells, {runs[0]} simulations in {dt:.0f} s on {tools.jobs()} threads")
+    say(f"lib {corner}: {len(cell_list)} cells, {runs[0]} simulations" + (f" ({runs[1] - runs[0]} decks kept from an"
+        " earlier run)" if runs[1] > runs[0] else "") + f" in {dt:.0f} s on {tools.jobs()} threads")
     return out

@@ -6,15 +6,17 @@ import json
 import math
 import random
 import re
+import resource
+import time
 from pathlib import Path
 
 from .. import corners, spice, tools
 from ..cells import Cell
 from ..corners import Corner
 from ..logic import Arc, Logic
-from .bench import Job, dut, ensure_extracted, netlist_path, node, pwl, ramp_of, run_job, settle
+from .bench import Job, dut, ensure_extracted, longest_first, netlist_path, node, pwl, ramp_of, run_job, settle
 from .config import (MID, PINCAP_AGREE, RESIM_TOL, SETTLED, SLEW_HI, SLEW_LO, SLEWS, SPICE_OPTIONS, T0, TSTEP,
-                     drive, lib_cells, lib_path, loads)
+                     WALK_SETTLE, drive, lib_cells, lib_path, loads)
 
 
 def parse_lib(text: str) -> dict:
@@ -107,47 +109,54 @@ def bilinear(i1, i2, rows, x, y) -> float:
 
 
 def arc_job(cell: Cell, c: Corner, arc: Arc, slew: float, load: float, tag: str = "",
-            sim: tuple[str, float] | None = None) -> Job:
+            sim: tuple[str, float] | None = None, scale: float = 1.0) -> Job:
     """One transient for one arc at one (slew ns, load pF), written apart from
     TimingBench: the cell starts in its initial state (a DC operating point),
-    walks to the arc's state with the fastest edges, each step given the full
-    settling window, then takes the arc's input edge in SLEW. -> delay, trans (ns)."""
+    walks to the arc's state with the fastest edges (the inputs that switch no
+    output together, Logic.path), then takes the arc's input edge in SLEW. A step
+    that switches an output, and the arc's own, gets settle(load) x SCALE (rerun at
+    3x, 9x if the output has not settled), a step that switches none 3 x WALK_SETTLE.
+    -> delay, trans (ns)."""
     options, tstep = sim or (SPICE_OPTIONS, TSTEP)
     logic = Logic(cell)
     start = logic.initial()
-    walk = logic.path(start, arc.pre) + [logic.flip(arc.pre, logic.inputs.index(arc.pin))]
-    window = settle(load, drive(cell)) * 3
+    walk = logic.path(start, arc.pre, True) + [logic.flip(arc.pre, logic.inputs.index(arc.pin))]
+    window = settle(load, drive(cell)) * scale
     fast, ramp = ramp_of(SLEWS[0]), ramp_of(slew)
-    t_meas = T0 + (len(walk) - 1) * window
     pts = {p: [(0.0, v * c.vdd)] for p, v in zip(logic.inputs, start.vec)}
-    prev = start
+    prev, t = start, T0
     for k, s in enumerate(walk):
-        t, r = T0 + k * window, (ramp if k == len(walk) - 1 else fast)
+        r = ramp if k == len(walk) - 1 else fast
         for p, a_, b_ in zip(logic.inputs, prev.vec, s.vec):
             if a_ != b_:
                 pts[p] += [(t, a_ * c.vdd), (t + r, b_ * c.vdd)]
+        if k < len(walk) - 1:
+            t += window if logic.outputs(s) != logic.outputs(prev) else 3 * WALK_SETTLE
         prev = s
+    t_meas = t
     ie, oe = ("rise" if arc.in_rise else "fall"), ("rise" if arc.out_rise else "fall")
     lo, hi = (SLEW_LO, SLEW_HI) if arc.out_rise else (SLEW_HI, SLEW_LO)
     lines = [f"* zicel lib resim: {cell.name} {arc.key} slew {slew:g} ns load {load * 1e3:g} fF",
              spice.header(c, options).rstrip(), f".include {netlist_path(cell)}", dut(cell)]
     lines += [f"V{p} {node(p)} 0 {pwl(v)}" for p, v in pts.items()]
     lines += [f"CL_{o} {node(o)} 0 {load * 1e-12:.6e}" for o in cell.outputs]
-    lines += [f".tran {tstep:.3e} {t_meas + window:.6e}",
+    end = t_meas + ramp + window
+    lines += [f".tran {tstep:.3e} {end:.6e}",
               f".meas tran d trig v({node(arc.pin)}) val={MID * c.vdd} td={t_meas:.6e} {ie}=1"
               f" targ v({node(arc.out)}) val={MID * c.vdd} td={t_meas:.6e} {oe}=1",
               f".meas tran t trig v({node(arc.out)}) val={lo * c.vdd} td={t_meas:.6e} {oe}=1"
               f" targ v({node(arc.out)}) val={hi * c.vdd} td={t_meas:.6e} {oe}=1",
-              f".meas tran s find v({node(arc.out)}) at={t_meas + window * 0.999:.6e}"]
+              f".meas tran s find v({node(arc.out)}) at={end - (ramp + window) * 0.001:.6e}"]
 
     def parse(m: dict) -> list:
         if any(k not in m for k in "dts"):
             return [{"error": f"resim measurement missing ({', '.join(k for k in 'dts' if k not in m)})"}]
         if abs(m["s"] - (c.vdd if arc.out_rise else 0.0)) > SETTLED * c.vdd:
-            return [{"error": f"{arc.out} did not settle after {arc.key}"}]
+            return [{"error": "unsettled"}]
         return [{"delay": m["d"] * 1e9, "trans": m["t"] * 1e9}]
     name = f"r_{arc.key}_{slew:g}_{load:g}{tag}".replace(".", "p")
-    return Job(cell.name, "resim", name, "\n".join(lines) + "\n", parse)
+    retry = (lambda: arc_job(cell, c, arc, slew, load, tag, sim, scale * 3)) if scale < 9 else None
+    return Job(cell.name, "resim", name, "\n".join(lines) + "\n", parse, retry)
 
 
 def off_grid(rng: random.Random, axis) -> float:
@@ -181,7 +190,14 @@ def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list
     pts = resim_points(corner, seed, cell_list)
     ensure_extracted(list({p[0].name: p[0] for p in pts}.values()), say)
     jobs = [arc_job(cell, c, a, s, l, tag=f"_{seed}") for cell, a, s, l in pts]
-    results = tools.parallel(lambda j: run_job(j, c, corner + "_resim")[0][0], jobs, label=f"resim {corner}", say=say)
+    order = longest_first(jobs, [p[0] for p in pts])
+    t0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = dict(zip(map(id, order), tools.parallel(lambda j: run_job(j, c, corner + "_resim"), order,
+                                                   label=f"resim {corner}", say=say)))
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    stats = {"seconds": round(time.time() - t0, 1), "simulations": sum(done[id(j)][1] for j in jobs),
+             "cpu_seconds": round(cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime, 1)}
+    results = [done[id(j)][0][0] for j in jobs]
     lines, errors = [], []
     for (cell, a, s, l), sim in zip(pts, results):
         d = "rise" if a.out_rise else "fall"
@@ -202,5 +218,5 @@ def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list
         worst = max((abs(float(x.rsplit("(", 1)[1].split(" %")[0])) for x in lines), default=0.0)
         tools.write_atomic(tools.build("lib", f"{corner}_resim.json"),
                            json.dumps({"seed": seed, "arcs": len(pts), "worst_pct": worst, "lines": lines,
-                                       "errors": errors}, indent=1))
+                                       "errors": errors, **stats}, indent=1))
     return errors

@@ -16,10 +16,16 @@ LOADS_X1 = (0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2)  # pF for drive 1; x drive
 X1_PMOS_W = 1.41          # um of output PMOS that counts as drive 1 (INV_1's full P row)
 MAX_TRANSITION = 2.0      # ns, every output: the largest slew of the table axis
 SLEW_LO, SLEW_HI, MID = 0.2, 0.8, 0.5
-SPICE_OPTIONS = "reltol=1e-3 trtol=1 chgtol=1e-16"   # see the module docstring: measured against a reference
+SPICE_OPTIONS = "reltol=1e-3 trtol=0.5 chgtol=5e-16"   # see the package docstring: measured against a reference
 TSTEP = 0.2e-9            # s, maximum time step of the timing and pin-capacitance decks
 T0 = 0.2e-9               # s before the first step
-WALK_SETTLE = 1.0e-9      # s after an unmeasured step that switches no output
+# The unmeasured steps that switch no output (the holds a C-element walks through between
+# its arcs, about half of all steps): a slow edge and a short window. Measured on
+# C2_CMA_INV at 20 fF: 49 timepoints per such step with a 20 ps edge and 1 ns after it,
+# 35 with a 1 ns edge and 0.3 ns after it (the nodes follow a slow edge, so little is
+# left to settle, and ngspice restarts from a tiny step after each ramp corner).
+WALK_SLEW = 1.0           # ns, 20-80 %
+WALK_SETTLE = 0.3e-9      # s after the ramp
 SETTLE0 = 1.0e-9          # s after the ramp, plus SETTLE_PER_PF * load / drive
 SETTLE_PER_PF = 40e-9     # s per pF per drive unit (x3, x9 windows on retry)
 SETTLED = 0.02            # output within 2 % of its rail at the end of each step

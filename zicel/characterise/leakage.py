@@ -66,7 +66,10 @@ class LeakageBench:
         def head(options: str) -> str:
             return (f"* zicel lib: {cell.name} leakage\n" + spice.header(c, options) + f".include {net}\n").rstrip()
         if logic.inputs:
-            steps = schedule(logic, [(s, None, i) for i, s in enumerate(states)], start)
+            # single-input steps in the states' order: the walk's node values are the DC
+            # solves' starts, and these are the ones they were validated from (with inputs
+            # changing together, C4_CMA_INV's !A&B&C&D&!Q solved to Q = 1 from every start)
+            steps = schedule(logic, [(s, None, i) for i, s in enumerate(states)], start, short=False)
         else:
             steps = [(start, 0)]
         lines = [head(SPICE_OPTIONS), dut(cell)]

@@ -7,7 +7,8 @@ from pathlib import Path
 from .. import corners, tools
 from ..errors import ZicelError
 from .config import (DC_ABSTOL, LEAK_WALK, LOADS_X1, PINCAP_AGREE, PINCAP_EDGE, PINCAP_LOAD, PINCAP_R, PINCAP_SLEW,
-                     RESIM_TOL, SETTLE0, SETTLE_PER_PF, SETTLED, SLEWS, SPICE_OPTIONS, TSTEP, WALK_SETTLE, X1_PMOS_W)
+                     RESIM_TOL, SETTLE0, SETTLE_PER_PF, SETTLED, SLEWS, SPICE_OPTIONS, TSTEP, WALK_SETTLE, WALK_SLEW,
+                     X1_PMOS_W)
 from .writer import num
 
 
@@ -33,13 +34,16 @@ def write_report(path: Path = REPORT) -> Path:
          f" width / {X1_PMOS_W} um, rounded to a power of two: INV_4 / BUF_4 are x4, 200 fF -> 800 fF)."
          " The slew axis spans a 20 ps ideal edge to the 2 ns max_transition; the load axis spans one"
          " gate to about 40 gates of an INV_1 input, or a long block net.",
-         "- One transient per (cell, load) walks the cell through every arc at every slew (shortest paths"
-         " between the sensitising states derived from the table's `logic`); per arc delay (50-50 %),"
+         "- One transient per (cell, load) walks the cell through every arc at every slew (derived from the"
+         " table's `logic`: each next arc the nearest, the walk between two arcs the fewest steps, inputs that"
+         " switch no output changing together, as in a C-element's hold); per arc delay (50-50 %),"
          " output transition (20-80 %), VDD energy over the step window (minus C_load VDD^2 on a rising"
          f" output). A measured step lasts the input ramp + {SETTLE0 * 1e9:g} ns + {SETTLE_PER_PF * 1e9:g}"
-         " ns/pF x load / drive; the unmeasured steps between arcs ramp in the fastest slew and last"
-         f" {WALK_SETTLE * 1e9:g} ns when no output switches; a deck whose outputs are not within"
-         f" {SETTLED * 100:g} % of their rail at the end of a step is rerun with 3x (then 9x) windows.",
+         " ns/pF x load / drive, and its ramp has a corner at its middle (the same straight line: a"
+         " breakpoint, so ngspice takes a timepoint at the input's 50 % crossing); the unmeasured steps"
+         f" between arcs ramp in {WALK_SLEW:g} ns and last {WALK_SETTLE * 1e9:g} ns after the ramp when no"
+         f" output switches; a deck whose outputs are not within {SETTLED * 100:g} % of their rail at the"
+         " end of a step is rerun with 3x (then 9x) windows.",
          f"- ngspice options `{SPICE_OPTIONS}`, maximum step {TSTEP * 1e9:g} ns (see the accuracy section).",
          "- Leakage: VDD x the DC supply current in every reachable state (inputs and, for a C-element,"
          " Q; `when` names both), on the C-only extraction: DC currents do not depend on wire resistance,"
@@ -70,20 +74,33 @@ def write_report(path: Path = REPORT) -> Path:
          "- Internal power of input pins for events that do not switch the output (e.g. B rising while"
          " A is low in a C-element) is not modelled.", "",
          "## Run time", "",
-         "| corner | cells (timed) | simulations | wall s | ngspice CPU s | threads | load avg start/end |"
-         " simulations / min | cells / min |", "|---|---|---|---|---|---|---|---|---|"]
+         "`zicel lib --corner C`: the benches of every cell in one pool (characterise), then every arc"
+         " re-simulated off the grid (resim_check). Wall and ngspice CPU seconds of each; decks kept"
+         " from an earlier run (build/sim/cache, by content) are not simulated and are counted apart:"
+         " a cold run (empty build/lib and build/sim/lib) has none.", "",
+         "| corner | cells (timed) | simulations | kept | wall s | ngspice CPU s | resim arcs | resim wall s |"
+         " resim CPU s | threads | load avg start/end |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    res = {c: json.loads(p.read_text()) for c in corners.CORNERS if (p := tools.BUILD / "lib" / f"{c}_resim.json").exists()}
+    tot = [0.0] * 4
     for c, r in runs.items():
         s = r["_stats"]
-        L.append(f"| {c} | {s['cells']} ({s['timed_cells']}) | {s['simulations']} | {s['seconds']:.0f} |"
-                 f" {s['cpu_seconds']:.0f} | {s['jobs']} of {s['cpus']} | {s['loadavg'][0]} / {s['loadavg'][1]} |"
-                 f" {s['simulations'] / s['seconds'] * 60:.0f} | {s['cells'] / s['seconds'] * 60:.1f} |")
+        rs = res.get(c, {})
+        L.append(f"| {c} | {s['cells']} ({s['timed_cells']}) | {s['simulations']} | {s.get('cached', 0)} |"
+                 f" {s['seconds']:.0f} | {s['cpu_seconds']:.0f} | {rs.get('arcs', '-')} |"
+                 f" {rs['seconds'] if 'seconds' in rs else '-'} | {rs['cpu_seconds'] if 'cpu_seconds' in rs else '-'} |"
+                 f" {s['jobs']} of {s['cpus']} | {s['loadavg'][0]} / {s['loadavg'][1]} |")
+        tot = [a + b for a, b in zip(tot, (s["seconds"], s["cpu_seconds"], rs.get("seconds", 0), rs.get("cpu_seconds", 0)))]
+    if len(runs) > 1:
+        L.append(f"| all {len(runs)} | | {sum(r['_stats']['simulations'] for r in runs.values())} |"
+                 f" {sum(r['_stats'].get('cached', 0) for r in runs.values())} | {tot[0]:.0f} ({tot[0] / 60:.1f} min) |"
+                 f" {tot[1]:.0f} | | {tot[2]:.0f} | {tot[3]:.0f} | | |")
+        L.append("")
+        L.append(f"All {len(runs)} corners with their re-simulation: {(tot[0] + tot[2]) / 60:.1f} min wall.")
     s = next(iter(runs.values()))["_stats"]
     L += ["", f"A simulation is one ngspice run: per timed cell one per load ({len(LOADS_X1)}), each covering"
           f" every arc at all {len(SLEWS)} slews, so {s['timed_cells']} cells x {len(SLEWS)} x {len(LOADS_X1)}"
-          f" = {s['timed_cells'] * len(SLEWS) * len(LOADS_X1)} table points per corner"
-          f" ({s['timed_cells'] * len(SLEWS) * len(LOADS_X1) / s['seconds'] * 60:.0f} points / min in the"
-          f" {s['corner']} run); plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun"
-          " with longer windows counts again).", "",
+          f" = {s['timed_cells'] * len(SLEWS) * len(LOADS_X1)} table points per corner; plus per cell a"
+          " pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).", "",
           "The machine is shared: a load average above the thread count means other sessions'"
           " jobs ran at the same time, and the wall time is an upper bound. CPU seconds are the"
           " ngspice processes' own.", ""]
@@ -129,7 +146,6 @@ def write_report(path: Path = REPORT) -> Path:
     elif path.exists() and "## Accuracy" in path.read_text():   # measured offline: keep the last section
         old = path.read_text()
         L += [old[old.index("## Accuracy"):].split("\n## ", 1)[0].rstrip(), ""]
-    res = {c: json.loads(p.read_text()) for c in corners.CORNERS if (p := tools.BUILD / "lib" / f"{c}_resim.json").exists()}
     if res:
         L += ["", "## Re-simulation off the grid (resim_check)", "",
               "Every arc of every cell simulated on its own deck (arc_job, written apart from the timing"

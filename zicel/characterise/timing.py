@@ -5,15 +5,19 @@ from ..cells import Cell
 from ..corners import Corner
 from ..logic import Logic
 from .bench import Job, deck_head, dut, node, ramp_of, register, schedule, settle, sources
-from .config import MID, SETTLED, SLEW_HI, SLEW_LO, SLEWS, SPICE_OPTIONS, T0, TSTEP, WALK_SETTLE, drive, loads
+from .config import (MID, SETTLED, SLEW_HI, SLEW_LO, SLEWS, SPICE_OPTIONS, T0, TSTEP, WALK_SETTLE, WALK_SLEW,
+                     drive, loads)
 
 
 @register("timing")
 class TimingBench:
-    """One transient per (cell, load): for each slew, every arc of the cell in
-    turn. A measured step ramps its input in the slew and lasts the ramp +
-    settle(load); the unmeasured steps that walk the cell to the next arc's
-    state use the fastest ramp and, when no output switches, only WALK_SETTLE.
+    """One transient per (cell, load): every arc of the cell at every slew, in the
+    order schedule() finds (the nearest next). A measured step ramps its input in the
+    slew, with a corner at the ramp's middle (the same straight line: ngspice puts a
+    timepoint at the input's 50 % crossing and restarts with small steps there, just
+    before the output switches), and lasts the ramp + settle(load); the unmeasured
+    steps that walk the cell to the next arc's state ramp in WALK_SLEW and, when no
+    output switches, last only WALK_SETTLE after it.
     Per arc: delay, output transition, energy from VDD, output at the step's end."""
 
     @staticmethod
@@ -32,13 +36,13 @@ class TimingBench:
                 r = ramp_of(slews[tg[0]])
                 w = r + settle(load, drive(cell)) * scale
             else:
-                r = ramp_of(SLEWS[0])
+                r = ramp_of(WALK_SLEW)
                 w = r + (settle(load, drive(cell)) * scale if logic.outputs(s) != logic.outputs(prev) else WALK_SETTLE)
             times.append((t, r, w))
             t += w
             prev = s
         lines = [deck_head(cell, c, options).rstrip(), dut(cell)]
-        lines += sources(logic, start, steps, [x[:2] for x in times], vdd)
+        lines += sources(logic, start, steps, [(t, r, tg is not None) for (s, tg), (t, r, w) in zip(steps, times)], vdd)
         for o in cell.outputs:
             lines.append(f"CL_{o} {node(o)} 0 {load * 1e-12:.6e}")
         lines.append(f".tran {tstep:.3e} {t:.6e}")
