@@ -149,10 +149,10 @@ def arc_job(cell: Cell, c: Corner, arc: Arc, slew: float, load: float, tag: str 
               f".meas tran s find v({node(arc.out)}) at={end - (ramp + window) * 0.001:.6e}"]
 
     def parse(m: dict) -> list:
+        if "s" in m and abs(m["s"] - (c.vdd if arc.out_rise else 0.0)) > SETTLED * c.vdd:
+            return [{"error": "unsettled"}]   # a slow cell (DLY4) may not even have crossed 50 % yet
         if any(k not in m for k in "dts"):
             return [{"error": f"resim measurement missing ({', '.join(k for k in 'dts' if k not in m)})"}]
-        if abs(m["s"] - (c.vdd if arc.out_rise else 0.0)) > SETTLED * c.vdd:
-            return [{"error": "unsettled"}]
         return [{"delay": m["d"] * 1e9, "trans": m["t"] * 1e9}]
     name = f"r_{arc.key}_{slew:g}_{load:g}{tag}".replace(".", "p")
     retry = (lambda: arc_job(cell, c, arc, slew, load, tag, sim, scale * 3)) if scale < 9 else None
