@@ -114,8 +114,9 @@ def arc_job(cell: Cell, c: Corner, arc: Arc, slew: float, load: float, tag: str 
     TimingBench: the cell starts in its initial state (a DC operating point),
     walks to the arc's state with the fastest edges (the inputs that switch no
     output together, Logic.path), then takes the arc's input edge in SLEW. A step
-    that switches an output, and the arc's own, gets settle(load) x SCALE (rerun at
-    3x, 9x if the output has not settled), a step that switches none 3 x WALK_SETTLE.
+    that switches an output, and the arc's own, gets settle(load) x SCALE, a step
+    that switches none 3 x WALK_SETTLE; every output must be within SETTLED of its
+    rail at the end of each step that switches it (else the deck is rerun at 3x, 9x).
     -> delay, trans (ns)."""
     options, tstep = sim or (SPICE_OPTIONS, TSTEP)
     logic = Logic(cell)
@@ -124,35 +125,38 @@ def arc_job(cell: Cell, c: Corner, arc: Arc, slew: float, load: float, tag: str 
     window = settle(load, drive(cell)) * scale
     fast, ramp = ramp_of(SLEWS[0]), ramp_of(slew)
     pts = {p: [(0.0, v * c.vdd)] for p, v in zip(logic.inputs, start.vec)}
-    prev, t = start, T0
+    prev, t, checks = start, T0, []   # checks: (.meas name, output, its rail, time)
     for k, s in enumerate(walk):
         r = ramp if k == len(walk) - 1 else fast
         for p, a_, b_ in zip(logic.inputs, prev.vec, s.vec):
             if a_ != b_:
                 pts[p] += [(t, a_ * c.vdd), (t + r, b_ * c.vdd)]
+        switched = [o for o, v in logic.outputs(s).items() if v != logic.outputs(prev)[o]]
+        w = r + window if switched or k == len(walk) - 1 else r + 3 * WALK_SETTLE
+        checks += [(f"s{k}_{o.lower()}", o, logic.outputs(s)[o] * c.vdd, t + w * 0.999) for o in switched]
         if k < len(walk) - 1:
-            t += window if logic.outputs(s) != logic.outputs(prev) else 3 * WALK_SETTLE
+            t += w
         prev = s
-    t_meas = t
+    t_meas, end = t, t + ramp + window
     ie, oe = ("rise" if arc.in_rise else "fall"), ("rise" if arc.out_rise else "fall")
     lo, hi = (SLEW_LO, SLEW_HI) if arc.out_rise else (SLEW_HI, SLEW_LO)
     lines = [f"* zicel lib resim: {cell.name} {arc.key} slew {slew:g} ns load {load * 1e3:g} fF",
              spice.header(c, options).rstrip(), f".include {netlist_path(cell)}", dut(cell)]
     lines += [f"V{p} {node(p)} 0 {pwl(v)}" for p, v in pts.items()]
     lines += [f"CL_{o} {node(o)} 0 {load * 1e-12:.6e}" for o in cell.outputs]
-    end = t_meas + ramp + window
     lines += [f".tran {tstep:.3e} {end:.6e}",
               f".meas tran d trig v({node(arc.pin)}) val={MID * c.vdd} td={t_meas:.6e} {ie}=1"
               f" targ v({node(arc.out)}) val={MID * c.vdd} td={t_meas:.6e} {oe}=1",
               f".meas tran t trig v({node(arc.out)}) val={lo * c.vdd} td={t_meas:.6e} {oe}=1"
-              f" targ v({node(arc.out)}) val={hi * c.vdd} td={t_meas:.6e} {oe}=1",
-              f".meas tran s find v({node(arc.out)}) at={end - (ramp + window) * 0.001:.6e}"]
+              f" targ v({node(arc.out)}) val={hi * c.vdd} td={t_meas:.6e} {oe}=1"]
+    lines += [f".meas tran {n} find v({node(o)}) at={at:.6e}" for n, o, _, at in checks]
 
     def parse(m: dict) -> list:
-        if "s" in m and abs(m["s"] - (c.vdd if arc.out_rise else 0.0)) > SETTLED * c.vdd:
-            return [{"error": "unsettled"}]   # a slow cell (DLY4) may not even have crossed 50 % yet
-        if any(k not in m for k in "dts"):
-            return [{"error": f"resim measurement missing ({', '.join(k for k in 'dts' if k not in m)})"}]
+        if any(n in m and abs(m[n] - rail) > SETTLED * c.vdd for n, _, rail, _ in checks):
+            return [{"error": "unsettled"}]   # a slow cell (DLY4): rerun with longer windows
+        missing = [k for k in ["d", "t"] + [n for n, *_ in checks] if k not in m]
+        if missing:
+            return [{"error": f"resim measurement missing ({', '.join(missing)})"}]
         return [{"delay": m["d"] * 1e9, "trans": m["t"] * 1e9}]
     name = f"r_{arc.key}_{slew:g}_{load:g}{tag}".replace(".", "p")
     retry = (lambda: arc_job(cell, c, arc, slew, load, tag, sim, scale * 3)) if scale < 9 else None

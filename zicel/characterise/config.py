@@ -36,21 +36,25 @@ PINCAP_EDGE = 0.01        # ns, the cross-check's step
 # Both methods integrate the charge of the same full transition (gate and Miller charge
 # do not depend on the edge rate once the output has switched): they differ by the
 # integration error of the simulator settings alone, at most the library settings'
-# worst energy (charge) error against the reference, 1.97 % (lib --accuracy,
-# reports/characterisation.md), in each of the two runs: 2 x 1.97 % -> 4 %.
-PINCAP_AGREE = 0.04
+# worst energy (charge) error against the reference, 0.92 % (lib --accuracy,
+# reports/characterisation.md), in each of the two runs: 2 x 0.92 % -> 2 %.
+PINCAP_AGREE = 0.02
 # leakage DC: tight tolerances; itl1 lets Newton converge from the nodesets, not via
 # gmin stepping, which forgets them (and then found the other state of C2_CVB_STD)
 DC_ABSTOL = 1e-15         # A: DC currents are resolved to this; a smaller supply current is written as 0
 DC_OPTIONS = f"reltol=1e-6 abstol={DC_ABSTOL:g} itl1=1000"
 LEAK_WALK = 10e-9         # s per state of the leakage bench's walk (its nodes seed the DC states)
+# The walk only seeds the DC solves; it keeps the settings they were validated from (the
+# timing settings until issue 17): seeded by a walk at SPICE_OPTIONS, C4_CMA_INV's
+# !A&B&!C&D&!Q at ff solved to Q = 1 from every start, seeded by this one to its state.
+LEAK_WALK_OPTIONS = "reltol=1e-3 trtol=1 chgtol=1e-16"
 SIGFIG = 5
 # A re-simulated point against the table: the table's bilinear interpolation error
-# (worst 5.65 % at the grid-cell centres) plus the library settings' error against
-# the reference (worst 7.46 %: a 38.5 ps delay of INV_1 off by 2.9 ps at a 2 ns slew;
-# the two benches' time grids need not share it), both measured by
-# `zicel lib --accuracy` (reports/characterisation.md): 13.11 % -> 13.5 %.
-RESIM_TOL = 0.135
+# (worst 5.42 % at the grid-cell centres) plus the library settings' error against the
+# reference (worst 2.01 %: the 1 fF transition of INV_1 Af_Yr at a 2 ns slew; the two
+# benches' time grids need not share it), both measured by `zicel lib --accuracy`
+# (reports/characterisation.md): 7.43 % -> 7.5 %.
+RESIM_TOL = 0.075
 RESIM_SEED = 5             # the off-grid points of resim_check (zicel lib and the tests draw the same)
 
 

@@ -11,7 +11,7 @@ from ..errors import ZicelError
 from ..logic import Logic
 from ..netlist import ports
 from .bench import Job, dut, leak_netlist, node, ramp_of, register, schedule, sources, uniform
-from .config import DC_ABSTOL, DC_OPTIONS, LEAK_WALK, SETTLED, SLEWS, SPICE_OPTIONS, T0
+from .config import DC_ABSTOL, DC_OPTIONS, LEAK_WALK, LEAK_WALK_OPTIONS, SETTLED, SLEWS, T0
 
 
 def internal_nets(path: Path, name: str) -> list[str]:
@@ -72,7 +72,7 @@ class LeakageBench:
             steps = schedule(logic, [(s, None, i) for i, s in enumerate(states)], start, short=False)
         else:
             steps = [(start, 0)]
-        lines = [head(SPICE_OPTIONS), dut(cell)]
+        lines = [head(LEAK_WALK_OPTIONS), dut(cell)]
         lines += sources(logic, start, steps, uniform(len(steps), T0, LEAK_WALK, ramp_of(SLEWS[0])), c.vdd)
         lines.append(f".tran {LEAK_WALK / 10:.3e} {T0 + len(steps) * LEAK_WALK:.6e}")
         probes = [node(o) for o in cell.outputs] + [f"xdut.{n}" for n in internal]
