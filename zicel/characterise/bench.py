@@ -8,7 +8,7 @@ import os
 import re
 import resource
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -161,6 +161,13 @@ def simulate(deck: str, name: str, folder: Path, timeout: int, fresh: bool = Fal
     return meas, True
 
 
+# A deck ngspice aborts, with no fallback of its own, is run once more with the
+# operating point found by gmin stepping from the start: DLY4 at tt_m40 got NaN node
+# voltages from the first Newton attempt (then gmin and source stepping failed from
+# there); with noopiter its operating point converges.
+OP_HELP = re.compile("noopiter")
+
+
 def run_job(job: Job, c: Corner, folder_tag: str, fresh: bool = False) -> tuple[list, int, int]:
     """Run JOB (and its longer-window retries while an output has not settled, its
     second deck, its fallback); return (its records, simulations run, decks: run or
@@ -173,11 +180,15 @@ def run_job(job: Job, c: Corner, folder_tag: str, fresh: bool = False) -> tuple[
             meas, ran = simulate(job.deck, job.name, folder, job.timeout, fresh)
             runs += ran
             res = job.parse(meas)
-        except (spice.Aborted, spice.Timeout):
+        except (spice.Aborted, spice.Timeout) as e:
             runs += 1
-            if not job.fallback:
+            if job.fallback:
+                job = job.fallback()
+            elif isinstance(e, spice.Aborted) and not OP_HELP.search(job.deck):
+                job = replace(job, deck=re.sub(r"^(\.option .*)$", rf"\1 {OP_HELP.pattern}", job.deck, count=1,
+                                               flags=re.M))
+            else:
                 raise
-            job = job.fallback()
             continue
         if isinstance(res, Job):  # a bench's second run
             job = res
