@@ -113,7 +113,9 @@ def arc_job(cell: Cell, c: Corner, arc: Arc, slew: float, load: float, tag: str 
     """One transient for one arc at one (slew ns, load pF), written apart from
     TimingBench: the cell starts in its initial state (a DC operating point),
     walks to the arc's state with the fastest edges (the inputs that switch no
-    output together, Logic.path), then takes the arc's input edge in SLEW. A step
+    output together, Logic.path), then takes the arc's input edge in SLEW (with a
+    corner at the ramp's middle, as TimingBench's measured ramps: the library
+    settings' accuracy, lib --accuracy, is measured with it). A step
     that switches an output, and the arc's own, gets settle(load) x SCALE, a step
     that switches none 3 x WALK_SETTLE; every output must be within SETTLED of its
     rail at the end of each step that switches it (else the deck is rerun at 3x, 9x).
@@ -129,8 +131,9 @@ def arc_job(cell: Cell, c: Corner, arc: Arc, slew: float, load: float, tag: str 
     for k, s in enumerate(walk):
         r = ramp if k == len(walk) - 1 else fast
         for p, a_, b_ in zip(logic.inputs, prev.vec, s.vec):
-            if a_ != b_:
-                pts[p] += [(t, a_ * c.vdd), (t + r, b_ * c.vdd)]
+            if a_ != b_:   # the arc's ramp with a corner at its middle, as TimingBench's (its accuracy)
+                mid = [(t + r / 2, (a_ + b_) / 2 * c.vdd)] if k == len(walk) - 1 else []
+                pts[p] += [(t, a_ * c.vdd)] + mid + [(t + r, b_ * c.vdd)]
         switched = [o for o, v in logic.outputs(s).items() if v != logic.outputs(prev)[o]]
         w = r + window if switched or k == len(walk) - 1 else r + 3 * WALK_SETTLE
         checks += [(f"s{k}_{o.lower()}", o, logic.outputs(s)[o] * c.vdd, t + w * 0.999) for o in switched]
