@@ -214,7 +214,8 @@ helpers the planted-fault tests share.
   a config block, benches that register themselves, tests by concern) rather
   than CharLib itself: CharLib needs one netlist per cell and its own runner,
   while every figure here comes from the Magic R+C netlists in one pool of
-  one-thread ngspice runs (about 2 min per corner on 2 cores).
+  one-thread ngspice runs (45 cells: 8-12 min per corner on 2 cores of a shared machine, all seven
+  corners 68 min cold; reports/characterisation.md, Run time).
 - `zicel block` is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`, ~10 s), with
   STA and simulation; users' flows (ORFS on `platform/zicel_hv`, LibreLane) are
   checked by `zicel orfs` / `zicel librelane` (`zicel/blocks/orfs.py`, `librelane.py`,

@@ -7,8 +7,8 @@ version without `.dev`, a tag) while a row stands.
 
 | figure | target | measured now | command that measures it | issue |
 |---|---|---|---|---|
-| Liberty corners | 7 (tt 3.3 V 25 C, ss, ff, tt -40 C, tt 125 C, fs, sf) | 3 (tt, ss, ff) | `ls lib/` | #17 |
-| characterisation of the whole library at every corner, 2 cores | <= 12 min | 3 corners of 24 cells: 130-170 s each on 2 threads (reports/characterisation.md) | `zicel lib --corner C` (Run time section) | #17 |
+| characterisation of the whole library at every corner, 2 cores | <= 12 min | 7 corners of 45 cells, cold: 67.6 min (460-710 s a corner) + 2.8 min of re-simulation, 6,414 + 288 ngspice CPU s, on 2 cores of a machine at load average 14-27 from other sessions; tests/test_liberty.py runs the same work | `zicel lib --corner C` for the 7 corners (reports/characterisation.md, Run time) | #17 |
+| every arc of every cell re-simulated off the grid within RESIM_TOL (9 %, derived from `zicel lib --accuracy`) at every corner | 0 beyond | 2 of 1,106: tt_125 NAND2 Ar_Yf -9.4 % (1.38 ns, 4.5 fF), fs C2_CVB_INV Ar_Qr -10.9 % (1.56 ns, 12.8 fF): delays that fall steeply between the 1 and 2 ns slew points (C2_CVB_INV at 12.8 fF: 185 ps at 1 ns, -28 ps at 2 ns), which the tables' bilinear interpolation does not follow (the timing bench itself gives 80.3 and 72.3 ps at these points, as the re-simulation); the accuracy cells' interpolation error (6.69 % at the grid-cell centres) does not bound these cells' | `zicel lib --corner tt_125`, `--corner fs` (tests/test_liberty.py test_resim_within_tolerance) | #17 |
 | logic proof and tau at ff | tt, ss, ff | tt, ss | `zicel hold all --corner ff --extracted`, `zicel tau all --corner ff` | #17 |
 | cells used in a routed block | every cell | missing: AND2 C4_CMA_INV C4_CMO_INV C4_CSU_INV DLY2 DLY4 LATCH NAND2 NOR2 OR2 | `python3 -c "from zicel.blocks.config import coverage; print(coverage())"` | #14 #15 #16 |
 | tau of the four-input C-elements | C4_CSU_INV, C4_CMA_INV, C4_CMO_INV at tt and ss | not measured | `zicel tau C4_CSU_INV --corner tt,ss` | #14 |
