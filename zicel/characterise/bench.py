@@ -126,6 +126,7 @@ class Job:
     retry: object = None    # () -> Job with longer windows, when settling failed
     timeout: int = 1800     # s the deck may run
     fallback: object = None  # () -> Job to run instead when ngspice aborts or times out on this one
+    reject: object = None   # re.Pattern: a log that matches it counts as an abort (nothing kept)
 
 
 def settle(load_pf: float, k: int) -> float:
@@ -147,49 +148,58 @@ def cache_path(deck: str) -> Path:
     return tools.BUILD / "sim" / "cache" / key[:2] / f"{key}.json"
 
 
-def simulate(deck: str, name: str, folder: Path, timeout: int, fresh: bool = False) -> tuple[dict, bool]:
+def simulate(deck: str, name: str, folder: Path, timeout: int, fresh: bool = False,
+             reject: re.Pattern | None = None) -> tuple[dict, bool]:
     """spice.run, kept by content (cache_path) -> (.meas values, simulated). A rerun of
     `zicel lib` (make library) and the checks that run the same decks again (resim_check
     of a regenerated or damaged Liberty) read the values instead of simulating; CI
     starts from an empty build/, so its run is cold. A run that aborts keeps nothing.
-    FRESH: simulate even if the values are kept (a measurement of the run time)."""
+    FRESH: simulate even if the values are kept (a measurement of the run time). REJECT:
+    a log that matches it raises spice.Aborted, as an abort does."""
     path = cache_path(deck)
     if path.exists() and not fresh:
         return json.loads(path.read_text()), False
     meas = spice.run(deck, name, folder, timeout=timeout)
+    if reject and (m := reject.search((folder / f"{name}.log").read_text(errors="replace"))):
+        raise spice.Aborted(f"ngspice on {folder / name}.sp: {m.group(0)}; see {folder / name}.log")
     tools.write_atomic(path, json.dumps(meas))
     return meas, True
 
 
-# A deck ngspice aborts, with no fallback of its own, is run once more with the
-# operating point found by gmin stepping from the start: DLY4 at tt_m40 got NaN node
-# voltages from the first Newton attempt (then gmin and source stepping failed from
-# there); with noopiter its operating point converges.
-OP_HELP = re.compile("noopiter")
+# A deck ngspice aborts, with no fallback of its own, is run again with each of these
+# ways to its operating point in turn: DLY4 at tt_m40 got NaN node voltages from the
+# first Newton attempt and converges with noopiter (gmin stepping from the start), not
+# with more gmin steps; TIELO's DC state at tt_m40 converges with 100 gmin steps, and
+# otherwise only through ngspice's transient op (leakage.NOT_DC).
+OP_HELP = ("noopiter", "gminsteps=100")
 
 
 def run_job(job: Job, c: Corner, folder_tag: str, fresh: bool = False) -> tuple[list, int, int]:
     """Run JOB (and its longer-window retries while an output has not settled, its
     second deck, its fallback); return (its records, simulations run, decks: run or
     read from the cache, see simulate)."""
-    runs = decks = 0
+    runs = decks = helped = 0
+    base = job.deck
     while True:
         folder = spice.workdir("lib", folder_tag, job.cell)
         decks += 1
         try:
-            meas, ran = simulate(job.deck, job.name, folder, job.timeout, fresh)
+            meas, ran = simulate(job.deck, job.name, folder, job.timeout, fresh, job.reject)
             runs += ran
             res = job.parse(meas)
         except (spice.Aborted, spice.Timeout) as e:
             runs += 1
             if job.fallback:
                 job = job.fallback()
-            elif isinstance(e, spice.Aborted) and not OP_HELP.search(job.deck):
-                job = replace(job, deck=re.sub(r"^(\.option .*)$", rf"\1 {OP_HELP.pattern}", job.deck, count=1,
+            elif isinstance(e, spice.Aborted) and helped < len(OP_HELP):
+                base = base if helped else job.deck
+                job = replace(job, deck=re.sub(r"^(\.option .*)$", rf"\1 {OP_HELP[helped]}", base, count=1,
                                                flags=re.M))
+                helped += 1
             else:
                 raise
             continue
+        helped = 0
         if isinstance(res, Job):  # a bench's second run
             job = res
             continue

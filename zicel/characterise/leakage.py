@@ -36,6 +36,12 @@ def internal_nets(path: Path, name: str) -> list[str]:
 # junctions); only the nodes the walk left at a rail (those hold the state).
 NODESETS = ("walk", "clamped", "rails")
 DC_TIMEOUT = 60           # s: a DC solve still iterating by then (they take 0.1-10 s) has found no operating point
+# Nor has one that ngspice ends with its transient op after gmin and source stepping
+# failed: the deck of every state gave C4_CSU_INV -95,717 pW (one state at ff),
+# C4_CMO_INV -388,980 pW (ff) and TIELO 133,760 pW (tt_m40), where the states solved
+# alone give 11.1, 19.9 and 0 pW; whether such a deck got there before DC_TIMEOUT
+# depended on the machine's load, so the written leakage did too.
+NOT_DC = re.compile(r"Transient op started")
 
 
 @register("leakage")
@@ -128,12 +134,12 @@ class LeakageBench:
                     return dc_job(m, [i], k, done, retry)
                 return [{"states": [done[i] for i in range(len(states))]}]
             name = f"leak_dc_{NODESETS[strategy]}" + (f"_{todo[0]}" if len(todo) == 1 else "")
-            # no operating point from this start (an abort, or still iterating at DC_TIMEOUT):
+            # no operating point from this start (an abort, NOT_DC, or still iterating at DC_TIMEOUT):
             # the same states, each alone, from the next start
             later = [(i, strategy + 1) for i in todo] if strategy + 1 < len(NODESETS) else []
             fallback = (lambda: dc_job(m, [later[0][0]], later[0][1], done, retry + later[1:])) if later else None
             return Job(cell.name, "leakage", name, "\n".join(dl) + "\n", parse_dc, timeout=DC_TIMEOUT,
-                       fallback=fallback)
+                       fallback=fallback, reject=NOT_DC)
 
         def parse(m: dict):
             missing = [k for k in (f"w{i}_{j}" for i in range(len(states)) for j in range(len(probes))) if k not in m]

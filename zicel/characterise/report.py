@@ -96,6 +96,7 @@ def write_report(path: Path = REPORT) -> Path:
                  f" {tot[1]:.0f} | | {tot[2]:.0f} | {tot[3]:.0f} | | |")
         L.append("")
         L.append(f"All {len(runs)} corners with their re-simulation: {(tot[0] + tot[2]) / 60:.1f} min wall.")
+    L += [""] + [f"- {c}: {r['_stats']['note']}." for c, r in runs.items() if r["_stats"].get("note")]
     s = next(iter(runs.values()))["_stats"]
     L += ["", f"A simulation is one ngspice run: per timed cell one per load ({len(LOADS_X1)}), each covering"
           f" every arc at all {len(SLEWS)} slews, so {s['timed_cells']} cells x {len(SLEWS)} x {len(LOADS_X1)}"

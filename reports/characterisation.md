@@ -33,6 +33,14 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 
 All 7 corners with their re-simulation: 70.4 min wall.
 
+- tt: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
+- ss: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
+- ff: leakage of C4_CSU_INV solved again after this run (its states had come from ngspice's transient op, now rejected: leakage.NOT_DC); pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
+- tt_m40: leakage of TIELO solved again after this run (its state had come from ngspice's transient op, now rejected: leakage.NOT_DC); pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
+- tt_125: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
+- fs: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
+- sf: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
+
 A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 7 slews, so 39 cells x 7 x 7 = 1911 table points per corner; plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
 
 The machine is shared: a load average above the thread count means other sessions' jobs ran at the same time, and the wall time is an upper bound. CPU seconds are the ngspice processes' own.
@@ -109,7 +117,7 @@ The machine is shared: a load average above the thread count means other session
 | C4_CSU_INV | C | 9.68 | 9.59 | 9.74 | 9.61 | 1.00 |
 | C4_CSU_INV | D | 8.69 | 8.70 | 8.70 | 8.69 | 1.00 |
 | DLY2 | A | 16.12 | 15.64 | 16.13 | 15.74 | 1.00 |
-| DLY4 | A | 16.04 | 14.85 | 16.09 | 15.17 | 1.01 |
+| DLY4 | A | 16.17 | 15.86 | 16.18 | 15.89 | 1.00 |
 | INV_1 | A | 5.90 | 5.90 | 5.90 | 5.90 | 1.00 |
 | INV_2 | A | 11.42 | 11.42 | 11.42 | 11.42 | 1.00 |
 | INV_4 | A | 22.60 | 22.60 | 22.59 | 22.56 | 1.00 |
@@ -155,7 +163,7 @@ The machine is shared: a load average above the thread count means other session
 | C3_CSU_INV | 1.86 | 148 | 11.4 | 0.193 | 509 | 1.54 | 5.11 |
 | C4_CMA_INV | 1.33 | 126 | 7.53 | 0.139 | 426 | 1.14 | 3.62 |
 | C4_CMO_INV | 2.88 | 241 | 18.3 | 0.303 | 812 | 2.19 | 8.2 |
-| C4_CSU_INV | 1.61 | 132 | 7.4e+03 | 0.162 | 463 | 1.47 | 4.22 |
+| C4_CSU_INV | 1.61 | 132 | 9.16 | 0.162 | 463 | 1.47 | 4.22 |
 | DLY2 | 0.834 | 56.5 | 6.39 | 0.0999 | 182 | 0.467 | 2.64 |
 | DLY4 | 1.2 | 73.3 | 10.2 | 0.157 | 220 | 0.534 | 4.04 |
 | FILL_1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -170,7 +178,7 @@ The machine is shared: a load average above the thread count means other session
 | OR2 | 1.13 | 101 | 6.92 | 0.114 | 328 | 0.976 | 3.06 |
 | TAP | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | TIEHI | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| TIELO | 0 | 0 | 0 | 1.34e+05 | 0 | 0 | 0 |
+| TIELO | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 ## Accuracy of the simulator settings (accuracy())
 
 Corner tt; cells INV_1, C2_CMA_STD, C3_CSU_INV, C2_RSTN_INV; slews 0.02, 0.2, 2.0 ns; loads 1, 20, 200 fF x drive; every arc. Worst deviation from the reference (`reltol=1e-6 trtol=1 chgtol=1e-17`, maximum step 5 ps), and the ngspice CPU time of each setting (`zicel lib --accuracy`).

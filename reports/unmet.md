@@ -9,8 +9,7 @@ version without `.dev`, a tag) while a row stands.
 |---|---|---|---|---|
 | characterisation of the whole library at every corner, 2 cores | <= 12 min | 7 corners of 45 cells, cold: 67.6 min (460-710 s a corner) + 2.8 min of re-simulation, 6,414 + 288 ngspice CPU s, on 2 cores of a machine at load average 14-27 from other sessions; tests/test_liberty.py runs the same work | `zicel lib --corner C` for the 7 corners (reports/characterisation.md, Run time) | #17 |
 | every arc of every cell re-simulated off the grid within RESIM_TOL (9 %, derived from `zicel lib --accuracy`) at every corner | 0 beyond | 2 of 1,106: tt_125 NAND2 Ar_Yf -9.4 % (1.38 ns, 4.5 fF), fs C2_CVB_INV Ar_Qr -10.9 % (1.56 ns, 12.8 fF): delays that fall steeply between the 1 and 2 ns slew points (C2_CVB_INV at 12.8 fF: 185 ps at 1 ns, -28 ps at 2 ns), which the tables' bilinear interpolation does not follow (the timing bench itself gives 80.3 and 72.3 ps at these points, as the re-simulation); the accuracy cells' interpolation error (6.69 % at the grid-cell centres) does not bound these cells' | `zicel lib --corner tt_125`, `--corner fs` (tests/test_liberty.py test_resim_within_tolerance) | #17 |
-| pin capacitance, slow edge against the charge through R | within PINCAP_AGREE (2 %, derived from `zicel lib --accuracy`) for every pin at every corner | DLY4.A fall 2.2-3.1 % apart at tt, ss, tt_125, fs; DLY2.A fall 2.6 % at ss (every other pin within 2 %); not yet diagnosed: the pin-capacitance step (3.07 ns) is shorter than the delay lines' 3-4 ns delay, so their later stages may still switch from the previous edge | `zicel lib --corner ss` (tests/test_liberty.py test_pin_capacitance_methods_agree) | #17 |
-| Liberty regenerated equal at every corner | every run equal | ff and tt_m40 not reproducible: C4_CMO_INV's leakage depends on whether the DC deck holding every state finishes within DC_TIMEOUT (60 s; it does on a less loaded machine): when it finishes, its values come from ngspice's transient op after gmin and source stepping failed (-389,000 pW for !A&!B&!C&!D&!Q at ff, 19.9 pW from the state solved alone); the committed files hold the per-state solutions | `zicel lib --corner ff` twice, machine load differing (tests/test_liberty.py test_committed_lib_equals_regenerated) | #17 |
+| pin capacitance, slow edge against the charge through R | within PINCAP_AGREE (2 %, derived from `zicel lib --accuracy`) for every pin at every corner | DLY2.A fall at ss 2.6 % apart (14.29 / 14.66 fF): its output is within 2 % of its rail at the end of every step, yet with 3x windows both methods read 15.4 fF (the charge is not complete in the 1x window); every other pin of every corner within 2 % | `zicel lib --corner ss` (tests/test_liberty.py test_pin_capacitance_methods_agree) | #17 |
 | logic proof and tau at ff | tt, ss, ff | tt, ss | `zicel hold all --corner ff --extracted`, `zicel tau all --corner ff` | #17 |
 | cells used in a routed block | every cell | missing: AND2 C4_CMA_INV C4_CMO_INV C4_CSU_INV DLY2 DLY4 LATCH NAND2 NOR2 OR2 | `python3 -c "from zicel.blocks.config import coverage; print(coverage())"` | #14 #15 #16 |
 | tau of the four-input C-elements | C4_CSU_INV, C4_CMA_INV, C4_CMO_INV at tt and ss | not measured | `zicel tau C4_CSU_INV --corner tt,ss` | #14 |
