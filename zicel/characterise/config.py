@@ -16,10 +16,16 @@ LOADS_X1 = (0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2)  # pF for drive 1; x drive
 X1_PMOS_W = 1.41          # um of output PMOS that counts as drive 1 (INV_1's full P row)
 MAX_TRANSITION = 2.0      # ns, every output: the largest slew of the table axis
 SLEW_LO, SLEW_HI, MID = 0.2, 0.8, 0.5
-SPICE_OPTIONS = "reltol=1e-3 trtol=1 chgtol=1e-16"   # see the module docstring: measured against a reference
+SPICE_OPTIONS = "reltol=1e-3 trtol=0.5 chgtol=5e-16"   # see the package docstring: measured against a reference
 TSTEP = 0.2e-9            # s, maximum time step of the timing and pin-capacitance decks
 T0 = 0.2e-9               # s before the first step
-WALK_SETTLE = 1.0e-9      # s after an unmeasured step that switches no output
+# The unmeasured steps that switch no output (the holds a C-element walks through between
+# its arcs, about half of all steps): a slow edge and a short window. Measured on
+# C2_CMA_INV at 20 fF: 49 timepoints per such step with a 20 ps edge and 1 ns after it,
+# 35 with a 1 ns edge and 0.3 ns after it (the nodes follow a slow edge, so little is
+# left to settle, and ngspice restarts from a tiny step after each ramp corner).
+WALK_SLEW = 1.0           # ns, 20-80 %
+WALK_SETTLE = 0.3e-9      # s after the ramp
 SETTLE0 = 1.0e-9          # s after the ramp, plus SETTLE_PER_PF * load / drive
 SETTLE_PER_PF = 40e-9     # s per pF per drive unit (x3, x9 windows on retry)
 SETTLED = 0.02            # output within 2 % of its rail at the end of each step
@@ -30,21 +36,25 @@ PINCAP_EDGE = 0.01        # ns, the cross-check's step
 # Both methods integrate the charge of the same full transition (gate and Miller charge
 # do not depend on the edge rate once the output has switched): they differ by the
 # integration error of the simulator settings alone, at most the library settings'
-# worst energy (charge) error against the reference, 1.97 % (lib --accuracy,
-# reports/characterisation.md), in each of the two runs: 2 x 1.97 % -> 4 %.
-PINCAP_AGREE = 0.04
+# worst energy (charge) error against the reference, 0.92 % (lib --accuracy,
+# reports/characterisation.md), in each of the two runs: 2 x 0.92 % -> 2 %.
+PINCAP_AGREE = 0.02
 # leakage DC: tight tolerances; itl1 lets Newton converge from the nodesets, not via
 # gmin stepping, which forgets them (and then found the other state of C2_CVB_STD)
 DC_ABSTOL = 1e-15         # A: DC currents are resolved to this; a smaller supply current is written as 0
 DC_OPTIONS = f"reltol=1e-6 abstol={DC_ABSTOL:g} itl1=1000"
 LEAK_WALK = 10e-9         # s per state of the leakage bench's walk (its nodes seed the DC states)
+# The walk only seeds the DC solves; it keeps the settings they were validated from (the
+# timing settings until issue 17): seeded by a walk at SPICE_OPTIONS, C4_CMA_INV's
+# !A&B&!C&D&!Q at ff solved to Q = 1 from every start, seeded by this one to its state.
+LEAK_WALK_OPTIONS = "reltol=1e-3 trtol=1 chgtol=1e-16"
 SIGFIG = 5
 # A re-simulated point against the table: the table's bilinear interpolation error
-# (worst 5.65 % at the grid-cell centres) plus the library settings' error against
-# the reference (worst 7.46 %: a 38.5 ps delay of INV_1 off by 2.9 ps at a 2 ns slew;
-# the two benches' time grids need not share it), both measured by
-# `zicel lib --accuracy` (reports/characterisation.md): 13.11 % -> 13.5 %.
-RESIM_TOL = 0.135
+# (worst 6.69 % at the grid-cell centres of the accuracy cells) plus the library settings'
+# error against the reference (worst 2.01 %: the 1 fF transition of INV_1 Af_Yr at a 2 ns
+# slew; the two benches' time grids need not share it), both measured by
+# `zicel lib --accuracy` (reports/characterisation.md): 8.70 % -> 9 %.
+RESIM_TOL = 0.09
 RESIM_SEED = 5             # the off-grid points of resim_check (zicel lib and the tests draw the same)
 
 
