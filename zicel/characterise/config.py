@@ -11,7 +11,10 @@ from ..cells import Cell
 
 LIB_DIR = tools.ROOT / "lib"
 LIBRARY = "zicel_hv"
-SLEWS = (0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0)          # ns, 20-80 %, every cell
+# ns, 20-80 %, every cell. 1.4 ns between 1 and 2: at slow edges a cell's delay falls ever faster
+# as the slew grows (C2_CVB_INV at fs, 17.7 fF: 229, 151, 16 ps at 1, 1.4, 2 ns), and with only the
+# 1 and 2 ns points the tables' bilinear interpolation missed it by up to 11 % (tt_125, fs)
+SLEWS = (0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 1.4, 2.0)
 LOADS_X1 = (0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2)  # pF for drive 1; x drive for stronger cells
 X1_PMOS_W = 1.41          # um of output PMOS that counts as drive 1 (INV_1's full P row)
 MAX_TRANSITION = 2.0      # ns, every output: the largest slew of the table axis

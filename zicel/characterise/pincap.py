@@ -5,7 +5,10 @@ from ..cells import Cell
 from ..corners import Corner
 from ..logic import Arc, Logic
 from .bench import Job, deck_head, dut, node, ramp_of, register, schedule, settle, sources, uniform
-from .config import PINCAP_EDGE, PINCAP_LOAD, PINCAP_R, PINCAP_SLEW, SETTLED, TSTEP, drive
+from .config import PINCAP_AGREE, PINCAP_EDGE, PINCAP_LOAD, PINCAP_R, PINCAP_SLEW, SETTLED, TSTEP, drive
+
+TAIL_FROM = 0.75     # the window's last quarter ...
+TAIL = 0.1           # ... may add at most a tenth of PINCAP_AGREE to the charge (a complete transition)
 
 
 @register("pincap")
@@ -37,10 +40,11 @@ class PinCapBench:
 
     @staticmethod
     def job(cell: Cell, c: Corner, logic: Logic, steps, start, scale: float = 1.0) -> Job:
-        """The deck; each step lasts the slow edge + settle x SCALE, and every output of
-        both copies must be within SETTLED of its rail at the end of every step (else
-        the deck is rerun at 3x, 9x: DLY4's stages were still switching from the
-        previous edge: its A fall read 13.47 fF at ss, 15.50 fF once settled at 9x)."""
+        """The deck; each step lasts the slow edge + settle x SCALE, every output of both
+        copies must be within SETTLED of its rail at the end of every step, and each
+        measured charge complete (TAIL), else the deck is rerun at 3x, 9x: DLY4's stages
+        were still switching from the previous edge (its A fall read 13.47 fF at ss,
+        15.50 fF once settled at 9x)."""
         k = drive(cell)
         per = ramp_of(PINCAP_SLEW) + settle(PINCAP_LOAD, k) * scale
         t0 = 0.2e-9
@@ -69,11 +73,18 @@ class PinCapBench:
             e = "rise" if a.in_rise else "fall"
             n = f"{a.pin.lower()}_{e[0]}"
             names.append((a.pin, e, n))
-            lines += [f".meas tran q_{n} integ i(V{a.pin}) from={t:.6e} to={t + per:.6e}",
-                      f".meas tran r_{n} integ i(VF{a.pin}) from={t:.6e} to={t + per:.6e}"]
+            for q, src in (("q", f"V{a.pin}"), ("r", f"VF{a.pin}")):
+                lines += [f".meas tran {q}_{n} integ i({src}) from={t:.6e} to={t + per:.6e}",
+                          f".meas tran {q}3_{n} integ i({src}) from={t:.6e} to={t + per * TAIL_FROM:.6e}"]
 
         def parse(m: dict) -> list:
             if any(n in m and abs(m[n] - rail) > SETTLED * vdd for n, rail in ends):
+                return [{"error": "unsettled"}]
+            # the charge must be complete: what still flows in the window's last quarter is at most
+            # TAIL of the methods' allowed disagreement (an output at its rail is not enough: DLY2's
+            # stacked stage still pulled 2.6 % more charge through A after X had settled, ss)
+            if any(abs(m[f"{q}_{n}"] - m[f"{q}3_{n}"]) > TAIL * PINCAP_AGREE * abs(m[f"{q}_{n}"])
+                   for _, _, n in names for q in "qr" if f"{q}_{n}" in m and f"{q}3_{n}" in m):
                 return [{"error": "unsettled"}]
             out = {}
             for pin, e, n in names:

@@ -16,6 +16,9 @@ from .bench import characterise
 from .config import LIBRARY, LOADS_X1, MAX_TRANSITION, PINCAP_LOAD, PINCAP_SLEW, SIGFIG, SLEWS, drive, lib_cells, lib_path, loads
 
 
+TABLE = f"{len(SLEWS)}x{len(LOADS_X1)}"     # the templates' size in their names: delay_8x7_x1
+
+
 def num(x: float) -> str:
     """SIGFIG significant digits, fixed notation for 1e-4 <= |x| < 1e6."""
     if x == 0 or abs(x) < 1e-30:
@@ -53,7 +56,7 @@ def interp_max_cap(caps, slews, trans_tables) -> float:
 
 
 def tables(res: dict, cell: Cell) -> dict:
-    """arc key -> {delay, trans, energy: 7x7 list (slew rows, load columns)}."""
+    """arc key -> {delay, trans, energy: len(SLEWS) x len(loads) list (slew rows, load columns)}."""
     pts = {(r["slew"], r["load"]): r["arcs"] for r in res["timing"]}
     out = {}
     for a in Logic(cell).arcs():
@@ -103,8 +106,8 @@ def cell_text(cell: Cell, res: dict, corner: Corner) -> list[str]:
         L += [f"    statetable (\"{ins}\", \"I{out}\") {{",
               "      table : \"" + ", \\\n               ".join(rows) + "\";", "    }"]
     caps = loads(cell)
-    tmpl = f"delay_7x7_x{drive(cell)}"
-    etmpl = f"energy_7x7_x{drive(cell)}"
+    tmpl = f"delay_{TABLE}_x{drive(cell)}"
+    etmpl = f"energy_{TABLE}_x{drive(cell)}"
     pincap = res["pincap"][0]["pins"] if logic.inputs else {}
     for pin in cell.pins:
         L += [f"    pin ({pin}) {{", f"      direction : {cell.pins[pin]};"]
@@ -194,10 +197,10 @@ def lib_text(cell_list: list[Cell], res: dict, corner: str) -> str:
     ]
     for k in templates_for(cell_list):
         ld = [x * k for x in LOADS_X1]
-        head += [f"  lu_table_template (delay_7x7_x{k}) {{", "    variable_1 : input_net_transition;",
+        head += [f"  lu_table_template (delay_{TABLE}_x{k}) {{", "    variable_1 : input_net_transition;",
                  "    variable_2 : total_output_net_capacitance;", f"    index_1 ({nums(SLEWS)});",
                  f"    index_2 ({nums(ld)});", "  }",
-                 f"  power_lut_template (energy_7x7_x{k}) {{", "    variable_1 : input_transition_time;",
+                 f"  power_lut_template (energy_{TABLE}_x{k}) {{", "    variable_1 : input_transition_time;",
                  "    variable_2 : total_output_net_capacitance;", f"    index_1 ({nums(SLEWS)});",
                  f"    index_2 ({nums(ld)});", "  }"]
     body = []
