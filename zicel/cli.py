@@ -176,6 +176,17 @@ def _tau(a):
     return finish(tau_cmd(a.cell, a.corner.split(",")), "tau")
 
 
+@command("seu", "soft errors: Qcrit of every internal net and output of a state-holding cell in each memory state"
+         " (double-exponential strike, bisection to 1 % on the R+C netlist); 'all' writes reports/seu.md",
+         [(("cell",), {"help": "a state-holding cell, or 'all' (every one, at tt and ss -> reports/seu.md)"}),
+          (("--corner",), {"default": "tt", "help": " | ".join(CORNERS) + ", or a list tt,ss"}),
+          (("--taus",), {"default": "nominal", "help": "nominal | half | double, or a list half,double: the strike's"
+                                                       " time constants times 1, 0.5, 2 (the sensitivity run)"})])
+def _seu(a):
+    from .seu import seu_cmd
+    return finish(seu_cmd(a.cell, a.corner.split(","), a.taus.split(",")), "seu")
+
+
 @command("block", "place and route blocks/NAME with OpenROAD, kit DRC/LVS, pin deck, STA, simulations",
          [(("name",), {"help": "a folder of blocks/, e.g. muller8"})])
 def _block(a):
