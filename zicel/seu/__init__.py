@@ -16,46 +16,56 @@ held and has settled there (not returning). Results: build/seu/CELL_CORNER[_tauS
 from __future__ import annotations
 
 import json
+import statistics
 import time
 
 from .. import cells as cells_mod
 from .. import logic, tools
 from ..errors import ZicelError
 from . import nodes
-from .bench import bench, levels
+from .bench import levels, new_bench
 from .config import TAU_A, TAU_B, TAU_SCALES
-from .search import qcrit
+from .search import NO_FLIP, qcrit
 
 
 def result_path(cell: str, corner: str, tag: str = ""):
     return tools.build("seu", f"{cell}_{corner}{tag}.json")
 
 
-def measure(cell_name: str, corner: str, tau_scale: float = 1.0, say=print) -> dict:
+def measure(cell_name: str, corner: str, tau_scale: float = 1.0, prior: dict | None = None, say=print) -> dict:
     """Qcrit of every internal net and output of CELL_NAME in every memory state at
-    CORNER -> build/seu/CELL_CORNER[TAG].json."""
+    CORNER -> build/seu/CELL_CORNER[TAG].json. One job per net walks the states in
+    turn, each search guessing from the net's last one, or from PRIOR (a result of
+    the same cell at another corner)."""
     t0 = time.time()
-    b = bench(cell_name, corner, tau_scale, say)
+    b = new_bench(cell_name, corner, tau_scale, say)
     cell = b.cell
     lg = logic.Logic(cell)
     states = nodes.memory_states(cell)
     nets = nodes.internal_nets(cell) + cell.outputs
     lvs = tools.parallel(lambda s: levels(b, s), states)
-    jobs = [(k, n) for k in range(len(states)) for n in nets]
-    say(f"seu {cell.name} {corner}: {len(states)} memory states x {len(nets)} nets = {len(jobs)} searches")
-    done = []
+    before = {(r["state"], r["net"]): r["qcrit"] for r in (prior or {}).get("results", [])}
+    say(f"seu {cell.name} {corner}: {len(states)} memory states x {len(nets)} nets = {len(states) * len(nets)} searches")
 
-    def one(job):
-        k, n = job
-        return {"state": k, **qcrit(b, states[k], lvs[k], n)}
+    ratios: list[float] = []     # this corner's Qcrit over PRIOR's, for the searches done so far
 
-    def progress(job, r):
-        done.append(r)
-        q = "no flip <= 1 pC" if r["qcrit"] is None else f"{r['qcrit'] * 1e15:.2f} fC"
-        say(f"  {cell.name} {corner} {lg.when(states[r['state']]):22s} {r['net']:6s} "
-            f"{'high' if r['high'] else 'low ':4s} {q} ({r['probes']} probes)")
+    def one(net):
+        out, guess = [], None
+        for k in range(len(states)):
+            if (k, net) in before:
+                q0 = before[(k, net)]
+                guess = NO_FLIP if q0 is None else q0 * (statistics.median(ratios) if ratios else 1.0)
+            r = {"state": k, **qcrit(b, states[k], lvs[k], net, guess)}
+            if before.get((k, net)) and r["qcrit"]:
+                ratios.append(r["qcrit"] / before[(k, net)])
+            say(f"  {cell.name} {corner} {lg.when(states[k]):22s} {net:6s} {'high' if r['high'] else 'low ':4s} "
+                + ("no flip <= 1 pC" if r["qcrit"] is None else f"{r['qcrit'] * 1e15:.2f} fC") + f" ({r['probes']} probes)")
+            guess = NO_FLIP if r["qcrit"] is None else r["qcrit"]
+            out.append(r)
+        return out
 
-    res = tools.parallel(one, jobs, progress, label=f"seu {cell.name} {corner}", say=say)
+    res = sorted((r for rs in tools.parallel(one, nets, label=f"seu {cell.name} {corner}", say=say) for r in rs),
+                 key=lambda r: (r["state"], nets.index(r["net"])))
     tau_a, tau_b = b.taus
     out = {"cell": cell.name, "corner": corner, "vdd": b.corner.vdd, "temp": b.corner.temp,
            "tau_a": tau_a, "tau_b": tau_b, "tau_scale": tau_scale, "nets": nets,
@@ -77,7 +87,13 @@ def weakest(res: dict) -> dict | None:
 
 
 def state_holding() -> list[str]:
-    return [n for n in cells_mod.names() if logic.is_state_holding(cells_mod.get(n))]
+    """Every cell whose logic stores, fewest searches (memory states x nets) first."""
+    names = [n for n in cells_mod.names() if logic.is_state_holding(cells_mod.get(n))]
+
+    def searches(n):
+        c = cells_mod.get(n)
+        return len(nodes.memory_states(c)) * (len(nodes.internal_nets(c)) + len(c.outputs))
+    return sorted(names, key=lambda n: (searches(n), n))
 
 
 def seu_cmd(cell_arg: str, corner_list: list[str], taus: list[str], say=print) -> list[str]:
@@ -97,10 +113,11 @@ def seu_cmd(cell_arg: str, corner_list: list[str], taus: list[str], say=print) -
         f"tau_b {TAU_B * 1e12:g} ps (times {', '.join(f'{TAU_SCALES[t]:g}' for t in taus)})")
     errors = []
     for name in names:
-        for c in corner_list:
-            for t in taus:
+        for t in taus:
+            prior = None
+            for c in corner_list:
                 try:
-                    r = measure(name, c, TAU_SCALES[t], say)
+                    r = prior = measure(name, c, TAU_SCALES[t], prior, say)
                 except ZicelError as e:     # the other cells still run; the command fails at the end
                     errors.append(str(e))
                     say(f"seu {name} {c}: FAIL {e}")

@@ -15,7 +15,7 @@ from ..corners import Corner
 from ..errors import ZicelError
 from ..verify import extract
 from . import nodes
-from .config import EDGE, FANOUT, OPTIONS, RAIL_TOL, START_TOL, T_IC, T_SETTLE, T_STEP, TAU_A, TAU_B, TMAX, WINDOW, WINDOW_MAX
+from .config import EDGE, FANOUT, OPTIONS, RAIL_TOL, START_TOL, T_IC, T_PRE, T_SETTLE, T_STEP, TAU_A, TAU_B, TMAX, WINDOW, WINDOW_MAX
 
 LOAD = "INV_1"
 
@@ -38,7 +38,7 @@ class Bench:
         return "" if self.tau_scale == 1.0 else f"_tau{self.tau_scale:g}"
 
 
-def bench(cell_name: str, corner_name: str, tau_scale: float = 1.0, say=print) -> Bench:
+def new_bench(cell_name: str, corner_name: str, tau_scale: float = 1.0, say=print) -> Bench:
     cell = cells_mod.get(cell_name)
     nodes.memory_states(cell)           # a cell that stores nothing is an error here
     c = corners.corner(corner_name)
@@ -81,7 +81,9 @@ def _path(b: Bench, node: str) -> str:
 def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | None,
           t_strike: float, t_end: float, watch: list[str]) -> str:
     """Header, load and DUT (with the strike source inside it), SOURCES, .ic of IC
-    {R+C node: V}, the run to T_END; pre_/end_ of every output, nK_pre of WATCH."""
+    {R+C node: V}, the run to T_END; pre_/end_ of every output, nK_pre of WATCH (the
+    pre values T_PRE before the strike: the step that ends at the strike already
+    carries its current)."""
     cell, c = b.cell, b.corner
     dut = b.dut
     if strike:
@@ -96,9 +98,9 @@ def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | No
     lines.append(".save " + " ".join([f"v({o})" for o in cell.outputs] + [f"v({_path(b, n)})" for n in watch]))
     lines.append(f".tran 1p {_t(t_end)} 0 {TMAX:.3e}")
     for o in cell.outputs:
-        lines.append(f".meas tran pre_{o} find v({o}) at={_t(t_strike)}")
+        lines.append(f".meas tran pre_{o} find v({o}) at={_t(t_strike - T_PRE)}")
         lines.append(f".meas tran end_{o} find v({o}) at={_t(t_end - 1e-12)}")
-    lines += [f".meas tran n{k}_pre find v({_path(b, n)}) at={_t(t_strike)}" for k, n in enumerate(watch)]
+    lines += [f".meas tran n{k}_pre find v({_path(b, n)}) at={_t(t_strike - T_PRE)}" for k, n in enumerate(watch)]
     if strike:
         lines.append(f".meas tran nmin min v({_path(b, strike[0])}) from={_t(t_strike)} to={_t(t_end)}")
         lines.append(f".meas tran nmax max v({_path(b, strike[0])}) from={_t(t_strike)} to={_t(t_end)}")

@@ -19,6 +19,7 @@ T_STEP = 2e-9           # s each vector of the path into the memory state is hel
                         # slowest state-holding cell switches in 0.83 ns (LATCH, ss, R+C)
 T_SETTLE = 1e-9         # s after the last vector before the strike
 T_IC = 0.2e-9           # s from the start at the levels (.ic) to the strike
+T_PRE = 20e-12          # s before the strike: the levels checked (two maximum steps)
 WINDOW = 3e-9           # s watched after the strike (times the tau scale when > 1): the
                         # strike's current is spent (5 TAU_A = 1 ns) and the cell has had
                         # 2 ns (5 of its slowest delays) to restore or to flip; doubled (up
@@ -28,10 +29,11 @@ START_TOL = 0.01        # every net within 1 % of VDD of its walked-in level at 
 RAIL_TOL = 0.10         # an output within 10 % of VDD of a rail has settled there
 FANOUT = 4              # Q drives FO4 of INV_1 (every bench of the library)
 OPTIONS = "reltol=1e-4 method=gear"
-TMAX = 5e-12            # s, maximum step: a tenth of the fastest strike edge (TAU_B / 2)
+TMAX = 10e-12           # s, maximum step: TAU_B / 5 (measured on C2_CSU_INV tt, P in !A&B&Q:
+                        # Qcrit 86.5 fC at 5 ps, 87.0 fC at 20 ps)
 
 # --- the search ---------------------------------------------------------------------
-Q_START = 20e-15        # C, first probe (the few-fF nodes of these cells at 3.3 V)
+Q_START = 80e-15        # C, first probe without a guess (Qcrit of C2_CSU_INV tt: 65-215 fC)
 Q_FACTOR = 4.0          # bracket growth per probe until one keeps and one flips
 PREC = 0.01             # final bracket hi / lo - 1: Qcrit to 1 %
 # no flip up to Q_MAX: the node cannot upset the cell. 1 pC is what an ion of LET 100
