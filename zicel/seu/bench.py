@@ -15,7 +15,7 @@ from ..corners import Corner
 from ..errors import ZicelError
 from ..verify import extract
 from . import nodes
-from .config import EDGE, FANOUT, OPTIONS, RAIL_TOL, START_TOL, T_IC, T_PRE, T_SETTLE, T_STEP, TAU_A, TAU_B, TMAX, WINDOW, WINDOW_MAX
+from .config import EDGE, FANOUT, SETTINGS, RAIL_TOL, START_TOL, T_IC, T_PRE, T_SETTLE, T_STEP, TAU_A, TAU_B, TMAX, WINDOW, WINDOW_MAX
 
 LOAD = "INV_1"
 
@@ -79,7 +79,7 @@ def _path(b: Bench, node: str) -> str:
 
 
 def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | None,
-          t_strike: float, t_end: float, watch: list[str]) -> str:
+          t_strike: float, t_end: float, watch: list[str], options: str) -> str:
     """Header, load and DUT (with the strike source inside it), SOURCES, .ic of IC
     {R+C node: V}, the run to T_END; pre_/end_ of every output, nK_pre of WATCH (the
     pre values T_PRE before the strike: the step that ends at the strike already
@@ -90,7 +90,7 @@ def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | No
         line = _strike_line(*strike, t_strike, b.taus)
         dut = re.sub(r"(^\.ends\b)", line + r"\n\1", dut, count=1, flags=re.M | re.I)
     lines = [f"* seu {cell.name} corner {c.name}: {title}", f"* kit models {kit.models_key()[:16]}",
-             spice.header(c, OPTIONS), b.load.rstrip(), dut.rstrip(), *sources,
+             spice.header(c, options), b.load.rstrip(), dut.rstrip(), *sources,
              f"XDUT {' '.join(netlist.ports(cell))} {cell.name}"]
     lines += [f"XL_{o} {o} load_{o} VDD VSS {LOAD} m={FANOUT}" for o in cell.outputs]
     if ic:
@@ -107,14 +107,22 @@ def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | No
     return "\n".join(lines) + "\n"
 
 
-def _simulate(b: Bench, text: str, watch: list[str]) -> dict:
-    """Run TEXT (cached by its content) -> {pre, end: {output: V}, watch: [V], nmin, nmax}."""
-    key = hashlib.sha256(text.encode()).hexdigest()[:24]
-    cache = tools.build("seu", "points", f"{b.cell.name}_{b.corner.name}", f"{key}.json")
-    if cache.exists():
-        return json.loads(cache.read_text())
-    folder = spice.workdir("seu", f"{b.cell.name}_{b.corner.name}")
-    meas = spice.run(text, f"p_{key}", folder, timeout=1800)
+def _simulate(b: Bench, deck_of, watch: list[str]) -> dict:
+    """Run the deck DECK_OF(options) (cached by its text) with the first of SETTINGS
+    that ngspice finishes -> {pre, end: {output: V}, watch: [V], nmin, nmax, settings}."""
+    for options in SETTINGS:
+        text = deck_of(options)
+        key = hashlib.sha256(text.encode()).hexdigest()[:24]
+        cache = tools.build("seu", "points", f"{b.cell.name}_{b.corner.name}", f"{key}.json")
+        if cache.exists():
+            return json.loads(cache.read_text())
+        folder = spice.workdir("seu", f"{b.cell.name}_{b.corner.name}")
+        try:
+            meas = spice.run(text, f"p_{key}", folder, timeout=1800)
+            break
+        except spice.Aborted:
+            if options == SETTINGS[-1]:
+                raise
     want = [f"{x}_{o}".lower() for x in ("pre", "end") for o in b.cell.outputs] + [f"n{k}_pre" for k in range(len(watch))]
     missing = [m for m in want if m not in meas]
     if missing:
@@ -122,7 +130,7 @@ def _simulate(b: Bench, text: str, watch: list[str]) -> dict:
     res = {"pre": {o: meas[f"pre_{o}".lower()] for o in b.cell.outputs},
            "end": {o: meas[f"end_{o}".lower()] for o in b.cell.outputs},
            "watch": [meas[f"n{k}_pre"] for k in range(len(watch))],
-           "nmin": meas.get("nmin"), "nmax": meas.get("nmax")}
+           "nmin": meas.get("nmin"), "nmax": meas.get("nmax"), "settings": options}
     tools.write_atomic(cache, json.dumps(res))
     for ext in (".sp", ".log"):
         (folder / f"p_{key}{ext}").unlink(missing_ok=True)
@@ -153,8 +161,8 @@ def levels(b: Bench, state: logic.State) -> dict:
         srcs.append(f"V_{pin} {pin} 0 PWL({' '.join(f'{_t(t)} {v * b.corner.vdd:g}' for t, v in pts)})")
     nets = [n for n in b.cell.nets if n not in b.cell.inputs and n not in ("VDD", "VSS")]
     watch = [nodes.terminals(b.dut, b.cell.name, b.nmap[n])[0] for n in nets]
-    res = _simulate(b, _deck(b, f"level run, state {logic.Logic(b.cell).when(state)}", srcs, {}, None,
-                             t_strike, t_strike + 1e-12 + 1e-12, watch), watch)
+    title = f"level run, state {logic.Logic(b.cell).when(state)}"
+    res = _simulate(b, lambda o: _deck(b, title, srcs, {}, None, t_strike, t_strike + 2e-12, watch, o), watch)
     _check_pre(b, state, res, "walked in")
     return {n: (node, v) for n, node, v in zip(nets, watch, res["watch"])}
 
@@ -175,7 +183,7 @@ def probe(b: Bench, state: logic.State, lv: dict, net: str, high: bool, q: float
     while True:
         title = f"state {logic.Logic(b.cell).when(state)}, {q:.6e} C on {net} ({node}, held {'high' if high else 'low'})"
         watch = sorted(ic)
-        res = _simulate(b, _deck(b, title, srcs, ic, (node, high, q), T_IC, T_IC + window, watch), watch)
+        res = _simulate(b, lambda o: _deck(b, title, srcs, ic, (node, high, q), T_IC, T_IC + window, watch, o), watch)
         _check_pre(b, state, res, "started from the levels")
         off = max(abs(v - ic[n]) for n, v in zip(watch, res["watch"]))
         if off > START_TOL * vdd:   # the .ic start is not the state the walk left

@@ -28,7 +28,9 @@ START_TOL = 0.01        # every net within 1 % of VDD of its walked-in level at 
                         # the .ic start is the state (measured: < 0.1 mV on C2_CSU_INV tt)
 RAIL_TOL = 0.10         # an output within 10 % of VDD of a rail has settled there
 FANOUT = 4              # Q drives FO4 of INV_1 (every bench of the library)
-OPTIONS = "reltol=1e-4 method=gear"
+# simulator settings, tried in turn where ngspice aborts ("Timestep too small": a 1 pC
+# strike on a stack node of C2_CMA_STD tt at reltol 1e-4 gear); the verdict is the flip
+SETTINGS = ("reltol=1e-4 method=gear", "reltol=1e-4 method=trap", "reltol=1e-3 method=gear")
 TMAX = 10e-12           # s, maximum step: TAU_B / 5 (measured on C2_CSU_INV tt, P in !A&B&Q:
                         # Qcrit 86.5 fC at 5 ps, 87.0 fC at 20 ps)
 
