@@ -6,7 +6,7 @@ import statistics
 from pathlib import Path
 
 from .. import corners, tools
-from .config import PREC, Q_MAX, TAU_A, TAU_B, TAU_SCALES
+from .config import PREC, Q_FACTOR, Q_MAX, Q_START, TAU_A, TAU_B, TAU_SCALES
 
 REPORT = tools.REPORTS / "seu.md"
 CORNERS = ("tt", "ss")
@@ -118,10 +118,12 @@ def write_report(path: Path = REPORT, say=print) -> Path:
          "the memory state once (level run), each strike starts from those levels (.ic; every net within 1 % of "
          "VDD of them is checked) and is watched 3 ns (longer while an output has not settled).",
          "- Flip: an output ends more than VDD/2 from the rail it held, settled within 10 % of a rail.",
-         f"- Qcrit: the charge bracketed (x4 steps from 20 fC), then bisected in log until the largest charge that "
-         f"kept the state and the smallest that flipped it are within {PREC:.0%}; the table gives their geometric "
-         f"mean in fC. 'no flip': nothing up to {Q_MAX * 1e15:g} fC flips (an ion of LET 100 MeV cm2/mg frees about "
-         "1 pC per um of silicon). H / L: the net's level in the state.",
+         f"- Qcrit: without a related result a strike of {Q_MAX * 1e15:g} fC first ('no flip': nothing up to it flips; an "
+         "ion of LET 100 MeV cm2/mg frees about 1 pC per um of silicon), then the charge bracketed from "
+         f"{Q_START * 1e15:g} fC in x{Q_FACTOR:g} steps, or from the net's Qcrit in the state before or at the corner "
+         f"before (steps from {1 + 4 * PREC:g}x, squared each time), and bisected in log until the largest charge that "
+         f"kept the state and the smallest that flipped it are within {PREC:.0%}: the tables give their geometric mean in "
+         "fC, every probe on its side of the bracket (checked). H / L: the net's level in the state.",
          "- Memory states: every reachable state of the table's logic whose input vector holds the output "
          "(zicel.logic), with each value the output can hold there.", ""]
     if missing:

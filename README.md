@@ -42,6 +42,7 @@ C-element (about 15 min on 6 cores).
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md` |
+| `zicel seu CELL\|all [--corner tt,ss] [--taus nominal,half,double]` | soft errors: the critical charge Qcrit of every internal net and output of a state-holding cell in each memory state, by bisection to 1 % on the R+C netlist (the paper's double-exponential strike, tau_a 200 ps / tau_b 50 ps, times 0.5 / 2 with `--taus`); `all` measures every state-holding cell at tt and ss and writes `reports/seu.md` |
 | `zicel block muller8` | OpenROAD place and route of `blocks/muller8`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss, iverilog and ngspice runs -> `reports/block.md`, `reports/block.png` |
 | `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
 | `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
@@ -128,6 +129,7 @@ therefore exits 2 after writing every final view.
 | `AND2`, `OR2` | A B -> X | gates, drive 1 |
 | `DLY2`, `DLY4` | A -> X | delay elements of 2 and 4 inverting stages (`reports/datapath.md`: delay at tt / ss / ff, area per ns) |
 | `LATCH` | D EN -> Q | transparent-high D latch, static keeper isolated from Q |
+| `C2_DICE_INV` | A B -> Q | soft-error hardened C-element: CMA's input stacks (doubled) write two nodes of a DICE keeper (the soft-error paper's Fig. 5a); `reports/seu.md` |
 
 Not built: the paper's LVt and ALL variants (not portable: SG13G2 has no
 low-Vt thick-oxide device). Inverters are sized at a stated ratio, not for a
@@ -160,6 +162,9 @@ a stage uses earlier stages only; no module imports a later one.
    sta, accuracy,                      flow; userflow,
                                        orfs, librelane
    report, compare ─► lib/*.lib
+          │
+          ▼
+   seu/  nodes, bench, search, report, cost ─► reports/seu.md (soft errors; cost uses compare's FO4 bench)
                         │
                         ▼
                      docs/  datasheet ─► docs/cells/ (a page per cell)
@@ -178,7 +183,7 @@ Each report is written by one function: `verify.report.write_signoff` (signoff.m
 `verify.report.write_postlayout` (pex.md), `verify.faults.write_report` (faults.md),
 `verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
 (characterisation.md), `characterise.compare.write_report` (compare.md),
-`metastability.report.write_report` (tau.md), `blocks.report` (block.md, block.png),
+`metastability.report.write_report` (tau.md), `seu.report.write_report` (seu.md), `blocks.report` (block.md, block.png),
 `docs.datasheet` (docs/cells/: the last stage, it reads the committed Liberty and the tau results
 through their stages' readers),
 the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (ci.md).
@@ -224,6 +229,6 @@ helpers the planted-fault tests share.
 
 `signoff.md` (DRC / LVS / pins per cell), `pex.md` (extraction, logic proof
 at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
-`compare.md` (beside the kit cells), `tau.md` (metastability), `block.md`
+`compare.md` (beside the kit cells), `tau.md` (metastability), `seu.md` (critical charge per node), `block.md`
 (muller8), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
 `cma_2xw.md`, `ci.md` (stage times of the last full test run).

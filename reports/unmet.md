@@ -10,7 +10,7 @@ version without `.dev`, a tag) while a row stands.
 | Liberty corners | 7 (tt 3.3 V 25 C, ss, ff, tt -40 C, tt 125 C, fs, sf) | 3 (tt, ss, ff) | `ls lib/` | #17 |
 | characterisation of the whole library at every corner, 2 cores | <= 12 min | 3 corners of 24 cells: 130-170 s each on 2 threads (reports/characterisation.md) | `zicel lib --corner C` (Run time section) | #17 |
 | logic proof and tau at ff | tt, ss, ff | tt, ss | `zicel hold all --corner ff --extracted`, `zicel tau all --corner ff` | #17 |
-| cells used in a routed block | every cell | missing: AND2 C2_ASYMR_INV C2_BN_INV C2_CMA_INV_2 C2_CMA_INV_4 C2_CMO_INV_2 C2_CMO_INV_4 C2_CSU_INV_2 C2_CSU_INV_4 C2_CVB_INV_2 C2_CVB_INV_4 C2_SETN_INV C4_CMA_INV C4_CMO_INV C4_CSU_INV DLY2 DLY4 LATCH NAND2 NOR2 OR2 | `python3 -c "from zicel.blocks.config import coverage; print(coverage())"` | #14 #15 #16 |
+| cells used in a routed block | every cell | missing: AND2 C2_ASYMR_INV C2_BN_INV C2_CMA_INV_2 C2_CMA_INV_4 C2_CMO_INV_2 C2_CMO_INV_4 C2_CSU_INV_2 C2_CSU_INV_4 C2_CVB_INV_2 C2_CVB_INV_4 C2_DICE_INV C2_SETN_INV C4_CMA_INV C4_CMO_INV C4_CSU_INV DLY2 DLY4 LATCH NAND2 NOR2 OR2 | `python3 -c "from zicel.blocks.config import coverage; print(coverage())"` | #14 #15 #16 |
 | tau of the four-input C-elements | C4_CSU_INV, C4_CMA_INV, C4_CMO_INV at tt and ss | not measured | `zicel tau C4_CSU_INV --corner tt,ss` | #14 |
 | Muller ring per topology read through a divider chain | 4 rings, per-stage delay from the divided pulse widths | none | - (not built) | #14 |
 | C-element delay at 80 fF, drive 2 / 4 against drive 1 at 20 fF | within 1.0x | drive 4 at 16 INV_1 (~95 fF) against drive 1 at 4 INV_1 (~24 fF), schematic, tt: CMA 1.49x, CSU 1.52x, CVB 1.76x, CMO 1.50x (the two stages that keep the storage node unloaded cost 80-130 ps; tau is better than drive 1) | `zicel study drives` (reports/drives.md) | #15 |
