@@ -16,7 +16,6 @@ held and has settled there (not returning). Results: build/seu/CELL_CORNER[_tauS
 from __future__ import annotations
 
 import json
-import statistics
 import time
 
 from .. import cells as cells_mod
@@ -47,17 +46,15 @@ def measure(cell_name: str, corner: str, tau_scale: float = 1.0, prior: dict | N
     before = {(r["state"], r["net"]): r["qcrit"] for r in (prior or {}).get("results", [])}
     say(f"seu {cell.name} {corner}: {len(states)} memory states x {len(nets)} nets = {len(states) * len(nets)} searches")
 
-    ratios: list[float] = []     # this corner's Qcrit over PRIOR's, for the searches done so far
-
     def one(net):
-        out, guess = [], None
+        out, guess, ratio = [], None, 1.0     # ratio: this corner's Qcrit of NET over PRIOR's, last seen
         for k in range(len(states)):
             if (k, net) in before:
                 q0 = before[(k, net)]
-                guess = NO_FLIP if q0 is None else q0 * (statistics.median(ratios) if ratios else 1.0)
+                guess = NO_FLIP if q0 is None else q0 * ratio
             r = {"state": k, **qcrit(b, states[k], lvs[k], net, guess)}
             if before.get((k, net)) and r["qcrit"]:
-                ratios.append(r["qcrit"] / before[(k, net)])
+                ratio = r["qcrit"] / before[(k, net)]
             say(f"  {cell.name} {corner} {lg.when(states[k]):22s} {net:6s} {'high' if r['high'] else 'low ':4s} "
                 + ("no flip <= 1 pC" if r["qcrit"] is None else f"{r['qcrit'] * 1e15:.2f} fC") + f" ({r['probes']} probes)")
             guess = NO_FLIP if r["qcrit"] is None else r["qcrit"]
