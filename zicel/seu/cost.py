@@ -10,6 +10,7 @@ from .. import corners, tools
 from ..characterise import compare
 from ..characterise.writer import area
 from ..verify import extract
+from . import weakest
 
 DICE, BASE = "C2_DICE_INV", "C2_CMA_INV"
 PAPER = {"qcrit": 2.0, "area": 2.15, "power": 1.5}
@@ -41,7 +42,6 @@ def _ratio(a, b) -> str:
 
 
 def lines(got: dict) -> list[str]:
-    from .report import _weak
     L = [f"## {DICE} against {BASE}", "",
          f"{DICE}: {BASE}'s input stacks (doubled, two copies) writing a DICE keeper (the paper's Fig. 5a, "
          "cells/C2_DICE_INV.yaml). Delay and energy: mean over the A/B -> Q arcs at the FO4 point of "
@@ -54,7 +54,7 @@ def lines(got: dict) -> list[str]:
     f = figures()
     L += [f"| figure | {BASE} | {DICE} | ratio | paper SIL-1 / SIL |", "|---|---|---|---|---|"]
     for c in ("tt", "ss"):
-        wb, wd = _weak(got[(BASE, c)]), _weak(got[(DICE, c)])
+        wb, wd = weakest(got[(BASE, c)]), weakest(got[(DICE, c)])
         qb, qd = (w["qcrit"] if w else None for w in (wb, wd))
         L.append(f"| weakest-node Qcrit {c}, fC | {'-' if qb is None else f'{qb * 1e15:.1f}'} | "
                  f"{'no flip' if qd is None else f'{qd * 1e15:.1f}'} | {_ratio(qd, qb)} | {PAPER['qcrit']:g}x |")

@@ -6,12 +6,12 @@ import statistics
 from pathlib import Path
 
 from .. import corners, tools
+from . import result_path, weakest
 from .config import PREC, Q_FACTOR, Q_MAX, Q_START, TAU_A, TAU_B, TAU_SCALES
 
 REPORT = tools.REPORTS / "seu.md"
 CORNERS = ("tt", "ss")
 SENSITIVITY_CELL = "C2_CMA_INV"       # the sensitivity run: the DICE cell's base topology
-DICE, DICE_BASE = "C2_DICE_INV", "C2_CMA_INV"
 # the reference paper's topologies beside ours (read from the schematics: see paper_lines)
 PAPER = (("SIL", "C2_CMA", "inverter latch: the input stacks write a node held by a weak feedback inverter"),
          ("SC", "C2_CSU", "conventional: pull-up / pull-down stacks with a feedback switched off by the inputs"),
@@ -21,7 +21,7 @@ PAPER = (("SIL", "C2_CMA", "inverter latch: the input stacks write a node held b
 
 
 def load(cell: str, corner: str, tag: str = "") -> dict | None:
-    p = tools.BUILD / "seu" / f"{cell}_{corner}{tag}.json"
+    p = result_path(cell, corner, tag)
     return json.loads(p.read_text()) if p.exists() else None
 
 
@@ -29,15 +29,10 @@ def fc(q) -> str:
     return "no flip" if q is None else f"{q * 1e15:.1f}"
 
 
-def _weak(res: dict) -> dict | None:
-    got = [r for r in res["results"] if r["qcrit"] is not None]
-    return min(got, key=lambda r: r["qcrit"]) if got else None
-
-
 def _weak_text(res: dict | None) -> str:
     if res is None:
         return "not measured"
-    w = _weak(res)
+    w = weakest(res)
     return "no flip" if w is None else f"{fc(w['qcrit'])} ({w['net']}, {res['states'][w['state']]['when']})"
 
 
@@ -63,7 +58,7 @@ def paper_lines(got: dict) -> list[str]:
          "|---|---|---|---|---|"]
     for p, ours, why in PAPER:
         figs = []
-        for f in (lambda r: _weak(r)["qcrit"] if _weak(r) else None,
+        for f in (lambda r: weakest(r)["qcrit"] if weakest(r) else None,
                   lambda r: statistics.median(x["qcrit"] for x in r["results"] if x["qcrit"] is not None)):
             figs.append(" / ".join(fc(f(got[(f"{ours}_{v}", "tt")])) if got.get((f"{ours}_{v}", "tt")) else "-"
                                    for v in ("STD", "INV")))
@@ -71,14 +66,22 @@ def paper_lines(got: dict) -> list[str]:
     rank = []
     for p, ours, _ in PAPER:
         r = got.get((f"{ours}_INV", "tt"))
-        w = _weak(r) if r else None
+        w = weakest(r) if r else None
         if w:
             rank.append((w["qcrit"], p, ours))
     rank.sort(reverse=True)
     L += ["", "The paper (45-180 nm predictive models, nodes 1, 2, 3 and the output c, output flip with one input "
           "high) ranks SIL first: above 1.5x the Qcrit of the others at every node but c. Ours, INV versions at tt "
           "by their weakest node, strongest first: "
-          + (", ".join(f"{o} ({p}) {fc(q)} fC" for q, p, o in rank) or "not measured") + "."]
+          + (", ".join(f"{o} ({p}) {fc(q)} fC" for q, p, o in rank) or "not measured") + ".",
+          "",
+          "Why ours need not rank as the paper's: a strike is undone by the device that holds the struck node, "
+          "and our sizings differ in that device. Our CMA holds P with a keeper of two series 0.30 um devices, "
+          "weak on purpose (the input stacks must overpower it; cells/C2_CMA_INV.yaml), and its weakest nets are P "
+          "and the stack node joined to it; CSU's feedback is switched off while the inputs write, so it is as wide "
+          "as the stacks (0.99 / 0.575 um); CVB's keeper is the bridge pair inside the split stacks; CMO's latch "
+          "node is held by 0.30 um devices. The paper's inverter latch (SIL) was sized for its 45-180 nm "
+          "predictive models, which the text does not give."]
     return L
 
 
