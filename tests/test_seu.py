@@ -28,7 +28,7 @@ def test_strike_delivers_its_charge():
     """The deck's EXP source into 1 pF: the voltage step is Q / C (the double
     exponential integrates to Ipeak (tau_a - tau_b) = Q)."""
     q, c = 50e-15, 1e-12
-    line = bench._strike_line("n1", False, q, 1e-9, (TAU_A, TAU_B))
+    line = bench.strike_line("n1", False, q, 1e-9, (TAU_A, TAU_B))
     folder = spice.workdir("seu", "charge")
     deck = "\n".join(["* strike charge", spice.header(corner("tt")), line, f"C1 n1 0 {c}", "R1 n1 0 1e15",
                       ".tran 1p 5e-9", ".meas tran v_end find v(n1) at=4.9e-9"])

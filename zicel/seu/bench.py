@@ -1,5 +1,5 @@
 """The strike bench: the cell's Magic R+C netlist walked into a memory state by
-ideal input sources, Q loaded by FO4 of INV_1, a double-exponential current
+ideal input sources, every output into FO4 of INV_1, a double-exponential current
 source on one node; one deck per (state, node, charge), cached by its text."""
 from __future__ import annotations
 
@@ -61,7 +61,7 @@ def _t(x: float) -> str:
     return f"{x:.6e}"
 
 
-def _strike_line(node: str, high: bool, q: float, t0: float, taus: tuple[float, float]) -> str:
+def strike_line(node: str, high: bool, q: float, t0: float, taus: tuple[float, float]) -> str:
     """I(t) = Ipeak (exp(-t/tau_a) - exp(-t/tau_b)) from T0, Ipeak = Q / (tau_a - tau_b):
     ngspice's EXP(i1 i2 td1 tau1 td2 tau2) with td1 = td2 = T0 is exactly that with
     i2 = Ipeak, tau1 = tau_b (rise), tau2 = tau_a (decay). SPICE's I n+ n- drives its
@@ -87,7 +87,7 @@ def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | No
     cell, c = b.cell, b.corner
     dut = b.dut
     if strike:
-        line = _strike_line(*strike, t_strike, b.taus)
+        line = strike_line(*strike, t_strike, b.taus)
         dut = re.sub(r"(^\.ends\b)", line + r"\n\1", dut, count=1, flags=re.M | re.I)
     lines = [f"* seu {cell.name} corner {c.name}: {title}", f"* kit models {kit.models_key()[:16]}",
              spice.header(c, options), b.load.rstrip(), dut.rstrip(), *sources,
