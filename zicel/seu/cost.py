@@ -43,14 +43,18 @@ def _ratio(a, b) -> str:
 
 def lines(got: dict) -> list[str]:
     L = [f"## {DICE} against {BASE}", "",
-         f"{DICE}: {BASE}'s input stacks (doubled, two copies) writing a DICE keeper (the paper's Fig. 5a, "
-         "cells/C2_DICE_INV.yaml). Delay and energy: mean over the A/B -> Q arcs at the FO4 point of "
+         f"{DICE}: {BASE}'s input stacks, doubled (two in parallel per node and direction), writing two nodes of a "
+         "DICE keeper (the paper's Fig. 5a, cells/C2_DICE_INV.yaml). Delay and energy: mean over the A/B -> Q arcs at the FO4 point of "
          "reports/compare.md's bench (tt, R+C); energy is the internal energy per output transition. The paper's "
          f"{PAPER['qcrit']:g}x Qcrit, {PAPER['area']:g}x area, {PAPER['power']:g}x power (70 nm) are context, "
          "not a pass mark.", ""]
     have = all(got.get((n, c)) for n in (DICE, BASE) for c in ("tt", "ss"))
     if not have:
         return L + ["Not measured yet (`zicel seu all`)."]
+    never = [n for n in got[(DICE, "tt")]["nets"]
+             if all(r["qcrit"] is None for c in ("tt", "ss") for r in got[(DICE, c)]["results"] if r["net"] == n)]
+    L += [f"Nets of {DICE} that no strike up to 1 pC flips, in any memory state at tt or ss: "
+          f"{', '.join(never) or 'none'}.", ""]
     f = figures()
     L += [f"| figure | {BASE} | {DICE} | ratio | paper SIL-1 / SIL |", "|---|---|---|---|---|"]
     for c in ("tt", "ss"):
