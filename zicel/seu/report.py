@@ -114,9 +114,11 @@ def write_report(path: Path = REPORT, say=print) -> Path:
          "data exist for these thick-oxide devices; these are the values commonly taken for bulk junctions of the "
          "0.25-0.35 um generations this 3.3 V device resembles (zicel/seu/config.py); the sensitivity run below "
          "halves and doubles both.",
-         "- Where: one node of the net's Magic R+C netlist: a diffusion of an NMOS for a net held high (the "
-         "reverse-biased n+ junction that collects electrons: the current leaves the node), of a PMOS for a net "
-         "held low (the current enters it); the net's level is measured in the state.",
+         "- Where and which way: one node of the net's Magic R+C netlist, with the polarity that can flip it. A net "
+         "held high is struck at an NMOS diffusion: the reverse-biased n+ junction collects electrons, which flow "
+         "into the net (conventional current out of it, to VSS); a net held low at a PMOS diffusion, whose p+ "
+         "junction collects holes (current into the net). The net's level is measured in the state; a net with no "
+         "diffusion of that kind is struck at one of the other (column 'site' of build/seu/CELL_CORNER.json).",
          "- Bench: the R+C netlist, inputs on ideal sources, every output into FO4 of INV_1; the inputs walk into "
          "the memory state once (level run), each strike starts from those levels (.ic; every net within 1 % of "
          "VDD of them is checked) and is watched 3 ns (longer while an output has not settled).",
