@@ -83,7 +83,10 @@ def test_qcrit_bisection_and_planted_fault(csu):
     assert below["nmax"] > 0.3 * vdd          # the strike did move P: a near miss, not a no-op
 
 
-def test_seu_refuses_a_cell_that_stores_nothing(capsys):
-    assert main(["seu", "INV_1"]) == 1
+@pytest.mark.parametrize("argv,needle", [(["seu", "INV_1"], "no state-holding output"),
+                                          (["seu", CELL, "--corner", "typ"], "unknown corner"),
+                                          (["seu", CELL, "--taus", "triple"], "unknown --taus")])
+def test_seu_bad_input_is_one_line(capsys, argv, needle):
+    assert main(argv) == 1
     err = capsys.readouterr().err.strip().splitlines()
-    assert len(err) == 1 and "no state-holding output" in err[0]
+    assert len(err) == 1 and needle in err[0], err

@@ -19,7 +19,7 @@ import json
 import time
 
 from .. import cells as cells_mod
-from .. import logic, tools
+from .. import corners, logic, tools
 from ..errors import ZicelError
 from . import nodes
 from .bench import levels, new_bench
@@ -106,6 +106,8 @@ def seu_cmd(cell_arg: str, corner_list: list[str], taus: list[str], say=print) -
         raise ZicelError(f"{cell_arg}: no state-holding output in cells/{cell_arg}.yaml's logic; "
                          f"zicel seu takes one of {', '.join(state_holding())} or all")
     corner_list = list(dict.fromkeys((["tt", "ss"] if cell_arg == "all" else []) + corner_list))
+    for c in corner_list:      # bad input: one line before anything runs
+        corners.corner(c)
     say(f"seu: strike I(t) = Ipeak (exp(-t/tau_a) - exp(-t/tau_b)), tau_a {TAU_A * 1e12:g} ps, "
         f"tau_b {TAU_B * 1e12:g} ps (times {', '.join(f'{TAU_SCALES[t]:g}' for t in taus)})")
     errors = []
