@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from zicel import spice
+from zicel import cells, spice
 from zicel.cli import main
 from zicel.corners import corner
 from zicel.errors import ZicelError
@@ -90,3 +90,16 @@ def test_seu_bad_input_is_one_line(capsys, argv, needle):
     assert main(argv) == 1
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and needle in err[0], err
+
+
+@pytest.mark.parametrize("name,count,holds", [
+    ("C2_CSU_INV", 4, lambda vec, qs: vec[0] != vec[1]),                        # A != B, Q either
+    ("LATCH", 4, lambda vec, qs: vec[1] == 0),                                  # EN = 0, D and Q either
+    ("MUTEX", 2, lambda vec, qs: vec == (1, 1) and sorted(qs) == [0, 1]),      # both requests, one grant
+])
+def test_memory_states_come_from_the_logic(name, count, holds):
+    """The states a strike is tried in: every reachable hold vector with each value
+    it can store, for any state-holding cell (one or two outputs)."""
+    got = nodes.memory_states(cells.get(name))
+    assert len(got) == count and len(set(got)) == count
+    assert all(holds(s.vec, s.qs) for s in got), got

@@ -17,8 +17,10 @@ magic, netgen, ngspice, openroad, sta, iverilog on PATH. `PYTHON_EXE` names the
 Python with `klayout.db` that runs the kit's `run_drc.py` / `run_lvs.py`
 (default: `python3`). `make JOBS=2 ...` bounds the parallel runs (default: the
 cores this process may use). `zicel --help` lists every command and variable.
-`make block` routes the muller8 block, `make tau` measures tau of every
-C-element (about 15 min on 6 cores).
+`make block` routes the blocks (muller8, fifo8, arb2), `make ring` runs the four Muller rings at three
+corners (`reports/ring.md`), `make large` the generated blocks of a user's scale (`blocks/hs1k`,
+1,200 instances, and `blocks/hs3k`), `make density` routes hs1k at rising utilisation
+(`reports/density.md`), `make tau` measures tau of every C-element (about 15 min on 6 cores).
 
 ## Command line
 
@@ -41,9 +43,12 @@ C-element (about 15 min on 6 cores).
 | `zicel lib --corner tt\|ss\|ff` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
-| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md` |
+| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
 | `zicel seu CELL\|all [--corner tt,ss] [--taus nominal,half,double]` | soft errors: the critical charge Qcrit of every internal net and output of a state-holding cell in each memory state, by bisection to 1 % on the R+C netlist (the paper's double-exponential strike, tau_a 200 ps / tau_b 50 ps, times 0.5 / 2 with `--taus`); `all` measures every state-holding cell at tt and ss and writes `reports/seu.md` |
-| `zicel block muller8` | OpenROAD place and route of `blocks/muller8`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss, iverilog and ngspice runs -> `reports/block.md`, `reports/block.png` |
+| `zicel block NAME` | OpenROAD place and route of `blocks/NAME` (muller8, fifo8, arb2, ring_<t>, hs1k ...), kit DRC of the merged GDS, kit LVS of it kept hierarchical (each cell a subcircuit; the cells' bulks as pins VNW / VPW, tied to VDD / VSS in the top as the TAPs tie the wells), netgen on Magic's extraction of it as the second opinion, pin deck, the block's bench (`zicel/blocks/benches/`: OpenSTA at tt / ss, fifo8 also ff and the matched delay of every stage; ngspice runs), iverilog -> `reports/blocks/NAME.md`, `.json`, `.png` and the index of every block `reports/block.md` |
+| `zicel ring cma\|csu\|cvb\|cmo [--corner tt\|ss\|ff]`, `zicel ring all`, `zicel ring blocks` | a Muller ring of the topology's C2_<T>_INV (four stages, two tokens) read through a four-stage LATCH toggle divider, as the block `blocks/ring_<t>` (routed, kit DRC / LVS, pin deck, iverilog as `zicel block`); OpenSTA's ring period at tt / ss / ff; the routed GDS extracted with Magic (R+C) and run in ngspice: ring period on the ring node, divided period, per-stage delay by the paper's eq. 4 / 5, divided / 2^4 against the ring period (1 %), the first toggle's edge count; the routed netlist without wires; each figure printed with its meaning; `all` -> `reports/ring.md`, `reports/ring.svg` (`make ring`); `blocks` rewrites `blocks/ring_<t>/` from `zicel/ring/design.py` |
+| `zicel generate NAME` | a block of a user's scale from `blocks/NAME/block.yaml` (`generate:` control pipelines with forks and joins, bundled-data pipelines with latches, rings, fan-out trees; every cell; `flow:` its utilisation and placement density) -> `blocks/NAME/NAME.v`, `NAME.sdc`, `NAME_tb.v` (iverilog liveness of every stage), `roles.yaml`; `zicel block NAME` routes it (STA, iverilog, one ring in ngspice) |
+| `zicel sweep NAME U1,U2,...` | OpenROAD alone on `blocks/NAME` at each target utilisation: placement, pin access, routing violations and times -> `reports/density.md` |
 | `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
 | `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
 | `zicel report` | `reports/signoff.md` and `reports/pex.md` from the per-cell results in `build/signoff/` |
@@ -86,7 +91,12 @@ make -C $FLOW_HOME DESIGN_CONFIG=$PWD/blocks/muller8/config.mk WORK_HOME=$PWD/bu
 The platform keeps a self-timed netlist as drawn (no buffer removal, no port buffers, no
 timing-driven placement). ORFS's own `make drc` / `make lvs` are not set up: sign off with
 the kit's `run_drc.py` / `run_lvs.py`, as `zicel orfs BLOCK` does (about 95 s for muller8 on
-2 cores: 57 s flow, 25 s DRC, 9 s LVS).
+2 cores: 57 s flow, 25 s DRC, 9 s LVS). Run the kit LVS on the merged GDS kept hierarchical
+(`--run_mode=deep`) against the cells' CDL with their bulks as pins VNW / VPW
+(`zicel.netlist.cdl(cell, bulk_pins=True)`) and the block's CDL with those pins on VDD / VSS
+(`zicel.blocks.signoff.block_lvs`): the cells are tapless, so in a hierarchical extraction a cell's
+NWell and substrate are nets of its own; flattened and compared flat, blocks of a thousand cells
+failed on C2_CVB's inner stack nodes (issue 18, `reports/blocks/hs1k.md`).
 
 LibreLane 3.0.12 (`make librelane` puts it in `.venv-librelane`; 3.0.13 and newer stop at
 their first timing step on these machines): the block's YAML replaces the kit's
@@ -99,10 +109,10 @@ librelane --manual-pdk --pdk-root $PDK_ROOT --pdk ihp-sg13g2 -j 2 blocks/muller8
 
 It writes `blocks/muller8/runs/` (ignored by git); `zicel librelane BLOCK` runs it into
 `build/` instead and signs the result off as for ORFS (about 150 s). LibreLane's own
-checks pass (Netgen LVS, KLayout DRC 0, antenna) but for its Magic DRC: the kit's Magic
-tech has no DigiBnd rules, so it reports NW.e1 (0.62 um) at the outer NWell edge of each
-row-end TAP, where the kit's KLayout deck applies NW.e1.dig (0.24 um) and passes; the flow
-therefore exits 2 after writing every final view.
+checks pass too (Netgen LVS, KLayout DRC, Magic DRC, antenna). The kit's Magic tech has no
+DigiBnd rules, so it holds the row-end TAP's N+ tie to NW.e1 at 0.62 um, not NW.e1.dig's
+0.24 um: the TAP keeps its tie 0.62 um inside the NWell (0.35 um from the cell edge plus the
+0.27 um side overhang).
 
 ## Cells
 
@@ -130,6 +140,7 @@ therefore exits 2 after writing every final view.
 | `DLY2`, `DLY4` | A -> X | delay elements of 2 and 4 inverting stages (`reports/datapath.md`: delay at tt / ss / ff, area per ns) |
 | `LATCH` | D EN -> Q | transparent-high D latch, static keeper isolated from Q |
 | `C2_DICE_INV` | A B -> Q | soft-error hardened C-element: CMA's input stacks (doubled) write two nodes of a DICE keeper (the soft-error paper's Fig. 5a); `reports/seu.md` |
+| `MUTEX` | R1 R2 -> G1 G2 | mutual-exclusion element (Seitz): cross-coupled NAND pair, a metastability filter per grant (`reports/mutex.md`) |
 
 Not built: the paper's LVt and ALL variants (not portable: SG13G2 has no
 low-Vt thick-oxide device). Inverters are sized at a stated ratio, not for a
@@ -146,7 +157,7 @@ a stage uses earlier stages only; no module imports a later one.
  cells/CELL.yaml ──► layout/ ──► views/ ──────────────► lef/ verilog/ (committed)
  (table, logic)       geometry    lef, lef_check, verilog
                       draw ─► build/gds, cdl, spice
-                      place, show
+                      place, show, plot
                         │
                         ▼
                      verify/  gallery (kit DRC), lvs (kit LVS), pins, tdeck,
@@ -158,9 +169,11 @@ a stage uses earlier stages only; no module imports a later one.
    characterise/   metastability/      blocks/        studies/ (design studies,
    bench, timing,  scenario, bench,    openroad,      `zicel study NAME`)
    leakage, pincap, search, fit,       signoff, sta,
-   writer, checks, measure, report     sim, report,
-   sta, accuracy,                      flow; userflow,
-                                       orfs, librelane
+   writer, checks, measure, report,    sim, report,
+   sta, accuracy,  glitch              flow; userflow,
+                                       orfs, librelane;
+                                       generate, testbench,
+                                       sweep; benches/
    report, compare ─► lib/*.lib
           │
           ▼
@@ -177,18 +190,20 @@ a stage uses earlier stages only; no module imports a later one.
 | the corners (one table: benches, Liberty, tau, blocks, studies) | `zicel/corners.py` | every simulation |
 | a cell's logic (state graph, covering walk, arcs, statetable) | `zicel/logic.py` | proof, Verilog, Liberty, tau |
 | the row template, the tables, the table netlists, ngspice runs | `template.py`, `cells.py`, `netlist.py`, `spice.py` | every stage |
+| the Muller rings: design and block files, event-graph STA, extraction with probes, eq. 4 / 5, report | `zicel/ring/` | `zicel/blocks/benches/ring.py`, `zicel ring` |
 | the figures not yet met | `zicel/unmet.py`, `reports/unmet.md` | CI |
 
 Each report is written by one function: `verify.report.write_signoff` (signoff.md),
 `verify.report.write_postlayout` (pex.md), `verify.faults.write_report` (faults.md),
 `verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
 (characterisation.md), `characterise.compare.write_report` (compare.md),
-`metastability.report.write_report` (tau.md), `seu.report.write_report` (seu.md), `blocks.report` (block.md, block.png),
+`metastability.report.write_report` (tau.md), `seu.report.write_report` (seu.md), `metastability.glitch.write_report` (mutex.md and its
+pictures), `blocks.report` (block.md, blocks/NAME.md, .json, .png),
 `docs.datasheet` (docs/cells/: the last stage, it reads the committed Liberty and the tau results
 through their stages' readers),
 the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (ci.md).
 Tests are split by concern (`tests/test_*.py`); `tests/faults.py` holds the
-helpers the planted-fault tests share.
+helpers the planted-fault tests share, `tests/blockchecks.py` those of the block tests.
 
 ## Layout
 - `zicel/template.py` fixes the row (see `reports/template.md` for the height).
@@ -220,7 +235,8 @@ helpers the planted-fault tests share.
   than CharLib itself: CharLib needs one netlist per cell and its own runner,
   while every figure here comes from the Magic R+C netlists in one pool of
   one-thread ngspice runs (about 2 min per corner on 2 cores).
-- `zicel block` is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`, ~10 s), with
+- `zicel block` is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`, ~10 s; fifo8's and arb2's
+  flow.tcl source its steps), with
   STA and simulation; users' flows (ORFS on `platform/zicel_hv`, LibreLane) are
   checked by `zicel orfs` / `zicel librelane` (`zicel/blocks/orfs.py`, `librelane.py`,
   the shared sign-off in `userflow.py`).
@@ -229,6 +245,6 @@ helpers the planted-fault tests share.
 
 `signoff.md` (DRC / LVS / pins per cell), `pex.md` (extraction, logic proof
 at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
-`compare.md` (beside the kit cells), `tau.md` (metastability), `seu.md` (critical charge per node), `block.md`
-(muller8), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
-`cma_2xw.md`, `ci.md` (stage times of the last full test run).
+`compare.md` (beside the kit cells), `tau.md` (metastability), `seu.md` (critical charge per node), `mutex.md` (the
+MUTEX at its balance point), `block.md` (every block: muller8, fifo8, arb2), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
+`cma_2xw.md`, `ring.md` (the Muller rings, `zicel ring all`), `ci.md` (stage times of the last full test run).
