@@ -11,7 +11,7 @@ from ..errors import ZicelError
 from ..logic import Logic
 from ..netlist import ports
 from .bench import Job, dut, leak_netlist, node, ramp_of, register, schedule, sources, uniform
-from .config import DC_ABSTOL, DC_OPTIONS, LEAK_WALK, SETTLED, SLEWS, SPICE_OPTIONS, T0
+from .config import DC_ABSTOL, DC_OPTIONS, LEAK_WALK, LEAK_WALK_OPTIONS, SETTLED, SLEWS, T0
 
 
 def internal_nets(path: Path, name: str) -> list[str]:
@@ -36,6 +36,12 @@ def internal_nets(path: Path, name: str) -> list[str]:
 # junctions); only the nodes the walk left at a rail (those hold the state).
 NODESETS = ("walk", "clamped", "rails")
 DC_TIMEOUT = 60           # s: a DC solve still iterating by then (they take 0.1-10 s) has found no operating point
+# Nor has one that ngspice ends with its transient op after gmin and source stepping
+# failed: the deck of every state gave C4_CSU_INV -95,717 pW (one state at ff),
+# C4_CMO_INV -388,980 pW (ff) and TIELO 133,760 pW (tt_m40), where the states solved
+# alone give 11.1, 19.9 and 0 pW; whether such a deck got there before DC_TIMEOUT
+# depended on the machine's load, so the written leakage did too.
+NOT_DC = re.compile(r"Transient op started")
 
 
 @register("leakage")
@@ -66,10 +72,13 @@ class LeakageBench:
         def head(options: str) -> str:
             return (f"* zicel lib: {cell.name} leakage\n" + spice.header(c, options) + f".include {net}\n").rstrip()
         if logic.inputs:
-            steps = schedule(logic, [(s, None, i) for i, s in enumerate(states)], start)
+            # single-input steps in the states' order: the walk's node values are the DC
+            # solves' starts, and these are the ones they were validated from (with inputs
+            # changing together, C4_CMA_INV's !A&B&C&D&!Q solved to Q = 1 from every start)
+            steps = schedule(logic, [(s, None, i) for i, s in enumerate(states)], start, short=False)
         else:
             steps = [(start, 0)]
-        lines = [head(SPICE_OPTIONS), dut(cell)]
+        lines = [head(LEAK_WALK_OPTIONS), dut(cell)]
         lines += sources(logic, start, steps, uniform(len(steps), T0, LEAK_WALK, ramp_of(SLEWS[0])), c.vdd)
         lines.append(f".tran {LEAK_WALK / 10:.3e} {T0 + len(steps) * LEAK_WALK:.6e}")
         probes = [node(o) for o in cell.outputs] + [f"xdut.{n}" for n in internal]
@@ -125,12 +134,12 @@ class LeakageBench:
                     return dc_job(m, [i], k, done, retry)
                 return [{"states": [done[i] for i in range(len(states))]}]
             name = f"leak_dc_{NODESETS[strategy]}" + (f"_{todo[0]}" if len(todo) == 1 else "")
-            # no operating point from this start (an abort, or still iterating at DC_TIMEOUT):
+            # no operating point from this start (an abort, NOT_DC, or still iterating at DC_TIMEOUT):
             # the same states, each alone, from the next start
             later = [(i, strategy + 1) for i in todo] if strategy + 1 < len(NODESETS) else []
             fallback = (lambda: dc_job(m, [later[0][0]], later[0][1], done, retry + later[1:])) if later else None
             return Job(cell.name, "leakage", name, "\n".join(dl) + "\n", parse_dc, timeout=DC_TIMEOUT,
-                       fallback=fallback)
+                       fallback=fallback, reject=NOT_DC)
 
         def parse(m: dict):
             missing = [k for k in (f"w{i}_{j}" for i in range(len(states)) for j in range(len(probes))) if k not in m]
