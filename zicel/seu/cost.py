@@ -4,9 +4,10 @@ reference paper's 2x Qcrit / 2.15x area / 1.5x power are context, not a target."
 from __future__ import annotations
 
 import json
+from pathlib import Path
 
 from .. import cells as cells_mod
-from .. import corners, tools
+from .. import corners, kit, tools
 from ..characterise import compare
 from ..characterise.writer import area
 from ..verify import extract
@@ -17,10 +18,12 @@ PAPER = {"qcrit": 2.0, "area": 2.15, "power": 1.5}
 
 
 def figures(say=print) -> dict:
-    """{cell: {area um2, delay ns, energy pJ (mean over arcs at FO4), leakage}} at tt, cached by the netlists."""
+    """{cell: {area um2, delay ns, energy pJ (mean over arcs at FO4), leakage}} at tt, cached by content."""
     cl = [cells_mod.get(DICE), cells_mod.get(BASE)]
     extract.ensure_extracted(cl + [cells_mod.get(compare.OUR_INV)], say)
-    key = tools.digest(*(extract.rc_path(c.name) for c in cl + [cells_mod.get(compare.OUR_INV)]))
+    # keyed by the netlists and the benches' code (the characterise package), as every cache
+    key = tools.digest(*(extract.rc_path(c.name) for c in cl + [cells_mod.get(compare.OUR_INV)]),
+                       Path(compare.__file__).parent, tools.version("ngspice"), kit.models_key())
     cache = tools.build("seu", "cost.json")
     if cache.exists():
         old = json.loads(cache.read_text())

@@ -82,8 +82,8 @@ Nets of C2_DICE_INV that no strike up to 1 pC flips, in any memory state at tt o
 | weakest-node Qcrit tt, fC | 39.7 | 785.3 | 19.79x | 2x |
 | weakest-node Qcrit ss, fC | 30.4 | 837.0 | 27.49x | 2x |
 | area um2 | 31.05 | 77.62 | 2.50x | 2.15x |
-| energy per output transition fJ | 180.1 | 376.4 | 2.09x | 1.5x (power) |
-| delay ps | 468 | 383 | 0.82x | 1.25x / 1.05x (write 0 / 1) |
+| energy per output transition fJ | 179.9 | 375.9 | 2.09x | 1.5x (power) |
+| delay ps | 467 | 382 | 0.82x | 1.25x / 1.05x (write 0 / 1) |
 
 ## Qcrit per cell, net and state (fC)
 
