@@ -89,7 +89,7 @@ def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | No
     if strike:
         line = strike_line(*strike, t_strike, b.taus)
         dut = re.sub(r"(^\.ends\b)", line + r"\n\1", dut, count=1, flags=re.M | re.I)
-    lines = [f"* seu {cell.name} corner {c.name}: {title}", f"* kit models {kit.models_key()[:16]}",
+    lines = [f"* seu {cell.name} corner {c.name}: {title}", f"* kit models {kit.models_key()[:16]}, {tools.version('ngspice')}",
              spice.header(c, options), b.load.rstrip(), dut.rstrip(), *sources,
              f"XDUT {' '.join(netlist.ports(cell))} {cell.name}"]
     lines += [f"XL_{o} {o} load_{o} VDD VSS {LOAD} m={FANOUT}" for o in cell.outputs]
