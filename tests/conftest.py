@@ -65,6 +65,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_show.py": "layout pictures",
     "test_datasheet.py": "datasheets: every figure read back against the Liberty and tau results",
     "test_tau.py": "metastability tau: fit, bisection, stability",
+    "test_seu.py": "soft errors: strike charge, net map, memory states, strike polarity, Qcrit bisection to 1 %, planted strike above / below Qcrit, bad input",
     "test_mutex.py": "MUTEX: logic and Verilog arbitration, tau race, grant-glitch check at the balance point; no-filter fault",
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
     "test_fifo8.py": "fifo8: OpenROAD, kit DRC/LVS, pin deck, matched delay by STA at tt/ss/ff, iverilog random words, ngspice words; faults",

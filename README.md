@@ -44,6 +44,7 @@ corners (`reports/ring.md`), `make large` the generated blocks of a user's scale
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
+| `zicel seu CELL\|all [--corner tt,ss] [--taus nominal,half,double]` | soft errors: the critical charge Qcrit of every internal net and output of a state-holding cell in each memory state, by bisection to 1 % on the R+C netlist (the paper's double-exponential strike, tau_a 200 ps / tau_b 50 ps, times 0.5 / 2 with `--taus`); `all` measures every state-holding cell at tt and ss and writes `reports/seu.md` |
 | `zicel block NAME` | OpenROAD place and route of `blocks/NAME` (muller8, fifo8, arb2, ring_<t>, hs1k ...), kit DRC of the merged GDS, kit LVS of it kept hierarchical (each cell a subcircuit; the cells' bulks as pins VNW / VPW, tied to VDD / VSS in the top as the TAPs tie the wells), netgen on Magic's extraction of it as the second opinion, pin deck, the block's bench (`zicel/blocks/benches/`: OpenSTA at tt / ss, fifo8 also ff and the matched delay of every stage; ngspice runs), iverilog -> `reports/blocks/NAME.md`, `.json`, `.png` and the index of every block `reports/block.md` |
 | `zicel ring cma\|csu\|cvb\|cmo [--corner tt\|ss\|ff]`, `zicel ring all`, `zicel ring blocks` | a Muller ring of the topology's C2_<T>_INV (four stages, two tokens) read through a four-stage LATCH toggle divider, as the block `blocks/ring_<t>` (routed, kit DRC / LVS, pin deck, iverilog as `zicel block`); OpenSTA's ring period at tt / ss / ff; the routed GDS extracted with Magic (R+C) and run in ngspice: ring period on the ring node, divided period, per-stage delay by the paper's eq. 4 / 5, divided / 2^4 against the ring period (1 %), the first toggle's edge count; the routed netlist without wires; each figure printed with its meaning; `all` -> `reports/ring.md`, `reports/ring.svg` (`make ring`); `blocks` rewrites `blocks/ring_<t>/` from `zicel/ring/design.py` |
 | `zicel generate NAME` | a block of a user's scale from `blocks/NAME/block.yaml` (`generate:` control pipelines with forks and joins, bundled-data pipelines with latches, rings, fan-out trees; every cell; `flow:` its utilisation and placement density) -> `blocks/NAME/NAME.v`, `NAME.sdc`, `NAME_tb.v` (iverilog liveness of every stage), `roles.yaml`; `zicel block NAME` routes it (STA, iverilog, one ring in ngspice) |
@@ -138,6 +139,7 @@ DigiBnd rules, so it holds the row-end TAP's N+ tie to NW.e1 at 0.62 um, not NW.
 | `AND2`, `OR2` | A B -> X | gates, drive 1 |
 | `DLY2`, `DLY4` | A -> X | delay elements of 2 and 4 inverting stages (`reports/datapath.md`: delay at tt / ss / ff, area per ns) |
 | `LATCH` | D EN -> Q | transparent-high D latch, static keeper isolated from Q |
+| `C2_DICE_INV` | A B -> Q | soft-error hardened C-element: CMA's input stacks (doubled) write two nodes of a DICE keeper (the soft-error paper's Fig. 5a); `reports/seu.md` |
 | `MUTEX` | R1 R2 -> G1 G2 | mutual-exclusion element (Seitz): cross-coupled NAND pair, a metastability filter per grant (`reports/mutex.md`) |
 
 Not built: the paper's LVt and ALL variants (not portable: SG13G2 has no
@@ -173,6 +175,9 @@ a stage uses earlier stages only; no module imports a later one.
                                        generate, testbench,
                                        sweep; benches/
    report, compare ─► lib/*.lib
+          │
+          ▼
+   seu/  nodes, bench, search, report, cost ─► reports/seu.md (soft errors; cost uses compare's FO4 bench)
                         │
                         ▼
                      docs/  datasheet ─► docs/cells/ (a page per cell)
@@ -192,7 +197,7 @@ Each report is written by one function: `verify.report.write_signoff` (signoff.m
 `verify.report.write_postlayout` (pex.md), `verify.faults.write_report` (faults.md),
 `verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
 (characterisation.md), `characterise.compare.write_report` (compare.md),
-`metastability.report.write_report` (tau.md), `metastability.glitch.write_report` (mutex.md and its
+`metastability.report.write_report` (tau.md), `seu.report.write_report` (seu.md), `metastability.glitch.write_report` (mutex.md and its
 pictures), `blocks.report` (block.md, blocks/NAME.md, .json, .png),
 `docs.datasheet` (docs/cells/: the last stage, it reads the committed Liberty and the tau results
 through their stages' readers),
@@ -241,6 +246,6 @@ helpers the planted-fault tests share, `tests/blockchecks.py` those of the block
 
 `signoff.md` (DRC / LVS / pins per cell), `pex.md` (extraction, logic proof
 at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
-`compare.md` (beside the kit cells), `tau.md` (metastability), `mutex.md` (the
+`compare.md` (beside the kit cells), `tau.md` (metastability), `seu.md` (critical charge per node), `mutex.md` (the
 MUTEX at its balance point), `block.md` (every block: muller8, fifo8, arb2), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
 `cma_2xw.md`, `ring.md` (the Muller rings, `zicel ring all`), `ci.md` (stage times of the last full test run).

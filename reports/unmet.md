@@ -16,4 +16,4 @@ version without `.dev`, a tag) while a row stands.
 | C2_BN_INV area against INV_1 + C2_CMA_INV | smaller | 17 sites, equal (INV_1 3 + C2_CMA_INV 14); faster by 6-12 % at tt/ss/ff | `zicel study drives` (reports/drives.md) | #15 |
 | Monte Carlo with mismatch of every state-holding cell | switches and holds in >= 200 samples at ss and ff | not run | `zicel montecarlo all` | #15 |
 | tau of LATCH beside the C-elements and the kit latch | measured | not measured | `zicel tau LATCH` | #16 |
-| critical charge per state-holding cell | Qcrit of every node, tt and ss | not measured | `zicel seu CELL --corner C` | #19 |
+| cells used in a routed block | every cell | missing: C2_DICE_INV | `python3 -c "from zicel.blocks.config import coverage; print(coverage())"` | #14 #15 #16 #19 |
