@@ -680,6 +680,36 @@ endmodule
 
 `timescale 1ns/10ps
 `celldefine
+// C2_DICE_INV: generated from cells/C2_DICE_INV.yaml by zicel.views.verilog; do not edit
+module C2_DICE_INV (
+    output Q,
+    input A,
+    input B
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // Q: 1 when (A & B), 0 when (!A & !B) (reset wins), else holds; x until first set/reset
+    wire set_Q = A & B;
+    wire reset_Q = !A & !B;
+    reg state_Q;
+    always @(set_Q or reset_Q) begin
+        if (reset_Q === 1'b1)
+            state_Q = 1'b0;
+        else if (reset_Q === 1'b0) begin
+            if (set_Q === 1'b1)
+                state_Q = 1'b1;
+            else if (set_Q !== 1'b0 && state_Q !== 1'b1) state_Q = 1'bx;
+        end
+        else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
+    end
+    assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
 // C2_RSTN_INV: generated from cells/C2_RSTN_INV.yaml by zicel.views.verilog; do not edit
 module C2_RSTN_INV (
     output Q,
@@ -1005,6 +1035,49 @@ module LATCH (
         else if (set_Q !== 1'b0 || state_Q !== 1'b0) state_Q = 1'bx;
     end
     assign Q = state_Q;
+endmodule
+`endcelldefine
+
+`timescale 1ns/10ps
+`celldefine
+// MUTEX: generated from cells/MUTEX.yaml by zicel.views.verilog; do not edit
+module MUTEX (
+    output G1,
+    output G2,
+    input R1,
+    input R2
+`ifdef USE_POWER_PINS
+    , inout VDD,
+    inout VSS
+`endif
+);
+    // G1: 1 when (R1 & !G2), 0 when (!R1) (reset wins), else holds
+    // G2: 1 when (R2 & !G1), 0 when (!R2) (reset wins), else holds
+    // settled one at a time in pin order until none changes (zicel/logic.py); x until first set/reset
+    reg state_G1, state_G2;
+    integer pass_;
+    always @(R1 or R2 or state_G1 or state_G2) begin
+        for (pass_ = 0; pass_ < 3; pass_ = pass_ + 1) begin
+            if ((!R1) === 1'b1)
+                state_G1 = 1'b0;
+            else if ((!R1) === 1'b0) begin
+                if ((R1 & !state_G2) === 1'b1)
+                    state_G1 = 1'b1;
+                else if ((R1 & !state_G2) !== 1'b0 && state_G1 !== 1'b1) state_G1 = 1'bx;
+            end
+            else if ((R1 & !state_G2) !== 1'b0 || state_G1 !== 1'b0) state_G1 = 1'bx;
+            if ((!R2) === 1'b1)
+                state_G2 = 1'b0;
+            else if ((!R2) === 1'b0) begin
+                if ((R2 & !state_G1) === 1'b1)
+                    state_G2 = 1'b1;
+                else if ((R2 & !state_G1) !== 1'b0 && state_G2 !== 1'b1) state_G2 = 1'bx;
+            end
+            else if ((R2 & !state_G1) !== 1'b0 || state_G2 !== 1'b0) state_G2 = 1'bx;
+        end
+    end
+    assign G1 = state_G1;
+    assign G2 = state_G2;
 endmodule
 `endcelldefine
 

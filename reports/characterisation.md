@@ -7,7 +7,7 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 
 - Netlists: Magic R+C extraction of each cell between two TAPs (`zicel pex`, `CELL_rc.spice`).
 - Corners (zicel/corners.py, the same for every bench): `tt_3p30V_25C` = cornerMOShv.lib mos_tt, 3.3 V, 25 C; `ss_3p00V_125C` = cornerMOShv.lib mos_ss, 3 V, 125 C; `ff_3p60V_m40C` = cornerMOShv.lib mos_ff, 3.6 V, -40 C; `tt_3p30V_m40C` = cornerMOShv.lib mos_tt, 3.3 V, -40 C; `tt_3p30V_125C` = cornerMOShv.lib mos_tt, 3.3 V, 125 C; `fs_3p30V_25C` = cornerMOShv.lib mos_fs, 3.3 V, 25 C; `sf_3p30V_25C` = cornerMOShv.lib mos_sf, 3.3 V, 25 C.
-- Axes: input slew (20-80 %) 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2 ns for every cell; load 1, 5, 10, 20, 50, 100, 200 fF times the cell's drive unit (output PMOS width / 1.41 um, rounded to a power of two: INV_4 / BUF_4 are x4, 200 fF -> 800 fF). The slew axis spans a 20 ps ideal edge to the 2 ns max_transition; the load axis spans one gate to about 40 gates of an INV_1 input, or a long block net.
+- Axes: input slew (20-80 %) 0.02, 0.05, 0.1, 0.2, 0.5, 1, 1.4, 2 ns for every cell; load 1, 5, 10, 20, 50, 100, 200 fF times the cell's drive unit (output PMOS width / 1.41 um, rounded to a power of two: INV_4 / BUF_4 are x4, 200 fF -> 800 fF). The slew axis spans a 20 ps ideal edge to the 2 ns max_transition; the load axis spans one gate to about 40 gates of an INV_1 input, or a long block net.
 - One transient per (cell, load) walks the cell through every arc at every slew (derived from the table's `logic`: each next arc the nearest, the walk between two arcs the fewest steps, inputs that switch no output changing together, as in a C-element's hold); per arc delay (50-50 %), output transition (20-80 %), VDD energy over the step window (minus C_load VDD^2 on a rising output). A measured step lasts the input ramp + 1 ns + 40 ns/pF x load / drive, and its ramp has a corner at its middle (the same straight line: a breakpoint, so ngspice takes a timepoint at the input's 50 % crossing); the unmeasured steps between arcs ramp in 1 ns and last 0.3 ns after the ramp when no output switches; a deck whose outputs are not within 2 % of their rail at the end of a step is rerun with 3x (then 9x) windows.
 - ngspice options `reltol=1e-3 trtol=0.5 chgtol=5e-16`, maximum step 0.2 ns (see the accuracy section).
 - Leakage: VDD x the DC supply current in every reachable state (inputs and, for a C-element, Q; `when` names both), on the C-only extraction: DC currents do not depend on wire resistance, and the milliohm resistors of the R+C netlist bury sub-pA currents in float rounding. A transient walk (10 ns per state) records every node; one DC deck then holds a copy of the cell per state with its nodes .nodeset to those records and checks every output against the logic. A transient hold is no substitute: at tt high-impedance nodes still move after 20 us (C2_CMA_STD, measured while choosing the method: 35 pW after 2 us, 3.9 pW after 20 us, DC 0.8-1.5 pW). DC currents are converged to 1e-15 A (abstol); a smaller supply current (the tie cells: no path between the rails) is written as 0. TAP / FILL have no devices in the extracted netlist: leakage 0 (well diodes not modelled).
@@ -22,26 +22,19 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 
 | corner | cells (timed) | simulations | kept | wall s | ngspice CPU s | resim arcs | resim wall s | resim CPU s | threads | load avg start/end |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 45 (39) | 404 | 0 | 460 | 790 | 158 | 23.2 | 40.3 | 2 of 8 | 22.5 / 27.1 |
-| ss | 45 (39) | 438 | 0 | 533 | 900 | 158 | 24.9 | 41.2 | 2 of 8 | 26.9 / 14.2 |
-| ff | 45 (39) | 473 | 0 | 634 | 1128 | 158 | 23.6 | 41.1 | 2 of 8 | 14.1 / 21.6 |
-| tt_m40 | 45 (39) | 496 | 0 | 710 | 976 | 158 | 24.4 | 42.5 | 2 of 8 | 16.9 / 17.9 |
-| tt_125 | 45 (39) | 415 | 0 | 600 | 880 | 158 | 22.4 | 38.6 | 2 of 8 | 21.9 / 23.2 |
-| fs | 45 (39) | 406 | 0 | 518 | 871 | 158 | 25.2 | 43.4 | 2 of 8 | 23.2 / 25.8 |
-| sf | 45 (39) | 420 | 0 | 604 | 868 | 158 | 23.3 | 40.5 | 2 of 8 | 24.0 / 19.8 |
-| all 7 | | 3052 | 0 | 4059 (67.6 min) | 6414 | | 167 | 288 | | |
+| tt | 47 (41) | 439 | 4 | 118 | 685 | 168 | 6.3 | 32.7 | 6 of 8 | 10.2 / 13.4 |
+| ss | 47 (41) | 485 | 6 | 155 | 896 | 168 | 7.5 | 38.8 | 6 of 8 | 11.5 / 12.7 |
+| ff | 47 (41) | 532 | 0 | 176 | 1025 | 168 | 7.0 | 36.4 | 6 of 8 | 11.8 / 14.1 |
+| tt_m40 | 47 (41) | 539 | 0 | 204 | 1103 | 168 | 13.8 | 55.3 | 6 of 8 | 12.1 / 13.6 |
+| tt_125 | 47 (41) | 454 | 0 | 170 | 940 | 168 | 9.1 | 44.2 | 6 of 8 | 11.4 / 14.0 |
+| fs | 47 (41) | 440 | 0 | 166 | 956 | 168 | 8.8 | 46.1 | 6 of 8 | 11.7 / 13.7 |
+| sf | 47 (41) | 461 | 0 | 185 | 965 | 168 | 8.6 | 45.0 | 6 of 8 | 11.8 / 13.3 |
+| all 7 | | 3350 | 10 | 1175 (19.6 min) | 6571 | | 61 | 298 | | |
 
-All 7 corners with their re-simulation: 70.4 min wall.
+All 7 corners with their re-simulation: 20.6 min wall.
 
-- tt: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
-- ss: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
-- ff: leakage of C4_CSU_INV solved again after this run (its states had come from ngspice's transient op, now rejected: leakage.NOT_DC); pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
-- tt_m40: leakage of TIELO solved again after this run (its state had come from ngspice's transient op, now rejected: leakage.NOT_DC); pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
-- tt_125: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
-- fs: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
-- sf: pin capacitance of every cell measured again after this run (each step now checks that the outputs settled: DLY2 / DLY4 reran with 3x, 9x windows).
 
-A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 7 slews, so 39 cells x 7 x 7 = 1911 table points per corner; plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
+A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 8 slews, so 41 cells x 8 x 7 = 2296 table points per corner; plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
 
 The machine is shared: a load average above the thread count means other sessions' jobs ran at the same time, and the wall time is an upper bound. CPU seconds are the ngspice processes' own.
 
@@ -49,15 +42,15 @@ The machine is shared: a load average above the thread count means other session
 
 | cell | pin | slow edge rise | slow edge fall | via R rise | via R fall | via R / slow edge |
 |---|---|---|---|---|---|---|
-| AND2 | A | 5.91 | 5.91 | 5.91 | 5.91 | 1.00 |
-| AND2 | B | 5.82 | 5.84 | 5.82 | 5.82 | 1.00 |
+| AND2 | A | 5.92 | 5.92 | 5.91 | 5.91 | 1.00 |
+| AND2 | B | 5.83 | 5.83 | 5.82 | 5.82 | 1.00 |
 | BUF_2 | A | 5.70 | 5.69 | 5.69 | 5.69 | 1.00 |
 | BUF_4 | A | 5.69 | 5.69 | 5.69 | 5.69 | 1.00 |
 | C2_ASYMR_INV | A | 4.93 | 4.93 | 4.92 | 4.93 | 1.00 |
 | C2_ASYMR_INV | B | 4.60 | 4.74 | 4.60 | 4.75 | 1.00 |
 | C2_ASYM_INV | A | 5.03 | 5.02 | 5.02 | 5.00 | 1.00 |
-| C2_ASYM_INV | B | 4.73 | 4.60 | 4.77 | 4.59 | 1.00 |
-| C2_BN_INV | A | 6.40 | 6.29 | 6.39 | 6.28 | 1.00 |
+| C2_ASYM_INV | B | 4.73 | 4.59 | 4.78 | 4.59 | 1.00 |
+| C2_BN_INV | A | 6.40 | 6.30 | 6.40 | 6.28 | 1.00 |
 | C2_BN_INV | B | 6.73 | 6.73 | 6.72 | 6.72 | 1.00 |
 | C2_CMA_2XW | A | 8.20 | 8.20 | 8.19 | 8.19 | 1.00 |
 | C2_CMA_2XW | B | 9.24 | 9.22 | 9.20 | 9.20 | 1.00 |
@@ -73,8 +66,8 @@ The machine is shared: a load average above the thread count means other session
 | C2_CMO_INV | B | 8.46 | 10.08 | 8.44 | 10.08 | 1.00 |
 | C2_CMO_INV_2 | A | 10.29 | 9.85 | 10.29 | 9.85 | 1.00 |
 | C2_CMO_INV_2 | B | 8.44 | 10.08 | 8.44 | 10.08 | 1.00 |
-| C2_CMO_INV_4 | A | 10.29 | 9.87 | 10.29 | 9.85 | 1.00 |
-| C2_CMO_INV_4 | B | 8.45 | 10.08 | 8.44 | 10.08 | 1.00 |
+| C2_CMO_INV_4 | A | 10.29 | 9.85 | 10.29 | 9.85 | 1.00 |
+| C2_CMO_INV_4 | B | 8.44 | 10.08 | 8.44 | 10.08 | 1.00 |
 | C2_CMO_STD | A | 10.29 | 9.85 | 10.29 | 9.85 | 1.00 |
 | C2_CMO_STD | B | 8.45 | 10.08 | 8.44 | 10.08 | 1.00 |
 | C2_CSU_2XW | A | 14.58 | 14.57 | 14.59 | 14.57 | 1.00 |
@@ -83,52 +76,56 @@ The machine is shared: a load average above the thread count means other session
 | C2_CSU_INV | B | 9.84 | 9.85 | 9.83 | 9.84 | 1.00 |
 | C2_CSU_INV_2 | A | 9.73 | 9.73 | 9.76 | 9.73 | 1.00 |
 | C2_CSU_INV_2 | B | 9.82 | 9.85 | 9.83 | 9.84 | 1.00 |
-| C2_CSU_INV_4 | A | 9.72 | 9.71 | 9.76 | 9.73 | 1.00 |
-| C2_CSU_INV_4 | B | 9.83 | 9.85 | 9.83 | 9.84 | 1.00 |
+| C2_CSU_INV_4 | A | 9.72 | 9.73 | 9.76 | 9.74 | 1.00 |
+| C2_CSU_INV_4 | B | 9.82 | 9.85 | 9.83 | 9.84 | 1.00 |
 | C2_CSU_STD | A | 9.75 | 9.74 | 9.76 | 9.75 | 1.00 |
 | C2_CSU_STD | B | 9.83 | 9.86 | 9.83 | 9.85 | 1.00 |
 | C2_CVB_INV | A | 8.83 | 8.72 | 8.81 | 8.71 | 1.00 |
 | C2_CVB_INV | B | 8.94 | 8.83 | 8.92 | 8.82 | 1.00 |
 | C2_CVB_INV_2 | A | 8.83 | 8.73 | 8.81 | 8.71 | 1.00 |
 | C2_CVB_INV_2 | B | 8.94 | 8.84 | 8.93 | 8.82 | 1.00 |
-| C2_CVB_INV_4 | A | 8.83 | 8.70 | 8.81 | 8.71 | 1.00 |
-| C2_CVB_INV_4 | B | 8.95 | 8.81 | 8.93 | 8.82 | 1.00 |
+| C2_CVB_INV_4 | A | 8.85 | 8.72 | 8.82 | 8.71 | 1.00 |
+| C2_CVB_INV_4 | B | 8.96 | 8.83 | 8.93 | 8.83 | 1.00 |
 | C2_CVB_STD | A | 8.84 | 8.71 | 8.81 | 8.70 | 1.00 |
 | C2_CVB_STD | B | 8.98 | 8.85 | 8.95 | 8.84 | 1.00 |
-| C2_RSTN_INV | A | 10.60 | 10.60 | 10.63 | 10.60 | 1.00 |
-| C2_RSTN_INV | B | 10.61 | 10.61 | 10.60 | 10.60 | 1.00 |
-| C2_RSTN_INV | RN | 9.84 | 9.80 | 9.84 | 9.73 | 1.00 |
-| C2_SETN_INV | A | 9.70 | 9.69 | 9.70 | 9.68 | 1.00 |
-| C2_SETN_INV | B | 9.87 | 9.87 | 9.85 | 9.86 | 1.00 |
-| C2_SETN_INV | SN | 4.91 | 4.90 | 4.90 | 4.90 | 1.00 |
+| C2_DICE_INV | A | 23.82 | 23.85 | 23.82 | 23.83 | 1.00 |
+| C2_DICE_INV | B | 25.63 | 25.60 | 25.62 | 25.59 | 1.00 |
+| C2_RSTN_INV | A | 10.62 | 10.60 | 10.63 | 10.60 | 1.00 |
+| C2_RSTN_INV | B | 10.61 | 10.60 | 10.60 | 10.60 | 1.00 |
+| C2_RSTN_INV | RN | 9.84 | 9.77 | 9.84 | 9.73 | 1.00 |
+| C2_SETN_INV | A | 9.68 | 9.69 | 9.70 | 9.68 | 1.00 |
+| C2_SETN_INV | B | 9.85 | 9.87 | 9.85 | 9.86 | 1.00 |
+| C2_SETN_INV | SN | 4.90 | 4.92 | 4.90 | 4.90 | 1.00 |
 | C3_CSU_INV | A | 10.05 | 10.03 | 10.06 | 10.03 | 1.00 |
 | C3_CSU_INV | B | 10.35 | 10.27 | 10.37 | 10.27 | 1.00 |
 | C3_CSU_INV | C | 10.09 | 10.10 | 10.07 | 10.08 | 1.00 |
-| C4_CMA_INV | A | 8.83 | 8.81 | 8.81 | 8.80 | 1.00 |
-| C4_CMA_INV | B | 10.44 | 10.19 | 10.54 | 10.16 | 1.00 |
-| C4_CMA_INV | C | 10.43 | 10.18 | 10.54 | 10.23 | 1.01 |
-| C4_CMA_INV | D | 10.61 | 10.58 | 10.56 | 10.56 | 1.00 |
-| C4_CMO_INV | A | 9.59 | 9.96 | 9.58 | 9.96 | 1.00 |
-| C4_CMO_INV | B | 10.15 | 10.07 | 10.24 | 10.08 | 1.00 |
-| C4_CMO_INV | C | 10.55 | 10.46 | 10.56 | 10.42 | 1.00 |
-| C4_CMO_INV | D | 8.05 | 8.00 | 8.04 | 8.00 | 1.00 |
+| C4_CMA_INV | A | 8.83 | 8.83 | 8.82 | 8.82 | 1.00 |
+| C4_CMA_INV | B | 10.47 | 10.21 | 10.51 | 10.19 | 1.00 |
+| C4_CMA_INV | C | 10.46 | 10.21 | 10.50 | 10.25 | 1.00 |
+| C4_CMA_INV | D | 10.60 | 10.59 | 10.56 | 10.56 | 1.00 |
+| C4_CMO_INV | A | 9.58 | 9.97 | 9.58 | 9.96 | 1.00 |
+| C4_CMO_INV | B | 10.17 | 10.08 | 10.25 | 10.09 | 1.00 |
+| C4_CMO_INV | C | 10.58 | 10.48 | 10.57 | 10.43 | 1.00 |
+| C4_CMO_INV | D | 8.04 | 8.00 | 8.04 | 8.00 | 1.00 |
 | C4_CSU_INV | A | 11.52 | 11.55 | 11.50 | 11.54 | 1.00 |
-| C4_CSU_INV | B | 11.40 | 11.32 | 11.45 | 11.32 | 1.00 |
-| C4_CSU_INV | C | 9.68 | 9.59 | 9.74 | 9.61 | 1.00 |
-| C4_CSU_INV | D | 8.69 | 8.70 | 8.70 | 8.69 | 1.00 |
-| DLY2 | A | 16.12 | 15.64 | 16.13 | 15.74 | 1.00 |
-| DLY4 | A | 16.17 | 15.86 | 16.18 | 15.89 | 1.00 |
+| C4_CSU_INV | B | 11.44 | 11.33 | 11.46 | 11.32 | 1.00 |
+| C4_CSU_INV | C | 9.71 | 9.60 | 9.74 | 9.61 | 1.00 |
+| C4_CSU_INV | D | 8.69 | 8.70 | 8.70 | 8.70 | 1.00 |
+| DLY2 | A | 16.20 | 15.94 | 16.19 | 15.95 | 1.00 |
+| DLY4 | A | 16.23 | 16.00 | 16.22 | 16.00 | 1.00 |
 | INV_1 | A | 5.90 | 5.90 | 5.90 | 5.90 | 1.00 |
 | INV_2 | A | 11.42 | 11.42 | 11.42 | 11.42 | 1.00 |
-| INV_4 | A | 22.60 | 22.60 | 22.59 | 22.56 | 1.00 |
+| INV_4 | A | 22.63 | 22.60 | 22.60 | 22.59 | 1.00 |
 | LATCH | D | 6.16 | 6.14 | 6.16 | 6.14 | 1.00 |
 | LATCH | EN | 8.14 | 7.17 | 8.14 | 7.15 | 1.00 |
+| MUTEX | R1 | 5.92 | 5.89 | 5.92 | 5.89 | 1.00 |
+| MUTEX | R2 | 5.83 | 5.65 | 5.82 | 5.67 | 1.00 |
 | NAND2 | A | 6.58 | 6.58 | 6.58 | 6.58 | 1.00 |
 | NAND2 | B | 7.31 | 7.31 | 7.31 | 7.31 | 1.00 |
 | NOR2 | A | 5.69 | 5.68 | 5.68 | 5.68 | 1.00 |
 | NOR2 | B | 6.24 | 6.24 | 6.24 | 6.24 | 1.00 |
-| OR2 | A | 5.80 | 5.80 | 5.80 | 5.80 | 1.00 |
-| OR2 | B | 5.83 | 5.84 | 5.84 | 5.84 | 1.00 |
+| OR2 | A | 5.81 | 5.80 | 5.80 | 5.80 | 1.00 |
+| OR2 | B | 5.84 | 5.84 | 5.84 | 5.84 | 1.00 |
 
 ## Leakage (pW, mean over reachable states)
 
@@ -158,6 +155,7 @@ The machine is shared: a load average above the thread count means other session
 | C2_CVB_INV_2 | 3.16 | 253 | 18.6 | 0.327 | 927 | 2.54 | 8.72 |
 | C2_CVB_INV_4 | 4.46 | 348 | 27.6 | 0.47 | 1.25e+03 | 3.4 | 12.6 |
 | C2_CVB_STD | 1.12 | 101 | 5.77 | 0.11 | 364 | 1.04 | 2.85 |
+| C2_DICE_INV | 3.5 | 312 | 20.7 | 0.363 | 1.1e+03 | 2.61 | 9.94 |
 | C2_RSTN_INV | 2.6 | 198 | 19.4 | 0.304 | 629 | 1.22 | 8.38 |
 | C2_SETN_INV | 2.6 | 207 | 16.2 | 0.274 | 718 | 2.18 | 7.17 |
 | C3_CSU_INV | 1.86 | 148 | 11.4 | 0.193 | 509 | 1.54 | 5.11 |
@@ -173,6 +171,7 @@ The machine is shared: a load average above the thread count means other session
 | INV_2 | 1.3 | 95.4 | 8.97 | 0.143 | 325 | 0.863 | 3.88 |
 | INV_4 | 2.6 | 191 | 17.9 | 0.285 | 649 | 1.73 | 7.75 |
 | LATCH | 2.01 | 161 | 12.5 | 0.216 | 573 | 1.54 | 5.71 |
+| MUTEX | 3.04 | 186 | 22.7 | 0.348 | 619 | 2.04 | 9.26 |
 | NAND2 | 0.72 | 52.5 | 4.49 | 0.0733 | 183 | 0.597 | 1.97 |
 | NOR2 | 0.679 | 68.3 | 4.66 | 0.0724 | 198 | 0.443 | 2.04 |
 | OR2 | 1.13 | 101 | 6.92 | 0.114 | 328 | 0.976 | 3.06 |
@@ -198,10 +197,10 @@ Every arc of every cell simulated on its own deck (arc_job, written apart from t
 
 | corner | seed | arcs | worst deviation | beyond the limit | worst point |
 |---|---|---|---|---|---|
-| tt | 5 | 158 | 5.60 % | 0 | INV_2 Ar_Yf cell_fall at slew 0.553879 ns, load 5.721 fF: sim 82.7 ps, table 78.1 ps (-5.6 %) |
-| ss | 5 | 158 | 3.00 % | 0 | C4_CMA_INV Br_Qr cell_rise at slew 0.131878 ns, load 2.474 fF: sim 582.8 ps, table 565.4 ps (-3.0 %) |
-| ff | 5 | 158 | 6.50 % | 0 | DLY2 Ar_Xr cell_rise at slew 0.744297 ns, load 2.125 fF: sim 605.9 ps, table 566.4 ps (-6.5 %) |
-| tt_m40 | 5 | 158 | 7.80 % | 0 | C2_CVB_STD Br_Qr cell_rise at slew 1.59511 ns, load 2.743 fF: sim -79.9 ps, table -86.1 ps (-7.8 %) |
-| tt_125 | 5 | 158 | 9.40 % | 1 | NAND2 Ar_Yf cell_fall at slew 1.37567 ns, load 4.541 fF: sim 80.1 ps, table 72.6 ps (-9.4 %) |
-| fs | 5 | 158 | 10.90 % | 1 | C2_CVB_INV Ar_Qr cell_rise at slew 1.5614 ns, load 12.81 fF: sim 72.7 ps, table 64.7 ps (-10.9 %) |
-| sf | 5 | 158 | 4.60 % | 0 | INV_2 Af_Yr rise_transition at slew 0.073195 ns, load 2.064 fF: sim 33.1 ps, table 31.6 ps (-4.6 %) |
+| tt | 5 | 168 | 5.10 % | 0 | INV_2 Ar_Yf cell_fall at slew 0.553879 ns, load 5.721 fF: sim 82.7 ps, table 78.5 ps (-5.1 %) |
+| ss | 5 | 168 | 3.00 % | 0 | C4_CMA_INV Br_Qr cell_rise at slew 0.131878 ns, load 2.474 fF: sim 582.8 ps, table 565.4 ps (-3.0 %) |
+| ff | 5 | 168 | 6.50 % | 0 | DLY2 Ar_Xr cell_rise at slew 0.744297 ns, load 2.125 fF: sim 605.9 ps, table 566.3 ps (-6.5 %) |
+| tt_m40 | 5 | 168 | 6.80 % | 0 | NAND2 Br_Yf cell_fall at slew 0.858526 ns, load 5.234 fF: sim 74.6 ps, table 69.5 ps (-6.8 %) |
+| tt_125 | 5 | 168 | 3.20 % | 0 | NOR2 Br_Yf cell_fall at slew 0.721928 ns, load 40.171 fF: sim 488.1 ps, table 472.3 ps (-3.2 %) |
+| fs | 5 | 168 | 6.30 % | 0 | INV_4 Ar_Yf cell_fall at slew 0.331959 ns, load 10.09 fF: sim 61.6 ps, table 57.7 ps (-6.3 %) |
+| sf | 5 | 168 | 4.60 % | 0 | INV_2 Af_Yr rise_transition at slew 0.073195 ns, load 2.064 fF: sim 33.1 ps, table 31.6 ps (-4.6 %) |

@@ -21,7 +21,7 @@ Truth table:
 
 ## Area
 
-3.36 x 4.62 um = 15.523 um^2 (7 sites of 0.48 x 4.62 um).
+3.36 x 4.62 um = 15.523 um^2 (7 sites of 0.48 x 4.62 um). Liberty tt: 15.523 um^2.
 
 ## Schematic
 
@@ -38,15 +38,40 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `AND2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `AND2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `AND2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.918 | 5.702 | 6.173 | 5.908 | 5.960 | 5.875 | 5.957 |
+| B | input | 5.826 | 5.614 | 6.075 | 5.811 | 5.865 | 5.787 | 5.869 |
+| X | output | 200.000 | 153.340 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> X rise | 272.8 / 191.9 / 30.1 | 414.6 / 301.5 / 24.4 | 196.6 / 131.6 / 39.8 | 237.7 / 167.9 / 29.9 | 334.6 / 231.1 / 30.6 | 279.1 / 208.2 / 30.3 | 268.7 / 176.8 / 29.9 |
+| A -> X fall | 252.1 / 162.0 / 114.8 | 359.8 / 238.7 / 91.5 | 193.9 / 122.3 / 145.4 | 229.1 / 143.3 / 114.5 | 294.2 / 197.4 / 116.2 | 251.7 / 154.8 / 114.7 | 255.0 / 172.1 / 115.0 |
+| B -> X rise | 272.9 / 191.1 / 31.7 | 409.4 / 301.6 / 25.5 | 199.4 / 131.3 / 41.9 | 238.7 / 167.1 / 31.6 | 333.3 / 232.9 / 32.4 | 279.9 / 208.4 / 31.9 | 268.3 / 176.6 / 31.5 |
+| B -> X fall | 241.8 / 162.1 / 101.9 | 344.3 / 238.8 / 81.6 | 186.2 / 121.8 / 128.8 | 219.8 / 143.1 / 101.6 | 282.3 / 197.0 / 103.2 | 240.2 / 154.0 / 101.3 | 245.9 / 170.8 / 102.5 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.507 | 111.4 | 11.2 | 0.1738 | 357.8 | 0.7501 | 4.803 |
+| `!A&!B` | 1.108 | 83.13 | 8.954 | 0.1372 | 249.8 | 0.3318 | 3.805 |
+| `!A&B` | 1.247 | 92.81 | 8.964 | 0.1412 | 304.6 | 0.7025 | 3.863 |
+| `A&!B` | 1.305 | 96.12 | 8.97 | 0.1431 | 325.4 | 0.8671 | 3.882 |
+| `A&B` | 2.369 | 173.5 | 17.91 | 0.2738 | 551.5 | 1.099 | 7.662 |
 
 ## Notes (from the table)
 

@@ -34,35 +34,35 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 5.692 | 5.483 | 5.940 |
-| X | output | 400.000 | 308.680 | 400.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.692 | 5.479 | 5.944 | 5.677 | 5.731 | 5.649 | 5.737 |
+| X | output | 400.000 | 308.790 | 400.000 | 400.000 | 400.000 | 400.000 | 400.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> X rise | 199.6 / 102.9 / 70.7 | 285.2 / 160.5 / 56.5 | 152.5 / 71.4 / 93.5 |
-| A -> X fall | 213.2 / 93.5 / 128.1 | 305.4 / 138.7 / 101.6 | 163.8 / 69.5 / 164.0 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> X rise | 199.7 / 103.6 / 71.0 | 285.4 / 161.7 / 56.2 | 152.5 / 71.6 / 93.5 | 178.9 / 90.5 / 70.5 | 236.4 / 125.5 / 72.8 | 200.4 / 111.3 / 70.2 | 200.6 / 96.2 / 71.9 |
+| A -> X fall | 213.3 / 93.4 / 128.1 | 305.5 / 138.8 / 101.5 | 163.8 / 69.7 / 164.0 | 193.1 / 81.9 / 127.8 | 249.4 / 114.4 / 130.2 | 216.6 / 91.7 / 128.6 | 211.5 / 96.3 / 128.5 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 1.952 | 143.4 | 13.46 |
-| `!A` | 2.369 | 173.5 | 17.91 |
-| `A` | 1.536 | 113.4 | 8.994 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.952 | 143.4 | 13.46 | 0.2141 | 487.3 | 1.296 | 5.816 |
+| `!A` | 2.369 | 173.5 | 17.91 | 0.2738 | 551.5 | 1.099 | 7.661 |
+| `A` | 1.536 | 113.4 | 8.994 | 0.1544 | 423 | 1.493 | 3.971 |
 
 ## Notes (from the table)
 

@@ -34,35 +34,35 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 5.689 | 5.486 | 5.938 |
-| X | output | 800.000 | 615.810 | 800.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.691 | 5.480 | 5.940 | 5.672 | 5.731 | 5.650 | 5.733 |
+| X | output | 800.000 | 615.420 | 800.000 | 800.000 | 800.000 | 800.000 | 800.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> X rise | 230.5 / 80.1 / 170.7 | 321.5 / 122.4 / 131.6 | 180.8 / 58.0 / 231.7 |
-| A -> X fall | 249.6 / 79.7 / 222.6 | 364.8 / 118.4 / 173.8 | 188.0 / 58.1 / 290.0 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> X rise | 230.5 / 80.1 / 170.9 | 321.6 / 121.7 / 131.6 | 180.9 / 58.3 / 231.8 | 208.3 / 69.2 / 170.4 | 271.1 / 100.3 / 176.4 | 226.3 / 82.9 / 166.5 | 236.4 / 78.5 / 175.9 |
+| A -> X fall | 249.7 / 79.1 / 222.6 | 364.9 / 118.3 / 173.6 | 188.1 / 58.4 / 289.9 | 224.1 / 68.8 / 221.0 | 295.2 / 97.5 / 229.6 | 257.1 / 80.6 / 227.9 | 243.8 / 77.6 / 218.0 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 3.252 | 238.8 | 22.42 |
-| `!A` | 4.498 | 329.4 | 35.8 |
-| `A` | 2.006 | 148.1 | 9.043 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 3.252 | 238.8 | 22.42 | 0.3566 | 811.8 | 2.158 | 9.691 |
+| `!A` | 4.498 | 329.4 | 35.8 | 0.5352 | 1005 | 1.564 | 15.22 |
+| `A` | 2.006 | 148.1 | 9.043 | 0.1781 | 618.4 | 2.753 | 4.161 |
 
 ## Notes (from the table)
 

@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-5.76 x 4.62 um = 26.611 um^2 (12 sites of 0.48 x 4.62 um).
+5.76 x 4.62 um = 26.611 um^2 (12 sites of 0.48 x 4.62 um). Liberty tt: 26.611 um^2.
 
 ## Schematic
 
@@ -33,8 +33,8 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M3 | m3 (reset stack PMOS A) | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | A | p1 | VDD |
 | M6 | m6 (feedback NMOS B) | sg13_hv_nmos | 0.575 | 0.45 | 1 | x | B | VSS | VSS |
 | M4 | m4 (reset stack PMOS B) | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | B | VDD | VDD |
-| M7 | m7 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | x | VSS |
-| M8 | m8 (feedback PMOS | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | QI | VDD | VDD |
+| M7 | m7 (feedback NMOS, gate Q') | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | x | VSS |
+| M8 | m8 (feedback PMOS, gate Q') | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | QI | VDD | VDD |
 | U1P | u1 | sg13_hv_pmos | 1.4 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.6 | 0.45 | 1 | QI | P | VSS | VSS |
 | U3P | u3 (INV-modification output inverter) | sg13_hv_pmos | 1.4 | 0.45 | 1 | Q | P | VDD | VDD |
@@ -42,15 +42,40 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_ASYMR_INV`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_ASYMR_INV`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_ASYMR_INV`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 4.930 | 4.762 | 5.134 | 4.922 | 4.962 | 4.912 | 4.953 |
+| B | input | 4.666 | 4.519 | 4.892 | 4.704 | 4.710 | 4.652 | 4.696 |
+| Q | output | 200.000 | 153.000 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 274.9 / 189.5 / 109.9 | 402.4 / 297.6 / 87.6 | 203.4 / 129.1 / 140.2 | 244.8 / 165.1 / 109.3 | 327.2 / 228.8 / 111.9 | 280.8 / 206.8 / 109.0 | 271.5 / 173.9 / 110.9 |
+| A -> Q fall | 486.9 / 204.3 / 185.0 | 739.9 / 306.4 / 145.2 | 352.2 / 150.9 / 237.4 | 430.5 / 179.2 / 182.9 | 586.0 / 251.2 / 191.0 | 503.5 / 204.1 / 189.2 | 474.3 / 206.6 / 181.2 |
+| B -> Q fall | 510.9 / 204.1 / 202.9 | 779.4 / 306.8 / 159.3 | 364.9 / 150.6 / 259.3 | 449.9 / 178.8 / 200.4 | 617.0 / 252.1 / 209.4 | 529.3 / 204.1 / 206.5 | 496.6 / 206.4 / 200.1 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.661 | 140.3 | 9.861 | 0.1683 | 484.1 | 1.432 | 4.473 |
+| `!A&!B&!Q` | 2.389 | 177.6 | 17.8 | 0.2784 | 570 | 1.17 | 7.632 |
+| `!A&B&!Q` | 2.579 | 190.3 | 17.81 | 0.2843 | 644.1 | 1.687 | 7.706 |
+| `!A&B&Q` | 0.9299 | 164 | 1.036 | 0.04306 | 526 | 1.466 | 1.395 |
+| `A&!B&Q` | 1.257 | 92.73 | 6.335 | 0.1197 | 369.4 | 1.444 | 2.928 |
+| `A&B&Q` | 1.153 | 76.95 | 6.329 | 0.116 | 310.9 | 1.394 | 2.701 |
 
 ## Metastability
 

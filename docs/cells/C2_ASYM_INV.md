@@ -33,8 +33,8 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M3 | m3 (set stack NMOS A; also CSU m9) | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | A | n1 | VSS |
 | M6 | m6 (feedback PMOS B) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
 | M4 | m4 (set stack NMOS B) | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | B | VSS | VSS |
-| M7 | m7 (feedback PMOS | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
-| M8 | m8 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | QI | VSS | VSS |
+| M7 | m7 (feedback PMOS, gate Q') | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
+| M8 | m8 (feedback NMOS, gate Q') | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | QI | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 1.4 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.6 | 0.45 | 1 | QI | P | VSS | VSS |
 | U3P | u3 (INV-modification output inverter) | sg13_hv_pmos | 1.4 | 0.45 | 1 | Q | P | VDD | VDD |
@@ -42,40 +42,40 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 5.024 | 4.850 | 5.223 |
-| B | input | 4.668 | 4.522 | 4.863 |
-| Q | output | 200.000 | 152.710 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.021 | 4.850 | 5.223 | 5.011 | 5.051 | 5.002 | 5.045 |
+| B | input | 4.664 | 4.516 | 4.854 | 4.654 | 4.696 | 4.646 | 4.684 |
+| Q | output | 200.000 | 152.650 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Q rise | 374.7 / 202.2 / 127.4 | 561.9 / 317.2 / 101.1 | 274.9 / 139.6 / 165.2 |
-| A -> Q fall | 335.6 / 174.7 / 164.8 | 494.7 / 260.2 / 131.5 | 251.0 / 130.0 / 207.6 |
-| B -> Q rise | 380.1 / 202.6 / 125.8 | 574.4 / 316.9 / 100.0 | 275.9 / 139.8 / 162.2 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 374.8 / 202.0 / 127.4 | 561.9 / 318.1 / 101.0 | 274.9 / 139.8 / 165.2 | 325.3 / 175.8 / 125.4 | 462.9 / 249.7 / 132.8 | 375.8 / 217.8 / 125.4 | 376.3 / 189.7 / 129.7 |
+| A -> Q fall | 335.6 / 174.2 / 164.8 | 494.8 / 258.8 / 131.4 | 251.1 / 130.4 / 207.7 | 300.7 / 153.9 / 163.6 | 398.4 / 213.8 / 168.5 | 340.5 / 168.8 / 166.1 | 333.6 / 181.5 / 163.8 |
+| B -> Q rise | 379.7 / 203.0 / 125.8 | 573.2 / 318.1 / 100.1 | 275.7 / 140.1 / 162.3 | 329.0 / 175.3 / 123.6 | 470.4 / 249.7 / 131.1 | 379.8 / 218.7 / 123.7 | 382.4 / 189.7 / 128.1 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 2.182 | 159.6 | 15.72 |
-| `!A&!B&!Q` | 2.182 | 163.2 | 17.77 |
-| `!A&B&!Q` | 2.348 | 173.2 | 17.79 |
-| `A&!B&!Q` | 2.456 | 183.4 | 17.8 |
-| `A&!B&Q` | 2.033 | 150.4 | 12.62 |
-| `A&B&Q` | 1.889 | 127.9 | 12.61 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 2.182 | 159.6 | 15.72 | 0.2487 | 528.2 | 1.245 | 6.761 |
+| `!A&!B&!Q` | 2.182 | 163.2 | 17.77 | 0.268 | 488 | 0.6251 | 7.544 |
+| `!A&B&!Q` | 2.348 | 173.2 | 17.79 | 0.272 | 548.4 | 1.075 | 7.609 |
+| `A&!B&!Q` | 2.456 | 183.4 | 17.8 | 0.2795 | 601.7 | 1.353 | 7.658 |
+| `A&!B&Q` | 2.033 | 150.4 | 12.62 | 0.2148 | 543 | 1.62 | 5.653 |
+| `A&B&Q` | 1.889 | 127.9 | 12.61 | 0.2092 | 460.1 | 1.551 | 5.339 |
 
 ## Metastability
 

@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-8.16 x 4.62 um = 37.699 um^2 (17 sites of 0.48 x 4.62 um).
+8.16 x 4.62 um = 37.699 um^2 (17 sites of 0.48 x 4.62 um). Liberty tt: 37.699 um^2.
 
 ## Schematic
 
@@ -35,10 +35,10 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M3 | m3 | sg13_hv_nmos | 0.99 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 (gate BN) | sg13_hv_pmos | 1.4 | 0.45 | 1 | P | BN | p1 | VDD |
 | M4 | m4 (gate BN) | sg13_hv_nmos | 0.99 | 0.45 | 1 | P | BN | n1 | VSS |
-| U2PA | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
-| U2NA | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
-| U2PB | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
-| U2NB | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
+| U2PA | u2 PMOS (weak keeper, 2-stack, P side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
+| U2NA | u2 NMOS (weak keeper, 2-stack, P side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
+| U2PB | u2 PMOS (weak keeper, 2-stack, rail side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
+| U2NB | u2 NMOS (weak keeper, 2-stack, rail side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.3 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.3 | 0.45 | 1 | QI | P | VSS | VSS |
 | U3P | u3 (INV-modification output inverter) | sg13_hv_pmos | 1.41 | 0.45 | 1 | Q | P | VDD | VDD |
@@ -46,15 +46,42 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_BN_INV`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_BN_INV`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_BN_INV`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 6.353 | 6.091 | 6.650 | 6.345 | 6.400 | 6.327 | 6.367 |
+| B | input | 6.729 | 6.465 | 7.030 | 6.716 | 6.768 | 6.713 | 6.748 |
+| Q | output | 200.000 | 153.650 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 272.7 / 194.5 / 120.4 | 417.1 / 306.8 / 96.4 | 194.2 / 133.5 / 152.9 | 236.8 / 169.4 / 119.5 | 336.7 / 237.9 / 123.1 | 278.7 / 212.2 / 119.4 | 268.8 / 179.9 / 121.7 |
+| A -> Q fall | 447.3 / 158.3 / 270.4 | 700.2 / 235.7 / 217.2 | 308.6 / 116.4 / 332.6 | 406.9 / 140.8 / 277.9 | 519.2 / 192.1 / 264.5 | 496.7 / 164.6 / 289.3 | 411.4 / 154.3 / 256.3 |
+| B -> Q rise | 374.0 / 195.1 / 245.1 | 556.8 / 307.4 / 194.3 | 276.9 / 133.6 / 312.6 | 329.2 / 169.4 / 244.2 | 453.9 / 238.6 / 248.4 | 386.1 / 212.3 / 242.2 | 364.6 / 179.4 / 248.2 |
+| B -> Q fall | 492.4 / 158.5 / 243.8 | 771.5 / 235.0 / 195.4 | 338.6 / 116.4 / 302.9 | 443.0 / 140.9 / 251.2 | 578.5 / 192.2 / 237.8 | 540.2 / 165.4 / 265.0 | 459.5 / 154.1 / 227.9 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 2.343 | 182.1 | 13.96 | 0.2357 | 646.6 | 1.974 | 6.386 |
+| `!A&!B&!Q` | 2.156 | 156.7 | 10.93 | 0.1983 | 608.5 | 2.168 | 5.328 |
+| `!A&!B&Q` | 2.219 | 157.8 | 10.88 | 0.1992 | 640.6 | 2.733 | 4.987 |
+| `!A&B&!Q` | 2.599 | 194.5 | 19.76 | 0.3102 | 620.5 | 0.7976 | 8.829 |
+| `A&!B&Q` | 2.043 | 128.2 | 10.87 | 0.1937 | 536 | 2.647 | 4.61 |
+| `A&B&!Q` | 2.919 | 213.6 | 19.79 | 0.3165 | 725.8 | 1.649 | 8.954 |
+| `A&B&Q` | 2.123 | 241.9 | 11.56 | 0.1963 | 748.6 | 1.851 | 5.608 |
 
 ## Metastability
 

@@ -39,51 +39,51 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M3B | m3 (stack B) | sg13_hv_nmos | 0.42 | 0.45 | 1 | n1b | A | VSS | VSS |
 | M2B | m2 (stack B) | sg13_hv_pmos | 0.98 | 0.45 | 1 | P | B | p1b | VDD |
 | M4B | m4 (stack B) | sg13_hv_nmos | 0.42 | 0.45 | 1 | P | B | n1b | VSS |
-| U2PA | u2 PMOS (keeper | sg13_hv_pmos | 0.6 | 0.45 | 1 | P | QI | kp | VDD |
-| U2NA | u2 NMOS (keeper | sg13_hv_nmos | 0.6 | 0.45 | 1 | P | QI | kn | VSS |
-| U2PB | u2 PMOS (keeper | sg13_hv_pmos | 0.6 | 0.45 | 1 | kp | QI | VDD | VDD |
-| U2NB | u2 NMOS (keeper | sg13_hv_nmos | 0.6 | 0.45 | 1 | kn | QI | VSS | VSS |
+| U2PA | u2 PMOS (keeper, 2xW, 2-stack, P side) | sg13_hv_pmos | 0.6 | 0.45 | 1 | P | QI | kp | VDD |
+| U2NA | u2 NMOS (keeper, 2xW, 2-stack, P side) | sg13_hv_nmos | 0.6 | 0.45 | 1 | P | QI | kn | VSS |
+| U2PB | u2 PMOS (keeper, 2xW, 2-stack, rail side) | sg13_hv_pmos | 0.6 | 0.45 | 1 | kp | QI | VDD | VDD |
+| U2NB | u2 NMOS (keeper, 2xW, 2-stack, rail side) | sg13_hv_nmos | 0.6 | 0.45 | 1 | kn | QI | VSS | VSS |
 | U1P | u1 (2xW) | sg13_hv_pmos | 0.6 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 (2xW) | sg13_hv_nmos | 0.6 | 0.45 | 1 | QI | P | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 8.199 | 7.915 | 8.539 |
-| B | input | 9.227 | 8.930 | 9.584 |
-| Q | output | 200.000 | 152.670 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 8.199 | 7.917 | 8.546 | 8.192 | 8.277 | 8.154 | 8.263 |
+| B | input | 9.231 | 8.935 | 9.585 | 9.210 | 9.293 | 9.176 | 9.287 |
+| Q | output | 200.000 | 152.710 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Q rise | 325.1 / 203.6 / 133.4 | 491.9 / 319.3 / 105.8 | 234.7 / 140.6 / 173.6 |
-| A -> Q fall | 575.8 / 194.9 / 425.0 | 922.2 / 292.1 / 351.9 | 384.9 / 144.5 / 500.1 |
-| B -> Q rise | 353.8 / 203.8 / 163.1 | 528.4 / 319.5 / 128.2 | 260.0 / 140.5 / 211.4 |
-| B -> Q fall | 572.6 / 195.2 / 403.0 | 915.4 / 292.1 / 335.7 | 385.8 / 144.6 / 472.0 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 325.0 / 203.7 / 133.4 | 491.2 / 319.9 / 106.0 | 234.6 / 140.6 / 173.6 | 281.6 / 176.5 / 131.7 | 400.9 / 251.2 / 138.1 | 324.9 / 219.6 / 129.7 | 328.5 / 190.7 / 138.5 |
+| A -> Q fall | 575.8 / 194.4 / 425.1 | 921.6 / 291.3 / 351.8 | 384.8 / 144.6 / 499.9 | 534.3 / 171.3 / 448.7 | 649.6 / 239.5 / 399.8 | 680.1 / 192.5 / 486.3 | 513.7 / 198.5 / 388.2 |
+| B -> Q rise | 353.7 / 203.8 / 163.1 | 527.4 / 319.8 / 128.3 | 259.9 / 140.6 / 211.2 | 306.9 / 176.4 / 161.0 | 435.2 / 251.6 / 167.7 | 352.6 / 219.3 / 159.0 | 358.4 / 190.5 / 168.1 |
+| B -> Q fall | 572.8 / 194.4 / 403.0 | 915.7 / 290.5 / 335.7 | 385.9 / 144.6 / 472.1 | 532.6 / 171.0 / 427.2 | 645.7 / 239.7 / 378.6 | 677.2 / 193.2 / 465.2 | 511.0 / 198.5 / 365.4 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 1.908 | 157 | 12.61 |
-| `!A&!B&!Q` | 1.686 | 129.2 | 12.72 |
-| `!A&B&!Q` | 1.895 | 145.4 | 12.74 |
-| `!A&B&Q` | 2.418 | 172.3 | 16.3 |
-| `A&!B&!Q` | 1.982 | 151.1 | 12.75 |
-| `A&!B&Q` | 1.333 | 216.2 | 4.875 |
-| `A&B&Q` | 2.131 | 127.6 | 16.29 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.908 | 157 | 12.61 | 0.2133 | 525.2 | 1.331 | 5.584 |
+| `!A&!B&!Q` | 1.686 | 129.2 | 12.72 | 0.211 | 415.7 | 0.606 | 5.603 |
+| `!A&B&!Q` | 1.895 | 145.4 | 12.74 | 0.2184 | 513.7 | 1.173 | 5.688 |
+| `!A&B&Q` | 2.418 | 172.3 | 16.3 | 0.2696 | 604.2 | 1.689 | 7.105 |
+| `A&!B&!Q` | 1.982 | 151.1 | 12.75 | 0.2225 | 551.9 | 1.429 | 5.716 |
+| `A&!B&Q` | 1.333 | 216.2 | 4.875 | 0.09991 | 626.3 | 1.54 | 2.915 |
+| `A&B&Q` | 2.131 | 127.6 | 16.29 | 0.2583 | 439.4 | 1.551 | 6.478 |
 
 ## Metastability
 

@@ -35,51 +35,51 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M3 | m3 | sg13_hv_nmos | 0.6 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 1.4 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 | sg13_hv_nmos | 0.6 | 0.45 | 1 | P | B | n1 | VSS |
-| U2PA | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
-| U2NA | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
-| U2PB | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
-| U2NB | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
+| U2PA | u2 PMOS (weak keeper, 2-stack, P side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
+| U2NA | u2 NMOS (weak keeper, 2-stack, P side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
+| U2PB | u2 PMOS (weak keeper, 2-stack, rail side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
+| U2NB | u2 NMOS (weak keeper, 2-stack, rail side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.3 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.3 | 0.45 | 1 | QI | P | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 5.423 | 5.221 | 5.670 |
-| B | input | 5.819 | 5.605 | 6.073 |
-| Q | output | 200.000 | 152.520 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.423 | 5.224 | 5.669 | 5.412 | 5.473 | 5.393 | 5.461 |
+| B | input | 5.815 | 5.601 | 6.071 | 5.800 | 5.861 | 5.778 | 5.858 |
+| Q | output | 200.000 | 152.530 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Q rise | 325.7 / 204.5 / 99.1 | 493.9 / 321.5 / 79.0 | 235.6 / 141.5 / 127.9 |
-| A -> Q fall | 497.6 / 196.9 / 250.5 | 771.0 / 293.9 / 202.2 | 347.6 / 145.9 / 307.0 |
-| B -> Q rise | 356.1 / 204.6 / 120.6 | 532.5 / 321.6 / 95.1 | 262.0 / 141.4 / 155.1 |
-| B -> Q fall | 496.6 / 197.2 / 235.9 | 766.9 / 294.4 / 191.2 | 349.8 / 145.8 / 288.2 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 325.4 / 204.8 / 99.2 | 492.4 / 323.3 / 79.1 | 235.5 / 141.9 / 127.8 | 282.8 / 177.4 / 98.5 | 401.7 / 254.9 / 101.9 | 326.8 / 221.7 / 96.7 | 327.4 / 192.7 / 102.2 |
+| A -> Q fall | 497.1 / 197.2 / 250.1 | 769.8 / 295.4 / 202.0 | 347.1 / 145.8 / 306.6 | 451.6 / 173.4 / 257.1 | 577.8 / 241.8 / 244.9 | 544.0 / 195.9 / 266.5 | 464.4 / 201.1 / 238.1 |
+| B -> Q rise | 355.8 / 205.0 / 120.6 | 530.6 / 323.3 / 95.2 | 261.9 / 141.7 / 155.2 | 309.3 / 177.3 / 119.6 | 437.9 / 254.0 / 123.2 | 355.7 / 221.6 / 118.0 | 359.0 / 192.7 / 123.7 |
+| B -> Q fall | 496.6 / 197.5 / 235.9 | 766.8 / 293.5 / 191.1 | 349.8 / 145.5 / 288.0 | 451.7 / 173.9 / 242.8 | 576.5 / 242.0 / 230.8 | 544.1 / 196.5 / 252.9 | 463.6 / 200.8 / 223.4 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 1.494 | 122.6 | 9.467 |
-| `!A&!B&!Q` | 1.507 | 113.6 | 10.82 |
-| `!A&B&!Q` | 1.647 | 123.2 | 10.83 |
-| `!A&B&Q` | 1.681 | 123.3 | 10.83 |
-| `A&!B&!Q` | 1.705 | 126.5 | 10.83 |
-| `A&!B&Q` | 0.9155 | 155.3 | 2.67 |
-| `A&B&Q` | 1.505 | 93.74 | 10.82 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.494 | 122.6 | 9.467 | 0.1629 | 430.6 | 1.042 | 4.364 |
+| `!A&!B&!Q` | 1.507 | 113.6 | 10.82 | 0.1792 | 382.9 | 0.502 | 5.035 |
+| `!A&B&!Q` | 1.647 | 123.2 | 10.83 | 0.1832 | 437.8 | 0.8728 | 5.093 |
+| `!A&B&Q` | 1.681 | 123.3 | 10.83 | 0.1853 | 463.4 | 1.343 | 4.763 |
+| `A&!B&!Q` | 1.705 | 126.5 | 10.83 | 0.1849 | 458.6 | 1.037 | 5.113 |
+| `A&!B&Q` | 0.9155 | 155.3 | 2.67 | 0.06541 | 482.6 | 1.241 | 1.791 |
+| `A&B&Q` | 1.505 | 93.74 | 10.82 | 0.1794 | 358.8 | 1.258 | 4.386 |
 
 ## Metastability
 

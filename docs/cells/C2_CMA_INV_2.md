@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-10.56 x 4.62 um = 48.787 um^2 (22 sites of 0.48 x 4.62 um).
+10.56 x 4.62 um = 48.787 um^2 (22 sites of 0.48 x 4.62 um). Liberty tt: 48.787 um^2.
 
 ## Schematic
 
@@ -29,34 +29,61 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 | device | role | model | W (um) | L (um) | fingers | drain | gate | source | bulk |
 |---|---|---|---|---|---|---|---|---|---|
-| U4P | u4 (buffer | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
-| U4N | u4 (buffer | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
-| U5P | u5 (output stage | sg13_hv_pmos | 2.82 | 0.45 | 2 | Q | nb | VDD | VDD |
-| U5N | u5 (output stage | sg13_hv_nmos | 1.2 | 0.45 | 2 | Q | nb | VSS | VSS |
-| U3P | u3 (INV-modification output inverter at half width | sg13_hv_pmos | 0.7 | 0.45 | 1 | n | P | VDD | VDD |
-| U3N | u3 (INV-modification output inverter at half width | sg13_hv_nmos | 0.3 | 0.45 | 1 | n | P | VSS | VSS |
+| U4P | u4 (buffer, n -> nb) | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
+| U4N | u4 (buffer, n -> nb) | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
+| U5P | u5 (output stage, INV_2) | sg13_hv_pmos | 2.82 | 0.45 | 2 | Q | nb | VDD | VDD |
+| U5N | u5 (output stage, INV_2) | sg13_hv_nmos | 1.2 | 0.45 | 2 | Q | nb | VSS | VSS |
+| U3P | u3 (INV-modification output inverter at half width, P -> n) | sg13_hv_pmos | 0.7 | 0.45 | 1 | n | P | VDD | VDD |
+| U3N | u3 (INV-modification output inverter at half width, P -> n) | sg13_hv_nmos | 0.3 | 0.45 | 1 | n | P | VSS | VSS |
 | M1 | m1 | sg13_hv_pmos | 1.4 | 0.45 | 1 | p1 | A | VDD | VDD |
 | M3 | m3 | sg13_hv_nmos | 0.6 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 1.4 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 | sg13_hv_nmos | 0.6 | 0.45 | 1 | P | B | n1 | VSS |
-| U2PA | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
-| U2NA | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
-| U2PB | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
-| U2NB | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
+| U2PA | u2 PMOS (weak keeper, 2-stack, P side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
+| U2NA | u2 NMOS (weak keeper, 2-stack, P side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
+| U2PB | u2 PMOS (weak keeper, 2-stack, rail side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
+| U2NB | u2 NMOS (weak keeper, 2-stack, rail side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.3 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.3 | 0.45 | 1 | QI | P | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_CMA_INV_2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_CMA_INV_2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_CMA_INV_2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.373 | 5.173 | 5.617 | 5.363 | 5.423 | 5.338 | 5.411 |
+| B | input | 5.761 | 5.549 | 6.016 | 5.747 | 5.806 | 5.723 | 5.805 |
+| Q | output | 400.000 | 308.830 | 400.000 | 400.000 | 400.000 | 400.000 | 400.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 437.6 / 104.0 / 203.9 | 660.1 / 162.9 / 161.5 | 319.5 / 72.0 / 258.2 | 381.0 / 90.2 / 200.0 | 540.1 / 128.1 / 208.0 | 437.4 / 112.8 / 201.4 | 441.6 / 97.3 / 205.8 |
+| A -> Q fall | 586.7 / 94.2 / 343.6 | 898.3 / 140.6 / 275.8 | 414.8 / 70.3 / 425.1 | 528.4 / 82.8 / 346.8 | 688.2 / 115.9 / 342.0 | 631.8 / 92.4 / 357.5 | 556.3 / 96.9 / 333.8 |
+| B -> Q rise | 467.1 / 104.2 / 224.8 | 697.1 / 163.0 / 177.4 | 345.4 / 72.1 / 284.8 | 406.8 / 90.9 / 220.5 | 575.3 / 128.1 / 228.9 | 465.8 / 112.8 / 222.3 | 472.2 / 97.3 / 227.0 |
+| B -> Q fall | 585.1 / 94.3 / 329.0 | 893.2 / 139.8 / 264.7 | 416.6 / 70.4 / 407.1 | 527.4 / 82.8 / 331.2 | 685.7 / 116.0 / 327.8 | 630.4 / 92.4 / 343.5 | 554.6 / 97.3 / 318.5 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 3.165 | 247 | 20.7 | 0.3469 | 871.3 | 2.191 | 9.292 |
+| `!A&!B&!Q` | 3.403 | 252.9 | 24.3 | 0.3935 | 848.4 | 1.509 | 10.96 |
+| `!A&B&!Q` | 3.543 | 262.6 | 24.31 | 0.3976 | 903.3 | 1.88 | 11.02 |
+| `!A&B&Q` | 3.129 | 232.7 | 19.82 | 0.3388 | 879.1 | 2.634 | 8.695 |
+| `A&!B&!Q` | 3.601 | 265.9 | 24.31 | 0.3995 | 924.1 | 2.045 | 11.04 |
+| `A&!B&Q` | 2.363 | 264.7 | 11.66 | 0.219 | 898.3 | 2.532 | 5.723 |
+| `A&B&Q` | 2.952 | 203.2 | 19.81 | 0.3329 | 774.5 | 2.548 | 8.318 |
 
 ## Metastability
 

@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-12.48 x 4.62 um = 57.658 um^2 (26 sites of 0.48 x 4.62 um).
+12.48 x 4.62 um = 57.658 um^2 (26 sites of 0.48 x 4.62 um). Liberty tt: 57.658 um^2.
 
 ## Schematic
 
@@ -29,34 +29,61 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 | device | role | model | W (um) | L (um) | fingers | drain | gate | source | bulk |
 |---|---|---|---|---|---|---|---|---|---|
-| U4P | u4 (buffer | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
-| U4N | u4 (buffer | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
-| U5P | u5 (output stage | sg13_hv_pmos | 5.64 | 0.45 | 4 | Q | nb | VDD | VDD |
-| U5N | u5 (output stage | sg13_hv_nmos | 2.4 | 0.45 | 4 | Q | nb | VSS | VSS |
-| U3P | u3 (INV-modification output inverter at half width | sg13_hv_pmos | 0.7 | 0.45 | 1 | n | P | VDD | VDD |
-| U3N | u3 (INV-modification output inverter at half width | sg13_hv_nmos | 0.3 | 0.45 | 1 | n | P | VSS | VSS |
+| U4P | u4 (buffer, n -> nb) | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
+| U4N | u4 (buffer, n -> nb) | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
+| U5P | u5 (output stage, INV_4) | sg13_hv_pmos | 5.64 | 0.45 | 4 | Q | nb | VDD | VDD |
+| U5N | u5 (output stage, INV_4) | sg13_hv_nmos | 2.4 | 0.45 | 4 | Q | nb | VSS | VSS |
+| U3P | u3 (INV-modification output inverter at half width, P -> n) | sg13_hv_pmos | 0.7 | 0.45 | 1 | n | P | VDD | VDD |
+| U3N | u3 (INV-modification output inverter at half width, P -> n) | sg13_hv_nmos | 0.3 | 0.45 | 1 | n | P | VSS | VSS |
 | M1 | m1 | sg13_hv_pmos | 1.4 | 0.45 | 1 | p1 | A | VDD | VDD |
 | M3 | m3 | sg13_hv_nmos | 0.6 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 1.4 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 | sg13_hv_nmos | 0.6 | 0.45 | 1 | P | B | n1 | VSS |
-| U2PA | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
-| U2NA | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
-| U2PB | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
-| U2NB | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
+| U2PA | u2 PMOS (weak keeper, 2-stack, P side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
+| U2NA | u2 NMOS (weak keeper, 2-stack, P side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
+| U2PB | u2 PMOS (weak keeper, 2-stack, rail side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
+| U2NB | u2 NMOS (weak keeper, 2-stack, rail side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.3 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.3 | 0.45 | 1 | QI | P | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_CMA_INV_4`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_CMA_INV_4`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_CMA_INV_4`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.385 | 5.186 | 5.634 | 5.381 | 5.437 | 5.350 | 5.421 |
+| B | input | 5.832 | 5.615 | 6.082 | 5.817 | 5.872 | 5.795 | 5.875 |
+| Q | output | 800.000 | 615.860 | 800.000 | 800.000 | 800.000 | 800.000 | 800.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 471.0 / 81.4 / 303.9 | 701.2 / 123.8 / 237.7 | 349.3 / 58.9 / 398.6 | 412.5 / 69.9 / 302.1 | 578.2 / 100.9 / 313.1 | 466.7 / 84.1 / 298.2 | 479.4 / 79.5 / 310.9 |
+| A -> Q fall | 624.8 / 79.3 / 439.6 | 960.0 / 119.8 / 347.0 | 440.1 / 58.9 / 554.0 | 560.3 / 69.6 / 442.8 | 736.2 / 98.8 / 443.0 | 673.7 / 81.7 / 458.2 | 590.2 / 78.8 / 425.4 |
+| B -> Q rise | 500.5 / 81.3 / 324.9 | 738.2 / 122.7 / 253.5 | 375.3 / 58.6 / 425.4 | 438.3 / 70.5 / 322.8 | 613.4 / 100.7 / 334.0 | 495.0 / 84.1 / 319.1 | 510.1 / 79.5 / 332.0 |
+| B -> Q fall | 623.1 / 79.6 / 424.9 | 955.3 / 119.6 / 336.2 | 442.1 / 58.7 / 535.3 | 559.4 / 69.9 / 427.7 | 733.8 / 98.8 / 428.8 | 672.4 / 81.1 / 444.3 | 588.6 / 79.1 / 410.2 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 4.465 | 342.4 | 29.67 | 0.4893 | 1196 | 3.054 | 13.17 |
+| `!A&!B&!Q` | 5.532 | 408.9 | 42.19 | 0.655 | 1302 | 1.974 | 18.52 |
+| `!A&B&!Q` | 5.672 | 418.6 | 42.2 | 0.659 | 1357 | 2.346 | 18.58 |
+| `!A&B&Q` | 3.599 | 267.5 | 19.87 | 0.3622 | 1074 | 3.893 | 8.886 |
+| `A&!B&!Q` | 5.729 | 421.9 | 42.2 | 0.6607 | 1378 | 2.51 | 18.6 |
+| `A&!B&Q` | 2.833 | 299.5 | 11.71 | 0.2423 | 1094 | 3.791 | 5.913 |
+| `A&B&Q` | 3.423 | 237.9 | 19.86 | 0.3567 | 969.9 | 3.808 | 8.508 |
 
 ## Metastability
 

@@ -33,51 +33,51 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M3 | m3 | sg13_hv_nmos | 0.6 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 1.4 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 | sg13_hv_nmos | 0.6 | 0.45 | 1 | P | B | n1 | VSS |
-| U2PA | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | Q | kp | VDD |
-| U2NA | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | Q | kn | VSS |
-| U2PB | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | Q | VDD | VDD |
-| U2NB | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | Q | VSS | VSS |
+| U2PA | u2 PMOS (weak keeper, 2-stack, P side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | Q | kp | VDD |
+| U2NA | u2 NMOS (weak keeper, 2-stack, P side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | Q | kn | VSS |
+| U2PB | u2 PMOS (weak keeper, 2-stack, rail side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | Q | VDD | VDD |
+| U2NB | u2 NMOS (weak keeper, 2-stack, rail side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | Q | VSS | VSS |
 | U1P | u1 (drives Q) | sg13_hv_pmos | 1.41 | 0.45 | 1 | Q | P | VDD | VDD |
 | U1N | u1 (drives Q) | sg13_hv_nmos | 0.6 | 0.45 | 1 | Q | P | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 5.316 | 5.111 | 5.558 |
-| B | input | 5.695 | 5.479 | 5.950 |
-| Q | output | 200.000 | 145.500 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.317 | 5.122 | 5.558 | 5.305 | 5.370 | 5.282 | 5.351 |
+| B | input | 5.693 | 5.475 | 5.945 | 5.675 | 5.734 | 5.654 | 5.731 |
+| Q | output | 200.000 | 145.500 | 200.000 | 200.000 | 192.160 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Q rise | 324.1 / 237.8 / 90.6 | 491.5 / 372.5 / 72.0 | 232.8 / 165.0 / 115.0 |
-| A -> Q fall | 527.1 / 258.5 / 272.0 | 821.0 / 388.2 / 220.6 | 367.6 / 190.5 / 332.2 |
-| B -> Q rise | 353.9 / 237.9 / 111.9 | 529.4 / 372.6 / 88.1 | 259.0 / 164.9 / 142.2 |
-| B -> Q fall | 524.9 / 258.7 / 257.1 | 815.0 / 389.0 / 209.5 | 369.4 / 190.7 / 313.3 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 323.9 / 239.8 / 90.5 | 490.7 / 373.5 / 72.0 | 232.7 / 165.7 / 115.0 | 281.8 / 208.5 / 90.7 | 398.1 / 293.1 / 91.4 | 329.3 / 258.6 / 88.9 | 321.6 / 221.8 / 92.5 |
+| A -> Q fall | 526.8 / 259.3 / 272.0 | 820.2 / 389.1 / 220.5 | 367.4 / 190.5 / 332.3 | 478.9 / 229.4 / 279.8 | 614.1 / 316.8 / 266.0 | 594.1 / 268.9 / 300.4 | 485.3 / 256.7 / 253.6 |
+| B -> Q rise | 353.8 / 239.7 / 111.9 | 528.0 / 373.3 / 88.1 | 259.1 / 165.3 / 142.3 | 308.0 / 208.5 / 111.9 | 433.8 / 291.1 / 112.5 | 358.2 / 259.2 / 110.3 | 352.5 / 222.1 / 114.0 |
+| B -> Q fall | 524.9 / 259.1 / 257.2 | 815.0 / 390.6 / 209.4 | 369.3 / 190.6 / 313.0 | 477.8 / 229.4 / 265.1 | 611.5 / 316.0 / 251.8 | 592.7 / 268.8 / 286.4 | 483.4 / 256.7 / 238.2 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 1.231 | 102 | 8.53 |
-| `!A&!B&!Q` | 1.134 | 85.87 | 8.961 |
-| `!A&B&!Q` | 1.274 | 95.55 | 8.972 |
-| `!A&B&Q` | 1.529 | 109.8 | 10.81 |
-| `A&!B&!Q` | 1.332 | 98.86 | 8.978 |
-| `A&!B&Q` | 0.7632 | 141.7 | 2.651 |
-| `A&B&Q` | 1.353 | 80.19 | 10.81 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.231 | 102 | 8.53 | 0.1392 | 326.6 | 0.7736 | 3.726 |
+| `!A&!B&!Q` | 1.134 | 85.87 | 8.961 | 0.1434 | 265.5 | 0.395 | 3.823 |
+| `!A&B&!Q` | 1.274 | 95.55 | 8.972 | 0.1474 | 320.4 | 0.7657 | 3.88 |
+| `!A&B&Q` | 1.529 | 109.8 | 10.81 | 0.1735 | 372.8 | 0.9127 | 4.7 |
+| `A&!B&!Q` | 1.332 | 98.86 | 8.978 | 0.1492 | 341.2 | 0.9302 | 3.9 |
+| `A&!B&Q` | 0.7632 | 141.7 | 2.651 | 0.05368 | 392 | 0.8109 | 1.728 |
+| `A&B&Q` | 1.353 | 80.19 | 10.81 | 0.1677 | 268.1 | 0.8272 | 4.323 |
 
 ## Metastability
 

@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-13.44 x 4.62 um = 62.093 um^2 (28 sites of 0.48 x 4.62 um).
+13.44 x 4.62 um = 62.093 um^2 (28 sites of 0.48 x 4.62 um). Liberty tt: 62.093 um^2.
 
 ## Schematic
 
@@ -45,22 +45,49 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M14 | - | sg13_hv_nmos | 0.3 | 0.45 | 1 | L | QB | VSS | VSS |
 | M12 | - | sg13_hv_nmos | 0.99 | 0.45 | 1 | QB | L | VSS | VSS |
 | U2N | u2 (CMO INV output inverter at half width, QB -> n) | sg13_hv_nmos | 0.495 | 0.45 | 1 | n | QB | VSS | VSS |
-| U4P | u4 (buffer | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
-| U4N | u4 (buffer | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
-| U5P | u5 (output stage | sg13_hv_pmos | 2.82 | 0.45 | 2 | Q | nb | VDD | VDD |
-| U5N | u5 (output stage | sg13_hv_nmos | 1.2 | 0.45 | 2 | Q | nb | VSS | VSS |
+| U4P | u4 (buffer, n -> nb) | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
+| U4N | u4 (buffer, n -> nb) | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
+| U5P | u5 (output stage, INV_2) | sg13_hv_pmos | 2.82 | 0.45 | 2 | Q | nb | VDD | VDD |
+| U5N | u5 (output stage, INV_2) | sg13_hv_nmos | 1.2 | 0.45 | 2 | Q | nb | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_CMO_INV_2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_CMO_INV_2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_CMO_INV_2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 10.071 | 9.760 | 10.455 | 10.039 | 10.155 | 9.961 | 10.195 |
+| B | input | 9.262 | 9.000 | 9.587 | 9.235 | 9.332 | 9.186 | 9.345 |
+| Q | output | 400.000 | 308.830 | 400.000 | 400.000 | 400.000 | 400.000 | 400.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 654.5 / 104.0 / 317.8 | 1002.0 / 162.5 / 261.5 | 471.8 / 72.3 / 388.6 | 571.1 / 90.9 / 314.7 | 800.7 / 127.2 / 325.3 | 676.3 / 112.8 / 330.6 | 641.4 / 97.2 / 307.9 |
+| A -> Q fall | 643.3 / 93.6 / 403.2 | 939.1 / 139.4 / 314.1 | 482.4 / 69.7 / 519.8 | 575.5 / 82.2 / 405.2 | 761.9 / 115.0 / 404.8 | 635.4 / 91.8 / 394.2 | 662.0 / 96.4 / 415.4 |
+| B -> Q rise | 653.6 / 104.2 / 336.5 | 1005.9 / 161.7 / 275.6 | 468.3 / 72.3 / 412.6 | 569.6 / 90.9 / 333.3 | 801.1 / 126.7 / 344.1 | 674.9 / 112.3 / 348.8 | 641.2 / 96.8 / 327.2 |
+| B -> Q fall | 628.1 / 93.2 / 381.4 | 911.0 / 139.5 / 296.5 | 474.7 / 69.7 / 493.1 | 563.8 / 82.2 / 383.8 | 741.1 / 115.3 / 382.3 | 619.4 / 91.8 / 373.0 | 647.5 / 96.4 / 392.8 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 5.046 | 402.8 | 33.36 | 0.5461 | 1389 | 3.485 | 14.82 |
+| `!A&!B&!Q` | 5.116 | 380.2 | 33.34 | 0.5541 | 1373 | 3.513 | 15.01 |
+| `!A&B&!Q` | 6.009 | 442.6 | 42.26 | 0.6679 | 1494 | 3.257 | 18.72 |
+| `!A&B&Q` | 4.319 | 326.7 | 26.96 | 0.4626 | 1240 | 3.79 | 11.8 |
+| `A&!B&!Q` | 5.201 | 471.8 | 34.03 | 0.5453 | 1492 | 3.039 | 15.71 |
+| `A&!B&Q` | 3.511 | 355.9 | 18.74 | 0.3401 | 1237 | 3.571 | 8.794 |
+| `A&B&Q` | 6.119 | 439.3 | 44.83 | 0.7066 | 1498 | 3.739 | 18.92 |
 
 ## Metastability
 

@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-14.88 x 4.62 um = 68.746 um^2 (31 sites of 0.48 x 4.62 um).
+14.88 x 4.62 um = 68.746 um^2 (31 sites of 0.48 x 4.62 um). Liberty tt: 68.746 um^2.
 
 ## Schematic
 
@@ -45,22 +45,49 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M14 | - | sg13_hv_nmos | 0.3 | 0.45 | 1 | L | QB | VSS | VSS |
 | M12 | - | sg13_hv_nmos | 0.99 | 0.45 | 1 | QB | L | VSS | VSS |
 | U2N | u2 (CMO INV output inverter at half width, QB -> n) | sg13_hv_nmos | 0.495 | 0.45 | 1 | n | QB | VSS | VSS |
-| U4P | u4 (buffer | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
-| U4N | u4 (buffer | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
-| U5P | u5 (output stage | sg13_hv_pmos | 5.64 | 0.45 | 4 | Q | nb | VDD | VDD |
-| U5N | u5 (output stage | sg13_hv_nmos | 2.4 | 0.45 | 4 | Q | nb | VSS | VSS |
+| U4P | u4 (buffer, n -> nb) | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
+| U4N | u4 (buffer, n -> nb) | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
+| U5P | u5 (output stage, INV_4) | sg13_hv_pmos | 5.64 | 0.45 | 4 | Q | nb | VDD | VDD |
+| U5N | u5 (output stage, INV_4) | sg13_hv_nmos | 2.4 | 0.45 | 4 | Q | nb | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_CMO_INV_4`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_CMO_INV_4`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_CMO_INV_4`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 10.070 | 9.760 | 10.457 | 10.037 | 10.156 | 9.960 | 10.190 |
+| B | input | 9.260 | 9.002 | 9.588 | 9.235 | 9.336 | 9.188 | 9.345 |
+| Q | output | 800.000 | 615.820 | 800.000 | 800.000 | 800.000 | 800.000 | 800.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 687.4 / 81.3 / 419.1 | 1042.2 / 122.7 / 337.9 | 501.4 / 58.7 / 530.7 | 602.2 / 70.4 / 415.7 | 838.2 / 100.8 / 430.4 | 704.9 / 83.8 / 428.5 | 678.8 / 79.3 / 413.2 |
+| A -> Q fall | 680.4 / 79.4 / 498.9 | 999.3 / 118.5 / 386.6 | 507.1 / 58.5 / 647.1 | 607.0 / 69.1 / 499.5 | 808.6 / 98.1 / 505.0 | 676.7 / 81.0 / 494.8 | 694.8 / 78.5 / 506.5 |
+| B -> Q rise | 686.4 / 81.2 / 437.6 | 1046.4 / 123.0 / 352.2 | 497.9 / 58.8 / 555.1 | 600.7 / 69.9 / 434.4 | 838.5 / 101.0 / 448.9 | 703.5 / 83.5 / 446.5 | 678.6 / 79.0 / 432.4 |
+| B -> Q fall | 665.2 / 79.4 / 477.0 | 971.2 / 119.1 / 369.1 | 499.6 / 58.4 / 621.1 | 595.2 / 69.5 / 478.1 | 787.8 / 98.0 / 482.6 | 660.7 / 81.0 / 473.4 | 680.2 / 78.5 / 483.8 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 6.345 | 498.1 | 42.33 | 0.6888 | 1714 | 4.347 | 18.7 |
+| `!A&!B&!Q` | 7.244 | 536.1 | 51.23 | 0.816 | 1827 | 3.978 | 22.57 |
+| `!A&B&!Q` | 8.137 | 598.6 | 60.15 | 0.9293 | 1948 | 3.723 | 26.28 |
+| `!A&B&Q` | 4.79 | 361.4 | 27.01 | 0.4863 | 1435 | 5.05 | 11.99 |
+| `A&!B&!Q` | 7.33 | 627.8 | 51.92 | 0.8072 | 1946 | 3.505 | 23.27 |
+| `A&!B&Q` | 3.982 | 390.6 | 18.79 | 0.3637 | 1433 | 4.831 | 8.985 |
+| `A&B&Q` | 6.589 | 474.1 | 44.87 | 0.7303 | 1693 | 4.998 | 19.11 |
 
 ## Metastability
 

@@ -31,18 +31,18 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 |---|---|---|---|---|---|---|---|---|---|
 | U3P | u3 (INV-modification output inverter) | sg13_hv_pmos | 1.4 | 0.45 | 1 | Q | P | VDD | VDD |
 | U3N | u3 (INV-modification output inverter) | sg13_hv_nmos | 0.9 | 0.45 | 1 | Q | P | VSS | VSS |
-| U1P | u1 (2xW | sg13_hv_pmos | 1.98 | 0.45 | 2 | QI | P | VDD | VDD |
-| U1N | u1 (2xW | sg13_hv_nmos | 1.15 | 0.45 | 2 | QI | P | VSS | VSS |
-| M6B | m6 (2xW | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
-| M10B | m10 (2xW | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | B | VSS | VSS |
-| M7 | m7 (feedback | sg13_hv_pmos | 1.98 | 0.45 | 2 | P | QI | x | VDD |
-| M8 | m8 (feedback | sg13_hv_nmos | 1.15 | 0.45 | 2 | P | QI | y | VSS |
-| M5A | m5 (2xW | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
-| M9A | m9 (2xW | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
-| M6A | m6 (2xW | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
-| M10A | m10 (2xW | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | B | VSS | VSS |
-| M5B | m5 (2xW | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
-| M9B | m9 (2xW | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
+| U1P | u1 (2xW, two fingers) | sg13_hv_pmos | 1.98 | 0.45 | 2 | QI | P | VDD | VDD |
+| U1N | u1 (2xW, two fingers) | sg13_hv_nmos | 1.15 | 0.45 | 2 | QI | P | VSS | VSS |
+| M6B | m6 (2xW, second finger) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
+| M10B | m10 (2xW, second finger) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | B | VSS | VSS |
+| M7 | m7 (feedback, gate Q'; 2xW, two fingers) | sg13_hv_pmos | 1.98 | 0.45 | 2 | P | QI | x | VDD |
+| M8 | m8 (feedback, gate Q'; 2xW, two fingers) | sg13_hv_nmos | 1.15 | 0.45 | 2 | P | QI | y | VSS |
+| M5A | m5 (2xW, first finger) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
+| M9A | m9 (2xW, first finger) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
+| M6A | m6 (2xW, first finger) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
+| M10A | m10 (2xW, first finger) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | B | VSS | VSS |
+| M5B | m5 (2xW, second finger) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
+| M9B | m9 (2xW, second finger) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
 | M1 | m1 | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | A | VDD | VDD |
 | M3 | m3 | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | B | p1 | VDD |
@@ -50,42 +50,42 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 14.573 | 14.090 | 15.112 |
-| B | input | 15.889 | 15.417 | 16.442 |
-| Q | output | 200.000 | 152.790 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 14.578 | 14.115 | 15.132 | 14.547 | 14.671 | 14.517 | 14.641 |
+| B | input | 15.892 | 15.417 | 16.459 | 15.852 | 15.993 | 15.841 | 15.962 |
+| Q | output | 200.000 | 152.770 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Q rise | 495.8 / 199.9 / 174.0 | 747.8 / 315.2 / 136.3 | 364.1 / 137.4 / 232.2 |
-| A -> Q fall | 613.1 / 170.9 / 395.9 | 955.0 / 250.6 / 308.3 | 429.5 / 128.5 / 510.2 |
-| B -> Q rise | 515.9 / 200.1 / 187.0 | 773.2 / 315.1 / 146.6 | 381.2 / 137.2 / 248.0 |
-| B -> Q fall | 616.9 / 170.8 / 389.0 | 960.0 / 251.2 / 303.2 | 434.4 / 128.9 / 500.4 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 495.6 / 200.2 / 173.7 | 747.5 / 315.8 / 136.3 | 364.0 / 137.5 / 232.2 | 428.7 / 173.4 / 170.0 | 618.0 / 246.3 / 185.2 | 490.2 / 217.0 / 170.1 | 504.6 / 186.8 / 178.4 |
+| A -> Q fall | 612.6 / 170.6 / 396.7 | 954.0 / 250.5 / 308.0 | 429.4 / 128.5 / 510.4 | 536.9 / 150.2 / 393.3 | 743.5 / 209.7 / 405.6 | 643.1 / 174.6 / 403.6 | 587.0 / 168.8 / 389.3 |
+| B -> Q rise | 515.8 / 200.0 / 187.2 | 773.2 / 315.7 / 146.5 | 381.1 / 137.3 / 248.0 | 446.3 / 173.4 / 182.7 | 642.2 / 246.4 / 198.5 | 509.7 / 217.0 / 183.1 | 525.5 / 186.0 / 191.5 |
+| B -> Q fall | 616.7 / 170.6 / 388.7 | 959.6 / 251.6 / 303.1 | 434.5 / 128.5 / 500.5 | 540.6 / 150.3 / 385.0 | 748.2 / 209.3 / 398.7 | 648.1 / 174.6 / 396.0 | 590.3 / 169.0 / 381.3 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 2.968 | 225.3 | 19.26 |
-| `!A&!B&!Q` | 2.773 | 210.5 | 21.48 |
-| `!A&B&!Q` | 3.238 | 240.2 | 21.52 |
-| `!A&B&Q` | 3.135 | 229.9 | 18.93 |
-| `A&!B&!Q` | 3.294 | 243.4 | 21.52 |
-| `A&!B&Q` | 2.587 | 252 | 13.16 |
-| `A&B&Q` | 2.783 | 175.8 | 18.91 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 2.968 | 225.3 | 19.26 | 0.3197 | 781.9 | 2.235 | 8.478 |
+| `!A&!B&!Q` | 2.773 | 210.5 | 21.48 | 0.3418 | 664.5 | 0.9937 | 9.282 |
+| `!A&B&!Q` | 3.238 | 240.2 | 21.52 | 0.3544 | 839.1 | 2.251 | 9.467 |
+| `!A&B&Q` | 3.135 | 229.9 | 18.93 | 0.3217 | 838.8 | 2.665 | 8.505 |
+| `A&!B&!Q` | 3.294 | 243.4 | 21.52 | 0.3556 | 859.5 | 2.41 | 9.485 |
+| `A&!B&Q` | 2.587 | 252 | 13.16 | 0.2361 | 850.1 | 2.59 | 6.39 |
+| `A&B&Q` | 2.783 | 175.8 | 18.91 | 0.3085 | 639 | 2.496 | 7.737 |
 
 ## Metastability
 

@@ -37,8 +37,8 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M3 | m3 | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | B | n1 | VSS |
-| M7 | m7 (feedback | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
-| M8 | m8 (feedback | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
+| M7 | m7 (feedback, gate Q') | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
+| M8 | m8 (feedback, gate Q') | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
 | M5 | m5 | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
 | M9 | m9 | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
 | M6 | m6 | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
@@ -46,42 +46,42 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 9.728 | 9.437 | 10.101 |
-| B | input | 9.843 | 9.517 | 10.211 |
-| Q | output | 200.000 | 152.640 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 9.731 | 9.424 | 10.094 | 9.719 | 9.808 | 9.692 | 9.780 |
+| B | input | 9.843 | 9.522 | 10.206 | 9.814 | 9.907 | 9.799 | 9.882 |
+| Q | output | 200.000 | 152.660 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Q rise | 374.3 / 197.5 / 102.0 | 566.5 / 311.2 / 81.7 | 272.0 / 135.4 / 131.7 |
-| A -> Q fall | 451.7 / 155.2 / 234.5 | 695.2 / 231.3 / 184.0 | 320.5 / 115.3 / 298.8 |
-| B -> Q rise | 395.1 / 197.5 / 117.0 | 592.3 / 310.2 / 93.3 | 290.1 / 135.4 / 150.2 |
-| B -> Q fall | 456.7 / 155.3 / 226.1 | 701.9 / 231.3 / 178.3 | 326.2 / 115.4 / 287.9 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 374.1 / 197.7 / 101.8 | 566.0 / 310.3 / 81.6 | 271.9 / 135.4 / 131.7 | 324.0 / 171.8 / 99.8 | 464.5 / 242.3 / 107.1 | 374.9 / 214.2 / 100.4 | 376.1 / 182.8 / 103.5 |
+| A -> Q fall | 451.2 / 155.6 / 234.1 | 694.2 / 231.5 / 183.9 | 320.2 / 115.3 / 298.7 | 397.1 / 136.2 / 232.3 | 545.7 / 191.7 / 239.5 | 469.9 / 156.9 / 236.8 | 435.9 / 155.6 / 231.7 |
+| B -> Q rise | 395.1 / 197.7 / 116.8 | 592.2 / 310.3 / 93.3 | 290.1 / 135.5 / 150.2 | 342.3 / 171.5 / 114.6 | 489.4 / 241.9 / 122.2 | 395.0 / 214.6 / 115.1 | 397.9 / 182.8 / 118.6 |
+| B -> Q fall | 456.6 / 155.4 / 226.4 | 701.8 / 230.9 / 178.2 | 326.2 / 115.5 / 287.8 | 401.9 / 136.2 / 223.6 | 552.1 / 191.6 / 232.2 | 476.6 / 157.1 / 229.3 | 440.3 / 155.7 / 223.0 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 2.011 | 155.5 | 12.95 |
-| `!A&!B&!Q` | 1.932 | 146.9 | 15.19 |
-| `!A&B&!Q` | 2.231 | 166.4 | 15.21 |
-| `!A&B&Q` | 2.137 | 155.4 | 12.63 |
-| `A&!B&!Q` | 2.287 | 169.6 | 15.21 |
-| `A&!B&Q` | 1.589 | 177.6 | 6.855 |
-| `A&B&Q` | 1.889 | 117.1 | 12.61 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 2.011 | 155.5 | 12.95 | 0.2141 | 532.9 | 1.534 | 5.71 |
+| `!A&!B&!Q` | 1.932 | 146.9 | 15.19 | 0.2387 | 456.7 | 0.6568 | 6.525 |
+| `!A&B&!Q` | 2.231 | 166.4 | 15.21 | 0.2466 | 570.8 | 1.465 | 6.645 |
+| `!A&B&Q` | 2.137 | 155.4 | 12.63 | 0.2154 | 569.6 | 1.885 | 5.695 |
+| `A&!B&!Q` | 2.287 | 169.6 | 15.21 | 0.2486 | 591.2 | 1.624 | 6.663 |
+| `A&!B&Q` | 1.589 | 177.6 | 6.855 | 0.1296 | 580.9 | 1.81 | 3.579 |
+| `A&B&Q` | 1.889 | 117.1 | 12.61 | 0.206 | 428.3 | 1.766 | 5.154 |
 
 ## Metastability
 

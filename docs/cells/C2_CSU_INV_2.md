@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-10.56 x 4.62 um = 48.787 um^2 (22 sites of 0.48 x 4.62 um).
+10.56 x 4.62 um = 48.787 um^2 (22 sites of 0.48 x 4.62 um). Liberty tt: 48.787 um^2.
 
 ## Schematic
 
@@ -29,20 +29,20 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 | device | role | model | W (um) | L (um) | fingers | drain | gate | source | bulk |
 |---|---|---|---|---|---|---|---|---|---|
-| U4P | u4 (buffer | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
-| U4N | u4 (buffer | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
-| U5P | u5 (output stage | sg13_hv_pmos | 2.82 | 0.45 | 2 | Q | nb | VDD | VDD |
-| U5N | u5 (output stage | sg13_hv_nmos | 1.2 | 0.45 | 2 | Q | nb | VSS | VSS |
-| U3P | u3 (INV-modification output inverter at half width | sg13_hv_pmos | 0.7 | 0.45 | 1 | n | P | VDD | VDD |
-| U3N | u3 (INV-modification output inverter at half width | sg13_hv_nmos | 0.45 | 0.45 | 1 | n | P | VSS | VSS |
+| U4P | u4 (buffer, n -> nb) | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
+| U4N | u4 (buffer, n -> nb) | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
+| U5P | u5 (output stage, INV_2) | sg13_hv_pmos | 2.82 | 0.45 | 2 | Q | nb | VDD | VDD |
+| U5N | u5 (output stage, INV_2) | sg13_hv_nmos | 1.2 | 0.45 | 2 | Q | nb | VSS | VSS |
+| U3P | u3 (INV-modification output inverter at half width, P -> n) | sg13_hv_pmos | 0.7 | 0.45 | 1 | n | P | VDD | VDD |
+| U3N | u3 (INV-modification output inverter at half width, P -> n) | sg13_hv_nmos | 0.45 | 0.45 | 1 | n | P | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.99 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.575 | 0.45 | 1 | QI | P | VSS | VSS |
 | M1 | m1 | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | A | VDD | VDD |
 | M3 | m3 | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | B | n1 | VSS |
-| M7 | m7 (feedback | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
-| M8 | m8 (feedback | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
+| M7 | m7 (feedback, gate Q') | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
+| M8 | m8 (feedback, gate Q') | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
 | M5 | m5 | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
 | M9 | m9 | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
 | M6 | m6 | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
@@ -50,15 +50,42 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_CSU_INV_2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_CSU_INV_2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_CSU_INV_2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 9.730 | 9.427 | 10.087 | 9.708 | 9.806 | 9.690 | 9.772 |
+| B | input | 9.836 | 9.512 | 10.203 | 9.808 | 9.907 | 9.801 | 9.882 |
+| Q | output | 400.000 | 308.840 | 400.000 | 400.000 | 400.000 | 400.000 | 400.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 487.9 / 104.4 / 205.4 | 736.6 / 162.4 / 163.8 | 357.3 / 72.0 / 258.3 | 423.4 / 90.9 / 200.9 | 605.5 / 128.0 / 211.7 | 486.9 / 112.7 / 204.1 | 492.5 / 96.8 / 206.6 |
+| A -> Q fall | 561.0 / 93.9 / 327.1 | 854.4 / 140.1 / 258.5 | 402.2 / 69.9 / 411.9 | 493.5 / 82.5 / 324.3 | 678.5 / 115.3 / 334.6 | 580.0 / 92.1 / 329.3 | 546.4 / 96.8 / 325.5 |
+| B -> Q rise | 508.4 / 104.4 / 219.4 | 762.0 / 161.7 / 175.2 | 375.1 / 72.0 / 276.3 | 441.4 / 90.9 / 215.1 | 629.8 / 127.5 / 226.6 | 506.6 / 112.8 / 217.7 | 513.8 / 97.4 / 221.4 |
+| B -> Q fall | 565.4 / 93.9 / 318.7 | 860.3 / 139.4 / 252.6 | 407.7 / 69.9 / 400.9 | 497.4 / 82.5 / 314.4 | 683.6 / 115.3 / 326.6 | 585.5 / 91.9 / 321.3 | 549.9 / 96.8 / 316.5 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 3.644 | 277.4 | 24.18 | 0.3981 | 957.2 | 2.577 | 10.62 |
+| `!A&!B&!Q` | 3.828 | 286.2 | 28.67 | 0.453 | 922.2 | 1.664 | 12.45 |
+| `!A&B&!Q` | 4.127 | 305.8 | 28.69 | 0.4612 | 1036 | 2.472 | 12.57 |
+| `!A&B&Q` | 3.507 | 259.8 | 21.61 | 0.3687 | 952.6 | 2.963 | 9.598 |
+| `A&!B&!Q` | 4.183 | 309 | 28.7 | 0.463 | 1057 | 2.631 | 12.59 |
+| `A&!B&Q` | 2.959 | 281.9 | 15.84 | 0.2831 | 963.9 | 2.888 | 7.482 |
+| `A&B&Q` | 3.259 | 221.4 | 21.6 | 0.3594 | 811.3 | 2.844 | 9.056 |
 
 ## Metastability
 

@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-12.48 x 4.62 um = 57.658 um^2 (26 sites of 0.48 x 4.62 um).
+12.48 x 4.62 um = 57.658 um^2 (26 sites of 0.48 x 4.62 um). Liberty tt: 57.658 um^2.
 
 ## Schematic
 
@@ -29,20 +29,20 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 | device | role | model | W (um) | L (um) | fingers | drain | gate | source | bulk |
 |---|---|---|---|---|---|---|---|---|---|
-| U4P | u4 (buffer | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
-| U4N | u4 (buffer | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
-| U5P | u5 (output stage | sg13_hv_pmos | 5.64 | 0.45 | 4 | Q | nb | VDD | VDD |
-| U5N | u5 (output stage | sg13_hv_nmos | 2.4 | 0.45 | 4 | Q | nb | VSS | VSS |
-| U3P | u3 (INV-modification output inverter at half width | sg13_hv_pmos | 0.7 | 0.45 | 1 | n | P | VDD | VDD |
-| U3N | u3 (INV-modification output inverter at half width | sg13_hv_nmos | 0.45 | 0.45 | 1 | n | P | VSS | VSS |
+| U4P | u4 (buffer, n -> nb) | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
+| U4N | u4 (buffer, n -> nb) | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
+| U5P | u5 (output stage, INV_4) | sg13_hv_pmos | 5.64 | 0.45 | 4 | Q | nb | VDD | VDD |
+| U5N | u5 (output stage, INV_4) | sg13_hv_nmos | 2.4 | 0.45 | 4 | Q | nb | VSS | VSS |
+| U3P | u3 (INV-modification output inverter at half width, P -> n) | sg13_hv_pmos | 0.7 | 0.45 | 1 | n | P | VDD | VDD |
+| U3N | u3 (INV-modification output inverter at half width, P -> n) | sg13_hv_nmos | 0.45 | 0.45 | 1 | n | P | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.99 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.575 | 0.45 | 1 | QI | P | VSS | VSS |
 | M1 | m1 | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | A | VDD | VDD |
 | M3 | m3 | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | B | n1 | VSS |
-| M7 | m7 (feedback | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
-| M8 | m8 (feedback | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
+| M7 | m7 (feedback, gate Q') | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
+| M8 | m8 (feedback, gate Q') | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
 | M5 | m5 | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
 | M9 | m9 | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
 | M6 | m6 | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
@@ -50,15 +50,42 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_CSU_INV_4`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_CSU_INV_4`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_CSU_INV_4`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 9.723 | 9.427 | 10.096 | 9.704 | 9.803 | 9.692 | 9.772 |
+| B | input | 9.835 | 9.516 | 10.191 | 9.802 | 9.905 | 9.796 | 9.881 |
+| Q | output | 800.000 | 615.840 | 800.000 | 800.000 | 800.000 | 800.000 | 800.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 520.7 / 80.9 / 306.0 | 776.6 / 123.7 / 240.0 | 386.6 / 58.7 / 400.6 | 454.3 / 70.5 / 302.9 | 642.6 / 101.2 / 317.0 | 515.5 / 83.4 / 301.1 | 529.7 / 79.4 / 311.7 |
+| A -> Q fall | 597.8 / 79.8 / 422.5 | 914.7 / 118.6 / 329.9 | 426.8 / 58.7 / 541.4 | 524.5 / 69.7 / 418.4 | 725.1 / 97.9 / 434.8 | 621.1 / 80.8 / 429.7 | 579.0 / 78.8 / 416.4 |
+| B -> Q rise | 541.1 / 80.8 / 320.6 | 802.1 / 123.7 / 251.4 | 404.5 / 58.8 / 418.8 | 472.3 / 70.5 / 317.4 | 666.8 / 101.7 / 331.8 | 535.2 / 83.4 / 315.7 | 550.9 / 79.5 / 326.6 |
+| B -> Q fall | 602.3 / 79.4 / 414.2 | 920.4 / 119.7 / 323.9 | 432.2 / 58.7 / 530.3 | 528.5 / 69.6 / 409.7 | 730.2 / 98.0 / 426.9 | 626.5 / 81.0 / 421.8 | 582.6 / 78.8 / 407.6 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 4.943 | 372.7 | 33.15 | 0.5405 | 1282 | 3.44 | 14.5 |
+| `!A&!B&!Q` | 5.956 | 442.2 | 46.56 | 0.7139 | 1376 | 2.13 | 20.01 |
+| `!A&B&!Q` | 6.256 | 461.7 | 46.58 | 0.7222 | 1490 | 2.938 | 20.13 |
+| `!A&B&Q` | 3.977 | 294.5 | 21.66 | 0.3925 | 1148 | 4.223 | 9.788 |
+| `A&!B&!Q` | 6.312 | 464.9 | 46.59 | 0.7245 | 1510 | 3.096 | 20.15 |
+| `A&!B&Q` | 3.43 | 316.7 | 15.89 | 0.3069 | 1159 | 4.148 | 7.672 |
+| `A&B&Q` | 3.73 | 256.2 | 21.64 | 0.383 | 1007 | 4.104 | 9.246 |
 
 ## Metastability
 

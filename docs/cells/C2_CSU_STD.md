@@ -29,14 +29,14 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 | device | role | model | W (um) | L (um) | fingers | drain | gate | source | bulk |
 |---|---|---|---|---|---|---|---|---|---|
-| U1P | u1 (output inverter of the STD version | sg13_hv_pmos | 0.99 | 0.45 | 1 | Q | P | VDD | VDD |
-| U1N | u1 (output inverter of the STD version | sg13_hv_nmos | 0.575 | 0.45 | 1 | Q | P | VSS | VSS |
+| U1P | u1 (output inverter of the STD version, drives Q) | sg13_hv_pmos | 0.99 | 0.45 | 1 | Q | P | VDD | VDD |
+| U1N | u1 (output inverter of the STD version, drives Q) | sg13_hv_nmos | 0.575 | 0.45 | 1 | Q | P | VSS | VSS |
 | M1 | m1 | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | A | VDD | VDD |
 | M3 | m3 | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | B | n1 | VSS |
-| M7 | m7 (feedback | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | Q | x | VDD |
-| M8 | m8 (feedback | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | Q | y | VSS |
+| M7 | m7 (feedback, gate Q) | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | Q | x | VDD |
+| M8 | m8 (feedback, gate Q) | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | Q | y | VSS |
 | M5 | m5 | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
 | M9 | m9 | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
 | M6 | m6 | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
@@ -44,42 +44,42 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 9.729 | 9.430 | 10.093 |
-| B | input | 9.844 | 9.524 | 10.197 |
-| Q | output | 168.070 | 103.330 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 9.742 | 9.443 | 10.102 | 9.723 | 9.816 | 9.699 | 9.777 |
+| B | input | 9.844 | 9.525 | 10.211 | 9.813 | 9.918 | 9.806 | 9.877 |
+| Q | output | 168.120 | 103.300 | 200.000 | 192.850 | 137.430 | 151.600 | 185.290 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Q rise | 404.3 / 313.5 / 62.1 | 621.9 / 500.7 / 51.3 | 287.2 / 213.5 / 75.2 |
-| A -> Q fall | 432.9 / 224.6 / 173.1 | 654.8 / 335.2 / 138.3 | 313.6 / 169.2 / 215.6 |
-| B -> Q rise | 425.6 / 313.8 / 77.5 | 648.1 / 501.9 / 63.2 | 305.7 / 212.5 / 93.9 |
-| B -> Q fall | 436.2 / 225.7 / 162.8 | 658.5 / 335.3 / 131.0 | 318.7 / 169.4 / 202.5 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 404.3 / 315.5 / 62.1 | 621.8 / 498.0 / 51.3 | 287.2 / 215.7 / 75.2 | 350.3 / 276.2 / 61.4 | 499.6 / 384.1 / 63.8 | 417.3 / 347.6 / 62.4 | 395.2 / 288.8 / 62.1 |
+| A -> Q fall | 432.4 / 225.8 / 173.6 | 653.9 / 335.6 / 138.2 | 313.4 / 168.6 / 215.6 | 383.2 / 198.8 / 171.5 | 519.8 / 275.6 / 175.8 | 441.9 / 218.0 / 172.0 | 426.8 / 234.4 / 174.2 |
+| B -> Q rise | 425.6 / 315.5 / 77.5 | 648.2 / 498.0 / 63.1 | 305.7 / 215.5 / 93.9 | 369.2 / 275.6 / 75.9 | 524.9 / 383.7 / 79.2 | 437.9 / 347.2 / 77.7 | 417.2 / 286.7 / 77.0 |
+| B -> Q fall | 436.0 / 225.6 / 162.9 | 658.4 / 335.6 / 131.0 | 318.7 / 168.4 / 202.4 | 386.5 / 198.7 / 160.8 | 524.0 / 276.1 / 166.1 | 446.4 / 218.7 / 162.0 | 429.8 / 234.0 / 163.1 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 1.305 | 104.5 | 8.493 |
-| `!A&!B&!Q` | 0.8735 | 68.76 | 6.303 |
-| `!A&B&!Q` | 1.173 | 88.29 | 6.327 |
-| `!A&B&Q` | 1.783 | 131.5 | 12.59 |
-| `A&!B&!Q` | 1.229 | 91.51 | 6.333 |
-| `A&!B&Q` | 1.235 | 153.6 | 6.823 |
-| `A&B&Q` | 1.535 | 93.16 | 12.58 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.305 | 104.5 | 8.493 | 0.1427 | 355.9 | 0.9575 | 3.758 |
+| `!A&!B&!Q` | 0.8735 | 68.76 | 6.303 | 0.1088 | 230.4 | 0.4249 | 2.769 |
+| `!A&B&!Q` | 1.173 | 88.29 | 6.327 | 0.1168 | 344.5 | 1.233 | 2.889 |
+| `!A&B&Q` | 1.783 | 131.5 | 12.59 | 0.2024 | 442 | 0.9633 | 5.547 |
+| `A&!B&!Q` | 1.229 | 91.51 | 6.333 | 0.1186 | 364.9 | 1.392 | 2.908 |
+| `A&!B&Q` | 1.235 | 153.6 | 6.823 | 0.1167 | 453.2 | 0.8882 | 3.431 |
+| `A&B&Q` | 1.535 | 93.16 | 12.58 | 0.193 | 300.6 | 0.8442 | 5.005 |
 
 ## Metastability
 

@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-13.44 x 4.62 um = 62.093 um^2 (28 sites of 0.48 x 4.62 um).
+13.44 x 4.62 um = 62.093 um^2 (28 sites of 0.48 x 4.62 um). Liberty tt: 62.093 um^2.
 
 ## Schematic
 
@@ -43,22 +43,49 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M5 | m5 (PMOS bridge, gate QI, kp <-> kp2: keeper) | sg13_hv_pmos | 0.565 | 0.45 | 1 | kp2 | QI | kp | VDD |
 | M1 | m1 (PMOS A, VDD -> kp2) | sg13_hv_pmos | 0.565 | 0.45 | 1 | kp2 | A | VDD | VDD |
 | M2 | m2 (PMOS B, kp2 -> P) | sg13_hv_pmos | 0.565 | 0.45 | 1 | P | B | kp2 | VDD |
-| U4P | u4 (buffer | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
-| U4N | u4 (buffer | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
-| U5P | u5 (output stage | sg13_hv_pmos | 2.82 | 0.45 | 2 | Q | nb | VDD | VDD |
-| U5N | u5 (output stage | sg13_hv_nmos | 1.2 | 0.45 | 2 | Q | nb | VSS | VSS |
+| U4P | u4 (buffer, n -> nb) | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
+| U4N | u4 (buffer, n -> nb) | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
+| U5P | u5 (output stage, INV_2) | sg13_hv_pmos | 2.82 | 0.45 | 2 | Q | nb | VDD | VDD |
+| U5N | u5 (output stage, INV_2) | sg13_hv_nmos | 1.2 | 0.45 | 2 | Q | nb | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_CVB_INV_2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_CVB_INV_2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_CVB_INV_2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 8.781 | 8.530 | 9.091 | 8.772 | 8.825 | 8.783 | 8.789 |
+| B | input | 8.892 | 8.633 | 9.208 | 8.884 | 8.932 | 8.894 | 8.895 |
+| Q | output | 400.000 | 308.720 | 400.000 | 400.000 | 400.000 | 400.000 | 400.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 425.1 / 105.5 / 199.0 | 646.9 / 164.9 / 159.2 | 306.2 / 72.8 / 249.4 | 369.3 / 91.6 / 198.1 | 524.7 / 129.2 / 203.4 | 432.2 / 113.5 / 198.4 | 421.1 / 98.0 / 199.4 |
+| A -> Q fall | 469.4 / 94.3 / 288.4 | 717.3 / 139.8 / 230.4 | 337.6 / 70.1 / 359.2 | 411.8 / 82.9 / 284.8 | 571.1 / 115.9 / 295.3 | 482.3 / 92.2 / 290.5 | 460.2 / 97.1 / 288.9 |
+| B -> Q rise | 426.1 / 105.5 / 198.9 | 648.0 / 165.0 / 159.2 | 307.1 / 72.9 / 249.8 | 370.2 / 91.1 / 197.0 | 525.8 / 129.4 / 203.3 | 433.1 / 113.9 / 198.4 | 422.1 / 98.0 / 199.4 |
+| B -> Q fall | 469.5 / 94.2 / 289.4 | 717.4 / 140.1 / 230.6 | 337.6 / 70.2 / 359.2 | 411.8 / 82.7 / 284.7 | 571.2 / 115.8 / 295.4 | 482.3 / 92.2 / 290.7 | 460.3 / 97.1 / 289.1 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 3.162 | 253 | 18.62 | 0.3269 | 927.2 | 2.542 | 8.721 |
+| `!A&!B&!Q` | 3.292 | 245.4 | 23 | 0.3764 | 834.7 | 1.515 | 10.5 |
+| `!A&B&!Q` | 3.78 | 280.8 | 23.05 | 0.3958 | 1036 | 2.826 | 10.7 |
+| `!A&B&Q` | 2.737 | 262.2 | 13.21 | 0.2544 | 964.6 | 2.741 | 6.739 |
+| `A&!B&!Q` | 3.78 | 280.8 | 23.04 | 0.3956 | 1036 | 2.826 | 10.7 |
+| `A&!B&Q` | 2.737 | 262.2 | 13.21 | 0.2544 | 964.6 | 2.741 | 6.739 |
+| `A&B&Q` | 2.647 | 186.5 | 16.21 | 0.285 | 726.7 | 2.603 | 6.962 |
 
 ## Metastability
 

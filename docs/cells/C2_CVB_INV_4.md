@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-14.88 x 4.62 um = 68.746 um^2 (31 sites of 0.48 x 4.62 um).
+14.88 x 4.62 um = 68.746 um^2 (31 sites of 0.48 x 4.62 um). Liberty tt: 68.746 um^2.
 
 ## Schematic
 
@@ -43,22 +43,49 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M5 | m5 (PMOS bridge, gate QI, kp <-> kp2: keeper) | sg13_hv_pmos | 0.565 | 0.45 | 1 | kp2 | QI | kp | VDD |
 | M1 | m1 (PMOS A, VDD -> kp2) | sg13_hv_pmos | 0.565 | 0.45 | 1 | kp2 | A | VDD | VDD |
 | M2 | m2 (PMOS B, kp2 -> P) | sg13_hv_pmos | 0.565 | 0.45 | 1 | P | B | kp2 | VDD |
-| U4P | u4 (buffer | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
-| U4N | u4 (buffer | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
-| U5P | u5 (output stage | sg13_hv_pmos | 5.64 | 0.45 | 4 | Q | nb | VDD | VDD |
-| U5N | u5 (output stage | sg13_hv_nmos | 2.4 | 0.45 | 4 | Q | nb | VSS | VSS |
+| U4P | u4 (buffer, n -> nb) | sg13_hv_pmos | 1.41 | 0.45 | 1 | nb | n | VDD | VDD |
+| U4N | u4 (buffer, n -> nb) | sg13_hv_nmos | 0.6 | 0.45 | 1 | nb | n | VSS | VSS |
+| U5P | u5 (output stage, INV_4) | sg13_hv_pmos | 5.64 | 0.45 | 4 | Q | nb | VDD | VDD |
+| U5N | u5 (output stage, INV_4) | sg13_hv_nmos | 2.4 | 0.45 | 4 | Q | nb | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_CVB_INV_4`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_CVB_INV_4`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_CVB_INV_4`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 8.786 | 8.525 | 9.092 | 8.769 | 8.820 | 8.784 | 8.789 |
+| B | input | 8.893 | 8.640 | 9.207 | 8.883 | 8.923 | 8.898 | 8.899 |
+| Q | output | 800.000 | 615.810 | 800.000 | 800.000 | 800.000 | 800.000 | 800.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 458.3 / 81.4 / 299.8 | 688.2 / 125.3 / 235.2 | 335.6 / 59.2 / 389.4 | 400.5 / 70.4 / 297.5 | 562.7 / 102.7 / 308.5 | 461.6 / 84.8 / 296.2 | 458.3 / 79.8 / 304.3 |
+| A -> Q fall | 505.6 / 79.0 / 383.7 | 776.1 / 119.0 / 301.6 | 361.7 / 58.2 / 487.5 | 442.3 / 69.0 / 379.7 | 616.8 / 97.9 / 394.4 | 522.6 / 80.8 / 389.4 | 492.2 / 78.0 / 378.9 |
+| B -> Q rise | 459.3 / 81.8 / 299.8 | 689.3 / 125.3 / 235.2 | 336.5 / 58.9 / 389.4 | 401.4 / 70.8 / 297.5 | 563.8 / 102.7 / 308.4 | 462.6 / 84.8 / 296.2 | 459.4 / 80.0 / 304.3 |
+| B -> Q fall | 505.7 / 78.8 / 383.8 | 776.2 / 119.0 / 301.7 | 361.7 / 58.5 / 487.6 | 442.4 / 69.0 / 379.9 | 616.8 / 98.6 / 394.6 | 522.6 / 80.8 / 389.5 | 492.2 / 78.0 / 379.1 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 4.462 | 348.3 | 27.59 | 0.4695 | 1252 | 3.405 | 12.6 |
+| `!A&!B&!Q` | 5.42 | 401.4 | 40.89 | 0.6379 | 1288 | 1.98 | 18.06 |
+| `!A&B&!Q` | 5.908 | 436.8 | 40.93 | 0.6571 | 1490 | 3.291 | 18.25 |
+| `!A&B&Q` | 3.208 | 296.9 | 13.26 | 0.2781 | 1160 | 4.001 | 6.929 |
+| `A&!B&!Q` | 5.909 | 436.8 | 40.94 | 0.6572 | 1490 | 3.292 | 18.25 |
+| `A&!B&Q` | 3.208 | 296.9 | 13.26 | 0.2782 | 1160 | 4.001 | 6.929 |
+| `A&B&Q` | 3.117 | 221.3 | 16.26 | 0.3087 | 922.1 | 3.863 | 7.152 |
 
 ## Metastability
 

@@ -25,7 +25,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-10.08 x 4.62 um = 46.570 um^2 (21 sites of 0.48 x 4.62 um).
+10.08 x 4.62 um = 46.570 um^2 (21 sites of 0.48 x 4.62 um). Liberty tt: 46.57 um^2.
 
 ## Schematic
 
@@ -39,15 +39,15 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | U1N | u1 | sg13_hv_nmos | 0.6 | 0.45 | 1 | QI | P | VSS | VSS |
 | I1P | i1 (set inverter SN -> S; added) | sg13_hv_pmos | 0.99 | 0.45 | 1 | S | SN | VDD | VDD |
 | I1N | i1 (set inverter SN -> S; added) | sg13_hv_nmos | 0.575 | 0.45 | 1 | S | SN | VSS | VSS |
-| S1A | s1 (set NMOS S on P | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | S | VSS | VSS |
-| S1B | s1 (set NMOS S on P | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | S | VSS | VSS |
+| S1A | s1 (set NMOS S on P, finger a; added) | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | S | VSS | VSS |
+| S1B | s1 (set NMOS S on P, finger b; added) | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | S | VSS | VSS |
 | S2 | s2 (set PMOS S atop the input pull-up stack; added) | sg13_hv_pmos | 0.99 | 0.45 | 1 | r | S | VDD | VDD |
 | M1 | m1 (input stack PMOS A) | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | A | r | VDD |
 | M3 | m3 (input stack NMOS A) | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 (input stack PMOS B) | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | B | p1 | VDD |
 | M4 | m4 (input stack NMOS B) | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | B | n1 | VSS |
-| M7 | m7 (feedback PMOS | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
-| M8 | m8 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
+| M7 | m7 (feedback PMOS, gate Q') | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
+| M8 | m8 (feedback NMOS, gate Q') | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
 | M5 | m5 (feedback PMOS A) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
 | M9 | m9 (feedback NMOS A) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
 | M6 | m6 (feedback PMOS B) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
@@ -55,15 +55,49 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C2_SETN_INV`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C2_SETN_INV`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C2_SETN_INV`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 9.684 | 9.378 | 10.044 | 9.662 | 9.770 | 9.653 | 9.732 |
+| B | input | 9.859 | 9.534 | 10.238 | 9.834 | 9.929 | 9.822 | 9.904 |
+| SN | input | 4.910 | 4.742 | 5.101 | 4.896 | 4.941 | 4.888 | 4.930 |
+| Q | output | 200.000 | 152.890 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 402.4 / 200.5 / 124.4 | 611.2 / 315.1 / 99.8 | 291.4 / 137.8 / 160.0 | 348.4 / 174.1 / 122.1 | 499.8 / 246.5 / 130.4 | 401.4 / 216.5 / 122.6 | 406.2 / 187.1 / 126.5 |
+| A -> Q fall | 740.9 / 226.2 / 287.2 | 1152.9 / 338.6 / 224.8 | 517.6 / 167.7 / 368.2 | 648.8 / 198.2 / 284.5 | 899.8 / 279.1 / 296.3 | 774.0 / 228.1 / 293.2 | 713.8 / 227.4 / 282.2 |
+| B -> Q rise | 423.3 / 199.8 / 138.4 | 636.7 / 315.0 / 110.2 | 309.8 / 137.8 / 177.5 | 367.0 / 173.9 / 136.0 | 524.0 / 245.4 / 144.2 | 421.5 / 216.6 / 136.3 | 428.1 / 187.1 / 140.7 |
+| B -> Q fall | 730.7 / 226.8 / 280.4 | 1138.5 / 338.4 / 220.3 | 511.9 / 167.5 / 357.9 | 639.0 / 198.3 / 276.7 | 888.4 / 279.0 / 289.8 | 763.8 / 227.6 / 286.9 | 703.4 / 227.4 / 274.7 |
+| SN -> Q rise | 386.6 / 192.8 / 313.4 | 568.4 / 302.6 / 249.0 | 289.1 / 132.3 / 399.7 | 344.9 / 167.8 / 312.6 | 460.5 / 233.8 / 318.1 | 397.6 / 209.7 / 306.4 | 379.7 / 177.4 / 321.9 |
+| SN -> Q fall | 844.4 / 226.6 / 268.0 | 1303.6 / 339.2 / 208.3 | 593.9 / 167.4 / 347.0 | 738.4 / 198.2 / 265.0 | 1026.1 / 279.7 / 276.7 | 874.9 / 227.6 / 274.6 | 820.4 / 227.4 / 262.1 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 2.603 | 207.5 | 16.23 | 0.2745 | 717.8 | 2.179 | 7.17 |
+| `!A&!B&!SN&Q` | 1.715 | 214.3 | 6.838 | 0.1411 | 681.7 | 2.157 | 3.62 |
+| `!A&!B&SN&!Q` | 3.443 | 258.8 | 24.11 | 0.3919 | 874.2 | 2.104 | 10.46 |
+| `!A&B&!SN&Q` | 2.119 | 144.5 | 12.64 | 0.2214 | 555.4 | 2.161 | 5.436 |
+| `!A&B&SN&!Q` | 3.742 | 278.3 | 24.14 | 0.4002 | 988.4 | 2.912 | 10.58 |
+| `!A&B&SN&Q` | 2.808 | 207.2 | 18.91 | 0.3099 | 715.6 | 1.796 | 8.377 |
+| `A&!B&!SN&Q` | 1.6 | 169.2 | 6.867 | 0.1376 | 577.7 | 2.099 | 3.384 |
+| `A&!B&SN&!Q` | 3.798 | 281.6 | 24.14 | 0.402 | 1009 | 3.071 | 10.6 |
+| `A&!B&SN&Q` | 2.261 | 229.3 | 13.13 | 0.2242 | 726.8 | 1.721 | 6.261 |
+| `A&B&!SN&Q` | 1.982 | 122.7 | 12.63 | 0.2162 | 475.6 | 2.095 | 5.136 |
+| `A&B&SN&Q` | 2.561 | 168.9 | 18.89 | 0.3005 | 574.3 | 1.677 | 7.836 |
 
 ## Metastability
 

@@ -37,70 +37,70 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | U3N | u3 (INV-modification output inverter) | sg13_hv_nmos | 0.99 | 0.45 | 1 | Q | P | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.99 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.575 | 0.45 | 1 | QI | P | VSS | VSS |
-| MFP | m10 (feedback PMOS | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
-| MFN | m11 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
-| MPA | m7 (feedback PMOS | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
-| MNA | m12 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
-| MPB | m8 (feedback PMOS | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
-| MNB | m13 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | B | VSS | VSS |
-| MPC | m9 (feedback PMOS | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | C | VDD | VDD |
-| MNC | m14 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | C | VSS | VSS |
-| MP1 | m1 (PMOS stack | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | A | VDD | VDD |
-| MN1 | m4 (NMOS stack | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | A | VSS | VSS |
-| MP2 | m2 (PMOS stack | sg13_hv_pmos | 0.99 | 0.45 | 1 | p2 | B | p1 | VDD |
-| MN2 | m5 (NMOS stack | sg13_hv_nmos | 0.575 | 0.45 | 1 | n2 | B | n1 | VSS |
-| MP3 | m3 (PMOS stack | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | C | p2 | VDD |
-| MN3 | m6 (NMOS stack | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | C | n2 | VSS |
+| MFP | m10 (feedback PMOS, gate Q') | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | QI | x | VDD |
+| MFN | m11 (feedback NMOS, gate Q') | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
+| MPA | m7 (feedback PMOS, A) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | A | VDD | VDD |
+| MNA | m12 (feedback NMOS, A) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
+| MPB | m8 (feedback PMOS, B) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | B | VDD | VDD |
+| MNB | m13 (feedback NMOS, B) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | B | VSS | VSS |
+| MPC | m9 (feedback PMOS, C) | sg13_hv_pmos | 0.99 | 0.45 | 1 | x | C | VDD | VDD |
+| MNC | m14 (feedback NMOS, C) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | C | VSS | VSS |
+| MP1 | m1 (PMOS stack, A) | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | A | VDD | VDD |
+| MN1 | m4 (NMOS stack, A) | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | A | VSS | VSS |
+| MP2 | m2 (PMOS stack, B) | sg13_hv_pmos | 0.99 | 0.45 | 1 | p2 | B | p1 | VDD |
+| MN2 | m5 (NMOS stack, B) | sg13_hv_nmos | 0.575 | 0.45 | 1 | n2 | B | n1 | VSS |
+| MP3 | m3 (PMOS stack, C) | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | C | p2 | VDD |
+| MN3 | m6 (NMOS stack, C) | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | C | n2 | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 10.041 | 9.734 | 10.403 |
-| B | input | 10.290 | 9.984 | 10.655 |
-| C | input | 10.092 | 9.761 | 10.462 |
-| Q | output | 174.570 | 109.090 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 10.041 | 9.729 | 10.398 | 10.011 | 10.121 | 10.017 | 10.083 |
+| B | input | 10.310 | 10.014 | 10.679 | 10.284 | 10.396 | 10.284 | 10.365 |
+| C | input | 10.093 | 9.759 | 10.473 | 10.069 | 10.145 | 10.048 | 10.129 |
+| Q | output | 174.540 | 109.090 | 200.000 | 199.470 | 143.830 | 157.930 | 191.890 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Q rise | 536.3 / 263.1 / 100.0 | 833.6 / 416.5 / 79.2 | 381.4 / 179.2 / 131.2 |
-| A -> Q fall | 626.3 / 182.1 / 285.4 | 981.0 / 269.1 / 223.0 | 432.9 / 136.1 / 365.6 |
-| B -> Q rise | 554.2 / 263.5 / 108.6 | 848.7 / 417.9 / 83.3 | 397.2 / 179.4 / 143.1 |
-| B -> Q fall | 633.7 / 182.1 / 276.6 | 981.0 / 269.3 / 214.7 | 436.7 / 136.3 / 353.2 |
-| C -> Q rise | 554.6 / 263.5 / 114.3 | 855.6 / 417.9 / 90.2 | 399.0 / 179.3 / 149.3 |
-| C -> Q fall | 596.8 / 181.9 / 263.7 | 939.9 / 269.1 / 207.3 | 413.9 / 136.1 / 336.6 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 535.8 / 264.4 / 100.2 | 832.6 / 419.9 / 79.2 | 381.2 / 179.8 / 131.2 | 454.7 / 229.2 / 96.7 | 682.5 / 322.0 / 107.5 | 538.0 / 288.6 / 98.4 | 537.1 / 243.4 / 102.0 |
+| A -> Q fall | 624.5 / 182.3 / 285.4 | 977.9 / 269.9 / 222.5 | 431.9 / 136.4 / 365.1 | 546.3 / 159.7 / 283.0 | 758.4 / 224.8 / 291.8 | 654.9 / 188.8 / 289.0 | 598.6 / 177.9 / 282.3 |
+| B -> Q rise | 550.5 / 264.6 / 109.3 | 845.3 / 419.7 / 84.3 | 394.7 / 179.9 / 144.1 | 467.5 / 229.8 / 106.5 | 695.8 / 323.5 / 114.8 | 551.3 / 287.7 / 107.3 | 553.2 / 243.5 / 111.6 |
+| B -> Q fall | 630.1 / 182.4 / 275.8 | 976.9 / 270.1 / 214.1 | 435.1 / 136.3 / 352.4 | 551.0 / 159.8 / 274.3 | 757.1 / 225.7 / 280.9 | 663.2 / 189.0 / 280.3 | 601.7 / 178.4 / 271.8 |
+| C -> Q rise | 554.6 / 264.5 / 114.2 | 855.7 / 419.5 / 90.2 | 399.0 / 179.7 / 149.2 | 471.4 / 229.3 / 110.8 | 704.8 / 323.0 / 122.1 | 555.9 / 288.4 / 112.4 | 556.7 / 243.7 / 116.5 |
+| C -> Q fall | 596.6 / 182.2 / 263.5 | 939.9 / 269.9 / 207.2 | 413.8 / 136.1 / 336.5 | 521.2 / 159.6 / 261.0 | 726.0 / 224.7 / 270.7 | 626.6 / 188.9 / 268.9 | 571.1 / 178.3 / 259.3 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 1.859 | 148.5 | 11.41 |
-| `!A&!B&!C&!Q` | 1.67 | 127.1 | 12.65 |
-| `!A&!B&C&!Q` | 1.834 | 137.2 | 12.66 |
-| `!A&!B&C&Q` | 2.173 | 158.4 | 12.63 |
-| `!A&B&!C&!Q` | 1.832 | 137.3 | 12.67 |
-| `!A&B&!C&Q` | 1.625 | 180.6 | 6.858 |
-| `!A&B&C&!Q` | 1.967 | 146.7 | 12.68 |
-| `!A&B&C&Q` | 2.029 | 135.9 | 12.62 |
-| `A&!B&!C&!Q` | 1.831 | 137.3 | 12.67 |
-| `A&!B&!C&Q` | 1.625 | 206.2 | 6.822 |
-| `A&!B&C&!Q` | 1.966 | 146.7 | 12.68 |
-| `A&!B&C&Q` | 2.029 | 136.4 | 12.62 |
-| `A&B&!C&!Q` | 2.022 | 149.9 | 12.68 |
-| `A&B&!C&Q` | 1.51 | 161.1 | 6.852 |
-| `A&B&C&Q` | 1.915 | 118.2 | 12.62 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.859 | 148.5 | 11.41 | 0.193 | 509.1 | 1.536 | 5.105 |
+| `!A&!B&!C&!Q` | 1.67 | 127.1 | 12.65 | 0.205 | 405.8 | 0.622 | 5.535 |
+| `!A&!B&C&!Q` | 1.834 | 137.2 | 12.66 | 0.2089 | 464.7 | 1.059 | 5.6 |
+| `!A&!B&C&Q` | 2.173 | 158.4 | 12.63 | 0.2156 | 580.6 | 1.976 | 5.71 |
+| `!A&B&!C&!Q` | 1.832 | 137.3 | 12.67 | 0.2099 | 466 | 1.061 | 5.596 |
+| `!A&B&!C&Q` | 1.625 | 180.6 | 6.858 | 0.1299 | 591.9 | 1.901 | 3.595 |
+| `!A&B&C&!Q` | 1.967 | 146.7 | 12.68 | 0.2137 | 518.8 | 1.415 | 5.655 |
+| `!A&B&C&Q` | 2.029 | 135.9 | 12.62 | 0.2099 | 497.8 | 1.907 | 5.396 |
+| `A&!B&!C&!Q` | 1.831 | 137.3 | 12.67 | 0.2095 | 465.9 | 1.06 | 5.596 |
+| `A&!B&!C&Q` | 1.625 | 206.2 | 6.822 | 0.1296 | 624.6 | 1.903 | 3.581 |
+| `A&!B&C&!Q` | 1.966 | 146.7 | 12.68 | 0.2138 | 519.7 | 1.418 | 5.652 |
+| `A&!B&C&Q` | 2.029 | 136.4 | 12.62 | 0.2099 | 498.4 | 1.907 | 5.396 |
+| `A&B&!C&!Q` | 2.022 | 149.9 | 12.68 | 0.2153 | 540.1 | 1.577 | 5.671 |
+| `A&B&!C&Q` | 1.51 | 161.1 | 6.852 | 0.1261 | 520.6 | 1.845 | 3.344 |
+| `A&B&C&Q` | 1.915 | 118.2 | 12.62 | 0.2055 | 431.8 | 1.852 | 5.146 |
 
 ## Metastability
 

@@ -33,7 +33,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-12.48 x 4.62 um = 57.658 um^2 (26 sites of 0.48 x 4.62 um).
+12.48 x 4.62 um = 57.658 um^2 (26 sites of 0.48 x 4.62 um). Liberty tt: 57.658 um^2.
 
 ## Schematic
 
@@ -43,40 +43,97 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 |---|---|---|---|---|---|---|---|---|---|
 | U3P | u3 (INV-modification output inverter) | sg13_hv_pmos | 0.6 | 0.45 | 1 | Q | P | VDD | VDD |
 | U3N | u3 (INV-modification output inverter) | sg13_hv_nmos | 0.99 | 0.45 | 1 | Q | P | VSS | VSS |
-| M4A | m4 (PMOS stack a | sg13_hv_pmos | 1.015 | 0.45 | 1 | P | D | p3a | VDD |
-| M8A | m8 (NMOS stack a | sg13_hv_nmos | 0.435 | 0.45 | 1 | P | D | n3a | VSS |
-| M3A | m3 (PMOS stack a | sg13_hv_pmos | 1.015 | 0.45 | 1 | p3a | C | p2a | VDD |
-| M7A | m7 (NMOS stack a | sg13_hv_nmos | 0.435 | 0.45 | 1 | n3a | C | n2a | VSS |
-| M2A | m2 (PMOS stack a | sg13_hv_pmos | 1.015 | 0.45 | 1 | p2a | B | p1a | VDD |
-| M6A | m6 (NMOS stack a | sg13_hv_nmos | 0.435 | 0.45 | 1 | n2a | B | n1a | VSS |
-| M1A | m1 (PMOS stack a | sg13_hv_pmos | 1.015 | 0.45 | 1 | p1a | A | VDD | VDD |
-| M5A | m5 (NMOS stack a | sg13_hv_nmos | 0.435 | 0.45 | 1 | n1a | A | VSS | VSS |
-| M1B | m1 (PMOS stack b | sg13_hv_pmos | 1.015 | 0.45 | 1 | p1b | A | VDD | VDD |
-| M5B | m5 (NMOS stack b | sg13_hv_nmos | 0.435 | 0.45 | 1 | n1b | A | VSS | VSS |
-| M2B | m2 (PMOS stack b | sg13_hv_pmos | 1.015 | 0.45 | 1 | p2b | B | p1b | VDD |
-| M6B | m6 (NMOS stack b | sg13_hv_nmos | 0.435 | 0.45 | 1 | n2b | B | n1b | VSS |
-| M3B | m3 (PMOS stack b | sg13_hv_pmos | 1.015 | 0.45 | 1 | p3b | C | p2b | VDD |
-| M7B | m7 (NMOS stack b | sg13_hv_nmos | 0.435 | 0.45 | 1 | n3b | C | n2b | VSS |
-| M4B | m4 (PMOS stack b | sg13_hv_pmos | 1.015 | 0.45 | 1 | P | D | p3b | VDD |
-| M8B | m8 (NMOS stack b | sg13_hv_nmos | 0.435 | 0.45 | 1 | P | D | n3b | VSS |
-| U2PA | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
-| U2NA | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
-| U2PB | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
-| U2NB | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
+| M4A | m4 (PMOS stack a, D) | sg13_hv_pmos | 1.015 | 0.45 | 1 | P | D | p3a | VDD |
+| M8A | m8 (NMOS stack a, D) | sg13_hv_nmos | 0.435 | 0.45 | 1 | P | D | n3a | VSS |
+| M3A | m3 (PMOS stack a, C) | sg13_hv_pmos | 1.015 | 0.45 | 1 | p3a | C | p2a | VDD |
+| M7A | m7 (NMOS stack a, C) | sg13_hv_nmos | 0.435 | 0.45 | 1 | n3a | C | n2a | VSS |
+| M2A | m2 (PMOS stack a, B) | sg13_hv_pmos | 1.015 | 0.45 | 1 | p2a | B | p1a | VDD |
+| M6A | m6 (NMOS stack a, B) | sg13_hv_nmos | 0.435 | 0.45 | 1 | n2a | B | n1a | VSS |
+| M1A | m1 (PMOS stack a, A) | sg13_hv_pmos | 1.015 | 0.45 | 1 | p1a | A | VDD | VDD |
+| M5A | m5 (NMOS stack a, A) | sg13_hv_nmos | 0.435 | 0.45 | 1 | n1a | A | VSS | VSS |
+| M1B | m1 (PMOS stack b, A) | sg13_hv_pmos | 1.015 | 0.45 | 1 | p1b | A | VDD | VDD |
+| M5B | m5 (NMOS stack b, A) | sg13_hv_nmos | 0.435 | 0.45 | 1 | n1b | A | VSS | VSS |
+| M2B | m2 (PMOS stack b, B) | sg13_hv_pmos | 1.015 | 0.45 | 1 | p2b | B | p1b | VDD |
+| M6B | m6 (NMOS stack b, B) | sg13_hv_nmos | 0.435 | 0.45 | 1 | n2b | B | n1b | VSS |
+| M3B | m3 (PMOS stack b, C) | sg13_hv_pmos | 1.015 | 0.45 | 1 | p3b | C | p2b | VDD |
+| M7B | m7 (NMOS stack b, C) | sg13_hv_nmos | 0.435 | 0.45 | 1 | n3b | C | n2b | VSS |
+| M4B | m4 (PMOS stack b, D) | sg13_hv_pmos | 1.015 | 0.45 | 1 | P | D | p3b | VDD |
+| M8B | m8 (NMOS stack b, D) | sg13_hv_nmos | 0.435 | 0.45 | 1 | P | D | n3b | VSS |
+| U2PA | u2 PMOS (weak keeper, 2-stack, P side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
+| U2NA | u2 NMOS (weak keeper, 2-stack, P side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
+| U2PB | u2 PMOS (weak keeper, 2-stack, rail side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
+| U2NB | u2 NMOS (weak keeper, 2-stack, rail side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.3 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.3 | 0.45 | 1 | QI | P | VSS | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C4_CMA_INV`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C4_CMA_INV`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C4_CMA_INV`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 8.829 | 8.527 | 9.180 | 8.799 | 8.900 | 8.766 | 8.880 |
+| B | input | 10.341 | 10.054 | 10.661 | 10.274 | 10.390 | 10.283 | 10.399 |
+| C | input | 10.336 | 10.040 | 10.658 | 10.278 | 10.385 | 10.261 | 10.384 |
+| D | input | 10.591 | 10.276 | 10.956 | 10.569 | 10.642 | 10.523 | 10.653 |
+| Q | output | 107.190 | 65.632 | 159.700 | 123.760 | 86.723 | 97.054 | 117.800 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 603.8 / 420.5 / 78.8 | 954.1 / 678.9 / 62.6 | 423.1 / 283.5 / 103.0 | 507.4 / 362.0 / 76.8 | 776.5 / 524.0 / 82.5 | 616.1 / 458.4 / 76.1 | 596.4 / 388.3 / 81.8 |
+| A -> Q fall | 718.9 / 224.9 / 423.8 | 1186.7 / 334.1 / 345.6 | 463.0 / 161.6 / 510.2 | 664.2 / 204.2 / 443.8 | 818.6 / 267.2 / 406.0 | 856.0 / 257.0 / 468.8 | 634.0 / 207.7 / 397.9 |
+| B -> Q rise | 620.3 / 422.4 / 93.7 | 967.3 / 680.0 / 68.7 | 437.4 / 286.2 / 125.6 | 520.4 / 363.4 / 92.2 | 790.8 / 526.1 / 92.4 | 630.0 / 459.3 / 89.9 | 615.9 / 390.3 / 97.9 |
+| B -> Q fall | 724.4 / 226.2 / 402.5 | 1189.0 / 337.2 / 328.4 | 465.9 / 162.1 / 481.5 | 669.4 / 205.1 / 422.7 | 818.0 / 268.6 / 382.5 | 864.8 / 258.1 / 449.3 | 636.4 / 208.5 / 375.0 |
+| C -> Q rise | 629.0 / 422.5 / 105.1 | 969.7 / 679.9 / 75.4 | 446.5 / 286.2 / 141.1 | 529.0 / 363.5 / 104.0 | 794.5 / 526.2 / 101.2 | 637.6 / 459.1 / 101.0 | 625.7 / 388.6 / 109.6 |
+| C -> Q fall | 691.7 / 225.3 / 375.7 | 1133.1 / 337.1 / 306.6 | 444.7 / 162.3 / 447.4 | 642.2 / 205.8 / 396.1 | 773.4 / 268.0 / 353.7 | 831.2 / 258.6 / 423.5 | 604.9 / 209.2 / 346.4 |
+| D -> Q rise | 627.0 / 420.9 / 109.0 | 985.7 / 679.1 / 85.6 | 444.3 / 283.8 / 142.2 | 527.1 / 362.7 / 106.1 | 806.0 / 524.3 / 113.4 | 638.0 / 459.8 / 106.0 | 620.9 / 388.4 / 112.2 |
+| D -> Q fall | 601.0 / 224.2 / 337.7 | 1010.2 / 335.1 / 281.6 | 384.0 / 160.9 / 397.4 | 558.0 / 203.8 / 355.7 | 680.6 / 266.2 / 321.4 | 725.4 / 256.9 / 384.0 | 525.6 / 207.3 / 309.3 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.332 | 126.2 | 7.529 | 0.1391 | 425.9 | 1.135 | 3.618 |
+| `!A&!B&!C&!D&!Q` | 0.9634 | 73.6 | 5.749 | 0.1123 | 279.7 | 0.3637 | 3.071 |
+| `!A&!B&!C&D&!Q` | 0.9775 | 74.84 | 5.751 | 0.1134 | 285.4 | 0.3911 | 3.081 |
+| `!A&!B&!C&D&Q` | 2.358 | 171.5 | 14.85 | 0.2503 | 630.1 | 1.849 | 6.643 |
+| `!A&!B&C&!D&!Q` | 0.9717 | 74.8 | 5.752 | 0.1142 | 286 | 0.3877 | 3.075 |
+| `!A&!B&C&!D&Q` | 1.236 | 217 | 3.014 | 0.07483 | 653.7 | 1.695 | 2.307 |
+| `!A&!B&C&D&!Q` | 1.006 | 77.7 | 5.755 | 0.1165 | 300.2 | 0.4552 | 3.094 |
+| `!A&!B&C&D&Q` | 2.067 | 125.6 | 14.83 | 0.2389 | 461.9 | 1.708 | 6.008 |
+| `!A&B&!C&!D&!Q` | 0.9713 | 74.76 | 5.752 | 0.1142 | 286 | 0.3875 | 3.074 |
+| `!A&B&!C&!D&Q` | 1.235 | 269.6 | 2.942 | 0.07401 | 720.8 | 1.699 | 2.279 |
+| `!A&B&!C&D&!Q` | 0.9987 | 77.53 | 5.755 | 0.1161 | 300.1 | 0.4499 | 3.087 |
+| `!A&B&!C&D&Q` | 2.067 | 126.6 | 14.83 | 0.2389 | 463.2 | 1.708 | 6.008 |
+| `!A&B&C&!D&!Q` | 0.9946 | 77.74 | 5.757 | 0.1177 | 302.2 | 0.4514 | 3.08 |
+| `!A&B&C&!D&Q` | 1.001 | 177.3 | 3.002 | 0.06724 | 508.9 | 1.582 | 1.8 |
+| `!A&B&C&D&!Q` | 1.215 | 94.03 | 5.775 | 0.1258 | 398.3 | 1.026 | 3.18 |
+| `!A&B&C&D&Q` | 1.999 | 114.3 | 14.83 | 0.2359 | 419.6 | 1.676 | 5.86 |
+| `A&!B&!C&!D&!Q` | 0.9709 | 74.75 | 5.752 | 0.1142 | 286 | 0.3873 | 3.074 |
+| `A&!B&!C&!D&Q` | 1.237 | 321.7 | 2.911 | 0.07371 | 788 | 1.703 | 2.268 |
+| `A&!B&!C&D&!Q` | 0.9985 | 77.5 | 5.755 | 0.116 | 300.1 | 0.4497 | 3.086 |
+| `A&!B&!C&D&Q` | 2.067 | 127.5 | 14.83 | 0.2388 | 464.5 | 1.708 | 6.008 |
+| `A&!B&C&!D&!Q` | 0.9943 | 77.71 | 5.757 | 0.1177 | 302.2 | 0.451 | 3.08 |
+| `A&!B&C&!D&Q` | 1.002 | 178.2 | 3.002 | 0.06691 | 510.1 | 1.581 | 1.8 |
+| `A&!B&C&D&!Q` | 1.21 | 93.97 | 5.774 | 0.1254 | 399 | 1.026 | 3.174 |
+| `A&!B&C&D&Q` | 1.999 | 114.6 | 14.83 | 0.2359 | 420.1 | 1.676 | 5.86 |
+| `A&B&!C&!D&!Q` | 0.9939 | 77.67 | 5.757 | 0.1177 | 302.1 | 0.4507 | 3.079 |
+| `A&B&!C&!D&Q` | 1.001 | 230.2 | 2.93 | 0.06643 | 577 | 1.586 | 1.774 |
+| `A&B&!C&D&!Q` | 1.208 | 94.05 | 5.774 | 0.1253 | 400.6 | 1.031 | 3.167 |
+| `A&B&!C&D&Q` | 1.999 | 116 | 14.83 | 0.2359 | 421.9 | 1.676 | 5.86 |
+| `A&B&C&!D&!Q` | 1.297 | 99.79 | 5.783 | 0.1289 | 438.7 | 1.292 | 3.196 |
+| `A&B&C&!D&Q` | 0.9418 | 166.8 | 3 | 0.06458 | 469.7 | 1.552 | 1.672 |
+| `A&B&C&D&Q` | 1.968 | 109.6 | 14.83 | 0.235 | 400.9 | 1.661 | 5.794 |
 
 ## Metastability
 

@@ -33,7 +33,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-12.48 x 4.62 um = 57.658 um^2 (26 sites of 0.48 x 4.62 um).
+12.48 x 4.62 um = 57.658 um^2 (26 sites of 0.48 x 4.62 um). Liberty tt: 57.658 um^2.
 
 ## Schematic
 
@@ -45,36 +45,93 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | U3N | u3 (INV-modification output inverter) | sg13_hv_nmos | 0.99 | 0.45 | 1 | Q | P | VSS | VSS |
 | U1P | u1 | sg13_hv_pmos | 0.99 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 | sg13_hv_nmos | 0.575 | 0.45 | 1 | QI | P | VSS | VSS |
-| MFP | m13 (feedback PMOS | sg13_hv_pmos | 0.565 | 0.45 | 1 | P | QI | x | VDD |
-| MFN | m14 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
-| MPA | m9 (feedback PMOS | sg13_hv_pmos | 0.565 | 0.45 | 1 | x | A | VDD | VDD |
-| MNA | m15 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
-| MPB | m10 (feedback PMOS | sg13_hv_pmos | 0.565 | 0.45 | 1 | x | B | VDD | VDD |
-| MNB | m16 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | B | VSS | VSS |
-| MPC | m11 (feedback PMOS | sg13_hv_pmos | 0.565 | 0.45 | 1 | x | C | VDD | VDD |
-| MNC | m17 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | C | VSS | VSS |
-| MPD | m12 (feedback PMOS | sg13_hv_pmos | 0.565 | 0.45 | 1 | x | D | VDD | VDD |
-| MND | m18 (feedback NMOS | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | D | VSS | VSS |
-| MP1 | m1 (PMOS stack | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | D | VDD | VDD |
-| MN1 | m5 (NMOS stack | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | D | VSS | VSS |
-| MP2 | m2 (PMOS stack | sg13_hv_pmos | 0.99 | 0.45 | 1 | p2 | C | p1 | VDD |
-| MN2 | m6 (NMOS stack | sg13_hv_nmos | 0.575 | 0.45 | 1 | n2 | C | n1 | VSS |
-| MP3 | m3 (PMOS stack | sg13_hv_pmos | 0.99 | 0.45 | 1 | p3 | B | p2 | VDD |
-| MN3 | m7 (NMOS stack | sg13_hv_nmos | 0.575 | 0.45 | 1 | n3 | B | n2 | VSS |
-| MP4 | m4 (PMOS stack | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | A | p3 | VDD |
-| MN4 | m8 (NMOS stack | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | A | n3 | VSS |
+| MFP | m13 (feedback PMOS, gate Q') | sg13_hv_pmos | 0.565 | 0.45 | 1 | P | QI | x | VDD |
+| MFN | m14 (feedback NMOS, gate Q') | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | QI | y | VSS |
+| MPA | m9 (feedback PMOS, A) | sg13_hv_pmos | 0.565 | 0.45 | 1 | x | A | VDD | VDD |
+| MNA | m15 (feedback NMOS, A) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | A | VSS | VSS |
+| MPB | m10 (feedback PMOS, B) | sg13_hv_pmos | 0.565 | 0.45 | 1 | x | B | VDD | VDD |
+| MNB | m16 (feedback NMOS, B) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | B | VSS | VSS |
+| MPC | m11 (feedback PMOS, C) | sg13_hv_pmos | 0.565 | 0.45 | 1 | x | C | VDD | VDD |
+| MNC | m17 (feedback NMOS, C) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | C | VSS | VSS |
+| MPD | m12 (feedback PMOS, D) | sg13_hv_pmos | 0.565 | 0.45 | 1 | x | D | VDD | VDD |
+| MND | m18 (feedback NMOS, D) | sg13_hv_nmos | 0.575 | 0.45 | 1 | y | D | VSS | VSS |
+| MP1 | m1 (PMOS stack, D) | sg13_hv_pmos | 0.99 | 0.45 | 1 | p1 | D | VDD | VDD |
+| MN1 | m5 (NMOS stack, D) | sg13_hv_nmos | 0.575 | 0.45 | 1 | n1 | D | VSS | VSS |
+| MP2 | m2 (PMOS stack, C) | sg13_hv_pmos | 0.99 | 0.45 | 1 | p2 | C | p1 | VDD |
+| MN2 | m6 (NMOS stack, C) | sg13_hv_nmos | 0.575 | 0.45 | 1 | n2 | C | n1 | VSS |
+| MP3 | m3 (PMOS stack, B) | sg13_hv_pmos | 0.99 | 0.45 | 1 | p3 | B | p2 | VDD |
+| MN3 | m7 (NMOS stack, B) | sg13_hv_nmos | 0.575 | 0.45 | 1 | n3 | B | n2 | VSS |
+| MP4 | m4 (PMOS stack, A) | sg13_hv_pmos | 0.99 | 0.45 | 1 | P | A | p3 | VDD |
+| MN4 | m8 (NMOS stack, A) | sg13_hv_nmos | 0.575 | 0.45 | 1 | P | A | n3 | VSS |
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `C4_CSU_INV`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `C4_CSU_INV`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `C4_CSU_INV`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 11.535 | 11.244 | 11.872 | 11.513 | 11.588 | 11.513 | 11.560 |
+| B | input | 11.384 | 11.102 | 11.701 | 11.328 | 11.426 | 11.338 | 11.386 |
+| C | input | 9.651 | 9.375 | 9.970 | 9.597 | 9.701 | 9.628 | 9.656 |
+| D | input | 8.698 | 8.420 | 9.034 | 8.677 | 8.773 | 8.681 | 8.719 |
+| Q | output | 132.830 | 82.226 | 197.090 | 152.490 | 108.540 | 120.140 | 146.040 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Q rise | 668.2 / 336.9 / 116.3 | 1050.1 / 536.7 / 91.9 | 473.5 / 226.6 / 152.1 | 561.8 / 292.9 / 112.6 | 859.7 / 409.8 / 124.3 | 674.4 / 370.4 / 114.5 | 665.8 / 308.5 / 118.3 |
+| A -> Q fall | 719.5 / 220.0 / 266.2 | 1149.0 / 326.7 / 209.0 | 490.8 / 164.7 / 341.7 | 626.0 / 192.1 / 263.6 | 878.6 / 274.6 / 274.6 | 756.6 / 231.1 / 272.6 | 687.6 / 212.6 / 260.7 |
+| B -> Q rise | 670.2 / 337.2 / 112.0 | 1041.7 / 536.4 / 85.1 | 474.5 / 227.0 / 148.1 | 563.5 / 291.5 / 108.7 | 853.8 / 410.4 / 116.4 | 675.4 / 370.5 / 109.9 | 668.9 / 308.8 / 114.2 |
+| B -> Q fall | 784.5 / 221.1 / 281.2 | 1221.4 / 327.1 / 217.5 | 535.1 / 165.3 / 361.6 | 685.0 / 192.9 / 278.9 | 939.6 / 274.8 / 286.7 | 828.4 / 231.1 / 287.2 | 746.3 / 213.6 / 275.8 |
+| C -> Q rise | 667.1 / 337.2 / 105.6 | 1044.1 / 537.4 / 81.3 | 470.0 / 226.6 / 139.9 | 559.8 / 293.6 / 102.1 | 855.0 / 412.1 / 111.2 | 672.9 / 370.1 / 103.7 | 665.0 / 308.6 / 107.6 |
+| C -> Q fall | 811.4 / 221.3 / 294.2 | 1266.8 / 327.1 / 227.9 | 555.1 / 165.4 / 379.0 | 708.1 / 192.6 / 292.2 | 977.6 / 275.3 / 300.6 | 856.2 / 231.5 / 299.7 | 772.6 / 212.8 / 289.7 |
+| D -> Q rise | 658.0 / 336.0 / 98.7 | 1037.5 / 536.5 / 78.1 | 462.1 / 226.5 / 130.0 | 552.7 / 291.2 / 95.2 | 847.7 / 410.0 / 106.3 | 665.2 / 370.3 / 97.2 | 654.5 / 308.4 / 100.4 |
+| D -> Q fall | 802.8 / 219.9 / 304.0 | 1265.4 / 326.7 / 236.3 | 550.0 / 165.2 / 392.0 | 700.4 / 192.2 / 301.9 | 976.7 / 274.5 / 311.8 | 843.7 / 230.9 / 308.6 | 767.5 / 212.9 / 300.2 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.61 | 132.5 | 9.157 | 0.1619 | 463.5 | 1.466 | 4.224 |
+| `!A&!B&!C&!D&!Q` | 1.515 | 115.8 | 11.07 | 0.1832 | 380 | 0.6168 | 4.927 |
+| `!A&!B&!C&D&!Q` | 1.651 | 123.7 | 11.08 | 0.1866 | 427.6 | 0.9886 | 4.98 |
+| `!A&!B&!C&D&Q` | 1.35 | 211.9 | 4.116 | 0.09345 | 610.7 | 1.853 | 2.555 |
+| `!A&!B&C&!D&!Q` | 1.651 | 123.7 | 11.08 | 0.1867 | 427.6 | 0.9888 | 4.98 |
+| `!A&!B&C&!D&Q` | 1.349 | 186.5 | 4.131 | 0.09356 | 577.9 | 1.851 | 2.56 |
+| `!A&!B&C&D&!Q` | 1.666 | 125.5 | 11.08 | 0.1884 | 436.8 | 1.029 | 4.984 |
+| `!A&!B&C&D&Q` | 1.233 | 167.2 | 4.125 | 0.08967 | 507.2 | 1.795 | 2.311 |
+| `!A&B&!C&!D&!Q` | 1.651 | 123.7 | 11.08 | 0.1868 | 427.6 | 0.989 | 4.98 |
+| `!A&B&!C&!D&Q` | 1.35 | 160.8 | 4.166 | 0.09381 | 545.2 | 1.849 | 2.574 |
+| `!A&B&!C&D&!Q` | 1.666 | 125.5 | 11.08 | 0.1885 | 436.8 | 1.029 | 4.985 |
+| `!A&B&!C&D&Q` | 1.234 | 141.8 | 4.161 | 0.09004 | 474.5 | 1.793 | 2.323 |
+| `!A&B&C&!D&!Q` | 1.666 | 125.5 | 11.08 | 0.1885 | 436.9 | 1.029 | 4.984 |
+| `!A&B&C&!D&Q` | 1.234 | 141.3 | 4.161 | 0.08999 | 473.9 | 1.793 | 2.323 |
+| `!A&B&C&D&!Q` | 1.856 | 138.1 | 11.1 | 0.1942 | 511 | 1.545 | 5.059 |
+| `!A&B&C&D&Q` | 1.204 | 136.2 | 4.16 | 0.08881 | 454.7 | 1.779 | 2.26 |
+| `A&!B&!C&!D&!Q` | 1.654 | 123.7 | 11.08 | 0.1864 | 427.2 | 0.9908 | 4.984 |
+| `A&!B&!C&!D&Q` | 1.897 | 138.7 | 9.937 | 0.1795 | 533.9 | 1.924 | 4.69 |
+| `A&!B&!C&D&!Q` | 1.668 | 125.3 | 11.08 | 0.1877 | 435.6 | 1.028 | 4.988 |
+| `A&!B&!C&D&Q` | 1.753 | 117.1 | 9.93 | 0.1739 | 452.3 | 1.855 | 4.375 |
+| `A&!B&C&!D&!Q` | 1.668 | 125.4 | 11.08 | 0.1879 | 435.6 | 1.028 | 4.988 |
+| `A&!B&C&!D&Q` | 1.753 | 116.6 | 9.93 | 0.1739 | 451.7 | 1.855 | 4.375 |
+| `A&!B&C&D&!Q` | 1.8 | 134.9 | 11.09 | 0.1924 | 490.6 | 1.387 | 5.04 |
+| `A&!B&C&D&Q` | 1.72 | 111.4 | 9.929 | 0.1724 | 431.3 | 1.839 | 4.303 |
+| `A&B&!C&!D&!Q` | 1.672 | 125.5 | 11.08 | 0.188 | 435.7 | 1.031 | 4.992 |
+| `A&B&!C&!D&Q` | 1.753 | 116.1 | 9.929 | 0.1739 | 451 | 1.855 | 4.375 |
+| `A&B&!C&D&!Q` | 1.801 | 134.8 | 11.09 | 0.1925 | 489.7 | 1.383 | 5.043 |
+| `A&B&!C&D&Q` | 1.72 | 110.7 | 9.929 | 0.1724 | 430.4 | 1.839 | 4.302 |
+| `A&B&C&!D&!Q` | 1.804 | 134.9 | 11.09 | 0.193 | 489.4 | 1.383 | 5.047 |
+| `A&B&C&!D&Q` | 1.72 | 110.6 | 9.929 | 0.1724 | 430.2 | 1.839 | 4.302 |
+| `A&B&C&D&Q` | 1.646 | 101 | 9.925 | 0.1696 | 391.2 | 1.805 | 4.134 |
 
 ## Metastability
 

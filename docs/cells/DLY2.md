@@ -19,7 +19,7 @@ Truth table:
 
 ## Area
 
-7.68 x 4.62 um = 35.482 um^2 (16 sites of 0.48 x 4.62 um).
+7.68 x 4.62 um = 35.482 um^2 (16 sites of 0.48 x 4.62 um). Liberty tt: 35.482 um^2.
 
 ## Schematic
 
@@ -44,15 +44,35 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `DLY2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `DLY2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `DLY2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 16.070 | 15.553 | 16.921 | 16.190 | 16.244 | 15.929 | 16.202 |
+| X | output | 200.000 | 149.310 | 200.000 | 200.000 | 197.450 | 200.000 | 200.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> X rise | 693.7 / 265.8 / 1.0 | 1036.1 / 411.0 / -8.5 | 518.4 / 185.5 / 6.4 | 595.3 / 225.2 / 0.0 | 816.5 / 334.4 / 2.1 | 673.3 / 278.7 / 1.7 | 713.0 / 253.6 / 0.1 |
+| A -> X fall | 1131.1 / 313.2 / 186.1 | 1737.7 / 482.0 / 150.6 | 796.8 / 224.0 / 245.3 | 978.8 / 267.7 / 184.5 | 1372.0 / 398.3 / 188.7 | 1185.9 / 316.4 / 186.5 | 1084.6 / 311.7 / 185.5 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 0.8337 | 56.49 | 6.39 | 0.09991 | 181.9 | 0.4673 | 2.642 |
+| `!A` | 1.078 | 79.42 | 8.948 | 0.1335 | 231.5 | 0.2519 | 3.793 |
+| `A` | 0.5897 | 33.55 | 3.832 | 0.06635 | 132.3 | 0.6827 | 1.491 |
 
 ## Notes (from the table)
 

@@ -19,7 +19,7 @@ Truth table:
 
 ## Area
 
-19.20 x 4.62 um = 88.704 um^2 (40 sites of 0.48 x 4.62 um).
+19.20 x 4.62 um = 88.704 um^2 (40 sites of 0.48 x 4.62 um). Liberty tt: 88.704 um^2.
 
 ## Schematic
 
@@ -68,15 +68,35 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `DLY4`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `DLY4`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `DLY4`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 16.115 | 15.559 | 16.958 | 16.234 | 16.259 | 15.988 | 16.264 |
+| X | output | 200.000 | 146.830 | 200.000 | 200.000 | 195.000 | 200.000 | 200.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> X rise | 3590.7 / 289.6 / 202.9 | 5670.5 / 454.1 / 154.4 | 2498.7 / 201.7 / 269.6 | 2992.2 / 243.4 / 200.4 | 4642.6 / 374.6 / 211.6 | 3633.3 / 305.0 / 202.8 | 3557.4 / 278.0 / 203.2 |
+| A -> X fall | 4081.1 / 323.0 / 388.5 | 6520.3 / 493.6 / 308.4 | 2810.9 / 234.7 / 501.5 | 3429.9 / 274.7 / 383.2 | 5255.2 / 416.3 / 411.8 | 4217.5 / 324.5 / 388.6 | 3964.1 / 322.0 / 388.4 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.196 | 73.34 | 10.2 | 0.1569 | 220.2 | 0.5344 | 4.043 |
+| `!A` | 1.44 | 96.27 | 12.76 | 0.191 | 269.8 | 0.3195 | 5.195 |
+| `A` | 0.952 | 50.41 | 7.641 | 0.1227 | 170.6 | 0.7493 | 2.892 |
 
 ## Notes (from the table)
 

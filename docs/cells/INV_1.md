@@ -32,35 +32,35 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 5.909 | 5.691 | 6.150 |
-| Y | output | 200.000 | 146.200 | 200.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.903 | 5.691 | 6.156 | 5.890 | 5.945 | 5.865 | 5.947 |
+| Y | output | 200.000 | 146.220 | 200.000 | 200.000 | 193.810 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Y rise | 173.3 / 185.1 / 54.4 | 253.0 / 293.5 / 43.6 | 129.1 / 126.5 / 69.0 |
-| A -> Y fall | 160.3 / 159.8 / -14.4 | 222.3 / 234.9 / -10.9 | 125.9 / 123.1 / -16.9 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Y rise | 173.9 / 184.8 / 54.4 | 253.5 / 292.0 / 43.7 | 129.1 / 126.5 / 68.9 | 157.4 / 161.1 / 54.6 | 201.3 / 221.7 / 55.1 | 186.7 / 203.5 / 53.6 | 161.5 / 166.1 / 55.3 |
+| A -> Y fall | 160.6 / 159.5 / -14.2 | 223.0 / 233.2 / -10.8 | 126.1 / 122.3 / -16.6 | 146.3 / 141.4 / -14.2 | 185.7 / 194.7 / -14.1 | 151.6 / 150.0 / -13.4 | 170.3 / 169.6 / -15.2 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 0.6526 | 48.06 | 4.485 |
-| `!A` | 0.2402 | 17.52 | 0.02482 |
-| `A` | 1.065 | 78.61 | 8.945 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 0.6526 | 48.06 | 4.485 | 0.07153 | 162.7 | 0.4335 | 1.941 |
+| `!A` | 0.2402 | 17.52 | 0.02482 | 0.01234 | 97.85 | 0.6337 | 0.1015 |
+| `A` | 1.065 | 78.61 | 8.945 | 0.1307 | 227.6 | 0.2334 | 3.781 |
 
 ## Notes (from the table)
 

@@ -32,35 +32,35 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 11.413 | 11.003 | 11.916 |
-| Y | output | 400.000 | 293.820 | 400.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 11.420 | 11.014 | 11.929 | 11.391 | 11.503 | 11.344 | 11.508 |
+| Y | output | 400.000 | 294.050 | 400.000 | 400.000 | 389.020 | 400.000 | 400.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Y rise | 111.2 / 100.1 / 98.0 | 154.4 / 153.5 / 77.6 | 87.6 / 72.1 / 128.0 |
-| A -> Y fall | 101.5 / 85.7 / -36.5 | 137.5 / 122.1 / -29.7 | 81.6 / 70.6 / -40.0 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Y rise | 111.2 / 99.4 / 98.0 | 154.1 / 153.3 / 78.3 | 87.7 / 72.1 / 128.2 | 102.7 / 87.9 / 98.0 | 125.7 / 117.2 / 99.2 | 118.5 / 108.6 / 96.3 | 104.9 / 91.9 / 99.8 |
+| A -> Y fall | 101.6 / 86.2 / -36.3 | 137.8 / 120.6 / -29.4 | 81.7 / 70.4 / -39.7 | 93.3 / 77.9 / -35.8 | 116.5 / 102.5 / -36.8 | 96.4 / 82.5 / -34.6 | 107.6 / 90.3 / -38.3 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 1.3 | 95.36 | 8.97 |
-| `!A` | 0.4704 | 34.77 | 0.04882 |
-| `A` | 2.129 | 155.9 | 17.89 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.3 | 95.36 | 8.97 | 0.1426 | 324.5 | 0.8626 | 3.875 |
+| `!A` | 0.4704 | 34.77 | 0.04882 | 0.02368 | 195.4 | 1.26 | 0.19 |
+| `A` | 2.129 | 155.9 | 17.89 | 0.2614 | 453.7 | 0.4655 | 7.56 |
 
 ## Notes (from the table)
 

@@ -32,35 +32,35 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
 Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-| pin | direction | tt | ss | ff |
-|---|---|---|---|---|
-| A | input | 22.598 | 21.758 | 23.597 |
-| Y | output | 800.000 | 587.510 | 800.000 |
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 22.616 | 21.793 | 23.621 | 22.565 | 22.767 | 22.459 | 22.757 |
+| Y | output | 800.000 | 587.570 | 800.000 | 800.000 | 778.860 | 800.000 | 800.000 |
 
 ### Delay, transition, energy
 
 At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
 
-| arc | tt | ss | ff |
-|---|---|---|---|
-| A -> Y rise | 82.5 / 63.7 / 194.1 | 108.2 / 90.0 / 151.6 | 65.7 / 50.5 / 259.3 |
-| A -> Y fall | 73.4 / 55.6 / -74.0 | 97.7 / 71.9 / -61.8 | 57.8 / 49.6 / -76.1 |
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Y rise | 82.6 / 63.6 / 194.3 | 108.3 / 90.5 / 151.5 | 65.8 / 50.6 / 259.3 | 76.8 / 58.1 / 195.3 | 91.3 / 73.4 / 195.3 | 87.1 / 67.7 / 190.9 | 78.0 / 60.2 / 197.8 |
+| A -> Y fall | 73.4 / 55.6 / -73.8 | 97.8 / 72.0 / -62.0 | 57.9 / 49.3 / -75.9 | 66.8 / 52.1 / -71.8 | 84.4 / 63.7 / -75.8 | 69.3 / 54.4 / -70.1 | 78.0 / 57.4 / -77.8 |
 
 ### Leakage
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 2.599 | 190.7 | 17.94 |
-| `!A` | 0.9408 | 69.53 | 0.09761 |
-| `A` | 4.258 | 311.9 | 35.78 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 2.599 | 190.7 | 17.94 | 0.2851 | 649.1 | 1.725 | 7.75 |
+| `!A` | 0.9408 | 69.53 | 0.09761 | 0.04736 | 390.8 | 2.519 | 0.38 |
+| `A` | 4.258 | 311.9 | 35.78 | 0.5229 | 907.3 | 0.9309 | 15.12 |
 
 ## Notes (from the table)
 

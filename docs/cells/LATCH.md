@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-8.16 x 4.62 um = 37.699 um^2 (17 sites of 0.48 x 4.62 um).
+8.16 x 4.62 um = 37.699 um^2 (17 sites of 0.48 x 4.62 um). Liberty tt: 37.699 um^2.
 
 ## Schematic
 
@@ -33,12 +33,12 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | MNE | EN inverter (ENB for the clocked PMOS) | sg13_hv_nmos | 0.6 | 0.45 | 1 | ENB | EN | VSS | VSS |
 | M1 | m1 (input stack PMOS D) | sg13_hv_pmos | 1.41 | 0.45 | 1 | p1 | D | VDD | VDD |
 | M3 | m3 (input stack NMOS D) | sg13_hv_nmos | 0.6 | 0.45 | 1 | n1 | D | VSS | VSS |
-| M2 | m2 (input stack PMOS | sg13_hv_pmos | 1.41 | 0.45 | 1 | P | ENB | p1 | VDD |
-| M4 | m4 (input stack NMOS | sg13_hv_nmos | 0.6 | 0.45 | 1 | P | EN | n1 | VSS |
-| U2PA | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
-| U2NA | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
-| U2PB | u2 PMOS (weak keeper | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
-| U2NB | u2 NMOS (weak keeper | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
+| M2 | m2 (input stack PMOS, clock ENB) | sg13_hv_pmos | 1.41 | 0.45 | 1 | P | ENB | p1 | VDD |
+| M4 | m4 (input stack NMOS, clock EN) | sg13_hv_nmos | 0.6 | 0.45 | 1 | P | EN | n1 | VSS |
+| U2PA | u2 PMOS (weak keeper, 2-stack, P side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
+| U2NA | u2 NMOS (weak keeper, 2-stack, P side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
+| U2PB | u2 PMOS (weak keeper, 2-stack, rail side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
+| U2NB | u2 NMOS (weak keeper, 2-stack, rail side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
 | U1P | u1 (storage inverter P -> QI) | sg13_hv_pmos | 0.3 | 0.45 | 1 | QI | P | VDD | VDD |
 | U1N | u1 (storage inverter P -> QI) | sg13_hv_nmos | 0.3 | 0.45 | 1 | QI | P | VSS | VSS |
 | U3P | u3 (isolating output inverter P -> Q) | sg13_hv_pmos | 1.41 | 0.45 | 1 | Q | P | VDD | VDD |
@@ -46,15 +46,42 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `LATCH`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `LATCH`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `LATCH`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| D | input | 6.152 | 5.941 | 6.408 | 6.136 | 6.198 | 6.114 | 6.204 |
+| EN | input | 7.653 | 7.410 | 7.933 | 7.640 | 7.689 | 7.625 | 7.675 |
+| Q | output | 200.000 | 153.620 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| D -> Q rise | 376.0 / 205.1 / 118.0 | 564.0 / 321.1 / 93.4 | 277.4 / 141.8 / 154.8 | 326.2 / 177.0 / 117.1 | 466.2 / 253.0 / 121.7 | 372.4 / 220.4 / 114.7 | 383.5 / 192.7 / 122.2 |
+| D -> Q fall | 530.5 / 197.3 / 269.6 | 822.4 / 293.7 / 217.0 | 370.2 / 146.4 / 331.7 | 481.2 / 174.3 / 277.4 | 617.4 / 242.3 / 263.8 | 582.1 / 197.5 / 287.4 | 494.0 / 200.5 / 256.5 |
+| EN -> Q rise | 320.0 / 203.9 / 125.1 | 479.3 / 321.3 / 98.6 | 233.9 / 141.5 / 165.6 | 278.7 / 176.9 / 124.8 | 392.7 / 253.1 / 127.6 | 322.1 / 220.2 / 122.8 | 320.7 / 191.6 / 127.8 |
+| EN -> Q fall | 532.3 / 198.2 / 216.0 | 825.7 / 294.4 / 174.3 | 370.1 / 146.6 / 266.2 | 481.4 / 174.2 / 224.6 | 621.4 / 243.2 / 209.1 | 575.2 / 197.3 / 235.6 | 504.3 / 200.4 / 201.4 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 2.015 | 161 | 12.52 | 0.2155 | 573 | 1.544 | 5.713 |
+| `!D&!EN&!Q` | 1.755 | 131.6 | 10.9 | 0.1927 | 482 | 1.137 | 5.162 |
+| `!D&!EN&Q` | 1.928 | 141.3 | 10.92 | 0.1983 | 562.5 | 1.978 | 4.89 |
+| `!D&EN&!Q` | 2.719 | 202.3 | 19.84 | 0.3148 | 666.6 | 1.108 | 8.899 |
+| `D&!EN&!Q` | 1.952 | 144.6 | 10.92 | 0.1983 | 557.7 | 1.673 | 5.239 |
+| `D&!EN&Q` | 1.751 | 111.6 | 10.91 | 0.1928 | 457.4 | 1.892 | 4.511 |
+| `D&EN&Q` | 1.982 | 234.6 | 11.62 | 0.1961 | 711.6 | 1.476 | 5.576 |
 
 ## Metastability
 

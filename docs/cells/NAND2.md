@@ -21,7 +21,7 @@ Truth table:
 
 ## Area
 
-2.40 x 4.62 um = 11.088 um^2 (5 sites of 0.48 x 4.62 um).
+2.40 x 4.62 um = 11.088 um^2 (5 sites of 0.48 x 4.62 um). Liberty tt: 11.088 um^2.
 
 ## Schematic
 
@@ -36,15 +36,40 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `NAND2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `NAND2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `NAND2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 6.581 | 6.305 | 6.893 | 6.584 | 6.627 | 6.567 | 6.601 |
+| B | input | 7.314 | 7.058 | 7.619 | 7.305 | 7.357 | 7.299 | 7.343 |
+| Y | output | 232.110 | 144.330 | 344.040 | 264.330 | 191.990 | 210.760 | 254.240 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Y rise | 195.1 / 206.7 / 86.8 | 285.6 / 324.5 / 69.2 | 144.8 / 142.2 / 109.7 | 176.7 / 182.1 / 86.3 | 226.6 / 249.2 / 87.7 | 211.0 / 229.0 / 86.4 | 181.3 / 187.9 / 86.9 |
+| A -> Y fall | 154.3 / 162.2 / -14.4 | 233.8 / 252.7 / -10.7 | 114.2 / 119.3 / -17.0 | 134.5 / 136.7 / -14.3 | 193.2 / 212.8 / -14.4 | 145.9 / 154.7 / -13.5 | 163.7 / 170.0 / -15.3 |
+| B -> Y rise | 184.4 / 190.9 / 69.4 | 270.2 / 302.4 / 56.3 | 136.7 / 129.1 / 87.0 | 166.3 / 166.7 / 68.7 | 214.5 / 230.1 / 70.7 | 198.2 / 210.6 / 68.3 | 171.7 / 174.0 / 70.1 |
+| B -> Y fall | 155.2 / 161.6 / -14.6 | 230.9 / 253.2 / -11.4 | 117.0 / 120.1 / -17.0 | 135.8 / 136.3 / -14.7 | 191.5 / 211.3 / -14.8 | 147.4 / 153.1 / -13.8 | 164.1 / 169.4 / -15.7 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 0.7204 | 52.5 | 4.49 | 0.07325 | 183.1 | 0.5975 | 1.972 |
+| `!A&!B` | 0.06903 | 6.897 | 0.009555 | 0.006934 | 32.21 | 0.1608 | 0.03713 |
+| `!A&B` | 0.2946 | 21.18 | 0.02577 | 0.0114 | 109 | 0.752 | 0.1292 |
+| `A&!B` | 0.3892 | 25.98 | 0.03427 | 0.01324 | 137.5 | 1.012 | 0.1626 |
+| `A&B` | 2.129 | 155.9 | 17.89 | 0.2614 | 453.7 | 0.4655 | 7.56 |
 
 ## Notes (from the table)
 

@@ -21,7 +21,7 @@ Truth table:
 
 ## Area
 
-2.40 x 4.62 um = 11.088 um^2 (5 sites of 0.48 x 4.62 um).
+2.40 x 4.62 um = 11.088 um^2 (5 sites of 0.48 x 4.62 um). Liberty tt: 11.088 um^2.
 
 ## Schematic
 
@@ -36,15 +36,40 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `NOR2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `NOR2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `NOR2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.683 | 5.467 | 5.927 | 5.662 | 5.727 | 5.645 | 5.725 |
+| B | input | 6.244 | 6.037 | 6.493 | 6.235 | 6.283 | 6.206 | 6.287 |
+| Y | output | 121.110 | 74.433 | 182.290 | 138.320 | 100.160 | 109.770 | 132.530 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> Y rise | 318.2 / 366.0 / 81.9 | 490.8 / 582.4 / 64.0 | 220.6 / 247.8 / 101.2 | 282.3 / 322.1 / 80.6 | 377.0 / 439.9 / 82.7 | 346.2 / 402.8 / 79.9 | 292.5 / 333.9 / 83.5 |
+| A -> Y fall | 181.6 / 181.3 / -9.0 | 250.7 / 264.0 / -5.9 | 142.7 / 139.8 / -11.3 | 165.8 / 161.0 / -9.1 | 210.9 / 221.8 / -8.6 | 170.7 / 170.8 / -8.3 | 194.3 / 194.0 / -9.8 |
+| B -> Y rise | 305.2 / 366.9 / 60.2 | 467.3 / 582.7 / 48.0 | 214.7 / 246.4 / 74.8 | 272.3 / 322.3 / 59.7 | 358.9 / 441.5 / 61.2 | 332.3 / 403.6 / 59.4 | 280.7 / 334.2 / 61.3 |
+| B -> Y fall | 167.4 / 162.7 / -10.5 | 231.9 / 238.2 / -7.5 | 131.5 / 124.1 / -12.7 | 153.2 / 143.8 / -10.5 | 194.2 / 197.9 / -10.4 | 158.4 / 153.2 / -9.6 | 178.4 / 173.4 / -11.4 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 0.6795 | 68.25 | 4.664 | 0.0724 | 198.1 | 0.4428 | 2.04 |
+| `!A&!B` | 0.4704 | 34.77 | 0.04881 | 0.02369 | 195.4 | 1.26 | 0.19 |
+| `!A&B` | 1.065 | 78.61 | 8.945 | 0.1307 | 227.6 | 0.2334 | 3.781 |
+| `A&!B` | 0.2942 | 110.8 | 0.7236 | 0.01012 | 247 | 0.1308 | 0.7877 |
+| `A&B` | 0.8881 | 48.85 | 8.937 | 0.125 | 122.4 | 0.1474 | 3.402 |
 
 ## Notes (from the table)
 

@@ -21,7 +21,7 @@ Truth table:
 
 ## Area
 
-3.36 x 4.62 um = 15.523 um^2 (7 sites of 0.48 x 4.62 um).
+3.36 x 4.62 um = 15.523 um^2 (7 sites of 0.48 x 4.62 um). Liberty tt: 15.523 um^2.
 
 ## Schematic
 
@@ -38,15 +38,40 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
-Not in every Liberty:
+### Pins
 
-- tt: not characterised yet (`lib/zicel_hv_tt_3p30V_25C.lib` has no `OR2`; `zicel lib --corner tt`)
-- ss: not characterised yet (`lib/zicel_hv_ss_3p00V_125C.lib` has no `OR2`; `zicel lib --corner ss`)
-- ff: not characterised yet (`lib/zicel_hv_ff_3p60V_m40C.lib` has no `OR2`; `zicel lib --corner ff`)
+Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). Rails VDD, VSS.
 
-Pins, timing, energy and leakage: not characterised yet.
+| pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|---|
+| A | input | 5.807 | 5.590 | 6.054 | 5.783 | 5.846 | 5.761 | 5.842 |
+| B | input | 5.840 | 5.627 | 6.088 | 5.825 | 5.879 | 5.800 | 5.882 |
+| X | output | 200.000 | 153.590 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
+
+### Delay, transition, energy
+
+At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every table (so these are the Liberty's own entries): delay 50 %-50 % (ps) / output transition 20-80 % (ps) / internal energy (fJ; the Liberty's internal_power, V x pF).
+
+| arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| A -> X rise | 255.6 / 186.8 / 39.2 | 375.1 / 293.2 / 32.4 | 189.3 / 127.7 / 50.2 | 227.9 / 164.3 / 38.8 | 304.0 / 226.6 / 40.4 | 262.0 / 204.6 / 39.2 | 251.9 / 171.5 / 39.2 |
+| A -> X fall | 320.2 / 173.9 / 121.3 | 478.4 / 260.1 / 97.2 | 235.1 / 130.1 / 152.0 | 285.6 / 153.6 / 120.3 | 381.7 / 213.4 / 123.5 | 324.4 / 169.6 / 120.3 | 318.7 / 181.5 / 122.3 |
+| B -> X rise | 236.0 / 184.8 / 36.0 | 348.2 / 294.2 / 29.5 | 172.5 / 126.6 / 46.7 | 210.1 / 163.6 / 35.8 | 280.3 / 225.2 / 36.8 | 244.8 / 205.8 / 36.4 | 229.8 / 168.7 / 35.7 |
+| B -> X fall | 305.4 / 174.3 / 99.7 | 449.7 / 259.9 / 79.5 | 229.3 / 130.0 / 126.0 | 274.6 / 153.8 / 99.1 | 360.8 / 212.4 / 101.0 | 308.3 / 169.1 / 99.1 | 304.8 / 180.5 / 99.7 |
+
+### Leakage
+
+Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
+
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 1.126 | 101 | 6.919 | 0.1143 | 328.4 | 0.9765 | 3.061 |
+| `!A&!B` | 1.535 | 113.4 | 8.994 | 0.1544 | 423 | 1.493 | 3.971 |
+| `!A&B` | 1.305 | 96.12 | 8.97 | 0.1431 | 325.4 | 0.8671 | 3.882 |
+| `A&!B` | 0.5344 | 128.3 | 0.7484 | 0.02246 | 344.8 | 0.7645 | 0.8891 |
+| `A&B` | 1.128 | 66.36 | 8.962 | 0.1374 | 220.3 | 0.7811 | 3.503 |
 
 ## Notes (from the table)
 

@@ -22,7 +22,7 @@ No transistors.
 
 ## Characterisation
 
-Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`).
+Corners in lib/: tt (`zicel_hv_tt_3p30V_25C.lib`), ss (`zicel_hv_ss_3p00V_125C.lib`), ff (`zicel_hv_ff_3p60V_m40C.lib`), tt_m40 (`zicel_hv_tt_3p30V_m40C.lib`), tt_125 (`zicel_hv_tt_3p30V_125C.lib`), fs (`zicel_hv_fs_3p30V_25C.lib`), sf (`zicel_hv_sf_3p30V_25C.lib`).
 
 ### Pins
 
@@ -36,10 +36,10 @@ No timing arcs.
 
 Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_leakage_power.
 
-| state | tt | ss | ff |
-|---|---|---|---|
-| cell | 0 | 0 | 0 |
+| state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
+|---|---|---|---|---|---|---|---|
+| cell | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 ## Notes (from the table)
 
-Well tie: a P+ tie near VSS (Activ + pSD, pSD.c1) and an N+ tie in the NWell, each with two contacts, Metal1 joined to its rail. The P-half pSD band runs through the cell with a hole around the N+ tie (pSD.d1 0.03); the hole stays pSD.a (0.31) away from the top edge and the band's bottom, so TAPs in abutting rows never leave pSD slivers at the shared rail. No PCell tie markers (ptap1/ntap1 draw Substrate 40/0, which LVS reads as a resistor). Place one at least every tap_pitch_max (template).
+Well tie: a P+ tie near VSS (Activ + pSD, pSD.c1) and an N+ tie in the NWell, each with two contacts, Metal1 joined to its rail. The P-half pSD band runs through the cell with a hole around the N+ tie (pSD.d1 0.03); the hole stays pSD.a (0.31) away from the top edge and the band's bottom, so TAPs in abutting rows never leave pSD slivers at the shared rail. No PCell tie markers (ptap1/ntap1 draw Substrate 40/0, which LVS reads as a resistor). The N+ tie stays 0.35 um inside the cell edges: with the NWell's 0.27 um side overhang it is enclosed by 0.62 um, NW.e1 outside DigiBnd, so a row-end TAP also passes a DRC that does not know DigiBnd (the kit's Magic tech, which LibreLane runs). Place one at least every tap_pitch_max (template).
