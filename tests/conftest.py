@@ -64,6 +64,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_show.py": "layout pictures",
     "test_datasheet.py": "datasheets: every figure read back against the Liberty and tau results",
     "test_tau.py": "metastability tau: fit, bisection, stability",
+    "test_montecarlo.py": "Monte Carlo with mismatch: per-device draws, C2_CMA_INV 200 samples at ss, planted weak stack",
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
     "test_orfs.py": "muller8 through ORFS on platform/zicel_hv: pin access, DRT, kit DRC/LVS; planted faults",
     "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",

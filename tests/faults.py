@@ -3,6 +3,7 @@
 geometry, computed here independently of the decks they judge."""
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -64,3 +65,15 @@ def via1_sites(gds: Path, cell: str, pin: str) -> int:
                    for hx, hy in ((half + along, half + across), (half + across, half + along))):
                 count += 1
     return count
+
+
+def aborting_ngspice(tmp_path: Path, monkeypatch) -> None:
+    """A stand-in ngspice first on PATH that ends its transient with "Timestep too small" and
+    exits 0, as the real one does on an aborted run (real aborts take seconds to many minutes to
+    appear, so the tests force the log line)."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-09'\n"
+                                  "echo 'simulation(s) aborted'\nexit 0\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")

@@ -3,10 +3,10 @@ the tables, and on a real cell (C2_CMA_INV at tt, extracted R+C) that the
 bisection converges and tau is positive and does not depend on the starting
 bracket."""
 import math
-import os
 import random
 from concurrent.futures import ThreadPoolExecutor
 
+import faults as own
 import pytest
 
 from zicel import cells, kit, logic
@@ -114,17 +114,11 @@ def test_aborted_simulation_is_an_error_not_an_outcome(tmp_path, monkeypatch):
     """ngspice ends an aborted transient with exit 0 ("Timestep too small"): a
     stand-in ngspice that does just that makes spice.run raise, and a tau probe
     SimFailed, with nothing cached; the real ngspice on the same probe gives an
-    outcome. (Real aborts, e.g. at absurd tolerances, take from seconds to many
-    minutes to appear, so the test forces the log line instead.)"""
+    outcome (tests/faults.py: aborting_ngspice)."""
     b = tau_bench.bench("C2_CMA_INV", "tt")
     b.tag = "_test_abort"
     assert search.probe(b, 2e-9)["flipped"]
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small; time = 1.2e-09'\n"
-                                  "echo 'simulation(s) aborted'\nexit 0\n")
-    (fake / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    own.aborting_ngspice(tmp_path, monkeypatch)
     b.options = {**tau_config.OPTIONS, "reltol": 2e-6}     # a deck not in the cache
     cached = set(search._points_dir(b).glob("*.json"))
     with pytest.raises(search.SimFailed, match="Timestep too small"):

@@ -167,13 +167,27 @@ def _sta(a):
 
 @command("tau", "metastability: balance by bisection on the R+C netlist, tau, g_tv, v_e, t_w, MTBF of eq. (1), "
          "each printed with a one-line explanation; 'all' writes reports/tau.md",
-         [(("cell",), {"help": "a C-element, sg13g2_dlhq_1 (the kit latch: tt 1.2 V, ss 1.08 V 125 C), or 'all' "
+         [(("cell",), {"help": "a C-element or LATCH, sg13g2_dlhq_1 (the kit latch: tt 1.2 V, ss 1.08 V 125 C, "
+                               "ff 1.32 V -40 C), or 'all' "
                                "(every C-element and the kit latch -> reports/tau.md)"}),
           (("--corner",), {"default": "tt", "help": "tt | ss | ff, or a list tt,ss; 'all' always measures "
-                                                    "tt and ss (the report's corners) plus any other given"})])
+                                                    "tt, ss and ff (the report's corners) plus any other given"})])
 def _tau(a):
     from .metastability.report import tau_cmd
     return finish(tau_cmd(a.cell, a.corner.split(",")), "tau")
+
+
+@command("montecarlo", "every state-holding cell's logic-proof walk per mismatch sample (R+C netlist, the corner's"
+         " mismatch models, a seed per sample), worst margins with their seeds; 'all' adds the tau spread at tt and"
+         " writes reports/montecarlo.md",
+         [CELL_ARG, (("--corner",), {"default": "ss,ff", "help": "a list of corners (default ss,ff)"}),
+          (("--samples",), {"type": int, "default": 200, "help": "samples per cell and corner (default 200)"}),
+          (("--seed",), {"type": int, "default": 1, "help": "seed of the first sample (default 1)"}),
+          (("--tau-samples",), {"type": int, "default": 20,
+                                "help": "with 'all': tau samples per topology at tt (default 20; 0: none)"})])
+def _montecarlo(a):
+    from .montecarlo.report import montecarlo_cmd
+    return finish(montecarlo_cmd(a.cell, a.corner.split(","), a.samples, a.seed, a.tau_samples), "montecarlo")
 
 
 @command("block", "place and route blocks/NAME with OpenROAD, kit DRC/LVS, pin deck, STA, simulations",

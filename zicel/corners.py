@@ -9,7 +9,7 @@ that put a kit cell beside ours (compare, tau's kit latch).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .errors import ZicelError
 
@@ -47,7 +47,15 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 KIT = {c.name: c for c in (
     Corner("tt", "mos_tt", 1.2, 25.0, LV_MODELS),
     Corner("ss", "mos_ss", 1.08, 125.0, LV_MODELS),
+    Corner("ff", "mos_ff", 1.32, -40.0, LV_MODELS),     # the kit's sg13g2_stdcell_fast_1p32V_m40C
 )}
+
+
+def mismatch(c: Corner) -> Corner:
+    """C with its model section's mismatch twin (mos_ss -> mos_ss_mismatch, in the same model
+    file): every device instance draws its own delvto, factuo, w and l (agauss in the kit's
+    sg13g2_mos*_mod_mismatch.lib), from the random seed of the deck (`.option seed=N`)."""
+    return replace(c, section=f"{c.section}_mismatch")
 
 
 def corner(name: str) -> Corner:

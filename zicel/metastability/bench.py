@@ -32,6 +32,7 @@ class Bench:
     tag: str = ""            # the measurement's tag: its own probe cache (independent runs share nothing)
     options: dict = field(default_factory=lambda: dict(OPTIONS))
     tmax: float = TMAX
+    seed: int | None = None  # a mismatch sample: the corner's mismatch models with this random seed
 
     @property
     def vh(self) -> float:
@@ -57,7 +58,8 @@ def bench(cell_name: str, corner_name: str, say=print, variant: Cell | None = No
     a cell of a design study, named CELL_NAME, on its table netlist."""
     if cell_name == KIT_LATCH:
         if corner_name not in corners.KIT:
-            raise ZicelError(f"{KIT_LATCH}: corners {', '.join(corners.KIT)} (1.2 V tt 25 C, 1.08 V ss 125 C)")
+            raise ZicelError(f"{KIT_LATCH}: corners {', '.join(corners.KIT)} (1.2 V tt 25 C, 1.08 V ss 125 C, "
+                             "1.32 V ff -40 C)")
         text = kit.stdcell_subckt(KIT_LATCH) + kit.stdcell_subckt(KIT_INV)
         return Bench(KIT_LATCH, corners.KIT[corner_name], "cornerMOSlv.lib", text, _ports(text, KIT_LATCH),
                      KIT_INV, _ports(text, KIT_INV), KIT_SCENARIO, ["D", "GATE"],
@@ -139,10 +141,11 @@ def deck(b: Bench, skew: float, settle_s: float) -> str:
     c, sc = b.corner, b.sc
     pre, start = dict(sc.pre), dict(sc.start)
     t_stop = tstop(skew, settle_s)
-    opts = " ".join(f"{k}={v:g}" for k, v in b.options.items())
+    opts = " ".join(f"{k}={v:g}" for k, v in b.options.items()) + ("" if b.seed is None else f" seed={b.seed}")
+    section = c.section if b.seed is None else corners.mismatch(c).section
     lines = [f"* tau race {b.name} corner {c.name}: {sc.describe()}; skew {skew!r}",
              f"* kit models {kit.models_key()[:16]}",   # part of the probe cache key (probe())
-             f".lib {b.lib} {c.section}", f".temp {c.temp}", f".option {opts}",
+             f".lib {b.lib} {section}", f".temp {c.temp}", f".option {opts}",
              f"VDD VDD 0 {c.vdd}", b.subckts.rstrip()]
     for p in b.inputs:
         pts = [(0.0, pre[p])]

@@ -30,9 +30,10 @@ def coarse(b: Bench, bracket, k, stats, say=print) -> tuple[float, float]:
 
 def measure(cell_name: str, corner: str, bracket=BRACKET, tmax: float = TMAX, k: int | None = None,
             decades=DECADES, per_decade: int = PER_DECADE, tag: str = "", prec: float = PREC,
-            options: dict | None = None, say=print, variant=None) -> dict:
+            options: dict | None = None, say=print, variant=None, seed: int | None = None) -> dict:
     """Coarse stage, tight bisection, sweep, fit and terms for one cell at one
-    corner; saved to build/tau/CELL_CORNER[TAG].json.
+    corner; saved to build/tau/CELL_CORNER[TAG].json. SEED: a mismatch sample (the corner's
+    mismatch models, this random seed: every device its own draw; give it its own TAG).
 
     Sweep: the log grid of distances (PER_DECADE per decade over DECADES) above
     the balance; a grid point that a flip-side bisection probe already covers
@@ -43,6 +44,7 @@ def measure(cell_name: str, corner: str, bracket=BRACKET, tmax: float = TMAX, k:
     b.tmax = tmax
     b.options = dict(options or OPTIONS)
     b.tag = tag
+    b.seed = seed
     stats = new_stats()
     say(f"{b.name} {corner}: {b.sc.describe()}; bracket [{bracket[0]:.3g}, {bracket[1]:.3g}] s, "
         f"{k or min(tools.jobs(), 4)} probes per round")
@@ -74,7 +76,7 @@ def measure(cell_name: str, corner: str, bracket=BRACKET, tmax: float = TMAX, k:
     pts.sort(key=lambda p: p["d"])
     good = [(p["d"], p["t_res"]) for p in pts if p["t_res"] is not None and p["settled"]]
     f = fit([u for u, _ in good], [v for _, v in good])
-    res = {"cell": b.name, "corner": corner, "kind": b.kind, "vdd": b.corner.vdd, "temp": b.corner.temp, "node": b.node,
+    res = {"cell": b.name, "corner": corner, "seed": seed, "kind": b.kind, "vdd": b.corner.vdd, "temp": b.corner.temp, "node": b.node,
            "scenario": b.sc.describe(), "netlist": b.netlist_hash(), "options": b.options, "tmax": b.tmax,
            "bisection": bis, "sweep": pts, "fit": f, "terms": terms(f, b.corner.vdd),
            "coarse_sims": cstats["sims"], "sims": stats["sims"], "new_sims": stats["new"] + cstats["new"],

@@ -24,6 +24,8 @@ PAPER_TABLE_I = {  # 65 nm, Moreira et al., Table I: (tau ps, g_tv as printed)
     ("CMO", "2XW"): (11.94, 12.0), ("CMO", "ALL"): (9.96, 14.0),
 }
 MODS = ("STD", "INV", "2XW")
+ORDER = ("STD", "INV", "INV_2", "INV_4", "2XW")      # rows of one topology in the results
+DRIVES = ("INV", "INV_2", "INV_4")
 PAPER_TOPOS = ("C2_CMA", "C2_CSU", "C2_CVB", "C2_CMO")
 CORNERS_REPORT = corners.SIGNOFF
 REPORT_CMD = "zicel tau all"
@@ -35,18 +37,21 @@ def c_elements() -> list[str]:
 
 
 def topology(name: str) -> tuple[str, str]:
-    """C2_CMA_INV -> ('C2_CMA', 'INV'); the modification is the last part when it is one of MODS."""
+    """C2_CMA_INV -> ('C2_CMA', 'INV'); C2_CMA_INV_2 -> ('C2_CMA', 'INV_2') (a drive); the
+    modification is the last part when it is one of MODS; else (NAME, '')."""
     parts = name.split("_")
+    if len(parts) > 2 and parts[-1].isdigit() and parts[-2].upper() == "INV":
+        return "_".join(parts[:-2]), f"INV_{parts[-1]}"
     if parts[-1].upper() in MODS:
         return "_".join(parts[:-1]), parts[-1].upper()
     return name, ""
 
 
-def measure_all(names: list[str], corners, say=print) -> dict:
+def measure_all(names: list[str], corner_names, say=print) -> dict:
     """Every (cell, corner) and the kit latch: jobs() benches at a time, 2 probes
     per bisection round each, the probes bounded by jobs() ngspice processes
     (so the slots stay busy while a bench waits for its round)."""
-    jobs = [(n, c) for c in corners for n in names] + [(KIT_LATCH, c) for c in corners if c in corners.KIT]
+    jobs = [(n, c) for c in corner_names for n in names] + [(KIT_LATCH, c) for c in corner_names if c in corners.KIT]
     out: dict = {}
 
     def one(job):
@@ -83,6 +88,28 @@ def _row(res: dict, topo: str, mod: str) -> str:
             f"{res['sims']} + {res['coarse_sims']} | {res['sim_s'] / 60:.1f} | {res['wall_s'] / 60:.1f} |")
 
 
+def _ratios(res: dict, corners, topos, mods, pairs) -> list[str]:
+    """Table of tau per topology x corner for MODS, and the ratios PAIRS (a / b)."""
+    L = ["| topology | corner | " + " | ".join(f"tau {m} (ps)" for m in mods) + " | "
+         + " | ".join(f"{a}/{b}" for a, b in pairs) + " |", "|---|---|" + "---|" * (len(mods) + len(pairs))]
+    for topo in topos:
+        for c in corners:
+            taus = {m: r["terms"]["tau"] for m in mods if (r := res.get((f"{topo}_{m}", c))) and accepted(r)}
+            L.append(f"| {topo} | {c} | " + " | ".join(_ps(taus[m]) if m in taus else "-" for m in mods) + " | "
+                     + " | ".join(f"{taus[a] / taus[b]:.2f}" if a in taus and b in taus else "-" for a, b in pairs)
+                     + " |")
+    return L
+
+
+def _latch_cells(r: dict | None) -> str:
+    if r is None:
+        return "not measured | - | -"
+    if not accepted(r):
+        return f"below acceptance: {r.get('error', 'fit or bisection')} | - | -"
+    t = r["terms"]
+    return f"{_ps(t['tau'])} | {t['t_w'] * 1e12:.3g} | {t['mtbf_years']:.2g}"
+
+
 def write_report(corners=CORNERS_REPORT, cells=None, path: Path | None = None, say=print) -> dict:
     """Measure every C-element (or CELLS) at CORNERS beside the kit latch, check
     the options on C2_CMA_INV, write reports/tau.md; -> the results."""
@@ -105,10 +132,13 @@ def write_report(corners=CORNERS_REPORT, cells=None, path: Path | None = None, s
          "- Bench: the cell's Magic R+C netlist (`zicel pex`); every input from an ideal PWL source "
          f"({EDGE * 1e12:.0f} ps edge) through two INV_1 (their R+C netlist); Q loaded by four INV_1 (FO4). "
          "Kit latch: the kit's own spice netlist of sg13g2_dlhq_1 (schematic: the kit ships no parasitics), "
-         "driven and loaded by sg13g2_inv_1, sg13_lv models (`cornerMOSlv.lib`, mos_tt 1.2 V 27 C, "
-         "mos_ss 1.08 V 125 C).",
+         "driven and loaded by sg13g2_inv_1, sg13_lv models (`cornerMOSlv.lib`, mos_tt 1.2 V 25 C, "
+         "mos_ss 1.08 V 125 C, mos_ff 1.32 V -40 C: the kit's three Liberty corners).",
          "- Race: from a memory state input X changes at T0 and input Y, which takes X's set away, at T0 + skew "
-         "(C-elements: A = 0, B = 1, Q = 0, A rises while B falls; kit latch: D rises while GATE closes).",
+         "(two-input C-elements: A = 0, B = 1, Q = 0, A rises while B falls; the other inputs of C3 / C4 and set / "
+         "reset pins held where they let A and B decide; LATCH and the kit latch: D rises while the enable "
+         "closes). Each cell's race is found from its table's logic (zicel/metastability/scenario.py) and "
+         "named in the Sweeps section.",
          "- Balance node (where the escape is timed): Q in STD cells (Q is in the storage loop); in INV cells and "
          "the kit latch the input of Q's output inverter (P; qint_b in the latch). Q is not timed there: it is "
          "a static function of P, and while P hovers Q can sit or creep anywhere between the rails (see the "
@@ -154,7 +184,7 @@ def write_report(corners=CORNERS_REPORT, cells=None, path: Path | None = None, s
           "| cell | topology | mod | corner | balance node | tau (ps) | fit range d (s) (points) | R^2 | "
           "g_tv (V/s) | t_w (ps) | MTBF (years) | sims (tight + coarse) | ngspice (min) | wall (min) |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    order = {m: i for i, m in enumerate(MODS)}
+    order = {m: i for i, m in enumerate(ORDER)}
     key = lambda n: (topology(n)[0] not in PAPER_TOPOS, topology(n)[0], order.get(topology(n)[1], 9), n)
     for n in sorted(names, key=key):
         topo, mod = topology(n)
@@ -166,17 +196,26 @@ def write_report(corners=CORNERS_REPORT, cells=None, path: Path | None = None, s
     L += ["", f"Wall time: the run that simulated the bench, {tools.jobs()} benches sharing {tools.jobs()} ngspice "
           "processes (so it includes waiting); ngspice: the summed run time of its simulations; sims count every "
           "probe including reruns with a longer settling time.", "",
-          "## Improvement per topology (tau ratio, lower is better)", "",
-          "| topology | corner | tau STD (ps) | tau INV (ps) | tau 2XW (ps) | INV/STD | 2XW/INV |",
+          "## Improvement per topology (tau ratio, lower is better)", ""]
+    paper_topos = [t for t in topos if t in PAPER_TOPOS]
+    L += _ratios(res, corners, paper_topos, MODS, [("INV", "STD"), ("2XW", "INV")])
+    L += ["", "## Drives 2 and 4 beside drive 1 (the issue: tau no worse than drive 1)", "",
+          "The drive cells keep the storage node as lightly loaded as drive 1 (reports/drives.md); a ratio "
+          "above 1.00 is a tau worse than drive 1's.", ""]
+    L += _ratios(res, corners, paper_topos, DRIVES, [("INV_2", "INV"), ("INV_4", "INV")])
+    L += ["", "## Latches: LATCH beside the kit latch", "",
+          f"Same harness (drivers, FO4 of the library's own inverter, race D rises while the enable closes); "
+          f"LATCH on its R+C netlist in the 3.3 V thick-oxide corners, {KIT_LATCH} on the kit's schematic "
+          "netlist in the 1.2 V core corners (the supply, device and corner differ: context, not a pass mark).",
+          "", "| corner | LATCH tau (ps) | LATCH t_w (ps) | LATCH MTBF (years) | "
+          f"{KIT_LATCH} tau (ps) | {KIT_LATCH} t_w (ps) | {KIT_LATCH} MTBF (years) |",
           "|---|---|---|---|---|---|---|"]
-    for topo in [t for t in topos if t in PAPER_TOPOS]:
-        for c in corners:
-            taus = {m: r["terms"]["tau"] for m in MODS
-                    if (r := res.get((f"{topo}_{m}", c))) and accepted(r)}
-            cell = lambda m: _ps(taus[m]) if m in taus else "-"
-            ratio = lambda a, b: f"{taus[a] / taus[b]:.2f}" if a in taus and b in taus else "-"
-            L.append(f"| {topo} | {c} | {cell('STD')} | {cell('INV')} | {cell('2XW')} | "
-                     f"{ratio('INV', 'STD')} | {ratio('2XW', 'INV')} |")
+    for c in corners:
+        both = [res.get((n, c)) for n in ("LATCH", KIT_LATCH)]
+        if any(both):
+            where = ", ".join(f"{n} {r['vdd']:g} V {r['temp']:g} C" for n, r in zip(("LATCH", "kit"), both)
+                              if r and "vdd" in r)
+            L.append(f"| {c} ({where}) | " + " | ".join(_latch_cells(r) for r in both) + " |")
     L += ["", "## Context only: the paper's 65 nm Table I (1 V, MetaACE on post-layout netlists)", "",
           "Not a pass mark: another process, supply and tool. tau in ps, g_tv (V/s) as printed there.", "",
           "| topology | STD | INV | LVt | 2xW | ALL |", "|---|---|---|---|---|---|"]
@@ -189,7 +228,8 @@ def write_report(corners=CORNERS_REPORT, cells=None, path: Path | None = None, s
             continue
         pts = ", ".join(f"{p['d']:.1e}: {p['t_res'] * 1e12:.0f}" if p["t_res"] is not None else f"{p['d']:.1e}: -"
                         for p in r["sweep"])
-        L.append(f"- {n} {c}: balance {r['bisection']['balance']:.15e} s ({r['bisection']['rounds']} rounds); "
+        L.append(f"- {n} {c}: {r['scenario']}; balance {r['bisection']['balance']:.15e} s "
+                 f"({r['bisection']['rounds']} rounds); "
                  f"fit c = {r['fit']['c'] * 1e12:.0f} ps; t_res (ps) at d (s): {pts}.")
     tools.write_atomic(path, "\n".join(L) + "\n")
     say(f"tau: {path} ({len(res)} benches, {wall / 60:.1f} min)")

@@ -42,7 +42,8 @@ from .. import cells, corners, logic, netlist, spice, tools
 from ..cells import Cell, Device
 from ..corners import Corner
 from ..layout import geometry
-from ..metastability.measure import measure, result_path
+from ..metastability.measure import measure as tau_measure
+from ..metastability.measure import result_path
 from ..template import TEMPLATE as T
 from ..verify import extract
 
@@ -199,7 +200,7 @@ def schematic_tau(variants: list[Cell], corner: str = "tt") -> dict[str, float]:
     out = {}
     for v in variants:
         sch = dataclasses.replace(v, name=f"SCH_{v.name}")
-        out[v.name] = measure(sch.name, corner, say=lambda m: None, variant=sch)["terms"]["tau"] * 1e12
+        out[v.name] = tau_measure(sch.name, corner, say=lambda m: None, variant=sch)["terms"]["tau"] * 1e12
     return out
 
 

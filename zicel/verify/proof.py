@@ -172,15 +172,17 @@ def output_edges(vec: Vectors, out: str) -> list[tuple[int, str, bool]]:
 
 
 def spice_run(cell: Cell, corner_name: str, vec: Vectors, dut_text: str | None = None,
-              pin_map: dict | None = None, tag: str = "", leak_to: str = "VSS") -> dict:
+              pin_map: dict | None = None, tag: str = "", leak_to: str = "VSS", seed: int | None = None) -> dict:
     """-> {out: [(v_settled, v_end), ...]} per step, volts above VSS, and
-    {'delay': {out: {step: seconds}}} (input at the DUT pin -> output, both 50 %)."""
+    {'delay': {out: {step: seconds}}} (input at the DUT pin -> output, both 50 %).
+    SEED: the corner's mismatch models (zicel.corners.mismatch) with this random seed."""
     c = corners.corner(corner_name)
     folder = spice.workdir("holdstate", f"{cell.name}{tag}_{c.name}")
-    name = f"hold_{cell.name}{tag}_{c.name}_leak{leak_to}"
+    name = f"hold_{cell.name}{tag}_{c.name}_leak{leak_to}" + ("" if seed is None else f"_seed{seed}")
     for settings in SETTINGS:
         try:
-            meas = spice.run(deck(cell, vec, c, dut_text, pin_map, leak_to, settings), name, folder, timeout=900)
+            meas = spice.run(deck(cell, vec, c if seed is None else corners.mismatch(c), dut_text, pin_map, leak_to,
+                                  settings if seed is None else f"{settings} seed={seed}"), name, folder, timeout=900)
             break
         except spice.Aborted:
             if settings == SETTINGS[-1]:
@@ -269,11 +271,12 @@ def level(v: float | None, vdd: float) -> int | None:
 
 def check(cell: Cell, corner_name: str, netlist_file: Path | str | None = None,
           pin_map: dict | None = None, tag: str = "", vec: Vectors | None = None,
-          vlog: dict | None = None, leak_to: str = "VSS") -> dict:
+          vlog: dict | None = None, leak_to: str = "VSS", seed: int | None = None) -> dict:
     """One run of the proof of CELL at one corner with the leakage stress toward
     LEAK_TO; -> {'cell','corner','leak_to','steps','errors'}. NETLIST_FILE: any netlist
     of the cell (M- or X-form); PIN_MAP: port -> driven net (e.g. {'A': 'B', 'B': 'A'}
-    swaps two inputs at the instance). run_all() does both leakage directions."""
+    swaps two inputs at the instance); SEED: a mismatch sample (spice_run()).
+    run_all() does both leakage directions."""
     c = corners.corner(corner_name)
     vec = vec or vectors(cell)
     dut = None
@@ -286,13 +289,14 @@ def check(cell: Cell, corner_name: str, netlist_file: Path | str | None = None,
         vlog = verilog_run(cell, vec)
     errors = []
     # an aborted or failed simulation raises: it is a broken run, never a finding
-    sp = spice_run(cell, c.name, vec, dut, pin_map, tag, leak_to)
-    wrong_steps = set()
+    sp = spice_run(cell, c.name, vec, dut, pin_map, tag, leak_to, seed)
+    wrong = set()            # (step, 'settled' | 'end') of every SPICE sample at a wrong level
     for o in vec.outputs:
         first = vec.first_defined(o)
         for k in range(len(vec.steps)):
             exp, vv = vec.expect[k][o], vlog[o][k]
-            where = f"{cell.name} {c.name} leak->{leak_to} step {k} ({vec.describe(k)}) {o}"
+            where = (f"{cell.name} {c.name}{'' if seed is None else f' seed {seed}'} leak->{leak_to} step {k}"
+                     f" ({vec.describe(k)}) {o}")
             if k < first:
                 if vv not in ("x", str(exp)):
                     errors.append(f"{where}: Verilog {vv} before the first set/reset (want x)")
@@ -305,7 +309,7 @@ def check(cell: Cell, corner_name: str, netlist_file: Path | str | None = None,
                     raise ZicelError(f"{where}: no {label} sample in the ngspice output (a broken bench);"
                                      f" see {spice.workdir('holdstate', cell.name + tag + '_' + c.name)}")
                 if level(v, c.vdd) != exp:
-                    wrong_steps.add(k)
+                    wrong.add((k, label))
                     errors.append(f"{where}: SPICE {label} {v:.3f} V, table says {exp} "
                                   f"(within {RAIL_TOL:.0%} of a rail)")
     worst_level = max((abs(v - exp * c.vdd) for o in vec.outputs
@@ -314,12 +318,12 @@ def check(cell: Cell, corner_name: str, netlist_file: Path | str | None = None,
     delays = [d for o in vec.outputs for d in sp["delay"][o].values()]
     # an edge not measured although the output was right before and after it: the bench is broken
     lost = [k for o in vec.outputs for k, d in sp["delay"][o].items()
-            if d is None and not {k - 1, k} & wrong_steps]
+            if d is None and not {k - 1, k} & {s for s, _ in wrong}]
     if lost:
         raise ZicelError(f"{cell.name} {c.name} leak->{leak_to}: output edge of step {lost[0]} without a delay"
                          " measurement although the level is right")
     return {"cell": cell.name, "corner": c.name, "leak_to": leak_to, "steps": len(vec.steps), "errors": errors,
-            "settings": sp["settings"],
+            "settings": sp["settings"], "wrong": sorted(wrong),
             "worst_level_V": worst_level, "worst_delay_s": max((d for d in delays if d is not None), default=None)}
 
 
