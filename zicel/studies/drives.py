@@ -27,7 +27,7 @@ Q loaded by N INV_1; four events (Q rise / fall with B last, then with A last)
 20 ns apart; delay = last input VDD/2 -> Q VDD/2; 'switched' = Q within 10 %
 of its new rail 5 ns after the last input and at its old rail just before.
 C2_BN_INV runs the same bench with B's levels inverted, against INV_1 +
-C2_CMA_INV (one subcircuit). Walks (walk()): the new non-symmetric cells
+C2_CMA_INV and INV_1 + C2_CMA_STD (each one subcircuit). Walks (walk()): the new non-symmetric cells
 step through WALKS, one input change per 10 ns, Q checked against the logic.
 Schematic level (zicel.netlist.spice), zicel.spice corners (tt = mos_tt 3.3 V
 27 C, ss = mos_ss 3.0 V 125 C, ff = mos_ff 3.6 V -40 C). Decks in
@@ -175,14 +175,15 @@ def measure(jobs: list[tuple]) -> list[dict]:
 
 
 BN_N = [0.60, 0.80, 0.99]          # C2_BN_INV: NMOS width of i1, m3, m4 (they share strips)
-BN_U3N = [0.60, 0.80, 0.99]        # and of u3's NMOS
+BN_U1N = [0.60, 0.80, 0.99]        # and of u1's NMOS (u1 drives Q)
+BN_PAIRS = ["C2_CMA_INV", "C2_CMA_STD"]   # INV_1 in front of B of these: what C2_BN_INV replaces
 
 
-def bn_variant(wn: float, u3n: float) -> Cell:
-    """C2_BN_INV with i1/m3/m4 NMOS at WN and u3's NMOS at U3N (the PMOS as drawn)."""
+def bn_variant(wn: float, u1n: float) -> Cell:
+    """C2_BN_INV with i1/m3/m4 NMOS at WN and u1's NMOS at U1N (the PMOS as drawn)."""
     bn = cells.get("C2_BN_INV")
-    w = {"I1N": wn, "M3": wn, "M4": wn, "U3N": u3n}
-    return dataclasses.replace(bn, name=f"BN_{round(wn * 100)}_{round(u3n * 100)}",
+    w = {"I1N": wn, "M3": wn, "M4": wn, "U1N": u1n}
+    return dataclasses.replace(bn, name=f"BN_{round(wn * 100)}_{round(u1n * 100)}",
                                devices=[dataclasses.replace(d, w=w.get(d.name, d.w)) for d in bn.devices])
 
 
@@ -324,23 +325,30 @@ def write_report(path=None, say=print) -> str:
             out.append(f"| {n}{flag} | {sites(c)} | " + ", ".join(f"{k} {a:g}/{b:g}" for k, (a, b) in sl.items() if a)
                        + " | " + " | ".join(_fmt(x["worst"]) for x in r)
                        + f" | {_fmt(ro['rise'])} / {_fmt(ro['fall'])} | {_fmt(tau_ps(n))} |")
-    # 4. C2_BN_INV against INV_1 + C2_CMA_INV
+    # 4. C2_BN_INV against INV_1 + C2
     if "C2_BN_INV" in cells.names():
-        bn, comp = cells.get("C2_BN_INV"), inv_plus("C2_CMA_INV")
-        out += ["", "## 4. C2_BN_INV against INV_1 + C2_CMA_INV", "",
-                f"Sites: C2_BN_INV {sites(bn)}; INV_1 + C2_CMA_INV {sites(cells.get('INV_1')) + sites(cells.get('C2_CMA_INV'))};"
-                f" INV_1 + C2_CSU_INV {sites(cells.get('INV_1')) + sites(cells.get('C2_CSU_INV'))}. Same bench, L4;"
-                " events: B last Q rise (B falls), B last Q fall, A last rise, A last fall.", "",
+        bn = cells.get("C2_BN_INV")
+        area = {c2: sites(cells.get("INV_1")) + sites(cells.get(c2)) for c2 in BN_PAIRS}
+        out += ["", "## 4. C2_BN_INV against INV_1 + C2", "",
+                f"Sites: C2_BN_INV {sites(bn)}; " + "; ".join(f"INV_1 + {c2} {a}" for c2, a in area.items())
+                + ". Same bench, L4; events: B last Q rise (B falls), B last Q fall, A last rise, A last fall.", "",
                 "| corner | cell | B-last rise | B-last fall | A-last rise | A-last fall | worst |",
                 "|---|---|---|---|---|---|---|"]
-        vs = [bn_variant(wn, un) for wn in BN_N for un in BN_U3N]
+        vs = [bn_variant(wn, un) for wn in BN_N for un in BN_U1N]
         rs = measure([(v, "tt", 4, ("B",)) for v in vs])
-        out += [f"| tt | sizing: NMOS of i1/m3/m4 {v.name.split('_')[1]}, u3 NMOS {v.name.split('_')[2]} (x 0.01 um) | "
+        out += [f"| tt | sizing: NMOS of i1/m3/m4 {v.name.split('_')[1]}, u1 NMOS {v.name.split('_')[2]} (x 0.01 um) | "
                 + " | ".join(_fmt(x) for x in r["delays"]) + f" | {_fmt(r['worst'])} |" for v, r in zip(vs, rs)]
+        faster = {c2: True for c2 in BN_PAIRS}
         for corner in ("tt", "ss", "ff"):
-            a, b = measure([(bn, corner, 4, ("B",)), (comp, corner, 4, ("B",))])
-            for name, x in (("C2_BN_INV", a), ("INV_1 + C2_CMA_INV", b)):
+            a, *bs = measure([(bn, corner, 4, ("B",))] + [(inv_plus(c2), corner, 4, ("B",)) for c2 in BN_PAIRS])
+            for name, x in [("C2_BN_INV", a)] + [(f"INV_1 + {c2}", b) for c2, b in zip(BN_PAIRS, bs)]:
                 out.append(f"| {corner} | {name} | " + " | ".join(_fmt(v) for v in x["delays"]) + f" | {_fmt(x['worst'])} |")
+            for c2, b in zip(BN_PAIRS, bs):
+                faster[c2] &= a["ok"] and b["ok"] and all(u < v for u, v in zip(a["delays"], b["delays"]))
+        out += [""] + [f"- against INV_1 + {c2}: faster at every event and corner: {'yes' if faster[c2] else 'NO'};"
+                       f" area {sites(bn)} against {area[c2]} sites: {'smaller' if sites(bn) < area[c2] else 'NOT smaller'};"
+                       f" tau tt R+C {_fmt(tau_ps('C2_BN_INV'))} ps against {_fmt(tau_ps(c2))} ps"
+                       for c2 in BN_PAIRS]
     # 5. walks
     for n in [n for n in WALKS if n in cells.names()]:
         w = walk(cells.get(n))
