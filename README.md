@@ -41,7 +41,8 @@ C-element (about 15 min on 6 cores).
 | `zicel lib --corner tt\|ss\|ff` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
-| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md` |
+| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all`: every state-holding cell (C-elements, LATCH) at tt / ss / ff beside the kit latch sg13g2_dlhq_1 -> `reports/tau.md` |
+| `zicel montecarlo CELL\|all [--corner ss,ff] [--samples N] [--seed S]` | mismatch (the kit's `mos_*_mismatch`, a seed per sample, every device its own draw): the logic proof's walk per sample on the R+C netlist, failures with their reason ('did not switch' / 'did not hold') and seed, worst level and delay margins; `all` adds the tau spread of one cell per topology at tt and writes `reports/montecarlo.md` |
 | `zicel block muller8` | OpenROAD place and route of `blocks/muller8`, kit DRC / LVS of the merged GDS, pin deck, OpenSTA at tt / ss, iverilog and ngspice runs -> `reports/block.md`, `reports/block.png` |
 | `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
 | `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
@@ -121,7 +122,7 @@ therefore exits 2 after writing every final view.
 | `C2_RSTN_INV` | A B RN -> Q | active-low reset RN forces Q = 0 |
 | `C2_SETN_INV` | A B SN -> Q | active-low set SN forces Q = 1 |
 | `C2_ASYMR_INV` | A B -> Q | B in the reset path only: Q rises on A, falls on !A & !B |
-| `C2_BN_INV` | A B -> Q | B inverted inside: Q rises on A & !B, falls on !A & B (weak-conditioned half buffers) |
+| `C2_BN_INV` | A B -> Q | B inverted inside: Q rises on A & !B, falls on !A & B (weak-conditioned half buffers); 16 sites, so the STD form despite its name: Q drives the keeper, no isolating inverter (reasons in its table) |
 | `C2_CMA_INV_2`, `_4`; `C2_CSU_INV_2`, `_4`; `C2_CVB_INV_2`, `_4`; `C2_CMO_INV_2`, `_4` | A B -> Q | drives 2 and 4: the storage node stays as lightly loaded as drive 1's, an INV_2 / INV_4 output stage (`reports/drives.md`) |
 | `C4_CSU_INV`, `C4_CMA_INV`, `C4_CMO_INV` | A B C D -> Q | four-input C-elements (no four-input CVB: `reports/c4.md`) |
 | `NAND2`, `NOR2` | A B -> Y | gates, drive 1 |
@@ -157,9 +158,10 @@ a stage uses earlier stages only; no module imports a later one.
    bench, timing,  scenario, bench,    openroad,      `zicel study NAME`)
    leakage, pincap, search, fit,       signoff, sta,
    writer, checks, measure, report     sim, report,
-   sta, accuracy,                      flow; userflow,
-                                       orfs, librelane
-   report, compare ─► lib/*.lib
+   sta, accuracy,          │           flow; userflow,
+                           ▼           orfs, librelane
+   report, compare    montecarlo/ (after verify/ and metastability/:
+   ─► lib/*.lib       sample, walk, spread, report ─► reports/montecarlo.md)
                         │
                         ▼
                      docs/  datasheet ─► docs/cells/ (a page per cell)
@@ -169,7 +171,7 @@ a stage uses earlier stages only; no module imports a later one.
 |---|---|---|
 | the machine (build paths, parallel runs, content keys, tool versions) | `zicel/tools.py` | everything |
 | the kit (paths, tool environment, run_drc / run_lvs judged, PCell and model keys) | `zicel/kit.py` | every stage |
-| the corners (one table: benches, Liberty, tau, blocks, studies) | `zicel/corners.py` | every simulation |
+| the corners (one table: benches, Liberty, tau, blocks, studies; their mismatch sections) | `zicel/corners.py` | every simulation |
 | a cell's logic (state graph, covering walk, arcs, statetable) | `zicel/logic.py` | proof, Verilog, Liberty, tau |
 | the row template, the tables, the table netlists, ngspice runs | `template.py`, `cells.py`, `netlist.py`, `spice.py` | every stage |
 | the figures not yet met | `zicel/unmet.py`, `reports/unmet.md` | CI |
@@ -178,7 +180,8 @@ Each report is written by one function: `verify.report.write_signoff` (signoff.m
 `verify.report.write_postlayout` (pex.md), `verify.faults.write_report` (faults.md),
 `verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
 (characterisation.md), `characterise.compare.write_report` (compare.md),
-`metastability.report.write_report` (tau.md), `blocks.report` (block.md, block.png),
+`metastability.report.write_report` (tau.md), `montecarlo.report.write_report` (montecarlo.md),
+`blocks.report` (block.md, block.png),
 `docs.datasheet` (docs/cells/: the last stage, it reads the committed Liberty and the tau results
 through their stages' readers),
 the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (ci.md).
@@ -224,6 +227,6 @@ helpers the planted-fault tests share.
 
 `signoff.md` (DRC / LVS / pins per cell), `pex.md` (extraction, logic proof
 at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
-`compare.md` (beside the kit cells), `tau.md` (metastability), `block.md`
+`compare.md` (beside the kit cells), `tau.md` (metastability), `montecarlo.md` (mismatch), `block.md`
 (muller8), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
 `cma_2xw.md`, `ci.md` (stage times of the last full test run).
