@@ -13,7 +13,7 @@ from zicel import cells, kit, logic
 from zicel.errors import ZicelError
 from zicel.metastability import bench as tau_bench
 from zicel.metastability import config as tau_config
-from zicel.metastability import fit, measure, scenario, search
+from zicel.metastability import fit, measure, report, scenario, search
 
 TAU = 42e-12      # s, the synthetic cell
 T0 = 180e-12      # s, delay outside the metastable stage
@@ -124,3 +124,38 @@ def test_aborted_simulation_is_an_error_not_an_outcome(tmp_path, monkeypatch):
     with pytest.raises(search.SimFailed, match="Timestep too small"):
         search.probe(b, 2e-9)
     assert set(search._points_dir(b).glob("*.json")) == cached
+
+
+def test_latch_and_four_input_races():
+    """LATCH's race is the D latch's (D rises while EN closes), the four-input C-elements race
+    A against B with C and D held at 1."""
+    sc = scenario.scenario(cells.get("LATCH"))
+    assert (sc.x, sc.y, sc.q0, dict(sc.start)) == ("D", "EN", 0, {"D": 0, "EN": 1})
+    for n in ("C4_CMA_INV", "C4_CSU_INV", "C4_CMO_INV"):
+        sc = scenario.scenario(cells.get(n))
+        assert (sc.x, sc.y, dict(sc.start)) == ("A", "B", {"A": 0, "B": 1, "C": 1, "D": 1}), n
+
+
+def test_mismatch_bench_and_kit_ff():
+    """A seeded bench takes the corner's mismatch section and gives ngspice the seed; the nominal
+    bench neither. The kit latch has a ff corner (1.32 V, -40 C: the kit's fast Liberty)."""
+    b = tau_bench.bench("C2_CMA_INV", "tt", say=lambda *_: None)
+    nominal = tau_bench.deck(b, 1e-10, 5e-9)
+    assert ".lib cornerMOShv.lib mos_tt\n" in nominal and "seed=" not in nominal
+    b.seed = 5
+    seeded = tau_bench.deck(b, 1e-10, 5e-9)
+    assert ".lib cornerMOShv.lib mos_tt_mismatch\n" in seeded and " seed=5" in seeded
+    k = tau_bench.bench(tau_config.KIT_LATCH, "ff")
+    assert (k.corner.vdd, k.corner.temp, k.corner.section) == (1.32, -40.0, "mos_ff")
+
+
+def test_report_tables():
+    """The drive table puts drive 2 / 4 beside drive 1 with their ratios; a cell without an
+    accepted result is '-', never a number."""
+    def res(tau):
+        return {"terms": {"tau": tau}, "fit": {"ok": True}, "bisection": {"monotone": True}}
+    got = {("C2_CMA_INV", "tt"): res(100e-12), ("C2_CMA_INV_2", "tt"): res(90e-12),
+           ("C2_CMA_INV_4", "tt"): {"cell": "C2_CMA_INV_4", "corner": "tt", "error": "x"}}
+    assert report.topology("C2_CMA_INV_2") == ("C2_CMA", "INV_2") and report.topology("C2_CMA_2XW") == ("C2_CMA", "2XW")
+    rows = report._ratios(got, ["tt"], ["C2_CMA"], report.DRIVES, [("INV_2", "INV"), ("INV_4", "INV")])
+    assert rows[2] == "| C2_CMA | tt | 100.0 | 90.0 | - | 0.90 | - |", rows
