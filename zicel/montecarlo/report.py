@@ -44,8 +44,9 @@ def write_report(results: list[dict], taus: list[dict], wall: float, path: Path 
          "`mos_ff_mismatch`, `mos_tt_mismatch` for tau): every device instance draws its own threshold shift "
          "delvto, mobility factor factuo, W and L (agauss in `sg13g2_moshv_mod_mismatch.lib`, one sigma "
          "= the constant of `sg13g2_moshv_mismatch.lib` / sqrt(m W L / um^2)); the draws come from ngspice's "
-         "random generator seeded per sample (`.option seed=S`), so a seed gives the same draws again. The drivers "
-         "and the load draw too.",
+         "random generator seeded per sample (`.option seed=S`), so a seed gives the same draws again, at every "
+         "corner (the draws follow the netlist and the seed: ss and ff see the same mismatch patterns, the table "
+         "below shows it). The drivers and the load draw too.",
          "- Bench and walk: the logic proof's (zicel/verify/proof.py) on the cell's Magic R+C netlist: every "
          "single-input change from every reachable state, inputs through two INV_1, FO4 of INV_1 on Q, each "
          f"vector held {proof.STEP * 1e9:g} ns, Q sampled {proof.SETTLE * 1e9:g} ns after the edge and at the end "

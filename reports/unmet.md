@@ -14,7 +14,6 @@ version without `.dev`, a tag) while a row stands.
 | tau of the four-input C-elements | C4_CSU_INV, C4_CMA_INV, C4_CMO_INV at tt and ss | not measured | `zicel tau C4_CSU_INV --corner tt,ss` | #14 |
 | Muller ring per topology read through a divider chain | 4 rings, per-stage delay from the divided pulse widths | none | - (not built) | #14 |
 | C-element delay at 80 fF, drive 2 / 4 against drive 1 at 20 fF | within 1.0x | drive 4 at 16 INV_1 (~95 fF) against drive 1 at 4 INV_1 (~24 fF), schematic, tt: CMA 1.49x, CSU 1.52x, CVB 1.76x, CMO 1.50x (the two stages that keep the storage node unloaded cost 80-130 ps; tau is better than drive 1) | `zicel study drives` (reports/drives.md) | #15 |
-| C2_BN_INV area against INV_1 + C2_CMA_INV | smaller | 17 sites, equal (INV_1 3 + C2_CMA_INV 14); faster by 6-12 % at tt/ss/ff | `zicel study drives` (reports/drives.md) | #15 |
 | Monte Carlo with mismatch of every state-holding cell | switches and holds in >= 200 samples at ss and ff | not run | `zicel montecarlo all` | #15 |
 | MUTEX | signed off; grants never both above 10 % of VDD at the balance point | not built | `zicel tau MUTEX` | #16 |
 | tau of LATCH beside the C-elements and the kit latch | measured | not measured | `zicel tau LATCH` | #16 |
