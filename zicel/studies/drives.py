@@ -243,7 +243,7 @@ def walk_bench(cell: Cell, c: Corner, n_load: int) -> tuple[str, list]:
     return "\n".join(lines), expect
 
 
-def walk(cell: Cell, corners=("tt", "ss", "ff"), n_load: int = 4) -> dict:
+def walk(cell: Cell, corner_names=("tt", "ss", "ff"), n_load: int = 4) -> dict:
     """{corner: [(step, delay ps or None, Q at the logic's rail)]} for the cell's WALK."""
     def one(corner):
         c = corners.corner(corner)
@@ -252,7 +252,7 @@ def walk(cell: Cell, corners=("tt", "ss", "ff"), n_load: int = 4) -> dict:
         return [(f"{pin}{'+' if v else '-'} Q={q1}", None if vals.get(f"w{i}") is None else vals[f"w{i}"] * 1e12,
                  vals.get(f"v{i}") is not None and abs(vals[f"v{i}"] - q1 * c.vdd) <= 0.1 * c.vdd)
                 for i, (pin, v, _, q1) in enumerate(expect)]
-    return dict(zip(corners, tools.parallel(one, list(corners))))
+    return dict(zip(corner_names, tools.parallel(one, list(corner_names))))
 
 
 # --- the report -------------------------------------------------------------------------
