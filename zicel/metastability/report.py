@@ -134,13 +134,15 @@ def write_report(corners=CORNERS_REPORT, cells=None, path: Path | None = None, s
          "Kit latch: the kit's own spice netlist of sg13g2_dlhq_1 (schematic: the kit ships no parasitics), "
          "driven and loaded by sg13g2_inv_1, sg13_lv models (`cornerMOSlv.lib`, mos_tt 1.2 V 25 C, "
          "mos_ss 1.08 V 125 C, mos_ff 1.32 V -40 C: the kit's three Liberty corners).",
-         "- Race: from a memory state input X changes at T0 and input Y, which takes X's set away, at T0 + skew "
+         "- Cells: every cell whose table has a state-holding output (zicel.logic), with the topology and "
+         "modification read from its name. Race: from a memory state input X changes at T0 and input Y, which takes X's set away, at T0 + skew "
          "(two-input C-elements: A = 0, B = 1, Q = 0, A rises while B falls; the other inputs of C3 / C4 and set / "
          "reset pins held where they let A and B decide; LATCH and the kit latch: D rises while the enable "
          "closes). Each cell's race is found from its table's logic (zicel/metastability/scenario.py) and "
          "named in the Sweeps section.",
-         "- Balance node (where the escape is timed): Q in STD cells (Q is in the storage loop); in INV cells and "
-         "the kit latch the input of Q's output inverter (P; qint_b in the latch). Q is not timed there: it is "
+         "- Balance node (where the escape is timed): Q in STD cells (Q is in the storage loop; also in C2_BN_INV, "
+         "the STD form despite its name: its table says why); in INV cells, LATCH and "
+         "the kit latch the input of Q's output inverter (P; qint_b in the kit latch). Q is not timed there: it is "
          "a static function of P, and while P hovers Q can sit or creep anywhere between the rails (see the "
          "docstring of zicel/metastability/).",
          f"- Balance: the skew bracketed in parallel batches, a coarse stage (reltol 1e-4) to {COARSE_PREC:.0e} s, "
