@@ -94,16 +94,18 @@ def write_report(results: list[dict], taus: list[dict], wall: float, path: Path 
               f"with `mos_{t['corner']}_mismatch` and the sample's seed; balance to {spread_mod.SETTINGS['prec']:g} s, "
               f"fit over d = 1e{spread_mod.SETTINGS['decades'][0]:.0f} .. 1e{spread_mod.SETTINGS['decades'][1]:.0f} s "
               f"at {spread_mod.SETTINGS['per_decade']} points per decade (the settings of tests/test_tau.py; "
-              "reports/tau.md measures the nominal cells finer). Nominal: the same settings without mismatch.", "",
-              "| cell | samples (seeds) | accepted | tau nominal (ps) | tau mean (ps) | tau sigma (ps) | sigma / mean "
-              "| min (ps, seed) | max (ps, seed) | t_w mean (ps) | ngspice (min) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "reports/tau.md measures the nominal cells finer). Nominal: the same settings without mismatch; "
+              "nominal again: from another starting bracket, so its difference from the first is the measurement's "
+              "own scatter, beside the spread over the samples.", "",
+              "| cell | samples (seeds) | accepted | tau nominal (ps) | nominal again (ps) | tau mean (ps) | tau sigma (ps) "
+              "| sigma / mean | min (ps, seed) | max (ps, seed) | t_w mean (ps) | ngspice (min) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for t in taus:
             f = lambda x: "-" if x is None else f"{x * 1e12:.1f}"
             ext = lambda m: "-" if m is None else f"{m[0] * 1e12:.1f} ({m[1]})"
             rel = "-" if t["sigma"] is None else f"{t['sigma'] / t['mean']:.1%}"
             L.append(f"| {t['cell']} | {t['samples']} ({t['seeds'][0]}..{t['seeds'][1]}) | {t['accepted']} | "
-                     f"{f(t['nominal_tau'])} | {f(t['mean'])} | {f(t['sigma'])} | {rel} | {ext(t['min'])} | "
+                     f"{f(t['nominal_tau'])} | {f(t['repeat_tau'])} | {f(t['mean'])} | {f(t['sigma'])} | {rel} | {ext(t['min'])} | "
                      f"{ext(t['max'])} | {f(t['t_w_mean'])} | {t['sim_s'] / 60:.0f} |")
         rej = [(t["cell"], s, e) for t in taus for s, e in t["rejected"]]
         if rej:
