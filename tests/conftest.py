@@ -67,6 +67,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_tau.py": "metastability tau: fit, bisection, stability",
     "test_seu.py": "soft errors: strike charge, net map, memory states, strike polarity, Qcrit bisection to 1 %, planted strike above / below Qcrit, bad input",
     "test_mutex.py": "MUTEX: logic and Verilog arbitration, tau race, grant-glitch check at the balance point; no-filter fault",
+    "test_montecarlo.py": "Monte Carlo with mismatch: per-device draws, C2_CMA_INV 200 samples at ss, planted weak stack",
     "test_block.py": "muller8: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog, ngspice",
     "test_fifo8.py": "fifo8: OpenROAD, kit DRC/LVS, pin deck, matched delay by STA at tt/ss/ff, iverilog random words, ngspice words; faults",
     "test_arb2.py": "arb2: OpenROAD, kit DRC/LVS, pin deck, STA, iverilog and ngspice simultaneous requests, exclusive grants; faults",

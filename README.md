@@ -43,8 +43,9 @@ corners (`reports/ring.md`), `make large` the generated blocks of a user's scale
 | `zicel lib --corner tt\|ss\|ff\|tt_m40\|tt_125\|fs\|sf` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`, `zicel_hv_tt_3p30V_m40C.lib`, `zicel_hv_tt_3p30V_125C.lib`, `zicel_hv_fs_3p30V_25C.lib`, `zicel_hv_sf_3p30V_25C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
-| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all` adds the kit latch sg13g2_dlhq_1 and writes `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
+| `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all`: every state-holding cell (C-elements, LATCH) at tt / ss / ff beside the kit latch sg13g2_dlhq_1 -> `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
 | `zicel seu CELL\|all [--corner tt,ss] [--taus nominal,half,double]` | soft errors: the critical charge Qcrit of every internal net and output of a state-holding cell in each memory state, by bisection to 1 % on the R+C netlist (the paper's double-exponential strike, tau_a 200 ps / tau_b 50 ps, times 0.5 / 2 with `--taus`); `all` measures every state-holding cell at tt and ss and writes `reports/seu.md` |
+| `zicel montecarlo CELL\|all [--corner ss,ff] [--samples N] [--seed S]` | mismatch (the kit's `mos_*_mismatch`, a seed per sample, every device its own draw): the logic proof's walk per sample on the R+C netlist, failures with their reason ('did not switch' / 'did not hold') and seed, worst level and delay margins; `all` adds the tau spread of one cell per topology at tt and writes `reports/montecarlo.md` |
 | `zicel block NAME` | OpenROAD place and route of `blocks/NAME` (muller8, fifo8, arb2, ring_<t>, hs1k ...), kit DRC of the merged GDS, kit LVS of it kept hierarchical (each cell a subcircuit; the cells' bulks as pins VNW / VPW, tied to VDD / VSS in the top as the TAPs tie the wells), netgen on Magic's extraction of it as the second opinion, pin deck, the block's bench (`zicel/blocks/benches/`: OpenSTA at tt / ss, fifo8 also ff and the matched delay of every stage; ngspice runs), iverilog -> `reports/blocks/NAME.md`, `.json`, `.png` and the index of every block `reports/block.md` |
 | `zicel ring cma\|csu\|cvb\|cmo [--corner tt\|ss\|ff]`, `zicel ring all`, `zicel ring blocks` | a Muller ring of the topology's C2_<T>_INV (four stages, two tokens) read through a four-stage LATCH toggle divider, as the block `blocks/ring_<t>` (routed, kit DRC / LVS, pin deck, iverilog as `zicel block`); OpenSTA's ring period at tt / ss / ff; the routed GDS extracted with Magic (R+C) and run in ngspice: ring period on the ring node, divided period, per-stage delay by the paper's eq. 4 / 5, divided / 2^4 against the ring period (1 %), the first toggle's edge count; the routed netlist without wires; each figure printed with its meaning; `all` -> `reports/ring.md`, `reports/ring.svg` (`make ring`); `blocks` rewrites `blocks/ring_<t>/` from `zicel/ring/design.py` |
 | `zicel generate NAME` | a block of a user's scale from `blocks/NAME/block.yaml` (`generate:` control pipelines with forks and joins, bundled-data pipelines with latches, rings, fan-out trees; every cell; `flow:` its utilisation and placement density) -> `blocks/NAME/NAME.v`, `NAME.sdc`, `NAME_tb.v` (iverilog liveness of every stage), `roles.yaml`; `zicel block NAME` routes it (STA, iverilog, one ring in ngspice) |
@@ -132,7 +133,7 @@ DigiBnd rules, so it holds the row-end TAP's N+ tie to NW.e1 at 0.62 um, not NW.
 | `C2_RSTN_INV` | A B RN -> Q | active-low reset RN forces Q = 0 |
 | `C2_SETN_INV` | A B SN -> Q | active-low set SN forces Q = 1 |
 | `C2_ASYMR_INV` | A B -> Q | B in the reset path only: Q rises on A, falls on !A & !B |
-| `C2_BN_INV` | A B -> Q | B inverted inside: Q rises on A & !B, falls on !A & B (weak-conditioned half buffers) |
+| `C2_BN_INV` | A B -> Q | B inverted inside: Q rises on A & !B, falls on !A & B (weak-conditioned half buffers); 16 sites, so the STD form despite its name: Q drives the keeper, no isolating inverter (reasons in its table) |
 | `C2_CMA_INV_2`, `_4`; `C2_CSU_INV_2`, `_4`; `C2_CVB_INV_2`, `_4`; `C2_CMO_INV_2`, `_4` | A B -> Q | drives 2 and 4: the storage node stays as lightly loaded as drive 1's, an INV_2 / INV_4 output stage (`reports/drives.md`) |
 | `C4_CSU_INV`, `C4_CMA_INV`, `C4_CMO_INV` | A B C D -> Q | four-input C-elements (no four-input CVB: `reports/c4.md`) |
 | `NAND2`, `NOR2` | A B -> Y | gates, drive 1 |
@@ -171,10 +172,11 @@ a stage uses earlier stages only; no module imports a later one.
    leakage, pincap, search, fit,       signoff, sta,
    writer, checks, measure, report,    sim, report,
    sta, accuracy,  glitch              flow; userflow,
-                                       orfs, librelane;
-                                       generate, testbench,
-                                       sweep; benches/
-   report, compare ─► lib/*.lib
+                   │                   orfs, librelane;
+                   ▼                   generate, testbench,
+   report,    montecarlo/ (after       sweep; benches/
+   compare    verify/ and metastability/: sample, walk, spread,
+   ─► lib/    report ─► reports/montecarlo.md)
           │
           ▼
    seu/  nodes, bench, search, report, cost ─► reports/seu.md (soft errors; cost uses compare's FO4 bench)
@@ -187,7 +189,7 @@ a stage uses earlier stages only; no module imports a later one.
 |---|---|---|
 | the machine (build paths, parallel runs, content keys, tool versions) | `zicel/tools.py` | everything |
 | the kit (paths, tool environment, run_drc / run_lvs judged, PCell and model keys) | `zicel/kit.py` | every stage |
-| the corners (one table: benches, Liberty, tau, blocks, studies) | `zicel/corners.py` | every simulation |
+| the corners (one table: benches, Liberty, tau, blocks, studies; their mismatch sections) | `zicel/corners.py` | every simulation |
 | a cell's logic (state graph, covering walk, arcs, statetable) | `zicel/logic.py` | proof, Verilog, Liberty, tau |
 | the row template, the tables, the table netlists, ngspice runs | `template.py`, `cells.py`, `netlist.py`, `spice.py` | every stage |
 | the Muller rings: design and block files, event-graph STA, extraction with probes, eq. 4 / 5, report | `zicel/ring/` | `zicel/blocks/benches/ring.py`, `zicel ring` |
@@ -197,7 +199,8 @@ Each report is written by one function: `verify.report.write_signoff` (signoff.m
 `verify.report.write_postlayout` (pex.md), `verify.faults.write_report` (faults.md),
 `verify.xor` (xor.md), `layout.show` (cells.md), `characterise.report.write_report`
 (characterisation.md), `characterise.compare.write_report` (compare.md),
-`metastability.report.write_report` (tau.md), `seu.report.write_report` (seu.md), `metastability.glitch.write_report` (mutex.md and its
+`metastability.report.write_report` (tau.md), `montecarlo.report.write_report` (montecarlo.md),
+`seu.report.write_report` (seu.md), `metastability.glitch.write_report` (mutex.md and its
 pictures), `blocks.report` (block.md, blocks/NAME.md, .json, .png),
 `docs.datasheet` (docs/cells/: the last stage, it reads the committed Liberty and the tau results
 through their stages' readers),
@@ -246,6 +249,7 @@ helpers the planted-fault tests share, `tests/blockchecks.py` those of the block
 
 `signoff.md` (DRC / LVS / pins per cell), `pex.md` (extraction, logic proof
 at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
-`compare.md` (beside the kit cells), `tau.md` (metastability), `seu.md` (critical charge per node), `mutex.md` (the
-MUTEX at its balance point), `block.md` (every block: muller8, fifo8, arb2), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
+`compare.md` (beside the kit cells), `tau.md` (metastability), `montecarlo.md` (mismatch), `seu.md` (critical
+charge per node), `mutex.md` (the MUTEX at its balance point), `block.md` (every block: muller8, fifo8, arb2, the
+rings, hs1k), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
 `cma_2xw.md`, `ring.md` (the Muller rings, `zicel ring all`), `ci.md` (stage times of the last full test run).
