@@ -131,23 +131,31 @@ def _hold(a):
 
 @command("lib", "characterise every cell (Magic R+C, ngspice) -> lib/zicel_hv_<corner's lib name>.lib"
          " (e.g. zicel_hv_tt_3p30V_25C.lib), then re-simulate every arc off the grid",
-         [(("--corner",), {"help": " | ".join(CORNERS) + " (required unless --accuracy)"}),
+         [(("--corner",), {"help": " | ".join(CORNERS) + " (one of --corner, --accuracy, --timing)"}),
           (("--accuracy",), {"action": "store_true",
-                             "help": "measure the simulator settings against a tight reference instead"})])
+                             "help": "measure the simulator settings against a tight reference instead"}),
+          (("--timing",), {"action": "store_true",
+                           "help": "time the whole library at every corner, cold (no deck from the cache), into"
+                                   " build/lib/timing/ (lib/ untouched) -> the Run time section of"
+                                   " reports/characterisation.md"})])
 def _lib(a):
     from .characterise.accuracy import accuracy
     from .characterise.checks import resim_check
-    from .characterise.config import RESIM_SEED
-    from .characterise.report import write_report
+    from .characterise.config import RESIM_SEED, lib_path
+    from .characterise.report import TIMING, write_report
     from .characterise.writer import write_lib
     errors = []
     if a.accuracy:
         accuracy()
+    elif a.timing:
+        for c in CORNERS:
+            lib = write_lib(c, out=TIMING / lib_path(c).name, fresh=True, record=TIMING)
+            errors += resim_check(c, RESIM_SEED, lib=lib, fresh=True, record=TIMING)
     elif a.corner:
         write_lib(a.corner)
         errors = resim_check(a.corner, RESIM_SEED)
     else:
-        raise ZicelError(f"zicel lib needs --corner {'|'.join(CORNERS)} (or --accuracy)")
+        raise ZicelError(f"zicel lib needs --corner {'|'.join(CORNERS)} (or --accuracy, or --timing)")
     print(f"lib: report {write_report()}")
     return finish(errors, "lib")
 

@@ -220,8 +220,9 @@ def longest_first(jobs: list[Job], cell_list: list[Cell]) -> list[Job]:
     return sorted(jobs, key=lambda j: -len(j.deck) * devices[j.cell])
 
 
-def characterise(cell_list: list[Cell], corner: str, say=print) -> dict:
-    """All benches of all cells at CORNER in one pool -> {cell: {bench: [results]}, '_stats': ...}."""
+def characterise(cell_list: list[Cell], corner: str, say=print, fresh: bool = False) -> dict:
+    """All benches of all cells at CORNER in one pool -> {cell: {bench: [results]}, '_stats': ...};
+    FRESH: every deck simulated, none read from the cache (a cold run, as the timing run wants)."""
     c = corners.corner(corner)
     ensure_extracted(cell_list, say)
     jobs = longest_first([j for cell in cell_list for b in BENCHES.values() for j in b.jobs(cell, c)], cell_list)
@@ -230,7 +231,7 @@ def characterise(cell_list: list[Cell], corner: str, say=print) -> dict:
     runs = [0, 0]
 
     def work(job):
-        return run_job(job, c, corner)
+        return run_job(job, c, corner, fresh)
 
     def progress(job, res):
         out[job.cell][job.kind] += res[0]

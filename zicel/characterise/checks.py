@@ -186,9 +186,11 @@ def resim_points(corner: str, seed: int, cell_list: list[Cell] | None = None) ->
 
 
 def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list[Cell] | None = None,
-                say=print) -> list[str]:
-    """Every arc of every cell (resim_points) simulated on its own (arc_job) and compared
-    with the Liberty's bilinear interpolation: delay and transition within RESIM_TOL."""
+                say=print, fresh: bool = False, record: Path | None = None) -> list[str]:
+    """Every arc of every cell (resim_points) simulated on its own (arc_job; FRESH: none from the
+    cache) and compared with the Liberty's bilinear interpolation: delay and transition within
+    RESIM_TOL. The committed Liberty's check (or any, with RECORD) is recorded in
+    RECORD/<corner>_resim.json (default build/lib/)."""
     c = corners.corner(corner)
     lib = lib or lib_path(corner)
     if not lib.exists():
@@ -199,7 +201,7 @@ def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list
     jobs = [arc_job(cell, c, a, s, l, tag=f"_{seed}") for cell, a, s, l in pts]
     order = longest_first(jobs, [p[0] for p in pts])
     t0, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = dict(zip(map(id, order), tools.parallel(lambda j: run_job(j, c, corner + "_resim"), order,
+    done = dict(zip(map(id, order), tools.parallel(lambda j: run_job(j, c, corner + "_resim", fresh), order,
                                                    label=f"resim {corner}", say=say)))
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     stats = {"seconds": round(time.time() - t0, 1), "simulations": sum(done[id(j)][1] for j in jobs),
@@ -221,9 +223,9 @@ def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list
             if abs(dev) > RESIM_TOL:
                 errors.append(line + f" > {RESIM_TOL * 100:g} %")
     say(f"resim {corner}: {len(pts)} arcs, {len(errors)} beyond {RESIM_TOL * 100:g} %")
-    if lib == lib_path(corner) or lib.name == lib_path(corner).name:
+    if record or lib == lib_path(corner) or lib.name == lib_path(corner).name:
         worst = max((abs(float(x.rsplit("(", 1)[1].split(" %")[0])) for x in lines), default=0.0)
-        tools.write_atomic(tools.build("lib", f"{corner}_resim.json"),
+        tools.write_atomic((record or tools.BUILD / "lib") / f"{corner}_resim.json",
                            json.dumps({"seed": seed, "arcs": len(pts), "worst_pct": worst, "lines": lines,
                                        "errors": errors, **stats}, indent=1))
     return errors

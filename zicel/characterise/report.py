@@ -13,6 +13,48 @@ from .writer import num
 
 
 REPORT = tools.REPORTS / "characterisation.md"
+TIMING = tools.BUILD / "lib" / "timing"      # the cold runs of `zicel lib --timing`
+
+
+def run_time(path: Path) -> list[str]:
+    """The Run time section: from the cold runs of `zicel lib --timing` in TIMING when there are
+    any, else the section as PATH has it (a run time is measured on purpose, on a machine said
+    in it; an ordinary `zicel lib` does not rewrite it, so `make library` leaves it as committed)."""
+    runs = {c: json.loads(p.read_text()) for c in corners.CORNERS if (p := TIMING / f"{c}.json").exists()}
+    if not runs:
+        old = path.read_text() if path.exists() else ""
+        if "## Run time" in old:
+            return [old[old.index("## Run time"):].split("\n## ", 1)[0].rstrip(), ""]
+        return ["## Run time", "", "Not measured yet: `zicel lib --timing`.", ""]
+    res = {c: json.loads(p.read_text()) for c in corners.CORNERS if (p := TIMING / f"{c}_resim.json").exists()}
+    L = ["## Run time", "",
+         "`zicel lib --timing`: every corner characterised cold (no deck from the cache) into"
+         " build/lib/timing/, the benches of every cell in one pool (characterise), then every arc"
+         " re-simulated off the grid (resim_check); wall and ngspice CPU seconds of each, on"
+         f" {next(iter(runs.values()))['_stats']['jobs']} threads.", "",
+         "| corner | cells (timed) | simulations | wall s | ngspice CPU s | resim arcs | resim wall s |"
+         " resim CPU s | threads | load avg start/end |", "|---|---|---|---|---|---|---|---|---|---|"]
+    tot = [0.0] * 4
+    for c, r in runs.items():
+        s = r["_stats"]
+        rs = res.get(c, {})
+        L.append(f"| {c} | {s['cells']} ({s['timed_cells']}) | {s['simulations']} |"
+                 f" {s['seconds']:.0f} | {s['cpu_seconds']:.0f} | {rs.get('arcs', '-')} |"
+                 f" {rs['seconds'] if 'seconds' in rs else '-'} | {rs['cpu_seconds'] if 'cpu_seconds' in rs else '-'} |"
+                 f" {s['jobs']} of {s['cpus']} | {s['loadavg'][0]} / {s['loadavg'][1]} |")
+        tot = [a + b for a, b in zip(tot, (s["seconds"], s["cpu_seconds"], rs.get("seconds", 0), rs.get("cpu_seconds", 0)))]
+    if len(runs) > 1:
+        L.append(f"| all {len(runs)} | | {sum(r['_stats']['simulations'] for r in runs.values())} |"
+                 f" {tot[0]:.0f} ({tot[0] / 60:.1f} min) | {tot[1]:.0f} | | {tot[2]:.0f} | {tot[3]:.0f} | | |")
+        L += ["", f"All {len(runs)} corners with their re-simulation: {(tot[0] + tot[2]) / 60:.1f} min wall."]
+    s = next(iter(runs.values()))["_stats"]
+    L += ["", f"A simulation is one ngspice run: per timed cell one per load ({len(LOADS_X1)}), each covering"
+          f" every arc at all {len(SLEWS)} slews, so {s['timed_cells']} cells x {len(SLEWS)} x {len(LOADS_X1)}"
+          f" = {s['timed_cells'] * len(SLEWS) * len(LOADS_X1)} table points per corner; plus per cell a"
+          " pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).", "",
+          "A load average above the thread count means other jobs ran on the machine at the same time:"
+          " the wall time is then an upper bound. CPU seconds are the ngspice processes' own.", ""]
+    return L
 
 
 def write_report(path: Path = REPORT) -> Path:
@@ -73,38 +115,9 @@ def write_report(path: Path = REPORT) -> Path:
          " samples nothing, so releasing RN is a set input like A and B, timed by the RN->Q rise arc.",
          "- Internal power of input pins for events that do not switch the output (e.g. B rising while"
          " A is low in a C-element) is not modelled.", "",
-         "## Run time", "",
-         "`zicel lib --corner C`: the benches of every cell in one pool (characterise), then every arc"
-         " re-simulated off the grid (resim_check). Wall and ngspice CPU seconds of each; decks kept"
-         " from an earlier run (build/sim/cache, by content) are not simulated and are counted apart:"
-         " a cold run (empty build/lib and build/sim/lib) has none.", "",
-         "| corner | cells (timed) | simulations | kept | wall s | ngspice CPU s | resim arcs | resim wall s |"
-         " resim CPU s | threads | load avg start/end |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+         ""]
+    L += run_time(path)
     res = {c: json.loads(p.read_text()) for c in corners.CORNERS if (p := tools.BUILD / "lib" / f"{c}_resim.json").exists()}
-    tot = [0.0] * 4
-    for c, r in runs.items():
-        s = r["_stats"]
-        rs = res.get(c, {})
-        L.append(f"| {c} | {s['cells']} ({s['timed_cells']}) | {s['simulations']} | {s.get('cached', 0)} |"
-                 f" {s['seconds']:.0f} | {s['cpu_seconds']:.0f} | {rs.get('arcs', '-')} |"
-                 f" {rs['seconds'] if 'seconds' in rs else '-'} | {rs['cpu_seconds'] if 'cpu_seconds' in rs else '-'} |"
-                 f" {s['jobs']} of {s['cpus']} | {s['loadavg'][0]} / {s['loadavg'][1]} |")
-        tot = [a + b for a, b in zip(tot, (s["seconds"], s["cpu_seconds"], rs.get("seconds", 0), rs.get("cpu_seconds", 0)))]
-    if len(runs) > 1:
-        L.append(f"| all {len(runs)} | | {sum(r['_stats']['simulations'] for r in runs.values())} |"
-                 f" {sum(r['_stats'].get('cached', 0) for r in runs.values())} | {tot[0]:.0f} ({tot[0] / 60:.1f} min) |"
-                 f" {tot[1]:.0f} | | {tot[2]:.0f} | {tot[3]:.0f} | | |")
-        L.append("")
-        L.append(f"All {len(runs)} corners with their re-simulation: {(tot[0] + tot[2]) / 60:.1f} min wall.")
-    L += [""] + [f"- {c}: {r['_stats']['note']}." for c, r in runs.items() if r["_stats"].get("note")]
-    s = next(iter(runs.values()))["_stats"]
-    L += ["", f"A simulation is one ngspice run: per timed cell one per load ({len(LOADS_X1)}), each covering"
-          f" every arc at all {len(SLEWS)} slews, so {s['timed_cells']} cells x {len(SLEWS)} x {len(LOADS_X1)}"
-          f" = {s['timed_cells'] * len(SLEWS) * len(LOADS_X1)} table points per corner; plus per cell a"
-          " pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).", "",
-          "The machine is shared: a load average above the thread count means other sessions'"
-          " jobs ran at the same time, and the wall time is an upper bound. CPU seconds are the"
-          " ngspice processes' own.", ""]
     first = runs.get("tt") or next(iter(runs.values()))
     L += ["## Pin capacitance, two methods (fF, " + first["_stats"]["corner"] + ")", "",
           "| cell | pin | slow edge rise | slow edge fall | via R rise | via R fall | via R / slow edge |", "|---|---|---|---|---|---|---|"]

@@ -209,14 +209,16 @@ def lib_text(cell_list: list[Cell], res: dict, corner: str) -> str:
     return "\n".join(head + body + ["}", ""])
 
 
-def write_lib(corner: str, out: Path | None = None, cell_list: list[Cell] | None = None, say=print) -> Path:
-    """Characterise every cell at CORNER and write its Liberty (default
-    lib/zicel_hv_<corner>.lib); the run's statistics go to build/lib/<corner>.json."""
+def write_lib(corner: str, out: Path | None = None, cell_list: list[Cell] | None = None, say=print,
+              fresh: bool = False, record: Path | None = None) -> Path:
+    """Characterise every cell at CORNER (FRESH: no deck from the cache) and write its Liberty
+    (default lib/zicel_hv_<corner>.lib); the run's results and statistics go to RECORD/<corner>.json
+    (default build/lib/)."""
     corners.corner(corner)
     cell_list = cell_list or lib_cells()
-    res = characterise(cell_list, corner, say)
+    res = characterise(cell_list, corner, say, fresh)
     path = out or lib_path(corner)
     tools.write_atomic(path, lib_text(cell_list, res, corner))
-    tools.write_atomic(tools.build("lib", f"{corner}.json"), json.dumps(res, indent=1, sort_keys=True))
+    tools.write_atomic((record or tools.BUILD / "lib") / f"{corner}.json", json.dumps(res, indent=1, sort_keys=True))
     say(f"lib {corner}: wrote {path}")
     return path

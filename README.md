@@ -40,7 +40,7 @@ corners (`reports/ring.md`), `make large` the generated blocks of a user's scale
 | `zicel datasheet CELL\|all` | `docs/cells/CELL.md` (picture, function / statetable, devices, area, pin capacitance, delay / transition / energy / leakage at every corner in `lib/`, tau and MTBF terms) and the index `docs/cells/README.md`; `make datasheet` |
 | `zicel lef` | `lef/zicel_hv.lef` from the GDS (pins = their Metal1.pin shapes, OBS = the rest of Metal1) and the LEF-vs-GDS check |
 | `zicel verilog` | `verilog/zicel_hv.v` from the tables' `logic`; every table must load whole (parse, logic, drawing spec), else one line naming `cells/CELL.yaml` and nothing written |
-| `zicel lib --corner tt\|ss\|ff\|tt_m40\|tt_125\|fs\|sf` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`, `zicel_hv_tt_3p30V_m40C.lib`, `zicel_hv_tt_3p30V_125C.lib`, `zicel_hv_fs_3p30V_25C.lib`, `zicel_hv_sf_3p30V_25C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `reports/characterisation.md` |
+| `zicel lib --corner tt\|ss\|ff\|tt_m40\|tt_125\|fs\|sf` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`, `zicel_hv_tt_3p30V_m40C.lib`, `zicel_hv_tt_3p30V_125C.lib`, `zicel_hv_fs_3p30V_25C.lib`, `zicel_hv_sf_3p30V_25C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `--timing` times the whole library at every corner cold (no deck from the cache) into `build/lib/timing/` for the report's Run time section, which the other runs keep as it is; `reports/characterisation.md` |
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all`: every state-holding cell (C-elements, LATCH) at tt / ss / ff beside the kit latch sg13g2_dlhq_1 -> `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
