@@ -192,7 +192,7 @@ def _tau(a):
           (("--taus",), {"default": "nominal", "help": "nominal | half | double, or a list half,double: the strike's"
                                                        " time constants times 1, 0.5, 2 (the sensitivity run)"})])
 def _seu(a):
-    from .seu import seu_cmd
+    from .seu.command import seu_cmd
     return finish(seu_cmd(a.cell, a.corner.split(","), a.taus.split(",")), "seu")
 
 

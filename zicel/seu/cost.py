@@ -11,7 +11,7 @@ from .. import corners, kit, tools
 from ..characterise import compare
 from ..characterise.writer import area
 from ..verify import extract
-from . import weakest
+from .measure import weakest
 
 DICE, BASE = "C2_DICE_INV", "C2_CMA_INV"
 PAPER = {"qcrit": 2.0, "area": 2.15, "power": 1.5}

@@ -6,7 +6,7 @@ import statistics
 from pathlib import Path
 
 from .. import corners, tools
-from . import result_path, weakest
+from .measure import result_path, weakest
 from .config import PREC, Q_FACTOR, Q_MAX, Q_START, TAU_A, TAU_B, TAU_SCALES
 
 REPORT = tools.REPORTS / "seu.md"
