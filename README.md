@@ -165,24 +165,22 @@ a stage uses earlier stages only; no module imports a later one.
                               extract (Magic + netgen), proof (logic proof),
                               dctest, xor, faults, report ─► reports/signoff.md, pex.md, faults.md
                         │
-          ┌─────────────┼──────────────────┐
-          ▼             ▼                  ▼
-   characterise/   metastability/      blocks/        studies/ (design studies,
-   bench, timing,  scenario, bench,    openroad,      `zicel study NAME`)
-   leakage, pincap, search, fit,       signoff, sta,
-   writer, checks, measure, report,    sim, report,
-   sta, accuracy,  glitch              flow; userflow,
-                   │                   orfs, librelane;
-                   ▼                   generate, testbench,
-   report,    montecarlo/ (after       sweep; benches/
-   compare    verify/ and metastability/: sample, walk, spread,
-   ─► lib/    report ─► reports/montecarlo.md)
-          │
-          ▼
-   seu/  nodes, bench, search, report, cost ─► reports/seu.md (soft errors; cost uses compare's FO4 bench)
-                        │
-                        ▼
-                     docs/  datasheet ─► docs/cells/ (a page per cell)
+      ┌───────────────┬─┴──────────────┬──────────────────┬─────────────┐
+      ▼               ▼                ▼                  ▼             ▼
+ characterise/   metastability/    montecarlo/        seu/          blocks/
+ bench, timing,  scenario, bench,  sample, walk,      nodes, bench,  openroad, signoff,
+ leakage,        search, fit,      spread, report     search, cost,  sta, sim, report,
+ pincap, writer, measure, glitch,  ─► montecarlo.md   report         flow, generate,
+ checks, sta,    report            (mismatch)         ─► seu.md      testbench, sweep,
+ accuracy,       ─► tau.md,                           (Qcrit)        userflow, orfs,
+ report,            mutex.md                                         librelane, benches/
+ compare                                                             ─► block.md, blocks/
+ ─► lib/*.lib                                                             │
+      │                                                                   ▲ (benches/ring)
+      │                                                   ring/ design, sta, sim, measure,
+      │                                                   report ─► ring.md (the Muller rings)
+      ▼
+   docs/  datasheet ─► docs/cells/ (a page per cell)        studies/ (design studies, `zicel study NAME`)
 ```
 
 | concept | module | used by |
