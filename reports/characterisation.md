@@ -16,6 +16,7 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 - C-elements: `statetable` derived from `logic: {Q: {set, reset}}` (all 2^n input rows), `internal_node` / `function : "IQ"` on Q, combinational positive_unate arcs from every input that can switch Q, measured in the state that sensitises it (A->Q rise with B high, A->Q fall with B low). C2_ASYM_INV has no B->Q fall arc (B takes no part in the reset). The reset cell's RN->Q: RN fall -> Q fall (clear) and RN rise -> Q rise (release with A = B = 1 sets Q), one positive_unate combinational arc; the stated equivalent of recovery/removal: a C-element samples nothing, so releasing RN is a set input like A and B, timed by the RN->Q rise arc.
 - Internal power of input pins for events that do not switch the output (e.g. B rising while A is low in a C-element) is not modelled.
 
+
 ## Run time
 
 `zicel lib --corner C`: the benches of every cell in one pool (characterise), then every arc re-simulated off the grid (resim_check). Wall and ngspice CPU seconds of each; decks kept from an earlier run (build/sim/cache, by content) are not simulated and are counted apart: a cold run (empty build/lib and build/sim/lib) has none.
@@ -50,7 +51,7 @@ The machine is shared: a load average above the thread count means other session
 | C2_ASYMR_INV | B | 4.60 | 4.74 | 4.60 | 4.75 | 1.00 |
 | C2_ASYM_INV | A | 5.03 | 5.02 | 5.02 | 5.00 | 1.00 |
 | C2_ASYM_INV | B | 4.73 | 4.59 | 4.78 | 4.59 | 1.00 |
-| C2_BN_INV | A | 6.40 | 6.30 | 6.40 | 6.28 | 1.00 |
+| C2_BN_INV | A | 6.39 | 6.29 | 6.39 | 6.28 | 1.00 |
 | C2_BN_INV | B | 6.73 | 6.73 | 6.72 | 6.72 | 1.00 |
 | C2_CMA_2XW | A | 8.20 | 8.20 | 8.19 | 8.19 | 1.00 |
 | C2_CMA_2XW | B | 9.24 | 9.22 | 9.20 | 9.20 | 1.00 |
@@ -136,7 +137,7 @@ The machine is shared: a load average above the thread count means other session
 | BUF_4 | 3.25 | 239 | 22.4 | 0.357 | 812 | 2.16 | 9.69 |
 | C2_ASYMR_INV | 1.66 | 140 | 9.86 | 0.168 | 484 | 1.43 | 4.47 |
 | C2_ASYM_INV | 2.18 | 160 | 15.7 | 0.249 | 528 | 1.25 | 6.76 |
-| C2_BN_INV | 2.34 | 182 | 14 | 0.236 | 647 | 1.97 | 6.39 |
+| C2_BN_INV | 2.07 | 161 | 13 | 0.211 | 541 | 1.7 | 5.72 |
 | C2_CMA_2XW | 1.91 | 157 | 12.6 | 0.213 | 525 | 1.33 | 5.58 |
 | C2_CMA_INV | 1.49 | 123 | 9.47 | 0.163 | 431 | 1.04 | 4.36 |
 | C2_CMA_INV_2 | 3.17 | 247 | 20.7 | 0.347 | 871 | 2.19 | 9.29 |

@@ -2,7 +2,7 @@
 
 Regenerate: `zicel faults all` (zicel/verify/faults.py; its docstring says what each check must name to count).
 
-## Cut nets (133 cuts; logic proof at tt on the cut copy's Magic R+C netlist)
+## Cut nets (132 cuts; logic proof at tt on the cut copy's Magic R+C netlist)
 
 | cell | cut net | kit LVS | netgen | logic proof | verdict |
 |---|---|---|---|---|---|
@@ -12,9 +12,8 @@ Regenerate: `zicel faults all` (zicel/verify/faults.py; its docstring says what 
 | C2_ASYM_INV | P | **caught**: unmatched nets (layout only) $9, (layout only) $11, (layout only) $12, P, QI, A, VDD, VSS; devices on P: M1, M7, U1N, U1P, U3N, U3P; 10 devices extracted | **caught**: mismatched nets P; devices 10 / 10 | **caught**: SPICE settled 3.286 V, table says 0 (within 10% of a rail) (30 samples wrong) | caught |
 | C2_ASYM_INV | QI | **caught**: unmatched nets (layout only) $5, (layout only) $8, P, QI, VDD, VSS; devices on QI: U1N, U1P; 10 devices extracted | **caught**: mismatched nets QI; devices 10 / 10 | **caught**: SPICE settled -0.000 V, table says 1 (within 10% of a rail) (10 samples wrong) | caught |
 | C2_ASYM_INV | n1 | **caught**: unmatched nets (layout only) $5, N1, VSS; devices on n1: M8; 10 devices extracted | **caught**: mismatched nets n1; devices 10 / 10 | **caught**: SPICE settled 0.009 V, table says 1 (within 10% of a rail) (4 samples wrong) | caught |
-| C2_BN_INV | BN | **caught**: unmatched nets (layout only) $2, (layout only) $11, BN, B, VDD, VSS; devices on BN: I1N, I1P; 14 devices extracted | **caught**: mismatched nets BN; devices 14 / 14 | **caught**: SPICE settled 0.000 V, table says 1 (within 10% of a rail) (38 samples wrong) | caught |
-| C2_BN_INV | P | **caught**: unmatched nets (layout only) $5, (layout only) $13, (layout only) $14, (layout only) $16, BN, P, QI, VDD, VSS; devices on P: M2, M4, U1N, U1P, U2PA, U3N, U3P; 14 devices extracted | **caught**: mismatched nets P; devices 14 / 14 | **caught**: SPICE settled 3.286 V, table says 0 (within 10% of a rail) (38 samples wrong) | caught |
-| C2_BN_INV | QI | **caught**: unmatched nets QI, (layout only) $8, (layout only) $13, (layout only) $14, (layout only) $15, KN, KP, P, VDD, VSS; devices on QI: U1N, U1P, U2NA, U2NB, U2PA, U2PB; 14 devices extracted | **caught**: mismatched nets QI; devices 14 / 14 | **caught**: SPICE settled -0.001 V, table says 1 (within 10% of a rail) (18 samples wrong) | caught |
+| C2_BN_INV | BN | **caught**: unmatched nets (layout only) $2, (layout only) $10, BN, B, VDD, VSS; devices on BN: I1N, I1P; 12 devices extracted | **caught**: mismatched nets BN; devices 12 / 12 | **caught**: SPICE settled 0.000 V, table says 1 (within 10% of a rail) (38 samples wrong) | caught |
+| C2_BN_INV | P | **caught**: unmatched nets (layout only) $6, (layout only) $12, (layout only) $13, (layout only) $15, BN, P, Q, VDD, VSS; devices on P: M2, M4, U1N, U1P, U2PA; 12 devices extracted | **caught**: mismatched nets P; devices 12 / 12 | **caught**: SPICE settled 3.277 V, table says 0 (within 10% of a rail) (38 samples wrong) | caught |
 | C2_BN_INV | kn | match: netlists match | match: circuits match uniquely | match: every step as the table says | no change |
 | C2_BN_INV | kp | match: netlists match | match: circuits match uniquely | match: every step as the table says | no change |
 | C2_CMA_2XW | P | **caught**: unmatched nets N1A, N1B, P1A, P1B, (layout only) $4, (layout only) $6, (layout only) $8, (layout only) $9, (layout only) $13, (layout only) $14, (layout only) $15, (layout only) $16, (layout only) $17, (layout only) $19, (layout only) $20, P, QI, B, VDD, VSS; devices on P: M2A, M2B, M4A, M4B, U1N, U1P, U2PA, U3N, U3P; 16 devices extracted | **caught**: mismatched nets P; devices 16 / 16 | **caught**: SPICE settled 3.287 V, table says 0 (within 10% of a rail) (38 samples wrong) | caught |
@@ -140,7 +139,7 @@ Regenerate: `zicel faults all` (zicel/verify/faults.py; its docstring says what 
 | MUTEX | n1 | **caught**: unmatched nets (layout only) $6, (layout only) $11, (layout only) $12, (layout only) $14, N1, N2, VDD, VSS; devices on n1: F2P, N1B, N2B, P1A, P1B, P2B; 12 devices extracted | **caught**: mismatched nets n1, n2; devices 12 / 12 | **caught**: SPICE settled 3.246 V, table says 0 (within 10% of a rail) (48 samples wrong) | caught |
 | MUTEX | n2 | **caught**: unmatched nets (layout only) $5, (layout only) $11, (layout only) $12, (layout only) $14, N1, N2, VDD, VSS; devices on n2: F1P, F2N, F2P, N2B, P2A, P2B; 12 devices extracted | **caught**: mismatched nets n1, n2; devices 12 / 12 | **caught**: SPICE settled -0.000 V, table says 1 (within 10% of a rail) (48 samples wrong) | caught |
 
-123 caught, 10 no change, 0 missed.
+122 caught, 10 no change, 0 missed.
 
 ## Pin shifts (pin deck verdict: the shifted pin's rules; sites = on-grid Via1 sites left)
 
@@ -161,7 +160,7 @@ Regenerate: `zicel faults all` (zicel/verify/faults.py; its docstring says what 
 | C2_ASYM_INV | Q | PIN.a,PIN.b (0) | PIN.a,PIN.b (0) | PIN.a (1) | PIN.a (1) | PIN.a (1) | PIN.a (1) |
 | C2_BN_INV | A | PIN.a (0) | PIN.a (0) | PIN.a (1) | PIN.a (1) | PIN.a (1) | PIN.a (1) |
 | C2_BN_INV | B | PIN.a (0) | PIN.a,PIN.b (0) | PIN.a (1) | PIN.a (1) | PIN.a (1) | PIN.a (1) |
-| C2_BN_INV | Q | PIN.a,PIN.b (0) | PIN.a,PIN.b (0) | PIN.a (1) | PIN.a (1) | PIN.a (1) | PIN.a (1) |
+| C2_BN_INV | Q | PIN.a,PIN.b (0) | PIN.a,PIN.b (0) | pass (6) | pass (6) | pass (6) | pass (6) |
 | C2_CMA_2XW | A | PIN.a (0) | PIN.a (0) | pass (2) | pass (2) | pass (2) | pass (2) |
 | C2_CMA_2XW | B | PIN.a (0) | PIN.a (0) | pass (5) | pass (5) | pass (6) | pass (6) |
 | C2_CMA_2XW | Q | PIN.a,PIN.b (0) | PIN.a,PIN.b (0) | PIN.a (1) | PIN.a (1) | PIN.a (1) | PIN.a (1) |

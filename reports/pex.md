@@ -16,7 +16,7 @@ Regenerate: `zicel gen all && zicel pex all && for c in tt ss ff; do zicel hold 
 | BUF_4 | match | 10 | 5 | 56 | 4.664 |
 | C2_ASYMR_INV | match | 10 | 9 | 56 | 6.1219 |
 | C2_ASYM_INV | match | 10 | 9 | 56 | 6.5526 |
-| C2_BN_INV | match | 14 | 12 | 67 | 7.863 |
+| C2_BN_INV | match | 12 | 11 | 65 | 6.9446 |
 | C2_CMA_2XW | match | 16 | 13 | 72 | 9.0135 |
 | C2_CMA_INV | match | 12 | 11 | 59 | 6.8728 |
 | C2_CMA_INV_2 | match | 18 | 13 | 79 | 9.5929 |
@@ -68,7 +68,7 @@ Regenerate: `zicel gen all && zicel pex all && for c in tt ss ff; do zicel hold 
 | BUF_4 | 3 | 2.0 | 204 | 4.4 | 229 | pass |
 | C2_ASYMR_INV | 16 | 10.4 | 439 | 14.3 | 489 | pass |
 | C2_ASYM_INV | 16 | 12.1 | 332 | 15.3 | 378 | pass |
-| C2_BN_INV | 20 | 11.3 | 399 | 16.4 | 462 | pass |
+| C2_BN_INV | 20 | 15.2 | 392 | 23.1 | 455 | pass |
 | C2_CMA_2XW | 20 | 12.3 | 468 | 15.0 | 553 | pass |
 | C2_CMA_INV | 20 | 12.2 | 393 | 15.6 | 466 | pass |
 | C2_CMA_INV_2 | 20 | 6.1 | 471 | 7.0 | 568 | pass |
@@ -120,7 +120,7 @@ Regenerate: `zicel gen all && zicel pex all && for c in tt ss ff; do zicel hold 
 | BUF_4 | 3 | 4.5 | 308 | 6.4 | 348 | pass |
 | C2_ASYMR_INV | 16 | 17.9 | 674 | 21.9 | 754 | pass |
 | C2_ASYM_INV | 16 | 15.9 | 495 | 21.5 | 566 | pass |
-| C2_BN_INV | 20 | 15.4 | 622 | 21.2 | 720 | pass |
+| C2_BN_INV | 20 | 23.5 | 615 | 35.0 | 715 | pass |
 | C2_CMA_2XW | 20 | 15.8 | 744 | 20.0 | 881 | pass |
 | C2_CMA_INV | 20 | 16.3 | 603 | 20.3 | 721 | pass |
 | C2_CMA_INV_2 | 20 | 9.2 | 722 | 10.6 | 868 | pass |
@@ -172,7 +172,7 @@ Regenerate: `zicel gen all && zicel pex all && for c in tt ss ff; do zicel hold 
 | BUF_4 | 3 | 1.6 | 152 | 3.1 | 172 | pass |
 | C2_ASYMR_INV | 16 | 10.7 | 314 | 11.9 | 348 | pass |
 | C2_ASYM_INV | 16 | 10.2 | 245 | 10.7 | 278 | pass |
-| C2_BN_INV | 20 | 9.5 | 277 | 10.0 | 319 | pass |
+| C2_BN_INV | 20 | 11.9 | 274 | 18.1 | 317 | pass |
 | C2_CMA_2XW | 20 | 8.7 | 314 | 11.3 | 366 | pass |
 | C2_CMA_INV | 20 | 7.9 | 276 | 10.7 | 325 | pass |
 | C2_CMA_INV_2 | 20 | 4.6 | 333 | 5.5 | 399 | pass |

@@ -10,7 +10,7 @@ DRC: kit run_drc.py --no_density with the extra rules, each cell between two TAP
 | BUF_4 | 4 | 10 | 22.18 | clean | match | pass (A 2, X 4 sites) | sg13g2_buf_4 | 14.52 |
 | C2_ASYMR_INV | 10 | 12 | 26.61 | clean | match | pass (A 2, B 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
 | C2_ASYM_INV | 10 | 12 | 26.61 | clean | match | pass (A 2, B 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
-| C2_BN_INV | 14 | 17 | 37.70 | clean | match | pass (A 2, B 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
+| C2_BN_INV | 12 | 16 | 35.48 | clean | match | pass (A 2, B 2, Q 6 sites) | sg13g2_dlhq_1 | 30.84 |
 | C2_CMA_2XW | 16 | 19 | 42.13 | clean | match | pass (A 3, B 5, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
 | C2_CMA_INV | 12 | 14 | 31.05 | clean | match | pass (A 2, B 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |
 | C2_CMA_INV_2 | 16 | 22 | 48.79 | clean | match | pass (A 2, B 2, Q 2 sites) | sg13g2_dlhq_1 | 30.84 |

@@ -79,7 +79,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C2_ASYMR_INV --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 62.6 | 2.38e+08 | 8.32e+03 | 1.8e+20 | reports/tau.md |
+| ss | 94.1 | 1.18e+08 | 1.52e+04 | 2.4e+08 | reports/tau.md |
+| ff | 46.9 | 5.14e+08 | 4.2e+03 | 1.4e+32 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -21,7 +21,7 @@ Statetable of `Q` (as in the Liberty; N = no change):
 
 ## Area
 
-8.16 x 4.62 um = 37.699 um^2 (17 sites of 0.48 x 4.62 um). Liberty tt: 37.699 um^2.
+7.68 x 4.62 um = 35.482 um^2 (16 sites of 0.48 x 4.62 um). Liberty tt: 35.482 um^2.
 
 ## Schematic
 
@@ -35,14 +35,12 @@ From the table (bulk: VSS for sg13_hv_nmos, VDD for sg13_hv_pmos).
 | M3 | m3 | sg13_hv_nmos | 0.99 | 0.45 | 1 | n1 | A | VSS | VSS |
 | M2 | m2 (gate BN) | sg13_hv_pmos | 1.4 | 0.45 | 1 | P | BN | p1 | VDD |
 | M4 | m4 (gate BN) | sg13_hv_nmos | 0.99 | 0.45 | 1 | P | BN | n1 | VSS |
-| U2PA | u2 PMOS (weak keeper, 2-stack, P side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | QI | kp | VDD |
-| U2NA | u2 NMOS (weak keeper, 2-stack, P side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | QI | kn | VSS |
-| U2PB | u2 PMOS (weak keeper, 2-stack, rail side) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | QI | VDD | VDD |
-| U2NB | u2 NMOS (weak keeper, 2-stack, rail side) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | QI | VSS | VSS |
-| U1P | u1 | sg13_hv_pmos | 0.3 | 0.45 | 1 | QI | P | VDD | VDD |
-| U1N | u1 | sg13_hv_nmos | 0.3 | 0.45 | 1 | QI | P | VSS | VSS |
-| U3P | u3 (INV-modification output inverter) | sg13_hv_pmos | 1.41 | 0.45 | 1 | Q | P | VDD | VDD |
-| U3N | u3 (INV-modification output inverter) | sg13_hv_nmos | 0.99 | 0.45 | 1 | Q | P | VSS | VSS |
+| U2PA | u2 PMOS (weak keeper, 2-stack, P side, gate Q) | sg13_hv_pmos | 0.3 | 0.45 | 1 | P | Q | kp | VDD |
+| U2NA | u2 NMOS (weak keeper, 2-stack, P side, gate Q) | sg13_hv_nmos | 0.3 | 0.45 | 1 | P | Q | kn | VSS |
+| U2PB | u2 PMOS (weak keeper, 2-stack, rail side, gate Q) | sg13_hv_pmos | 0.3 | 0.45 | 1 | kp | Q | VDD | VDD |
+| U2NB | u2 NMOS (weak keeper, 2-stack, rail side, gate Q) | sg13_hv_nmos | 0.3 | 0.45 | 1 | kn | Q | VSS | VSS |
+| U1P | u1 (P -> Q: the output, and the keeper's gate) | sg13_hv_pmos | 1.4 | 0.45 | 1 | Q | P | VDD | VDD |
+| U1N | u1 (P -> Q: the output, and the keeper's gate) | sg13_hv_nmos | 0.99 | 0.45 | 1 | Q | P | VSS | VSS |
 
 ## Characterisation
 
@@ -54,9 +52,9 @@ Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). 
 
 | pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
 |---|---|---|---|---|---|---|---|---|
-| A | input | 6.353 | 6.091 | 6.650 | 6.345 | 6.400 | 6.327 | 6.367 |
-| B | input | 6.729 | 6.465 | 7.030 | 6.716 | 6.768 | 6.713 | 6.748 |
-| Q | output | 200.000 | 153.650 | 200.000 | 200.000 | 200.000 | 200.000 | 200.000 |
+| A | input | 6.339 | 6.085 | 6.651 | 6.340 | 6.405 | 6.330 | 6.360 |
+| B | input | 6.728 | 6.472 | 7.030 | 6.718 | 6.768 | 6.710 | 6.747 |
+| Q | output | 200.000 | 145.660 | 200.000 | 200.000 | 192.700 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
 
@@ -64,10 +62,10 @@ At input slew 100 ps (20-80 %) and output load 20 fF, a grid point of every tabl
 
 | arc | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| A -> Q rise | 272.7 / 194.5 / 120.4 | 417.1 / 306.8 / 96.4 | 194.2 / 133.5 / 152.9 | 236.8 / 169.4 / 119.5 | 336.7 / 237.9 / 123.1 | 278.7 / 212.2 / 119.4 | 268.8 / 179.9 / 121.7 |
-| A -> Q fall | 447.3 / 158.3 / 270.4 | 700.2 / 235.7 / 217.2 | 308.6 / 116.4 / 332.6 | 406.9 / 140.8 / 277.9 | 519.2 / 192.1 / 264.5 | 496.7 / 164.6 / 289.3 | 411.4 / 154.3 / 256.3 |
-| B -> Q rise | 374.0 / 195.1 / 245.1 | 556.8 / 307.4 / 194.3 | 276.9 / 133.6 / 312.6 | 329.2 / 169.4 / 244.2 | 453.9 / 238.6 / 248.4 | 386.1 / 212.3 / 242.2 | 364.6 / 179.4 / 248.2 |
-| B -> Q fall | 492.4 / 158.5 / 243.8 | 771.5 / 235.0 / 195.4 | 338.6 / 116.4 / 302.9 | 443.0 / 140.9 / 251.2 | 578.5 / 192.2 / 237.8 | 540.2 / 165.4 / 265.0 | 459.5 / 154.1 / 227.9 |
+| A -> Q rise | 288.7 / 235.1 / 114.7 | 442.8 / 369.5 / 91.5 | 204.3 / 161.3 / 144.7 | 251.0 / 205.4 / 114.6 | 355.4 / 286.4 / 116.0 | 298.4 / 257.8 / 114.2 | 281.7 / 217.4 / 115.5 |
+| A -> Q fall | 449.4 / 187.8 / 267.6 | 705.6 / 283.8 / 217.2 | 311.0 / 137.2 / 327.4 | 408.3 / 166.9 / 274.8 | 524.6 / 229.8 / 263.2 | 505.2 / 200.5 / 291.1 | 411.6 / 181.1 / 251.6 |
+| B -> Q rise | 390.3 / 235.7 / 239.4 | 582.2 / 369.0 / 189.4 | 287.4 / 161.6 / 304.6 | 343.7 / 205.7 / 239.2 | 472.8 / 286.5 / 241.1 | 406.1 / 255.9 / 236.9 | 377.5 / 216.7 / 241.9 |
+| B -> Q fall | 492.8 / 187.8 / 240.5 | 774.9 / 284.0 / 195.0 | 339.6 / 137.1 / 296.8 | 443.0 / 166.8 / 247.3 | 581.5 / 229.5 / 235.6 | 546.3 / 199.9 / 265.5 | 457.9 / 181.4 / 222.4 |
 
 ### Leakage
 
@@ -75,18 +73,24 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 | state | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
 |---|---|---|---|---|---|---|---|
-| cell | 2.343 | 182.1 | 13.96 | 0.2357 | 646.6 | 1.974 | 6.386 |
-| `!A&!B&!Q` | 2.156 | 156.7 | 10.93 | 0.1983 | 608.5 | 2.168 | 5.328 |
-| `!A&!B&Q` | 2.219 | 157.8 | 10.88 | 0.1992 | 640.6 | 2.733 | 4.987 |
-| `!A&B&!Q` | 2.599 | 194.5 | 19.76 | 0.3102 | 620.5 | 0.7976 | 8.829 |
-| `A&!B&Q` | 2.043 | 128.2 | 10.87 | 0.1937 | 536 | 2.647 | 4.61 |
-| `A&B&!Q` | 2.919 | 213.6 | 19.79 | 0.3165 | 725.8 | 1.649 | 8.954 |
-| `A&B&Q` | 2.123 | 241.9 | 11.56 | 0.1963 | 748.6 | 1.851 | 5.608 |
+| cell | 2.074 | 161 | 12.96 | 0.2109 | 541.4 | 1.704 | 5.723 |
+| `!A&!B&!Q` | 1.768 | 128 | 8.95 | 0.1607 | 488.5 | 2.059 | 4.065 |
+| `!A&!B&Q` | 2.067 | 144.2 | 10.86 | 0.1871 | 550 | 2.302 | 4.924 |
+| `!A&B&!Q` | 2.212 | 165.9 | 17.78 | 0.2727 | 500.5 | 0.6881 | 7.566 |
+| `A&!B&Q` | 1.891 | 114.6 | 10.85 | 0.1818 | 445.4 | 2.216 | 4.547 |
+| `A&B&!Q` | 2.532 | 184.9 | 17.81 | 0.2791 | 605.9 | 1.539 | 7.691 |
+| `A&B&Q` | 1.97 | 228.3 | 11.54 | 0.1841 | 658 | 1.42 | 5.545 |
 
 ## Metastability
 
-Not measured yet: `zicel tau C2_BN_INV --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 189.1 | 4.51e+09 | 439 | 0.022 | reports/tau.md |
+| ss | 302.4 | 2.81e+09 | 639 | 7.5e-07 | reports/tau.md |
+| ff | 135.4 | 6.95e+09 | 311 | 1.1e+03 | reports/tau.md |
 
 ## Notes (from the table)
 
-Sizing criterion: beat INV_1 + C2_CMA_INV (the INV_1 in front of B that this cell replaces) on delay at every event and corner, in no more area. The PMOS row is C2_CMA_INV's (m1, m2 1.40 um; i1's PMOS shares m1's rail strip, so 1.40 too; keeper and u1 0.30 um). Swept at tt, 4 INV_1 on Q (schematic, zicel/studies/drives.py bn_variant, reports/drives.md): the NMOS of i1/m3/m4 (one strip chain, one width) 0.60 / 0.80 / 0.99 um x u3's NMOS 0.60 / 0.80 / 0.99 um; kept: the variants faster than INV_1 + C2_CMA_INV at all four events (0.80/0.80, 0.80/0.99, 0.99/0.80, 0.99/0.99; mean of the four events 342 / 339 / 335 / 332 ps), chosen: the lowest mean, i1/m3/m4 NMOS 0.99 um, u3 1.41/0.99 um (u3 has its own diffusion). The slow event, B last with Q falling (P rising through the PMOS stack against the keeper), goes 433 -> 405 ps. Result (schematic, 4 INV_1 on Q, inputs through INV_1; B last rise / B last fall / A last rise / A last fall, ps): tt 318 / 405 / 241 / 363 against INV_1 + C2_CMA_INV 352 / 433 / 274 / 390; ss (3.0 V 125 C) 474 / 635 / 360 / 569 against 522 / 669 / 408 / 603; ff (3.6 V -40 C) 232 / 279 / 175 / 248 against 259 / 303 / 201 / 272: 6-12 % faster at every event and corner. Area: 17 sites, the same as INV_1 (3) + C2_CMA_INV (14), NOT less (INV_1 + C2_CSU_INV, the static base, is 19). Why not less: in each row the devices form three diffusion islands (i1 + stack 1.40/0.60 um, keeper + u1 0.30 um, and a third for the last of i1 / u3 / u1: each is an inverter with one rail end, while the two width groups offer only one free rail end each; the keeper must stay weak, so the widths cannot merge), so 7 device columns + 2 empty = 9 columns = 17 sites; 16 sites hold 8 columns. The B input sees i1's gate, 1.40 + 0.99 um (INV_1: 2.01 um). Logic proven by `zicel hold` at tt (table) and tt/ss/ff (R+C); input walk of all set/reset/hold steps at tt/ss/ff in reports/drives.md. Layout (17 sites, no Metal2): columns g0 i1 (B), g1 m1/m3 (A), g2 m2/m4 (BN), g3 empty, g4 u2a, g5 u2b (QI), g6 u1 (P), g7 empty, g8 u3 (P). Strips s0 BN (full height), s1 VDD/VSS, s2 p1/n1, s3 P | s4 P, s5 kp/kn, s6 VDD/VSS, s7 QI | s8 VDD/VSS, s9 Q. Gap: track 4 B pin (m1-m2, contact g0), QI (contacts g4, g5 .. s7), Q pin (m15-m16); track 5 A pin (m2-m3, contact g1), P (s3 .. contact g6); track 6 BN (s0 .. contact g2). u3's gate gets P by a poly bar g6-g8 on track 6, under QI's strip s7 and the empty g7. kp/kn strips get a longer Metal1 strip for M1.d, as in C2_CMA_INV.
+Target (issue 15): beat INV_1 + a C2 (the inverter in front of B that this cell replaces) on delay at every event and corner and on area. Against INV_1 + C2_CMA_INV (3 + 14 = 17 sites) that means 16 sites = 8 device columns (9 columns give 8.07 um = 17 sites; 8 give 7.24 um). Devices sharing an S/D strip must have equal widths (Gat.d, as in C2_CMA_INV), so in each row the devices fall into diffusion islands of one width, and every island after the first costs an empty column. With the INV modification the P row holds i1, m1, m2, u1 (storage inverter), u3 (output inverter) and the 2-stack keeper: the wide devices (i1, m1, m2, u3; and u1 if wide) form at least two islands (their chain has four odd ends: BN, Q, P and the rail, or QI), the 0.30 um keeper (with u1 if narrow) a third: 7 devices + 2 empty = 9 columns, in either row; a single-device keeper saves a column in the P row only (the NMOS keeper must stay a 2-stack: a single 0.30 um NMOS keeper loses against the PMOS stack in mos_fs at -40 C, C2_CMA_INV notes), and the static Sutherland form (no keeper, one width) needs 8 devices per row in one island, which its odd ends (x, QI, Q, BN) forbid. Without the isolating inverter (u1 drives Q and the keeper): 6 devices per row in 3 islands = 8 columns. Candidates simulated (schematic, 4 INV_1 on Q, inputs through INV_1; B last rise / B last fall / A last rise / A last fall, ps, tt): this table 323 / 396 / 246 / 356; the former 17-site INV-modified table 316 / 403 / 240 / 361; C2_CSU_STD + i1 (static, 1.40 / 0.99 um) 408 / 386 / 295 / 327 (rises slower than INV_1 + C2_CMA_INV); INV_1 + C2_CMA_INV 350 / 431 / 273 / 388. Sizing: PMOS as C2_CMA_INV (stacks and i1 1.40 um, sharing strips; keeper 2 x 0.30 um); the NMOS of i1/m3/m4 (one strip chain) and of u1 swept 0.60 / 0.80 / 0.99 um each (reports/drives.md, `zicel study drives`): chosen the lowest worst delay, all 0.99 um; u1 PMOS 1.40 um. Result: faster than INV_1 + C2_CMA_INV at every event at tt, ss (3.0 V 125 C) and ff (3.6 V -40 C) (reports/drives.md section 4), 16 sites. Switches at tt/ss/ff/sf/fs x -40/125 C x 3.0/3.6 V (schematic, same bench). The cost: tau, P no longer isolated from the load: schematic tt 167 ps against the former table's 103 ps (R+C figures in reports/tau.md and reports/drives.md). The B input sees i1's gate, 1.40 + 0.99 um (INV_1: 2.01 um). Layout (16 sites, no Metal2): columns g0 i1 (B), g1 m1/m3 (A), g2 m2/m4 (BN), g3 empty, g4 u2a, g5 u2b (Q), g6 empty, g7 u1 (P). Strips s0 BN (full height), s1 VDD/VSS, s2 p1/n1, s3 P | s4 P, s5 kp/kn, s6 VDD/VSS | s7 VDD/VSS, s8 Q (full height). Gap: track 4 B pin (m1-m2, contact g0) and Q (contacts g4, g5 .. strip s8: the Q pin); track 5 A pin (m2-m3, contact g1) and P (s3 .. contact g7); track 6 BN (s0 .. contact g2). kp/kn strips get a longer Metal1 strip for M1.d, as in C2_CMA_INV.

@@ -85,8 +85,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 211.6 | 4.36e+09 | 454 | 0.0013 | reports/tau.md |
-| ss | 332.9 | 2.69e+09 | 669 | 1.6e-07 | reports/tau.md |
+| tt | 210.4 | 4.4e+09 | 450 | 0.0015 | reports/tau.md |
+| ss | 332.6 | 2.67e+09 | 674 | 1.6e-07 | reports/tau.md |
+| ff | 148.2 | 6.19e+09 | 349 | 40 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -91,7 +91,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C2_CMO_INV_4 --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 64.2 | 9.03e+09 | 219 | 9.5e+20 | reports/tau.md |
+| ss | 100.1 | 5.57e+09 | 323 | 4.7e+08 | reports/tau.md |
+| ff | 47.1 | 1.41e+10 | 154 | 2.8e+33 | reports/tau.md |
 
 ## Notes (from the table)
 

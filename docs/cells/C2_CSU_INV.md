@@ -89,8 +89,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 67.9 | 2.92e+09 | 677 | 4.4e+18 | reports/tau.md |
-| ss | 103.9 | 1.68e+09 | 1.07e+03 | 2.4e+07 | reports/tau.md |
+| tt | 67.6 | 2.95e+09 | 672 | 6.5e+18 | reports/tau.md |
+| ss | 103.8 | 1.68e+09 | 1.07e+03 | 2.4e+07 | reports/tau.md |
+| ff | 50.1 | 4.6e+09 | 470 | 1.5e+30 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -89,7 +89,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C2_CSU_INV_4 --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 62.0 | 3.59e+09 | 552 | 6.4e+21 | reports/tau.md |
+| ss | 95.4 | 2.04e+09 | 881 | 2e+09 | reports/tau.md |
+| ff | 46.0 | 5.64e+09 | 383 | 1.3e+34 | reports/tau.md |
 
 ## Notes (from the table)
 

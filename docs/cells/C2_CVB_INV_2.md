@@ -89,7 +89,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C2_CVB_INV_2 --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 106.5 | 3.34e+09 | 592 | 1.3e+07 | reports/tau.md |
+| ss | 170.1 | 1.81e+09 | 992 | 0.19 | reports/tau.md |
+| ff | 76.6 | 5.63e+09 | 384 | 1.8e+15 | reports/tau.md |
 
 ## Notes (from the table)
 

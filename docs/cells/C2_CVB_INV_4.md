@@ -89,7 +89,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C2_CVB_INV_4 --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 106.6 | 3.36e+09 | 589 | 1.3e+07 | reports/tau.md |
+| ss | 170.5 | 1.85e+09 | 976 | 0.18 | reports/tau.md |
+| ff | 76.8 | 5.71e+09 | 378 | 1.6e+15 | reports/tau.md |
 
 ## Notes (from the table)
 

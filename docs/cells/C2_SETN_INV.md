@@ -101,7 +101,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C2_SETN_INV --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 75.5 | 2.02e+09 | 978 | 1.8e+15 | reports/tau.md |
+| ss | 116.8 | 1.21e+09 | 1.48e+03 | 8.4e+04 | reports/tau.md |
+| ff | 56.0 | 3.21e+09 | 674 | 2.7e+25 | reports/tau.md |
 
 ## Notes (from the table)
 

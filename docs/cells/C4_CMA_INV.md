@@ -137,7 +137,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C4_CMA_INV --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 156.7 | 1.55e+09 | 1.28e+03 | 1.8 | reports/tau.md |
+| ss | 258.8 | 9.46e+08 | 1.9e+03 | 4.1e-06 | reports/tau.md |
+| ff | 109.0 | 2.39e+09 | 904 | 2.9e+06 | reports/tau.md |
 
 ## Notes (from the table)
 

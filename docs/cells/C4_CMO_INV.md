@@ -137,7 +137,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C4_CMO_INV --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 77.4 | 5.04e+09 | 393 | 9.3e+14 | reports/tau.md |
+| ss | 120.8 | 3.21e+09 | 561 | 5.3e+04 | reports/tau.md |
+| ff | 56.6 | 7.79e+09 | 277 | 2.6e+25 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -135,7 +135,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C4_CSU_INV --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 66.8 | 1.49e+09 | 1.32e+03 | 8e+18 | reports/tau.md |
+| ss | 104.5 | 8.51e+08 | 2.11e+03 | 8.8e+06 | reports/tau.md |
+| ff | 48.6 | 2.36e+09 | 914 | 1.7e+31 | reports/tau.md |
 
 ## Notes (from the table)
 
