@@ -68,7 +68,7 @@ def test_fault_fill_leak_path_fails_dc(tmp_path):
 def test_walk_covers_every_change_from_every_state(name):
     cell = cells.get(name)
     vec = proof.vectors(cell)
-    funcs = logic.functions(cell)   # every output of these cells holds state
+    lg = logic.Logic(cell)          # every output of these cells holds state
     states = [(tuple(s[i] for i in vec.inputs), tuple(e[o] for o in vec.outputs))
               for s, e in zip(vec.steps, vec.expect)]
     assert None in states[0][1], "the walk starts with the output unknown"
@@ -79,7 +79,11 @@ def test_walk_covers_every_change_from_every_state(name):
             bits = list(s[0])
             bits[i] ^= 1
             vals = dict(zip(vec.inputs, bits))
-            q = tuple(logic.next_state(funcs[o], vals, s[1][k]) for k, o in enumerate(vec.outputs))
+            held = dict(zip(vec.outputs, s[1]))
+            # the outputs settle one at a time (a MUTEX grant reads the other grant)
+            nxt = dict(zip(lg.state_outs, lg.step(tuple(vals[p] for p in lg.inputs),
+                                                  tuple(held[o] for o in lg.state_outs))))
+            q = tuple(nxt[o] for o in vec.outputs)
             assert (s, (tuple(bits), q)) in taken, (s, vec.inputs[i])
 
 

@@ -187,14 +187,17 @@ def test_iverilog_liveness(large):
     assert "every one of" in iv["summary"] and "idle at end" in iv["summary"]
 
 
-@pytest.mark.parametrize("fault, why", [
-    (r"(r1_gh \(\.A\(\w+\), \.B\()\w+", "ring stage"),                   # hold gate of ring 1 tied high: stuck
-    (r"OR2(\s+d1_s5_l1 )", "FAIL d1 token"),                             # one XOR's OR2 made an AND2: wrong data
+@pytest.mark.parametrize("fault, repl, why", [
+    (r"(r1_gh \(\.A\(\w+\), \.B\()\w+", r"\1tie_hi", "ring stage"),       # hold gate of ring 1 tied high: stuck
+    (r"OR2(\s+d1_s5_l1 )", r"AND2\1", "FAIL d1 token"),                   # one XOR's OR2 made an AND2: wrong data
+    (r"MUTEX\s+m0 \(\.R1\((\w+)\), \.R2\((\w+)\), \.G1\((\w+)\), \.G2\((\w+)\)\);",  # no arbitration
+     r"BUF_2 m0a (.A(\1), .X(\3)); BUF_2 m0b (.A(\2), .X(\4));", "FAIL MUTEX 0: both grants high"),
+    (r"(MUTEX\s+m1 \(\.R1\(\w+\), \.R2\()\w+", r"\1tie_lo", "FAIL MUTEX 1 granted"),  # client 2 never asks
 ])
-def test_testbench_catches_a_fault(large, tmp_path, fault, why):
-    """The testbench is not vacuous: a stalled ring and a wrong data gate are reported."""
+def test_testbench_catches_a_fault(large, tmp_path, fault, repl, why):
+    """The testbench is not vacuous: a stalled ring, a wrong data gate, a MUTEX that grants both
+    clients at once and one that never grants a client are reported."""
     text = (SRC / f"{NAME}.v").read_text()
-    repl = r"\1tie_hi" if "gh" in fault else r"AND2\1"
     bad = re.sub(fault, repl, text, count=1)
     assert bad != text
     (tmp_path / f"{NAME}.v").write_text(bad)

@@ -157,14 +157,14 @@ def test_lib_content(regenerated):
             n = len(re.findall(r"leakage_power \(\)", body))
             if n != len(lg.reachable()):
                 problems.append(f"{name}: {n} leakage_power groups, {len(lg.reachable())} reachable states")
-        if lg.state_outs:
-            q = pins["Q"]
-            if 'function : "IQ"' not in q or 'internal_node : "IQ"' not in q:
-                problems.append(f"{name}: Q lacks function / internal_node IQ")
+        for o in lg.state_outs:
+            q = pins[o]
+            if f'function : "I{o}"' not in q or f'internal_node : "I{o}"' not in q:
+                problems.append(f"{name}: {o} lacks function / internal_node I{o}")
             senses = set(re.findall(r'related_pin : "(\w+)";\n\s*timing_sense : (\w+);', q))
-            want = {(p, lg.sense(p, "Q")) for p in {a.pin for a in lg.arcs() if a.out == "Q"}}
+            want = {(p, lg.sense(p, o)) for p in {a.pin for a in lg.arcs() if a.out == o}}
             if senses != want:
-                problems.append(f"{name}: arcs {sorted(senses)}, the logic says {sorted(want)}")
+                problems.append(f"{name}: {o} arcs {sorted(senses)}, the logic says {sorted(want)}")
     symmetric = [n for n in blocks if n.startswith("C2_") and cells.get(n).logic.get("Q") == {"set": "A & B", "reset": "!A & !B"}]
     assert len(symmetric) >= 18, symmetric
     for name in symmetric:

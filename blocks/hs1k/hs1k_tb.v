@@ -5,8 +5,8 @@ module hs1k_tb;
     reg rstn = 0, go = 1, step = 0, hold = 0, start = 0, recv = 0, rings_done = 0;
     integer errors = 0, k;
     reg req_in_p0 = 0, ack_in_p0 = 0, req_in_p1 = 0, ack_in_p1 = 0, req_in_p2 = 0, ack_in_p2 = 0, req_in_p3 = 0, ack_in_p3 = 0, req_in_p4 = 0, ack_in_p4 = 0, req_in_p5 = 0, ack_in_p5 = 0, req_in_d0 = 0, ack_in_d0 = 0, din_d0_0 = 0, din_d0_1 = 0, req_in_d1 = 0, ack_in_d1 = 0, din_d1_0 = 0, din_d1_1 = 0, req_in_d2 = 0, ack_in_d2 = 0, din_d2_0 = 0, din_d2_1 = 0;
-    wire tie_hi, tie_lo, ack_out_p0, req_out_p0, ack_out_p1, req_out_p1, ack_out_p2, req_out_p2, ack_out_p3, req_out_p3, ack_out_p4, req_out_p4, ack_out_p5, req_out_p5, ack_out_d0, req_out_d0, dout_d0_0, dout_d0_1, ack_out_d1, req_out_d1, dout_d1_0, dout_d1_1, ack_out_d2, req_out_d2, dout_d2_0, dout_d2_1, ring_r0, ring_r1, ring_r2, ring_r3;
-    hs1k dut (.rstn(rstn), .go(go), .step(step), .hold(hold), .req_in_p0(req_in_p0), .ack_in_p0(ack_in_p0), .req_in_p1(req_in_p1), .ack_in_p1(ack_in_p1), .req_in_p2(req_in_p2), .ack_in_p2(ack_in_p2), .req_in_p3(req_in_p3), .ack_in_p3(ack_in_p3), .req_in_p4(req_in_p4), .ack_in_p4(ack_in_p4), .req_in_p5(req_in_p5), .ack_in_p5(ack_in_p5), .req_in_d0(req_in_d0), .ack_in_d0(ack_in_d0), .din_d0_0(din_d0_0), .din_d0_1(din_d0_1), .req_in_d1(req_in_d1), .ack_in_d1(ack_in_d1), .din_d1_0(din_d1_0), .din_d1_1(din_d1_1), .req_in_d2(req_in_d2), .ack_in_d2(ack_in_d2), .din_d2_0(din_d2_0), .din_d2_1(din_d2_1), .tie_hi(tie_hi), .tie_lo(tie_lo), .ack_out_p0(ack_out_p0), .req_out_p0(req_out_p0), .ack_out_p1(ack_out_p1), .req_out_p1(req_out_p1), .ack_out_p2(ack_out_p2), .req_out_p2(req_out_p2), .ack_out_p3(ack_out_p3), .req_out_p3(req_out_p3), .ack_out_p4(ack_out_p4), .req_out_p4(req_out_p4), .ack_out_p5(ack_out_p5), .req_out_p5(req_out_p5), .ack_out_d0(ack_out_d0), .req_out_d0(req_out_d0), .dout_d0_0(dout_d0_0), .dout_d0_1(dout_d0_1), .ack_out_d1(ack_out_d1), .req_out_d1(req_out_d1), .dout_d1_0(dout_d1_0), .dout_d1_1(dout_d1_1), .ack_out_d2(ack_out_d2), .req_out_d2(req_out_d2), .dout_d2_0(dout_d2_0), .dout_d2_1(dout_d2_1), .ring_r0(ring_r0), .ring_r1(ring_r1), .ring_r2(ring_r2), .ring_r3(ring_r3));
+    wire tie_hi, tie_lo, ack_out_p0, req_out_p0, ack_out_p1, req_out_p1, ack_out_p2, req_out_p2, ack_out_p3, req_out_p3, ack_out_p4, req_out_p4, ack_out_p5, req_out_p5, ack_out_d0, req_out_d0, dout_d0_0, dout_d0_1, ack_out_d1, req_out_d1, dout_d1_0, dout_d1_1, ack_out_d2, req_out_d2, dout_d2_0, dout_d2_1, ring_r0, ring_r1, ring_r2, ring_r3, grant1_m0, grant2_m0, grant1_m1, grant2_m1;
+    hs1k dut (.rstn(rstn), .go(go), .step(step), .hold(hold), .req_in_p0(req_in_p0), .ack_in_p0(ack_in_p0), .req_in_p1(req_in_p1), .ack_in_p1(ack_in_p1), .req_in_p2(req_in_p2), .ack_in_p2(ack_in_p2), .req_in_p3(req_in_p3), .ack_in_p3(ack_in_p3), .req_in_p4(req_in_p4), .ack_in_p4(ack_in_p4), .req_in_p5(req_in_p5), .ack_in_p5(ack_in_p5), .req_in_d0(req_in_d0), .ack_in_d0(ack_in_d0), .din_d0_0(din_d0_0), .din_d0_1(din_d0_1), .req_in_d1(req_in_d1), .ack_in_d1(ack_in_d1), .din_d1_0(din_d1_0), .din_d1_1(din_d1_1), .req_in_d2(req_in_d2), .ack_in_d2(ack_in_d2), .din_d2_0(din_d2_0), .din_d2_1(din_d2_1), .tie_hi(tie_hi), .tie_lo(tie_lo), .ack_out_p0(ack_out_p0), .req_out_p0(req_out_p0), .ack_out_p1(ack_out_p1), .req_out_p1(req_out_p1), .ack_out_p2(ack_out_p2), .req_out_p2(req_out_p2), .ack_out_p3(ack_out_p3), .req_out_p3(req_out_p3), .ack_out_p4(ack_out_p4), .req_out_p4(req_out_p4), .ack_out_p5(ack_out_p5), .req_out_p5(req_out_p5), .ack_out_d0(ack_out_d0), .req_out_d0(req_out_d0), .dout_d0_0(dout_d0_0), .dout_d0_1(dout_d0_1), .ack_out_d1(ack_out_d1), .req_out_d1(req_out_d1), .dout_d1_0(dout_d1_0), .dout_d1_1(dout_d1_1), .ack_out_d2(ack_out_d2), .req_out_d2(req_out_d2), .dout_d2_0(dout_d2_0), .dout_d2_1(dout_d2_1), .ring_r0(ring_r0), .ring_r1(ring_r1), .ring_r2(ring_r2), .ring_r3(ring_r3), .grant1_m0(grant1_m0), .grant2_m0(grant2_m0), .grant1_m1(grant1_m1), .grant2_m1(grant2_m1));
     task fail(input [8*80-1:0] what); begin
         $display("FAIL %0s at %0t", what, $time); errors = errors + 1;
     end endtask
@@ -22,6 +22,22 @@ module hs1k_tb;
     generate for (g = 0; g < NR; g = g + 1) begin : rcount
         initial rrises[g] = 0;
         always @(posedge rs[g]) if (rstn) rrises[g] = rrises[g] + 1;
+    end endgenerate
+    wire [1:0] r1 = {dut.r2_s1_c, dut.r0_s1_c};
+    wire [1:0] r2 = {dut.r3_s2_c, dut.r1_s2_c};
+    wire [1:0] g1 = {dut.m1_g1, dut.m0_g1};
+    wire [1:0] g2 = {dut.m1_g2, dut.m0_g2};
+    integer grises1 [0:1];
+    integer grises2 [0:1];
+    integer both [0:1];
+    generate for (g = 0; g < 2; g = g + 1) begin : mcount
+        initial begin grises1[g] = 0; grises2[g] = 0; both[g] = 0; end
+        always @(posedge g1[g]) if (rstn) grises1[g] = grises1[g] + 1;
+        always @(posedge g2[g]) if (rstn) grises2[g] = grises2[g] + 1;
+        always @(r1[g] or r2[g]) if (rstn && r1[g] === 1'b1 && r2[g] === 1'b1) both[g] = both[g] + 1;
+        always @(g1[g] or g2[g]) if (g1[g] === 1'b1 && g2[g] === 1'b1) begin
+            $display("FAIL MUTEX %0d: both grants high at %0t", g, $time); errors = errors + 1;
+        end
     end endgenerate
     function [1:0] model_d0(input [1:0] x);
         reg [1:0] v; begin
@@ -270,8 +286,17 @@ module hs1k_tb;
                 errors = errors + 1;
             end
         if (st !== {NS{1'b0}} || {ack_out_p0, req_out_p0, ack_out_p1, req_out_p1, ack_out_p2, req_out_p2, ack_out_p3, req_out_p3, ack_out_p4, req_out_p4, ack_out_p5, req_out_p5, ack_out_d0, req_out_d0, ack_out_d1, req_out_d1, ack_out_d2, req_out_d2} !== 0) fail("not idle at the end");
+        for (k = 0; k < 2; k = k + 1)
+            if (grises1[k] < 1 || grises2[k] < 1 || both[k] < 1) begin
+                $display("FAIL MUTEX %0d granted %0d and %0d times, both requests high %0d times", k, grises1[k],
+                         grises2[k], both[k]);
+                errors = errors + 1;
+            end
+            else
+                $display("INFO MUTEX %0d granted client 1 %0d times, client 2 %0d times, both requests high %0d times",
+                         k, grises1[k], grises2[k], both[k]);
         if (errors == 0)
-            $display("PASS hs1k pipelines=%0d tokens=%0d each, every one of %0d pipeline stages passed every token, 3 data paths as their model, %0d ring stages each rose >= %0d times in %0d phase pairs, idle at end", 9, NTOK, NS, NR, NPH, NPH);
+            $display("PASS hs1k pipelines=%0d tokens=%0d each, every one of %0d pipeline stages passed every token, 3 data paths as their model, %0d ring stages each rose >= %0d times in %0d phase pairs, 2 MUTEXes granted both clients and never both at once, idle at end", 9, NTOK, NS, NR, NPH, NPH);
         $finish;
     end
     initial begin #205000; $display("FAIL timeout"); $finish; end

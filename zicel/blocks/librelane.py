@@ -70,17 +70,18 @@ def resolve(value, here: Path):
     return value
 
 
-def verdicts(log_text: str) -> dict:
-    """LibreLane's own Manufacturability verdicts and its deferred errors, from its log."""
+def verdicts(log_text: str, metrics: dict) -> dict:
+    """LibreLane's own Manufacturability verdicts and its deferred errors, from its log, and
+    its DRC counts from its final metrics (its log prints them only when one is non-zero);
+    a count the run did not report is None."""
     def section(name):
         m = re.search(rf"^\* {name}\s*\n(.*?)(?=^\* |\Z|^\[)", log_text, re.M | re.S)
         return m.group(1).strip() if m else ""
-    num = lambda rx: int(m.group(1)) if (m := re.search(rx, log_text)) else None  # noqa: E731
     return {
         "antenna": section("Antenna").splitlines()[0] if section("Antenna") else "",
         "lvs": section("LVS").splitlines()[0] if section("LVS") else "",
-        "klayout_drc": num(r"KLayout DRC errors: (\d+)"),
-        "magic_drc": num(r"Magic DRC errors: (\d+)"),
+        "klayout_drc": metrics.get("klayout__drc_error__count"),
+        "magic_drc": metrics.get("magic__drc_error__count"),
         "deferred": re.findall(r"^\s*(\d+ [A-Za-z][^\n]*?errors? found\.)", log_text, re.M),
     }
 
@@ -114,7 +115,8 @@ def run_librelane(name: str, say=print) -> dict:
         raise ZicelError(f"LibreLane {ver} stopped before a final GDS (exit {rc}): {' | '.join(tail)}; see {log}")
     route = drt_dirs[-1] / "openroad-detailedrouting.log"
     rt = route_log(route.read_text(errors="replace"))
-    v = verdicts(text_log)
+    metrics = final / "metrics.json"
+    v = verdicts(text_log, json.loads(metrics.read_text()) if metrics.exists() else {})
     say(f"  routed, flow {flow_s:.0f} s (exit {rc}): #stdCellPinNoAp {rt['std_cell_pin_no_ap']},"
         f" {rt['drt_violations']} DRT violations; LibreLane: LVS {v['lvs']}, KLayout DRC {v['klayout_drc']},"
         f" Magic DRC {v['magic_drc']}, antenna {v['antenna']}")
