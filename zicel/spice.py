@@ -23,6 +23,19 @@ def header(c: Corner, options: str = "reltol=1e-4") -> str:
             f"VDD VDD 0 {c.vdd}\nVSS VSS 0 0\n")
 
 
+def driver_pwl(events: list[tuple[float, int]], vdd: float, level: int = 0, edge: float = 100e-12) -> str:
+    """PWL for an INV_1 driver's input: the complement of the wanted logic levels EVENTS
+    ((time, level), LEVEL at t = 0), each change an EDGE-long ramp centred on its time."""
+    pts = [(0.0, 0.0 if level else vdd)]
+    for t, v in events:
+        if v == level:
+            continue
+        a, b = (vdd, 0.0) if v == 1 else (0.0, vdd)
+        pts += [(t - edge / 2, a), (t + edge / 2, b)]
+        level = v
+    return " ".join(f"{t * 1e9:.4f}n {v:g}" for t, v in pts)
+
+
 def subckts(cells: list[Cell]) -> str:
     return "".join(netlist.spice(cell) for cell in cells)
 

@@ -32,7 +32,7 @@ from .. import cells, spice, tools
 from ..cells import Cell, Device
 from ..corners import Corner
 from . import cma2xw
-from .cma2xw import SETTLE, pwl_events, role
+from .cma2xw import SETTLE, role
 
 INPUTS = ["A", "B", "C", "D"]
 CMA = "C4_CMA_INV"
@@ -89,7 +89,7 @@ def bench(cell: Cell, c: Corner, inv1: Cell) -> str:
     lines = [f"* zicel c4: {cell.name} at {c.section} {c.temp:g} C {c.vdd} V", spice.header(c),
              spice.subckts([cell, inv1])]
     for x in INPUTS:
-        lines += [f"V{x} {x.lower()}0 0 PWL({pwl_events(ev[x], c.vdd)})", f"XI{x} {x.lower()}0 {x.lower()} VDD VSS {inv1.name}"]
+        lines += [f"V{x} {x.lower()}0 0 PWL({spice.driver_pwl(ev[x], c.vdd)})", f"XI{x} {x.lower()}0 {x.lower()} VDD VSS {inv1.name}"]
     lines.append(f"XDUT {' '.join(x.lower() for x in INPUTS)} q VDD VSS {cell.name}")
     lines += [f"XL{k} q l{k} VDD VSS {inv1.name}" for k in range(4)]
     lines.append(f".tran 50p {len(EVENTS) * PHASE * 1e9:g}n")

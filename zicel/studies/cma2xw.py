@@ -121,18 +121,6 @@ def variant(factor: float, keeper: float = KEEPER_SCALE, name: str = "CMAV") -> 
 
 
 # --- benches ---------------------------------------------------------------------
-def pwl_events(events: list[tuple[float, int]], vdd: float, edge: float = 100e-12) -> str:
-    """PWL for the INV_1 driver input: the complement of the wanted logic level."""
-    pts, level = [(0.0, vdd)], 0
-    for t, v in events:
-        if v == level:
-            continue
-        a, b = (vdd, 0.0) if v == 1 else (0.0, vdd)
-        pts += [(t - edge / 2, a), (t + edge / 2, b)]
-        level = v
-    return " ".join(f"{t * 1e9:.4f}n {v:g}" for t, v in pts)
-
-
 # (last input, direction of Q, time of first input, time of last input)
 EVENTS = [("b", "rise", 1e-9, 2e-9), ("b", "fall", 11e-9, 12e-9),
           ("a", "rise", 21e-9, 22e-9), ("a", "fall", 31e-9, 32e-9)]
@@ -150,7 +138,7 @@ def bench(cell: Cell, c: Corner, inv1: Cell) -> str:
     h = c.vdd / 2
     lines = [f"* zicel cma2xw: {cell.name} at {c.section} {c.temp:g} C {c.vdd} V", spice.header(c),
              spice.subckts([cell, inv1]),
-             f"VA a0 0 PWL({pwl_events(a_ev, c.vdd)})", f"VB b0 0 PWL({pwl_events(b_ev, c.vdd)})",
+             f"VA a0 0 PWL({spice.driver_pwl(a_ev, c.vdd)})", f"VB b0 0 PWL({spice.driver_pwl(b_ev, c.vdd)})",
              f"XIA a0 a VDD VSS {inv1.name}", f"XIB b0 b VDD VSS {inv1.name}",
              f"XDUT a b q VDD VSS {cell.name}"]
     lines += [f"XL{k} q l{k} VDD VSS {inv1.name}" for k in range(4)]

@@ -109,18 +109,6 @@ def sites(cell: Cell) -> int:
 
 
 # --- delay bench -----------------------------------------------------------------------
-def _pwl(events, vdd, level=0, edge=100e-12) -> str:
-    """PWL for the INV_1 driver input: the complement of the wanted level (LEVEL at t = 0)."""
-    pts = [(0.0, 0.0 if level else vdd)]
-    for t, v in events:
-        if v == level:
-            continue
-        a, b = (vdd, 0.0) if v == 1 else (0.0, vdd)
-        pts += [(t - edge / 2, a), (t + edge / 2, b)]
-        level = v
-    return " ".join(f"{t * 1e9:.4f}n {v:g}" for t, v in pts)
-
-
 def bench(subckt: str, name: str, c: Corner, n_load: int, invert: tuple = ()) -> str:
     """The four EVENTS on cell NAME (ports A B Q VDD VSS; pins in INVERT see the
     complement). .meas d<i> (delay), q<i> (Q after SETTLE), pre<i> (Q before)."""
@@ -133,8 +121,8 @@ def bench(subckt: str, name: str, c: Corner, n_load: int, invert: tuple = ()) ->
     h = c.vdd / 2
     lines = [f"* zicel drive_study: {name} at {c.name}, {n_load} x INV_1 on Q", spice.header(c),
              subckt, netlist.spice(cells.get("INV_1")),
-             f"VA a0 0 PWL({_pwl(ev['A'], c.vdd, 'A' in invert)})",
-             f"VB b0 0 PWL({_pwl(ev['B'], c.vdd, 'B' in invert)})",
+             f"VA a0 0 PWL({spice.driver_pwl(ev['A'], c.vdd, 'A' in invert)})",
+             f"VB b0 0 PWL({spice.driver_pwl(ev['B'], c.vdd, 'B' in invert)})",
              "XIA a0 a VDD VSS INV_1", "XIB b0 b VDD VSS INV_1", f"XDUT a b q VDD VSS {name}"]
     lines += [f"XL{k} q l{k} VDD VSS INV_1" for k in range(n_load)]
     lines.append(f".tran 20p {len(EVENTS) * PHASE * 1e9:g}n")
@@ -229,7 +217,7 @@ def walk_bench(cell: Cell, c: Corner, n_load: int) -> tuple[str, list]:
     lines = [f"* zicel drive_study walk: {cell.name} at {c.name}, {n_load} x INV_1 on Q", spice.header(c),
              netlist.spice(cell), netlist.spice(cells.get("INV_1"))]
     for p in cell.inputs:
-        lines += [f"V{p} {p.lower()}0 0 PWL({_pwl(ev[p], c.vdd, init[p])})",
+        lines += [f"V{p} {p.lower()}0 0 PWL({spice.driver_pwl(ev[p], c.vdd, init[p])})",
                   f"XI{p} {p.lower()}0 {p.lower()} VDD VSS INV_1"]
     lines.append(f"XDUT {' '.join(p.lower() for p in cell.pins)} VDD VSS {cell.name}")
     lines += [f"XL{k} q l{k} VDD VSS INV_1" for k in range(n_load)]
