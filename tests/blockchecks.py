@@ -31,7 +31,7 @@ def swap_fails_lvs(routed, name, subs, nets, devices, tmp_path):
         bad = re.sub(pat, rep, bad, flags=re.M)
     assert bad != cdl
     (tmp_path / "bad.cdl").write_text(bad)
-    res = blocks_signoff.kit_lvs(run / f"{name}_flat.gds", tmp_path / "bad.cdl", name, tmp_path / "lvs")
+    res = blocks_signoff.kit_lvs(run / f"{name}.gds", tmp_path / "bad.cdl", name, tmp_path / "lvs")   # as signed off: kept hierarchical
     assert not res["match"]
     assert res["extracted"] == routed["lvs"]["extracted"]          # the layout was extracted in full
     m = res["mismatch"]
