@@ -95,7 +95,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau MUTEX --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 67.9 | 3.18e+09 | 622 | 4.7e+18 | reports/mutex.md |
+| ss | 105.8 | 1.89e+09 | 951 | 1.1e+07 | reports/mutex.md |
+| ff | 49.5 | 4.62e+09 | 467 | 4.9e+30 | reports/mutex.md |
 
 ## Notes (from the table)
 
