@@ -4,14 +4,14 @@ Each block is routed and signed off by `zicel block NAME` (zicel/blocks/flow.py:
 
 | block | what | cells | core (um^2) | #stdCellPinNoAp / DRT violations | kit DRC | kit LVS | pin deck | STA | iverilog | ngspice | flow errors | run (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| [arb2](#block-arb2) | A two-client arbiter for a shared resource around the MUTEX | 13 | 559 | 0 / 0 | 0 | match | pass | tt: r1+ -> ro+ 1.198 ns, ai+ -> a1+ 0.731 ns, r2+ -> ro+ 1.180 ns, ai+ -> a2+ 0.724 ns, ss: r1+ -> ro+ 1.812 ns, ai+ -> a1+ 1.080 ns, r2+ -> ro+ 1.786 ns, ai+ -> a2+ 1.068 ns | pass | pass (tt, 3 pulses of simultaneous requests, both grants at once <= 0.025 V (16.0 s)) | 0 | 106 |
-| [fifo8](#block-fifo8) | An eight-stage bundled-data FIFO of 4-bit words | 73 | 4005 | 0 / 0 | 0 | match | pass | tt: matched-delay margin >= 0.083 ns (stage 3), ss: matched-delay margin >= 0.173 ns (stage 3), ff: matched-delay margin >= 0.126 ns (stage 3) | pass | pass (tt, 4 words, latency 10.659 ns (111.5 s)) | 0 | 161 |
+| [arb2](#block-arb2) | A two-client arbiter for a shared resource around the MUTEX | 13 | 559 | 0 / 0 | 0 | match | pass | tt: r1+ -> ro+ 1.198 ns, ai+ -> a1+ 0.730 ns, r2+ -> ro+ 1.180 ns, ai+ -> a2+ 0.723 ns, ss: r1+ -> ro+ 1.812 ns, ai+ -> a1+ 1.079 ns, r2+ -> ro+ 1.786 ns, ai+ -> a2+ 1.068 ns | pass | pass (tt, 3 pulses of simultaneous requests, both grants at once <= 0.025 V (6.8 s)) | 0 | 41 |
+| [fifo8](#block-fifo8) | An eight-stage bundled-data FIFO of 4-bit words | 73 | 4005 | 0 / 0 | 0 | match | pass | tt: matched-delay margin >= 0.083 ns (stage 3), ss: matched-delay margin >= 0.174 ns (stage 3), ff: matched-delay margin >= 0.126 ns (stage 3) | pass | pass (tt, 4 words, latency 10.659 ns (67.6 s)) | 0 | 146 |
 | [hs1k](#block-hs1k) | A generated handshake block | 1206 | 38906 | 0 / 0 | 0 | match | pass | tt: worst path 46.965 ns (req_in_d2 -> dout_d2_0), 286 SDC cuts, every loop cut by the SDC, ss: worst path 74.446 ns (req_in_d2 -> dout_d2_0), 286 SDC cuts, every loop cut by the SDC | pass | pass (ring r0 (34 cells), tt: period 5.246 ns) | 0 | 369 |
-| [muller8](#block-muller8) | An eight-stage four-phase Muller pipeline | 38 | 1885 | 0 / 0 | 0 | match | pass | tt: cycle estimate 3.637 ns (s5-s6), ss: cycle estimate 5.595 ns (s5-s6) | pass | pass (tt, cycle 2.927 ns (51.5 s)) | 0 | 174 |
+| [muller8](#block-muller8) | An eight-stage four-phase Muller pipeline | 38 | 1885 | 0 / 0 | 0 | match | pass | tt: cycle estimate 3.637 ns (s5-s6), ss: cycle estimate 5.595 ns (s5-s6) | pass | pass (tt, cycle 2.927 ns (14.3 s)) | 0 | 52 |
 
 ## Block `arb2`
 
-Regenerate: `zicel block arb2` (about 106 s here). Source: `blocks/arb2/arb2.v` (netlist), `arb2.sdc`, `flow.tcl`, `arb2_tb.v`.
+Regenerate: `zicel block arb2` (about 41 s here). Source: `blocks/arb2/arb2.v` (netlist), `arb2.sdc`, `flow.tcl`, `arb2_tb.v`.
 
 A two-client arbiter for a shared resource around the MUTEX: four-phase handshakes on both client channels and the resource channel; each MUTEX request held until the resource has returned to zero, each client's acknowledge released only after its grant.
 
@@ -23,18 +23,19 @@ A two-client arbiter for a shared resource around the MUTEX: four-phase handshak
 | detailed routing | 0 violations |
 | taps | 4 tapcells + 12 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 18.72 um (template tap_pitch_max 36.0) |
 | kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
-| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (110 devices) |
+| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk pins and the write_cdl netlist) | match (13 cell instances, 110 devices) |
+| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | match (devices layout / schematic: 110 / 110) |
 | pin deck on the routed block | pass (37 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS arb2 served=48+48 (8 rounds with simultaneous requests) resource handshakes=96 every grant exclusive, idle at end |
-| ngspice, transistor level | pass |
+| ngspice, transistor level | pass: tt, 3 pulses of simultaneous requests, both grants at once <= 0.025 V (6.8 s) |
 
 ### Size and routing
 
 - die 29.76 x 36.96 um, core 20.16 x 27.72 um (6 rows of 42 sites), core area 558.8 um^2
-- cell area 408.0 um^2 (logic cells 301.6, taps 106.4); utilisation 73.0% (OpenROAD, before fillers; target 55%)
+- cell area 408.0 um^2 (logic cells 301.6, taps 106.4); utilisation 73.0% (OpenROAD, taps included, before fillers; target 55% before taps)
 - wirelength 267.0 um, 59 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 5.0 s; detailed routing 3.19 s, global routing 0.10 s, placement 0.01 s
-- wall times (s): openroad 5.0, def2stream 7.2, kit_drc 40.7, kit_lvs 12.1, pin_deck 7.7, sta 0.5, iverilog 3.6, ngspice 16.4
+- OpenROAD run 2.6 s; detailed routing 1.45 s, global routing 0.05 s, placement 0.09 s
+- wall times (s): openroad 2.6, def2stream 2.8, kit_drc 14.0, kit_lvs 5.4, netgen 0.7, pin_deck 2.8, sta 0.3, iverilog 1.1, ngspice 6.9
 
 ### Cells
 
@@ -51,7 +52,7 @@ A two-client arbiter for a shared resource around the MUTEX: four-phase handshak
 | `OR2` | 1 | resource request ro = g1 OR g2 |
 | `TAP` | 16 | well taps (tapcell, row ends and between) |
 
-Cells of `cells/` not in this block (36): BUF_4, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_RSTN_INV, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, INV_1, INV_2, INV_4, LATCH, NAND2, NOR2, TIEHI, TIELO
+Cells of `cells/` not in this block (37): BUF_4, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_DICE_INV, C2_RSTN_INV, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, INV_1, INV_2, INV_4, LATCH, NAND2, NOR2, TIEHI, TIELO
 
 ### Delays (OpenSTA)
 
@@ -59,8 +60,8 @@ Uncontested delays through the arbiter, OpenSTA's arc delays (report_dcalc: the 
 
 | corner | r1+ -> ro+ (ns) | ai+ -> a1+ (ns) | k1- -> ro+ (handover to 2) (ns) | r2+ -> ro+ (ns) | ai+ -> a2+ (ns) | k2- -> ro+ (handover to 1) (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.198 | 0.731 | 1.627 | 1.180 | 0.724 | 1.610 |
-| ss | 1.812 | 1.080 | 2.506 | 1.786 | 1.068 | 2.480 |
+| tt | 1.198 | 0.730 | 1.626 | 1.180 | 0.723 | 1.610 |
+| ss | 1.812 | 1.079 | 2.504 | 1.786 | 1.068 | 2.478 |
 
 ### Simultaneous requests at transistor level
 
@@ -78,7 +79,7 @@ Routed block (20 px/um, kit layer colours, legend on the right; left out so the 
 
 ## Block `fifo8`
 
-Regenerate: `zicel block fifo8` (about 161 s here). Source: `blocks/fifo8/fifo8.v` (netlist), `fifo8.sdc`, `flow.tcl`, `fifo8_tb.v`.
+Regenerate: `zicel block fifo8` (about 146 s here). Source: `blocks/fifo8/fifo8.v` (netlist), `fifo8.sdc`, `flow.tcl`, `fifo8_tb.v`.
 
 An eight-stage bundled-data FIFO of 4-bit words: a four-phase Muller pipeline of C-elements with reset, four LATCHes per stage enabled by NOT c_k, each stage's request delayed by DLY2 (two in the input stage) and AND2 (rising after the matched delay, falling at once).
 
@@ -90,18 +91,19 @@ An eight-stage bundled-data FIFO of 4-bit words: a four-phase Muller pipeline of
 | detailed routing | 0 violations |
 | taps | 24 tapcells + 28 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 36.00 um (template tap_pitch_max 36.0) |
 | kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
-| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (804 devices) |
+| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk pins and the write_cdl netlist) | match (73 cell instances, 804 devices) |
+| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | match (devices layout / schematic: 804 / 804) |
 | pin deck on the routed block | pass (202 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS fifo8 words=64 received=64 in order and equal capacity=4 every stage passed every word, idle at end |
-| ngspice, transistor level | pass |
+| ngspice, transistor level | pass: tt, 4 words, latency 10.659 ns (67.6 s) |
 
 ### Size and routing
 
 - die 71.52 x 73.92 um, core 61.92 x 64.68 um (14 rows of 129 sites), core area 4005.0 um^2
-- cell area 2543.6 um^2 (logic cells 2197.6, taps 345.9); utilisation 64.0% (OpenROAD, before fillers; target 55%)
+- cell area 2543.6 um^2 (logic cells 2197.6, taps 345.9); utilisation 64.0% (OpenROAD, taps included, before fillers; target 55% before taps)
 - wirelength 1526.0 um, 358 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 6.0 s; detailed routing 3.58 s, global routing 0.10 s, placement 0.04 s
-- wall times (s): openroad 6.0, def2stream 3.3, kit_drc 21.0, kit_lvs 6.9, pin_deck 4.4, sta 0.6, iverilog 1.0, ngspice 111.6
+- OpenROAD run 4.1 s; detailed routing 2.51 s, global routing 0.05 s, placement 0.03 s
+- wall times (s): openroad 4.1, def2stream 3.2, kit_drc 15.1, kit_lvs 4.8, netgen 1.0, pin_deck 1.9, sta 42.3, iverilog 0.7, ngspice 67.6
 
 ### Cells
 
@@ -120,7 +122,7 @@ An eight-stage bundled-data FIFO of 4-bit words: a four-phase Muller pipeline of
 | `LATCH` | 32 | data: four per stage (a 4-bit word), enable = NOT c_k |
 | `TAP` | 52 | well taps (tapcell, row ends and between) |
 
-Cells of `cells/` not in this block (34): C2_ASYMR_INV, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY4, INV_4, MUTEX, NAND2, NOR2, OR2, TIEHI, TIELO
+Cells of `cells/` not in this block (35): C2_ASYMR_INV, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_DICE_INV, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY4, INV_4, MUTEX, NAND2, NOR2, OR2, TIEHI, TIELO
 
 ### Matched delay
 
@@ -128,11 +130,11 @@ Per stage: the request's rising delay DLY2 A->X (two in the input stage) + AND2 
 
 | corner | LATCH setup rise / fall (ns) | worst stage | DLY2 + AND2 (ns) | LATCH D->Q (ns) | D->Q + setup (ns) | margin (ns) | req_in -> req_out (ns) | din0 -> dout0 (ns) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.249 / 0.304 | 3 | 0.855 | 0.468 | 0.772 | 0.083 | 16.856 | 3.867 | pass |
-| ss | 0.378 / 0.485 | 3 | 1.392 | 0.734 | 1.219 | 0.173 | 25.838 | 6.038 | pass |
-| ff | 0.187 / 0.200 | 3 | 0.644 | 0.319 | 0.518 | 0.126 | 11.977 | 2.660 | pass |
+| tt | 0.249 / 0.304 | 3 | 0.856 | 0.468 | 0.772 | 0.083 | 16.867 | 3.867 | pass |
+| ss | 0.378 / 0.485 | 3 | 1.393 | 0.735 | 1.220 | 0.174 | 25.938 | 6.039 | pass |
+| ff | 0.187 / 0.200 | 3 | 0.644 | 0.319 | 0.518 | 0.126 | 11.974 | 2.659 | pass |
 
-Margins of every stage (ns): tt 1: 0.742, 2: 0.111, 3: 0.083, 4: 0.104, 5: 0.096, 6: 0.103, 7: 0.110, 8: 0.122; ss 1: 1.143, 2: 0.208, 3: 0.173, 4: 0.203, 5: 0.192, 6: 0.204, 7: 0.210, 8: 0.226; ff 1: 0.615, 2: 0.135, 3: 0.126, 4: 0.140, 5: 0.135, 6: 0.140, 7: 0.144, 8: 0.150.
+Margins of every stage (ns): tt 1: 0.743, 2: 0.111, 3: 0.083, 4: 0.104, 5: 0.097, 6: 0.103, 7: 0.110, 8: 0.122; ss 1: 1.146, 2: 0.208, 3: 0.174, 4: 0.204, 5: 0.193, 6: 0.205, 7: 0.211, 8: 0.228; ff 1: 0.616, 2: 0.136, 3: 0.126, 4: 0.140, 5: 0.135, 6: 0.140, 7: 0.144, 8: 0.150.
 
 ### Words at transistor level
 
@@ -272,7 +274,7 @@ Routed block (7.7 px/um, kit layer colours, legend on the right; left out so the
 
 ## Block `muller8`
 
-Regenerate: `zicel block muller8` (about 174 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
+Regenerate: `zicel block muller8` (about 52 s here). Source: `blocks/muller8/muller8.v` (netlist), `muller8.sdc`, `flow.tcl`, `muller8_tb.v`.
 
 An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-element per stage, inverters and reset gates on the acknowledge path) with a fork after stage 1 into two three-stage branches and a three-input C-element join.
 
@@ -284,18 +286,19 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 | detailed routing | 0 violations |
 | taps | 12 tapcells + 20 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 36.00 um (template tap_pitch_max 36.0) |
 | kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
-| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (352 devices) |
+| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk pins and the write_cdl netlist) | match (38 cell instances, 352 devices) |
+| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | match (devices layout / schematic: 352 / 352) |
 | pin deck on the routed block | pass (107 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS muller8 tokens=12 received=12 capacity=4 every stage passed every token, idle at end |
-| ngspice, transistor level | pass |
+| ngspice, transistor level | pass: tt, cycle 2.927 ns (14.3 s) |
 
 ### Size and routing
 
 - die 50.40 x 55.44 um, core 40.80 x 46.20 um (10 rows of 85 sites), core area 1885.0 um^2
-- cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, before fillers; target 55%)
+- cell area 1241.9 um^2 (logic cells 1029.0, taps 212.9); utilisation 66.0% (OpenROAD, taps included, before fillers; target 55% before taps)
 - wirelength 660.0 um, 176 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 24.4 s; detailed routing 10.12 s, global routing 0.18 s, placement 0.04 s
-- wall times (s): openroad 24.4, def2stream 9.4, kit_drc 44.3, kit_lvs 16.5, pin_deck 6.8, sta 0.7, iverilog 4.8, ngspice 53.0
+- OpenROAD run 7.8 s; detailed routing 3.93 s, global routing 0.08 s, placement 0.05 s
+- wall times (s): openroad 7.8, def2stream 2.9, kit_drc 13.8, kit_lvs 4.3, netgen 0.8, pin_deck 1.9, sta 0.2, iverilog 1.0, ngspice 14.5
 
 ### Cells
 
@@ -326,7 +329,7 @@ An eight-stage four-phase Muller pipeline (request/acknowledge per stage, a C-el
 | `TIEHI` | 1 | constant output tie_hi |
 | `TIELO` | 1 | constant output tie_lo |
 
-Cells of `cells/` not in this block (22): AND2, C2_ASYMR_INV, C2_BN_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMO_INV_2, C2_CMO_INV_4, C2_CSU_INV_2, C2_CSU_INV_4, C2_CVB_INV_2, C2_CVB_INV_4, C2_SETN_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, LATCH, MUTEX, NAND2, NOR2, OR2
+Cells of `cells/` not in this block (23): AND2, C2_ASYMR_INV, C2_BN_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMO_INV_2, C2_CMO_INV_4, C2_CSU_INV_2, C2_CSU_INV_4, C2_CVB_INV_2, C2_CVB_INV_4, C2_DICE_INV, C2_SETN_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, LATCH, MUTEX, NAND2, NOR2, OR2
 
 ### Cycle time
 
@@ -335,35 +338,35 @@ Measured: ngspice, transistor level (the cells' schematic SPICE from the tables,
 | quantity | ngspice tt | STA tt | STA ss |
 |---|---|---|---|
 | cycle time (ns) | 2.927 | 3.637 | 5.595 |
-| req_in -> req_out latency, empty pipeline (ns) | 3.363 | 4.818 | 7.397 |
+| req_in -> req_out latency, empty pipeline (ns) | 3.363 | 4.814 | 7.390 |
 
 First handshake at transistor level (ns; rstn rises at 1.0): left channel req_in+ 1.134, ack_out+ 2.160, req_in- 2.193, ack_out- 3.313; right channel req_out+ 4.497, ack_in+ 4.550, req_out- 6.283, ack_in- 6.331.
 
 STA estimate: OpenSTA with the Liberty on the routed netlist (OpenROAD write_verilog) and its SPEF (OpenROAD extract_parasitics with the ORFS sg13g2 RCX rules), `muller8.sdc` (acknowledge arcs cut). Every handshake loop of a stage a and its successor b is c_a+ -> c_b+ -> c_a- -> c_b- -> c_a+: b's request arc, then the acknowledge (inverter, reset gate, a's acknowledge arc), rising and falling; each term is OpenSTA's arc delay (report_dcalc: Liberty tables at the routed loads and slews), wires left out. The estimate is the slowest loop. Why not one path report: OpenSTA levelises the graph without looking at set_disable_timing and breaks the handshake loops at arcs of its own choosing (`build/block/muller8/sta/tt/disabled.txt`), so no single path holds every loop; the request path req_in -> req_out is reported in full (`path_req_in_req_out.txt`; through the branch OpenSTA left uncut).
-- tt: slowest loop s5-s6 3.637 ns; request path req_in -> req_out 4.818 ns; OpenSTA warnings: none; OpenSTA's own loop cuts beyond the SDC's: g1 A Q, g1 B Q, s3b A Q, s4b A Q, s5 B Q
-  - s1-s2a: fwd+ 0.331, ack 1.195, fwd- 0.534, ack 0.941 -> 3.001 ns
-  - s1-s2b: fwd+ 0.310, ack 1.214, fwd- 0.418, ack 0.967 -> 2.909 ns
-  - s2a-s3a: fwd+ 0.401, ack 1.235, fwd- 0.437, ack 0.975 -> 3.048 ns
-  - s2b-s3b: fwd+ 0.308, ack 1.056, fwd- 0.363, ack 0.894 -> 2.621 ns
-  - s3a-s4a: fwd+ 0.392, ack 1.201, fwd- 0.465, ack 1.071 -> 3.128 ns
-  - s3b-s4b: fwd+ 0.410, ack 1.018, fwd- 0.433, ack 0.888 -> 2.750 ns
-  - s4a-s5: fwd+ 0.563, ack 1.248, fwd- 0.640, ack 1.060 -> 3.511 ns
-  - s4b-s5: fwd+ 0.560, ack 1.231, fwd- 0.626, ack 1.096 -> 3.512 ns
-  - s5-s6: fwd+ 0.566, ack 1.358, fwd- 0.507, ack 1.206 -> 3.637 ns
-  - s6-s7: fwd+ 0.348, ack 1.260, fwd- 0.588, ack 1.175 -> 3.371 ns
-  - s7-s8: fwd+ 0.477, ack 1.345, fwd- 0.600, ack 1.017 -> 3.440 ns
-- ss: slowest loop s5-s6 5.595 ns; request path req_in -> req_out 7.397 ns; OpenSTA warnings: none; OpenSTA's own loop cuts beyond the SDC's: g1 A Q, g1 B Q, s3b A Q, s4b A Q, s5 B Q
-  - s1-s2a: fwd+ 0.516, ack 1.857, fwd- 0.828, ack 1.435 -> 4.636 ns
-  - s1-s2b: fwd+ 0.492, ack 1.899, fwd- 0.643, ack 1.472 -> 4.507 ns
-  - s2a-s3a: fwd+ 0.621, ack 1.921, fwd- 0.661, ack 1.496 -> 4.699 ns
-  - s2b-s3b: fwd+ 0.492, ack 1.616, fwd- 0.568, ack 1.380 -> 4.056 ns
-  - s3a-s4a: fwd+ 0.610, ack 1.833, fwd- 0.716, ack 1.651 -> 4.810 ns
-  - s3b-s4b: fwd+ 0.645, ack 1.567, fwd- 0.612, ack 1.369 -> 4.193 ns
-  - s4a-s5: fwd+ 0.876, ack 1.929, fwd- 1.003, ack 1.623 -> 5.432 ns
-  - s4b-s5: fwd+ 0.856, ack 1.841, fwd- 0.975, ack 1.697 -> 5.369 ns
-  - s5-s6: fwd+ 0.891, ack 2.103, fwd- 0.737, ack 1.864 -> 5.595 ns
-  - s6-s7: fwd+ 0.534, ack 1.894, fwd- 0.946, ack 1.822 -> 5.195 ns
-  - s7-s8: fwd+ 0.728, ack 2.104, fwd- 0.936, ack 1.561 -> 5.330 ns
+- tt: slowest loop s5-s6 3.637 ns; request path req_in -> req_out 4.814 ns; OpenSTA warnings: none; OpenSTA's own loop cuts beyond the SDC's: g1 A Q, g1 B Q, s3b A Q, s4b A Q, s5 B Q
+  - s1-s2a: fwd+ 0.331, ack 1.195, fwd- 0.534, ack 0.941 -> 3.000 ns
+  - s1-s2b: fwd+ 0.310, ack 1.214, fwd- 0.418, ack 0.967 -> 2.908 ns
+  - s2a-s3a: fwd+ 0.401, ack 1.235, fwd- 0.436, ack 0.975 -> 3.047 ns
+  - s2b-s3b: fwd+ 0.307, ack 1.055, fwd- 0.362, ack 0.892 -> 2.616 ns
+  - s3a-s4a: fwd+ 0.392, ack 1.200, fwd- 0.464, ack 1.071 -> 3.127 ns
+  - s3b-s4b: fwd+ 0.410, ack 1.016, fwd- 0.432, ack 0.887 -> 2.745 ns
+  - s4a-s5: fwd+ 0.562, ack 1.247, fwd- 0.638, ack 1.060 -> 3.508 ns
+  - s4b-s5: fwd+ 0.559, ack 1.230, fwd- 0.622, ack 1.096 -> 3.508 ns
+  - s5-s6: fwd+ 0.566, ack 1.357, fwd- 0.507, ack 1.206 -> 3.637 ns
+  - s6-s7: fwd+ 0.348, ack 1.259, fwd- 0.588, ack 1.174 -> 3.370 ns
+  - s7-s8: fwd+ 0.477, ack 1.345, fwd- 0.599, ack 1.017 -> 3.439 ns
+- ss: slowest loop s5-s6 5.595 ns; request path req_in -> req_out 7.390 ns; OpenSTA warnings: none; OpenSTA's own loop cuts beyond the SDC's: g1 A Q, g1 B Q, s3b A Q, s4b A Q, s5 B Q
+  - s1-s2a: fwd+ 0.515, ack 1.856, fwd- 0.828, ack 1.434 -> 4.633 ns
+  - s1-s2b: fwd+ 0.492, ack 1.900, fwd- 0.642, ack 1.471 -> 4.505 ns
+  - s2a-s3a: fwd+ 0.621, ack 1.920, fwd- 0.660, ack 1.494 -> 4.695 ns
+  - s2b-s3b: fwd+ 0.491, ack 1.612, fwd- 0.566, ack 1.373 -> 4.043 ns
+  - s3a-s4a: fwd+ 0.610, ack 1.832, fwd- 0.715, ack 1.652 -> 4.808 ns
+  - s3b-s4b: fwd+ 0.644, ack 1.563, fwd- 0.611, ack 1.362 -> 4.180 ns
+  - s4a-s5: fwd+ 0.876, ack 1.929, fwd- 1.000, ack 1.624 -> 5.429 ns
+  - s4b-s5: fwd+ 0.854, ack 1.841, fwd- 0.971, ack 1.698 -> 5.363 ns
+  - s5-s6: fwd+ 0.892, ack 2.102, fwd- 0.736, ack 1.865 -> 5.595 ns
+  - s6-s7: fwd+ 0.534, ack 1.893, fwd- 0.946, ack 1.822 -> 5.194 ns
+  - s7-s8: fwd+ 0.728, ack 2.104, fwd- 0.935, ack 1.561 -> 5.328 ns
 
 ![muller8](blocks/muller8.png)
 

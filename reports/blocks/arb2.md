@@ -1,6 +1,6 @@
 # Block `arb2`
 
-Regenerate: `zicel block arb2` (about 106 s here). Source: `blocks/arb2/arb2.v` (netlist), `arb2.sdc`, `flow.tcl`, `arb2_tb.v`.
+Regenerate: `zicel block arb2` (about 41 s here). Source: `blocks/arb2/arb2.v` (netlist), `arb2.sdc`, `flow.tcl`, `arb2_tb.v`.
 
 A two-client arbiter for a shared resource around the MUTEX: four-phase handshakes on both client channels and the resource channel; each MUTEX request held until the resource has returned to zero, each client's acknowledge released only after its grant.
 
@@ -12,18 +12,19 @@ A two-client arbiter for a shared resource around the MUTEX: four-phase handshak
 | detailed routing | 0 violations |
 | taps | 4 tapcells + 12 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 18.72 um (template tap_pitch_max 36.0) |
 | kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
-| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (110 devices) |
+| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk pins and the write_cdl netlist) | match (13 cell instances, 110 devices) |
+| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | match (devices layout / schematic: 110 / 110) |
 | pin deck on the routed block | pass (37 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS arb2 served=48+48 (8 rounds with simultaneous requests) resource handshakes=96 every grant exclusive, idle at end |
-| ngspice, transistor level | pass |
+| ngspice, transistor level | pass: tt, 3 pulses of simultaneous requests, both grants at once <= 0.025 V (6.8 s) |
 
 ## Size and routing
 
 - die 29.76 x 36.96 um, core 20.16 x 27.72 um (6 rows of 42 sites), core area 558.8 um^2
-- cell area 408.0 um^2 (logic cells 301.6, taps 106.4); utilisation 73.0% (OpenROAD, before fillers; target 55%)
+- cell area 408.0 um^2 (logic cells 301.6, taps 106.4); utilisation 73.0% (OpenROAD, taps included, before fillers; target 55% before taps)
 - wirelength 267.0 um, 59 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 5.0 s; detailed routing 3.19 s, global routing 0.10 s, placement 0.01 s
-- wall times (s): openroad 5.0, def2stream 7.2, kit_drc 40.7, kit_lvs 12.1, pin_deck 7.7, sta 0.5, iverilog 3.6, ngspice 16.4
+- OpenROAD run 2.6 s; detailed routing 1.45 s, global routing 0.05 s, placement 0.09 s
+- wall times (s): openroad 2.6, def2stream 2.8, kit_drc 14.0, kit_lvs 5.4, netgen 0.7, pin_deck 2.8, sta 0.3, iverilog 1.1, ngspice 6.9
 
 ## Cells
 
@@ -40,7 +41,7 @@ A two-client arbiter for a shared resource around the MUTEX: four-phase handshak
 | `OR2` | 1 | resource request ro = g1 OR g2 |
 | `TAP` | 16 | well taps (tapcell, row ends and between) |
 
-Cells of `cells/` not in this block (36): BUF_4, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_RSTN_INV, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, INV_1, INV_2, INV_4, LATCH, NAND2, NOR2, TIEHI, TIELO
+Cells of `cells/` not in this block (37): BUF_4, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_DICE_INV, C2_RSTN_INV, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY2, DLY4, INV_1, INV_2, INV_4, LATCH, NAND2, NOR2, TIEHI, TIELO
 
 ## Delays (OpenSTA)
 
@@ -48,8 +49,8 @@ Uncontested delays through the arbiter, OpenSTA's arc delays (report_dcalc: the 
 
 | corner | r1+ -> ro+ (ns) | ai+ -> a1+ (ns) | k1- -> ro+ (handover to 2) (ns) | r2+ -> ro+ (ns) | ai+ -> a2+ (ns) | k2- -> ro+ (handover to 1) (ns) |
 |---|---|---|---|---|---|---|
-| tt | 1.198 | 0.731 | 1.627 | 1.180 | 0.724 | 1.610 |
-| ss | 1.812 | 1.080 | 2.506 | 1.786 | 1.068 | 2.480 |
+| tt | 1.198 | 0.730 | 1.626 | 1.180 | 0.723 | 1.610 |
+| ss | 1.812 | 1.079 | 2.504 | 1.786 | 1.068 | 2.478 |
 
 ## Simultaneous requests at transistor level
 

@@ -1,6 +1,6 @@
 # Block `fifo8`
 
-Regenerate: `zicel block fifo8` (about 161 s here). Source: `blocks/fifo8/fifo8.v` (netlist), `fifo8.sdc`, `flow.tcl`, `fifo8_tb.v`.
+Regenerate: `zicel block fifo8` (about 146 s here). Source: `blocks/fifo8/fifo8.v` (netlist), `fifo8.sdc`, `flow.tcl`, `fifo8_tb.v`.
 
 An eight-stage bundled-data FIFO of 4-bit words: a four-phase Muller pipeline of C-elements with reset, four LATCHes per stage enabled by NOT c_k, each stage's request delayed by DLY2 (two in the input stage) and AND2 (rising after the matched delay, falling at once).
 
@@ -12,18 +12,19 @@ An eight-stage bundled-data FIFO of 4-bit words: a four-phase Muller pipeline of
 | detailed routing | 0 violations |
 | taps | 24 tapcells + 28 row-end TAPs; largest tap spacing (tap to tap, 2x row end to tap) 36.00 um (template tap_pitch_max 36.0) |
 | kit DRC (run_drc.py --no_density, extra rules, flat) | 0 violations over 862 rules |
-| kit LVS (run_lvs.py --run_mode=deep, flattened block vs write_cdl netlist) | match (804 devices) |
+| kit LVS (run_lvs.py --run_mode=deep; merged GDS kept hierarchical vs the cells' CDL with bulk pins and the write_cdl netlist) | match (73 cell instances, 804 devices) |
+| netgen (Magic extraction of the block flattened vs the cells' SPICE and the write_cdl netlist) | match (devices layout / schematic: 804 / 804) |
 | pin deck on the routed block | pass (202 cell pins, >= 2 on-grid Via1 sites each) |
 | iverilog token test | pass: PASS fifo8 words=64 received=64 in order and equal capacity=4 every stage passed every word, idle at end |
-| ngspice, transistor level | pass |
+| ngspice, transistor level | pass: tt, 4 words, latency 10.659 ns (67.6 s) |
 
 ## Size and routing
 
 - die 71.52 x 73.92 um, core 61.92 x 64.68 um (14 rows of 129 sites), core area 4005.0 um^2
-- cell area 2543.6 um^2 (logic cells 2197.6, taps 345.9); utilisation 64.0% (OpenROAD, before fillers; target 55%)
+- cell area 2543.6 um^2 (logic cells 2197.6, taps 345.9); utilisation 64.0% (OpenROAD, taps included, before fillers; target 55% before taps)
 - wirelength 1526.0 um, 358 vias (Metal2-Metal5 signal routing)
-- OpenROAD run 6.0 s; detailed routing 3.58 s, global routing 0.10 s, placement 0.04 s
-- wall times (s): openroad 6.0, def2stream 3.3, kit_drc 21.0, kit_lvs 6.9, pin_deck 4.4, sta 0.6, iverilog 1.0, ngspice 111.6
+- OpenROAD run 4.1 s; detailed routing 2.51 s, global routing 0.05 s, placement 0.03 s
+- wall times (s): openroad 4.1, def2stream 3.2, kit_drc 15.1, kit_lvs 4.8, netgen 1.0, pin_deck 1.9, sta 42.3, iverilog 0.7, ngspice 67.6
 
 ## Cells
 
@@ -42,7 +43,7 @@ An eight-stage bundled-data FIFO of 4-bit words: a four-phase Muller pipeline of
 | `LATCH` | 32 | data: four per stage (a 4-bit word), enable = NOT c_k |
 | `TAP` | 52 | well taps (tapcell, row ends and between) |
 
-Cells of `cells/` not in this block (34): C2_ASYMR_INV, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY4, INV_4, MUTEX, NAND2, NOR2, OR2, TIEHI, TIELO
+Cells of `cells/` not in this block (35): C2_ASYMR_INV, C2_ASYM_INV, C2_BN_INV, C2_CMA_2XW, C2_CMA_INV, C2_CMA_INV_2, C2_CMA_INV_4, C2_CMA_STD, C2_CMO_INV, C2_CMO_INV_2, C2_CMO_INV_4, C2_CMO_STD, C2_CSU_2XW, C2_CSU_INV, C2_CSU_INV_2, C2_CSU_INV_4, C2_CSU_STD, C2_CVB_INV, C2_CVB_INV_2, C2_CVB_INV_4, C2_CVB_STD, C2_DICE_INV, C2_SETN_INV, C3_CSU_INV, C4_CMA_INV, C4_CMO_INV, C4_CSU_INV, DLY4, INV_4, MUTEX, NAND2, NOR2, OR2, TIEHI, TIELO
 
 ## Matched delay
 
@@ -50,11 +51,11 @@ Per stage: the request's rising delay DLY2 A->X (two in the input stage) + AND2 
 
 | corner | LATCH setup rise / fall (ns) | worst stage | DLY2 + AND2 (ns) | LATCH D->Q (ns) | D->Q + setup (ns) | margin (ns) | req_in -> req_out (ns) | din0 -> dout0 (ns) | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.249 / 0.304 | 3 | 0.855 | 0.468 | 0.772 | 0.083 | 16.856 | 3.867 | pass |
-| ss | 0.378 / 0.485 | 3 | 1.392 | 0.734 | 1.219 | 0.173 | 25.838 | 6.038 | pass |
-| ff | 0.187 / 0.200 | 3 | 0.644 | 0.319 | 0.518 | 0.126 | 11.977 | 2.660 | pass |
+| tt | 0.249 / 0.304 | 3 | 0.856 | 0.468 | 0.772 | 0.083 | 16.867 | 3.867 | pass |
+| ss | 0.378 / 0.485 | 3 | 1.393 | 0.735 | 1.220 | 0.174 | 25.938 | 6.039 | pass |
+| ff | 0.187 / 0.200 | 3 | 0.644 | 0.319 | 0.518 | 0.126 | 11.974 | 2.659 | pass |
 
-Margins of every stage (ns): tt 1: 0.742, 2: 0.111, 3: 0.083, 4: 0.104, 5: 0.096, 6: 0.103, 7: 0.110, 8: 0.122; ss 1: 1.143, 2: 0.208, 3: 0.173, 4: 0.203, 5: 0.192, 6: 0.204, 7: 0.210, 8: 0.226; ff 1: 0.615, 2: 0.135, 3: 0.126, 4: 0.140, 5: 0.135, 6: 0.140, 7: 0.144, 8: 0.150.
+Margins of every stage (ns): tt 1: 0.743, 2: 0.111, 3: 0.083, 4: 0.104, 5: 0.097, 6: 0.103, 7: 0.110, 8: 0.122; ss 1: 1.146, 2: 0.208, 3: 0.174, 4: 0.204, 5: 0.193, 6: 0.205, 7: 0.211, 8: 0.228; ff 1: 0.616, 2: 0.136, 3: 0.126, 4: 0.140, 5: 0.135, 6: 0.140, 7: 0.144, 8: 0.150.
 
 ## Words at transistor level
 
