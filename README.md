@@ -48,7 +48,7 @@ corners (`reports/ring.md`), `make large` the generated blocks of a user's scale
 | `zicel montecarlo CELL\|all [--corner ss,ff] [--samples N] [--seed S]` | mismatch (the kit's `mos_*_mismatch`, a seed per sample, every device its own draw): the logic proof's walk per sample on the R+C netlist, failures with their reason ('did not switch' / 'did not hold') and seed, worst level and delay margins; `all` adds the tau spread of one cell per topology at tt and writes `reports/montecarlo.md` |
 | `zicel block NAME` | OpenROAD place and route of `blocks/NAME` (muller8, fifo8, arb2, ring_<t>, hs1k ...), kit DRC of the merged GDS, kit LVS of it kept hierarchical (each cell a subcircuit; the cells' bulks as pins VNW / VPW, tied to VDD / VSS in the top as the TAPs tie the wells), netgen on Magic's extraction of it as the second opinion, pin deck, the block's bench (`zicel/blocks/benches/`: OpenSTA at tt / ss, fifo8 also ff and the matched delay of every stage; ngspice runs), iverilog -> `reports/blocks/NAME.md`, `.json`, `.png` and the index of every block `reports/block.md` |
 | `zicel ring cma\|csu\|cvb\|cmo [--corner tt\|ss\|ff]`, `zicel ring all`, `zicel ring blocks` | a Muller ring of the topology's C2_<T>_INV (four stages, two tokens) read through a four-stage LATCH toggle divider, as the block `blocks/ring_<t>` (routed, kit DRC / LVS, pin deck, iverilog as `zicel block`); OpenSTA's ring period at tt / ss / ff; the routed GDS extracted with Magic (R+C) and run in ngspice: ring period on the ring node, divided period, per-stage delay by the paper's eq. 4 / 5, divided / 2^4 against the ring period (1 %), the first toggle's edge count; the routed netlist without wires; each figure printed with its meaning; `all` -> `reports/ring.md`, `reports/ring.svg` (`make ring`); `blocks` rewrites `blocks/ring_<t>/` from `zicel/ring/design.py` |
-| `zicel generate NAME` | a block of a user's scale from `blocks/NAME/block.yaml` (`generate:` control pipelines with forks and joins, bundled-data pipelines with latches, rings, fan-out trees; every cell; `flow:` its utilisation and placement density) -> `blocks/NAME/NAME.v`, `NAME.sdc`, `NAME_tb.v` (iverilog liveness of every stage), `roles.yaml`; `zicel block NAME` routes it (STA, iverilog, one ring in ngspice) |
+| `zicel generate NAME` | a block of a user's scale from `blocks/NAME/block.yaml` (`generate:` control pipelines with forks and joins, bundled-data pipelines with latches, rings, a MUTEX per pair of rings, fan-out trees; every cell; `flow:` its utilisation and placement density) -> `blocks/NAME/NAME.v`, `NAME.sdc`, `NAME_tb.v` (iverilog liveness of every stage), `roles.yaml`; `zicel block NAME` routes it (STA, iverilog, one ring in ngspice) |
 | `zicel sweep NAME U1,U2,...` | OpenROAD alone on `blocks/NAME` at each target utilisation: placement, pin access, routing violations and times -> `reports/density.md` |
 | `zicel orfs muller8` | `blocks/muller8/config.mk` through OpenROAD-flow-scripts on `platform/zicel_hv` (the user's route, below); #stdCellPinNoAp, DRT violations, tap spacing, the netlist kept as drawn, kit DRC and LVS of `6_final.gds` -> `build/orfs/muller8/result.json` |
 | `zicel librelane muller8` | `blocks/muller8/librelane.yaml` through LibreLane 3.0.12 (Classic flow, the kit's ihp-sg13g2); the same checks, and LibreLane's own verdicts reported beside them -> `build/librelane/muller8/result.json` |
