@@ -103,3 +103,13 @@ def test_memory_states_come_from_the_logic(name, count, holds):
     got = nodes.memory_states(cells.get(name))
     assert len(got) == count and len(set(got)) == count
     assert all(holds(s.vec, s.qs) for s in got), got
+
+
+def test_report_writes_from_what_build_holds(tmp_path):
+    """reports/seu.md's writer runs on whatever build/seu holds (a cell not measured says so)."""
+    from zicel.seu import report
+    path = report.write_report(path=tmp_path / "seu.md", say=lambda *_: None)
+    text = path.read_text()
+    assert text.startswith("# Soft errors: critical charge per node")
+    for name in report.state_holding():
+        assert f"| {name} | " in text

@@ -6,7 +6,8 @@ import statistics
 from pathlib import Path
 
 from .. import corners, tools
-from .measure import result_path, weakest
+from . import cost
+from .measure import result_path, state_holding, weakest
 from .config import PREC, Q_FACTOR, Q_MAX, Q_START, TAU_A, TAU_B, TAU_SCALES
 
 REPORT = tools.REPORTS / "seu.md"
@@ -101,7 +102,6 @@ def sensitivity_lines() -> list[str]:
 
 
 def write_report(path: Path = REPORT, say=print) -> Path:
-    from . import cost, state_holding
     names = state_holding()
     got = {(n, c): load(n, c) for n in names for c in CORNERS}
     missing = [f"{n} {c}" for (n, c), r in got.items() if r is None]
