@@ -15,7 +15,7 @@ from ..corners import Corner
 from ..errors import ZicelError
 from ..verify import extract
 from . import nodes
-from .config import EDGE, FANOUT, SETTINGS, RAIL_TOL, START_TOL, T_IC, T_PRE, T_SETTLE, T_STEP, TAU_A, TAU_B, TMAX, WINDOW, WINDOW_MAX
+from .config import EDGE, FANOUT, SETTINGS, RAIL_TOL, START_TOL, T_IC, T_PRE, T_SETTLE, T_STEP, TAU_A, TAU_B, WINDOW, WINDOW_MAX
 
 LOAD = "INV_1"
 
@@ -79,12 +79,13 @@ def _path(b: Bench, node: str) -> str:
 
 
 def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | None,
-          t_strike: float, t_end: float, watch: list[str], options: str) -> str:
+          t_strike: float, t_end: float, watch: list[str], settings: tuple[str, float]) -> str:
     """Header, load and DUT (with the strike source inside it), SOURCES, .ic of IC
     {R+C node: V}, the run to T_END; pre_/end_ of every output, nK_pre of WATCH (the
     pre values T_PRE before the strike: the step that ends at the strike already
     carries its current)."""
     cell, c = b.cell, b.corner
+    options, tmax = settings
     dut = b.dut
     if strike:
         line = strike_line(*strike, t_strike, b.taus)
@@ -96,7 +97,7 @@ def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | No
     if ic:
         lines.append(".ic " + " ".join(f"v({_path(b, n)})={v:.6g}" for n, v in sorted(ic.items())))
     lines.append(".save " + " ".join([f"v({o})" for o in cell.outputs] + [f"v({_path(b, n)})" for n in watch]))
-    lines.append(f".tran 1p {_t(t_end)} 0 {TMAX:.3e}")
+    lines.append(f".tran 1p {_t(t_end)} 0 {tmax:.3e}")
     for o in cell.outputs:
         lines.append(f".meas tran pre_{o} find v({o}) at={_t(t_strike - T_PRE)}")
         lines.append(f".meas tran end_{o} find v({o}) at={_t(t_end - 1e-12)}")
@@ -108,10 +109,10 @@ def _deck(b: Bench, title: str, sources: list[str], ic: dict, strike: tuple | No
 
 
 def _simulate(b: Bench, deck_of, watch: list[str]) -> dict:
-    """Run the deck DECK_OF(options) (cached by its text) with the first of SETTINGS
-    that ngspice finishes -> {pre, end: {output: V}, watch: [V], nmin, nmax, settings}."""
-    for options in SETTINGS:
-        text = deck_of(options)
+    """Run the deck DECK_OF((options, maximum step)) (cached by its text) with the first of
+    SETTINGS that ngspice finishes -> {pre, end: {output: V}, watch: [V], nmin, nmax, settings}."""
+    for settings in SETTINGS:
+        text = deck_of(settings)
         key = hashlib.sha256(text.encode()).hexdigest()[:24]
         cache = tools.build("seu", "points", f"{b.cell.name}_{b.corner.name}", f"{key}.json")
         if cache.exists():
@@ -121,7 +122,7 @@ def _simulate(b: Bench, deck_of, watch: list[str]) -> dict:
             meas = spice.run(text, f"p_{key}", folder, timeout=1800)
             break
         except spice.Aborted:
-            if options == SETTINGS[-1]:
+            if settings == SETTINGS[-1]:
                 raise
     want = [f"{x}_{o}".lower() for x in ("pre", "end") for o in b.cell.outputs] + [f"n{k}_pre" for k in range(len(watch))]
     missing = [m for m in want if m not in meas]
@@ -130,7 +131,7 @@ def _simulate(b: Bench, deck_of, watch: list[str]) -> dict:
     res = {"pre": {o: meas[f"pre_{o}".lower()] for o in b.cell.outputs},
            "end": {o: meas[f"end_{o}".lower()] for o in b.cell.outputs},
            "watch": [meas[f"n{k}_pre"] for k in range(len(watch))],
-           "nmin": meas.get("nmin"), "nmax": meas.get("nmax"), "settings": options}
+           "nmin": meas.get("nmin"), "nmax": meas.get("nmax"), "settings": f"{settings[0]}, max step {settings[1]:g} s"}
     tools.write_atomic(cache, json.dumps(res))
     for ext in (".sp", ".log"):
         (folder / f"p_{key}{ext}").unlink(missing_ok=True)

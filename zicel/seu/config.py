@@ -28,11 +28,14 @@ START_TOL = 0.01        # every net within 1 % of VDD of its walked-in level at 
                         # the .ic start is the state (measured: < 0.1 mV on C2_CSU_INV tt)
 RAIL_TOL = 0.10         # an output within 10 % of VDD of a rail has settled there
 FANOUT = 4              # Q drives FO4 of INV_1 (every bench of the library)
-# simulator settings, tried in turn where ngspice aborts ("Timestep too small": a 1 pC
-# strike on a stack node of C2_CMA_STD tt at reltol 1e-4 gear); the verdict is the flip
-SETTINGS = ("reltol=1e-4 method=gear", "reltol=1e-4 method=trap", "reltol=1e-3 method=gear")
 TMAX = 10e-12           # s, maximum step: TAU_B / 5 (measured on C2_CSU_INV tt, P in !A&B&Q:
                         # Qcrit 86.5 fC at 5 ps, 87.0 fC at 20 ps)
+# simulator settings (options, maximum step), tried in turn where ngspice aborts ("Timestep
+# too small": a 1 pC strike on a stack node of C2_CMA_STD tt at reltol 1e-4 gear; one on
+# C2_CMA_INV_4 tt, !A&B&!Q, with every option at 10 ps, finished by reltol 1e-3 gear at 5 ps);
+# the verdict is the flip
+SETTINGS = (("reltol=1e-4 method=gear", TMAX), ("reltol=1e-4 method=trap", TMAX),
+            ("reltol=1e-3 method=gear", TMAX), ("reltol=1e-3 method=gear", TMAX / 2))
 
 # --- the search ---------------------------------------------------------------------
 Q_START = 80e-15        # C, first probe without a guess (Qcrit of C2_CSU_INV tt: 65-215 fC)
