@@ -20,6 +20,10 @@ BRACKET = (-0.5e-9, 2.0e-9)   # s, starting skew bracket (Y - X at the sources)
 PREC = 1e-19            # s, final bracket width
 GUIDE_BELOW = 1e-12     # s, bracket width from which the probes are placed by predict()
 MIN_TMAX = TMAX / 4     # the maximum step is halved while the outcome is not monotone, down to this
+# a probe that ngspice aborts is run once more with more Newton iterations for its operating point
+# (default itl1 = 100: with mismatch draws, 6 of 20 C2_CVB_INV samples at tt found no operating point,
+# gmin and source stepping failing at the driver inverters; with 1000 they do, and finish)
+OP_RETRY = {"itl1": 1000}
 # first stage: the same bracketing with loose options (about 15x cheaper per probe)
 # down to COARSE_PREC; the tight stage starts from that bracket widened by COARSE_MARGIN
 COARSE_OPTIONS = {"reltol": 1e-4, "abstol": 1e-13, "vntol": 1e-7}

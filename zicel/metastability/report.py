@@ -8,7 +8,7 @@ from pathlib import Path
 from .. import cells as cells_mod
 from .. import corners, logic, tools
 from ..errors import ZicelError
-from .config import COARSE_MARGIN, COARSE_PREC, DECADES, EDGE, FIT_MIN, FIT_R2, FIT_RESID, F_C, F_D, GUIDE_BELOW, KIT_LATCH, MIN_TMAX, NOT_PORTABLE, OPTIONS, PER_DECADE, PREC, RES_LEVEL, TMAX, T_S, V_E_FRACTION
+from .config import COARSE_MARGIN, COARSE_PREC, DECADES, EDGE, FIT_MIN, FIT_R2, FIT_RESID, F_C, F_D, GUIDE_BELOW, KIT_LATCH, MIN_TMAX, NOT_PORTABLE, OP_RETRY, OPTIONS, PER_DECADE, PREC, RES_LEVEL, TMAX, T_S, V_E_FRACTION
 from .glitch import after_tau
 from .measure import accepted, check_options, lines, measure
 
@@ -170,8 +170,9 @@ def write_report(corners=CORNERS_REPORT, cells=None, path: Path | None = None, s
          "a probe whose node is not within 10 % "
          "of a rail at the end is rerun with twice the settling time. VSS is the ground node (a 0 V source's "
          "branch current failed ngspice's convergence test at source corners: \"Timestep too small\"); a probe "
-         "that ngspice ends early is an error, never an outcome, and the tight stage is run again with the "
-         "maximum step halved.", ""]
+         f"that ngspice aborts runs once more with {', '.join(f'{k} {v:g}' for k, v in OP_RETRY.items())} (Newton "
+         "iterations for the operating point); one that still ends early is an error, never an outcome, and the "
+         "tight stage is run again with the maximum step halved.", ""]
     if check:
         ref = check[0]
         L += ["## Option check (C2_CMA_INV tt, full measurement per variant)", "",

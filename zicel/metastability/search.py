@@ -8,12 +8,13 @@ import re
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from .. import spice, tools
 from ..errors import ZicelError
 from .bench import deck, node_rises, settle, tstop
-from .config import BRACKET, DECADES, GUIDE_BELOW, PER_DECADE, PREC, SETTLE_MAX
+from .config import BRACKET, DECADES, GUIDE_BELOW, OP_RETRY, PER_DECADE, PREC, SETTLE_MAX
 from .fit import linfit
 
 _SLOTS = threading.BoundedSemaphore(tools.jobs())   # ngspice processes at once (one thread each)
@@ -42,8 +43,13 @@ def probe(b: Bench, skew: float, stats: dict | None = None) -> dict:
             with _SLOTS:
                 try:
                     meas = spice.run(text, name, folder, timeout=7200)
-                except spice.Aborted as e:
-                    raise SimFailed(f"{b.name} {b.corner.name}: probe at skew {skew!r} (max step {b.tmax:g} s): {e}") from e
+                except spice.Aborted:
+                    try:
+                        meas = spice.run(deck(replace(b, options={**b.options, **OP_RETRY}), skew, s), name, folder,
+                                         timeout=7200)
+                    except spice.Aborted as e:
+                        raise SimFailed(f"{b.name} {b.corner.name}: probe at skew {skew!r} (max step {b.tmax:g} s, "
+                                        f"also with {OP_RETRY}): {e}") from e
             dt = time.time() - t0
             vdd = b.corner.vdd
             nend, nlate = meas.get("nend"), meas.get("nlate")
