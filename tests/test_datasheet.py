@@ -186,12 +186,6 @@ def test_tau_from_the_report_and_from_build(tmp_path):
         "fit": {"ok": True}, "bisection": {"monotone": True}}))
     res = ds.tau_results("C2_CMA_INV", build=tmp_path)
     assert [(r["corner"], round(r["tau_ps"], 1), r["source"]) for r in res] == [("tt", 123.4, "build/tau/C2_CMA_INV_tt.json")]
-    # an arbiter's tau from its own report, reports/mutex.md (corner | skew | node | tau | ...)
-    row = next(ln for ln in (ds.tools.REPORTS / "mutex.md").read_text().splitlines() if ln.startswith("| tt "))
-    res = ds.tau_results("MUTEX", build=tmp_path / "no_build")
-    assert next(r for r in res if r["corner"] == "tt")["tau_ps"] == float(row.split("|")[4])
-    assert {r["source"] for r in res} == {"reports/mutex.md"} and len(res) == 3
-    assert ds.tau_results("C2_CMA_INV", build=tmp_path / "no_build", arbiter_md=ds.tools.REPORTS / "mutex.md")[0]["source"] == "reports/tau.md"
     # a state-holding cell not measured says so
     assert "Not measured yet" in "\n".join(ds.tau_lines(cells.get("C4_CMA_INV"), tau_md=tmp_path / "none.md"))
 

@@ -7,8 +7,7 @@ statetable for a state-holding output), the area (the drawing spec,
 zicel.layout.geometry), pin capacitance, delay, transition, internal energy and
 leakage from each committed Liberty in lib/ (characterise.checks.parse_cells;
 a cell a Liberty lacks is "not characterised yet" there), tau and the MTBF terms
-from build/tau/CELL_CORNER.json when present, else from reports/tau.md, else (an arbiter)
-from reports/mutex.md.
+from build/tau/CELL_CORNER.json when present, else from reports/tau.md.
 
 This view is drawn last: it reads what the later stages committed (Liberty, tau),
 so it imports their readers (the one view that does).
@@ -28,7 +27,6 @@ from ..layout import geometry
 from ..layout.show import PX_PER_UM, picture_path
 from ..logic import Logic, SetReset, evaluate, is_state_holding
 from ..metastability.config import F_C, F_D, T_S
-from ..metastability.glitch import REPORT as ARBITER_REPORT
 from ..template import TEMPLATE
 
 DOCS = tools.ROOT / "docs" / "cells"
@@ -54,11 +52,9 @@ def libraries(lib_dir: Path = LIB_DIR) -> list[tuple[str, Path, dict]]:
     return [(c, p, parse_cells(p.read_text())) for c, p in found]
 
 
-def tau_results(name: str, tau_md: Path | None = None, build: Path | None = None,
-                arbiter_md: Path | None = None) -> list[dict]:
+def tau_results(name: str, tau_md: Path | None = None, build: Path | None = None) -> list[dict]:
     """Tau of NAME per corner: build/tau/NAME_CORNER.json (zicel tau) when present, else the
-    rows of reports/tau.md, else the table of reports/mutex.md when that report is NAME's.
-    Each: corner, tau_ps, g_tv, t_w_ps, mtbf_years, ok, source."""
+    rows of reports/tau.md. Each: corner, tau_ps, g_tv, t_w_ps, mtbf_years, ok, source."""
     build = build or tools.BUILD
     out = []
     for c in corners.CORNERS:
@@ -75,7 +71,9 @@ def tau_results(name: str, tau_md: Path | None = None, build: Path | None = None
     if out:
         return out
     tau_md = tau_md or tools.REPORTS / "tau.md"
-    for line in (tau_md.read_text().splitlines() if tau_md.exists() else []):
+    if not tau_md.exists():
+        return []
+    for line in tau_md.read_text().splitlines():
         f = [x.strip() for x in line.strip().strip("|").split("|")]
         if len(f) < 11 or f[0] != name or f[5].startswith(("FAIL", "-")) or f[3] == "-":
             continue
@@ -85,18 +83,6 @@ def tau_results(name: str, tau_md: Path | None = None, build: Path | None = None
                         "source": "reports/tau.md"})
         except ValueError:
             continue
-    arbiter_md = arbiter_md or tools.REPORTS / ARBITER_REPORT
-    if out or not arbiter_md.exists() or not arbiter_md.read_text().startswith(f"# {name}:"):
-        return out
-    # its table: corner | balance skew | balance node | tau (ps) | fit R^2 (points) | g_tv | t_w (ps) | MTBF
-    text = arbiter_md.read_text().split("## tau and the MTBF terms", 1)[-1].split("\n## ", 1)[0]
-    for line in text.splitlines():
-        f = [x.strip() for x in line.strip().strip("|").split("|")]
-        if len(f) != 8 or f[0].split()[0] not in corners.CORNERS:
-            continue
-        out.append({"corner": f[0].split()[0], "tau_ps": float(f[3].split()[0]), "g_tv": float(f[5]),
-                    "t_w_ps": float(f[6]), "mtbf_years": float(f[7]), "ok": "(!)" not in f[3],
-                    "source": f"reports/{ARBITER_REPORT}"})
     return out
 
 

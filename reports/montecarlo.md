@@ -1,6 +1,6 @@
 # Monte Carlo with mismatch: every state-holding cell
 
-Regenerate: `zicel montecarlo all` (this run: 131 min on 5 ngspice processes; samples are cached in build/montecarlo/ by their deck's content). One cell: `zicel montecarlo CELL --corner ss,ff --samples N`; one sample again: `zicel montecarlo CELL --corner C --seed S --samples 1`. Method in detail: zicel/montecarlo/ (docstring).
+Regenerate: `zicel montecarlo all` (this run: 5 min on 5 ngspice processes; samples are cached in build/montecarlo/ by their deck's content). One cell: `zicel montecarlo CELL --corner ss,ff --samples N`; one sample again: `zicel montecarlo CELL --corner C --seed S --samples 1`. Method in detail: zicel/montecarlo/ (docstring).
 
 ## Method
 
@@ -149,7 +149,5 @@ zicel/metastability's measurement (race bench on the R+C netlist, bisection, swe
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | C2_CMA_INV | 20 (1..20) | 20 | 130.7 | 131.0 | 130.1 | 2.1 | 1.6% | 125.3 (19) | 134.2 (18) | 502.9 | 42 |
 | C2_CSU_INV | 20 (1..20) | 20 | 67.6 | 67.6 | 67.5 | 0.5 | 0.7% | 66.5 (19) | 68.4 (9) | 667.8 | 45 |
-| C2_CVB_INV | 20 (1..20) | 14 | 115.4 | 115.5 | 115.6 | 0.7 | 0.6% | 114.5 (5) | 116.6 (12) | 605.3 | 33 |
+| C2_CVB_INV | 20 (1..20) | 20 | 115.4 | 115.5 | 115.5 | 0.8 | 0.7% | 114.0 (9) | 116.6 (12) | 608.0 | 54 |
 | C2_CMO_INV | 20 (1..20) | 20 | 72.0 | 72.0 | 71.8 | 0.7 | 1.0% | 70.7 (19) | 73.6 (9) | 235.8 | 54 |
-
-Samples whose tau measurement was not accepted (fit or bisection below reports/tau.md's acceptance): C2_CVB_INV seed 4: C2_CVB_INV tt: probe at skew 1.1399862825788748e-10 (max step 2.5e-12 s): ngspice aborted /work/mc/build/sim/tau/C2_CVB_INV_tt_mc4/p_b6fb6ce88345d9241f7af2da.sp: Timestep too small; initial timepoint: trouble with node "xd1_a.y.t0"; see /work/mc/build/sim/tau/C2_CVB_INV_tt_mc4/p_b6fb6ce88345d9241f7af2da.log; C2_CVB_INV seed 8: C2_CVB_INV tt: probe at skew 1.1457018747142199e-10 (max step 2.5e-12 s): ngspice aborted /work/mc/build/sim/tau/C2_CVB_INV_tt_mc8/p_7e592c8a8059d4f86ff0b19b.sp: Timestep too small; initial timepoint: trouble with node "xd1_a.y.t0"; see /work/mc/build/sim/tau/C2_CVB_INV_tt_mc8/p_7e592c8a8059d4f86ff0b19b.log; C2_CVB_INV seed 9: C2_CVB_INV tt: probe at skew 1.1457018747142199e-10 (max step 2.5e-12 s): ngspice aborted /work/mc/build/sim/tau/C2_CVB_INV_tt_mc9/p_1e4ae0e9381068230f1a2951.sp: Timestep too small; initial timepoint: trouble with node "xd1_a.y.t0"; see /work/mc/build/sim/tau/C2_CVB_INV_tt_mc9/p_1e4ae0e9381068230f1a2951.log; C2_CVB_INV seed 14: C2_CVB_INV tt: probe at skew 1.151417466849565e-10 (max step 2.5e-12 s): ngspice aborted /work/mc/build/sim/tau/C2_CVB_INV_tt_mc14/p_2ac5c2ab3ebb7e1d2825f29d.sp: Timestep too small; initial timepoint: trouble with node "xdut.a_1306_731.t1"; see /work/mc/build/sim/tau/C2_CVB_INV_tt_mc14/p_2ac5c2ab3ebb7e1d2825f29d.log; C2_CVB_INV seed 16: C2_CVB_INV tt: probe at skew 1.1571330589849103e-10 (max step 2.5e-12 s): ngspice aborted /work/mc/build/sim/tau/C2_CVB_INV_tt_mc16/p_095e227b7d33069955cacd77.sp: Timestep too small; initial timepoint: trouble with node "xd1_a.y.t0"; see /work/mc/build/sim/tau/C2_CVB_INV_tt_mc16/p_095e227b7d33069955cacd77.log; C2_CVB_INV seed 18: C2_CVB_INV tt: probe at skew 1.1971422039323267e-10 (max step 2.5e-12 s): ngspice aborted /work/mc/build/sim/tau/C2_CVB_INV_tt_mc18/p_d8dfeb54907fb5441f61353c.sp: Timestep too small; initial timepoint: trouble with node "xd1_a.y.t0"; see /work/mc/build/sim/tau/C2_CVB_INV_tt_mc18/p_d8dfeb54907fb5441f61353c.log.

@@ -83,8 +83,8 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 62.6 | 2.38e+08 | 8.32e+03 | 1.8e+20 | reports/tau.md |
-| ss | 94.1 | 1.18e+08 | 1.52e+04 | 2.4e+08 | reports/tau.md |
+| tt | 62.7 | 2.39e+08 | 8.28e+03 | 1.7e+20 | reports/tau.md |
+| ss | 94.4 | 1.22e+08 | 1.48e+04 | 2.1e+08 | reports/tau.md |
 | ff | 46.9 | 5.14e+08 | 4.2e+03 | 1.4e+32 | reports/tau.md |
 
 ## Notes (from the table)

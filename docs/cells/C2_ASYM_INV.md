@@ -83,9 +83,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 61.8 | 1.49e+09 | 1.33e+03 | 3.1e+21 | reports/tau.md |
+| tt | 61.9 | 1.49e+09 | 1.33e+03 | 3e+21 | reports/tau.md |
 | ss | 94.8 | 8.5e+08 | 2.12e+03 | 1.2e+09 | reports/tau.md |
-| ff | 45.7 | 2.28e+09 | 947 | 1.1e+34 | reports/tau.md |
+| ff | 45.7 | 2.27e+09 | 951 | 1.2e+34 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -88,7 +88,7 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
 | tt | 189.1 | 4.51e+09 | 439 | 0.022 | reports/tau.md |
-| ss | 302.4 | 2.81e+09 | 639 | 7.5e-07 | reports/tau.md |
+| ss | 301.8 | 2.74e+09 | 658 | 7.5e-07 | reports/tau.md |
 | ff | 135.4 | 6.95e+09 | 311 | 1.1e+03 | reports/tau.md |
 
 ## Notes (from the table)

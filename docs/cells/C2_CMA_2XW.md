@@ -91,9 +91,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 102.2 | 5e+09 | 396 | 1.4e+08 | reports/tau.md |
-| ss | 165.6 | 2.88e+09 | 624 | 0.66 | reports/tau.md |
-| ff | 74.0 | 7.95e+09 | 272 | 2.5e+16 | reports/tau.md |
+| tt | 102.3 | 5.03e+09 | 394 | 1.4e+08 | reports/tau.md |
+| ss | 165.8 | 2.92e+09 | 617 | 0.64 | reports/tau.md |
+| ff | 74.0 | 7.9e+09 | 273 | 2.6e+16 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -88,7 +88,7 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
 | tt | 132.4 | 4.45e+09 | 445 | 1.8e+03 | reports/tau.md |
-| ss | 216.8 | 2.68e+09 | 670 | 0.00049 | reports/tau.md |
+| ss | 217.1 | 2.71e+09 | 664 | 0.00048 | reports/tau.md |
 | ff | 94.1 | 6.79e+09 | 318 | 1.2e+10 | reports/tau.md |
 
 ## Notes (from the table)

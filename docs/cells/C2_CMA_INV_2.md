@@ -92,7 +92,7 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
 | tt | 121.0 | 5.81e+09 | 341 | 8.1e+04 | reports/tau.md |
-| ss | 197.6 | 3.12e+09 | 576 | 0.0054 | reports/tau.md |
+| ss | 197.8 | 3.15e+09 | 572 | 0.0053 | reports/tau.md |
 | ff | 86.2 | 9.27e+09 | 233 | 2.1e+12 | reports/tau.md |
 
 ## Notes (from the table)

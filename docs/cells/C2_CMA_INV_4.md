@@ -92,8 +92,8 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
 | tt | 121.0 | 5.79e+09 | 342 | 8.2e+04 | reports/tau.md |
-| ss | 197.5 | 3.12e+09 | 576 | 0.0054 | reports/tau.md |
-| ff | 86.2 | 9.29e+09 | 233 | 2.1e+12 | reports/tau.md |
+| ss | 197.6 | 3.13e+09 | 575 | 0.0054 | reports/tau.md |
+| ff | 86.2 | 9.28e+09 | 233 | 2.1e+12 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -86,8 +86,8 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
 | tt | 210.4 | 4.4e+09 | 450 | 0.0015 | reports/tau.md |
-| ss | 332.6 | 2.67e+09 | 674 | 1.6e-07 | reports/tau.md |
-| ff | 148.2 | 6.19e+09 | 349 | 40 | reports/tau.md |
+| ss | 332.5 | 2.67e+09 | 674 | 1.6e-07 | reports/tau.md |
+| ff | 148.2 | 6.2e+09 | 349 | 40 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -91,9 +91,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 71.9 | 8.34e+09 | 237 | 2.2e+17 | reports/tau.md |
-| ss | 111.7 | 5.19e+09 | 347 | 2.5e+06 | reports/tau.md |
-| ff | 52.7 | 1.27e+10 | 171 | 3.2e+28 | reports/tau.md |
+| tt | 71.8 | 8.31e+09 | 238 | 2.3e+17 | reports/tau.md |
+| ss | 111.8 | 5.2e+09 | 346 | 2.4e+06 | reports/tau.md |
+| ff | 52.7 | 1.27e+10 | 170 | 3.2e+28 | reports/tau.md |
 
 ## Notes (from the table)
 

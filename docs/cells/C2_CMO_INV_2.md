@@ -95,9 +95,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 64.3 | 9.1e+09 | 218 | 8.7e+20 | reports/tau.md |
-| ss | 100.0 | 5.51e+09 | 327 | 5.1e+08 | reports/tau.md |
-| ff | 47.1 | 1.41e+10 | 153 | 2.8e+33 | reports/tau.md |
+| tt | 64.3 | 9.12e+09 | 217 | 8.5e+20 | reports/tau.md |
+| ss | 100.0 | 5.54e+09 | 325 | 5e+08 | reports/tau.md |
+| ff | 47.1 | 1.41e+10 | 153 | 2.7e+33 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -96,8 +96,8 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
 | tt | 64.2 | 9.03e+09 | 219 | 9.5e+20 | reports/tau.md |
-| ss | 100.1 | 5.57e+09 | 323 | 4.7e+08 | reports/tau.md |
-| ff | 47.1 | 1.41e+10 | 154 | 2.8e+33 | reports/tau.md |
+| ss | 100.2 | 5.58e+09 | 322 | 4.7e+08 | reports/tau.md |
+| ff | 47.0 | 1.4e+10 | 154 | 3e+33 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -90,8 +90,8 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
 | tt | 136.6 | 5.87e+06 | 3.38e+05 | 0.73 | reports/tau.md |
-| ss | 214.6 | 2.76e+06 | 6.52e+05 | 6.4e-07 | reports/tau.md |
-| ff | 98.4 | 1.25e+07 | 1.72e+05 | 2.1e+06 | reports/tau.md |
+| ss | 214.7 | 2.77e+06 | 6.5e+05 | 6.4e-07 | reports/tau.md |
+| ff | 98.5 | 1.28e+07 | 1.69e+05 | 2e+06 | reports/tau.md |
 
 ## Notes (from the table)
 

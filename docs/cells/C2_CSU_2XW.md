@@ -93,9 +93,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 55.1 | 1.92e+09 | 1.03e+03 | 7.4e+25 | reports/tau.md |
-| ss | 85.3 | 1.2e+09 | 1.5e+03 | 5.9e+11 | reports/tau.md |
-| ff | 41.0 | 3.12e+09 | 693 | 4e+39 | reports/tau.md |
+| tt | 55.2 | 1.95e+09 | 1.02e+03 | 6.5e+25 | reports/tau.md |
+| ss | 84.5 | 1.1e+09 | 1.63e+03 | 9.7e+11 | reports/tau.md |
+| ff | 41.2 | 3.19e+09 | 676 | 2.7e+39 | reports/tau.md |
 
 ## Notes (from the table)
 

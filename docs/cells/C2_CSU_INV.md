@@ -91,7 +91,7 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 |---|---|---|---|---|---|
 | tt | 67.6 | 2.95e+09 | 672 | 6.5e+18 | reports/tau.md |
 | ss | 103.8 | 1.68e+09 | 1.07e+03 | 2.4e+07 | reports/tau.md |
-| ff | 50.1 | 4.6e+09 | 470 | 1.5e+30 | reports/tau.md |
+| ff | 50.1 | 4.6e+09 | 469 | 1.5e+30 | reports/tau.md |
 
 ## Notes (from the table)
 

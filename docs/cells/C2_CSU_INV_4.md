@@ -93,8 +93,8 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 62.0 | 3.59e+09 | 552 | 6.4e+21 | reports/tau.md |
-| ss | 95.4 | 2.04e+09 | 881 | 2e+09 | reports/tau.md |
+| tt | 62.0 | 3.61e+09 | 548 | 5.9e+21 | reports/tau.md |
+| ss | 95.4 | 2.04e+09 | 880 | 2e+09 | reports/tau.md |
 | ff | 46.0 | 5.64e+09 | 383 | 1.3e+34 | reports/tau.md |
 
 ## Notes (from the table)

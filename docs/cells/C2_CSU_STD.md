@@ -89,7 +89,7 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 |---|---|---|---|---|---|
 | tt | 128.5 | 7.03e+08 | 2.82e+03 | 9e+02 | reports/tau.md |
 | ss | 196.3 | 3.8e+08 | 4.74e+03 | 0.00077 | reports/tau.md |
-| ff | 95.1 | 1.3e+09 | 1.67e+03 | 1.3e+09 | reports/tau.md |
+| ff | 95.0 | 1.29e+09 | 1.68e+03 | 1.4e+09 | reports/tau.md |
 
 ## Notes (from the table)
 

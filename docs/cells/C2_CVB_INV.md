@@ -89,9 +89,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 115.5 | 3.3e+09 | 600 | 3.3e+05 | reports/tau.md |
-| ss | 183.7 | 1.77e+09 | 1.02e+03 | 0.02 | reports/tau.md |
-| ff | 84.0 | 5.78e+09 | 373 | 5.9e+12 | reports/tau.md |
+| tt | 115.5 | 3.3e+09 | 601 | 3.3e+05 | reports/tau.md |
+| ss | 183.7 | 1.76e+09 | 1.02e+03 | 0.021 | reports/tau.md |
+| ff | 84.1 | 5.81e+09 | 372 | 5.7e+12 | reports/tau.md |
 
 ## Notes (from the table)
 

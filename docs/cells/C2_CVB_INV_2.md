@@ -95,7 +95,7 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 |---|---|---|---|---|---|
 | tt | 106.5 | 3.34e+09 | 592 | 1.3e+07 | reports/tau.md |
 | ss | 170.1 | 1.81e+09 | 992 | 0.19 | reports/tau.md |
-| ff | 76.6 | 5.63e+09 | 384 | 1.8e+15 | reports/tau.md |
+| ff | 76.7 | 5.67e+09 | 381 | 1.7e+15 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -93,8 +93,8 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 106.6 | 3.36e+09 | 589 | 1.3e+07 | reports/tau.md |
-| ss | 170.5 | 1.85e+09 | 976 | 0.18 | reports/tau.md |
+| tt | 106.5 | 3.35e+09 | 591 | 1.3e+07 | reports/tau.md |
+| ss | 170.5 | 1.84e+09 | 976 | 0.18 | reports/tau.md |
 | ff | 76.8 | 5.71e+09 | 378 | 1.6e+15 | reports/tau.md |
 
 ## Notes (from the table)

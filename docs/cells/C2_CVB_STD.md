@@ -87,9 +87,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 168.3 | 1.25e+09 | 1.59e+03 | 0.16 | reports/tau.md |
+| tt | 168.4 | 1.25e+09 | 1.58e+03 | 0.16 | reports/tau.md |
 | ss | 261.1 | 7.14e+08 | 2.52e+03 | 2.6e-06 | reports/tau.md |
-| ff | 122.8 | 2.26e+09 | 957 | 1.6e+04 | reports/tau.md |
+| ff | 122.8 | 2.26e+09 | 955 | 1.6e+04 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -97,7 +97,13 @@ Leakage power (pW): VDD x the DC supply current; `cell` is the Liberty's cell_le
 
 ## Metastability
 
-Not measured yet: `zicel tau C2_DICE_INV --corner tt,ss` (reports/tau.md, `zicel tau all`).
+MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 MHz (reports/tau.md: method, bench, fit). (!) marks a fit or bisection below acceptance.
+
+| corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
+|---|---|---|---|---|---|
+| tt | 94.2 | 8.11e+09 | 244 | 1.4e+10 | reports/tau.md |
+| ss | 150.1 | 4.33e+09 | 416 | 22 | reports/tau.md |
+| ff | 69.2 | 1.39e+10 | 155 | 4.9e+18 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -103,9 +103,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 80.3 | 5.74e+08 | 3.45e+03 | 9.8e+12 | reports/tau.md |
-| ss | 123.9 | 3.16e+08 | 5.7e+03 | 1.9e+03 | reports/tau.md |
-| ff | 59.1 | 9e+08 | 2.4e+03 | 7e+22 | reports/tau.md |
+| tt | 80.4 | 5.75e+08 | 3.45e+03 | 9.7e+12 | reports/tau.md |
+| ss | 123.8 | 3.14e+08 | 5.72e+03 | 1.9e+03 | reports/tau.md |
+| ff | 59.3 | 9.2e+08 | 2.35e+03 | 5.9e+22 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -105,9 +105,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 75.5 | 2.02e+09 | 978 | 1.8e+15 | reports/tau.md |
-| ss | 116.8 | 1.21e+09 | 1.48e+03 | 8.4e+04 | reports/tau.md |
-| ff | 56.0 | 3.21e+09 | 674 | 2.7e+25 | reports/tau.md |
+| tt | 75.9 | 2.1e+09 | 945 | 1.4e+15 | reports/tau.md |
+| ss | 116.6 | 1.2e+09 | 1.5e+03 | 9e+04 | reports/tau.md |
+| ff | 56.2 | 3.28e+09 | 659 | 2e+25 | reports/tau.md |
 
 ## Notes (from the table)
 

@@ -108,9 +108,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 64.8 | 1.6e+09 | 1.24e+03 | 8.8e+19 | reports/tau.md |
-| ss | 99.6 | 8.77e+08 | 2.05e+03 | 9.9e+07 | reports/tau.md |
-| ff | 47.7 | 2.64e+09 | 819 | 1.2e+32 | reports/tau.md |
+| tt | 64.8 | 1.61e+09 | 1.23e+03 | 8.5e+19 | reports/tau.md |
+| ss | 99.6 | 8.76e+08 | 2.05e+03 | 9.9e+07 | reports/tau.md |
+| ff | 47.7 | 2.63e+09 | 821 | 1.2e+32 | reports/tau.md |
 
 ## Notes (from the table)
 

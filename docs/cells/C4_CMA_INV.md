@@ -141,9 +141,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 156.7 | 1.55e+09 | 1.28e+03 | 1.8 | reports/tau.md |
-| ss | 258.8 | 9.46e+08 | 1.9e+03 | 4.1e-06 | reports/tau.md |
-| ff | 109.0 | 2.39e+09 | 904 | 2.9e+06 | reports/tau.md |
+| tt | 155.8 | 1.48e+09 | 1.34e+03 | 2.1 | reports/tau.md |
+| ss | 258.9 | 9.49e+08 | 1.9e+03 | 4.1e-06 | reports/tau.md |
+| ff | 109.2 | 2.42e+09 | 894 | 2.7e+06 | reports/tau.md |
 
 ## Notes (from the table)
 

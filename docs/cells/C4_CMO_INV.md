@@ -141,9 +141,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 77.4 | 5.04e+09 | 393 | 9.3e+14 | reports/tau.md |
-| ss | 120.8 | 3.21e+09 | 561 | 5.3e+04 | reports/tau.md |
-| ff | 56.6 | 7.79e+09 | 277 | 2.6e+25 | reports/tau.md |
+| tt | 77.5 | 5.1e+09 | 389 | 8.2e+14 | reports/tau.md |
+| ss | 120.4 | 3.14e+09 | 573 | 6.1e+04 | reports/tau.md |
+| ff | 56.4 | 7.52e+09 | 287 | 3.3e+25 | reports/tau.md |
 
 ## Notes (from the table)
 

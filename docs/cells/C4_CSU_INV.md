@@ -139,9 +139,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 66.8 | 1.49e+09 | 1.32e+03 | 8e+18 | reports/tau.md |
-| ss | 104.5 | 8.51e+08 | 2.11e+03 | 8.8e+06 | reports/tau.md |
-| ff | 48.6 | 2.36e+09 | 914 | 1.7e+31 | reports/tau.md |
+| tt | 66.8 | 1.5e+09 | 1.32e+03 | 7.9e+18 | reports/tau.md |
+| ss | 104.6 | 8.57e+08 | 2.1e+03 | 8.6e+06 | reports/tau.md |
+| ff | 48.6 | 2.37e+09 | 912 | 1.7e+31 | reports/tau.md |
 
 ## Notes (from the table)
 

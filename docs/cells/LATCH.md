@@ -89,8 +89,8 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 122.8 | 3.64e+09 | 543 | 2.8e+04 | reports/tau.md |
-| ss | 197.7 | 1.87e+09 | 964 | 0.0032 | reports/tau.md |
+| tt | 121.6 | 3.41e+09 | 581 | 4e+04 | reports/tau.md |
+| ss | 197.8 | 1.87e+09 | 962 | 0.0031 | reports/tau.md |
 | ff | 85.4 | 5.4e+09 | 400 | 2.1e+12 | reports/tau.md |
 
 ## Notes (from the table)

@@ -99,9 +99,9 @@ MTBF = exp(t_s / tau) / (t_w f_c f_d) with t_s = 5 ns, f_c = 100 MHz, f_d = 10 M
 
 | corner | tau (ps) | g_tv (V/s) | t_w (ps) | MTBF (years) | source |
 |---|---|---|---|---|---|
-| tt | 67.9 | 3.18e+09 | 622 | 4.7e+18 | reports/mutex.md |
-| ss | 105.8 | 1.89e+09 | 951 | 1.1e+07 | reports/mutex.md |
-| ff | 49.5 | 4.62e+09 | 467 | 4.9e+30 | reports/mutex.md |
+| tt | 67.9 | 3.18e+09 | 622 | 4.7e+18 | reports/tau.md |
+| ss | 105.8 | 1.89e+09 | 950 | 1.1e+07 | reports/tau.md |
+| ff | 49.5 | 4.62e+09 | 467 | 4.9e+30 | reports/tau.md |
 
 ## Notes (from the table)
 
