@@ -4,10 +4,10 @@ Regenerate with `zicel ring all` (`make ring`; zicel/ring/, the bench zicel/bloc
 
 ## What the rings say about the topologies
 
-- tt: per stage, fastest first, measured (eq. 4, R+C): CVB 0.508, CMA 0.592, CSU 0.613, CMO 0.724 ns; the Liberty (STA): CVB 0.508, CMA 0.581, CSU 0.603, CMO 0.696 ns.
-- ss: per stage, fastest first, measured (eq. 4, R+C): CVB 0.784, CMA 0.918, CSU 0.936, CMO 1.092 ns; the Liberty (STA): CVB 0.786, CMA 0.902, CSU 0.920, CMO 1.050 ns.
+- tt: per stage, fastest first, measured (eq. 4, R+C): CVB 0.508, CMA 0.592, CSU 0.613, CMO 0.724 ns; the Liberty (STA): CVB 0.507, CMA 0.581, CSU 0.603, CMO 0.696 ns.
+- ss: per stage, fastest first, measured (eq. 4, R+C): CVB 0.784, CMA 0.918, CSU 0.936, CMO 1.092 ns; the Liberty (STA): CVB 0.785, CMA 0.901, CSU 0.920, CMO 1.050 ns.
 - ff: per stage, fastest first, measured (eq. 4, R+C): CVB 0.361, CMA 0.416, CSU 0.441, CMO 0.526 ns; the Liberty (STA): CVB 0.361, CMA 0.405, CSU 0.433, CMO 0.505 ns.
-- reports/compare.md (mean FO4 delay of the cell alone, tt, R+C): CVB 373 ps, CSU 459 ps, CMA 468 ps, CMO 554 ps.
+- reports/compare.md (mean FO4 delay of the cell alone, tt, R+C): CVB 372 ps, CSU 458 ps, CMA 467 ps, CMO 554 ps.
 
 Fastest per stage in the ring: CVB at tt, CVB at ss, CVB at ff. At tt the ring orders them CVB < CMA < CSU < CMO; the Liberty (STA of the same rings) the same; reports/compare.md (the cell alone at FO4) CVB < CSU < CMA < CMO. The Liberty at the rings' own loads (two or three gate inputs and the wire per stage output) orders them as the rings do, so where compare.md differs it is its load and input slew (FO4), not the timing model. Every measured per-stage delay is within 15 % of STA's.
 
@@ -19,10 +19,10 @@ Each is a block (`blocks/ring_<t>/`, written by `zicel ring blocks`): OpenROAD p
 
 | block | DRC | LVS | pin access | pin deck | iverilog | instances (with taps, fillers) | wirelength um | flow time s (ngspice s) |
 |---|---|---|---|---|---|---|---|---|
-| ring_cma | 0 violations | match | #stdCellPinNoAp [0, 0], DRT 0 | pass | pass | 97 | 332.0 | 695 (560) |
-| ring_csu | 0 violations | match | #stdCellPinNoAp [0, 0], DRT 0 | pass | pass | 101 | 313.0 | 612 (508) |
-| ring_cvb | 0 violations | match | #stdCellPinNoAp [0, 0], DRT 0 | pass | pass | 102 | 354.0 | 458 (387) |
-| ring_cmo | 0 violations | match | #stdCellPinNoAp [0, 0], DRT 0 | pass | pass | 98 | 336.0 | 686 (623) |
+| ring_cma | 0 violations | match | #stdCellPinNoAp [0, 0], DRT 0 | pass | pass | 97 | 332.0 | 262 (209) |
+| ring_csu | 0 violations | match | #stdCellPinNoAp [0, 0], DRT 0 | pass | pass | 101 | 313.0 | 163 (136) |
+| ring_cvb | 0 violations | match | #stdCellPinNoAp [0, 0], DRT 0 | pass | pass | 102 | 354.0 | 232 (196) |
+| ring_cmo | 0 violations | match | #stdCellPinNoAp [0, 0], DRT 0 | pass | pass | 98 | 336.0 | 427 (368) |
 
 ## Figures per corner
 
@@ -32,28 +32,28 @@ ns unless stated. Ring period: on the ring node c4 of the extracted ring, over t
 
 | topology | ring period | divided period | divided high - low | divided / 2^N vs ring | eq. 4 per stage | eq. 5 sigma ps | first toggle: ring edges counted | STA period | STA per stage | no wires per stage | R+C / STA | R+C / no wires | STA / no wires |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CMA | 2.3673 | 37.88 | 0.385 | 0.000 % | 0.5918 | 6.18 | 214 in 107 t1 periods, all 2 | 2.325 | 0.5813 | 0.4394 | 1.018 | 1.347 | 1.323 |
-| CSU | 2.4505 | 39.21 | 0.375 | -0.000 % | 0.6126 | 6.01 | 214 in 107 t1 periods, all 2 | 2.413 | 0.6033 | 0.4851 | 1.016 | 1.263 | 1.244 |
-| CVB | 2.0322 | 32.52 | 0.374 | 0.000 % | 0.5081 | 5.99 | 218 in 109 t1 periods, all 2 | 2.030 | 0.5076 | 0.3499 | 1.001 | 1.452 | 1.451 |
-| CMO | 2.8958 | 46.33 | 0.385 | -0.001 % | 0.7240 | 6.18 | 208 in 104 t1 periods, all 2 | 2.783 | 0.6957 | 0.5405 | 1.041 | 1.339 | 1.287 |
+| CMA | 2.3673 | 37.88 | 0.385 | 0.000 % | 0.5918 | 6.18 | 214 in 107 t1 periods, all 2 | 2.324 | 0.5809 | 0.4394 | 1.019 | 1.347 | 1.322 |
+| CSU | 2.4505 | 39.21 | 0.375 | -0.000 % | 0.6126 | 6.01 | 214 in 107 t1 periods, all 2 | 2.413 | 0.6032 | 0.4851 | 1.016 | 1.263 | 1.243 |
+| CVB | 2.0322 | 32.52 | 0.374 | 0.000 % | 0.5081 | 5.99 | 218 in 109 t1 periods, all 2 | 2.028 | 0.5071 | 0.3499 | 1.002 | 1.452 | 1.449 |
+| CMO | 2.8958 | 46.33 | 0.385 | -0.001 % | 0.7240 | 6.18 | 208 in 104 t1 periods, all 2 | 2.783 | 0.6958 | 0.5405 | 1.041 | 1.339 | 1.287 |
 
 ### ss (mos_ss, 3.0 V, 125 C)
 
 | topology | ring period | divided period | divided high - low | divided / 2^N vs ring | eq. 4 per stage | eq. 5 sigma ps | first toggle: ring edges counted | STA period | STA per stage | no wires per stage | R+C / STA | R+C / no wires | STA / no wires |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CMA | 3.6732 | 58.77 | 0.652 | 0.000 % | 0.9183 | 10.45 | 214 in 107 t1 periods, all 2 | 3.609 | 0.9022 | 0.6812 | 1.018 | 1.348 | 1.324 |
-| CSU | 3.7434 | 59.89 | 0.636 | 0.000 % | 0.9358 | 10.19 | 214 in 107 t1 periods, all 2 | 3.680 | 0.9200 | 0.7392 | 1.017 | 1.266 | 1.245 |
-| CVB | 3.1364 | 50.18 | 0.632 | 0.000 % | 0.7841 | 10.14 | 218 in 109 t1 periods, all 2 | 3.144 | 0.7859 | 0.5321 | 0.998 | 1.474 | 1.477 |
-| CMO | 4.3672 | 69.88 | 0.649 | 0.000 % | 1.0918 | 10.41 | 210 in 105 t1 periods, all 2 | 4.201 | 1.0503 | 0.8141 | 1.039 | 1.341 | 1.290 |
+| CMA | 3.6732 | 58.77 | 0.652 | 0.000 % | 0.9183 | 10.45 | 214 in 107 t1 periods, all 2 | 3.605 | 0.9013 | 0.6812 | 1.019 | 1.348 | 1.323 |
+| CSU | 3.7434 | 59.89 | 0.636 | 0.000 % | 0.9358 | 10.19 | 214 in 107 t1 periods, all 2 | 3.678 | 0.9195 | 0.7392 | 1.018 | 1.266 | 1.244 |
+| CVB | 3.1364 | 50.18 | 0.632 | 0.000 % | 0.7841 | 10.14 | 218 in 109 t1 periods, all 2 | 3.140 | 0.7849 | 0.5321 | 0.999 | 1.474 | 1.475 |
+| CMO | 4.3672 | 69.88 | 0.649 | 0.000 % | 1.0918 | 10.41 | 210 in 105 t1 periods, all 2 | 4.201 | 1.0504 | 0.8141 | 1.039 | 1.341 | 1.290 |
 
 ### ff (mos_ff, 3.6 V, -40 C)
 
 | topology | ring period | divided period | divided high - low | divided / 2^N vs ring | eq. 4 per stage | eq. 5 sigma ps | first toggle: ring edges counted | STA period | STA per stage | no wires per stage | R+C / STA | R+C / no wires | STA / no wires |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| CMA | 1.6634 | 26.61 | 0.244 | 0.001 % | 0.4159 | 3.92 | 212 in 106 t1 periods, all 2 | 1.620 | 0.4050 | 0.3089 | 1.027 | 1.346 | 1.311 |
-| CSU | 1.7634 | 28.21 | 0.231 | -0.001 % | 0.4408 | 3.70 | 214 in 107 t1 periods, all 2 | 1.733 | 0.4332 | 0.3493 | 1.018 | 1.262 | 1.240 |
-| CVB | 1.4458 | 23.13 | 0.237 | 0.000 % | 0.3614 | 3.81 | 218 in 109 t1 periods, all 2 | 1.443 | 0.3608 | 0.2515 | 1.002 | 1.437 | 1.435 |
-| CMO | 2.1054 | 33.69 | 0.239 | 0.001 % | 0.5264 | 3.84 | 208 in 104 t1 periods, all 2 | 2.020 | 0.5050 | 0.3934 | 1.042 | 1.338 | 1.284 |
+| CMA | 1.6634 | 26.61 | 0.244 | 0.001 % | 0.4159 | 3.92 | 212 in 106 t1 periods, all 2 | 1.618 | 0.4046 | 0.3089 | 1.028 | 1.346 | 1.310 |
+| CSU | 1.7634 | 28.21 | 0.231 | -0.001 % | 0.4408 | 3.70 | 214 in 107 t1 periods, all 2 | 1.733 | 0.4331 | 0.3493 | 1.018 | 1.262 | 1.240 |
+| CVB | 1.4458 | 23.13 | 0.237 | 0.000 % | 0.3614 | 3.81 | 216 in 108 t1 periods, all 2 | 1.443 | 0.3607 | 0.2515 | 1.002 | 1.437 | 1.434 |
+| CMO | 2.1054 | 33.69 | 0.238 | 0.001 % | 0.5264 | 3.83 | 208 in 104 t1 periods, all 2 | 2.020 | 0.5050 | 0.3934 | 1.042 | 1.338 | 1.284 |
 
 ![per-stage delay by topology and corner](ring.svg)
 
@@ -63,10 +63,10 @@ Each ring's STA stage delays at tt (a stage with the same reset gates as one of 
 
 | topology | 1. | 2. | 3. | 4. | 5. |
 |---|---|---|---|---|---|
-| CMA | 2.285 (4 stages, 2 tokens) | 2.285 (8 stages, 4 tokens) | 2.314 (7 stages, 4 tokens) | 2.753 (5 stages, 2 tokens) | 2.915 (3 stages, 2 tokens) |
-| CSU | 2.344 (4 stages, 2 tokens) | 2.344 (8 stages, 4 tokens) | 2.497 (7 stages, 4 tokens) | 2.637 (5 stages, 2 tokens) | 3.065 (6 stages, 2 tokens) |
-| CVB | 1.940 (4 stages, 2 tokens) | 1.940 (8 stages, 4 tokens) | 2.013 (7 stages, 4 tokens) | 2.115 (5 stages, 2 tokens) | 2.439 (6 stages, 2 tokens) |
-| CMO | 2.726 (4 stages, 2 tokens) | 2.726 (8 stages, 4 tokens) | 2.856 (7 stages, 4 tokens) | 3.072 (5 stages, 2 tokens) | 3.590 (6 stages, 2 tokens) |
+| CMA | 2.283 (4 stages, 2 tokens) | 2.283 (8 stages, 4 tokens) | 2.313 (7 stages, 4 tokens) | 2.751 (5 stages, 2 tokens) | 2.915 (3 stages, 2 tokens) |
+| CSU | 2.343 (4 stages, 2 tokens) | 2.343 (8 stages, 4 tokens) | 2.497 (7 stages, 4 tokens) | 2.635 (5 stages, 2 tokens) | 3.062 (6 stages, 2 tokens) |
+| CVB | 1.938 (4 stages, 2 tokens) | 1.938 (8 stages, 4 tokens) | 2.011 (7 stages, 4 tokens) | 2.111 (5 stages, 2 tokens) | 2.434 (6 stages, 2 tokens) |
+| CMO | 2.726 (8 stages, 4 tokens) | 2.726 (4 stages, 2 tokens) | 2.855 (7 stages, 4 tokens) | 3.073 (5 stages, 2 tokens) | 3.591 (6 stages, 2 tokens) |
 
 ## STA's loops
 
@@ -74,18 +74,18 @@ The ring's period from the Liberty is the largest cycle mean of its event graph;
 
 | topology | corner | tokens | bubbles | stage pair | event graph (STA period) |
 |---|---|---|---|---|---|
-| CMA | tt | 2.325 | 2.099 | 2.227 | 2.325 |
-| CMA | ss | 3.609 | 3.232 | 3.420 | 3.609 |
-| CMA | ff | 1.620 | 1.491 | 1.585 | 1.620 |
-| CSU | tt | 2.239 | 2.298 | 2.413 | 2.413 |
-| CSU | ss | 3.437 | 3.516 | 3.680 | 3.680 |
-| CSU | ff | 1.592 | 1.645 | 1.733 | 1.733 |
-| CVB | tt | 1.827 | 1.872 | 2.030 | 2.030 |
-| CVB | ss | 2.841 | 2.905 | 3.144 | 3.144 |
-| CVB | ff | 1.292 | 1.321 | 1.443 | 1.443 |
-| CMO | tt | 2.585 | 2.599 | 2.783 | 2.783 |
-| CMO | ss | 4.021 | 3.932 | 4.201 | 4.201 |
-| CMO | ff | 1.849 | 1.886 | 2.020 | 2.020 |
+| CMA | tt | 2.324 | 2.098 | 2.226 | 2.324 |
+| CMA | ss | 3.605 | 3.229 | 3.416 | 3.605 |
+| CMA | ff | 1.618 | 1.490 | 1.584 | 1.618 |
+| CSU | tt | 2.237 | 2.298 | 2.413 | 2.413 |
+| CSU | ss | 3.432 | 3.516 | 3.678 | 3.678 |
+| CSU | ff | 1.591 | 1.645 | 1.733 | 1.733 |
+| CVB | tt | 1.824 | 1.871 | 2.028 | 2.028 |
+| CVB | ss | 2.835 | 2.902 | 3.140 | 3.140 |
+| CVB | ff | 1.291 | 1.320 | 1.443 | 1.443 |
+| CMO | tt | 2.586 | 2.599 | 2.783 | 2.783 |
+| CMO | ss | 4.023 | 3.931 | 4.201 | 4.201 |
+| CMO | ff | 1.849 | 1.885 | 2.020 | 2.020 |
 
 Per-stage lags on the R+C ring (c_i rise to c_(i+1) rise, ns; stages 1 and 3 carry the reset gates):
 
@@ -106,9 +106,9 @@ Per-stage lags on the R+C ring (c_i rise to c_(i+1) rise, ns; stages 1 and 3 car
 
 ## Notes
 
-- R+C / STA per stage: 0.998 to 1.042. STA carries the cells' own parasitics (the Liberty is characterised on their Magic R+C netlists) and the routed wire loads (SPEF); the extracted ring adds the wires' resistance and the NLDM tables' interpolation, and times the ring as it runs (each stage's output slew as it comes, both inputs' arrival).
-- R+C / no wires per stage: 1.262 to 1.474; STA / no wires: 1.240 to 1.477. The run without any parasitic (neither the cells' own nor the routing's) is the fast one; these runs do not split the two.
-- The first toggle counted every ring edge at every corner where the table says 'all 2': the ring's half period leaves the first latch pair its EN -> Q and inverter delay with room (STA of the first toggle, ns: CMA ff slave 0.483, master 0.394 vs half period 0.810; CSU ff slave 0.469, master 0.391 vs half period 0.866; CVB ff slave 0.467, master 0.396 vs half period 0.722; CMO ff slave 0.469, master 0.389 vs half period 1.010).
+- R+C / STA per stage: 0.999 to 1.042. STA carries the cells' own parasitics (the Liberty is characterised on their Magic R+C netlists) and the routed wire loads (SPEF); the extracted ring adds the wires' resistance and the NLDM tables' interpolation, and times the ring as it runs (each stage's output slew as it comes, both inputs' arrival).
+- R+C / no wires per stage: 1.262 to 1.474; STA / no wires: 1.240 to 1.475. The run without any parasitic (neither the cells' own nor the routing's) is the fast one; these runs do not split the two.
+- The first toggle counted every ring edge at every corner where the table says 'all 2': the ring's half period leaves the first latch pair its EN -> Q and inverter delay with room (STA of the first toggle, ns: CMA ff slave 0.483, master 0.394 vs half period 0.809; CSU ff slave 0.469, master 0.390 vs half period 0.866; CVB ff slave 0.467, master 0.395 vs half period 0.721; CMO ff slave 0.468, master 0.388 vs half period 1.010).
 - CI runs ring_cma at tt (tests/test_ring.py); `make ring` runs the four rings at tt, ss and ff.
 
 ## Checks that failed
