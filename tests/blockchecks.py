@@ -19,11 +19,11 @@ def signed_off(routed):
     assert routed["pins"]["pass"], routed["pins"]["errors"]
 
 
-def swap_fails_lvs(routed, name, subs, nets, devices, tmp_path):
+def swap_fails_lvs(routed, name, subs, nets, instances, tmp_path):
     """The block's LVS netlist with SUBS ((pattern, replacement) on its lines) fails the kit
     LVS on the same extraction, with one of NETS among the unmatched nets or an unmatched
-    device of an instance matching DEVICES (a regex: in a block of identical lanes the kit
-    LVS may report the lanes' devices where the compare diverged, not the swapped nets)."""
+    cell instance matching INSTANCES (a regex: in a block of identical lanes the kit LVS may
+    report the lanes' cells where the compare diverged, not the swapped nets)."""
     run = Path(routed["run"])
     cdl = (run / f"{name}_lvs.cdl").read_text()
     bad = cdl
@@ -35,4 +35,4 @@ def swap_fails_lvs(routed, name, subs, nets, devices, tmp_path):
     assert not res["match"]
     assert res["extracted"] == routed["lvs"]["extracted"]          # the layout was extracted in full
     m = res["mismatch"]
-    assert set(nets) & set(m["nets"]) or any(re.match(devices, d) for d in m["devices"]), m
+    assert set(nets) & set(m["nets"]) or any(re.fullmatch(instances, i) for i in m["instances"]), m

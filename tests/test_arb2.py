@@ -67,4 +67,4 @@ def test_simultaneous_requests_at_transistor_level(routed):
 
 def test_planted_grant_swap_fails_kit_lvs(routed, tmp_path):
     swap_fails_lvs(routed, NAME, [(r"^(Xmx x1 x2 )gr1 gr2 ", r"\1gr2 gr1 ")], {"GR1", "GR2"},
-                   r"(MX|HX[12]|AG[12]|CK[12]|HA[12])\.", tmp_path)   # the cells the grants reach
+                   r"MX|HX[12]|AG[12]|CK[12]|HA[12]", tmp_path)   # the cells the grants reach

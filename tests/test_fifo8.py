@@ -81,4 +81,4 @@ def test_words_in_order_at_transistor_level(routed):
 
 def test_planted_latch_swap_fails_kit_lvs(routed, tmp_path):
     swap_fails_lvs(routed, NAME, [(r"^(Xl4_0 )q3_0 ", r"\1q3_1 "), (r"^(Xl4_1 )q3_1 ", r"\1q3_0 ")],
-                   {"Q3_0", "Q3_1"}, r"L\d_[01]\.", tmp_path)    # the latches of bit lanes 0 and 1
+                   {"Q3_0", "Q3_1"}, r"L\d_[01]", tmp_path)    # the latches of bit lanes 0 and 1

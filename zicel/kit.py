@@ -187,15 +187,16 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, extra_args: tuple = (), spli
 
 
 def lvs_xref(lvsdb: Path) -> dict:
-    """Cross-reference of a KLayout LVS database -> {nets, devices, pins: schematic
-    names that did not match (status other than Match / MatchWithWarning; a pin
-    without a partner; a port net of the top paired with a layout net of another name),
+    """Cross-reference of a KLayout LVS database -> {nets, devices, instances, pins:
+    schematic names that did not match (status other than Match / MatchWithWarning; a
+    pin without a partner; a port net of the top paired with a layout net of another
+    name; instances: the subcircuits of a hierarchical compare, a block's cells),
     layout_devices: devices extracted}."""
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     xref = lvs.xref()
     top = lvs.netlist().top_circuit()
-    out = {"nets": [], "devices": [], "pins": [], "layout_devices": 0, "circuits": []}
+    out = {"nets": [], "devices": [], "instances": [], "pins": [], "layout_devices": 0, "circuits": []}
     good = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
     def name(pair, what):
@@ -219,6 +220,9 @@ def lvs_xref(lvsdb: Path) -> dict:
         for dp in xref.each_device_pair(cp):
             if dp.status() not in good:
                 out["devices"].append(name(dp, "device"))
+        for sp in xref.each_subcircuit_pair(cp):
+            if sp.status() not in good:
+                out["instances"].append(name(sp, "instance"))
         for pp in xref.each_pin_pair(cp):
             if pp.status() not in good or not pp.first() or not pp.second():
                 out["pins"].append(name(pp, "pin"))
@@ -248,7 +252,7 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, deep: bool = Fals
     if not match:
         x = lvs_xref(lvsdb)
         res["mismatch"] = x
-        what = ", ".join(x["nets"][:6]) or ", ".join(x["devices"][:6]) or ", ".join(x["pins"][:6]) or "?"
+        what = next((", ".join(x[k][:6]) for k in ("nets", "devices", "instances", "pins") if x[k]), "?")
         res["why"] = f"netlists differ at {what}; open {lvsdb} with {gds}"
     return res
 
