@@ -69,7 +69,7 @@ large: install
 	for b in $(LARGE); do zicel generate $$b && zicel block $$b || exit 1; done
 
 density: install
-	zicel sweep hs1k 0.80,0.84,0.88,0.90,0.91,0.92
+	zicel sweep hs1k 0.80,0.84,0.88,0.90,0.92,0.93,0.94,0.95
 
 # the users' own flows: ORFS on platform/zicel_hv, LibreLane (its own venv, LIBRELANE_VERSION)
 LIBRELANE_VERSION ?= 3.0.12

@@ -79,10 +79,14 @@ def sweep(name: str, targets: list[float], say=print) -> Path:
                         if f["unplaced"] else "") + ".")
     routed = [r for r in rows if not r["error"]]
     if routed and all(r["verdict"] == "yes, clean" for r in routed):
-        lines.append("Every target that placed also routed clean (no pin without access, no violation left): the "
-                     "limit comes from placement legalisation (the last cells find no free run of sites as wide as "
-                     "they are), not from pin access or routing; denser targets cost more routing iterations "
-                     "and CPU.")
+        if failed:
+            lines.append("Every target that placed also routed clean (no pin without access, no violation left): the "
+                         "limit comes from placement legalisation (the last cells find no free run of sites as wide "
+                         "as they are), not from pin access or routing; denser targets cost more routing iterations "
+                         "and CPU.")
+        else:
+            lines.append("Every target placed and routed clean (no pin without access, no violation left): the limit "
+                         "lies above this sweep's highest target; denser targets cost more routing iterations and CPU.")
     out = tools.REPORTS / "density.md"
     tools.write_atomic(out, "\n".join(lines) + "\n")
     return out
