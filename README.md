@@ -7,7 +7,7 @@ on its own row template (11 Metal1 tracks, 4.62 um; site `zicel_hv_site`
 
 ```sh
 make library   # install zicel, draw every cell, kit DRC + LVS, pin / template decks, extraction, logic proofs, XOR, reports, and the committed views (LEF, Verilog, Liberty x7, OpenSTA)
-make test      # install zicel (and LibreLane's venv) and run the sign-off tests (what .ci/run calls; 51-70 min on 8 cores, 222 CPU-min: reports/ci.md)
+make test      # install zicel (and LibreLane's venv) and run the sign-off tests (what .ci/run calls; 53 min on 8 cores, 218 CPU-min: reports/ci.md)
 ```
 
 Both install zicel into the project's own virtual environment `.venv` (made
