@@ -79,7 +79,7 @@ class Block:
 
     def add(self, cell: str, name: str, role: str, **pins) -> str:
         self.insts.append(Inst(cell, name, pins, role))
-        return next(pins[p] for p in ("Q", "Y", "X", "H", "L", "G1") if p in pins)
+        return pins[cells_mod.get(cell).outputs[0]]
 
     def fan(self, source: str) -> str:
         """A load of the fan-out tree of SOURCE; its net is chosen when every load is known."""
@@ -299,8 +299,8 @@ def arbiter(b: Block, k: int) -> None:
     same stage of each would request at the same instant every time); grants to outputs."""
     pre = f"m{k}"
     r = (b.rings[2 * k][1], b.rings[2 * k + 1][2])
-    g = (b.add("MUTEX", pre, "arbiter of two rings' stages", R1=r[0], R2=r[1], G1=f"{pre}_g1", G2=f"{pre}_g2"),
-         f"{pre}_g2")
+    g = (f"{pre}_g1", f"{pre}_g2")
+    b.add("MUTEX", pre, "arbiter of two rings' stages", R1=r[0], R2=r[1], G1=g[0], G2=g[1])
     for i, net in enumerate(g, 1):
         b.add("BUF_2", f"{pre}_o{i}", "grant output", A=net, X=f"grant{i}_{pre}")
         b.outputs.append(f"grant{i}_{pre}")

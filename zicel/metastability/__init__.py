@@ -35,8 +35,8 @@ as it is within 5 % of the flipped rail; a probe not within 10 % of a rail at
 tstop is rerun with twice the settling time). A probe whose transient ngspice
 ended early ("Timestep too small": neither tstop nor a stop condition
 reached; ngspice's own aborts are first run once more with OP_RETRY's Newton
-iterations for the operating point) has no outcome: it raises SimFailed (its end state once read as "kept"
-and failed the option check). Monotone: no kept skew above
+iterations for the operating point) has no outcome: it raises SimFailed (its
+end state once read as "kept" and failed the option check). Monotone: no kept skew above
 the bracket; where the outcome is not (the simulator's noise near the
 balance: C3_CSU_INV at ss kept at a skew 4.4e-19 s above one that flipped
 with max step 10 ps; monotone with 5 ps), or where a probe failed, the tight
