@@ -3,12 +3,15 @@ of every cell re-simulated off-grid at every corner, a damaged delay is caught a
 OpenSTA reads every lib with the Muller ring; plus the logic-derived parts
 (statetable, arcs) on their own, without simulation."""
 import math
+import os
 import re
+import subprocess
+import time
 
 import pytest
 
-from zicel import cells, corners, logic, tools
-from zicel.characterise import bench, checks, writer
+from zicel import cells, corners, kit, logic, spice, tools
+from zicel.characterise import bench, checks, leakage, timing, writer
 from zicel.characterise import config as lib_config
 from zicel.characterise import sta as lib_sta
 from zicel.cells import Cell
@@ -87,6 +90,38 @@ def test_bilinear_on_grid_and_between():
 
 
 # --- simulation ------------------------------------------------------------------------
+def test_ngspice_runs_on_one_thread(extracted):
+    """Every run's folder has the kit's .spiceinit plus spice.THREADS, and ngspice keeps to one
+    thread under it: no more CPU than wall time for a timing deck (ngspice's default second
+    OpenMP thread spins: 1.65 CPU s in 0.88 s for this deck)."""
+    folder = spice.workdir("test_threads")
+    kit_init = (kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    assert (folder / ".spiceinit").read_text() == kit_init + spice.THREADS
+    job = timing.TimingBench.job(cells.get("C2_CMA_INV"), corners.corner("tt"), 0.02)
+    (folder / "t.sp").write_text(job.deck + ".end\n")
+    t = time.time()
+    p = subprocess.Popen(["ngspice", "-b", "t.sp"], cwd=folder, env=kit.env(), stdout=subprocess.DEVNULL,
+                         stderr=subprocess.DEVNULL)
+    _, status, ru = os.wait4(p.pid, 0)
+    wall = time.time() - t
+    assert os.waitstatus_to_exitcode(status) == 0
+    assert ru.ru_utime + ru.ru_stime <= 1.1 * wall, (ru.ru_utime + ru.ru_stime, wall)
+
+
+def test_leakage_dc_decks_run_without_transient_op(extracted):
+    """TIELO at tt_m40, whose DC state only 100 gmin steps find (bench.OP_HELP): its DC decks run
+    in a folder of their own whose .spiceinit turns the transient op off, so a deck whose
+    stepping fails ends as an abort, none starts a transient op, and the state is found (the
+    tie cell has no path between the rails: leakage 0)."""
+    out = bench.characterise([cells.get("TIELO")], "tt_m40", say=lambda *_: None, fresh=True)
+    assert out["TIELO"]["leakage"] == [{"states": [{"when": "", "power": 0.0}]}]
+    folder = tools.BUILD / "sim" / "lib" / "tt_m40" / "TIELO" / "leakage"
+    assert (folder / ".spiceinit").read_text().endswith(spice.THREADS + leakage.NO_OPTRAN)
+    logs = {f.name: f.read_text() for f in folder.glob("leak_dc_*.log")}
+    assert logs and not any("Transient op started" in t for t in logs.values())
+    assert any("simulation(s) aborted" in t for t in logs.values())
+
+
 @pytest.fixture(scope="session")
 def regenerated(tmp_path_factory):
     d = tmp_path_factory.mktemp("lib")

@@ -40,13 +40,25 @@ def subckts(cells: list[Cell]) -> str:
     return "".join(netlist.spice(cell) for cell in cells)
 
 
-def workdir(*parts: str) -> Path:
+# ngspice built with OpenMP loads the devices on num_threads threads, 2 unless set: for a
+# cell's few devices the second thread only spins (C2_CMA_INV's timing deck at tt: 1.65 CPU s
+# on 2 threads, 1.23 on one, the same timepoints and .meas values), and the pools already run
+# one ngspice per core
+THREADS = "set num_threads=1\n"
+
+
+def workdir(*parts: str, init: str = "") -> Path:
+    """A folder under build/sim for ngspice runs, with the kit's .spiceinit beside them,
+    plus THREADS and INIT (commands for every run in the folder: give such runs a folder
+    of their own)."""
     d = tools.build("sim", *parts, ".keep").parent
-    init = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.exists():
-        raise ZicelError(f"{init} missing: the kit's ngspice setup loads the OSDI models")
-    if not (d / ".spiceinit").exists():  # atomic: parallel runs share a folder
-        tools.write_atomic(d / ".spiceinit", init.read_text())
+    kit_init = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit_init.exists():
+        raise ZicelError(f"{kit_init} missing: the kit's ngspice setup loads the OSDI models")
+    text = kit_init.read_text() + THREADS + init
+    here = d / ".spiceinit"
+    if not here.exists() or here.read_text() != text:  # atomic: parallel runs share a folder
+        tools.write_atomic(here, text)
     return d
 
 

@@ -127,6 +127,7 @@ class Job:
     timeout: int = 1800     # s the deck may run
     fallback: object = None  # () -> Job to run instead when ngspice aborts or times out on this one
     reject: object = None   # re.Pattern: a log that matches it counts as an abort (nothing kept)
+    init: str = ""          # ngspice commands for its folder's .spiceinit (then a folder per kind)
 
 
 def settle(load_pf: float, k: int) -> float:
@@ -138,25 +139,27 @@ def ramp_of(slew_ns: float) -> float:
     return slew_ns * 1e-9 / (SLEW_HI - SLEW_LO)
 
 
-def cache_path(deck: str) -> Path:
+def cache_path(deck: str, init: str = "") -> Path:
     """Where the .meas values of DECK are kept: a key of its content, of the files it
     includes (the cell's netlist), of the kit's models and ngspice's version
-    (kit.models_key), of the kit's .spiceinit and of zicel/spice.py, which reads them."""
+    (kit.models_key), of the kit's .spiceinit, the commands INIT added to it, and of
+    zicel/spice.py, which reads them."""
     inc = [Path(p) for p in re.findall(r"^\.include\s+(\S+)", deck, re.M)]
     key = tools.digest(deck, *inc, kit.models_key(), kit.root() / "libs.tech" / "ngspice" / ".spiceinit",
-                       Path(spice.__file__))
+                       init, Path(spice.__file__))
     return tools.BUILD / "sim" / "cache" / key[:2] / f"{key}.json"
 
 
 def simulate(deck: str, name: str, folder: Path, timeout: int, fresh: bool = False,
-             reject: re.Pattern | None = None) -> tuple[dict, bool]:
+             reject: re.Pattern | None = None, init: str = "") -> tuple[dict, bool]:
     """spice.run, kept by content (cache_path) -> (.meas values, simulated). A rerun of
     `zicel lib` (make library) and the checks that run the same decks again (resim_check
     of a regenerated or damaged Liberty) read the values instead of simulating; CI
     starts from an empty build/, so its run is cold. A run that aborts keeps nothing.
     FRESH: simulate even if the values are kept (a measurement of the run time). REJECT:
-    a log that matches it raises spice.Aborted, as an abort does."""
-    path = cache_path(deck)
+    a log that matches it raises spice.Aborted, as an abort does. INIT: what FOLDER's
+    .spiceinit adds to the kit's (spice.workdir)."""
+    path = cache_path(deck, init)
     if path.exists() and not fresh:
         return json.loads(path.read_text()), False
     meas = spice.run(deck, name, folder, timeout=timeout)
@@ -181,10 +184,10 @@ def run_job(job: Job, c: Corner, folder_tag: str, fresh: bool = False) -> tuple[
     runs = decks = helped = 0
     base = job.deck
     while True:
-        folder = spice.workdir("lib", folder_tag, job.cell)
+        folder = spice.workdir("lib", folder_tag, job.cell, *([job.kind] if job.init else []), init=job.init)
         decks += 1
         try:
-            meas, ran = simulate(job.deck, job.name, folder, job.timeout, fresh, job.reject)
+            meas, ran = simulate(job.deck, job.name, folder, job.timeout, fresh, job.reject, job.init)
             runs += ran
             res = job.parse(meas)
         except (spice.Aborted, spice.Timeout) as e:

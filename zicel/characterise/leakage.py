@@ -42,6 +42,12 @@ DC_TIMEOUT = 60           # s: a DC solve still iterating by then (they take 0.1
 # alone give 11.1, 19.9 and 0 pW; whether such a deck got there before DC_TIMEOUT
 # depended on the machine's load, so the written leakage did too.
 NOT_DC = re.compile(r"Transient op started")
+# So the DC decks run with the transient op off (optran's step 0, in their folder's .spiceinit:
+# there the deck's own options still set Newton, gmin and source stepping, as OP_HELP needs): a
+# deck whose stepping fails ends there, as an abort, instead of running into DC_TIMEOUT
+# (C4_CMA_INV's deck of every state at ff: 32 s instead of 60); NOT_DC still rejects a log that
+# shows a transient op (the .spiceinit not read)
+NO_OPTRAN = "optran 1 1 1 0 0 0\n"
 
 
 @register("leakage")
@@ -139,7 +145,7 @@ class LeakageBench:
             later = [(i, strategy + 1) for i in todo] if strategy + 1 < len(NODESETS) else []
             fallback = (lambda: dc_job(m, [later[0][0]], later[0][1], done, retry + later[1:])) if later else None
             return Job(cell.name, "leakage", name, "\n".join(dl) + "\n", parse_dc, timeout=DC_TIMEOUT,
-                       fallback=fallback, reject=NOT_DC)
+                       fallback=fallback, reject=NOT_DC, init=NO_OPTRAN)
 
         def parse(m: dict):
             missing = [k for k in (f"w{i}_{j}" for i in range(len(states)) for j in range(len(probes))) if k not in m]
