@@ -19,6 +19,18 @@ def test_template_show_prints_every_field():
     assert "11 Metal1 tracks" in out
 
 
+def test_help_of_every_command():
+    """`zicel --help` lists every command; each command's --help prints its own (a '%' in a help
+    text once broke both)."""
+    from zicel.cli import COMMANDS
+    r = zicel("--help")
+    assert r.returncode == 0, r.stderr
+    assert all(name in r.stdout for name in COMMANDS) and "ZICEL_JOBS" in r.stdout
+    for name in COMMANDS:
+        r = zicel(name, "--help")
+        assert r.returncode == 0 and r.stdout.startswith("usage: zicel " + name), (name, r.stderr[-300:])
+
+
 def test_unknown_cell(tmp_path):
     r = zicel("gen", "NO_SUCH_CELL", env={"ZICEL_BUILD": str(tmp_path)})
     assert r.returncode != 0

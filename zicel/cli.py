@@ -297,11 +297,12 @@ def parser() -> argparse.ArgumentParser:
                                 " off, characterise and route it", epilog=EPILOG,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = p.add_subparsers(dest="cmd", required=True)
+    literal = lambda text: text.replace("%", "%%")  # noqa: E731  (argparse formats help with %)
     for name, (fn, help_text, args) in COMMANDS.items():
-        sp = sub.add_parser(name, help=help_text, description=help_text, epilog=EPILOG,
+        sp = sub.add_parser(name, help=literal(help_text), description=help_text, epilog=EPILOG,
                             formatter_class=argparse.RawDescriptionHelpFormatter)
         for flags, kw in args:
-            sp.add_argument(*flags, **kw)
+            sp.add_argument(*flags, **dict(kw, **({"help": literal(kw["help"])} if "help" in kw else {})))
         sp.set_defaults(fn=fn)
     return p
 

@@ -250,7 +250,7 @@ def characterise(cell_list: list[Cell], corner: str, say=print, fresh: bool = Fa
                      "timed_cells": sum(1 for x in cell_list if Logic(x).arcs()),
                      "seconds": round(dt, 1), "cpu_seconds": round(cpu1.ru_utime + cpu1.ru_stime
                                                                    - cpu0.ru_utime - cpu0.ru_stime, 1),
-                     "jobs": tools.jobs(), "cpus": os.cpu_count(),
+                     "jobs": tools.jobs(), "cpus": len(os.sched_getaffinity(0)),
                      "loadavg": [round(load0, 1), round(os.getloadavg()[0], 1)]}
     say(f"lib {corner}: {len(cell_list)} cells, {runs[0]} simulations" + (f" ({runs[1] - runs[0]} decks kept from an"
         " earlier run)" if runs[1] > runs[0] else "") + f" in {dt:.0f} s on {tools.jobs()} threads")

@@ -33,7 +33,7 @@ def run_time(path: Path) -> list[str]:
          " re-simulated off the grid (resim_check); wall and ngspice CPU seconds of each, on"
          f" {next(iter(runs.values()))['_stats']['jobs']} threads.", "",
          "| corner | cells (timed) | simulations | wall s | ngspice CPU s | resim arcs | resim wall s |"
-         " resim CPU s | threads | load avg start/end |", "|---|---|---|---|---|---|---|---|---|---|"]
+         " resim CPU s | threads of cores | load avg start/end |", "|---|---|---|---|---|---|---|---|---|---|"]
     tot = [0.0] * 4
     for c, r in runs.items():
         s = r["_stats"]
