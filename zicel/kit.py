@@ -73,7 +73,8 @@ def env() -> dict:
     e["PDK"] = "ihp-sg13g2"   # the shell may preset sky130A: ngspice then loads no OSDI models
     e["KLAYOUT_PATH"] = str(root() / "libs.tech" / "klayout")
     # ngspice links libgomp: its idle threads spin by default, and two spinning
-    # ngspice on two cores ran 18x slower than with passive waiting (measured)
+    # ngspice on two cores ran 18x slower than with passive waiting (measured). ngspice
+    # sets its own thread count (2) over OMP_NUM_THREADS: spice.THREADS makes it 1
     e["OMP_NUM_THREADS"] = "1"
     e["OMP_WAIT_POLICY"] = "PASSIVE"
     return e
