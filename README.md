@@ -224,7 +224,15 @@ helpers the planted-fault tests share, `tests/blockchecks.py` those of the block
   gets its own TMPDIR so cells can be drawn in parallel.
 - ngspice links libgomp, whose idle threads spin: two ngspice runs on two cores
   took 18x longer than with `OMP_WAIT_POLICY=PASSIVE`, which `zicel.kit.env()`
-  sets for every tool run.
+  sets for every tool run. ngspice also loads its devices on two OpenMP threads
+  unless told otherwise (it ignores `OMP_NUM_THREADS`): for a cell's few devices the
+  second thread adds CPU and saves no time (C2_CMA_INV's timing deck: 1.57 CPU s
+  against 1.13 in the same 1.1 s), so `zicel.spice.workdir` writes
+  `set num_threads=1` after the kit's `.spiceinit`.
+- ngspice's last way to an operating point, a transient op, ends the leakage bench's
+  DC decks in a state no DC solve gave (rejected); those decks run with it off
+  (`optran 1 1 1 0 0 0` in their folder's `.spiceinit`), so a failed solve ends at
+  once instead of at its time limit.
 - Magic writes the coupling capacitors in a different order from run to run;
   `zicel.verify.extract` sorts them, so ngspice (and the committed Liberty) repeat to the
   last digit.

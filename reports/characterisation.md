@@ -19,25 +19,24 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 
 ## Run time
 
-`zicel lib --corner C`: the benches of every cell in one pool (characterise), then every arc re-simulated off the grid (resim_check). Wall and ngspice CPU seconds of each; decks kept from an earlier run (build/sim/cache, by content) are not simulated and are counted apart: a cold run (empty build/lib and build/sim/lib) has none.
+`zicel lib --timing`: every corner characterised cold (no deck from the cache) into build/lib/timing/, the benches of every cell in one pool (characterise), then every arc re-simulated off the grid (resim_check); wall and ngspice CPU seconds of each, on 2 threads.
 
-| corner | cells (timed) | simulations | kept | wall s | ngspice CPU s | resim arcs | resim wall s | resim CPU s | threads | load avg start/end |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 47 (41) | 439 | 4 | 118 | 685 | 168 | 6.3 | 32.7 | 6 of 8 | 10.2 / 13.4 |
-| ss | 47 (41) | 485 | 6 | 155 | 896 | 168 | 7.5 | 38.8 | 6 of 8 | 11.5 / 12.7 |
-| ff | 47 (41) | 532 | 0 | 176 | 1025 | 168 | 7.0 | 36.4 | 6 of 8 | 11.8 / 14.1 |
-| tt_m40 | 47 (41) | 539 | 0 | 204 | 1103 | 168 | 13.8 | 55.3 | 6 of 8 | 12.1 / 13.6 |
-| tt_125 | 47 (41) | 454 | 0 | 170 | 940 | 168 | 9.1 | 44.2 | 6 of 8 | 11.4 / 14.0 |
-| fs | 47 (41) | 440 | 0 | 166 | 956 | 168 | 8.8 | 46.1 | 6 of 8 | 11.7 / 13.7 |
-| sf | 47 (41) | 461 | 0 | 185 | 965 | 168 | 8.6 | 45.0 | 6 of 8 | 11.8 / 13.3 |
-| all 7 | | 3350 | 10 | 1175 (19.6 min) | 6571 | | 61 | 298 | | |
+| corner | cells (timed) | simulations | wall s | ngspice CPU s | resim arcs | resim wall s | resim CPU s | threads of cores | load avg start/end |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 47 (41) | 442 | 379 | 745 | 168 | 20.3 | 36.1 | 2 of 2 | 5.1 / 4.0 |
+| ss | 47 (41) | 491 | 418 | 817 | 168 | 21.5 | 37.0 | 2 of 2 | 3.8 / 4.0 |
+| ff | 47 (41) | 532 | 481 | 944 | 168 | 23.8 | 42.6 | 2 of 2 | 3.9 / 5.1 |
+| tt_m40 | 47 (41) | 539 | 467 | 917 | 168 | 23.2 | 41.3 | 2 of 2 | 5.2 / 3.4 |
+| tt_125 | 47 (41) | 454 | 382 | 747 | 168 | 20.4 | 35.5 | 2 of 2 | 3.0 / 3.8 |
+| fs | 47 (41) | 441 | 384 | 753 | 168 | 21.5 | 37.8 | 2 of 2 | 3.7 / 4.0 |
+| sf | 47 (41) | 460 | 394 | 773 | 168 | 20.8 | 36.7 | 2 of 2 | 3.9 / 4.1 |
+| all 7 | | 3359 | 2904 (48.4 min) | 5697 | | 152 | 267 | | |
 
-All 7 corners with their re-simulation: 20.6 min wall.
-
+All 7 corners with their re-simulation: 50.9 min wall.
 
 A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 8 slews, so 41 cells x 8 x 7 = 2296 table points per corner; plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
 
-The machine is shared: a load average above the thread count means other sessions' jobs ran at the same time, and the wall time is an upper bound. CPU seconds are the ngspice processes' own.
+A load average above the thread count means other jobs ran on the machine at the same time: the wall time is then an upper bound. CPU seconds are the ngspice processes' own.
 
 ## Pin capacitance, two methods (fF, tt)
 
