@@ -7,7 +7,7 @@ on its own row template (11 Metal1 tracks, 4.62 um; site `zicel_hv_site`
 
 ```sh
 make library   # install zicel, draw every cell, kit DRC + LVS, pin / template decks, extraction, logic proofs, XOR, reports, and the committed views (LEF, Verilog, Liberty x7, OpenSTA)
-make test      # install zicel (and LibreLane's venv) and run the sign-off tests (what .ci/run calls; 53 min on 8 cores, 218 CPU-min: reports/ci.md)
+make test      # install zicel (and LibreLane's venv) and run the sign-off tests (what .ci/run calls; 114 min on 2 cores, 197 CPU-min: reports/ci.md)
 ```
 
 Both install zicel into the project's own virtual environment `.venv` (made
@@ -243,8 +243,8 @@ helpers the planted-fault tests share, `tests/blockchecks.py` those of the block
   a config block, benches that register themselves, tests by concern) rather
   than CharLib itself: CharLib needs one netlist per cell and its own runner,
   while every figure here comes from the Magic R+C netlists in one pool of
-  one-thread ngspice runs (47 cells, all seven corners cold: 6,571 + 298 ngspice CPU s, 20.6 min
-  on 6 threads, so about an hour on 2 cores; reports/characterisation.md, Run time).
+  one-thread ngspice runs (47 cells, all seven corners cold: 5,697 + 267 ngspice CPU s, 50.9 min
+  on 2 cores; reports/characterisation.md, Run time).
 - `zicel block` is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`, ~10 s; the other blocks'
   flow.tcl source its steps), with
   STA and simulation; users' flows (ORFS on `platform/zicel_hv`, LibreLane) are
