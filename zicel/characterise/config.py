@@ -53,11 +53,11 @@ LEAK_WALK = 10e-9         # s per state of the leakage bench's walk (its nodes s
 LEAK_WALK_OPTIONS = "reltol=1e-3 trtol=1 chgtol=1e-16"
 SIGFIG = 5
 # A re-simulated point against the table: the table's bilinear interpolation error
-# (worst 6.69 % at the grid-cell centres of the accuracy cells) plus the library settings'
-# error against the reference (worst 2.01 %: the 1 fF transition of INV_1 Af_Yr at a 2 ns
-# slew; the two benches' time grids need not share it), both measured by
-# `zicel lib --accuracy` (reports/characterisation.md): 8.70 % -> 9 %.
-RESIM_TOL = 0.09
+# (worst 5.54 % at the grid-cell centres of the accuracy cells, since the 1.4 ns slew point)
+# plus the library settings' error against the reference (worst 2.01 %: the 1 fF transition
+# of INV_1 Af_Yr at a 2 ns slew; the two benches' time grids need not share it), both measured
+# by `zicel lib --accuracy` (reports/characterisation.md): 7.55 % -> 8 %.
+RESIM_TOL = 0.08
 RESIM_SEED = 5             # the off-grid points of resim_check (zicel lib and the tests draw the same)
 
 

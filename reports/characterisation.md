@@ -184,16 +184,16 @@ Corner tt; cells INV_1, C2_CMA_STD, C3_CSU_INV, C2_RSTN_INV; slews 0.02, 0.2, 2.
 
 | setting | options | max step ns | CPU s | delay | transition | energy |
 |---|---|---|---|---|---|---|
-| reference | `reltol=1e-6 trtol=1 chgtol=1e-17` | 0.005 | 156.4 | - | - | - |
-| library | `reltol=1e-3 trtol=0.5 chgtol=5e-16` | 0.2 | 12.7 | 1.40 % (INV_1 Ar_Yf slew 2 ns load 1 fF) | 2.01 % (INV_1 Af_Yr slew 2 ns load 1 fF) | 0.92 % (INV_1 Ar_Yf slew 0.02 ns load 20 fF) |
-| trtol 1 (until issue 17) | `reltol=1e-3 trtol=1 chgtol=1e-16` | 0.2 | 13.4 | 2.43 % (INV_1 Ar_Yf slew 2 ns load 1 fF) | 3.07 % (INV_1 Af_Yr slew 2 ns load 20 fF) | 1.47 % (INV_1 Ar_Yf slew 0.2 ns load 1 fF) |
+| reference | `reltol=1e-6 trtol=1 chgtol=1e-17` | 0.005 | 133.4 | - | - | - |
+| library | `reltol=1e-3 trtol=0.5 chgtol=5e-16` | 0.2 | 11.4 | 1.40 % (INV_1 Ar_Yf slew 2 ns load 1 fF) | 2.01 % (INV_1 Af_Yr slew 2 ns load 1 fF) | 0.92 % (INV_1 Ar_Yf slew 0.02 ns load 20 fF) |
+| trtol 1 (until issue 17) | `reltol=1e-3 trtol=1 chgtol=1e-16` | 0.2 | 12.2 | 2.43 % (INV_1 Ar_Yf slew 2 ns load 1 fF) | 3.07 % (INV_1 Af_Yr slew 2 ns load 20 fF) | 1.47 % (INV_1 Ar_Yf slew 0.2 ns load 1 fF) |
 
-The table's own interpolation error at the grid-cell centres: delay 6.69 %, transition 3.23 % (162 points: the geometric centres of the first, middle and last slew x load intervals, every arc of the cells above, each simulated alone by arc_job with the library settings and compared with the committed Liberty's bilinear interpolation; worst at INV_1 Ar_Yf slew 1.41 ns load 2.24 fF / INV_1 Af_Yr slew 0.141 ns load 2.24 fF).
+The table's own interpolation error at the grid-cell centres: delay 5.54 %, transition 3.24 % (162 points: the geometric centres of the first, middle and last slew x load intervals, every arc of the cells above, each simulated alone by arc_job with the library settings and compared with the committed Liberty's bilinear interpolation; worst at INV_1 Ar_Yf slew 1.67 ns load 2.24 fF / INV_1 Ar_Yf slew 0.316 ns load 2.24 fF).
 
 
 ## Re-simulation off the grid (resim_check)
 
-Every arc of every cell simulated on its own deck (arc_job, written apart from the timing bench) at a seeded random slew and load inside the table (never on a grid line) and compared with the table's bilinear interpolation; limit 9 % (RESIM_TOL: its reason is beside it in zicel/characterise/).
+Every arc of every cell simulated on its own deck (arc_job, written apart from the timing bench) at a seeded random slew and load inside the table (never on a grid line) and compared with the table's bilinear interpolation; limit 8 % (RESIM_TOL: its reason is beside it in zicel/characterise/).
 
 | corner | seed | arcs | worst deviation | beyond the limit | worst point |
 |---|---|---|---|---|---|
