@@ -92,8 +92,8 @@ def test_bilinear_on_grid_and_between():
 # --- simulation ------------------------------------------------------------------------
 def test_ngspice_runs_on_one_thread(extracted):
     """Every run's folder has the kit's .spiceinit plus spice.THREADS, and ngspice keeps to one
-    thread under it: no more CPU than wall time for a timing deck (ngspice's default second
-    OpenMP thread spins: 1.65 CPU s in 0.88 s for this deck)."""
+    thread under it: no more CPU than wall time for a timing deck (with ngspice's default second
+    OpenMP thread: 1.57 CPU s in 1.1 s for this deck)."""
     folder = spice.workdir("test_threads")
     kit_init = (kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     assert (folder / ".spiceinit").read_text() == kit_init + spice.THREADS

@@ -40,22 +40,26 @@ def subckts(cells: list[Cell]) -> str:
     return "".join(netlist.spice(cell) for cell in cells)
 
 
-# ngspice built with OpenMP loads the devices on num_threads threads, 2 unless set: for a
-# cell's few devices the second thread only spins (C2_CMA_INV's timing deck at tt: 1.65 CPU s
-# on 2 threads, 1.23 on one, the same timepoints and .meas values), and the pools already run
-# one ngspice per core
+# ngspice built with OpenMP loads the devices on num_threads threads, 2 unless set (it ignores
+# OMP_NUM_THREADS): for a cell's few devices the second thread adds CPU and saves no time
+# (C2_CMA_INV's timing deck at tt under kit.env: 1.57 CPU s on 2 threads, 1.13 on one, both
+# in 1.1 s, the same .meas values), and the pools already run one ngspice per core
 THREADS = "set num_threads=1\n"
 
 
-def workdir(*parts: str, init: str = "") -> Path:
-    """A folder under build/sim for ngspice runs, with the kit's .spiceinit beside them,
-    plus THREADS and INIT (commands for every run in the folder: give such runs a folder
-    of their own)."""
-    d = tools.build("sim", *parts, ".keep").parent
+def init_text(init: str = "") -> str:
+    """The .spiceinit of a run folder: the kit's, THREADS, then INIT."""
     kit_init = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
     if not kit_init.exists():
         raise ZicelError(f"{kit_init} missing: the kit's ngspice setup loads the OSDI models")
-    text = kit_init.read_text() + THREADS + init
+    return kit_init.read_text() + THREADS + init
+
+
+def workdir(*parts: str, init: str = "") -> Path:
+    """A folder under build/sim for ngspice runs, with init_text(INIT) as their .spiceinit
+    (INIT: commands for every run in the folder, so such runs get a folder of their own)."""
+    d = tools.build("sim", *parts, ".keep").parent
+    text = init_text(init)
     here = d / ".spiceinit"
     if not here.exists() or here.read_text() != text:  # atomic: parallel runs share a folder
         tools.write_atomic(here, text)

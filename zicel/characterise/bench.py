@@ -142,11 +142,10 @@ def ramp_of(slew_ns: float) -> float:
 def cache_path(deck: str, init: str = "") -> Path:
     """Where the .meas values of DECK are kept: a key of its content, of the files it
     includes (the cell's netlist), of the kit's models and ngspice's version
-    (kit.models_key), of the kit's .spiceinit, the commands INIT added to it, and of
-    zicel/spice.py, which reads them."""
+    (kit.models_key), of the .spiceinit it runs under (spice.init_text(INIT)) and of
+    zicel/spice.py, which runs it."""
     inc = [Path(p) for p in re.findall(r"^\.include\s+(\S+)", deck, re.M)]
-    key = tools.digest(deck, *inc, kit.models_key(), kit.root() / "libs.tech" / "ngspice" / ".spiceinit",
-                       init, Path(spice.__file__))
+    key = tools.digest(deck, *inc, kit.models_key(), spice.init_text(init), Path(spice.__file__))
     return tools.BUILD / "sim" / "cache" / key[:2] / f"{key}.json"
 
 
