@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 export ZICEL_JOBS := $(JOBS)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: install library views datasheet block ring large density orfs librelane tau studies test clean
+.PHONY: install library views datasheet block ring large density orfs librelane tau studies test ci-report clean
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -97,6 +97,12 @@ studies: install
 
 test: install .venv-librelane/bin/librelane
 	$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests
+
+# reports/ci.md: the stage times of the last full `make test` (build/ci.md, which the run writes
+# when every test file ran; the run itself rewrites no tracked file)
+ci-report:
+	@test -f build/ci.md || { echo "build/ci.md missing: run make test (every test file) first"; exit 1; }
+	cp build/ci.md reports/ci.md
 
 clean:
 	rm -rf build $(VENV) .venv-librelane

@@ -5,7 +5,8 @@
 #   klayout -b -r decks/pins.rb -rd input=GDS -rd topcell=CELL \
 #           -rd template=build/template.json -rd out=RESULT.json
 #   or, for several top cells of one GDS in one run (planted-fault sweeps):
-#           -rd topcell=CELL1,CELL2,... -rd out=FOLDER  (FOLDER/CELLn.json each)
+#           -rd topcell=CELL1,CELL2,... -rd out=FOLDER  (FOLDER/CELLn.json each; an OUT that does
+#           not end in .json is such a folder, for one top cell too)
 #
 # Every number comes from the template JSON (`zicel template json`):
 #   Metal1 tracks  y = m1_offset + k * m1_pitch
@@ -47,7 +48,9 @@ layout = RBA::Layout.new
 layout.read($input)
 tops = $topcell.to_s.split(",")
 tops.each { |n| fail_input("no top cell #{n} in #{$input}") unless layout.cell(n) }
-outs = tops.size == 1 ? [$out] : tops.map { |n| File.join($out, "#{n}.json") }
+# OUT ending in .json: the result of the one top cell; otherwise a folder, FOLDER/CELL.json each
+fail_input("-rd out=#{$out} is one file, for #{tops.size} top cells") if $out.end_with?(".json") && tops.size != 1
+outs = $out.end_with?(".json") ? [$out] : tops.map { |n| File.join($out, "#{n}.json") }
 dbu = layout.dbu
 um = lambda { |v| (v.to_f / dbu).round }
 

@@ -43,6 +43,7 @@ def extracted(generated, pex_errors):
 # --- stage times: one stage per test file, printed by .ci/run and kept as reports/ci.md ----
 import os  # noqa: E402
 import resource  # noqa: E402
+import subprocess  # noqa: E402
 import time  # noqa: E402
 from collections import defaultdict  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -51,7 +52,7 @@ from zicel import tools  # noqa: E402
 
 STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_cli.py": "command line: bad input, missing tools, no partial files",
-    "test_signoff.py": "cell rebuild; kit DRC (cells + abutment array, every kit rule ran), kit LVS; planted DRC / LVS faults",
+    "test_signoff.py": "cell rebuild; kit DRC (cells + abutment array, every kit rule ran), kit LVS (many cells per KLayout); planted DRC / LVS faults; batched against single runs",
     "test_pex.py": "Magic extraction + netgen of every cell",
     "test_holdstate.py": "logic proof on table and R+C netlists at tt/ss/ff, DC tests; ASYM swap, CVB cut, tie/fill faults",
     "test_faults.py": "fault sweep: every drawn internal net of every C-element cut, every pin shifted",
@@ -59,7 +60,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_pin_deck.py": "pin deck on every cell; pin shifted off the grid",
     "test_template_deck.py": "template deck on every cell; every template rule damaged",
     "test_lef.py": "LEF regenerated equal; LEF pin moved",
-    "test_liberty.py": "Liberty regenerated equal (7 corners), every arc re-simulated at every corner, halved delay, OpenSTA",
+    "test_liberty.py": "Liberty keyed by content (7 corners): every key computed, the changed cells and the fixed cold list re-simulated, every file regenerated equal; every arc re-simulated off the grid at every corner; planted edits, key lines, netlist and fingerprint changes; halved delay; OpenSTA",
     "test_compare.py": "comparison bench against the kit cells",
     "test_xor.py": "XOR against every kit cell",
     "test_show.py": "layout pictures",
@@ -75,7 +76,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_large_block.py": "hs1k, a generated block of about 1,200 instances (MUTEX arbiters included) at >= 85 %: OpenROAD, kit DRC, hierarchical kit LVS, netgen, pin deck, STA, iverilog, a ring in ngspice",
     "test_orfs.py": "muller8 through ORFS on platform/zicel_hv: pin access, DRT, kit DRC/LVS; planted faults",
     "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",
-    "test_release.py": "no release while reports/unmet.md lists a figure",
+    "test_release.py": "no release while reports/unmet.md lists a figure; CI rewrites no tracked file",
 }
 _STAGES = defaultdict(lambda: {"seconds": 0.0, "cpu": 0.0, "passed": 0, "failed": 0, "skipped": 0,
                                 "first_failure": ""})
@@ -105,8 +106,21 @@ def pytest_runtest_logreport(report):
         stage["first_failure"] = f"{report.nodeid}: {msg[-1] if msg else ''}"[:300]
 
 
+def commit() -> str:
+    """The checkout's commit (short hash), with ' + changes' when the work tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tools.ROOT, capture_output=True,
+                              text=True, timeout=60).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=tools.ROOT,
+                               capture_output=True, text=True, timeout=60).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        return "unknown (no git)"
+    return (head or "unknown") + (" + changes" if dirty else "")
+
+
 def pytest_sessionfinish(session, exitstatus):
-    """build/ci_stages.md (every run); reports/ci.md too when every test file ran."""
+    """build/ci_stages.md (every run); build/ci.md too when every test file ran (`make ci-report`
+    copies it to reports/ci.md: a test run rewrites no tracked file)."""
     if not _STAGES:
         return
     rows = ["| stage | test file | wall time (s) | CPU time (s) | passed | failed | skipped |",
@@ -115,12 +129,13 @@ def pytest_sessionfinish(session, exitstatus):
         rows.append(f"| {STAGES.get(name, '?')} | {name} | {s['seconds']:.0f} | {s['cpu']:.0f} | {s['passed']}"
                     f" | {s['failed']} | {s['skipped']} |")
     failures = [f"- {s['first_failure']}" for s in _STAGES.values() if s["first_failure"]]
-    text = (f"# CI stages\n\nLast run of `make test`: {time.time() - _START:.0f} s wall, "
-            f"{len(os.sched_getaffinity(0))} cores usable, ZICEL_JOBS={tools.jobs()}, exit status {int(exitstatus)}."
+    text = (f"# CI stages\n\nLast run of `make test`: {time.time() - _START:.0f} s wall, {_cpu():.0f} s CPU (pytest"
+            f" and every tool it ran), {len(os.sched_getaffinity(0))} cores usable, ZICEL_JOBS={tools.jobs()},"
+            f" exit status {int(exitstatus)}, commit {commit()}."
             " A stage's time includes the shared fixtures it was first to need (cell build, DRC gallery,"
             " extraction); CPU time is that of pytest and every tool it ran (what 2 cores must absorb).\n\n" + "\n".join(rows) + "\n"
             + ("\nFirst failure per stage:\n\n" + "\n".join(failures) + "\n" if failures else ""))
     tools.write_atomic(tools.BUILD / "ci_stages.md", text)
     every_file = {p.name for p in Path(__file__).parent.glob("test_*.py")}
     if every_file <= set(_STAGES):
-        tools.write_atomic(tools.REPORTS / "ci.md", text)
+        tools.write_atomic(tools.BUILD / "ci.md", text)

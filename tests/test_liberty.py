@@ -5,16 +5,19 @@ OpenSTA reads every lib with the Muller ring; plus the logic-derived parts
 import math
 import os
 import re
+import shutil
 import subprocess
 import time
+from pathlib import Path
 
 import pytest
 
 from zicel import cells, corners, kit, logic, spice, tools
-from zicel.characterise import bench, checks, leakage, timing, writer
+from zicel.characterise import bench, checks, keys, leakage, reader, timing, writer
 from zicel.characterise import config as lib_config
 from zicel.characterise import sta as lib_sta
 from zicel.cells import Cell
+from zicel.errors import ZicelError
 
 CORNERS = list(corners.CORNERS)
 SEED = lib_config.RESIM_SEED
@@ -123,29 +126,63 @@ def test_leakage_dc_decks_run_without_transient_op(extracted):
 
 
 @pytest.fixture(scope="session")
-def regenerated(tmp_path_factory):
-    d = tmp_path_factory.mktemp("lib")
-    return {c: writer.write_lib(c, out=d / lib_config.lib_path(c).name, say=lambda *_: None) for c in CORNERS}
+def checked(extracted):
+    """CI's check of every committed Liberty (checks.lib_check): every deck built and every key
+    computed; the cells whose key or text does not match the file, and the fixed cold list,
+    simulated; the whole file regenerated. {corner: its result}."""
+    return {c: checks.lib_check(c, say=lambda *_: None) for c in CORNERS}
+
+
+@pytest.fixture(scope="session")
+def regenerated(checked):
+    """{corner: the regenerated Liberty} (build/lib/<corner>.lib: the text CI made, equal to the
+    committed file when the text test passes)."""
+    out = {}
+    for c, r in checked.items():
+        p = lib_config.record_path(c).with_suffix(".lib")
+        tools.write_atomic(p, r["regen"]["text"])
+        out[c] = p
+    return out
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_lib_equals_regenerated(regenerated, corner):
-    committed = lib_config.lib_path(corner)
-    assert committed.exists(), f"{committed} missing: zicel lib --corner {corner}"
-    assert regenerated[corner].read_text() == committed.read_text(), \
-        f"{committed.name} differs from a regeneration ({regenerated[corner]}): rerun zicel lib --corner {corner}"
+def test_every_group_has_its_key_and_text_hash(checked, corner):
+    """Every group of the committed Liberty has a key line, and its text matches the hash there."""
+    assert checked[corner]["errors"]["recorded"] == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_resim_within_tolerance(regenerated, corner):
-    errors = checks.resim_check(corner, SEED, lib=regenerated[corner], say=lambda *_: None)
-    assert not errors, errors
+def test_resimulated_tables_equal_the_committed(checked, corner):
+    """Every cell simulated (its key changed, its text did not match, or it is on the cold list)
+    gives the committed tables, entry for entry."""
+    r = checked[corner]
+    assert set(lib_config.COLD.values()) <= set(r["regen"]["simulated"]), r["regen"]["simulated"]
+    assert r["errors"]["tables"] == []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_pin_capacitance_methods_agree(regenerated, corner):
-    errors = checks.pincap_errors(corner)
-    assert not errors, errors
+def test_cold_list_regenerates_byte_equal(checked, corner):
+    """The fixed cold list, every deck simulated (none from a cache): each group, key line
+    included, byte-equal to the committed one."""
+    r = checked[corner]
+    assert r["regen"]["cold"] == sorted(lib_config.COLD.values())
+    assert r["errors"]["cold"] == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_lib_equals_regenerated(checked, corner):
+    """The whole file written again from the tables (the committed ones, or the simulated) with
+    the keys computed now: the committed file, byte for byte (a change to the writer, or a key
+    left stale, shows here)."""
+    assert checked[corner]["errors"]["text"] == []
+
+
+def test_cold_list_holds_every_family():
+    """One cell of every family (cells.FAMILIES), each of the family its key names."""
+    assert set(lib_config.COLD) == set(cells.FAMILIES)
+    for family, name in lib_config.COLD.items():
+        assert cells.get(name).family == family, (family, name)
+    assert {c.family for c in cells.select("all")} <= set(cells.FAMILIES)
 
 
 def cell_blocks(text: str) -> dict:
@@ -275,3 +312,149 @@ def test_tolerances_follow_the_measured_accuracy():
 def test_sta_reads_every_lib(regenerated):
     errors = [e for path in regenerated.values() for e in lib_sta.sta_errors(path)]
     assert not errors, errors
+
+
+# --- characterisation keyed by content: planted changes -------------------------------------------
+CHEAP = "NAND2"      # a cell off the cold list whose benches cost little: the planted cases re-simulate it
+
+
+def group_of(text: str, name: str) -> str:
+    return next(g for g in re.findall(r"^  cell \(\w+\) \{\n.*?^  \}\n", text, re.S | re.M)
+                if g.startswith(f"  cell ({name}) {{"))
+
+
+def planted_check(tmp_path, text: str, corner: str = "tt") -> dict:
+    """lib_check of TEXT (a damaged copy of a committed Liberty) at CORNER, without the cold list."""
+    lib = tmp_path / lib_config.lib_path(corner).name
+    lib.write_text(text)
+    return checks.lib_check(corner, committed=lib, cold=set(), say=lambda *_: None, record=tmp_path / "record")
+
+
+def test_value_edited_in_its_last_digit_fails_naming_cell_corner_table(extracted, tmp_path):
+    """One entry of NAND2's A->Y cell_rise table one unit up in its last digit: the group no longer
+    matches its hash, NAND2 is simulated again and the entry is named; no other cell is touched."""
+    text = lib_config.lib_path("tt").read_text()
+    g = group_of(text, CHEAP)
+    m = re.search(r'related_pin : "A";.*?cell_rise \(\w+\) \{\s*values \( \\\n\s*"([^"]*)"', g, re.S)
+    row = m.group(1).split(", ")
+    j = next(k for k, v in enumerate(row) if len(v.replace(".", "").lstrip("0")) == writer.SIGFIG and v[-1] != "9")
+    first, up = row[j], row[j][:-1] + str(int(row[j][-1]) + 1)     # one unit in the last digit
+    row[j] = up
+    bad_g = g.replace(m.group(1), ", ".join(row), 1)
+    r = planted_check(tmp_path, text.replace(g, bad_g))
+    e = r["errors"]
+    assert set(r["regen"]["simulated"]) == {CHEAP}, r["regen"]["simulated"]
+    assert e["recorded"] and all(x.startswith(f"{CHEAP} tt: the group's text does not match") for x in e["recorded"])
+    assert e["tables"] == [f"{CHEAP} tt: A->Y cell_rise [slew {lib_config.SLEWS[0]:g} ns, load"
+                           f" {lib_config.loads(cells.get(CHEAP))[j] * 1e3:g} fF]: committed {float(up):g},"
+                           f" simulated {float(first):g}"], e["tables"]
+
+
+@pytest.mark.parametrize("how", ["removed", "garbled", "other_cell"])
+def test_key_line_removed_or_garbled_fails(extracted, tmp_path, how):
+    """NAND2's key line deleted, cut short, or naming another cell: the check names NAND2 and
+    tt, and NAND2 is simulated again (its tables still equal the committed ones)."""
+    text = lib_config.lib_path("tt").read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith(f"  /* zicel key: {CHEAP} tt "))
+    new = {"removed": None, "garbled": line[:-20] + " */", "other_cell": line.replace(f" {CHEAP} tt ", " NOR2 tt ")}[how]
+    damaged = text.replace(line + "\n", "" if new is None else new + "\n")
+    r = planted_check(tmp_path, damaged)
+    e = r["errors"]
+    want = {"removed": "no key line", "garbled": "garbled key line", "other_cell": "is for NOR2 tt"}[how]
+    assert len(e["recorded"]) == 1 and e["recorded"][0].startswith(f"{CHEAP} tt: ") and want in e["recorded"][0], e
+    assert set(r["regen"]["simulated"]) == {CHEAP} and e["tables"] == []
+    assert e["text"] and "differs from its regeneration" in e["text"][0]
+
+
+def test_changed_netlist_resimulates_that_cell_at_every_corner_and_no_other(extracted, tmp_path):
+    """One device of INV_1 widened in a copy of the build's extraction (w=1.41u -> 1.42u in both
+    netlists): INV_1's key changes at every corner and no other cell's; each corner simulates
+    INV_1 alone, and its tables differ from the committed ones (named)."""
+    build = tmp_path / "build"
+    for sub in ("gds", "pex"):
+        shutil.copytree(tools.BUILD / sub, build / sub)
+    for f in (build / "pex" / "INV_1" / "INV_1_rc.spice", build / "pex" / "INV_1" / "INV_1_c.spice"):
+        t = f.read_text()
+        assert t.count("w=1.41u") == 1, f
+        f.write_text(t.replace("w=1.41u", "w=1.42u"))
+    before = {c: {x.name: keys.cell_key(x, corners.corner(c)) for x in lib_config.lib_cells()} for c in CORNERS}
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(tools, "BUILD", build)
+        after = {c: {x.name: keys.cell_key(x, corners.corner(c)) for x in lib_config.lib_cells()} for c in CORNERS}
+        for c in CORNERS:
+            assert {n for n in after[c] if after[c][n] != before[c][n]} == {"INV_1"}, c
+            r = checks.lib_check(c, cold=set(), say=lambda *_: None, record=tmp_path / "record")
+            assert set(r["regen"]["simulated"]) == {"INV_1"}, (c, r["regen"]["simulated"])
+            assert r["regen"]["stats"]["per_cell"]["INV_1"]["simulations"] > 0
+            assert r["errors"]["recorded"] == []
+            assert r["errors"]["tables"] and all(x.startswith(f"INV_1 {c}: ") for x in r["errors"]["tables"]), c
+
+
+def fake_kit(tmp_path, changed: str) -> Path:
+    """A kit folder of links to the real kit's files, but for CHANGED (a path inside the kit),
+    a copy with one comment line added."""
+    real = kit.root()
+    root = tmp_path / "pdk" / "ihp-sg13g2"
+    for dirpath, dirnames, filenames in os.walk(real):
+        rel = Path(dirpath).relative_to(real)
+        (root / rel).mkdir(parents=True, exist_ok=True)
+        for f in filenames:
+            if str(rel / f) == changed:
+                (root / rel / f).write_bytes((Path(dirpath) / f).read_bytes() + b"\n* a comment\n")
+            else:
+                (root / rel / f).symlink_to(Path(dirpath) / f)
+    return root.parent
+
+
+@pytest.mark.parametrize("what", ["model file", "OSDI library", "ngspice"])
+def test_stale_fingerprint_invalidates_every_key(extracted, tmp_path, what):
+    """A kit model file or OSDI library, or the ngspice binary, that differs from the one the keys
+    were made with: every cell's key changes, so every cell would be simulated again."""
+    cl = lib_config.lib_cells()
+    c = corners.corner("tt")
+    before = {x.name: keys.cell_key(x, c) for x in cl}
+    with pytest.MonkeyPatch.context() as mp:
+        if what == "ngspice":
+            bindir = tmp_path / "bin"
+            bindir.mkdir()
+            (bindir / "ngspice").write_bytes(keys.ngspice_binary().read_bytes() + b"\0")
+            (bindir / "ngspice").chmod(0o755)
+            mp.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+        else:
+            changed = {"model file": "libs.tech/ngspice/models/cornerMOShv.lib",
+                       "OSDI library": "libs.tech/ngspice/osdi/psp103.osdi"}[what]
+            mp.setenv("PDK_ROOT", str(fake_kit(tmp_path, changed)))
+        after = {x.name: keys.cell_key(x, c) for x in cl}
+        plan = writer.plan("tt", lib_config.lib_path("tt"), cl)
+    assert all(after[n] != before[n] for n in before), [n for n in before if after[n] == before[n]]
+    assert set(plan["simulate"]) == {x.name for x in cl}
+    assert all(any("inputs changed" in r for r in rs) for rs in plan["simulate"].values())
+
+
+def test_key_is_path_free(extracted, tmp_path):
+    """The same netlist under another path gives the same key; another netlist another key."""
+    deck = timing.TimingBench.job(cells.get("INV_1"), corners.corner("tt"), 0.02).deck
+    src = bench.netlist_path(cells.get("INV_1"))
+    copy = tmp_path / "elsewhere" / "x.spice"
+    copy.parent.mkdir()
+    copy.write_bytes(src.read_bytes())
+    assert keys.deck_key(deck.replace(str(src), str(copy))) == keys.deck_key(deck)
+    copy.write_text(src.read_text().replace("w=1.41u", "w=1.42u"))
+    assert keys.deck_key(deck.replace(str(src), str(copy))) != keys.deck_key(deck)
+    copy.unlink()
+    with pytest.raises(ZicelError, match="does not exist"):
+        keys.deck_key(deck.replace(str(src), str(copy)))
+
+
+def test_missing_or_unreadable_committed_lib_fails(extracted, tmp_path):
+    """No committed file: lib_check fails; a group whose table is cut out: named, not taken."""
+    with pytest.raises(ZicelError, match="missing"):
+        checks.lib_check("tt", committed=tmp_path / "none.lib", cold=set(), say=lambda *_: None)
+    text = lib_config.lib_path("tt").read_text()
+    g = group_of(text, CHEAP)
+    cut = re.sub(r"        fall_transition \(\w+\) \{.*?\n        \}\n", "", g, count=1, flags=re.S)
+    assert cut != g
+    old = reader.read_lib(text.replace(g, cut), "tt")
+    assert old[CHEAP]["tables"] is None
+    assert any("tables not readable" in p and "fall_transition" in p for p in old[CHEAP]["problems"]), old[CHEAP]
+    assert all(not o["problems"] for n, o in old.items() if n != CHEAP)

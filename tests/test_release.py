@@ -20,3 +20,37 @@ def test_no_release_while_figures_are_unmet():
     assert git, "git not found on PATH: the tag check needs it"
     p = subprocess.run([git, "tag", "--points-at", "HEAD"], cwd=tools.ROOT, capture_output=True, text=True)
     assert p.returncode == 0 and p.stdout.strip() == "", f"HEAD is tagged {p.stdout.strip()!r} with figures unmet"
+
+
+def _repo(tmp_path):
+    git = shutil.which("git")
+    assert git, "git not found on PATH: the tracked-file check needs it"
+    repo = tmp_path / "repo"
+    repo.mkdir()
+    env = {"GIT_AUTHOR_NAME": "zicel", "GIT_AUTHOR_EMAIL": "zicel@localhost", "GIT_COMMITTER_NAME": "zicel",
+           "GIT_COMMITTER_EMAIL": "zicel@localhost", "HOME": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    for cmd in (["init", "-q"], ["add", "-A"], ["commit", "-q", "-m", "x"]):
+        if cmd[0] == "add":
+            (repo / "reports").mkdir()
+            (repo / "reports" / "a.md").write_text("a\n")
+        subprocess.run([git, *cmd], cwd=repo, env=env, check=True)
+    return repo
+
+
+def test_ci_fails_when_a_tracked_file_was_rewritten(tmp_path):
+    """.ci/tracked: a clean work tree passes, a rewritten tracked file fails naming it, an
+    untracked file (build/) passes, a folder outside git fails (never a pass)."""
+    script = tools.ROOT / ".ci" / "tracked"
+    repo = _repo(tmp_path)
+    run = lambda cwd: subprocess.run([str(script)], cwd=cwd, capture_output=True, text=True)  # noqa: E731
+    assert run(repo).returncode == 0
+    (repo / "build").mkdir()
+    (repo / "build" / "ci.md").write_text("x\n")
+    assert run(repo).returncode == 0
+    (repo / "reports" / "a.md").write_text("b\n")
+    p = run(repo)
+    assert p.returncode == 1 and "reports/a.md" in p.stdout, p.stdout
+    outside = tmp_path / "outside"
+    outside.mkdir()
+    p = run(outside)
+    assert p.returncode == 2 and "not a git work tree" in p.stdout, p.stdout

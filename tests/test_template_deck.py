@@ -13,7 +13,7 @@ import re
 import klayout.db as db
 import pytest
 
-from zicel import cells, kit, tools
+from zicel import cells, tools
 from zicel.layout import draw
 from zicel.verify import tdeck
 from zicel.template import TEMPLATE as T
@@ -138,33 +138,21 @@ def damage(src, dst, cell, fn):
     ly.write(str(dst), opt)
 
 
-def run_deck(gds, cell, kind, template, out):
-    log = out.with_suffix(".log")
-    rc = kit.run([tools.tool("klayout"), "-b", "-r", str(tdeck.DECK), "-rd", f"input={gds}",
-                    "-rd", f"topcell={cell}", "-rd", f"template={template}", "-rd", f"report={out}",
-                    "-rd", f"kind={kind}"], log, timeout=300)
-    assert rc == 0 and out.exists(), f"deck failed (exit {rc}): {log.read_text()[-2000:]}"
-    counts, _ = tdeck.read_lyrdb(out)
-    return {r: n for r, n in counts.items() if n}
-
-
 @pytest.fixture(scope="module")
 def damaged(build, tmp_path_factory):
-    """Run the deck on every damaged copy (in parallel); {case: reported rules or an exception}."""
+    """Run the deck on every damaged copy (a few KLayout processes for all of them, as
+    `zicel tdeck` runs the cells); {case: reported rules, or why the deck did not run}."""
     folder, template = build
     tmp = tmp_path_factory.mktemp("damaged")
-
-    def one(name):
-        cell, fn, _ = CASES[name]
-        try:
-            gds = tmp / f"{name}.gds"
-            damage(folder / "gds" / f"{cell}.gds", gds, cell, fn)
-            return run_deck(gds, cell, cells.get(cell).kind, template, tmp / f"{name}.lyrdb")
-        except Exception as e:  # noqa: BLE001 - reported by the test of this case
-            return e
-
     names = list(CASES)
-    return dict(zip(names, tools.parallel(one, names)))
+    items = []
+    for name in names:
+        cell, fn, _ = CASES[name]
+        gds = tmp / f"{name}.gds"
+        damage(folder / "gds" / f"{cell}.gds", gds, cell, fn)
+        items.append((gds, cell, cells.get(cell).kind, tmp / f"{name}.lyrdb"))
+    got = tdeck.run_many(items, template, label="tdeck damaged", say=lambda *_: None)
+    return {n: (g if isinstance(g, str) else {r: k for r, k in g[0].items() if k}) for n, g in zip(names, got)}
 
 
 def test_all_cells_pass(build):
@@ -185,8 +173,7 @@ def test_all_cells_pass(build):
 @pytest.mark.parametrize("name", list(CASES))
 def test_damaged_cell_fails(damaged, name):
     res = damaged[name]
-    if isinstance(res, Exception):
-        raise res
+    assert not isinstance(res, str), res
     assert set(res) == CASES[name][2], f"{name}: reported {res}, expected exactly {sorted(CASES[name][2])}"
 
 

@@ -17,6 +17,25 @@ from .template import TEMPLATE
 
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 SUPPLIES = ("VDD", "VSS")
+# The families of the library: every table names one (family: ...). A family's cells are
+# built, characterised and checked alike (a topology at several drives, the gates, ...)
+FAMILIES = {
+    "c2_cma": "two-input C-elements of Martin's topology (CMA), every drive and form",
+    "c2_csu": "two-input C-elements of Sutherland's topology (CSU)",
+    "c2_cvb": "two-input C-elements of van Berkel's topology (CVB)",
+    "c2_cmo": "two-input C-elements of Moreira's topology (CMO)",
+    "c2_variant": "two-input C-elements with a set, a reset, an asymmetric or an inverted input",
+    "c3": "three-input C-elements",
+    "c4": "four-input C-elements",
+    "dice": "the dual-interlocked (DICE) C-element",
+    "mutex": "the mutual-exclusion element",
+    "latch": "the latch",
+    "delay": "delay cells",
+    "gate": "combinational gates: inverters, buffers, AND / NAND / NOR / OR",
+    "tie": "tie cells",
+    "tap": "the well tap",
+    "fill": "fill cells",
+}
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 DEVICE_KEYS = {"name", "type", "w", "l", "ng", "d", "g", "s", "col", "flip", "role"}
 
@@ -58,6 +77,7 @@ class Cell:
     name: str
     kind: str                      # core | tap | fill | tie
     pins: dict                     # name -> input | output
+    family: str = ""               # FAMILIES: cells whose benches and views are built alike
     devices: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     logic: dict = field(default_factory=dict)
@@ -133,7 +153,8 @@ def load(path: Path) -> Cell:
     pins = raw.get("pins", {}) or {}
     for p, direction in pins.items():
         _check(direction in ("input", "output"), path, f"pin {p}: direction must be input or output")
-    cell = Cell(name=raw["name"], kind=raw.get("kind", "core"), pins=pins, devices=devices,
+    _check(raw.get("family") in FAMILIES, path, f"family {raw.get('family')!r} is none of {', '.join(FAMILIES)}")
+    cell = Cell(name=raw["name"], kind=raw.get("kind", "core"), pins=pins, family=raw["family"], devices=devices,
                 wires=raw.get("wires", []) or [], logic=raw.get("logic", {}) or {},
                 width_sites=raw.get("width_sites"), kit_peer=raw.get("kit_peer", ""),
                 fault_node=raw.get("fault_node", ""),

@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from . import cells
-from .corners import CORNERS
+from .corners import CORNERS, corner
 from .errors import ZicelError
 from .template import TEMPLATE
 
@@ -130,8 +130,14 @@ def _hold(a):
 
 
 @command("lib", "characterise every cell (Magic R+C, ngspice) -> lib/zicel_hv_<corner's lib name>.lib"
-         " (e.g. zicel_hv_tt_3p30V_25C.lib), then re-simulate every arc off the grid",
-         [(("--corner",), {"help": " | ".join(CORNERS) + " (one of --corner, --accuracy, --timing)"}),
+         " (e.g. zicel_hv_tt_3p30V_25C.lib), keyed by content (a cell whose key and text match the"
+         " file is taken from it), then re-simulate every arc off the grid",
+         [(("--corner",), {"help": " | ".join(CORNERS) + " | all (or one of --accuracy, --timing)"}),
+          (("--fresh",), {"action": "store_true",
+                          "help": "simulate every cell, every deck (none from the file or build/sim/cache)"}),
+          (("--check",), {"action": "store_true",
+                          "help": "CI's check instead (lib/ untouched): keys and text hashes, the cells whose key"
+                                  " changed and the fixed cold list simulated, the file regenerated and compared"}),
           (("--accuracy",), {"action": "store_true",
                              "help": "measure the simulator settings against a tight reference instead"}),
           (("--timing",), {"action": "store_true",
@@ -140,22 +146,31 @@ def _hold(a):
                                    " reports/characterisation.md"})])
 def _lib(a):
     from .characterise.accuracy import accuracy
-    from .characterise.checks import resim_check
+    from .characterise.checks import lib_check, resim_check
     from .characterise.config import RESIM_SEED, lib_path
     from .characterise.report import TIMING, write_report
     from .characterise.writer import write_lib
     errors = []
+    chosen = list(CORNERS) if a.corner == "all" else [a.corner] if a.corner else []
+    for c in chosen:
+        corner(c)
     if a.accuracy:
         accuracy()
     elif a.timing:
         for c in CORNERS:
             lib = write_lib(c, out=TIMING / lib_path(c).name, fresh=True, record=TIMING)
             errors += resim_check(c, RESIM_SEED, lib=lib, fresh=True, record=TIMING)
-    elif a.corner:
-        write_lib(a.corner)
-        errors = resim_check(a.corner, RESIM_SEED)
+    elif chosen and a.check:
+        for c in chosen:
+            r = lib_check(c)
+            errors += [e for kind in ("recorded", "tables", "cold", "text") for e in r["errors"][kind]]
+            errors += resim_check(c, RESIM_SEED)
+    elif chosen:
+        for c in chosen:
+            write_lib(c, fresh=a.fresh)
+            errors += resim_check(c, RESIM_SEED)
     else:
-        raise ZicelError(f"zicel lib needs --corner {'|'.join(CORNERS)} (or --accuracy, or --timing)")
+        raise ZicelError(f"zicel lib needs --corner {'|'.join(CORNERS)}|all (or --accuracy, or --timing)")
     print(f"lib: report {write_report()}")
     return finish(errors, "lib")
 

@@ -15,11 +15,13 @@ devices that did not match.
 """
 from __future__ import annotations
 
+import json
 import os
 import re
 import shutil
 import subprocess
 import tempfile
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
@@ -230,32 +232,172 @@ def lvs_xref(lvsdb: Path) -> dict:
     return out
 
 
-def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, deep: bool = False) -> dict:
-    """run_lvs.py on GDS against CDL -> {match, why, log, extracted (device count of the
-    extracted netlist), mismatch: lvs_xref() when the netlists differ}. A run that
-    extracted nothing, or left no LVS database, raises: it is not a verdict."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    log = run_dir / "run.log"
-    args = [python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
-            f"--topcell={topcell}", f"--run_dir={run_dir}"] + (["--run_mode=deep"] if deep else [])
-    rc = run(args, log)
-    text = log.read_text(errors="replace")
-    ext = run_dir / f"{Path(gds).stem}_extracted.cir"
-    lvsdb = run_dir / f"{Path(gds).stem}.lvsdb"
-    problems = [p for p in log_problems(text) if not _LVS_VERDICT.search(p)]
-    if not ext.exists() or not lvsdb.exists() or problems:
-        raise ZicelError(f"{topcell}: kit LVS did not run through (exit {rc}"
-                         f"{', ' + problems[0] if problems else ''}; no {ext.name if not ext.exists() else lvsdb.name}"
-                         f" or an error); see {log}")
+# The deck's own log (the file its $log names): the verdict lines sg13g2.lvs writes
+LVS_MATCH = "Congratulations! Netlists match."
+LVS_DIFFER = "ERROR : Netlists don't match"
+
+
+def lvs_switches(gds: Path, cdl: Path, topcell: str, run_dir: Path, deep: bool = False) -> dict:
+    """The globals run_lvs.py hands the kit deck for `run_lvs.py --layout=GDS --netlist=CDL
+    --topcell=TOP --run_dir=DIR [--run_mode=deep]` (its generate_klayout_switches and run_check,
+    as the shell passes them: `-rd implicit_nets=""` arrives as an empty string)."""
+    stem = Path(gds).name.split(".")[0]
+    return {"run_mode": "deep" if deep else "flat", "no_net_names": "false", "spice_comments": "false",
+            "net_only": "false", "top_lvl_pins": "false", "no_simplify": "false", "no_series_res": "false",
+            "no_parallel_res": "false", "combine_devices": "false", "purge": "false", "purge_nets": "false",
+            "topcell": topcell, "input": str(Path(gds).resolve()), "schematic": str(Path(cdl).resolve()),
+            "layout_netlist": None, "ignore_top_ports_mismatch": "false", "implicit_nets": "",
+            "report": str(run_dir / f"{stem}.lvsdb"), "log": str(run_dir / f"{stem}.log"),
+            "target_netlist": str(run_dir / f"{stem}_extracted.cir")}
+
+
+def lvs_verdict(gds: Path, topcell: str, run_dir: Path, log: Path) -> dict:
+    """The verdict of one kit LVS run in RUN_DIR, read from the deck's own log (the match or
+    mismatch line sg13g2.lvs writes) and, on a mismatch, from its LVS database (lvs_xref)
+    -> {match, why, log, extracted (device count of the extracted netlist), mismatch}. A run
+    that left no extracted netlist, no LVS database or no verdict line raises: it is not a
+    verdict. LOG: the run's own log, named in the errors."""
+    stem = Path(gds).name.split(".")[0]
+    ext, lvsdb, deck_log = (run_dir / f"{stem}_extracted.cir", run_dir / f"{stem}.lvsdb", run_dir / f"{stem}.log")
+    text = deck_log.read_text(errors="replace") if deck_log.exists() else ""
+    verdicts = [v for v in (LVS_MATCH, LVS_DIFFER) if v in text]
+    missing = [f.name for f in (ext, lvsdb, deck_log) if not f.exists()]
+    if missing or len(verdicts) != 1:
+        raise ZicelError(f"{topcell}: kit LVS did not run through ("
+                         + (f"no {', '.join(missing)}" if missing else f"{len(verdicts)} verdict lines in {deck_log.name}")
+                         + f"); see {log}")
     extracted = len(re.findall(r"^\s*M", ext.read_text(), re.M))
-    match = "PASS (netlists match)" in text
-    res = {"match": match, "why": "", "log": str(log), "extracted": extracted, "exit": rc, "mismatch": None}
+    match = verdicts == [LVS_MATCH]
+    res = {"match": match, "why": "", "log": str(log), "extracted": extracted, "mismatch": None}
     if not match:
         x = lvs_xref(lvsdb)
         res["mismatch"] = x
         what = next((", ".join(x[k][:6]) for k in ("nets", "devices", "instances", "pins") if x[k]), "?")
         res["why"] = f"netlists differ at {what}; open {lvsdb} with {gds}"
     return res
+
+
+def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, deep: bool = False) -> dict:
+    """run_lvs.py on GDS against CDL -> lvs_verdict() plus its exit status. A run that extracted
+    nothing, left no LVS database or logged an error raises: it is not a verdict."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    log = run_dir / "run.log"
+    args = [python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
+            f"--topcell={topcell}", f"--run_dir={run_dir}"] + (["--run_mode=deep"] if deep else [])
+    rc = run(args, log)
+    problems = [p for p in log_problems(log.read_text(errors="replace")) if not _LVS_VERDICT.search(p)]
+    if problems:
+        raise ZicelError(f"{topcell}: kit LVS did not run through (exit {rc}, {problems[0]}); see {log}")
+    return {**lvs_verdict(gds, topcell, run_dir, log), "exit": rc}
+
+
+BATCH = tools.DECKS / "batch.rb"
+
+
+def layout_input_error(gds: Path, topcell: str) -> str:
+    """Why a script cannot read TOPCELL from GDS (no file, no such cell), or ''. KLayout 0.30.8
+    ends the whole process (signal 11) when a deck's `source` fails inside a batch, so
+    run_batch is given no such job."""
+    if not Path(gds).is_file():
+        return f"no layout {gds}"
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as e:
+        return f"{gds} is not a layout KLayout reads ({str(e).splitlines()[0]})"
+    return "" if layout.has_cell(topcell) else f"{gds} holds no cell {topcell}"
+
+
+def run_batch(script: Path, jobs: list[tuple[dict, Path]], label: str, say=print, mode: str = "-b") -> list[dict]:
+    """SCRIPT (a DRC or LVS script: a kit deck as the kit ships it, or one of ours) run once per
+    job in tools.jobs() KLayout processes (decks/batch.rb). A job is (globals, status file): the
+    -rd variables of one `klayout -b -r SCRIPT` run. -> per job, in order: {"done": True} when the
+    script ran to its end (its outputs then say the verdict), else {"done": False, "error": why}
+    (an exception in the script, or the KLayout process ended during the job: the jobs after it
+    run again in a new process, so one lost job costs no other). Each KLayout start costs about
+    2.7 CPU s before the script runs (0.30.8, measured: `klayout -b -r` of an empty script), which
+    a batch pays once. MODE: -b, or -zz for a script that needs the kit's PCells (-b skips the
+    autorun macros that register them)."""
+    tools.tool("klayout")
+    out: list = [None] * len(jobs)
+    todo, rounds = list(range(len(jobs))), 0
+    while todo:
+        rounds += 1
+        n = min(tools.jobs(), len(todo))
+        chunks = [todo[i::n] for i in range(n)]
+
+        def batch(chunk, r=rounds):
+            folder = tools.build("log", "batch", f"{label.replace(' ', '_').replace(':', '')}_{r}_{chunk[0]}",
+                                 ".keep").parent
+            for k in chunk:
+                jobs[k][1].unlink(missing_ok=True)
+            tools.write_atomic(folder / "jobs.json", json.dumps(
+                [{"globals": jobs[k][0], "status": str(jobs[k][1])} for k in chunk], indent=1))
+            log = folder / "klayout.log"
+            rc = run([tools.tool("klayout"), mode, "-r", str(BATCH), "-rd", f"script={script}",
+                      "-rd", f"jobs={folder / 'jobs.json'}"], log)
+            return rc, log
+        again = []
+        for chunk, (rc, log) in zip(chunks, tools.parallel(batch, chunks)):
+            if rc == 2:
+                raise ZicelError(f"{label}: decks/batch.rb refused its input (exit 2); see {log}")
+            lost = False
+            for k in chunk:
+                st = jobs[k][1]
+                if st.exists():
+                    status = json.loads(st.read_text())
+                    out[k] = status if status.get("done") else {
+                        "done": False, "error": f"{status.get('error', 'no error given')}; see {log}"}
+                elif not lost:   # the job KLayout was running when it ended
+                    out[k] = {"done": False, "error": f"KLayout ended (exit {rc}) during this job; see {log}"}
+                    lost = True
+                else:
+                    again.append(k)
+        if again:
+            say(f"{label}: KLayout ended early; {len(again)} jobs run again in a new process")
+        todo = again
+    return out
+
+
+@dataclass
+class LvsJob:
+    gds: Path
+    cdl: Path
+    topcell: str
+    run_dir: Path
+
+
+def run_lvs_many(jobs: list[LvsJob], label: str = "lvs", say=print) -> list[dict]:
+    """The kit deck (sg13g2.lvs, unmodified) over JOBS, each run with the globals run_lvs.py
+    passes (lvs_switches) in a few KLayout processes (run_batch), the verdict of each read as
+    for one run (lvs_verdict). -> one result per job, in order: the lvs_verdict dict, or
+    {"error": why} for a job that did not run (a missing file or cell, an exception in the deck,
+    a KLayout that ended during it)."""
+    out: list = [None] * len(jobs)
+    todo = []
+    for k, j in enumerate(jobs):
+        why = layout_input_error(j.gds, j.topcell) or ("" if Path(j.cdl).is_file() else f"no schematic {j.cdl}")
+        if why:
+            out[k] = {"error": f"{j.topcell}: kit LVS not run: {why}"}
+            continue
+        j.run_dir.mkdir(parents=True, exist_ok=True)
+        stem = Path(j.gds).name.split(".")[0]
+        for f in (f"{stem}.lvsdb", f"{stem}.log", f"{stem}_extracted.cir"):
+            (j.run_dir / f).unlink(missing_ok=True)
+        todo.append(k)
+    deck = root() / LVS_DIR / "sg13g2.lvs"
+    status = run_batch(deck, [(lvs_switches(jobs[k].gds, jobs[k].cdl, jobs[k].topcell, jobs[k].run_dir),
+                               jobs[k].run_dir / "batch_status.json") for k in todo], label, say)
+    for k, st in zip(todo, status):
+        j = jobs[k]
+        if not st["done"]:
+            out[k] = {"error": f"{j.topcell}: kit LVS did not run through ({st['error']})"}
+            continue
+        try:
+            out[k] = lvs_verdict(j.gds, j.topcell, j.run_dir, j.run_dir / "batch_status.json")
+        except ZicelError as e:
+            out[k] = {"error": str(e)}
+    return out
 
 
 def stdcell_areas() -> dict:

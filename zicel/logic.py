@@ -164,13 +164,20 @@ class Logic:
         self.funcs = functions(cell) if cell.outputs else {}
         self.state_outs = [o for o, f in self.funcs.items() if isinstance(f, SetReset)]
         self._moves: dict = {}
+        self._steps: dict = {}
 
     def env(self, vec) -> dict:
         return dict(zip(self.inputs, vec))
 
     def step(self, vec, qs) -> tuple:
         """State outputs after input vector VEC from QS: each in pin order from the values
-        so far, until none changes (module docstring)."""
+        so far, until none changes (module docstring). Kept per (VEC, QS): a pure function."""
+        key = (tuple(vec), tuple(qs))
+        if key not in self._steps:
+            self._steps[key] = self._step(vec, qs)
+        return self._steps[key]
+
+    def _step(self, vec, qs) -> tuple:
         qs = list(qs)
         for _ in range(len(self.state_outs) + 1):
             before = list(qs)

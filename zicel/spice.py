@@ -6,9 +6,11 @@ deck, which loads the PSP OSDI model), returning the .meas values.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from . import kit, netlist, tools
@@ -78,20 +80,38 @@ ABORTED = re.compile(r"Timestep too small[^\n]*|simulation\(s\) aborted")
 MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
+# CPU seconds of the last ngspice run of the calling thread (run() sets it: a pool's benches
+# add up their own decks' CPU)
+LAST = threading.local()
+
+
 def run(deck: str, name: str, folder: Path, timeout: int = 1800) -> dict[str, float]:
     """Run DECK (full text, without .end) as FOLDER/NAME.sp; return its .meas results.
-    A measurement that failed is absent from the dict."""
+    A measurement that failed is absent from the dict. LAST.cpu: the run's CPU seconds."""
     tools.tool("ngspice")
     path = folder / f"{name}.sp"
     path.write_text(deck.rstrip() + "\n.end\n")
     env = kit.env()
     log = folder / f"{name}.log"
+    LAST.cpu = 0.0
+    reaped: dict = {}
     with open(log, "w") as fh:
-        try:
-            p = subprocess.run([shutil.which("ngspice"), "-b", path.name], cwd=folder, env=env,
-                               stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise Timeout(f"ngspice ran past {timeout} s on {path}; see {log}") from None
+        p = subprocess.Popen([shutil.which("ngspice"), "-b", path.name], cwd=folder, env=env,
+                             stdout=fh, stderr=subprocess.STDOUT)
+
+        def reap():   # wait4: the exit status and the process's own CPU time
+            _, status, ru = os.wait4(p.pid, 0)
+            reaped.update(code=os.waitstatus_to_exitcode(status), cpu=ru.ru_utime + ru.ru_stime)
+        waiter = threading.Thread(target=reap, daemon=True)
+        waiter.start()
+        waiter.join(timeout)
+        if waiter.is_alive():
+            p.kill()
+            waiter.join()
+            p.returncode = reaped.get("code", -9)
+            raise Timeout(f"ngspice ran past {timeout} s on {path}; see {log}")
+        p.returncode = reaped["code"]
+    LAST.cpu = reaped["cpu"]
     text = log.read_text(errors="replace")
     if "Error opening osdi" in text:
         raise ZicelError(f"ngspice could not load the kit's OSDI models for {path}; see {log}")

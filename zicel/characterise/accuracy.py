@@ -11,7 +11,8 @@ from .. import corners, tools
 from ..cells import Cell
 from ..logic import Logic
 from .bench import ensure_extracted, run_job
-from .checks import arc_job, bilinear, parse_lib
+from .checks import arc_job, bilinear
+from .reader import parse_lib
 from .config import SLEWS, SPICE_OPTIONS, TSTEP, drive, lib_path, loads
 from .timing import TimingBench
 

@@ -12,13 +12,14 @@ from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
-from .. import corners, kit, spice, tools
+from .. import corners, spice, tools
 from ..cells import Cell
 from ..corners import Corner
 from ..errors import ZicelError
 from ..logic import Logic, State
 from ..netlist import ports
 from ..verify import extract
+from . import keys
 from .config import (SETTLE0, SETTLE_PER_PF, SLEW_HI, SLEW_LO, SPICE_OPTIONS)
 
 # Cells from outside the library that the benches also run (compare: the kit's
@@ -140,12 +141,10 @@ def ramp_of(slew_ns: float) -> float:
 
 
 def cache_path(deck: str, init: str = "") -> Path:
-    """Where the .meas values of DECK are kept: a key of its content, of the files it
-    includes (the cell's netlist), of the kit's models and ngspice's version
-    (kit.models_key), of the .spiceinit it runs under (spice.init_text(INIT)) and of
-    zicel/spice.py, which runs it."""
-    inc = [Path(p) for p in re.findall(r"^\.include\s+(\S+)", deck, re.M)]
-    key = tools.digest(deck, *inc, kit.models_key(), spice.init_text(init), Path(spice.__file__))
+    """Where the .meas values of DECK are kept: build/sim/cache, by its content key
+    (keys.deck_key: the simulator's fingerprint, the deck with its included netlists' content
+    in place of their paths, the .spiceinit it runs under)."""
+    key = keys.deck_key(deck, init)
     return tools.BUILD / "sim" / "cache" / key[:2] / f"{key}.json"
 
 
@@ -160,6 +159,7 @@ def simulate(deck: str, name: str, folder: Path, timeout: int, fresh: bool = Fal
     .spiceinit adds to the kit's (spice.workdir)."""
     path = cache_path(deck, init)
     if path.exists() and not fresh:
+        spice.LAST.cpu = 0.0
         return json.loads(path.read_text()), False
     meas = spice.run(deck, name, folder, timeout=timeout)
     if reject and (m := reject.search((folder / f"{name}.log").read_text(errors="replace"))):
@@ -176,17 +176,21 @@ def simulate(deck: str, name: str, folder: Path, timeout: int, fresh: bool = Fal
 OP_HELP = ("noopiter", "gminsteps=100")
 
 
-def run_job(job: Job, c: Corner, folder_tag: str, fresh: bool = False) -> tuple[list, int, int]:
+def run_job(job: Job, c: Corner, folder_tag: str, fresh: bool = False) -> tuple[list, int, int, float]:
     """Run JOB (and its longer-window retries while an output has not settled, its
     second deck, its fallback); return (its records, simulations run, decks: run or
-    read from the cache, see simulate)."""
+    read from the cache, see simulate; ngspice CPU seconds)."""
     runs = decks = helped = 0
+    cpu = 0.0
     base = job.deck
     while True:
         folder = spice.workdir("lib", folder_tag, job.cell, *([job.kind] if job.init else []), init=job.init)
         decks += 1
         try:
-            meas, ran = simulate(job.deck, job.name, folder, job.timeout, fresh, job.reject, job.init)
+            try:
+                meas, ran = simulate(job.deck, job.name, folder, job.timeout, fresh, job.reject, job.init)
+            finally:
+                cpu += getattr(spice.LAST, "cpu", 0.0)
             runs += ran
             res = job.parse(meas)
         except (spice.Aborted, spice.Timeout) as e:
@@ -212,7 +216,7 @@ def run_job(job: Job, c: Corner, folder_tag: str, fresh: bool = False) -> tuple[
         if err:
             raise ZicelError(f"{job.cell} {job.kind} {job.name}: {err} (corner {c.name});"
                              f" see {folder / (job.name + '.log')}")
-        return res, runs, decks
+        return res, runs, decks, cpu
 
 
 def longest_first(jobs: list[Job], cell_list: list[Cell]) -> list[Job]:
@@ -222,23 +226,28 @@ def longest_first(jobs: list[Job], cell_list: list[Cell]) -> list[Job]:
     return sorted(jobs, key=lambda j: -len(j.deck) * devices[j.cell])
 
 
-def characterise(cell_list: list[Cell], corner: str, say=print, fresh: bool = False) -> dict:
-    """All benches of all cells at CORNER in one pool -> {cell: {bench: [results]}, '_stats': ...};
-    FRESH: every deck simulated, none read from the cache (a cold run, as the timing run wants)."""
+def characterise(cell_list: list[Cell], corner: str, say=print, fresh: bool | set = False) -> dict:
+    """All benches of all cells at CORNER in one pool -> {cell: {bench: [results]}, '_stats': ...
+    (per_cell: the simulations and ngspice CPU seconds of each cell)}; FRESH: every deck
+    simulated, none read from the cache (a cold run, as the timing run wants), or the names of
+    the cells to simulate so."""
     c = corners.corner(corner)
     ensure_extracted(cell_list, say)
     jobs = longest_first([j for cell in cell_list for b in BENCHES.values() for j in b.jobs(cell, c)], cell_list)
     t = time.time()
     out: dict = {cell.name: {b: [] for b in BENCHES} for cell in cell_list}
     runs = [0, 0]
+    per_cell = {cell.name: {"simulations": 0, "cpu_seconds": 0.0} for cell in cell_list}
 
     def work(job):
-        return run_job(job, c, corner, fresh)
+        return run_job(job, c, corner, fresh is True or (isinstance(fresh, set) and job.cell in fresh))
 
     def progress(job, res):
         out[job.cell][job.kind] += res[0]
         runs[0] += res[1]
         runs[1] += res[2]
+        per_cell[job.cell]["simulations"] += res[1]
+        per_cell[job.cell]["cpu_seconds"] += res[3]
 
     load0 = os.getloadavg()[0]
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -250,7 +259,9 @@ def characterise(cell_list: list[Cell], corner: str, say=print, fresh: bool = Fa
                      "seconds": round(dt, 1), "cpu_seconds": round(cpu1.ru_utime + cpu1.ru_stime
                                                                    - cpu0.ru_utime - cpu0.ru_stime, 1),
                      "jobs": tools.jobs(), "cpus": len(os.sched_getaffinity(0)),
-                     "loadavg": [round(load0, 1), round(os.getloadavg()[0], 1)]}
+                     "loadavg": [round(load0, 1), round(os.getloadavg()[0], 1)],
+                     "per_cell": {k: {"simulations": v["simulations"], "cpu_seconds": round(v["cpu_seconds"], 2)}
+                                  for k, v in per_cell.items()}}
     say(f"lib {corner}: {len(cell_list)} cells, {runs[0]} simulations" + (f" ({runs[1] - runs[0]} decks kept from an"
         " earlier run)" if runs[1] > runs[0] else "") + f" in {dt:.0f} s on {tools.jobs()} threads")
     return out

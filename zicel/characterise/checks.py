@@ -1,5 +1,6 @@
-"""The written Liberty read back and checked: every arc re-simulated off the grid on
-a deck of its own (arc_job), the two pin-capacitance methods against each other."""
+"""The written Liberty checked: every arc re-simulated off the grid on a deck of its own
+(arc_job), the two pin-capacitance methods against each other, and CI's check of a
+committed file keyed by content (lib_check)."""
 from __future__ import annotations
 
 import json
@@ -11,83 +12,26 @@ import time
 from pathlib import Path
 
 from .. import corners, spice, tools
+from ..errors import ZicelError
 from ..cells import Cell
 from ..corners import Corner
 from ..logic import Arc, Logic
 from .bench import Job, dut, ensure_extracted, longest_first, netlist_path, node, pwl, ramp_of, run_job, settle
-from .config import (MID, PINCAP_AGREE, RESIM_TOL, SETTLED, SLEW_HI, SLEW_LO, SLEWS, SPICE_OPTIONS, T0, TSTEP,
-                     WALK_SETTLE, drive, lib_cells, lib_path, loads)
-
-
-def parse_lib(text: str) -> dict:
-    """Timing tables of a Liberty written by this module:
-    {cell: {(related, out): {table kind: (index_1, index_2, rows)}}}."""
-    tmpl = {m.group(1): (m.group(2), m.group(3)) for m in re.finditer(
-        r"(?:lu_table_template|power_lut_template) \((\w+)\) \{[^}]*?index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);", text)}
-    fl = lambda s: [float(x) for x in s.split(",")]  # noqa: E731
-    out: dict = {}
-    for cm in re.finditer(r"^  cell \((\w+)\) \{\n(.*?)^  \}\n", text, re.S | re.M):
-        cell = cm.group(1)
-        for pm in re.finditer(r"^    pin \((\w+)\) \{\n(.*?)^    \}\n", cm.group(2), re.S | re.M):
-            for tm in re.finditer(r"^      timing \(\) \{\n(.*?)^      \}\n", pm.group(2), re.S | re.M):
-                rel = re.search(r'related_pin : "(\w+)"', tm.group(1)).group(1)
-                for km in re.finditer(r"(cell_rise|cell_fall|rise_transition|fall_transition) \((\w+)\) \{\s*"
-                                      r"values \( \\\n(.*?)\);", tm.group(1), re.S):
-                    rows = [fl(r) for r in re.findall(r'"([^"]*)"', km.group(3))]
-                    i1, i2 = tmpl[km.group(2)]
-                    out.setdefault(cell, {}).setdefault((rel, pm.group(1)), {})[km.group(1)] = (fl(i1), fl(i2), rows)
-    return out
-
-
-def parse_cells(text: str) -> dict:
-    """Everything else a cell of a Liberty written by this module holds, for the datasheets:
-    {cell: {area, leakage, leakage_states [(when, pW)], pins {pin: {attribute: value}},
-    power {(related, out): {rise_power | fall_power: (index_1, index_2, rows)}}, timing
-    (parse_lib's tables)}}. Units as the file states them (ns, pF, pW; energy V x pF = pJ)."""
-    timing = parse_lib(text)
-    tmpl = {m.group(1): (m.group(2), m.group(3)) for m in re.finditer(
-        r"power_lut_template \((\w+)\) \{[^}]*?index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);", text)}
-    fl = lambda s: [float(x) for x in s.split(",")]  # noqa: E731
-    num = lambda body, key: (float(m.group(1)) if (m := re.search(rf"^\s*{key} : ([-\d.eE+]+);", body, re.M))  # noqa: E731
-                             else None)
-    out: dict = {}
-    for cm in re.finditer(r"^  cell \((\w+)\) \{\n(.*?)^  \}\n", text, re.S | re.M):
-        name, body = cm.group(1), cm.group(2)
-        head = re.split(r"^    (?:pin|statetable) ", body, maxsplit=1, flags=re.M)[0]
-        c = {"area": num(head, "area"), "leakage": num(head, "cell_leakage_power"),
-             "leakage_states": [(w, float(v)) for v, w in re.findall(
-                 r"leakage_power \(\) \{\s*value : ([-\d.eE+]+);\s*when : \"([^\"]*)\";", head)],
-             "pins": {}, "power": {}, "timing": timing.get(name, {})}
-        for pm in re.finditer(r"^    pin \((\w+)\) \{\n(.*?)^    \}\n", body, re.S | re.M):
-            pin, pb = pm.group(1), pm.group(2)
-            own = re.split(r"^      (?:timing|internal_power) \(\)", pb, maxsplit=1, flags=re.M)[0]
-            attrs = {k: num(own, k) for k in ("capacitance", "rise_capacitance", "fall_capacitance",
-                                              "max_capacitance", "max_transition")}
-            attrs = {k: v for k, v in attrs.items() if v is not None}
-            for k in ("direction", "function"):
-                if m := re.search(rf'^      {k} : "?([^";]*)"?;', own, re.M):
-                    attrs[k] = m.group(1)
-            c["pins"][pin] = attrs
-            for ip in re.finditer(r"^      internal_power \(\) \{\n(.*?)^      \}\n", pb, re.S | re.M):
-                rel = re.search(r'related_pin : "(\w+)"', ip.group(1))
-                for km in re.finditer(r"(rise_power|fall_power) \((\w+)\) \{\s*values \( \\\n(.*?)\);",
-                                      ip.group(1), re.S):
-                    i1, i2 = tmpl[km.group(2)]
-                    rows = [fl(r) for r in re.findall(r'"([^"]*)"', km.group(3))]
-                    c["power"].setdefault((rel.group(1) if rel else "", pin), {})[km.group(1)] = (fl(i1), fl(i2), rows)
-        out[name] = c
-    return out
+from .reader import GROUP, parse_lib, table_diffs
+from .config import (COLD, MID, PINCAP_AGREE, RESIM_TOL, SETTLED, SLEW_HI, SLEW_LO, SLEWS, SPICE_OPTIONS, T0, TSTEP,
+                     WALK_SETTLE, drive, lib_cells, lib_path, loads, record_path)
 
 
 def pincap_errors(corner: str) -> list[str]:
-    """Pin capacitance, the written value (slow edge) against the charge through R
-    of the same run (build/lib/<corner>.json): every pin and edge within PINCAP_AGREE."""
+    """Pin capacitance, the written value (slow edge) against the charge through R of the
+    same run (the tables of build/lib/<corner>.json: simulated now, or read from the committed
+    Liberty, which writes both): every pin and edge within PINCAP_AGREE."""
     p = tools.BUILD / "lib" / f"{corner}.json"
     if not p.exists():
         return [f"{p} missing: run zicel lib --corner {corner}"]
     errors, seen = [], 0
-    for cell, r in sorted(json.loads(p.read_text()).items()):
-        for pin, edges in (r["pincap"][0]["pins"].items() if not cell.startswith("_") and r["pincap"] else []):
+    for cell, tab in sorted(json.loads(p.read_text())["tables"].items()):
+        for pin, edges in tab["pincap"].items():
             for e, v in edges.items():
                 seen += 1
                 if abs(v["rc"] / v["charge"] - 1) > PINCAP_AGREE:
@@ -229,3 +173,56 @@ def resim_check(corner: str, seed: int, lib: Path | None = None, cell_list: list
                            json.dumps({"seed": seed, "arcs": len(pts), "worst_pct": worst, "lines": lines,
                                        "errors": errors, **stats}, indent=1))
     return errors
+
+
+def first_difference(a: str, b: str) -> str:
+    """Where texts A and B first differ: line number and both lines."""
+    la, lb = a.splitlines(), b.splitlines()
+    for k, (x, y) in enumerate(zip(la, lb), 1):
+        if x != y:
+            return f"line {k}: {x.strip()[:100]!r} / {y.strip()[:100]!r}"
+    return f"line {min(len(la), len(lb)) + 1}: one text ends ({len(la)} / {len(lb)} lines)"
+
+
+def lib_check(corner: str, committed: Path | None = None, cold: set | None = None, cell_list: list[Cell] | None = None,
+              say=print, record: Path | None = None) -> dict:
+    """CI's check of the Liberty at CORNER (COMMITTED, default lib/), keyed by content
+    (writer.regenerate: every deck built, every key computed; simulated are the cells whose key
+    or text does not match the file and the fixed list COLD, default config.COLD, cold) ->
+    {errors: {recorded: key lines missing or garbled, texts that do not match their hash;
+    tables: every entry in which a re-simulated cell differs from its committed group; cold:
+    the cold list's groups not byte-equal to the committed ones; text: the whole file
+    regenerated from the tables (the committed ones, or the simulated) and its keys, against
+    the file}, regen: regenerate's result}. The tables and statistics go to RECORD/<corner>.json."""
+    from .writer import record_run, regenerate
+    path = committed or lib_path(corner)
+    if not path.exists():
+        raise ZicelError(f"{path} missing: run zicel lib --corner {corner}")
+    cold = set(COLD.values()) if cold is None else cold
+    r = regenerate(corner, path, cell_list, say, cold=cold)
+    record_run(corner, r, record)
+    old, text = r["committed"], path.read_text()
+    errors: dict = {"recorded": [], "tables": [], "cold": [], "text": []}
+    for name, o in sorted(old.items()):
+        errors["recorded"] += o["problems"]
+    by_name = {c.name: c for c in (cell_list or lib_cells())}
+    new_groups = {m.group(1): m.group(0) for m in GROUP.finditer(r["text"])}
+    for name in sorted(r["simulated"]):
+        o = old.get(name)
+        if o and o["tables"] is not None:
+            errors["tables"] += table_diffs(by_name[name], corner, o["tables"], r["tables"][name])
+        if name in cold:
+            line = lambda t, g: t[:t.index(g)].rstrip("\n").rsplit("\n", 1)[-1] if g in t else ""  # noqa: E731
+            mine, theirs = (line(r["text"], new_groups[name]) + "\n" + new_groups[name],
+                            line(text, o["group"]) + "\n" + o["group"] if o and o["group"] else "")
+            if mine != theirs:
+                errors["cold"].append(f"{name} {corner}: re-simulated cold, its group differs from the committed one"
+                                      f" at {first_difference(theirs, mine)}")
+    if r["text"] != text:
+        stale = sorted(n for n, o in old.items() if o["inputs"] and n in r["keys"] and o["inputs"] != r["keys"][n])
+        errors["text"].append(f"{path.name} differs from its regeneration at {first_difference(text, r['text'])}"
+                              + (f"; keys changed for {', '.join(stale)} (their tables: the 'tables' errors, none"
+                                 f" if equal): run zicel lib --corner {corner} to record them" if stale else "")
+                              + f"; the regeneration is {record_path(corner, record).with_suffix('.lib')}")
+        tools.write_atomic(record_path(corner, record).with_suffix(".lib"), r["text"])
+    return {"errors": errors, "regen": r}

@@ -65,6 +65,12 @@ def lib_path(corner: str) -> Path:
     return LIB_DIR / f"{LIBRARY}_{corners.corner(corner).lib_name}.lib"
 
 
+def record_path(corner: str, record: Path | None = None) -> Path:
+    """RECORD/<corner>.json (default build/lib/): the tables, keys and statistics of a corner's
+    last regeneration (writer.record_run)."""
+    return (record or tools.BUILD / "lib") / f"{corner}.json"
+
+
 def drive(cell: Cell) -> int:
     """Drive unit: output PMOS width / INV_1's, rounded to a power of two (>= 1)."""
     w = sum(d.w for d in cell.devices if d.type == "pmos" and (d.d in cell.outputs or d.s in cell.outputs))
@@ -79,3 +85,13 @@ def loads(cell: Cell) -> tuple:
 
 def lib_cells() -> list[Cell]:
     return [cells_mod.get(n) for n in cells_mod.names()]
+# The cells CI re-simulates cold at every corner on every run, whatever their keys, and whose
+# groups must come out byte-equal to the committed ones: one cell of every family (cells.FAMILIES),
+# the one whose benches cost the least ngspice CPU (reports/characterisation.md, the cold list's
+# cost). The list is fixed: the same on every run.
+COLD = {
+    "c2_cma": "C2_CMA_STD", "c2_csu": "C2_CSU_STD", "c2_cvb": "C2_CVB_STD", "c2_cmo": "C2_CMO_STD",
+    "c2_variant": "C2_ASYM_INV", "c3": "C3_CSU_INV", "c4": "C4_CSU_INV", "dice": "C2_DICE_INV",
+    "mutex": "MUTEX", "latch": "LATCH", "delay": "DLY2", "gate": "INV_1", "tie": "TIEHI", "tap": "TAP",
+    "fill": "FILL_1",
+}

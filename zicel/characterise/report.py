@@ -119,22 +119,21 @@ def write_report(path: Path = REPORT) -> Path:
     L += run_time(path)
     res = {c: json.loads(p.read_text()) for c in corners.CORNERS if (p := tools.BUILD / "lib" / f"{c}_resim.json").exists()}
     first = runs.get("tt") or next(iter(runs.values()))
-    L += ["## Pin capacitance, two methods (fF, " + first["_stats"]["corner"] + ")", "",
+    L += ["## Pin capacitance, two methods (fF, " + first["corner"] + ")", "",
           "| cell | pin | slow edge rise | slow edge fall | via R rise | via R fall | via R / slow edge |", "|---|---|---|---|---|---|---|"]
-    for cell in sorted(k for k in first if not k.startswith("_")):
-        pc = first[cell].get("pincap") or []
-        for pin, v in (pc[0]["pins"].items() if pc else []):
+    for cell, tab in sorted(first["tables"].items()):
+        for pin, v in tab["pincap"].items():
             ch = (v["rise"]["charge"] + v["fall"]["charge"]) / 2
             rc = (v["rise"]["rc"] + v["fall"]["rc"]) / 2
             L.append(f"| {cell} | {pin} | {v['rise']['charge'] * 1e3:.2f} | {v['fall']['charge'] * 1e3:.2f} |"
                      f" {v['rise']['rc'] * 1e3:.2f} | {v['fall']['rc'] * 1e3:.2f} | {rc / ch:.2f} |")
     L += ["", "## Leakage (pW, mean over reachable states)", "",
           "| cell | " + " | ".join(runs) + " |", "|---|" + "---|" * len(runs)]
-    for cell in sorted(k for k in first if not k.startswith("_")):
+    for cell in sorted(first["tables"]):
         row = []
         for r in runs.values():
-            lk = r.get(cell, {}).get("leakage") or []
-            row.append(f"{sum(x['power'] for x in lk[0]['states']) / len(lk[0]['states']):.3g}" if lk else "0")
+            lk = r["tables"].get(cell, {}).get("leakage") or []
+            row.append(f"{sum(x['power'] for x in lk) / len(lk):.3g}" if lk else "0")
         L.append(f"| {cell} | " + " | ".join(row) + " |")
     acc = tools.BUILD / "lib" / "accuracy.json"
     if acc.exists():

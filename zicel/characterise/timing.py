@@ -1,6 +1,8 @@
 """The timing bench: delay, transition and energy of every arc at every slew and load."""
 from __future__ import annotations
 
+import json
+
 from ..cells import Cell
 from ..corners import Corner
 from ..logic import Logic
@@ -29,7 +31,7 @@ class TimingBench:
         arcs = logic.arcs()
         vdd = c.vdd
         start = logic.initial()
-        steps = schedule(logic, [(a.pre, a.pin, (i, a)) for i in range(len(slews)) for a in arcs], start)
+        steps = TimingBench.steps(cell, logic, len(slews))
         times, t, prev = [], T0, start
         for s, tg in steps:
             if tg is not None:
@@ -83,6 +85,19 @@ class TimingBench:
         deck = "\n".join(lines) + "\n"
         retry = (lambda: TimingBench.job(cell, c, load, slews, scale * 3, tag, sim)) if scale < 9 else None
         return Job(cell.name, "timing", name, deck, parse, retry)
+
+    _steps: dict = {}
+
+    @staticmethod
+    def steps(cell: Cell, logic: Logic, n_slews: int) -> list:
+        """schedule() of every arc at N_SLEWS slews, kept by the cell's pins and logic (the same
+        for every load and corner; a walk over the logic takes a few tenths of a second)."""
+        key = (cell.name, json.dumps(cell.pins), json.dumps(cell.logic, sort_keys=True), n_slews)
+        if key not in TimingBench._steps:
+            arcs = logic.arcs()
+            TimingBench._steps[key] = schedule(logic, [(a.pre, a.pin, (i, a)) for i in range(n_slews) for a in arcs],
+                                               logic.initial())
+        return TimingBench._steps[key]
 
     @staticmethod
     def jobs(cell: Cell, c: Corner) -> list[Job]:

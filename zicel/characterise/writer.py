@@ -12,8 +12,11 @@ from ..corners import Corner
 from ..layout import geometry
 from ..logic import Logic
 from ..template import TEMPLATE
-from .bench import characterise
-from .config import LIBRARY, LOADS_X1, MAX_TRANSITION, PINCAP_LOAD, PINCAP_SLEW, SIGFIG, SLEWS, drive, lib_cells, lib_path, loads
+from . import keys
+from .bench import characterise, ensure_extracted
+from .reader import read_lib
+from .config import (LIBRARY, LOADS_X1, MAX_TRANSITION, PINCAP_LOAD, PINCAP_R, PINCAP_SLEW, SIGFIG, SLEWS, drive,
+                     lib_cells, lib_path, loads, record_path)
 
 
 TABLE = f"{len(SLEWS)}x{len(LOADS_X1)}"     # the templates' size in their names: delay_8x7_x1
@@ -55,13 +58,28 @@ def interp_max_cap(caps, slews, trans_tables) -> float:
     return caps[-1]
 
 
-def tables(res: dict, cell: Cell) -> dict:
-    """arc key -> {delay, trans, energy: len(SLEWS) x len(loads) list (slew rows, load columns)}."""
-    pts = {(r["slew"], r["load"]): r["arcs"] for r in res["timing"]}
-    out = {}
-    for a in Logic(cell).arcs():
-        out[a.key] = {q: [[pts[(s, l)][a.key][q] for l in loads(cell)] for s in SLEWS]
-                      for q in ("delay", "trans", "energy")}
+def written(x: float) -> float:
+    """X as the Liberty holds it (num: SIGFIG digits): the writer computes everything it derives
+    (a mean, a max_capacitance) from these, so the text follows from the numbers it shows and
+    a Liberty read back (reader.read_lib) writes the same text again."""
+    return float(num(x))
+
+
+def tables_of(res: dict, cell: Cell) -> dict:
+    """A cell's bench results (characterise) -> its tables, every number as written:
+    {timing: {arc key: {delay, trans, energy: len(SLEWS) x len(loads) rows (slew rows, load
+    columns)}}, leakage: [{when, power}], pincap: {pin: {rise, fall: {charge, rc}}}}."""
+    out: dict = {"timing": {}, "leakage": [], "pincap": {}}
+    if res.get("timing"):
+        pts = {(r["slew"], r["load"]): r["arcs"] for r in res["timing"]}
+        for a in Logic(cell).arcs():
+            out["timing"][a.key] = {q: [[written(pts[(s, l)][a.key][q]) for l in loads(cell)] for s in SLEWS]
+                                    for q in ("delay", "trans", "energy")}
+    if res.get("leakage"):
+        out["leakage"] = [{"when": x["when"], "power": written(x["power"])} for x in res["leakage"][0]["states"]]
+    if res.get("pincap"):
+        out["pincap"] = {pin: {e: {k: written(v[e][k]) for k in ("charge", "rc")} for e in ("rise", "fall")}
+                         for pin, v in res["pincap"][0]["pins"].items()}
     return out
 
 
@@ -83,7 +101,8 @@ def area(cell: Cell) -> float:
     return geometry.spec(cell)["width"] * TEMPLATE.height
 
 
-def cell_text(cell: Cell, res: dict, corner: Corner) -> list[str]:
+def cell_text(cell: Cell, tab: dict, corner: Corner) -> list[str]:
+    """The group of CELL (TAB: tables_of) at CORNER."""
     logic = Logic(cell)
     width = geometry.spec(cell)["width"]
     L = [f"  cell ({cell.name}) {{", f"    area : {num(area(cell))};"]
@@ -95,7 +114,7 @@ def cell_text(cell: Cell, res: dict, corner: Corner) -> list[str]:
             L.append("    is_filler_cell : true;")
         L.append("  }")
         return L
-    leak = res["leakage"][0]["states"]
+    leak = tab["leakage"]
     L.append(f"    cell_leakage_power : {num(sum(x['power'] for x in leak) / len(leak))};")
     if logic.inputs:
         for x in leak:
@@ -108,13 +127,15 @@ def cell_text(cell: Cell, res: dict, corner: Corner) -> list[str]:
     caps = loads(cell)
     tmpl = f"delay_{TABLE}_x{drive(cell)}"
     etmpl = f"energy_{TABLE}_x{drive(cell)}"
-    pincap = res["pincap"][0]["pins"] if logic.inputs else {}
+    pincap = tab["pincap"] if logic.inputs else {}
     for pin in cell.pins:
         L += [f"    pin ({pin}) {{", f"      direction : {cell.pins[pin]};"]
         if cell.pins[pin] == "input":
             r, f = pincap[pin]["rise"]["charge"], pincap[pin]["fall"]["charge"]
             L += [f"      capacitance : {num((r + f) / 2)};", f"      rise_capacitance : {num(r)};",
-                  f"      fall_capacitance : {num(f)};", "    }"]
+                  f"      fall_capacitance : {num(f)};",
+                  f"      /* cross-check, charge through {PINCAP_R / 1e3:g} kohm: rise {num(pincap[pin]['rise']['rc'])},"
+                  f" fall {num(pincap[pin]['fall']['rc'])} */", "    }"]
             continue
         fn = logic.funcs[pin]
         if pin in logic.state_outs:
@@ -122,8 +143,8 @@ def cell_text(cell: Cell, res: dict, corner: Corner) -> list[str]:
         else:
             L.append(f"      function : \"{liberty_expr(fn)}\";")
         arcs = [a for a in logic.arcs() if a.out == pin]
-        tab = tables(res, cell) if arcs else {}
-        maxcap = interp_max_cap(caps, SLEWS, [tab[a.key]["trans"] for a in arcs]) if arcs else caps[-1]
+        timing = tab["timing"]
+        maxcap = interp_max_cap(caps, SLEWS, [timing[a.key]["trans"] for a in arcs]) if arcs else caps[-1]
         L += [f"      max_capacitance : {num(maxcap)};", f"      max_transition : {num(MAX_TRANSITION)};"]
         for rel in [p for p in logic.inputs if any(a.pin == p for a in arcs)]:
             rel_arcs = [a for a in arcs if a.pin == rel]
@@ -131,20 +152,22 @@ def cell_text(cell: Cell, res: dict, corner: Corner) -> list[str]:
                   f"        timing_sense : {logic.sense(rel, pin)};", "        timing_type : combinational;"]
             for a in sorted(rel_arcs, key=lambda a: not a.out_rise):
                 d = "rise" if a.out_rise else "fall"
-                L += table_block("        ", f"cell_{d}", tmpl, tab[a.key]["delay"])
-                L += table_block("        ", f"{d}_transition", tmpl, tab[a.key]["trans"])
+                L += table_block("        ", f"cell_{d}", tmpl, timing[a.key]["delay"])
+                L += table_block("        ", f"{d}_transition", tmpl, timing[a.key]["trans"])
             L.append("      }")
             L += ["      internal_power () {", f"        related_pin : \"{rel}\";"]
             for a in sorted(rel_arcs, key=lambda a: not a.out_rise):
                 d = "rise" if a.out_rise else "fall"
-                L += table_block("        ", f"{d}_power", etmpl, tab[a.key]["energy"])
+                L += table_block("        ", f"{d}_power", etmpl, timing[a.key]["energy"])
             L.append("      }")
         L.append("    }")
     L.append("  }")
     return L
 
 
-def lib_text(cell_list: list[Cell], res: dict, corner: str) -> str:
+def lib_text(cell_list: list[Cell], tabs: dict, corner: str, cell_keys: dict) -> str:
+    """The Liberty of CELL_LIST at CORNER from their tables (TABS: cell -> tables_of), each group
+    after its key line (CELL_KEYS: cell -> keys.cell_key)."""
     c = corners.corner(corner)
     lib = f"{LIBRARY}_{c.lib_name}"
     axes = "; ".join(f"x{k}: " + ", ".join(num(x * k) for x in LOADS_X1) for k in templates_for(cell_list))
@@ -170,6 +193,11 @@ def lib_text(cell_list: list[Cell], res: dict, corner: str) -> str:
         "   A reset input RN is modelled the same way: RN->Q fall (RN low clears) and RN->Q",
         "   rise (release with A = B = 1 sets Q); no recovery/removal checks: a C-element",
         "   samples nothing, releasing RN is just another set input, timed by its RN->Q arc.",
+        " Before each cell's group, its key: a sha256 of everything that makes its tables (the",
+        "   decks with the netlists' content in place of their paths, the kit's models and OSDI",
+        "   libraries, the ngspice binary, the .spiceinit; zicel/characterise/keys.py) and a",
+        "   sha256 of the group's text. `zicel lib` simulates a cell whose key differs and takes",
+        "   the others from this file; CI checks both hashes.",
         "*/",
         f"library ({lib}) {{",
         "  delay_model : table_lookup;",
@@ -205,20 +233,81 @@ def lib_text(cell_list: list[Cell], res: dict, corner: str) -> str:
                  f"    index_2 ({nums(ld)});", "  }"]
     body = []
     for cell in sorted(cell_list, key=lambda x: x.name):
-        body += cell_text(cell, res.get(cell.name, {}), c)
+        group = cell_text(cell, tabs[cell.name], c)
+        body += [keys.key_line(cell.name, corner, cell_keys[cell.name], "\n".join(group) + "\n")] + group
     return "\n".join(head + body + ["}", ""])
 
 
-def write_lib(corner: str, out: Path | None = None, cell_list: list[Cell] | None = None, say=print,
-              fresh: bool = False, record: Path | None = None) -> Path:
-    """Characterise every cell at CORNER (FRESH: no deck from the cache) and write its Liberty
-    (default lib/zicel_hv_<corner>.lib); the run's results and statistics go to RECORD/<corner>.json
-    (default build/lib/)."""
-    corners.corner(corner)
+def plan(corner: str, committed: Path | None, cell_list: list[Cell], fresh: bool = False) -> dict:
+    """Which cells of CELL_LIST to simulate at CORNER: every deck built, every key computed
+    (keys.cell_key); a cell is simulated when COMMITTED (a Liberty written here; None or a missing
+    file: every cell) has no readable group for it, no or a garbled key line, a text that does
+    not match the hash there, another key, or when FRESH -> {keys, committed (reader.read_lib),
+    simulate {cell: reasons}}."""
+    c = corners.corner(corner)
+    ensure_extracted(cell_list, say=lambda *_: None)
+    cell_keys = {cell.name: keys.cell_key(cell, c) for cell in cell_list}
+    old = read_lib(committed.read_text(), corner, cell_list) if committed and committed.exists() else {}
+    why: dict = {}
+    for cell in cell_list:
+        r = old.get(cell.name)
+        reasons = list(r["problems"]) if r else [f"{cell.name} {corner}: no committed Liberty {committed}"]
+        if r and r["inputs"] is not None and r["inputs"] != cell_keys[cell.name]:
+            reasons.append(f"{cell.name} {corner}: its inputs changed (key {r['inputs'][:12]} on its key line,"
+                           f" {cell_keys[cell.name][:12]} now)")
+        if fresh:
+            reasons.append(f"{cell.name} {corner}: every cell simulated (fresh)")
+        if reasons:
+            why[cell.name] = reasons
+    return {"keys": cell_keys, "committed": old, "simulate": why}
+
+
+def regenerate(corner: str, committed: Path | None = None, cell_list: list[Cell] | None = None, say=print,
+               fresh: bool = False, cold: set | None = None) -> dict:
+    """The Liberty of CELL_LIST (default every cell) at CORNER, keyed by content (plan: COMMITTED,
+    default lib/, gives the groups of the cells whose key, text and tables it holds as they are
+    now; the others are simulated). COLD: cells simulated as well, every deck run (none from
+    build/sim/cache); FRESH: every cell simulated so.
+    -> {text, keys, tables, simulated {cell: reasons (none for a cell of COLD alone)}, cold,
+    committed (reader.read_lib), results (the simulated cells' bench results), stats}."""
     cell_list = cell_list or lib_cells()
-    res = characterise(cell_list, corner, say, fresh)
+    path = lib_path(corner) if committed is None else committed
+    p = plan(corner, path, cell_list, fresh)
+    cold = set(cold or ())
+    why = dict(p["simulate"])
+    for name in sorted(cold - set(why)):
+        why[name] = []
+    run = [cell for cell in cell_list if cell.name in why]
+    res = characterise(run, corner, say, {x.name for x in run} if fresh else cold) if run else \
+        {"_stats": {"corner": corner, "cells": 0, "simulations": 0, "per_cell": {}}}
+    tabs = {cell.name: tables_of(res[cell.name], cell) if cell.name in why else p["committed"][cell.name]["tables"]
+            for cell in cell_list}
+    say(f"lib {corner}: {len(cell_list) - len(run)} cells taken from {path} by their keys,"
+        f" {len(run)} simulated ({len([n for n in why if n in cold])} of them cold, of the fixed list)")
+    return {"text": lib_text(cell_list, tabs, corner, p["keys"]), "keys": p["keys"], "tables": tabs,
+            "simulated": why, "cold": sorted(cold), "committed": p["committed"],
+            "results": {k: v for k, v in res.items() if not k.startswith("_")}, "stats": res["_stats"]}
+
+
+def write_lib(corner: str, out: Path | None = None, cell_list: list[Cell] | None = None, say=print,
+              fresh: bool = False, record: Path | None = None, committed: Path | None = None) -> Path:
+    """Write the Liberty of every cell at CORNER (default lib/zicel_hv_<corner>.lib), keyed by
+    content (regenerate: the cells whose key and text match COMMITTED, default the file written,
+    are taken from it; FRESH: every cell simulated, no deck from the cache); the tables, the cells
+    simulated and the run's statistics go to RECORD/<corner>.json (default build/lib/)."""
+    corners.corner(corner)
     path = out or lib_path(corner)
-    tools.write_atomic(path, lib_text(cell_list, res, corner))
-    tools.write_atomic((record or tools.BUILD / "lib") / f"{corner}.json", json.dumps(res, indent=1, sort_keys=True))
+    r = regenerate(corner, path if committed is None else committed, cell_list, say, fresh)
+    tools.write_atomic(path, r["text"])
+    record_run(corner, r, record)
     say(f"lib {corner}: wrote {path}")
     return path
+
+
+def record_run(corner: str, r: dict, record: Path | None = None) -> Path:
+    """RECORD/<corner>.json (default build/lib/): regenerate's tables, keys and statistics."""
+    p = record_path(corner, record)
+    tools.write_atomic(p, json.dumps({"corner": corner, "tables": r["tables"], "keys": r["keys"],
+                                      "simulated": r["simulated"], "cold": r["cold"], "_stats": r["stats"]},
+                                     indent=1, sort_keys=True))
+    return p

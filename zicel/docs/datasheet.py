@@ -5,7 +5,7 @@ Every figure is read, never computed again: the picture (reports/cells/CELL.png,
 `zicel show`), the devices and the function (the table, zicel.logic: the
 statetable for a state-holding output), the area (the drawing spec,
 zicel.layout.geometry), pin capacitance, delay, transition, internal energy and
-leakage from each committed Liberty in lib/ (characterise.checks.parse_cells;
+leakage from each committed Liberty in lib/ (characterise.reader.parse_cells;
 a cell a Liberty lacks is "not characterised yet" there), tau and the MTBF terms
 from build/tau/CELL_CORNER.json when present, else from reports/tau.md.
 
@@ -21,7 +21,8 @@ from pathlib import Path
 from .. import cells as cells_mod
 from .. import corners, tools
 from ..cells import Cell
-from ..characterise.checks import bilinear, parse_cells
+from ..characterise.checks import bilinear
+from ..characterise.reader import parse_cells
 from ..characterise.config import LIB_DIR, LIBRARY
 from ..layout import geometry
 from ..layout.show import PX_PER_UM, picture_path

@@ -29,39 +29,50 @@ def current(cell: Cell) -> bool:
     return gds_path(cell.name).exists() and k.exists() and k.read_text() == key(cell)
 
 
+def draw_cells(cells: list[Cell], say=print) -> list[str]:
+    """Write build/{spec,gds,cdl,spice}/CELL.* of every cell of CELLS (the placer, macros/place.rb,
+    run for all of them in a few KLayout processes: kit.run_batch) -> an error line per cell, ''
+    for a cell drawn."""
+    out: dict = {}
+    jobs = []
+    for cell in cells:
+        gds = gds_path(cell.name)
+        gds.unlink(missing_ok=True)
+        tools.build("gds", f"{cell.name}.key").unlink(missing_ok=True)
+        try:
+            spec = geometry.spec(cell)
+        except ZicelError as e:
+            out[cell.name] = str(e)
+            continue
+        spec_file = tools.build("spec", f"{cell.name}.json")
+        tools.write_atomic(spec_file, json.dumps(spec, indent=1))
+        jobs.append((cell, ({"spec": str(spec_file), "out": str(gds)}, tools.build("spec", f"{cell.name}.status.json"))))
+    status = kit.run_batch(tools.MACROS / "place.rb", [j for _, j in jobs], "gen", say, mode="-zz") if jobs else []
+    for (cell, _), st in zip(jobs, status):
+        gds = gds_path(cell.name)
+        if not st["done"] or not gds.exists():
+            gds.unlink(missing_ok=True)
+            out[cell.name] = f"{cell.name}: placer failed ({st.get('error', 'no GDS written')})"
+            continue
+        tools.write_atomic(tools.build("cdl", f"{cell.name}.cdl"), netlist.cdl(cell))
+        tools.write_atomic(tools.build("spice", f"{cell.name}.spice"), netlist.spice(cell))
+        tools.write_atomic(tools.build("gds", f"{cell.name}.key"), key(cell))
+        out[cell.name] = ""
+    return [out[c.name] for c in cells]
+
+
 def draw_cell(cell: Cell) -> str:
     """Write build/{spec,gds,cdl,spice}/CELL.*; return '' or an error line."""
-    out = gds_path(cell.name)
-    out.unlink(missing_ok=True)
-    tools.build("gds", f"{cell.name}.key").unlink(missing_ok=True)
-    try:
-        spec = geometry.spec(cell)
-    except ZicelError as e:
-        return str(e)
-    spec_file = tools.build("spec", f"{cell.name}.json")
-    tools.write_atomic(spec_file, json.dumps(spec, indent=1))
-    log = tools.build("log", f"gen_{cell.name}.log")
-    rc = kit.run([tools.tool("klayout"), "-zz", "-r", str(tools.MACROS / "place.rb"),
-                    "-rd", f"spec={spec_file}", "-rd", f"out={out}"], log)
-    if rc != 0 or not out.exists():
-        out.unlink(missing_ok=True)
-        return f"{cell.name}: placer failed (exit {rc}); see {log}"
-    tools.write_atomic(tools.build("cdl", f"{cell.name}.cdl"), netlist.cdl(cell))
-    tools.write_atomic(tools.build("spice", f"{cell.name}.spice"), netlist.spice(cell))
-    tools.write_atomic(tools.build("gds", f"{cell.name}.key"), key(cell))
-    return ""
+    return draw_cells([cell], say=lambda *_: None)[0]
 
 
 def draw(cells: list[Cell], say=print) -> list[str]:
     tools.tool("klayout")
     kit.root()
     errors = []
-
-    def progress(cell, err):
+    for cell, err in zip(cells, draw_cells(cells, say)):
         say(f"  {cell.name:14s} {'FAIL (the reason is printed once, at the end)' if err else 'ok'}")
         if err:
             errors.append(err)
-
-    tools.parallel(draw_cell, cells, progress)
     say(f"gen: {len(cells) - len(errors)}/{len(cells)} cells written to {tools.BUILD / 'gds'}")
     return errors

@@ -86,15 +86,21 @@ def cut_layout(cell: Cell, net: str) -> db.Layout:
     return layout
 
 
-def lvs_of(layout: db.Layout, cell: Cell, run_dir: Path) -> dict:
-    """Kit LVS of LAYOUT (top cell CELL) against the table CDL (kit.run_lvs)."""
+def lvs_job(layout: db.Layout, cell: Cell, run_dir: Path) -> kit.LvsJob:
+    """RUN_DIR (emptied) with LAYOUT (top cell CELL) and the table CDL: a kit LVS job."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     gds, cdl = run_dir / f"{cell.name}.gds", run_dir / f"{cell.name}.cdl"
     layout.write(str(gds))
     tools.write_atomic(cdl, lvs.lvs_schematic(cell))
-    return kit.run_lvs(gds, cdl, cell.name, run_dir)
+    return kit.LvsJob(gds, cdl, cell.name, run_dir)
+
+
+def lvs_of(layout: db.Layout, cell: Cell, run_dir: Path) -> dict:
+    """Kit LVS of LAYOUT (top cell CELL) against the table CDL (kit.run_lvs)."""
+    j = lvs_job(layout, cell, run_dir)
+    return kit.run_lvs(j.gds, j.cdl, j.topcell, j.run_dir)
 
 
 def named(net: str, names: list[str]) -> bool:
@@ -155,14 +161,13 @@ def proof_verdict(cell: Cell, net: str, rc_file: Path, vec, vlog) -> dict:
 
 
 def cut_one(job) -> dict:
-    cell, net, vec, vlog, devices = job
+    """The netgen and logic-proof verdicts of one cut; JOB holds its kit LVS result already
+    (cut_sweep runs the kit deck over every cut in a few KLayout processes)."""
+    cell, net, vec, vlog, devices, lvs_res = job
     base = folder("cuts", f"{cell.name}__{net}")
     out = {"cell": cell.name, "net": net}
-    layout = cut_layout(cell, net)
-    try:
-        out["lvs"] = lvs_verdict(cell, net, lvs_of(layout, cell, base / "lvs"), devices)
-    except ZicelError as e:
-        out["lvs"] = {"state": "broken", "why": str(e)}
+    out["lvs"] = ({"state": "broken", "why": lvs_res["error"]} if "error" in lvs_res
+                  else lvs_verdict(cell, net, lvs_res, devices))
     try:
         files = extract.extract(cut_layout(cell, net), cell.name, base / "pex")
         sch = base / "pex" / "sch.spice"
@@ -183,29 +188,42 @@ def cut_one(job) -> dict:
     return out
 
 
+def intact_devices(targets: list[Cell], say=print) -> dict[str, int]:
+    """Devices the kit LVS extracts from each uncut cell (the cut runs must see as many), from
+    the sign-off's stored results (lvs.result: keyed by drawing, CDL and deck); a cell without
+    one is run by the sign-off's own lvs.lvs first, so the two share every intact run."""
+    missing = [c for c in targets if not lvs.result(c)]
+    if missing:
+        lvs.lvs(missing, say=lambda *_: None)
+    counts = {}
+    for c in targets:
+        r = lvs.result(c)
+        if not r or not r["match"]:
+            why = r["why"] if r else json.loads((tools.BUILD / "signoff" / "lvs" / f"{c.name}.json").read_text())["why"]
+            raise ZicelError(f"{c.name}: the intact cell fails kit LVS ({why}); fix it before the sweep")
+        counts[c.name] = r["extracted"]
+    return counts
+
+
 def cut_sweep(cell_list: list[Cell], say=print) -> list[dict]:
     targets = [c for c in cell_list if logic.is_state_holding(c)]
     if not targets:
         say("faults: no state-holding cell among those given: no cuts")
         return []
     model = proof.model_file(targets)
-
-    def intact(c):   # devices the kit LVS extracts from the uncut cell: the cut runs must see as many
-        r = lvs.result(c) or lvs_of(lvs.tapped_layout(c), c, folder("cuts", f"{c.name}__intact"))
-        if not r["match"]:
-            raise ZicelError(f"{c.name}: the intact cell fails kit LVS ({r['why']}); fix it before the sweep")
-        return r["extracted"]
-    counts = tools.parallel(intact, targets)
+    counts = intact_devices(targets, say)
     jobs = []
-    for c, n_dev in zip(targets, counts):
+    for c in targets:
         vec = proof.vectors(c)
         vlog = proof.verilog_run(c, vec, model)
-        jobs += [(c, n, vec, vlog, n_dev) for n in cut_nets(c)]
+        jobs += [(c, n, vec, vlog, counts[c.name]) for n in cut_nets(c)]
     say(f"faults: {len(jobs)} cuts in {len(targets)} cells")
+    lvs_res = kit.run_lvs_many([lvs_job(cut_layout(c, n), c, folder("cuts", f"{c.name}__{n}") / "lvs")
+                                for c, n, *_ in jobs], label="faults: cut LVS", say=say)
 
     def progress(job, r):
         say(f"  {r['cell']:14s} cut {r['net']:5s} {r['verdict']:9s} by {', '.join(r['caught_by']) or '-'}")
-    return tools.parallel(cut_one, jobs, progress, label="faults: cuts", say=say)
+    return tools.parallel(cut_one, [j + (r,) for j, r in zip(jobs, lvs_res)], progress, label="faults: cuts", say=say)
 
 
 # --- pin shifts ------------------------------------------------------------------------
@@ -231,32 +249,43 @@ def variant(cell: str, pin: str, shift: str) -> str:
     return f"{cell}__{pin}__{shift.replace('+', 'p').replace('-', 'm')}"
 
 
-def pin_cell(cell: Cell) -> list[dict]:
-    """Every signal pin of CELL shifted every PIN_SHIFTS way, as top cells of one GDS
-    (build/faults/pins/CELL.gds), judged by the pin deck in one run."""
+def pin_cells(cells: list[Cell], tag: str) -> list[dict]:
+    """Every signal pin of each of CELLS shifted every PIN_SHIFTS way, as top cells of one GDS
+    (build/faults/pins/TAG.gds), judged by the pin deck in one KLayout run."""
     layout = db.Layout()
-    layout.read(str(tools.BUILD / "gds" / f"{cell.name}.gds"))
-    jobs = [(p, s) for p in cell.pins for s in PIN_SHIFTS]
-    for p, s in jobs:
-        shifted(layout, cell.name, p, *PIN_SHIFTS[s], variant(cell.name, p, s))
-    gds = folder("pins") / f"{cell.name}.gds"
+    for cell in cells:
+        layout.read(str(tools.BUILD / "gds" / f"{cell.name}.gds"))
+    jobs = [(c, p, s) for c in cells for p in c.pins for s in PIN_SHIFTS]
+    for c, p, s in jobs:
+        shifted(layout, c.name, p, *PIN_SHIFTS[s], variant(c.name, p, s))
+    gds = folder("pins") / f"{tag}.gds"
     layout.write(str(gds))
-    res = pins.check_many(gds, [variant(cell.name, p, s) for p, s in jobs], folder("pins", cell.name))
+    res = pins.check_many(gds, [variant(c.name, p, s) for c, p, s in jobs], folder("pins", tag))
     out = []
-    for p, s in jobs:
-        r = res[variant(cell.name, p, s)]
+    for c, p, s in jobs:
+        r = res[variant(c.name, p, s)]
         q = next((x for x in r["pins"] if x["pin"] == p), {"count": 0})
-        out.append({"cell": cell.name, "pin": p, "shift": s, "gds": str(gds), "top": variant(cell.name, p, s),
+        out.append({"cell": c.name, "pin": p, "shift": s, "gds": str(gds), "top": variant(c.name, p, s),
                     "sites": q["count"], "rules": sorted({e["rule"] for e in r["errors"] if e["pin"] == p}),
                     "other_rules": sorted({f"{e['pin']} {e['rule']}" for e in r["errors"] if e["pin"] != p})})
     return out
 
 
 def pin_sweep(cell_list: list[Cell], say=print) -> list[dict]:
+    """pin_cells over CELL_LIST in tools.jobs() KLayout runs (a share of the cells each), the
+    results in CELL_LIST's order."""
     with_pins = [c for c in cell_list if c.pins]
     say(f"faults: {sum(len(c.pins) for c in with_pins) * len(PIN_SHIFTS)} pin shifts over"
         f" {sum(len(c.pins) for c in with_pins)} pins")
-    return [r for rs in tools.parallel(pin_cell, with_pins, label="faults: pin shifts", say=say) for r in rs]
+    if not with_pins:
+        return []
+    n = min(tools.jobs(), len(with_pins))
+    shares = [with_pins[k::n] for k in range(n)]
+    got = tools.parallel(lambda k: pin_cells(shares[k], f"sweep_{k}"), range(n), label="faults: pin shifts", say=say)
+    by_cell = {}
+    for r in (r for rs in got for r in rs):
+        by_cell.setdefault(r["cell"], []).append(r)
+    return [r for c in with_pins for r in by_cell[c.name]]
 
 
 # --- driver and report ---------------------------------------------------------------------

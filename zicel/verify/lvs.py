@@ -45,24 +45,36 @@ def lvs_schematic(cell: Cell) -> str:
     return netlist.cdl(Cell(name=cell.name, kind=cell.kind, pins=host.pins, devices=host.devices))
 
 
-def lvs_cell(cell: Cell) -> dict:
-    run_dir = tools.build("lvs", cell.name)
-    run_dir.mkdir(exist_ok=True)
+def prepare(cell: Cell) -> kit.LvsJob | str:
+    """build/lvs/CELL/: the tapped layout and the table CDL -> the kit LVS job, or why not."""
+    run_dir = tools.build("lvs", cell.name, ".keep").parent
+    for old in run_dir.glob("*"):
+        if old.is_file():
+            old.unlink()
     gds = run_dir / f"{cell.name}.gds"
     cdl = run_dir / f"{cell.name}.cdl"
-    for old in run_dir.glob("*"):
-        old.unlink()
     try:
         tapped_layout(cell).write(str(gds))
     except ZicelError as e:
-        return {"cell": cell.name, "match": False, "why": str(e)}
+        return str(e)
     tools.write_atomic(cdl, lvs_schematic(cell))
-    try:
-        r = kit.run_lvs(gds, cdl, cell.name, run_dir)
-    except ZicelError as e:
-        return {"cell": cell.name, "match": False, "why": str(e)}
-    return {"cell": cell.name, "match": r["match"], "why": r["why"], "log": r["log"], "extracted": r["extracted"],
-            "key": key(cell)}
+    return kit.LvsJob(gds, cdl, cell.name, run_dir)
+
+
+def lvs_cells(cells: list[Cell], say=print) -> list[dict]:
+    """Kit LVS of every cell of CELLS (kit.run_lvs_many: the kit deck over many cells in a few
+    KLayout processes) -> one result per cell: {cell, match, why, log, extracted, key}."""
+    jobs = [prepare(c) for c in cells]
+    runs = iter(kit.run_lvs_many([j for j in jobs if not isinstance(j, str)], label="lvs", say=say))
+    out = []
+    for cell, job in zip(cells, jobs):
+        r = {"error": job} if isinstance(job, str) else next(runs)
+        if "error" in r:
+            out.append({"cell": cell.name, "match": False, "why": r["error"]})
+        else:
+            out.append({"cell": cell.name, "match": r["match"], "why": r["why"], "log": r["log"],
+                        "extracted": r["extracted"], "key": key(cell)})
+    return out
 
 
 def key(cell: Cell) -> str:
@@ -79,15 +91,21 @@ def result(cell: Cell) -> dict | None:
 
 
 def lvs(cells: list[Cell], say=print) -> list[str]:
+    """Kit LVS of CELLS: a cell whose stored result (result()) was made from what it is now is
+    not run again (the fault sweep and the sign-off share these runs); the others run in
+    lvs_cells. Results in build/signoff/lvs/CELL.json; error lines for the cells that fail."""
     kit.root()
+    kept = {c.name: r for c in cells if (r := result(c))}
+    fresh = iter(lvs_cells([c for c in cells if c.name not in kept], say))
     errors = []
-
-    def progress(cell, res):
-        tools.write_atomic(tools.build("signoff", "lvs", f"{cell.name}.json"), json.dumps(res, indent=1))
+    for cell in cells:
+        res = kept.get(cell.name)
+        if res is None:
+            res = next(fresh)
+            tools.write_atomic(tools.build("signoff", "lvs", f"{cell.name}.json"), json.dumps(res, indent=1))
         say(f"  {cell.name:14s} {'match' if res['match'] else 'FAIL ' + res['why']}")
         if not res["match"]:
             errors.append(f"{cell.name}: LVS {res['why']}")
-
-    tools.parallel(lvs_cell, cells, progress, label="lvs", say=say)
-    say(f"lvs: {len(cells) - len(errors)}/{len(cells)} cells match their table CDL")
+    say(f"lvs: {len(cells) - len(errors)}/{len(cells)} cells match their table CDL"
+        + (f" ({len(kept)} results kept: made from the same drawing, CDL and kit deck)" if kept else ""))
     return errors

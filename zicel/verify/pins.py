@@ -12,6 +12,8 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+import klayout.db as db
+
 from .. import kit, tools
 from ..cells import Cell
 from ..errors import ZicelError
@@ -67,16 +69,8 @@ def check_many(gds: Path, topcells: list[str], folder: Path) -> dict[str, dict]:
     return out
 
 
-def check_cell(cell: Cell, gds: Path | None = None, out: Path | None = None) -> dict:
-    """Deck result for one generated cell (or GDS, a copy of it), with the table
-    cross-check (PIN.e)."""
-    gds = gds or gds_path(cell.name)
-    if not gds.exists():
-        return {"cell": cell.name, "fatal": f"{cell.name}: no {gds}; run `zicel gen {cell.name}` first"}
-    try:
-        res = check_gds(gds, cell.name, out=out)
-    except ZicelError as e:
-        return {"cell": cell.name, "fatal": str(e)}
+def table_check(cell: Cell, res: dict) -> dict:
+    """RES (the deck's result on CELL) with the table cross-check PIN.e added, its JSON rewritten."""
     labelled = {p["pin"] for p in res["pins"]}
     extra = []
     for name in cell.pins:
@@ -90,6 +84,42 @@ def check_cell(cell: Cell, gds: Path | None = None, out: Path | None = None) -> 
         tools.write_atomic(Path(res["json"]), json.dumps(res, indent=1))
     res["cell"] = cell.name
     return res
+
+
+def check_cell(cell: Cell, gds: Path | None = None, out: Path | None = None) -> dict:
+    """Deck result for one generated cell (or GDS, a copy of it), with the table
+    cross-check (PIN.e)."""
+    gds = gds or gds_path(cell.name)
+    if not gds.exists():
+        return {"cell": cell.name, "fatal": f"{cell.name}: no {gds}; run `zicel gen {cell.name}` first"}
+    try:
+        res = check_gds(gds, cell.name, out=out)
+    except ZicelError as e:
+        return {"cell": cell.name, "fatal": str(e)}
+    return table_check(cell, res)
+
+
+def check_cells(cells: list[Cell], tag: str) -> list[dict]:
+    """check_cell for each of CELLS in one run of the deck: the cells' GDS merged into
+    build/signoff/pins/TAG.gds (each cell a top cell), results build/signoff/pins/CELL.json."""
+    folder = tools.build("signoff", "pins", ".keep").parent
+    layout = db.Layout()
+    have = []
+    for c in cells:
+        if gds_path(c.name).exists():
+            layout.read(str(gds_path(c.name)))
+            have.append(c)
+    out = {c.name: {"cell": c.name, "fatal": f"{c.name}: no {gds_path(c.name)}; run `zicel gen {c.name}` first"}
+           for c in cells if c not in have}
+    if have:
+        gds = folder / f"{tag}.gds"
+        layout.write(str(gds))
+        try:
+            res = check_many(gds, [c.name for c in have], folder)
+            out.update({c.name: table_check(c, res[c.name]) for c in have})
+        except ZicelError as e:
+            out.update({c.name: {"cell": c.name, "fatal": str(e)} for c in have})
+    return [out[c.name] for c in cells]
 
 
 def summary(res: dict) -> str:
@@ -110,16 +140,19 @@ def error_lines(res: dict) -> list[str]:
 
 
 def pins(cells: list[Cell], say=print) -> list[str]:
+    """The pin deck on every cell of CELLS: tools.jobs() KLayout runs, a share of the cells each."""
     tools.tool("klayout")
     kit.root()
     template_json()
     errors: list[str] = []
-
-    def progress(cell, res):
+    n = max(1, min(tools.jobs(), len(cells)))
+    shares = [cells[k::n] for k in range(n)]
+    got = {r["cell"]: r for rs in tools.parallel(lambda k: check_cells(shares[k], f"cells_{k}"), range(n))
+           for r in rs}
+    results = [got[c.name] for c in cells]
+    for cell, res in zip(cells, results):
         say(f"  {cell.name:14s} {summary(res)}")
         errors.extend(error_lines(res))
-
-    results = tools.parallel(check_cell, cells, progress)
     ok = sum(1 for r in results if not r.get("fatal") and r["pass"])
     say(f"pins: {ok}/{len(cells)} cells pass; results in {tools.BUILD / 'signoff' / 'pins'}")
     return errors

@@ -44,33 +44,59 @@ def read_lyrdb(path: Path) -> tuple[dict, dict]:
     return counts, descr
 
 
-def run_cell(cell: Cell, template: Path) -> dict:
-    """Run the deck on one cell; return {"cell", "violations", "errors", "lyrdb"}."""
+def run_many(items: list[tuple[Path, str, str, Path]], template: Path, label: str = "tdeck", say=print) -> list:
+    """The deck on each (GDS, top cell, kind, report) of ITEMS, many per KLayout process
+    (kit.run_batch) -> per item {rule: markers} from its report (read_lyrdb), or the reason it
+    did not run (a str: no GDS or top cell, an error in the deck, no report)."""
+    out: list = [None] * len(items)
+    todo = []
+    for k, (gds, top, kind, report) in enumerate(items):
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.unlink(missing_ok=True)
+        why = kit.layout_input_error(gds, top)
+        if why:
+            out[k] = f"{top}: template deck not run: {why}"
+        else:
+            todo.append(k)
+    status = kit.run_batch(DECK, [({"input": str(items[k][0]), "topcell": items[k][1], "template": str(template),
+                                    "report": str(items[k][3]), "kind": items[k][2]},
+                                   items[k][3].with_suffix(".status.json")) for k in todo], label, say)
+    for k, st in zip(todo, status):
+        top, report = items[k][1], items[k][3]
+        if not st["done"]:
+            out[k] = f"{top}: template deck failed to run ({st['error']})"
+        elif not report.exists():
+            out[k] = f"{top}: template deck wrote no report {report}"
+        else:
+            out[k] = read_lyrdb(report)
+    return out
+
+
+def result(cell: Cell, got) -> dict:
+    """{"cell", "violations", "errors", "lyrdb"} of CELL from run_many's GOT; writes CELL.json."""
     out = tools.build("signoff", "tdeck", f"{cell.name}.lyrdb")
-    res_file = out.with_suffix(".json")
-    log = tools.build("log", f"tdeck_{cell.name}.log")
-    for f in (out, res_file):
-        f.unlink(missing_ok=True)
-    gds = gds_path(cell.name)
-    result = {"cell": cell.name, "violations": {}, "errors": [], "lyrdb": str(out)}
-    if not gds.exists():
-        result["errors"].append(f"{cell.name}: no {gds}; run `zicel gen {cell.name}` first")
-        return result
-    rc = kit.run([tools.tool("klayout"), "-b", "-r", str(DECK),
-                    "-rd", f"input={gds}", "-rd", f"topcell={cell.name}",
-                    "-rd", f"template={template}", "-rd", f"report={out}",
-                    "-rd", f"kind={cell.kind}"], log, timeout=600)
-    if rc != 0 or not out.exists():
-        result["errors"].append(f"{cell.name}: template deck failed to run (exit {rc}); see {log}")
-        return result
-    counts, descr = read_lyrdb(out)
-    result["violations"] = dict(sorted(counts.items()))
+    res = {"cell": cell.name, "violations": {}, "errors": [], "lyrdb": str(out)}
+    if isinstance(got, str):
+        res["errors"].append(got)
+        return res
+    counts, descr = got
+    res["violations"] = dict(sorted(counts.items()))
     for rule, n in sorted(counts.items()):
         if n:
             what = descr.get(rule, "").split(" : ", 1)[-1]
-            result["errors"].append(f"{cell.name}: {rule} x{n} ({what}); open {out}")
-    tools.write_atomic(res_file, json.dumps({"cell": cell.name, "violations": result["violations"]}, indent=1) + "\n")
-    return result
+            res["errors"].append(f"{cell.name}: {rule} x{n} ({what}); open {out}")
+    tools.write_atomic(out.with_suffix(".json"),
+                       json.dumps({"cell": cell.name, "violations": res["violations"]}, indent=1) + "\n")
+    return res
+
+
+def run_cells(cells: list[Cell], template: Path, say=print) -> list[dict]:
+    """The deck on every generated cell of CELLS (build/gds), a few KLayout processes for all."""
+    for c in cells:
+        tools.build("signoff", "tdeck", f"{c.name}.json").unlink(missing_ok=True)
+    got = run_many([(gds_path(c.name), c.name, c.kind, tools.build("signoff", "tdeck", f"{c.name}.lyrdb"))
+                    for c in cells], template, say=say)
+    return [result(c, g) for c, g in zip(cells, got)]
 
 
 def tdeck(cells: list[Cell], say=print) -> list[str]:
@@ -78,8 +104,8 @@ def tdeck(cells: list[Cell], say=print) -> list[str]:
     kit.root()
     template = template_json()
     errors: list[str] = []
-
-    def progress(cell, res):
+    results = run_cells(cells, template, say)
+    for cell, res in zip(cells, results):
         bad = {r: n for r, n in res["violations"].items() if n}
         if res["errors"] and not bad:
             status = "ERROR " + res["errors"][0]
@@ -89,8 +115,6 @@ def tdeck(cells: list[Cell], say=print) -> list[str]:
             status = "ok"
         say(f"  {cell.name:14s} {status}")
         errors.extend(res["errors"])
-
-    results = tools.parallel(lambda c: run_cell(c, template), cells, progress)
     passed = sum(1 for r in results if not r["errors"])
     say(f"tdeck: {passed}/{len(cells)} cells pass the template deck; reports in {tools.BUILD / 'signoff' / 'tdeck'}")
     return errors
