@@ -52,7 +52,7 @@ Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). 
 
 | pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
 |---|---|---|---|---|---|---|---|---|
-| A | input | 16.070 | 15.553 | 16.921 | 16.190 | 16.244 | 15.929 | 16.202 |
+| A | input | 16.071 | 15.554 | 16.920 | 16.189 | 16.244 | 15.929 | 16.203 |
 | X | output | 200.000 | 149.310 | 200.000 | 200.000 | 197.450 | 200.000 | 200.000 |
 
 ### Delay, transition, energy

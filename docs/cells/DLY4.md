@@ -76,7 +76,7 @@ Input: capacitance (fF, Liberty `capacitance`); output: `max_capacitance` (fF). 
 
 | pin | direction | tt | ss | ff | tt_m40 | tt_125 | fs | sf |
 |---|---|---|---|---|---|---|---|---|
-| A | input | 16.115 | 15.559 | 16.958 | 16.234 | 16.259 | 15.988 | 16.264 |
+| A | input | 16.115 | 15.558 | 16.958 | 16.234 | 16.259 | 15.988 | 16.264 |
 | X | output | 200.000 | 146.830 | 200.000 | 200.000 | 195.000 | 200.000 | 200.000 |
 
 ### Delay, transition, energy
