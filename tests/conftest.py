@@ -1,5 +1,8 @@
-"""Shared fixtures: one build of every cell per test session, sign-off run once."""
+"""Shared fixtures: one build of every cell per test session, sign-off run once; the block
+flows in a process of their own from the moment the cells are drawn, their tests last."""
 import pytest
+
+import background
 
 from zicel import cells
 from zicel.layout import draw
@@ -15,6 +18,7 @@ def all_cells():
 def generated(all_cells):
     errors = draw.draw(all_cells, say=lambda *_: None)
     assert not errors, errors
+    background.start()      # the block flows, in a process of their own from here (tests/background.py)
     return all_cells
 
 
@@ -83,6 +87,15 @@ _STAGES = defaultdict(lambda: {"seconds": 0.0, "cpu": 0.0, "passed": 0, "failed"
 _START = time.time()
 
 
+def pytest_collection_modifyitems(session, config, items):
+    """The block tests last (their flows run in the background meanwhile: tests/background.py),
+    each group in the order collected."""
+    files = [Path(item.nodeid.split("::")[0]).name for item in items]
+    background.collected(set(files))
+    order = sorted(range(len(items)), key=lambda k: (files[k] in background.FLOWS, k))
+    items[:] = [items[k] for k in order]
+
+
 def _cpu() -> float:
     """CPU seconds of this process and every tool it has run (finished children)."""
     s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -93,7 +106,7 @@ def _cpu() -> float:
 def pytest_runtest_protocol(item, nextitem):
     c0 = _cpu()
     yield
-    _STAGES[Path(item.nodeid.split("::")[0]).name]["cpu"] += _cpu() - c0
+    _STAGES[Path(item.nodeid.split("::")[0]).name]["cpu"] += _cpu() - c0 - background.booked()
 
 
 def pytest_runtest_logreport(report):
@@ -121,6 +134,7 @@ def commit() -> str:
 def pytest_sessionfinish(session, exitstatus):
     """build/ci_stages.md (every run); build/ci.md too when every test file ran (`make ci-report`
     copies it to reports/ci.md: a test run rewrites no tracked file)."""
+    flows = background.finish()
     if not _STAGES:
         return
     rows = ["| stage | test file | wall time (s) | CPU time (s) | passed | failed | skipped |",
@@ -128,12 +142,17 @@ def pytest_sessionfinish(session, exitstatus):
     for name, s in sorted(_STAGES.items(), key=lambda kv: -kv[1]["seconds"]):
         rows.append(f"| {STAGES.get(name, '?')} | {name} | {s['seconds']:.0f} | {s['cpu']:.0f} | {s['passed']}"
                     f" | {s['failed']} | {s['skipped']} |")
+    if flows:
+        rows.append(f"| block flows ({', '.join(flows['keys'])}), one after another in a process of their own beside"
+                    " the stages above, from the moment the cells were drawn; their tests take the results |"
+                    f" tests/background.py | {flows['seconds']:.0f} | {flows['cpu']:.0f} | | | |")
     failures = [f"- {s['first_failure']}" for s in _STAGES.values() if s["first_failure"]]
     text = (f"# CI stages\n\nLast run of `make test`: {time.time() - _START:.0f} s wall, {_cpu():.0f} s CPU (pytest"
             f" and every tool it ran), {len(os.sched_getaffinity(0))} cores usable, ZICEL_JOBS={tools.jobs()},"
             f" exit status {int(exitstatus)}, commit {commit()}."
             " A stage's time includes the shared fixtures it was first to need (cell build, DRC gallery,"
-            " extraction); CPU time is that of pytest and every tool it ran (what 2 cores must absorb).\n\n" + "\n".join(rows) + "\n"
+            " extraction); CPU time is that of pytest and every tool it ran (what 2 cores must absorb); the block"
+            " flows' time and CPU are their own row, not their tests' (they ran beside the other stages).\n\n" + "\n".join(rows) + "\n"
             + ("\nFirst failure per stage:\n\n" + "\n".join(failures) + "\n" if failures else ""))
     tools.write_atomic(tools.BUILD / "ci_stages.md", text)
     every_file = {p.name for p in Path(__file__).parent.glob("test_*.py")}

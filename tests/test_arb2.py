@@ -6,9 +6,11 @@ per session; planted faults: the MUTEX's grants swapped in the netlist (iverilog
 exclusivity check names it), the two grant nets swapped in the schematic (kit LVS)."""
 import pytest
 
+import background
+
 from zicel import corners
 from zicel.blocks import config as blocks_config
-from zicel.blocks import flow, sim
+from zicel.blocks import sim
 from zicel.blocks.benches import arb2 as bench
 
 from blockchecks import signed_off, swap_fails_lvs
@@ -19,7 +21,7 @@ SRC = blocks_config.BLOCKS / NAME
 
 @pytest.fixture(scope="module")
 def routed(generated):
-    return flow.run_block(NAME, say=lambda *_: None, write_report=False)
+    return background.result("arb2")
 
 
 def test_routed_and_signed_off(routed):

@@ -7,9 +7,11 @@ from pathlib import Path
 
 import pytest
 
+import background
+
 from zicel import cells, logic, unmet
 from zicel.blocks import config as blocks_config
-from zicel.blocks import flow, openroad, sim
+from zicel.blocks import openroad, sim
 from zicel.blocks.benches import muller8 as muller8_bench
 from zicel.blocks import signoff as blocks_signoff
 from zicel.blocks import sta as blocks_sta
@@ -20,7 +22,7 @@ NAME = "muller8"
 
 @pytest.fixture(scope="session")
 def routed(generated):
-    return flow.run_block(NAME, say=lambda *_: None, write_report=False)
+    return background.result("muller8")
 
 
 def test_no_pin_access_errors(routed):

@@ -10,8 +10,10 @@ from pathlib import Path
 
 import pytest
 
+import background
+
 from zicel.blocks import config as blocks_config
-from zicel.blocks import flow, sim
+from zicel.blocks import sim
 from zicel.blocks.benches import fifo8 as bench
 
 from blockchecks import signed_off, swap_fails_lvs
@@ -22,7 +24,7 @@ SRC = blocks_config.BLOCKS / NAME
 
 @pytest.fixture(scope="module")
 def routed(generated):
-    return flow.run_block(NAME, say=lambda *_: None, write_report=False)
+    return background.result("fifo8")
 
 
 def test_routed_and_signed_off(routed):

@@ -7,9 +7,11 @@ from pathlib import Path
 
 import pytest
 
+import background
+
 from zicel import cells
 from zicel.blocks import config as blocks_config
-from zicel.blocks import flow, generate, sim
+from zicel.blocks import generate, sim
 from zicel.blocks import signoff as blocks_signoff
 from zicel.blocks.benches import generated as bench
 from zicel.errors import ZicelError
@@ -22,7 +24,7 @@ MIN_UTILISATION = 85.0      # issue 18: >= 85 % of the core with the taps
 
 @pytest.fixture(scope="session")
 def large(generated):
-    return flow.run_block(NAME, say=lambda *_: None, write_report=False)
+    return background.result(NAME)
 
 
 def test_sources_are_the_generators(tmp_path):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+import background
+
 import flows
 from zicel import unmet
 from zicel.blocks import librelane, userflow
@@ -13,7 +15,7 @@ from zicel.blocks import librelane, userflow
 
 @pytest.fixture(scope="session")
 def routed(generated):
-    return librelane.run_librelane(flows.NAME, say=lambda *_: None)
+    return background.result(f"librelane_{flows.NAME}")
 
 
 def test_version(routed):

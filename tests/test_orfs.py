@@ -6,6 +6,8 @@ import re
 
 import pytest
 
+import background
+
 import flows
 from zicel.blocks import openroad, orfs, userflow
 from zicel.template import TEMPLATE
@@ -15,7 +17,7 @@ PLATFORM = orfs.PLATFORM
 
 @pytest.fixture(scope="session")
 def routed(generated):
-    return orfs.run_orfs(flows.NAME, say=lambda *_: None)
+    return background.result(f"orfs_{flows.NAME}")
 
 
 def test_no_pin_access_errors(routed):

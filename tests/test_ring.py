@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
+import background
+
 from zicel import corners, spice
-from zicel.blocks import benches, flow
 from zicel.blocks import config as blocks_config
 from zicel.blocks import sim as blocks_sim
 from zicel.blocks.openroad import read_def
@@ -25,9 +26,11 @@ SLOW_T1_FF = 300    # fF on t1 in the planted fault: the first toggle at ff then
 
 @pytest.fixture(scope="session")
 def ring(generated):
-    bench = benches.get(NAME)
-    bench.corners = (CORNER,)
-    return flow.run_block(NAME, say=lambda *_: None, write_report=False)
+    """The routed ring of tests/background.py (run there at CORNER alone)."""
+    assert background.FLOWS["test_ring.py"][0] == NAME
+    r = background.result(NAME)
+    assert set(r["spice"]["corners"]) == {CORNER}, r["spice"]["corners"].keys()
+    return r
 
 
 def test_blocks_are_written_from_the_design():

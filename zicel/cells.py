@@ -18,12 +18,11 @@ from .template import TEMPLATE
 CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
 SUPPLIES = ("VDD", "VSS")
 # The families of the library: every table names one (family: ...). A family's cells are
-# built, characterised and checked alike (a topology at several drives, the gates, ...)
+# built, characterised and checked alike: the same logic class, so the same benches (stimuli,
+# arcs, states) and views; only the transistors differ (the C-elements of four topologies, the gates)
 FAMILIES = {
-    "c2_cma": "two-input C-elements of Martin's topology (CMA), every drive and form",
-    "c2_csu": "two-input C-elements of Sutherland's topology (CSU)",
-    "c2_cvb": "two-input C-elements of van Berkel's topology (CVB)",
-    "c2_cmo": "two-input C-elements of Moreira's topology (CMO)",
+    "c2": "two-input C-elements of the four topologies (Martin's CMA, Sutherland's CSU, van Berkel's CVB,"
+          " Moreira's CMO), every drive and form: one logic, so the same benches and views; the netlists differ",
     "c2_variant": "two-input C-elements with a set, a reset, an asymmetric or an inverted input",
     "c3": "three-input C-elements",
     "c4": "four-input C-elements",

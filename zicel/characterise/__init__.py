@@ -1,16 +1,20 @@
 """`zicel lib`: NLDM Liberty of every cell from ngspice runs on the extracted
 (Magic R+C) netlists; `zicel sta`: OpenSTA reads the result.
 
-    write_lib(corner)          -> lib/zicel_hv_<corner name>.lib (committed)
+    write_lib(corner)          -> lib/zicel_hv_<corner name>.lib (committed), keyed by content
+    lib_check(corner)          -> CI's check of a committed lib (keys, changed cells, cold list, text)
     resim_check(corner, seed)  -> error lines (every arc of every cell re-simulated off-grid)
     sta()                      -> error lines (OpenSTA on each lib + tests/cases/muller_ring.v)
 
 The package (zicel.characterise), one module per stage:
-  config     axes, thresholds, settling windows, precision, tolerances (here)
+  config     axes, thresholds, settling windows, precision, tolerances, the cold list (here)
+  keys       the key of every deck and of every cell at a corner; the key lines
   bench      decks, jobs, the registry of benches and the pool that runs them
   timing, leakage, pincap   the benches; each registers itself (bench.register)
-  writer     the Liberty text, deterministic, numbers to SIGFIG digits
-  checks     the written Liberty read back: arcs re-simulated off the grid, pin caps
+  reader     a Liberty written here read back: its tables, its groups and key lines
+  writer     the Liberty text, deterministic, numbers to SIGFIG digits; which cells to
+             simulate (plan) and the file regenerated from the tables (regenerate)
+  checks     the written Liberty checked: arcs re-simulated off the grid, pin caps, lib_check
   sta        OpenSTA reads every Liberty with a Muller ring
   accuracy   the simulator settings and the tables' interpolation against a reference
   report     reports/characterisation.md

@@ -90,8 +90,7 @@ def lib_cells() -> list[Cell]:
 # the one whose benches cost the least ngspice CPU (reports/characterisation.md, the cold list's
 # cost). The list is fixed: the same on every run.
 COLD = {
-    "c2_cma": "C2_CMA_STD", "c2_csu": "C2_CSU_STD", "c2_cvb": "C2_CVB_STD", "c2_cmo": "C2_CMO_STD",
-    "c2_variant": "C2_ASYM_INV", "c3": "C3_CSU_INV", "c4": "C4_CSU_INV", "dice": "C2_DICE_INV",
+    "c2": "C2_CMA_STD", "c2_variant": "C2_ASYM_INV", "c3": "C3_CSU_INV", "c4": "C4_CSU_INV", "dice": "C2_DICE_INV",
     "mutex": "MUTEX", "latch": "LATCH", "delay": "DLY2", "gate": "INV_1", "tie": "TIEHI", "tap": "TAP",
     "fill": "FILL_1",
 }

@@ -40,7 +40,7 @@ corners (`reports/ring.md`), `make large` the generated blocks of a user's scale
 | `zicel datasheet CELL\|all` | `docs/cells/CELL.md` (picture, function / statetable, devices, area, pin capacitance, delay / transition / energy / leakage at every corner in `lib/`, tau and MTBF terms) and the index `docs/cells/README.md`; `make datasheet` |
 | `zicel lef` | `lef/zicel_hv.lef` from the GDS (pins = their Metal1.pin shapes, OBS = the rest of Metal1) and the LEF-vs-GDS check |
 | `zicel verilog` | `verilog/zicel_hv.v` from the tables' `logic`; every table must load whole (parse, logic, drawing spec), else one line naming `cells/CELL.yaml` and nothing written |
-| `zicel lib --corner tt\|ss\|ff\|tt_m40\|tt_125\|fs\|sf` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`, `zicel_hv_tt_3p30V_m40C.lib`, `zicel_hv_tt_3p30V_125C.lib`, `zicel_hv_fs_3p30V_25C.lib`, `zicel_hv_sf_3p30V_25C.lib`) from ngspice on the Magic R+C netlists, then every arc re-simulated off the grid; `--accuracy` measures the simulator settings against a tight reference; `--timing` times the whole library at every corner cold (no deck from the cache) into `build/lib/timing/` for the report's Run time section, which the other runs keep as it is; `reports/characterisation.md` |
+| `zicel lib --corner tt\|ss\|ff\|tt_m40\|tt_125\|fs\|sf\|all [--fresh]` | NLDM Liberty `lib/zicel_hv_<corner>.lib` (`zicel_hv_tt_3p30V_25C.lib`, `zicel_hv_ss_3p00V_125C.lib`, `zicel_hv_ff_3p60V_m40C.lib`, `zicel_hv_tt_3p30V_m40C.lib`, `zicel_hv_tt_3p30V_125C.lib`, `zicel_hv_fs_3p30V_25C.lib`, `zicel_hv_sf_3p30V_25C.lib`) from ngspice on the Magic R+C netlists, keyed by content (below: a cell whose key and text match the file is taken from it, the others are simulated; `--fresh` simulates every cell, no deck from a cache), then every arc re-simulated off the grid; `--check` runs CI's check instead (lib/ untouched); `--accuracy` measures the simulator settings against a tight reference; `--timing` times the whole library at every corner cold (no deck from the cache) into `build/lib/timing/` for the report's Run time section, which the other runs keep as it is; `reports/characterisation.md` |
 | `zicel sta` | OpenSTA reads every committed Liberty with a Muller ring (`tests/cases/`); any warning but the loop notice fails |
 | `zicel compare` | our cells beside the nearest kit sg13g2_stdcell cells on one bench (FO4 of each side) -> `reports/compare.md` |
 | `zicel tau CELL\|all [--corner tt,ss]` | metastability: balance skew by bisection (1e-19 s) on the R+C netlist, resolution-time sweep, tau fit, MTBF terms of the paper's equation (1); `all`: every state-holding cell (C-elements, LATCH) at tt / ss / ff beside the kit latch sg13g2_dlhq_1 -> `reports/tau.md`. An arbiter (`zicel tau MUTEX --corner tt,ss,ff`: the race is both requests rising together) also gets the grant-glitch check at both ends of the balance bracket (waveforms) and the filter sizing -> `reports/mutex.md`, `reports/mutex_CORNER.png` |
@@ -63,7 +63,40 @@ missing measurement) is an error, never a pass and never a caught fault; every
 planted fault must be caught by the finding that names it (zicel/verify/faults.py).
 Caches are keyed by content (`zicel.tools.digest`: the cell table, the drawing
 and extraction code, the kit's PCells and models, the tools' versions), never
-by file times; `.ci/run` builds in a fresh `build/`.
+by file times; `.ci/run` builds in a fresh `build/`, and a run that rewrites a
+tracked file fails (`.ci/tracked`; the stage times go to `build/ci.md`, which
+`make ci-report` copies to `reports/ci.md`).
+
+### Characterisation keyed by content
+
+Each cell's group in a committed Liberty follows a line
+`/* zicel key: CELL CORNER inputs=<sha256> text=<sha256> */`. `inputs` is the cell's key at
+that corner (`zicel/characterise/keys.py`): a sha256 over the text of every first deck of
+every bench of the cell, with the sha256 of each netlist it includes in place of the
+netlist's path, the `.spiceinit` each deck runs under, the kit's model files and OSDI
+libraries and the ngspice binary (by content), so the key holds no path and two clones
+compute the same. `text` is the sha256 of the group's own text. `zicel lib` builds every
+deck, computes every key, takes a cell from the file when both hashes match and simulates
+the others; the writer derives every value it computes (a mean leakage, a pin's mean
+capacitance, max_capacitance) from the numbers as written, so a file read back is written
+again byte for byte.
+
+What CI (`tests/test_liberty.py`, `checks.lib_check`) does on every run, at every corner:
+builds every deck and recomputes every key; re-simulates every cell whose key differs from
+its key line, whose text does not match its hash, or whose key line is missing or garbled,
+and requires its tables equal to the committed ones entry for entry (an edited entry is
+named by cell, corner, table, slew and load); re-simulates cold (no deck from a cache) a
+fixed list of one cell of every family (`COLD` in `zicel/characterise/config.py`, families
+in `zicel/cells.py`: C2_CMA_STD, C2_CSU_STD, C2_CVB_STD, C2_CMO_STD, C2_ASYM_INV, C3_CSU_INV,
+C4_CSU_INV, C2_DICE_INV, MUTEX, LATCH, DLY2, INV_1, TIEHI, TAP, FILL_1) and requires each
+group byte-equal to the committed one; regenerates every file in full from the tables (the
+committed ones, or those simulated) and the keys, and requires it equal to the committed
+file (a change to the writer, or a key left stale, fails here); re-simulates every arc off
+the grid against the tables. What it takes from the key: the tables of the other 32 cells
+at each corner, whose decks, netlists, models and ngspice are those they were made with.
+Not re-simulated by CI, so not checked on every run: a change to a bench's parsing of its
+results that leaves its decks as they were and touches no cell of the cold list (the cold
+list holds one cell of every family, so such a change shows there first).
 
 `reports/unmet.md` is the one list of figures the library has set itself and
 not yet met; CI prints it last (`python3 -m zicel.unmet`), and no release (a
@@ -169,10 +202,10 @@ a stage uses earlier stages only; no module imports a later one.
       ▼               ▼                ▼                  ▼             ▼
  characterise/   metastability/    montecarlo/        seu/          blocks/
  bench, timing,  scenario, bench,  sample, walk,      nodes, bench,  openroad, signoff,
- leakage,        search, fit,      spread, report     search, cost,  sta, sim, report,
+ keys, leakage,  search, fit,      spread, report     search, cost,  sta, sim, report,
  pincap, writer, measure, glitch,  ─► montecarlo.md   report         flow, generate,
- checks, sta,    report            (mismatch)         ─► seu.md      testbench, sweep,
- accuracy,       ─► tau.md,                           (Qcrit)        userflow, orfs,
+ reader, checks, report            (mismatch)         ─► seu.md      testbench, sweep,
+ sta, accuracy,  ─► tau.md,                           (Qcrit)        userflow, orfs,
  report,            mutex.md                                         librelane, benches/
  compare                                                             ─► block.md, blocks/
  ─► lib/*.lib                                                             │
@@ -187,6 +220,8 @@ a stage uses earlier stages only; no module imports a later one.
 |---|---|---|
 | the machine (build paths, parallel runs, content keys, tool versions) | `zicel/tools.py` | everything |
 | the kit (paths, tool environment, run_drc / run_lvs judged, PCell and model keys) | `zicel/kit.py` | every stage |
+| many runs of a KLayout script in one KLayout process (the kit's LVS deck, the template deck, the placer): each start costs 2.7 CPU s | `zicel/kit.py` (`run_batch`, `run_lvs_many`), `decks/batch.rb` | verify, layout |
+| the characterisation keys (simulator fingerprint, deck and cell keys, key lines) | `zicel/characterise/keys.py` | characterise |
 | the corners (one table: benches, Liberty, tau, blocks, studies; their mismatch sections) | `zicel/corners.py` | every simulation |
 | a cell's logic (state graph, covering walk, arcs, statetable) | `zicel/logic.py` | proof, Verilog, Liberty, tau |
 | the row template, the tables, the table netlists, ngspice runs | `template.py`, `cells.py`, `netlist.py`, `spice.py` | every stage |
@@ -202,7 +237,7 @@ Each report is written by one function: `verify.report.write_signoff` (signoff.m
 pictures), `blocks.report` (block.md, blocks/NAME.md, .json, .png),
 `docs.datasheet` (docs/cells/: the last stage, it reads the committed Liberty and the tau results
 through their stages' readers),
-the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (ci.md).
+the studies' `write_report` (sizing.md, cma_2xw.md), `tests/conftest.py` (build/ci.md; `make ci-report` copies it to reports/ci.md).
 Tests are split by concern (`tests/test_*.py`); `tests/faults.py` holds the
 helpers the planted-fault tests share, `tests/blockchecks.py` those of the block tests.
 
@@ -258,4 +293,4 @@ at tt / ss on table and R+C netlists, DC tests), `characterisation.md`,
 `compare.md` (beside the kit cells), `tau.md` (metastability), `montecarlo.md` (mismatch), `seu.md` (critical
 charge per node), `mutex.md` (the MUTEX at its balance point), `block.md` (every block: muller8, fifo8, arb2, the
 rings, hs1k), `xor.md`, `cells.md` (pictures), `template.md`, `sizing.md`,
-`cma_2xw.md`, `ring.md` (the Muller rings, `zicel ring all`), `ci.md` (stage times of the last full test run).
+`cma_2xw.md`, `ring.md` (the Muller rings, `zicel ring all`), `ci.md` (stage times of a full test run: `make test`, then `make ci-report`).
