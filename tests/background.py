@@ -13,7 +13,6 @@ error, never a pass.
 """
 from __future__ import annotations
 
-import multiprocessing
 import os
 import pickle
 import resource
@@ -61,7 +60,7 @@ FLOWS = {
 }
 BY_KEY = {key: fn for key, fn in FLOWS.values()}
 
-_state: dict = {"files": set(), "proc": None, "started": None, "reaped": False, "unbooked": 0.0}
+_state: dict = {"files": set(), "pid": None}
 
 
 def folder() -> Path:
@@ -86,9 +85,14 @@ def _picklable(x):
         return str(x)
 
 
+def _write(path: Path, obj) -> None:
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_bytes(pickle.dumps(obj))
+    tmp.replace(path)
+
+
 def _run(keys: list[str], out: Path) -> None:
-    """The forked process: every flow of KEYS in turn, then exit without pytest's teardown."""
-    os.setpgrp()   # its own process group: the session ends the group's tools if it stops early
+    """The flows' process: every flow of KEYS in turn, each result pickled."""
     t0, c0 = time.time(), _cpu()
     for key in keys:
         t, c = time.time(), _cpu()
@@ -97,11 +101,8 @@ def _run(keys: list[str], out: Path) -> None:
         except BaseException as e:  # noqa: BLE001 - reported by the test that takes the result
             res = {"ok": False, "error": f"{type(e).__name__}: {e}", "trace": traceback.format_exc()}
         res.update(seconds=time.time() - t, cpu=_cpu() - c)
-        tmp = out / f"{key}.pickle.tmp"
-        tmp.write_bytes(pickle.dumps(res))
-        tmp.replace(out / f"{key}.pickle")
-    (out / "done.pickle").write_bytes(pickle.dumps({"seconds": time.time() - t0, "cpu": _cpu() - c0, "keys": keys}))
-    os._exit(0)
+        _write(out / f"{key}.pickle", res)
+    _write(out / "done.pickle", {"seconds": time.time() - t0, "cpu": _cpu() - c0, "keys": keys})
 
 
 def collected(files: set[str]) -> None:
@@ -109,69 +110,77 @@ def collected(files: set[str]) -> None:
     _state["files"] = set(files)
 
 
+def wanted() -> list[str]:
+    return [key for f, (key, _) in FLOWS.items() if f in _state["files"]]
+
+
 def start() -> None:
-    """Fork the flows' process once (the `generated` fixture, when the cells are drawn)."""
-    keys = [key for f, (key, _) in FLOWS.items() if f in _state["files"]]
-    if _state["proc"] is not None or not keys:
+    """Start the flows' process once (the `generated` fixture, when the cells are drawn). It is
+    forked twice, so that it is no child of the session: no wait of the session's (a process
+    pool's clean-up) takes it, and its CPU is its own (done.pickle), outside the stages'."""
+    keys = wanted()
+    if _state["pid"] is not None or not keys:
         return
     out = folder()
     out.mkdir(parents=True, exist_ok=True)
-    for old in out.glob("*.pickle"):
-        old.unlink()
-    proc = multiprocessing.get_context("fork").Process(target=_run, args=(keys, out), daemon=False)
-    proc.start()
-    _state.update(proc=proc, started=time.time())
+    for old in list(out.glob("*.pickle")) + [out / "pid"]:
+        old.unlink(missing_ok=True)
+    first = os.fork()
+    if first == 0:                       # the go-between: starts the flows' process, ends at once
+        try:
+            os.setsid()                  # a session and process group of its own (finish() ends it)
+            if os.fork() == 0:
+                try:
+                    (out / "pid").write_text(str(os.getpid()))
+                    _run(keys, out)
+                finally:
+                    os._exit(0)          # never pytest's teardown in a forked copy
+        finally:
+            os._exit(0)
+    os.waitpid(first, 0)
+    while not (out / "pid").exists():   # written first thing by the flows' process
+        time.sleep(0.05)
+    _state["pid"] = int((out / "pid").read_text())
+
+
+def _alive(pid: int) -> bool:
+    """PID runs (a zombie left to a parent that does not reap counts as ended)."""
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()[0] != "Z"
+    except (FileNotFoundError, IndexError):
+        return False
 
 
 def result(key: str) -> dict:
     """The result of flow KEY, waiting for it; its exception raised again if it raised."""
     start()
-    proc, path = _state["proc"], folder() / f"{key}.pickle"
-    if proc is None:
+    pid, path = _state["pid"], folder() / f"{key}.pickle"
+    if pid is None:
         raise ZicelError(f"flow {key}: no flows' process (its test file was not collected)")
     while not path.exists():
-        if not proc.is_alive():
-            _reaped()
-            raise ZicelError(f"flow {key}: the flows' process ended (exit {proc.exitcode}) without its result;"
-                             f" see {folder()}")
-        proc.join(1.0)   # wakes when the process ends, else looks for the result again
-    if not proc.is_alive():
-        _reaped()
+        if not _alive(pid):
+            raise ZicelError(f"flow {key}: the flows' process ended without its result; see {folder()}")
+        time.sleep(1.0)   # a look for the result each second, however long the flow takes
     res = pickle.loads(path.read_bytes())
     if not res["ok"]:
         raise ZicelError(f"flow {key} failed in the flows' process: {res['error']}\n{res['trace']}")
     return res["result"]
 
 
-def _reaped() -> None:
-    """The process has been waited for: its CPU (self and tools) is now in this process's
-    RUSAGE_CHILDREN, to be left out of the stage that happened to wait (booked())."""
-    done = folder() / "done.pickle"
-    if not _state["reaped"]:
-        _state["reaped"] = True
-        _state["unbooked"] += pickle.loads(done.read_bytes())["cpu"] if done.exists() else 0.0
-
-
-def booked() -> float:
-    """CPU seconds of the flows' process that reached RUSAGE_CHILDREN since the last call."""
-    x, _state["unbooked"] = _state["unbooked"], 0.0
-    return x
-
-
 def finish() -> dict | None:
-    """At the session's end: the process waited for (its tools ended first if the session stopped
-    early) -> {seconds, cpu, keys} of the flows, or None when none ran."""
-    proc = _state["proc"]
-    if proc is None:
+    """At the session's end: the flows' process waited for (ended first, with its tools, if the
+    session stopped before taking every result) -> {seconds, cpu, keys}, or None when none ran."""
+    pid = _state["pid"]
+    if pid is None:
         return None
     done = folder() / "done.pickle"
-    if proc.is_alive() and not done.exists():
+    every = all((folder() / f"{key}.pickle").exists() for key in wanted())
+    if _alive(pid) and not done.exists() and not every:
         try:
-            os.killpg(proc.pid, signal.SIGTERM)
+            os.killpg(pid, signal.SIGTERM)
         except ProcessLookupError:
             pass
-    proc.join()
-    _reaped()
-    booked()
-    _state["proc"] = None
+    while _alive(pid) and not done.exists():
+        time.sleep(0.2)
+    _state["pid"] = None
     return pickle.loads(done.read_bytes()) if done.exists() else None

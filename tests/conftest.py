@@ -22,6 +22,14 @@ def generated(all_cells):
     return all_cells
 
 
+@pytest.fixture(scope="session", autouse=True)
+def block_flows_early(request):
+    """When the session routes blocks, the cells are drawn before its first test, so the block
+    flows start at once (tests/background.py)."""
+    if background.wanted():
+        request.getfixturevalue("generated")
+
+
 @pytest.fixture(scope="session")
 def drc_errors(generated):
     return gallery.drc(generated, say=lambda *_: None)
@@ -106,7 +114,7 @@ def _cpu() -> float:
 def pytest_runtest_protocol(item, nextitem):
     c0 = _cpu()
     yield
-    _STAGES[Path(item.nodeid.split("::")[0]).name]["cpu"] += _cpu() - c0 - background.booked()
+    _STAGES[Path(item.nodeid.split("::")[0]).name]["cpu"] += _cpu() - c0
 
 
 def pytest_runtest_logreport(report):
@@ -147,8 +155,8 @@ def pytest_sessionfinish(session, exitstatus):
                     " the stages above, from the moment the cells were drawn; their tests take the results |"
                     f" tests/background.py | {flows['seconds']:.0f} | {flows['cpu']:.0f} | | | |")
     failures = [f"- {s['first_failure']}" for s in _STAGES.values() if s["first_failure"]]
-    text = (f"# CI stages\n\nLast run of `make test`: {time.time() - _START:.0f} s wall, {_cpu():.0f} s CPU (pytest"
-            f" and every tool it ran), {len(os.sched_getaffinity(0))} cores usable, ZICEL_JOBS={tools.jobs()},"
+    text = (f"# CI stages\n\nLast run of `make test`: {time.time() - _START:.0f} s wall,"
+            f" {_cpu() + (flows['cpu'] if flows else 0.0):.0f} s CPU (pytest, every tool it ran and the block flows), {len(os.sched_getaffinity(0))} cores usable, ZICEL_JOBS={tools.jobs()},"
             f" exit status {int(exitstatus)}, commit {commit()}."
             " A stage's time includes the shared fixtures it was first to need (cell build, DRC gallery,"
             " extraction); CPU time is that of pytest and every tool it ran (what 2 cores must absorb); the block"

@@ -178,11 +178,22 @@ def test_committed_lib_equals_regenerated(checked, corner):
 
 
 def test_cold_list_holds_every_family():
-    """One cell of every family (cells.FAMILIES), each of the family its key names."""
+    """One cell of every family (cells.FAMILIES), each of the family its key names, and the one
+    whose benches cost the least in the committed report's cold run (reports/characterisation.md,
+    its cells listed cheapest first)."""
     assert set(lib_config.COLD) == set(cells.FAMILIES)
     for family, name in lib_config.COLD.items():
         assert cells.get(name).family == family, (family, name)
     assert {c.family for c in cells.select("all")} <= set(cells.FAMILIES)
+    text = (tools.REPORTS / "characterisation.md").read_text()
+    rows = {m.group(1): (m.group(2), m.group(3)) for m in re.finditer(
+        r"^\| (\w+) \| ([^|]+) \| (\w+) \| \d+ \|$", text[text.index("## The fixed cold list"):], re.M)}
+    assert set(rows) == set(cells.FAMILIES), rows
+    for family, (listed, chosen) in rows.items():
+        costs = [(float(c.split()[1]), c.split()[0]) for c in listed.split(", ")]
+        assert chosen == lib_config.COLD[family] == costs[0][1], (family, listed)
+        assert all(a[0] <= b[0] for a, b in zip(costs, costs[1:])), (family, listed)
+        assert {n for _, n in costs} == {c.name for c in cells.select("all") if c.family == family}, family
 
 
 def cell_blocks(text: str) -> dict:

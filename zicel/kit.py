@@ -142,6 +142,11 @@ def log_problems(log_text: str) -> list[str]:
     return out
 
 
+# run_drc(split=True) pays about 200 CPU s more than one process on the cell gallery: on 2 cores,
+# which the other stages keep busy, that is time lost; from this many cores it shortens the run
+SPLIT_FROM = 4
+
+
 def run_drc(gds: Path, topcell: str, run_dir: Path, extra_args: tuple = (), split: bool = False) -> dict:
     """run_drc.py --no_density (extra rules on) on GDS -> {violations: {rule: markers},
     report (ReportDatabase), lyrdb, log, exit, rules_ran, rules_defined, problems}.
@@ -149,8 +154,9 @@ def run_drc(gds: Path, topcell: str, run_dir: Path, extra_args: tuple = (), spli
     Each deck runs on one KLayout thread (--density_thr=1 sets the extra deck's threads):
     KLayout 0.30.8 segfaulted in a threaded compound operation of the extra deck on the
     cell gallery at 8 threads (1 run in 3), never at 1. SPLIT runs the rule tables in
-    tools.jobs() processes (--mp; worth its start-up on a large layout: the 45-cell gallery
-    took 215 s split over 2 cores, 298-343 s in one process)."""
+    tools.jobs() processes (--mp): each of the 39 tables then starts a KLayout and reads the
+    layout again (the 47-cell gallery: 444 CPU s split, 243 in one process, both on one core),
+    so it shortens the run only where cores would otherwise idle (SPLIT_FROM)."""
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
         old.unlink()

@@ -4,9 +4,10 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
+from .. import cells as cells_mod
 from .. import corners, tools
 from ..errors import ZicelError
-from .config import (DC_ABSTOL, LEAK_WALK, LOADS_X1, PINCAP_AGREE, PINCAP_EDGE, PINCAP_LOAD, PINCAP_R, PINCAP_SLEW,
+from .config import (COLD, DC_ABSTOL, LEAK_WALK, LOADS_X1, PINCAP_AGREE, PINCAP_EDGE, PINCAP_LOAD, PINCAP_R, PINCAP_SLEW,
                      RESIM_TOL, SETTLE0, SETTLE_PER_PF, SETTLED, SLEWS, SPICE_OPTIONS, TSTEP, WALK_SETTLE, WALK_SLEW,
                      X1_PMOS_W)
 from .writer import num
@@ -54,6 +55,37 @@ def run_time(path: Path) -> list[str]:
           " pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).", "",
           "A load average above the thread count means other jobs ran on the machine at the same time:"
           " the wall time is then an upper bound. CPU seconds are the ngspice processes' own.", ""]
+    return L
+
+
+def cold_list(path: Path) -> list[str]:
+    """The section on CI's fixed cold list: per family its cells, the one on the list (COLD) and,
+    from the cold runs of `zicel lib --timing` in TIMING, each cell's ngspice CPU seconds summed over
+    the corners; without those runs, the section as PATH has it."""
+    runs = {c: json.loads(p.read_text()) for c in corners.CORNERS if (p := TIMING / f"{c}.json").exists()}
+    per = [r["_stats"].get("per_cell") for r in runs.values()]
+    if not runs or not all(per):
+        old = path.read_text() if path.exists() else ""
+        if "## The fixed cold list" in old:
+            return [old[old.index("## The fixed cold list"):].split("\n## ", 1)[0].rstrip(), ""]
+        return ["## The fixed cold list (CI)", "", "Not measured yet: `zicel lib --timing`.", ""]
+    cpu = {n: sum(p[n]["cpu_seconds"] for p in per) for n in per[0]}
+    fams: dict = {}
+    for name in cells_mod.names():
+        fams.setdefault(cells_mod.get(name).family, []).append(name)
+    L = ["## The fixed cold list (CI)", "",
+         f"CI re-simulates one cell of every family cold at every corner on every run ({len(COLD)} cells, `COLD` in"
+         " zicel/characterise/config.py) and requires its groups byte-equal to the committed ones: the one whose"
+         f" benches cost the least ngspice CPU, summed over the {len(runs)} corners of the `zicel lib --timing` run"
+         " above (the cells of a family differ only in their transistors; families in zicel/cells.py).", "",
+         "| family | cells (ngspice CPU s, all corners) | on the list | its CPU s |", "|---|---|---|---|"]
+    for fam, desc in cells_mod.FAMILIES.items():
+        names = sorted(fams.get(fam, []), key=lambda n: cpu.get(n, 0.0))
+        L.append(f"| {fam} | " + ", ".join(f"{n} {cpu.get(n, 0):.0f}" for n in names)
+                 + f" | {COLD.get(fam, '-')} | {cpu.get(COLD.get(fam), 0):.0f} |")
+    total = sum(cpu.get(n, 0.0) for n in COLD.values())
+    L += ["", f"The list: {total:.0f} ngspice CPU s of the library's {sum(cpu.values()):.0f} in that run"
+          f" ({total / max(sum(cpu.values()), 1e-9):.0%}).", ""]
     return L
 
 
@@ -117,6 +149,7 @@ def write_report(path: Path = REPORT) -> Path:
          " A is low in a C-element) is not modelled.", "",
          ""]
     L += run_time(path)
+    L += cold_list(path)
     res = {c: json.loads(p.read_text()) for c in corners.CORNERS if (p := tools.BUILD / "lib" / f"{c}_resim.json").exists()}
     first = runs.get("tt") or next(iter(runs.values()))
     L += ["## Pin capacitance, two methods (fF, " + first["corner"] + ")", "",

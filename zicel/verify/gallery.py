@@ -116,7 +116,7 @@ def drc(cells: list[Cell], say=print) -> list[str]:
     layout.write(str(gallery))
     say(f"drc: gallery of {len(cells)} cells, {len(pl.spots)} placements -> {gallery}")
     with tools.heartbeat("drc: kit run_drc.py on the gallery", say):
-        res = kit.run_drc(gallery, "GALLERY", run_dir, split=True)
+        res = kit.run_drc(gallery, "GALLERY", run_dir, split=tools.jobs() >= kit.SPLIT_FROM)
     lyrdb = res["lyrdb"]
     found, unmapped = assign(res["report"], pl)
     per_cell = {c.name: found.get(c.name, {"alone": {}, "array": {}}) for c in cells}

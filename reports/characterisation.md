@@ -23,20 +23,41 @@ and axes are also in the header comment of each `lib/zicel_hv_*.lib`.
 
 | corner | cells (timed) | simulations | wall s | ngspice CPU s | resim arcs | resim wall s | resim CPU s | threads of cores | load avg start/end |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 47 (41) | 442 | 379 | 745 | 168 | 20.3 | 36.1 | 2 of 2 | 5.1 / 4.0 |
-| ss | 47 (41) | 491 | 418 | 817 | 168 | 21.5 | 37.0 | 2 of 2 | 3.8 / 4.0 |
-| ff | 47 (41) | 532 | 481 | 944 | 168 | 23.8 | 42.6 | 2 of 2 | 3.9 / 5.1 |
-| tt_m40 | 47 (41) | 539 | 467 | 917 | 168 | 23.2 | 41.3 | 2 of 2 | 5.2 / 3.4 |
-| tt_125 | 47 (41) | 454 | 382 | 747 | 168 | 20.4 | 35.5 | 2 of 2 | 3.0 / 3.8 |
-| fs | 47 (41) | 441 | 384 | 753 | 168 | 21.5 | 37.8 | 2 of 2 | 3.7 / 4.0 |
-| sf | 47 (41) | 460 | 394 | 773 | 168 | 20.8 | 36.7 | 2 of 2 | 3.9 / 4.1 |
-| all 7 | | 3359 | 2904 (48.4 min) | 5697 | | 152 | 267 | | |
+| tt | 47 (41) | 442 | 338 | 673 | 168 | 16.0 | 31.3 | 2 of 2 | 4.9 / 5.1 |
+| ss | 47 (41) | 491 | 316 | 629 | 168 | 16.1 | 31.5 | 2 of 2 | 5.1 / 5.7 |
+| ff | 47 (41) | 532 | 354 | 706 | 168 | 21.1 | 41.2 | 2 of 2 | 5.4 / 4.9 |
+| tt_m40 | 47 (41) | 539 | 384 | 766 | 168 | 16.8 | 32.9 | 2 of 2 | 4.9 / 4.5 |
+| tt_125 | 47 (41) | 454 | 332 | 662 | 168 | 17.6 | 34.1 | 2 of 2 | 4.2 / 3.3 |
+| fs | 47 (41) | 441 | 332 | 662 | 168 | 20.7 | 40.6 | 2 of 2 | 3.4 / 4.2 |
+| sf | 47 (41) | 460 | 338 | 674 | 168 | 16.4 | 32.1 | 2 of 2 | 4.0 / 3.3 |
+| all 7 | | 3359 | 2394 (39.9 min) | 4774 | | 125 | 244 | | |
 
-All 7 corners with their re-simulation: 50.9 min wall.
+All 7 corners with their re-simulation: 42.0 min wall.
 
 A simulation is one ngspice run: per timed cell one per load (7), each covering every arc at all 8 slews, so 41 cells x 8 x 7 = 2296 table points per corner; plus per cell a pin-capacitance run and a leakage walk + DC run (a rerun with longer windows counts again).
 
 A load average above the thread count means other jobs ran on the machine at the same time: the wall time is then an upper bound. CPU seconds are the ngspice processes' own.
+
+## The fixed cold list (CI)
+
+CI re-simulates one cell of every family cold at every corner on every run (12 cells, `COLD` in zicel/characterise/config.py) and requires its groups byte-equal to the committed ones: the one whose benches cost the least ngspice CPU, summed over the 7 corners of the `zicel lib --timing` run above (the cells of a family differ only in their transistors; families in zicel/cells.py).
+
+| family | cells (ngspice CPU s, all corners) | on the list | its CPU s |
+|---|---|---|---|
+| c2 | C2_CMA_STD 53, C2_CMA_INV 61, C2_CVB_STD 62, C2_CSU_STD 67, C2_CVB_INV 71, C2_CSU_INV 79, C2_CMA_2XW 80, C2_CMO_STD 86, C2_CMA_INV_2 97, C2_CMO_INV 109, C2_CMA_INV_4 120, C2_CSU_INV_2 126, C2_CVB_INV_2 127, C2_CSU_2XW 137, C2_CVB_INV_4 148, C2_CSU_INV_4 164, C2_CMO_INV_2 177, C2_CMO_INV_4 215 | C2_CMA_STD | 53 |
+| c2_variant | C2_ASYM_INV 48, C2_ASYMR_INV 49, C2_BN_INV 76, C2_RSTN_INV 164, C2_SETN_INV 175 | C2_ASYM_INV | 48 |
+| c3 | C3_CSU_INV 172 | C3_CSU_INV | 172 |
+| c4 | C4_CSU_INV 422, C4_CMA_INV 455, C4_CMO_INV 499 | C4_CSU_INV | 422 |
+| dice | C2_DICE_INV 148 | C2_DICE_INV | 148 |
+| mutex | MUTEX 90 | MUTEX | 90 |
+| latch | LATCH 84 | LATCH | 84 |
+| delay | DLY2 33, DLY4 226 | DLY2 | 33 |
+| gate | INV_1 7, INV_2 9, BUF_2 15, INV_4 16, NOR2 16, NAND2 18, BUF_4 21, AND2 24, OR2 25 | INV_1 | 7 |
+| tie | TIEHI 1, TIELO 1 | TIEHI | 1 |
+| tap | TAP 0 | TAP | 0 |
+| fill | FILL_1 0, FILL_2 0, FILL_4 0 | FILL_1 | 0 |
+
+The list: 1057 ngspice CPU s of the library's 4774 in that run (22%).
 
 ## Pin capacitance, two methods (fF, tt)
 
@@ -47,7 +68,7 @@ A load average above the thread count means other jobs ran on the machine at the
 | BUF_2 | A | 5.70 | 5.69 | 5.69 | 5.69 | 1.00 |
 | BUF_4 | A | 5.69 | 5.69 | 5.69 | 5.69 | 1.00 |
 | C2_ASYMR_INV | A | 4.93 | 4.93 | 4.92 | 4.93 | 1.00 |
-| C2_ASYMR_INV | B | 4.60 | 4.74 | 4.60 | 4.75 | 1.00 |
+| C2_ASYMR_INV | B | 4.59 | 4.74 | 4.60 | 4.75 | 1.00 |
 | C2_ASYM_INV | A | 5.03 | 5.02 | 5.02 | 5.00 | 1.00 |
 | C2_ASYM_INV | B | 4.73 | 4.59 | 4.78 | 4.59 | 1.00 |
 | C2_BN_INV | A | 6.39 | 6.29 | 6.39 | 6.28 | 1.00 |
@@ -112,7 +133,7 @@ A load average above the thread count means other jobs ran on the machine at the
 | C4_CSU_INV | C | 9.71 | 9.60 | 9.74 | 9.61 | 1.00 |
 | C4_CSU_INV | D | 8.69 | 8.70 | 8.70 | 8.70 | 1.00 |
 | DLY2 | A | 16.20 | 15.94 | 16.19 | 15.95 | 1.00 |
-| DLY4 | A | 16.23 | 16.00 | 16.22 | 16.00 | 1.00 |
+| DLY4 | A | 16.23 | 16.00 | 16.23 | 16.00 | 1.00 |
 | INV_1 | A | 5.90 | 5.90 | 5.90 | 5.90 | 1.00 |
 | INV_2 | A | 11.42 | 11.42 | 11.42 | 11.42 | 1.00 |
 | INV_4 | A | 22.63 | 22.60 | 22.60 | 22.59 | 1.00 |
@@ -123,7 +144,7 @@ A load average above the thread count means other jobs ran on the machine at the
 | NAND2 | A | 6.58 | 6.58 | 6.58 | 6.58 | 1.00 |
 | NAND2 | B | 7.31 | 7.31 | 7.31 | 7.31 | 1.00 |
 | NOR2 | A | 5.69 | 5.68 | 5.68 | 5.68 | 1.00 |
-| NOR2 | B | 6.24 | 6.24 | 6.24 | 6.24 | 1.00 |
+| NOR2 | B | 6.24 | 6.25 | 6.24 | 6.24 | 1.00 |
 | OR2 | A | 5.81 | 5.80 | 5.80 | 5.80 | 1.00 |
 | OR2 | B | 5.84 | 5.84 | 5.84 | 5.84 | 1.00 |
 
