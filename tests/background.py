@@ -161,6 +161,12 @@ def result(key: str) -> dict:
         if not _alive(pid):
             raise ZicelError(f"flow {key}: the flows' process ended without its result; see {folder()}")
         time.sleep(1.0)   # a look for the result each second, however long the flow takes
+    return load(key, path)
+
+
+def load(key: str, path: Path) -> dict:
+    """The result pickled at PATH for flow KEY; the flow's exception, with its traceback, raised
+    again as a ZicelError when it raised."""
     res = pickle.loads(path.read_bytes())
     if not res["ok"]:
         raise ZicelError(f"flow {key} failed in the flows' process: {res['error']}\n{res['trace']}")

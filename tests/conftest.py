@@ -88,7 +88,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_large_block.py": "hs1k, a generated block of about 1,200 instances (MUTEX arbiters included) at >= 85 %: OpenROAD, kit DRC, hierarchical kit LVS, netgen, pin deck, STA, iverilog, a ring in ngspice",
     "test_orfs.py": "muller8 through ORFS on platform/zicel_hv: pin access, DRT, kit DRC/LVS; planted faults",
     "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",
-    "test_release.py": "no release while reports/unmet.md lists a figure; CI rewrites no tracked file",
+    "test_release.py": "no release while reports/unmet.md lists a figure; CI rewrites no tracked file; a failed block flow fails its test",
 }
 _STAGES = defaultdict(lambda: {"seconds": 0.0, "cpu": 0.0, "passed": 0, "failed": 0, "skipped": 0,
                                 "first_failure": ""})

@@ -469,3 +469,27 @@ def test_missing_or_unreadable_committed_lib_fails(extracted, tmp_path):
     assert old[CHEAP]["tables"] is None
     assert any("tables not readable" in p and "fall_transition" in p for p in old[CHEAP]["problems"]), old[CHEAP]
     assert all(not o["problems"] for n, o in old.items() if n != CHEAP)
+
+
+def test_stale_group_with_a_consistent_hash_is_caught_by_the_cold_list(extracted, tmp_path):
+    """INV_1 (on the cold list) with one table entry one unit up and its key line's text hash made
+    to match (a group written from other results, not edited afterwards): the key and the hash
+    pass, so only simulating it catches it; the cold check names INV_1, the tables check the entry."""
+    text = lib_config.lib_path("tt").read_text()
+    g = group_of(text, "INV_1")
+    m = re.search(r'cell_fall \(\w+\) \{\s*values \( \\\n\s*"([^"]*)"', g, re.S)
+    row = m.group(1).split(", ")
+    j = next(k for k, v in enumerate(row) if len(v.replace(".", "").lstrip("0")) == writer.SIGFIG and v[-1] != "9")
+    row[j] = row[j][:-1] + str(int(row[j][-1]) + 1)
+    bad_g = g.replace(m.group(1), ", ".join(row), 1)
+    line = next(ln for ln in text.splitlines() if ln.startswith("  /* zicel key: INV_1 tt "))
+    inputs = keys.KEY_LINE.match(line).group(3)
+    damaged = text.replace(line + "\n" + g, keys.key_line("INV_1", "tt", inputs, bad_g) + "\n" + bad_g)
+    lib = tmp_path / lib_config.lib_path("tt").name
+    lib.write_text(damaged)
+    r = checks.lib_check("tt", committed=lib, cold={"INV_1"}, say=lambda *_: None, record=tmp_path / "record")
+    e = r["errors"]
+    assert e["recorded"] == [] and set(r["regen"]["simulated"]) == {"INV_1"}
+    assert len(e["cold"]) == 1 and e["cold"][0].startswith("INV_1 tt: re-simulated cold, its group differs"), e["cold"]
+    assert len(e["tables"]) == 1 and e["tables"][0].startswith("INV_1 tt: A->Y cell_fall [slew"), e["tables"]
+    assert e["text"], e

@@ -1,7 +1,11 @@
-"""No release while reports/unmet.md holds a row: the version keeps .dev and HEAD carries no tag."""
+"""No release while reports/unmet.md holds a row: the version keeps .dev and HEAD carries no tag.
+CI itself: a run that rewrote a tracked file fails (.ci/tracked); a block flow that failed in the
+flows' process fails its test (tests/background.py)."""
 import shutil
 import subprocess
 import tomllib
+
+import pytest
 
 from zicel import tools, unmet
 
@@ -54,3 +58,22 @@ def test_ci_fails_when_a_tracked_file_was_rewritten(tmp_path):
     outside.mkdir()
     p = run(outside)
     assert p.returncode == 2 and "not a git work tree" in p.stdout, p.stdout
+
+
+def test_a_failed_block_flow_fails_its_test(tmp_path, monkeypatch):
+    """The flows' process (tests/background.py) records a flow that raised; the test taking its
+    result gets the error and the traceback, never a result; a result that never came is an
+    error too."""
+    import background
+    from zicel.errors import ZicelError
+
+    def boom():
+        raise ZicelError("kit LVS did not run through (planted)")
+    monkeypatch.setitem(background.BY_KEY, "planted", boom)
+    monkeypatch.setitem(background.BY_KEY, "fine", lambda: {"a": (1, 2)})
+    background._run(["planted", "fine"], tmp_path)
+    with pytest.raises(ZicelError, match=r"flow planted failed in the flows' process: ZicelError: kit LVS did not"
+                                         r" run through \(planted\)\n.*Traceback"):
+        background.load("planted", tmp_path / "planted.pickle")
+    assert background.load("fine", tmp_path / "fine.pickle") == {"a": (1, 2)}
+    assert not background._alive(2 ** 22 + 12345)      # no such process: it ended

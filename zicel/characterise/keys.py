@@ -6,11 +6,16 @@ two machines with the same kit and ngspice compute the same key:
   - the fingerprint of the simulator (fingerprint): the kit's model files and OSDI
     libraries (kit.MODELS, by content) and the ngspice binary on PATH (by content);
   - the text of every first deck of every bench of the cell at the corner (a bench's later
-    decks, its retries with longer windows and the leakage DC decks, follow from the first
-    ones' results: the decks are bit-deterministic), with the content of each file it
-    `.include`s (the cell's extracted netlist) in place of the file's path;
-  - the .spiceinit each deck runs under (spice.init_text: the kit's, one thread, the bench's
-    own commands).
+    decks, its retries with longer windows and the leakage DC decks, are built from the first
+    ones' results, which are bit-deterministic), with the content of each file it `.include`s
+    (the cell's extracted netlist) in place of the file's path;
+  - the .spiceinit of every folder the cell's decks run in (spice.init_text: the kit's, one
+    thread, the bench's own commands: a first deck's, and those a bench names for its later
+    decks, INITS, as the leakage bench's DC decks).
+What the key does not hold is the code of the benches: the later decks are built from the first
+decks' results by it, and it reads every result; a change to it that leaves the first decks as
+they were changes no key. CI's cold list (config.COLD: one cell of every family, every corner,
+simulated on every run) is what shows such a change.
 The same deck key (deck_key) names a deck's kept .meas values in build/sim/cache.
 
 The committed Liberty records the key of every cell beside its group, with a sha256 of the
@@ -79,10 +84,14 @@ def deck_key(deck: str, init: str = "") -> str:
 
 def cell_key(cell: Cell, c: Corner) -> str:
     """The key of CELL's tables at corner C: every bench's first decks (BENCHES, in their
-    registered order), each as deck_key."""
+    registered order), each as deck_key, and the .spiceinit of the folders a bench that runs for
+    the cell names for its later decks (INITS)."""
     from .bench import BENCHES
-    parts = [f"{name}:{job.name}:{deck_key(job.deck, job.init)}"
-             for name, bench in BENCHES.items() for job in bench.jobs(cell, c)]
+    parts = []
+    for name, bench in BENCHES.items():
+        jobs = bench.jobs(cell, c)
+        parts += [f"{name}:{job.name}:{deck_key(job.deck, job.init)}" for job in jobs]
+        parts += [f"{name}:init:{sha256(spice.init_text(i))}" for i in (getattr(bench, "INITS", ()) if jobs else ())]
     return sha256("\n".join([fingerprint(), cell.name, c.name] + parts))
 
 

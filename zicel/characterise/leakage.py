@@ -65,6 +65,8 @@ class LeakageBench:
     output settled at its logic value; a state that did not is solved again,
     alone in a deck, from the next start of NODESETS."""
 
+    INITS = (NO_OPTRAN,)    # the .spiceinit additions of the folders its later decks run in (keys.cell_key)
+
     @staticmethod
     def jobs(cell: Cell, c: Corner) -> list[Job]:
         if cell.kind in ("fill", "tap"):   # no devices in the extracted netlist

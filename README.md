@@ -73,8 +73,8 @@ Each cell's group in a committed Liberty follows a line
 `/* zicel key: CELL CORNER inputs=<sha256> text=<sha256> */`. `inputs` is the cell's key at
 that corner (`zicel/characterise/keys.py`): a sha256 over the text of every first deck of
 every bench of the cell, with the sha256 of each netlist it includes in place of the
-netlist's path, the `.spiceinit` each deck runs under, the kit's model files and OSDI
-libraries and the ngspice binary (by content), so the key holds no path and two clones
+netlist's path, the `.spiceinit` of every folder its decks run in, the kit's model files and
+OSDI libraries and the ngspice binary (by content), so the key holds no path and two clones
 compute the same. `text` is the sha256 of the group's own text. `zicel lib` builds every
 deck, computes every key, takes a cell from the file when both hashes match and simulates
 the others; the writer derives every value it computes (a mean leakage, a pin's mean
@@ -86,17 +86,20 @@ builds every deck and recomputes every key; re-simulates every cell whose key di
 its key line, whose text does not match its hash, or whose key line is missing or garbled,
 and requires its tables equal to the committed ones entry for entry (an edited entry is
 named by cell, corner, table, slew and load); re-simulates cold (no deck from a cache) a
-fixed list of one cell of every family (`COLD` in `zicel/characterise/config.py`, families
-in `zicel/cells.py`: C2_CMA_STD, C2_CSU_STD, C2_CVB_STD, C2_CMO_STD, C2_ASYM_INV, C3_CSU_INV,
-C4_CSU_INV, C2_DICE_INV, MUTEX, LATCH, DLY2, INV_1, TIEHI, TAP, FILL_1) and requires each
-group byte-equal to the committed one; regenerates every file in full from the tables (the
+fixed list of one cell of every family, the family's cheapest to simulate (`COLD` in
+`zicel/characterise/config.py`, families in `zicel/cells.py`: C2_CMA_STD, C2_ASYM_INV,
+C3_CSU_INV, C4_CSU_INV, C2_DICE_INV, MUTEX, LATCH, DLY2, INV_1, TIEHI, TAP, FILL_1; 1,057 of
+the library's 4,774 ngspice CPU s in a cold run, reports/characterisation.md) and requires
+each group byte-equal to the committed one; regenerates every file in full from the tables (the
 committed ones, or those simulated) and the keys, and requires it equal to the committed
 file (a change to the writer, or a key left stale, fails here); re-simulates every arc off
-the grid against the tables. What it takes from the key: the tables of the other 32 cells
-at each corner, whose decks, netlists, models and ngspice are those they were made with.
-Not re-simulated by CI, so not checked on every run: a change to a bench's parsing of its
-results that leaves its decks as they were and touches no cell of the cold list (the cold
-list holds one cell of every family, so such a change shows there first).
+the grid against the tables. What it takes from the key: the tables of the other 35 cells
+at each corner, whose first decks, netlists, models, ngspice and `.spiceinit` are those they
+were made with. What the key does not hold is the benches' code: a change to how a bench
+reads its results, or to the later decks it builds from them (the leakage DC decks, a
+retry's longer windows), changes no key. CI shows such a change on the cold list, one cell
+of every family at every corner; on the family's other cells it is not checked until their
+keys change or `zicel lib --corner all --fresh` runs.
 
 `reports/unmet.md` is the one list of figures the library has set itself and
 not yet met; CI prints it last (`python3 -m zicel.unmet`), and no release (a
@@ -278,8 +281,8 @@ helpers the planted-fault tests share, `tests/blockchecks.py` those of the block
   a config block, benches that register themselves, tests by concern) rather
   than CharLib itself: CharLib needs one netlist per cell and its own runner,
   while every figure here comes from the Magic R+C netlists in one pool of
-  one-thread ngspice runs (47 cells, all seven corners cold: 5,697 + 267 ngspice CPU s, 50.9 min
-  on 2 cores; reports/characterisation.md, Run time).
+  one-thread ngspice runs (47 cells, all seven corners cold: 4,774 + 244 ngspice CPU s, 42.0 min
+  on 2 cores, `zicel lib --timing` at 251c7f5; reports/characterisation.md, Run time).
 - `zicel block` is direct OpenROAD Tcl (`blocks/muller8/flow.tcl`, ~10 s; the other blocks'
   flow.tcl source its steps), with
   STA and simulation; users' flows (ORFS on `platform/zicel_hv`, LibreLane) are
