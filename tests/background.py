@@ -1,9 +1,11 @@
-"""The block flows of a test session, run in a process of their own beside the cell stages.
+"""The block flows of a test session, and the kit DRC of the cell gallery, run in a process of
+their own beside the cell stages.
 
-OpenROAD, a block's kit DRC and LVS, ORFS and LibreLane run mostly on one core, while the
-cell stages (fault sweep, logic proofs, Liberty) keep both cores busy with their pools of
-one-thread runs. So the flows do not wait for their tests: as soon as the cells are drawn
-(the `generated` fixture), one forked process runs every flow the session's test files need,
+OpenROAD, a block's kit DRC and LVS, ORFS and LibreLane, and the kit DRC of the cell gallery
+(one KLayout: kit.SPLIT_FROM), run mostly on one core, while the cell stages (fault sweep,
+logic proofs, Liberty) keep both cores busy with their pools of one-thread runs. So these
+do not wait for their tests: as soon as the cells are drawn (the `generated` fixture,
+before the first test), one forked process runs every flow the session's test files need,
 one after another (FLOWS, longest first), each result pickled into build/flows/KEY.pickle;
 the block tests, which the session orders last (conftest), take them (result()). The
 process is forked, so it has the session's state as it was at that point and nothing a test
@@ -48,9 +50,16 @@ def _librelane():
     return librelane.run_librelane("muller8", say=_quiet)
 
 
+def _drc_gallery():
+    from zicel import cells
+    from zicel.verify import gallery
+    return gallery.drc(cells.select("all"), say=_quiet)
+
+
 # test file -> (flow key, the flow); the order is the order they run in (longest first)
 FLOWS = {
     "test_large_block.py": ("hs1k", _block("hs1k")),
+    "test_signoff.py": ("drc_gallery", _drc_gallery),
     "test_ring.py": ("ring_cma", _block("ring_cma", ("tt",))),
     "test_fifo8.py": ("fifo8", _block("fifo8")),
     "test_librelane.py": ("librelane_muller8", _librelane),

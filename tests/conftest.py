@@ -1,12 +1,13 @@
 """Shared fixtures: one build of every cell per test session, sign-off run once; the block
-flows in a process of their own from the moment the cells are drawn, their tests last."""
+flows and the cell gallery's kit DRC in a process of their own from the moment the cells are
+drawn (tests/background.py), the block tests last."""
 import pytest
 
 import background
 
 from zicel import cells
 from zicel.layout import draw
-from zicel.verify import extract, gallery, lvs
+from zicel.verify import extract, lvs
 
 
 @pytest.fixture(scope="session")
@@ -32,7 +33,9 @@ def block_flows_early(request):
 
 @pytest.fixture(scope="session")
 def drc_errors(generated):
-    return gallery.drc(generated, say=lambda *_: None)
+    """The kit DRC of the cell gallery (gallery.drc), run in the background process (tests/background.py)."""
+    assert [c.name for c in generated] == cells.names()
+    return background.result("drc_gallery")
 
 
 @pytest.fixture(scope="session")
@@ -64,7 +67,7 @@ from zicel import tools  # noqa: E402
 
 STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_cli.py": "command line: bad input, missing tools, no partial files",
-    "test_signoff.py": "cell rebuild; kit DRC (cells + abutment array, every kit rule ran), kit LVS (many cells per KLayout); planted DRC / LVS faults; batched against single runs",
+    "test_signoff.py": "cell rebuild; kit DRC (cells + abutment array, every kit rule ran; the run in the background process), kit LVS (many cells per KLayout); planted DRC / LVS faults; batched against single runs",
     "test_pex.py": "Magic extraction + netgen of every cell",
     "test_holdstate.py": "logic proof on table and R+C netlists at tt/ss/ff, DC tests; ASYM swap, CVB cut, tie/fill faults",
     "test_faults.py": "fault sweep: every drawn internal net of every C-element cut, every pin shifted",
@@ -90,7 +93,7 @@ STAGES = {  # test file -> the sign-off stage it is (issue 8's list)
     "test_librelane.py": "muller8 through LibreLane 3.0.12: pin access, DRT, kit DRC/LVS, LibreLane's verdicts",
     "test_release.py": "no release while reports/unmet.md lists a figure; CI rewrites no tracked file; a failed block flow fails its test",
 }
-_STAGES = defaultdict(lambda: {"seconds": 0.0, "cpu": 0.0, "passed": 0, "failed": 0, "skipped": 0,
+_STAGES = defaultdict(lambda: {"seconds": 0.0, "cpu": 0.0, "idle": 0.0, "passed": 0, "failed": 0, "skipped": 0,
                                 "first_failure": ""})
 _START = time.time()
 
@@ -110,11 +113,27 @@ def _cpu() -> float:
     return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
 
 
+_TICK = os.sysconf("SC_CLK_TCK")
+
+
+def _idle() -> float:
+    """Seconds the cores this process may run on have been idle (/proc/stat: idle + iowait),
+    whoever else runs on them: with CI pinned to its cores, the time they had nothing of CI's."""
+    mine = {f"cpu{k}" for k in os.sched_getaffinity(0)}
+    try:
+        rows = [ln.split() for ln in Path("/proc/stat").read_text().splitlines() if ln.split()[0] in mine]
+    except OSError:
+        return 0.0
+    return sum(int(r[4]) + int(r[5]) for r in rows) / _TICK
+
+
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_protocol(item, nextitem):
-    c0 = _cpu()
+    c0, i0 = _cpu(), _idle()
     yield
-    _STAGES[Path(item.nodeid.split("::")[0]).name]["cpu"] += _cpu() - c0
+    stage = _STAGES[Path(item.nodeid.split("::")[0]).name]
+    stage["cpu"] += _cpu() - c0
+    stage["idle"] += _idle() - i0
 
 
 def pytest_runtest_logreport(report):
@@ -145,22 +164,24 @@ def pytest_sessionfinish(session, exitstatus):
     flows = background.finish()
     if not _STAGES:
         return
-    rows = ["| stage | test file | wall time (s) | CPU time (s) | passed | failed | skipped |",
-            "|---|---|---|---|---|---|---|"]
+    rows = ["| stage | test file | wall time (s) | CPU time (s) | cores idle (s) | passed | failed | skipped |",
+            "|---|---|---|---|---|---|---|---|"]
     for name, s in sorted(_STAGES.items(), key=lambda kv: -kv[1]["seconds"]):
-        rows.append(f"| {STAGES.get(name, '?')} | {name} | {s['seconds']:.0f} | {s['cpu']:.0f} | {s['passed']}"
-                    f" | {s['failed']} | {s['skipped']} |")
+        rows.append(f"| {STAGES.get(name, '?')} | {name} | {s['seconds']:.0f} | {s['cpu']:.0f} | {s['idle']:.0f} |"
+                    f" {s['passed']} | {s['failed']} | {s['skipped']} |")
     if flows:
-        rows.append(f"| block flows ({', '.join(flows['keys'])}), one after another in a process of their own beside"
-                    " the stages above, from the moment the cells were drawn; their tests take the results |"
-                    f" tests/background.py | {flows['seconds']:.0f} | {flows['cpu']:.0f} | | | |")
+        rows.append(f"| {', '.join(flows['keys'])}: one after another in a process of their own beside the stages"
+                    " above, from the first test on; their tests take the results | tests/background.py |"
+                    f" {flows['seconds']:.0f} | {flows['cpu']:.0f} | | | | |")
     failures = [f"- {s['first_failure']}" for s in _STAGES.values() if s["first_failure"]]
     text = (f"# CI stages\n\nLast run of `make test`: {time.time() - _START:.0f} s wall,"
             f" {_cpu() + (flows['cpu'] if flows else 0.0):.0f} s CPU (pytest, every tool it ran and the block flows), {len(os.sched_getaffinity(0))} cores usable, ZICEL_JOBS={tools.jobs()},"
             f" exit status {int(exitstatus)}, commit {commit()}."
             " A stage's time includes the shared fixtures it was first to need (cell build, DRC gallery,"
-            " extraction); CPU time is that of pytest and every tool it ran (what 2 cores must absorb); the block"
-            " flows' time and CPU are their own row, not their tests' (they ran beside the other stages).\n\n" + "\n".join(rows) + "\n"
+            " extraction); CPU time is that of pytest and every tool it ran (what 2 cores must absorb); the"
+            " background process's time and CPU are their own row, not their tests' (it ran beside the other"
+            f" stages); cores idle: the time the {len(os.sched_getaffinity(0))} cores had nothing to run during the"
+            " stage (/proc/stat).\n\n" + "\n".join(rows) + "\n"
             + ("\nFirst failure per stage:\n\n" + "\n".join(failures) + "\n" if failures else ""))
     tools.write_atomic(tools.BUILD / "ci_stages.md", text)
     every_file = {p.name for p in Path(__file__).parent.glob("test_*.py")}

@@ -80,7 +80,8 @@ def _typo_table(monkeypatch, tmp_path, old, new):
 
 @pytest.mark.parametrize("old,new,needle", [
     ("{net: Y, m1: [[m1", "{net: Yy, m1: [[m1", "wire 3 names net 'Yy', which no device has"),
-    ("{net: A, contact: [g0", "{net: A, contact: [g3", "no gate of A at g3")])
+    ("{net: A, contact: [g0", "{net: A, contact: [g3", "no gate of A at g3"),
+    ("family: gate\n", "family: gates\n", "family 'gates' is none of")])
 def test_table_typo_names_the_file_once(monkeypatch, tmp_path, capsys, old, new, needle):
     """A typo in a table's wires: one line, naming cells/ZZ_TYPO.yaml, printed once, exit 1."""
     from zicel import cli

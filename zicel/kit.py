@@ -1,15 +1,21 @@
 """The kit (ihp-sg13g2 under $PDK_ROOT): where it is, the environment every tool
 runs in (run()), the content keys of its PCells and models, and its own sign-off
 decks, run as the kit ships them: run_drc.py and run_lvs.py (KLayout). Every caller (cells, gallery, blocks,
-planted faults) goes through run_drc() / run_lvs(), which judge the run itself
-before its verdict: a crashed or partial run is an error, never a pass and
-never a caught fault.
+planted faults) goes through run_drc() / run_lvs(), or run_lvs_many() for many
+cells, which judge the run itself before its verdict: a crashed or partial run
+is an error, never a pass and never a caught fault.
+
+Many runs of one KLayout script (the kit's LVS deck, our template deck, the
+placer) share a KLayout process (run_batch, decks/batch.rb): each KLayout start
+costs about 2.7 CPU s before the script runs. run_lvs_many hands the unmodified
+kit deck the globals run_lvs.py would pass and reads each verdict as for one run.
 
 DRC: the report must hold a category for every rule the enabled decks define
 (kit_rules(): the names written literally in `.output('NAME', ...)` calls of
 the rule tables and the extra ("maximal") deck), the log no exception and no
 error but the violation summary, and a non-zero exit needs markers.
-LVS: the extracted netlist must exist; a mismatch is read from the LVS
+LVS: the extracted netlist and the LVS database must exist and the deck's own
+log must hold exactly one verdict line; a mismatch is read from the LVS
 database's cross-reference (lvsdb), which names the schematic nets and
 devices that did not match.
 """
