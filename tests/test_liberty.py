@@ -326,6 +326,9 @@ def test_sta_reads_every_lib(regenerated):
 
 
 # --- characterisation keyed by content: planted changes -------------------------------------------
+# Each case damages a copy of the session's regeneration (build/lib/<corner>.lib: the committed
+# tables under the keys computed now), so it simulates the cells it damages alone, whether or not
+# the committed file's keys are current.
 CHEAP = "NAND2"      # a cell off the cold list whose benches cost little: the planted cases re-simulate it
 
 
@@ -341,10 +344,10 @@ def planted_check(tmp_path, text: str, corner: str = "tt") -> dict:
     return checks.lib_check(corner, committed=lib, cold=set(), say=lambda *_: None, record=tmp_path / "record")
 
 
-def test_value_edited_in_its_last_digit_fails_naming_cell_corner_table(extracted, tmp_path):
+def test_value_edited_in_its_last_digit_fails_naming_cell_corner_table(regenerated, tmp_path):
     """One entry of NAND2's A->Y cell_rise table one unit up in its last digit: the group no longer
     matches its hash, NAND2 is simulated again and the entry is named; no other cell is touched."""
-    text = lib_config.lib_path("tt").read_text()
+    text = regenerated["tt"].read_text()
     g = group_of(text, CHEAP)
     m = re.search(r'related_pin : "A";.*?cell_rise \(\w+\) \{\s*values \( \\\n\s*"([^"]*)"', g, re.S)
     row = m.group(1).split(", ")
@@ -362,10 +365,10 @@ def test_value_edited_in_its_last_digit_fails_naming_cell_corner_table(extracted
 
 
 @pytest.mark.parametrize("how", ["removed", "garbled", "other_cell"])
-def test_key_line_removed_or_garbled_fails(extracted, tmp_path, how):
+def test_key_line_removed_or_garbled_fails(regenerated, tmp_path, how):
     """NAND2's key line deleted, cut short, or naming another cell: the check names NAND2 and
     tt, and NAND2 is simulated again (its tables still equal the committed ones)."""
-    text = lib_config.lib_path("tt").read_text()
+    text = regenerated["tt"].read_text()
     line = next(ln for ln in text.splitlines() if ln.startswith(f"  /* zicel key: {CHEAP} tt "))
     new = {"removed": None, "garbled": line[:-20] + " */", "other_cell": line.replace(f" {CHEAP} tt ", " NOR2 tt ")}[how]
     damaged = text.replace(line + "\n", "" if new is None else new + "\n")
@@ -377,7 +380,7 @@ def test_key_line_removed_or_garbled_fails(extracted, tmp_path, how):
     assert e["text"] and "differs from its regeneration" in e["text"][0]
 
 
-def test_changed_netlist_resimulates_that_cell_at_every_corner_and_no_other(extracted, tmp_path):
+def test_changed_netlist_resimulates_that_cell_at_every_corner_and_no_other(regenerated, tmp_path):
     """One device of INV_1 widened in a copy of the build's extraction (w=1.41u -> 1.42u in both
     netlists): INV_1's key changes at every corner and no other cell's; each corner simulates
     INV_1 alone, and its tables differ from the committed ones (named)."""
@@ -394,7 +397,8 @@ def test_changed_netlist_resimulates_that_cell_at_every_corner_and_no_other(extr
         after = {c: {x.name: keys.cell_key(x, corners.corner(c)) for x in lib_config.lib_cells()} for c in CORNERS}
         for c in CORNERS:
             assert {n for n in after[c] if after[c][n] != before[c][n]} == {"INV_1"}, c
-            r = checks.lib_check(c, cold=set(), say=lambda *_: None, record=tmp_path / "record")
+            r = checks.lib_check(c, committed=regenerated[c], cold=set(), say=lambda *_: None,
+                                 record=tmp_path / "record")
             assert set(r["regen"]["simulated"]) == {"INV_1"}, (c, r["regen"]["simulated"])
             assert r["regen"]["stats"]["per_cell"]["INV_1"]["simulations"] > 0
             assert r["errors"]["recorded"] == []
@@ -418,7 +422,7 @@ def fake_kit(tmp_path, changed: str) -> Path:
 
 
 @pytest.mark.parametrize("what", ["model file", "OSDI library", "ngspice"])
-def test_stale_fingerprint_invalidates_every_key(extracted, tmp_path, what):
+def test_stale_fingerprint_invalidates_every_key(regenerated, tmp_path, what):
     """A kit model file or OSDI library, or the ngspice binary, that differs from the one the keys
     were made with: every cell's key changes, so every cell would be simulated again."""
     cl = lib_config.lib_cells()
@@ -436,7 +440,7 @@ def test_stale_fingerprint_invalidates_every_key(extracted, tmp_path, what):
                        "OSDI library": "libs.tech/ngspice/osdi/psp103.osdi"}[what]
             mp.setenv("PDK_ROOT", str(fake_kit(tmp_path, changed)))
         after = {x.name: keys.cell_key(x, c) for x in cl}
-        plan = writer.plan("tt", lib_config.lib_path("tt"), cl)
+        plan = writer.plan("tt", regenerated["tt"], cl)
     assert all(after[n] != before[n] for n in before), [n for n in before if after[n] == before[n]]
     assert set(plan["simulate"]) == {x.name for x in cl}
     assert all(any("inputs changed" in r for r in rs) for rs in plan["simulate"].values())
@@ -457,11 +461,11 @@ def test_key_is_path_free(extracted, tmp_path):
         keys.deck_key(deck.replace(str(src), str(copy)))
 
 
-def test_missing_or_unreadable_committed_lib_fails(extracted, tmp_path):
+def test_missing_or_unreadable_committed_lib_fails(regenerated, tmp_path):
     """No committed file: lib_check fails; a group whose table is cut out: named, not taken."""
     with pytest.raises(ZicelError, match="missing"):
         checks.lib_check("tt", committed=tmp_path / "none.lib", cold=set(), say=lambda *_: None)
-    text = lib_config.lib_path("tt").read_text()
+    text = regenerated["tt"].read_text()
     g = group_of(text, CHEAP)
     cut = re.sub(r"        fall_transition \(\w+\) \{.*?\n        \}\n", "", g, count=1, flags=re.S)
     assert cut != g
@@ -471,11 +475,11 @@ def test_missing_or_unreadable_committed_lib_fails(extracted, tmp_path):
     assert all(not o["problems"] for n, o in old.items() if n != CHEAP)
 
 
-def test_stale_group_with_a_consistent_hash_is_caught_by_the_cold_list(extracted, tmp_path):
+def test_stale_group_with_a_consistent_hash_is_caught_by_the_cold_list(regenerated, tmp_path):
     """INV_1 (on the cold list) with one table entry one unit up and its key line's text hash made
     to match (a group written from other results, not edited afterwards): the key and the hash
     pass, so only simulating it catches it; the cold check names INV_1, the tables check the entry."""
-    text = lib_config.lib_path("tt").read_text()
+    text = regenerated["tt"].read_text()
     g = group_of(text, "INV_1")
     m = re.search(r'cell_fall \(\w+\) \{\s*values \( \\\n\s*"([^"]*)"', g, re.S)
     row = m.group(1).split(", ")
