@@ -191,7 +191,8 @@ def lib_check(corner: str, committed: Path | None = None, cold: set | None = Non
     or text does not match the file and the fixed list COLD, default config.COLD, cold) ->
     {errors: {recorded: key lines missing or garbled, texts that do not match their hash;
     tables: every entry in which a re-simulated cell differs from its committed group; cold:
-    the cold list's groups not byte-equal to the committed ones; text: the whole file
+    the cold list's groups (their text, without the key line) not byte-equal to the committed
+    ones; text: the whole file
     regenerated from the tables (the committed ones, or the simulated) and its keys, against
     the file}, regen: regenerate's result}. The tables and statistics go to RECORD/<corner>.json."""
     from .writer import record_run, regenerate
@@ -211,10 +212,8 @@ def lib_check(corner: str, committed: Path | None = None, cold: set | None = Non
         o = old.get(name)
         if o and o["tables"] is not None:
             errors["tables"] += table_diffs(by_name[name], corner, o["tables"], r["tables"][name])
-        if name in cold:
-            line = lambda t, g: t[:t.index(g)].rstrip("\n").rsplit("\n", 1)[-1] if g in t else ""  # noqa: E731
-            mine, theirs = (line(r["text"], new_groups[name]) + "\n" + new_groups[name],
-                            line(text, o["group"]) + "\n" + o["group"] if o and o["group"] else "")
+        if name in cold:   # the group's own text (a stale key line is the whole file's check, 'text')
+            mine, theirs = new_groups[name], (o["group"] if o else "")
             if mine != theirs:
                 errors["cold"].append(f"{name} {corner}: re-simulated cold, its group differs from the committed one"
                                       f" at {first_difference(theirs, mine)}")
