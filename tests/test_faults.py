@@ -72,3 +72,15 @@ def test_x_shift_caught_exactly_when_fewer_than_two_sites(sweep):
         assert ("PIN.a" in r["rules"]) == (n < 2), (r, n)
         caught += n < 2
     assert 0 < caught < len(xs)      # both outcomes occur: the sweep is not one-sided
+
+
+def test_intact_cells_take_the_signoffs_kit_lvs(sweep):
+    """The sweep's intact-cell device counts come from the sign-off's kit LVS results (stored
+    with their keys in build/signoff/lvs): no intact cell is run again in the sweep's folders."""
+    from zicel.verify import lvs
+    for c in cells.select("all"):
+        if logic.is_state_holding(c):
+            r = lvs.result(c)
+            assert r and r["match"] and r["key"] == lvs.key(c), c.name
+            assert Path(r["log"]).parent == tools.BUILD / "lvs" / c.name, r["log"]
+    assert not list((tools.BUILD / "faults" / "cuts").glob("*__intact"))

@@ -406,7 +406,7 @@ def run_lvs_many(jobs: list[LvsJob], label: str = "lvs", say=print) -> list[dict
             out[k] = {"error": f"{j.topcell}: kit LVS did not run through ({st['error']})"}
             continue
         try:
-            out[k] = lvs_verdict(j.gds, j.topcell, j.run_dir, j.run_dir / "batch_status.json")
+            out[k] = lvs_verdict(j.gds, j.topcell, j.run_dir, j.run_dir / f"{Path(j.gds).name.split('.')[0]}.log")
         except ZicelError as e:
             out[k] = {"error": str(e)}
     return out

@@ -101,6 +101,24 @@ retry's longer windows), changes no key. CI shows such a change on the cold list
 of every family at every corner; on the family's other cells it is not checked until their
 keys change or `zicel lib --corner all --fresh` runs.
 
+### CI on two cores
+
+`.ci/run` runs `make test` on a clean clone and keeps both cores busy:
+- the stages of many small tool runs (the fault sweep, the logic proofs, the Liberty check,
+  tau, Monte Carlo) run them in a pool of `ZICEL_JOBS` one-thread runs;
+- what runs mostly on one core, the block flows (OpenROAD, a block's kit DRC and LVS, ORFS,
+  LibreLane) and the kit DRC of the cell gallery (one KLayout: on two cores splitting it
+  into its 39 rule tables cost 444 CPU s against 243), runs in a process of its own from the
+  first test on (`tests/background.py`), and the tests that read those results run last;
+- the runs of one KLayout script share a KLayout process (the kit's LVS deck over every cell
+  and every planted cut, the template deck, the placer) or run over many top cells at once
+  (the pin deck and its sweep): a KLayout start costs about 2.7 CPU s before the script runs;
+- the fault sweep takes the sign-off's kit LVS of every intact cell (stored with its key)
+  instead of running it again.
+
+`reports/ci.md` is the stage table of a full run (`make ci-report` copies it from
+`build/ci.md`), with the cores' idle time per stage.
+
 `reports/unmet.md` is the one list of figures the library has set itself and
 not yet met; CI prints it last (`python3 -m zicel.unmet`), and no release (a
 version without `.dev`, a tag) is cut while it holds a row.
